@@ -1,0 +1,59 @@
+# wurc: leaky RC tree delay method on sky130
+
+VENV ?= .venv
+PYTHON := $(abspath $(VENV))/bin/python
+CORNER ?= tt_025C_1v80
+EXTRACTED := build/header/$(CORNER).spice
+MODELS := build/drivers/$(CORNER).toml
+SOURCES := $(wildcard wurc/*.py wurc/*.toml decks/*.sp tcl/*.tcl)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup extract fit accept predict simulate report study test signoff check clean
+
+all: study
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q ".[test]"
+	touch $@
+
+setup: $(VENV)/.installed
+
+$(EXTRACTED): $(VENV)/.installed signoff/wurc.toml wurc/extract.py wurc/kit.py tcl/extract.tcl
+	$(PYTHON) -m wurc extract --corner $(CORNER)
+
+extract: $(EXTRACTED)
+
+$(MODELS): $(EXTRACTED) wurc/drivers.py wurc/drivers.toml wurc/response.py decks/driver_tran.sp
+	$(PYTHON) -m wurc fit --corner $(CORNER)
+
+fit: $(MODELS)
+
+accept: $(EXTRACTED)
+	$(PYTHON) -m wurc accept --corner $(CORNER)
+
+predict: $(MODELS)
+	$(PYTHON) -m wurc predict --corner $(CORNER)
+
+simulate: $(MODELS)
+	$(PYTHON) -m wurc simulate --corner $(CORNER)
+
+report: $(MODELS)
+	$(PYTHON) -m wurc report --corner $(CORNER)
+
+study: accept report
+
+test: $(EXTRACTED)
+	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
+	echo "== test: $$(( $$(date +%s) - start )) s"; exit $$status
+
+signoff: $(MODELS)
+	@start=$$(date +%s); signoff run signoff/wurc.toml; status=$$?; \
+	echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

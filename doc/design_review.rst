@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed once against the requirements before any design work, looking for failures in ordinary
+operation, at limits and mode changes, and in the budgets. A second review, made by reading the plan and the
+specification, added four cases. This page lists each case that held for our design, its fix, and the test or run
+that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A net with an 8 to 10 kOhm res_high_po leak on dfxtp_2 settles at 73% to 79% of VDD, so its rising edge
+       never reaches the 80% slew threshold and the bench stops.
+     - high
+     - A net is accepted only if the transistor driver holding it high leaves B and every load at 85% of VDD or
+       more. The levels come from ngspice runs of the extracted driver with the kit's leak device.
+     - ``tests/test_study.py``: 84.9% refused and 85.1% accepted; ``wurc accept`` and the nets bench check every
+       sample net.
+   * - 2
+     - On the Figure 4 nets the leak hangs on a 64 Ohm met1 stub, x stays below 0.01, and dropping x from rule 2
+       moves T_AB by at most 3.1%, so that fault is never caught.
+     - high
+     - The stub family puts the leak behind a resistive li1 branch with x of about 0.2, 0.5 and 1.
+     - The faults check of ``signoff run``: the drop-x patch must fail a leaky row.
+   * - 3
+     - One ramp and resistor cannot match both the edge and the DC droop of a leaky load (8.9% off at 100 fF
+       beside an 8.2 kOhm leak).
+     - high
+     - The driver tables have a leak-conductance axis, the fit window is 10% to 90% of each run's own swing, and
+       nets are accepted by the transistor's level.
+     - The drivers bench, whose hold-out points include leaks between the fit's values.
+   * - 4
+     - Several flop instances in one transient cost far more per instance than one alone, so the build
+       overran its budget.
+     - high
+     - Each worker keeps one ngspice process that loads the models once and runs its transients one after
+       another with ``alterparam`` and ``reset``, at a 5 ps maximum step.
+     - The seconds of each step that ``.ci/run`` prints; the budget line of ``doc/results.md``.
+   * - 5
+     - A driver that misses its bound at one corner is dropped from the Liberty, but the benches still run it, so
+       every gating row fails and the faults catch nothing.
+     - high
+     - The signed-off drivers are the ``[library]`` cells of ``signoff/wurc.toml``, which the benches read.
+     - ``tests/test_study.py``: a net of a driver off the list is not read or simulated.
+   * - 6
+     - Long met1 nets push the effective capacitance to twice the driver's max_capacitance, so its tables are
+       extrapolated where order 3 matters.
+     - medium
+     - Resistance-dominated segments use li1, the fit grid reaches past the sample's largest effective
+       capacitance and leak, and a lookup outside the fit grid raises.
+     - ``tests/test_drivers.py``: a lookup outside the grid raises; the nets bench counts such a net as a 100%
+       miss of its rows.
+   * - 7
+     - The Figure 4 sweep starts at L = 0, a lumped resistor has C = 0, and a doubling rule on ngspice runs never
+       settles on a segment of a few femtofarads.
+     - medium
+     - Zero R, C and length are accepted and left out of the ladder; the number of sections is chosen on the
+       engine, with the 40 ps floor and a cap of 64.
+     - The sample's L = 0 nets; ``tests/test_study.py``: one section on a 1 um segment, and zero elements left
+       out of the ladder.
+   * - 8
+     - The cache keyed by deck text with include paths misses in every fault copy and hits after a new
+       extraction.
+     - medium
+     - The cache key is the deck with every included file's text expanded in place, plus the wurc version.
+     - ``tests/test_spice.py``: a changed netlist misses the cache and a moved one hits it.
+   * - 9
+     - Under the drop-x patch the engine's own level check refused a net and the bench stopped, which signoff
+       counts as no catch.
+     - medium
+     - The engine never refuses a net; a prediction that never crosses a threshold, a failed lookup or an
+       impossible load model is a 100% miss of that row.
+     - ``tests/test_bench.py``: a missed crossing is a full miss; the faults check of ``signoff run``.
+   * - 10
+     - The plan's example net hung its leak on a node that no segment reached.
+     - medium
+     - The example has the stub segment E to D.
+     - ``tests/cases/example_net.toml``, read in ``tests/test_study.py``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Where it stands
+     - Rule or fix
+   * - 1
+     - The Liberty would carry only the driver-model arcs, so the latch's D to Q arc and the flop's reset arcs
+       would be missing and OpenSTA optimistic by the D arrival.
+     - not built yet: no Liberty is written
+     - The Liberty's arc list is wider than the driver-model arcs. It carries dlxtp_1 D to Q and dfrbp_1 RESET_B
+       to Q and Q_N, and the pending row of the Liberty names them until they are characterised.
+   * - 2
+     - The OpenSTA path from our SDF is bounded at 10% but no bench times it, so a rise and fall swap in the SDF
+       writer would pass.
+     - not built yet: no SDF is written
+     - When the SDF is written, the nets bench times it in OpenSTA for both edges and its path error enters
+       ``nets.path_error_pct`` and ``nets.leaky_path_error_pct``; any read warning fails the bench.
+   * - 3
+     - The CI budget had no row for the constraint runs, and its fallback ran a subset of the nets at the slow
+       and fast corners.
+     - not built yet: only the typical corner is built
+     - Every sample net runs at every signed-off corner. A corner stays pending until its full run fits in the
+       CI budget, and the constraint runs get a budget row before they are built.
+   * - 4
+     - The transistor reference replaced each load cell by its capacitance from the kit's Liberty, so an error in
+       the load capacitance could never show, and the number did not come from our runs.
+     - fixed
+     - Each load cell is extracted, its pin capacitance is measured by our own ngspice runs (charge over swing)
+       and used in the predictions, and the transistor reference instantiates the extracted load cells
+       themselves.

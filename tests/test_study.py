@@ -1,0 +1,117 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wurc import admittance, response, study, tree
+
+CASES = Path(__file__).parent / "cases"
+SAMPLE = CASES / "nets"
+
+
+def test_accept_refuses_just_under_85_percent():
+    with pytest.raises(study.NetRefused, match="C settles"):
+        study.accept("net", {"B": 1.7, "C": 0.849 * 1.8}, 1.8)
+
+
+def test_accept_takes_just_over_85_percent():
+    study.accept("net", {"B": 1.7, "C": 0.851 * 1.8}, 1.8)
+
+
+def test_accept_names_the_lowest_node_in_either_order():
+    with pytest.raises(study.NetRefused, match="B settles"):
+        study.accept("net", {"B": 1.0, "C": 1.2}, 1.8)
+    with pytest.raises(study.NetRefused, match="C settles"):
+        study.accept("net", {"B": 1.2, "C": 1.0}, 1.8)
+
+
+def example():
+    net = tree.read_net(CASES / "example_net.toml")
+    return net, tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {0: (1 / 30e3, 0.5e-15)})
+
+
+def test_example_net_of_the_plan_is_read():
+    net, built = example()
+    assert set(built.nodes) == {"B", "E", "D", "C"}
+    assert net.leaks[0].node == "D"
+
+
+def element_total(lines, prefix):
+    return sum(float(line.split()[3]) for line in lines if line.startswith(prefix))
+
+
+def test_ladder_keeps_total_r_and_c():
+    _, built = example()
+    out = study.ladder(built, 7)
+    assert element_total(out.lines, "r") == pytest.approx(built.r.sum())
+    assert element_total(out.lines, "c") == pytest.approx(built.c.sum())
+    assert sum(line.startswith("r") for line in out.lines) == 7 * 3
+
+
+def test_ladder_leaves_out_zero_elements():
+    net = tree.read_net(SAMPLE / "wired_plain_l0.toml")
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
+    out = study.ladder(built, 4)
+    node_c = out.spice_node[built.nodes.index("C")]
+    node_e = out.spice_node[built.nodes.index("E")]
+    assert node_c == node_e
+    assert not any(float(line.split()[3]) == 0.0 for line in out.lines)
+
+
+def test_discretised_tree_keeps_y0_and_y1():
+    _, built = example()
+    exact = admittance.upstream(built).y_node[0]
+    for count in (1, 5):
+        lumped = admittance.upstream(study.discretise(built, count)).y_node[0]
+        assert lumped[0] == pytest.approx(exact[0], rel=1e-12)
+        # a pi section carries the distributed y1 only to order x, so compare loosely
+        assert lumped[1] == pytest.approx(exact[1], rel=0.02)
+
+
+def test_sections_on_a_tiny_segment_settle_at_once():
+    net = tree.read_net(CASES / "ladder" / "tiny_segment.toml")
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
+    driver = response.RampDriver(t0=100e-12, tr=80e-12, rd=2e3, rising=True, vdd=1.8)
+    assert study.sections_for(built, driver, 1.8) == 1
+
+
+def test_sections_grow_on_a_long_resistive_segment():
+    net = tree.read_net(SAMPLE / "stub_li1_x10_l4000.toml")
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {0: (1 / 20e3, 0.5e-15)})
+    driver = response.RampDriver(t0=100e-12, tr=80e-12, rd=2e3, rising=True, vdd=1.8)
+    count = study.sections_for(built, driver, 1.8)
+    assert 1 < count <= study.MAX_SECTIONS
+
+
+def test_driver_off_the_list_is_not_read(tmp_path):
+    shutil.copy(SAMPLE / "wired_plain_l0.toml", tmp_path / "a.toml")
+    (tmp_path / "b.toml").write_text((SAMPLE / "wired_plain_l0.toml").read_text().replace(
+        "sky130_fd_sc_hd__dfxtp_2", "sky130_fd_sc_hd__dlxtp_1"))
+    kept = study.sample_nets(["sky130_fd_sc_hd__dfxtp_2"], tmp_path)
+    assert [net.driver_cell for net in kept] == ["sky130_fd_sc_hd__dfxtp_2"]
+    assert study.sample_nets(["sky130_fd_sc_hd__dlxtp_1"], tmp_path)[0].driver_cell == "sky130_fd_sc_hd__dlxtp_1"
+
+
+def test_signed_off_list_is_read_from_the_configuration():
+    assert study.signed_off_cells() == ["sky130_fd_sc_hd__dfxtp_2"]
+
+
+def test_crossing_missing_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(study.MeasureError):
+        study.crossing_after(t, np.zeros_like(t), 0.9, True, 0.0, "run")
+
+
+def test_crossing_before_start_is_not_taken():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.where(t < 0.5e-9, 1.8, 0.0)
+    with pytest.raises(study.MeasureError):
+        study.crossing_after(t, v, 0.9, True, 0.6e-9, "run")
+
+
+def test_unsettled_level_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(study.MeasureError, match="not settled"):
+        study.settled(t, 1.8 * t / 10e-9, 10e-9, 1.8, "run")
+    assert study.settled(t, np.full_like(t, 1.7), 10e-9, 1.8, "run") == pytest.approx(1.7)

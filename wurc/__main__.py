@@ -1,0 +1,5 @@
+import sys
+
+from wurc.cli import main
+
+sys.exit(main())

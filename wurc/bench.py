@@ -1,0 +1,123 @@
+"""The drivers and nets benches that signoff runs, and the error figures they print."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from wurc import drivers, study
+
+KNEE = study.KNEE
+MISS_PCT = 100.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def error_pct(predicted, reference, knee=KNEE):
+    """Predicted minus reference, as a share of the reference or of the knee where that is smaller.
+
+    A prediction that never crossed its threshold (nan) is a miss of the whole figure. A reference that is
+    missing is a failed measurement and stops the bench.
+    """
+    if reference is None or not math.isfinite(reference):
+        raise BenchError(f"reference figure is missing ({reference})")
+    if predicted is None or not math.isfinite(predicted):
+        return MISS_PCT
+    return 100.0 * (predicted - reference) / max(abs(reference), knee)
+
+
+@dataclass(frozen=True)
+class Worst:
+    value: float
+    where: str
+
+
+def worst(errors):
+    """Largest error by magnitude among (where, error_pct) pairs; an empty class is an error."""
+    errors = list(errors)
+    if not errors:
+        raise BenchError("no error to take the worst of")
+    where, value = max(errors, key=lambda pair: abs(pair[1]))
+    return Worst(abs(value), where)
+
+
+# ---------------------------------------------------------------- nets
+
+def net_classes(result):
+    """Every error of the nets bench, by figure name."""
+    leaky = {net.name for net in result.nets if net.leaks}
+    transistor = {(row.net, row.edge): row for row in result.transistor}
+    linear = {(row.net, row.edge): row for row in result.rc_reference}
+    classes = {name: [] for name in FIGURES}
+    for row in result.predictions:
+        ref = transistor.get((row.net, row.edge))
+        if ref is None:
+            raise BenchError(f"{row.net} {row.edge}: no transistor reference")
+        tag = f"{row.net} {row.edge}"
+        delay = (tag, error_pct(row.t_ab, ref.t_ab))
+        paths = [(f"{tag} load {k}", error_pct(row.t_ac[k], ref.t_ac[k])) for k in range(len(ref.t_ac))]
+        wires = [(f"{tag} load {k}", error_pct(row.t_bc[k], ref.t_bc[k])) for k in range(len(ref.t_bc))]
+        if row.order == 3:
+            classes["driver_delay_error_pct"].append(delay)
+            classes["path_error_pct"] += paths
+            classes["wire_delay_error_pct"] += wires
+            if row.net in leaky:
+                classes["leaky_driver_delay_error_pct"].append(delay)
+                classes["leaky_path_error_pct"] += paths
+            rc = linear.get((row.net, row.edge))
+            if rc is None:
+                classes["rc_reference_path_error_pct"].append((f"{tag} (no rc_reference)", MISS_PCT))
+            else:
+                classes["rc_reference_path_error_pct"] += [
+                    (f"{tag} load {k}", error_pct(row.t_ac[k], rc.t_ac[k])) for k in range(len(rc.t_ac))]
+        else:
+            classes[f"order{row.order}_driver_delay_error_pct"].append(delay)
+            classes[f"order{row.order}_path_error_pct"] += paths
+    return classes
+
+
+FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct",
+           "order1_driver_delay_error_pct", "order2_driver_delay_error_pct", "order1_path_error_pct",
+           "order2_path_error_pct", "wire_delay_error_pct", "rc_reference_path_error_pct"]
+
+
+def print_worst(classes, out=sys.stdout, log=sys.stderr):
+    for name in classes:
+        found = worst(classes[name])
+        print(f"{name} = {found.value:.4f}", file=out)
+        print(f"{name}: {found.value:.4f} at {found.where}", file=log)
+
+
+def models_path(setting):
+    return setting.root / "drivers" / f"{setting.corner.name}.toml"
+
+
+def bench_nets():
+    setting = study.Setting.from_signoff()
+    cells = study.signed_off_cells()
+    nets = study.sample_nets(cells)
+    models = drivers.read_models(models_path(setting))
+    result = study.run_study(setting, models, nets)
+    for row in result.predictions:
+        if row.miss:
+            print(f"miss: {row.net} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
+    study.write_tables(result, Path(os.environ.get("SIGNOFF_DIR", setting.root / "bench")))
+    print_worst(net_classes(result))
+
+
+# ---------------------------------------------------------------- drivers
+
+def bench_drivers():
+    setting = study.Setting.from_signoff()
+    models = drivers.read_models(models_path(setting))
+    delays, slews, playback = [], [], []
+    for cell in study.signed_off_cells():
+        for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root):
+            delays.append((point.where, point.delay_error_pct))
+            slews.append((point.where, point.slew_error_pct))
+        for point in drivers.playback_errors(models, cell, setting.corner, setting.root):
+            playback.append((point.where, point.error_pct))
+    print_worst({"delay_error_pct": delays, "slew_error_pct": slews, "playback_error_pct": playback})

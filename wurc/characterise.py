@@ -1,0 +1,294 @@
+"""Leak admittance and input pin capacitance, measured by our own ngspice runs."""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+
+from wurc import kit, spice
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# 1 MHz lies three decades or more below the pole G / (2 pi C) of the poly leaks we use (8 GHz for
+# res_high_po w=0.35 l=32), so Re(Y) and Im(Y) / omega are the low-frequency terms y0 and y1, and omega C
+# is still 1e-4 of G or more, far above the solver's round-off. The run also takes ten times the
+# frequency, and the two must agree.
+LEAK_FREQUENCY = 1e6
+DECADE_TOLERANCE = 0.01
+
+# pin ramp of 100 ps from 20% to 80%
+EDGE = 100e-12 / 0.6
+RISE_START = 0.1e-9
+WINDOW = 2e-9
+MAX_STEP = 2e-12
+SETTLE_TOLERANCE = 1e-3
+SWING_TOLERANCE = 1e-3
+
+
+class MeasureError(RuntimeError):
+    """A run that finished but gave no usable figure; the message names its folder."""
+
+
+def _folder(root: Path, batch: str, job: str) -> str:
+    found = sorted(Path(root, "runs", batch).glob(f"*/{job}"))
+    return str(found[0]) if found else str(Path(root, "runs", batch, job))
+
+
+def _number(value: float) -> str:
+    return f"{value:.12g}".replace("+", "")
+
+
+# leak admittance
+
+def leak_deck(device: str) -> str:
+    """The AC template for a kit resistor, its first terminal at the node and the others grounded."""
+    ports = _device_ports(device)
+    text = (DECKS / "leak_ac.sp").read_text()
+    return text.replace("@DEVICE@", device).replace("@GROUNDS@", " ".join(["0"] * (len(ports) - 1)))
+
+
+@lru_cache(maxsize=None)
+def _device_ports(device: str) -> tuple[str, ...]:
+    models = kit.kit_file("libs.tech", "combined", "continuous", "models_resistors.spice")
+    pattern = rf"^\.subckt\s+{re.escape(device)}\s+(.*)$"
+    match = re.search(pattern, models.read_text(), re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise kit.KitError(f"{device}: no such device in {models.name}")
+    return tuple(word for word in match.group(1).split() if "=" not in word)
+
+
+def leak_params(leak, level: float) -> dict[str, float]:
+    if leak.kind == "inactive_driver":
+        raise MeasureError(f"inactive-driver leak ({leak.cell}): not built yet, only poly leaks are measured")
+    if leak.kind != "poly":
+        raise MeasureError(f"leak kind {leak.kind!r}: unknown")
+    return {"level": float(level), "leak_w": float(leak.w_um), "leak_l": float(leak.l_um)}
+
+
+def admittance(template: str, jobs, *, includes, root=Path("build"), batch: str) -> dict[str, np.ndarray]:
+    """Y seen by the source vbias at LEAK_FREQUENCY and ten times it, as rows (frequency, G, C) a job."""
+    analysis = f"ac dec 1 {_number(LEAK_FREQUENCY)} {_number(10 * LEAK_FREQUENCY)}"
+    results = spice.run(template, jobs, includes=includes, analysis=analysis, vectors=["i(vbias)"],
+                        batch=batch, root=root)
+
+    # source current is -Y for the 1 V AC drive
+    tables = {}
+    for job in jobs:
+        data = np.asarray(results[job.name], dtype=float)
+        if data.ndim != 2 or data.shape != (2, 3) or not np.all(np.isfinite(data)):
+            raise MeasureError(f"{_folder(root, batch, job.name)}: expected two frequencies of i(vbias), "
+                               f"got shape {data.shape}")
+        frequency = data[:, 0]
+        tables[job.name] = np.column_stack([frequency, -data[:, 1], -data[:, 2] / (2 * np.pi * frequency)])
+    return tables
+
+
+def low_frequency_gc(rows: np.ndarray, where: str) -> tuple[float, float]:
+    """G and C at the first frequency, refused if the second moves either by more than DECADE_TOLERANCE."""
+    (_, g_low, c_low), (_, g_high, c_high) = rows
+    if g_low < 0 or c_low < 0:
+        raise MeasureError(f"{where}: negative G {g_low:.6g} S or C {c_low:.6g} F")
+    for label, low, high in (("G", g_low, g_high), ("C", c_low, c_high)):
+        if abs(high - low) > DECADE_TOLERANCE * abs(low):
+            raise MeasureError(f"{where}: {label} moves from {low:.6g} to {high:.6g} over a decade "
+                               f"of frequency, so it is no low-frequency value")
+    return float(g_low), float(c_low)
+
+
+def _leak_job(leak, level) -> spice.Job:
+    params = leak_params(leak, level)
+    name = f"w{_number(params['leak_w'])}_l{_number(params['leak_l'])}_v{_number(params['level'])}"
+    return spice.Job(name, params)
+
+
+def leak_admittance(requests, corner, includes, root=Path("build")) -> list[tuple[np.ndarray, str]]:
+    """Admittance rows of each (leak, level) request and the run folder they came from, one batch a device."""
+    name = kit.corner(corner).name
+    jobs = [_leak_job(leak, level) for leak, level in requests]
+    by_device: dict[str, dict[str, spice.Job]] = {}
+    for (leak, _), job in zip(requests, jobs):
+        by_device.setdefault(leak.device, {})[job.name] = job
+
+    tables = {}
+    for device, device_jobs in by_device.items():
+        batch = f"leak_{name}_{device}"
+        found = admittance(leak_deck(device), list(device_jobs.values()), includes=includes, root=root,
+                           batch=batch)
+        for job_name, rows in found.items():
+            tables[device, job_name] = (rows, _folder(root, batch, job_name))
+    return [tables[leak.device, job.name] for (leak, _), job in zip(requests, jobs)]
+
+
+def leak_gcs(requests, corner, includes, root=Path("build")) -> list[tuple[float, float]]:
+    """(G, C) of each (leak, level) request, in request order."""
+    return [low_frequency_gc(rows, where) for rows, where in leak_admittance(requests, corner, includes, root)]
+
+
+def leak_gc(leak, level, corner, includes, root=Path("build")) -> tuple[float, float]:
+    """The leak as the method sees it: conductance and capacitance at its node at the DC level."""
+    return leak_gcs([(leak, level)], corner, includes, root)[0]
+
+
+# pin capacitance
+
+@dataclass(frozen=True)
+class CellPins:
+    name: str
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    power: tuple[str, ...]
+    ground: tuple[str, ...]
+
+
+POWER_PORTS = ("VPWR", "VPB")
+
+
+def kit_pins(cell: str) -> CellPins:
+    """Port order of the kit's SPICE subckt, with the inputs from the kit's Verilog."""
+    ports = tuple(kit.cell_ports(cell))
+    inputs = kit.cell_inputs(cell)
+    return CellPins(
+        name=cell,
+        ports=ports,
+        inputs=tuple(port for port in ports if port in inputs),
+        power=tuple(port for port in ports if port in POWER_PORTS),
+        ground=tuple(port for port in ports if port in kit.SUPPLY_PORTS and port not in POWER_PORTS),
+    )
+
+
+def _node(port: str) -> str:
+    return port.lower()
+
+
+def pin_deck(pins: CellPins) -> str:
+    """The transient template for one cell, one PWL source on every input."""
+    sources = []
+    for port in pins.inputs:
+        node = _node(port)
+        low = f"{{vdd*state_{node}}}"
+        high = f"{{vdd*(state_{node}+drive_{node})}}"
+        sources.append(f"vin_{node} {node} 0 pwl(0 {low} {{t_rise}} {low} {{t_rise+t_edge}} {high}\n"
+                       f"+ {{t_fall}} {high} {{t_fall+t_edge}} {low})")
+    nodes = []
+    for port in pins.ports:
+        if port in pins.power:
+            nodes.append("vsupply")
+        elif port in pins.ground:
+            nodes.append("0")
+        else:
+            nodes.append(_node(port))
+    text = (DECKS / "pin_cap.sp").read_text()
+    return (text.replace("@SOURCES@", "\n".join(sources)).replace("@PORTS@", " ".join(nodes))
+            .replace("@CELL@", pins.name))
+
+
+def pin_params(pins: CellPins, pin: str, states=None) -> dict[str, float]:
+    states = dict(states or {})
+    if pin not in pins.inputs:
+        raise MeasureError(f"{pins.name}: {pin!r} is not an input pin (inputs {list(pins.inputs)})")
+    for other, state in states.items():
+        if other not in pins.inputs or other == pin:
+            raise MeasureError(f"{pins.name}: state for {other!r}, which is not another input of {pin}")
+        if state not in (0, 1):
+            raise MeasureError(f"{pins.name}: state of {other} must be 0 or 1, not {state!r}")
+    params = {"t_rise": RISE_START, "t_edge": EDGE, "t_fall": RISE_START + WINDOW}
+    for port in pins.inputs:
+        params[f"state_{_node(port)}"] = float(states.get(port, 0))
+        params[f"drive_{_node(port)}"] = 1.0 if port == pin else 0.0
+    return params
+
+
+def charge_capacitance(time, current, voltage, t_fall: float, vdd: float, where: str) -> tuple[float, float]:
+    """Charge drawn over the rising edge and returned over the falling one, each over the swing."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 4 or not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError(f"{where}: no usable waveform")
+    if not time[0] < t_fall < time[-1]:
+        raise MeasureError(f"{where}: run from {time[0]:.4g} s to {time[-1]:.4g} s misses the falling edge "
+                           f"at {t_fall:.4g} s")
+
+    # source current flows into its + terminal, so the charge into the pin is its negative integral
+    charge = -cumulative_trapezoid(current, time, initial=0.0)
+    t_end = time[-1]
+    window = t_end - t_fall
+
+    def at(t):
+        return float(np.interp(t, time, charge))
+
+    swing = float(np.interp(t_fall, time, voltage) - voltage[0])
+    if abs(swing - vdd) > SWING_TOLERANCE:
+        raise MeasureError(f"{where}: pin swings {swing:.6g} V, not vdd {vdd:.6g} V")
+    if abs(float(voltage[-1] - voltage[0])) > SWING_TOLERANCE:
+        raise MeasureError(f"{where}: pin ends at {voltage[-1]:.6g} V, not at its start {voltage[0]:.6g} V")
+
+    rise = at(t_fall) - at(time[0])
+    fall = at(t_fall) - at(t_end)
+    for label, total, late in (("rise", rise, at(t_fall) - at(t_fall - window / 4)),
+                               ("fall", fall, at(t_end - window / 4) - at(t_end))):
+        if total <= 0:
+            raise MeasureError(f"{where}: {label} charge {total:.6g} C is not positive")
+        if abs(late) > SETTLE_TOLERANCE * total:
+            raise MeasureError(f"{where}: {label} charge still moves by {late / total:.3%} in the last quarter "
+                               f"of its window")
+    return rise / swing, fall / swing
+
+
+def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("build")) -> list[tuple[float, float]]:
+    """(c_rise, c_fall) of each (pin, states) request on one cell, all in one batch."""
+    corner = kit.corner(corner)
+    batch = f"pincap_{corner.name}_{pins.name}"
+    jobs = []
+    for pin, states in requests:
+        params = pin_params(pins, pin, states)
+        held = "".join(f"_{_node(other)}{int(state)}" for other, state in sorted((states or {}).items()))
+        jobs.append(spice.Job(f"{pin}{held}", params))
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{pins.name}: the same pin and states asked twice")
+
+    vectors = []
+    for port in pins.inputs:
+        vectors += [f"i(vin_{_node(port)})", f"v({_node(port)})"]
+    t_end = RISE_START + 2 * WINDOW
+    analysis = f"tran {_number(MAX_STEP / 2)} {_number(t_end)} 0 {_number(MAX_STEP)}"
+    results = spice.run(pin_deck(pins), jobs, includes=includes, analysis=analysis, vectors=vectors,
+                        batch=batch, root=root)
+
+    figures = []
+    for (pin, _), job in zip(requests, jobs):
+        data = np.asarray(results[job.name], dtype=float)
+        where = _folder(root, batch, job.name)
+        if data.ndim != 2 or data.shape[1] != 1 + len(vectors):
+            raise MeasureError(f"{where}: expected {1 + len(vectors)} columns, got shape {data.shape}")
+        column = 1 + 2 * pins.inputs.index(pin)
+        figures.append(charge_capacitance(data[:, 0], data[:, column], data[:, column + 1],
+                                          job.params["t_fall"], corner.vdd, where))
+    return figures
+
+
+def pin_capacitance(cell, pin, corner, includes, root=Path("build"), states=None) -> tuple[float, float]:
+    """Input capacitance of an extracted kit cell's pin as charge over swing, (c_rise, c_fall) in farad."""
+    return pin_capacitances(kit_pins(cell), [(pin, states)], corner, includes, root)[0]
+
+
+def load_capacitances(loads, corner, includes, root=Path("build")) -> dict[tuple[str, str], float]:
+    """Mean of rise and fall capacitance of every distinct (cell, pin) among the loads, one batch a cell."""
+    by_cell: dict[str, list[str]] = {}
+    for load in loads:
+        cell, pin = (load.cell, load.pin) if hasattr(load, "cell") else tuple(load)
+        if pin not in by_cell.setdefault(cell, []):
+            by_cell[cell].append(pin)
+
+    capacitances = {}
+    for cell, pin_list in by_cell.items():
+        figures = pin_capacitances(kit_pins(cell), [(pin, None) for pin in pin_list], corner, includes, root)
+        for pin, (rise, fall) in zip(pin_list, figures):
+            capacitances[(cell, pin)] = 0.5 * (rise + fall)
+    return capacitances

@@ -1,0 +1,257 @@
+"""The sky130A kit as wurc sees it: corners, routing layers, cells and model headers."""
+
+import functools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_NAME = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+
+SUPPLY_PORTS = frozenset({"VPWR", "VGND", "VPB", "VNB"})
+ROUTING_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
+
+PICO = 1e-12
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+    "ss_n40C_1v60": Corner("ss_n40C_1v60", "ss", 1.6, -40.0),
+    "ff_n40C_1v95": Corner("ff_n40C_1v95", "ff", 1.95, -40.0),
+}
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    r_per_sq: float
+    c_area: float
+    c_edge: float
+    min_width_um: float
+
+
+def kit_root() -> Path:
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    root = Path(pdk_root) / KIT_NAME
+    if not root.is_dir():
+        raise KitError(f"{root}: no such kit folder")
+    return root
+
+
+def kit_file(*parts) -> Path:
+    path = kit_root().joinpath(*parts)
+    if not path.is_file():
+        raise KitError(f"{path}: missing from the kit")
+    return path
+
+
+def library_file(*parts) -> Path:
+    return kit_file("libs.ref", LIBRARY, *parts)
+
+
+def corner(name) -> Corner:
+    return _corner_of(name)
+
+
+def _corner_of(value) -> Corner:
+    if isinstance(value, Corner):
+        return value
+    if value not in CORNERS:
+        raise KitError(f"unknown corner {value!r}, known: {', '.join(CORNERS)}")
+    return CORNERS[value]
+
+
+# routing layers
+
+def layers() -> dict[str, Layer]:
+    return _layers_in(library_file("techlef", f"{LIBRARY}__nom.tlef"))
+
+
+@functools.cache
+def _layers_in(path: Path) -> dict[str, Layer]:
+    text = re.sub(r"#[^\n]*", "", path.read_text())
+    _check_lef_units(path, text)
+    found = {}
+    for name, body in re.findall(r"^\s*LAYER\s+(\S+)\s*\n(.*?)^\s*END\s+\1\b", text, re.M | re.S):
+        if name in ROUTING_LAYERS:
+            found[name] = _layer_from(path, name, body)
+    missing = [name for name in ROUTING_LAYERS if name not in found]
+    if missing:
+        raise KitError(f"{path}: no routing layer {', '.join(missing)}")
+    return found
+
+
+def _check_lef_units(path, text):
+    if not re.search(r"CAPACITANCE\s+PICOFARADS\s+1\s*;", text):
+        raise KitError(f"{path}: capacitance unit is not 1 pF")
+    if not re.search(r"RESISTANCE\s+OHMS\s+1\s*;", text):
+        raise KitError(f"{path}: resistance unit is not 1 ohm")
+
+
+def _layer_from(path, name, body) -> Layer:
+    statements = {}
+    for statement in body.split(";"):
+        words = statement.split()
+        if words:
+            statements.setdefault(tuple(words[:-1]), words[-1])
+    try:
+        return Layer(
+            name=name,
+            r_per_sq=float(statements[("RESISTANCE", "RPERSQ")]),
+            c_area=float(statements[("CAPACITANCE", "CPERSQDIST")]) * PICO,
+            c_edge=float(statements[("EDGECAPACITANCE",)]) * PICO,
+            min_width_um=float(statements[("WIDTH",)]),
+        )
+    except KeyError as missing:
+        raise KitError(f"{path}: layer {name} has no {' '.join(missing.args[0])}") from None
+
+
+def wire_rc(layer, length_um, width_um=None) -> tuple[float, float]:
+    known = layers()
+    if layer not in known:
+        raise KitError(f"unknown layer {layer!r}, known: {', '.join(known)}")
+    spec = known[layer]
+    width = spec.min_width_um if width_um is None else width_um
+    if width <= 0:
+        raise KitError(f"layer {layer}: width {width} um is not positive")
+    r = spec.r_per_sq * length_um / width
+    c = spec.c_area * length_um * width + 2 * spec.c_edge * length_um
+    return r, c
+
+
+# cells
+
+def cell_names() -> set[str]:
+    return set(_subckt_ports(library_file("spice", f"{LIBRARY}.spice")))
+
+
+def cell_ports(cell) -> list[str]:
+    ports = _subckt_ports(library_file("spice", f"{LIBRARY}.spice"))
+    if cell not in ports:
+        raise KitError(f"unknown cell {cell!r} in {KIT_NAME} {LIBRARY}")
+    return list(ports[cell])
+
+
+def cell_directions(cell) -> dict[str, str]:
+    """Signal ports of a cell with their Verilog direction (input, output, inout)."""
+    directions = _verilog_directions(library_file("verilog", f"{LIBRARY}__blackbox.v"))
+    if cell not in directions:
+        raise KitError(f"unknown cell {cell!r} in {KIT_NAME} {LIBRARY}")
+    return dict(directions[cell])
+
+
+def cell_inputs(cell) -> set[str]:
+    return {port for port, way in cell_directions(cell).items() if way == "input"}
+
+
+@functools.cache
+def _subckt_ports(path: Path) -> dict[str, tuple[str, ...]]:
+    text = re.sub(r"\n\+", " ", path.read_text())
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = tuple(word for word in words[2:] if "=" not in word)
+    return ports
+
+
+@functools.cache
+def _verilog_directions(path: Path) -> dict[str, dict[str, str]]:
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    modules = {}
+    for name, body in re.findall(r"\bmodule\s+(\w+)\s*\((.*?)\bendmodule\b", text, re.S):
+        declared = re.findall(r"\b(input|output|inout)\s+(?:\[[^\]]*\]\s*)?([\w\s,]+?)\s*;", body)
+        modules[name] = {port.strip(): way for way, ports in declared for port in ports.split(",")}
+    return modules
+
+
+# resistor devices
+
+def device_names() -> set[str]:
+    path = kit_file("libs.tech", "combined", "continuous", "models_resistors.spice")
+    return set(_subckt_ports(path))
+
+
+# kit Liberty, read only to size fit grids
+
+def liberty_max_capacitance(cell, pin, corner) -> float:
+    spec = _corner_of(corner)
+    path = library_file("lib", f"{LIBRARY}__{spec.name}.lib")
+    text = _liberty_text(path)
+    cell_body = _group_body(text, "cell", cell, path)
+    pin_body = _group_body(cell_body, "pin", pin, path)
+    found = re.search(r"\bmax_capacitance\s*:\s*([0-9.eE+-]+)\s*;", pin_body)
+    if not found:
+        raise KitError(f"{path}: {cell}/{pin} has no max_capacitance")
+    return float(found.group(1)) * _liberty_load_unit(path, text)
+
+
+@functools.cache
+def _liberty_text(path: Path) -> str:
+    return path.read_text()
+
+
+def _liberty_load_unit(path, text) -> float:
+    found = re.search(r'capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    scale = {"ff": 1e-15, "pf": 1e-12}
+    if not found or found.group(2).lower() not in scale:
+        raise KitError(f"{path}: no capacitive_load_unit in ff or pf")
+    return float(found.group(1)) * scale[found.group(2).lower()]
+
+
+def _group_body(text, kind, name, path) -> str:
+    head = re.search(rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if not head:
+        raise KitError(f"{path}: no {kind} {name}")
+    depth = 1
+    for position in range(head.end(), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[head.end():position]
+    raise KitError(f"{path}: {kind} {name} is not closed")
+
+
+# model headers
+
+HEADER_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+CONTINUOUS_MODELS = ("models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                     "models_capacitors")
+
+
+def header_files(corner) -> list[Path]:
+    process = _corner_of(corner).process
+    parts = [
+        ("continuous", f"parameters_fet_{process}.spice"),
+        ("continuous", "parameters_res_nom.spice"),
+        ("continuous", "parameters_cap_nom.spice"),
+        *(("continuous", f"{model}.spice") for model in CONTINUOUS_MODELS),
+        ("corners", f"{process}.spice"),
+        ("corners", process, "specialized_cells.spice"),
+        ("rescap", "res_typical__cap_typical.spice"),
+        ("rescap", "res_typical__cap_typical__lin.spice"),
+    ]
+    return [kit_file("libs.tech", "combined", *part) for part in parts]
+
+
+def header_text(corner) -> str:
+    spec = _corner_of(corner)
+    lines = [f"* {spec.name}"]
+    lines += [f".param {param}" for param in HEADER_PARAMS]
+    lines += [f".include {path}" for path in header_files(spec)]
+    lines += [".option seed=1", f".temp {spec.temp:g}", f".param vdd={spec.vdd:g}"]
+    return "\n".join(lines) + "\n"
