@@ -14,7 +14,7 @@ from wurc.admittance import across_segment, add_conductance, in_parallel, upstre
 from wurc.tree import tree_from_arrays
 
 TREE_SEEDS = range(20)
-ORDER = 4
+TERMS = 4
 
 
 # random leaky trees
@@ -27,9 +27,9 @@ def sometimes(rng, share, low, high):
     return log_uniform(rng, low, high) if rng.uniform() < share else 0.0
 
 
-def random_leaky_tree(seed, segments=None):
+def random_leaky_tree(seed):
     rng = np.random.default_rng(seed)
-    count = int(rng.integers(3, 13)) if segments is None else segments
+    count = int(rng.integers(3, 13))
     parent = [-1] + [int(rng.integers(0, node)) for node in range(1, count + 1)]
     r = [0.0] + [sometimes(rng, 0.85, 10.0, 5e4) for _ in range(count)]
     c = [0.0] + [sometimes(rng, 0.85, 1e-15, 5e-13) for _ in range(count)]
@@ -45,14 +45,14 @@ def random_leaky_tree(seed, segments=None):
 
 # exact truncated series in s, held as Fractions
 
-def series_in_z(function, terms=ORDER):
+def series_in_z(function, terms=TERMS):
     """Coefficients of function(w) in powers of z = w^2, for an even function."""
     w = sp.Symbol("w")
     expansion = sp.series(function(w), w, 0, 2 * terms).removeO()
     return [Fraction(str(expansion.coeff(w, 2 * k))) for k in range(terms)]
 
 
-TANH_OVER = series_in_z(lambda w: sp.tanh(w) / w, ORDER + 1)
+TANH_OVER = series_in_z(lambda w: sp.tanh(w) / w, TERMS + 1)
 SINH_OVER = series_in_z(lambda w: sp.sinh(w) / w)
 COSH = series_in_z(sp.cosh)
 
@@ -86,7 +86,7 @@ def exact_segment(y_down, r, c):
     return times(plus(y_down, s_c_t), reciprocal(denominator))
 
 
-def exact_moments(tree, terms=ORDER):
+def exact_moments(tree, terms=TERMS):
     """Exact y_node and y_above of every node, children before parents."""
     size = len(tree.nodes)
     y_node = [[Fraction(tree.g_node[n]), Fraction(tree.c_node[n])] + [Fraction(0)] * (terms - 2)

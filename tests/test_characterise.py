@@ -5,6 +5,7 @@ import pytest
 
 from wurc import characterise, kit, spice
 from wurc.characterise import CellPins, MeasureError
+from wurc.extract import extract
 from wurc.tree import Leak, Load
 
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
@@ -36,8 +37,6 @@ def header(root):
 
 @pytest.fixture(scope="module")
 def flop(root):
-    from wurc.extract import extract
-
     return extract([FLOP], out_dir=root / "extracted")[FLOP]
 
 
@@ -121,14 +120,12 @@ def test_flop_d_capacitance(header, flop, root):
 
 
 def test_linear_pin_gives_its_own_capacitance(header, root):
-    requests = [("A", None), ("B", {"A": 1})]
-    (a_rise, a_fall), (b_rise, b_fall) = characterise.pin_capacitances(
-        DUMMY, requests, CORNER, [header, CASES / "dummy_cell.spice"], root)
+    requests = [("A", None), ("B", {"A": 1}), ("B", None)]
+    figures = characterise.pin_capacitances(DUMMY, requests, CORNER, [header, CASES / "dummy_cell.spice"], root)
 
-    assert a_rise == near(2.2e-15, 5e-3)
-    assert a_fall == near(2.2e-15, 5e-3)
-    assert b_rise == near(3.7e-15, 5e-3)
-    assert b_fall == near(3.7e-15, 5e-3)
+    for (rise, fall), expected in zip(figures, (2.2e-15, 3.7e-15, 1.2e-15)):
+        assert rise == near(expected, 5e-3)
+        assert fall == near(expected, 5e-3)
 
 
 def test_load_capacitances_measure_each_pin_once(header, flop, root, monkeypatch):
@@ -207,8 +204,14 @@ def test_charge_over_swing_of_a_linear_capacitor():
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_settle_check_passes_just_inside(edge):
-    creep = {f"{edge}_creep": _creep(0.9e-3)}
-    characterise.charge_capacitance(*_waveform(**creep), T_FALL, VDD, "case")
+    creep = _creep(0.9e-3)
+    figures = characterise.charge_capacitance(*_waveform(**{f"{edge}_creep": creep}), T_FALL, VDD, "case")
+
+    # the creeping edge carries the extra charge, the other edge the capacitor's alone
+    extra = creep * (characterise.WINDOW - characterise.EDGE) / VDD
+    expected = (2e-15 + extra, 2e-15) if edge == "rise" else (2e-15, 2e-15 + extra)
+    assert figures[0] == near(expected[0], 1e-6)
+    assert figures[1] == near(expected[1], 1e-6)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

@@ -5,6 +5,7 @@ import sympy as sp
 
 from test_admittance import (TREE_SEEDS, assert_close, chain_tree, exact_inverse_transfer, exact_moments,
                              random_leaky_tree)
+from wurc import elmore
 from wurc.admittance import upstream
 from wurc.elmore import downstream, transfer_across_segment
 from wurc.tree import tree_from_arrays
@@ -50,3 +51,16 @@ def test_chain_of_100000_nodes_equals_one_segment():
     ab = downstream(tree, upstream(tree))
     one = transfer_across_segment(1.0, 0.0, 5e-5, 0.0, 2e4, 4e-13)
     assert ab[-1] == pytest.approx(one, rel=1e-9, abs=0)
+
+
+def test_wide_tree_is_swept_once_a_level(monkeypatch):
+    count = 100_000
+    parent = [-1] + [(node - 1) // 2 for node in range(1, count)]
+    tree = tree_from_arrays([f"N{node}" for node in range(count)], parent, [10.0] * count, [1e-16] * count,
+                            [1e-9] * count, [0.0] * count, [])
+    moments = upstream(tree)
+    calls = []
+    real = elmore.transfer_across_segment
+    monkeypatch.setattr(elmore, "transfer_across_segment", lambda *args: calls.append(1) or real(*args))
+    downstream(tree, moments)
+    assert len(calls) == len(tree.levels) - 1 == 16

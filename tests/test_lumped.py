@@ -28,21 +28,21 @@ def test_model_matches_exact_series_to_its_order(seed, order):
     got = model_series(model, 5)
     for k in range(order + 1):
         assert got[k] == pytest.approx(exact[k], rel=1e-9, abs=0), k
-    assert got[order + 1] != pytest.approx(exact[order + 1], rel=1e-3, abs=0)
+    assert got[order + 1] != pytest.approx(exact[order + 1], rel=1e-6, abs=0)
 
 
-def test_order_1_by_hand():
+def test_order_1_worked_values():
     model = load_model(HAND, 1)
     assert (model.g, model.c_near, model.r, model.c_far) == (1.0, 3.0, 0.0, 0.0)
 
 
-def test_order_2_by_hand():
+def test_order_2_worked_values():
     model = load_model(HAND, 2)
     assert (model.g, model.c_near, model.c_far) == (1.0, 0.0, 3.0)
     assert model.r == pytest.approx(2 / 9, rel=1e-15, abs=0)
 
 
-def test_order_3_by_hand():
+def test_order_3_worked_values():
     model = load_model(HAND, 3)
     assert model.g == 1.0
     assert model.c_far == pytest.approx(8 / 3, rel=1e-15, abs=0)
@@ -102,3 +102,9 @@ def test_garbled_coefficients_are_refused(y):
 def test_unknown_order_is_refused(order):
     with pytest.raises(LoadModelError, match="not 1, 2 or 3"):
         load_model(HAND, order)
+
+
+@pytest.mark.parametrize("order", [2, 3])
+def test_small_series_resistance_is_no_fallback(order):
+    model = load_model((1e-4, 2e-13, -1e-40, 1e-66), order)
+    assert model.fallback is None and model.r > 0

@@ -44,8 +44,8 @@ def element_total(lines, prefix):
 def test_ladder_keeps_total_r_and_c():
     _, built = example()
     out = study.ladder(built, 7)
-    assert element_total(out.lines, "r") == pytest.approx(built.r.sum())
-    assert element_total(out.lines, "c") == pytest.approx(built.c.sum())
+    assert element_total(out.lines, "r") == pytest.approx(built.r.sum(), rel=1e-6, abs=0)
+    assert element_total(out.lines, "c") == pytest.approx(built.c.sum(), rel=1e-6, abs=0)
     assert sum(line.startswith("r") for line in out.lines) == 7 * 3
 
 
@@ -64,9 +64,9 @@ def test_discretised_tree_keeps_y0_and_y1():
     exact = admittance.upstream(built).y_node[0]
     for count in (1, 5):
         lumped = admittance.upstream(study.discretise(built, count)).y_node[0]
-        assert lumped[0] == pytest.approx(exact[0], rel=1e-12)
+        assert lumped[0] == pytest.approx(exact[0], rel=1e-12, abs=0)
         # a pi section carries the distributed y1 only to order x, so compare loosely
-        assert lumped[1] == pytest.approx(exact[1], rel=0.02)
+        assert lumped[1] == pytest.approx(exact[1], rel=0.02, abs=0)
 
 
 def test_sections_on_a_tiny_segment_settle_at_once():
@@ -115,3 +115,34 @@ def test_unsettled_level_fails():
     with pytest.raises(study.MeasureError, match="not settled"):
         study.settled(t, 1.8 * t / 10e-9, 10e-9, 1.8, "run")
     assert study.settled(t, np.full_like(t, 1.7), 10e-9, 1.8, "run") == pytest.approx(1.7)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return study.Setting.for_study("tt_025C_1v80", study.signed_off_cells())
+
+
+def test_net_just_under_85_percent_is_refused_and_one_just_over_taken(typical):
+    under = tree.read_net(CASES / "levels" / "wired_poly_just_under_85.toml")
+    over = tree.read_net(CASES / "levels" / "wired_poly_just_over_85.toml")
+    levels = study.dc_levels([under, over], typical)
+    vdd = typical.corner.vdd
+    assert 0.845 * vdd < levels[under.name]["C"] < 0.85 * vdd
+    assert 0.85 * vdd < levels[over.name]["C"] < 0.855 * vdd
+    with pytest.raises(study.NetRefused, match="wired_poly_just_under_85: C settles"):
+        study.accept(under.name, {"B": levels[under.name]["B"], "C": levels[under.name]["C"]}, vdd)
+    study.accept(over.name, {"B": levels[over.name]["B"], "C": levels[over.name]["C"]}, vdd)
+
+
+def test_operating_point_level_matches_the_settled_transient(typical):
+    # the level comes from an operating point; the transistor reference's transient must settle there
+    net = tree.read_net(SAMPLE / "wired_poly_l0.toml")
+    level = study.dc_levels([net], typical)[net.name]["B"]
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 0.0}, {0: (0.0, 0.0)})
+    template, elements = study.transistor_template(net, built, 1)
+    data = study.spice.run(template, [study.spice.Job("net", {"ramp": net.input_slew / 0.6, "period": study.PERIOD})],
+                           includes=typical.with_cells(["sky130_fd_sc_hd__dfxtp_1"]),
+                           analysis=study.TRAN.format(stop=f"{study.FALL_EDGE:.6e}"), vectors=["v(b)"],
+                           batch="test_level_transient", root=typical.root, workers=1)["net"]
+    settled = study.settled(data[:, 0], data[:, 1], study.FALL_EDGE, typical.corner.vdd, "test")
+    assert abs(settled - level) < 1e-3

@@ -1,9 +1,5 @@
-"""Upstream sweep for the admittance coefficients y0..y3 of a leaky RC tree.
-
-The rules are those of "Efficient On-Chip Delay Estimation for Leaky Models of Multiple-Source Nets",
-Section 2.2. Each rule takes the coefficients as separate values, so one function serves numpy columns,
-plain floats on a chain and sympy symbols in the tests.
-"""
+"""Admittance coefficients y0..y3 of a leaky RC tree, by the rules of "Efficient On-Chip Delay Estimation
+for Leaky Models of Multiple-Source Nets", Section 2.2."""
 
 from dataclasses import dataclass
 
@@ -26,6 +22,8 @@ class Moments:
         return self.y_node[0]
 
 
+# Each rule works on plain values, so the same function takes numpy columns, floats and sympy symbols.
+
 def add_conductance(y, g):
     y0, y1, y2, y3 = y
     return y0 + g, y1, y2, y3  # (8)
@@ -35,19 +33,21 @@ def across_segment(y, r, c):
     # (9), x taken below the segment; constants stay integer ratios for exact symbolic use
     y0, y1, y2, y3 = y
     x = r * y0
+    x2 = x * x
     k = 1 / (1 + x)
     k2 = k * k
+    k4 = k2 * k2
     up0 = k * y0
-    up1 = k2 * (y1 + c * (1 + x + x * x / 3))
+    up1 = k2 * (y1 + c * (1 + x + x2 / 3))
     up2 = k2 * y2 - k2 * k * r * (
-        y1 * y1 + c * y1 * (1 + x / 3) + c * c * (1 + x + 2 * x * x / 5 + x**3 / 15) / 3)
+        y1 * y1 + c * y1 * (1 + x / 3) + c * c * (1 + x + 2 * x2 / 5 + x2 * x / 15) / 3)
     up3 = (k2 * y3
-           - k2 * k2 * r * (2 * y1 * y2 * (1 + x) + c * y2 * (1 + 4 * x / 3 + x * x / 3))
-           + k2 * k2 * r * r * (
-               y1**3
+           - k4 * r * (2 * y1 * y2 * (1 + x) + c * y2 * (1 + 4 * x / 3 + x2 / 3))
+           + k4 * r * r * (
+               y1 * y1 * y1
                + 4 * c * y1 * y1 * (1 + x / 4) / 3
-               + 2 * c * c * y1 * (1 + 3 * x / 5 + x * x / 10) / 3
-               + 2 * c**3 * (1 + 7 * x / 6 + 4 * x * x / 7 + x**3 / 7 + x**4 / 63) / 15))
+               + 2 * c * c * y1 * (1 + 3 * x / 5 + x2 / 10) / 3
+               + 2 * c * c * c * (1 + 7 * x / 6 + 4 * x2 / 7 + x2 * x / 7 + x2 * x2 / 63) / 15))
     return up0, up1, up2, up3
 
 

@@ -84,7 +84,8 @@ FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error
            "order2_path_error_pct", "wire_delay_error_pct", "rc_reference_path_error_pct"]
 
 
-def print_worst(classes, out=sys.stdout, log=sys.stderr):
+def print_worst(classes, out=None, log=None):
+    out, log = out or sys.stdout, log or sys.stderr
     for name in classes:
         found = worst(classes[name])
         print(f"{name} = {found.value:.4f}", file=out)
@@ -95,8 +96,14 @@ def models_path(setting):
     return setting.root / "drivers" / f"{setting.corner.name}.toml"
 
 
+def signoff_setting():
+    """The corner, header and netlist that signoff gives; run folders go under $SIGNOFF_DIR."""
+    os.environ["WURC_RUNS"] = str(Path(os.environ["SIGNOFF_DIR"]) / "runs")
+    return study.Setting.from_signoff()
+
+
 def bench_nets():
-    setting = study.Setting.from_signoff()
+    setting = signoff_setting()
     cells = study.signed_off_cells()
     nets = study.sample_nets(cells)
     models = drivers.read_models(models_path(setting))
@@ -111,7 +118,7 @@ def bench_nets():
 # ---------------------------------------------------------------- drivers
 
 def bench_drivers():
-    setting = study.Setting.from_signoff()
+    setting = signoff_setting()
     models = drivers.read_models(models_path(setting))
     delays, slews, playback = [], [], []
     for cell in study.signed_off_cells():

@@ -1,8 +1,5 @@
-"""Downstream sweep for the Elmore transfer H(s) = 1 / (A + s B) from B to every node.
-
-Equation (13) of "Efficient On-Chip Delay Estimation for Leaky Models of Multiple-Source Nets", Section 3,
-with y0 and y1 below each segment taken from the upstream sweep.
-"""
+"""Elmore transfer H(s) = 1 / (A + s B) from B to every node, equation (13) of "Efficient On-Chip Delay
+Estimation for Leaky Models of Multiple-Source Nets", Section 3."""
 
 import numpy as np
 

@@ -4,6 +4,7 @@ import functools
 import os
 import re
 from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 KIT_NAME = "sky130A"
@@ -11,8 +12,6 @@ LIBRARY = "sky130_fd_sc_hd"
 
 SUPPLY_PORTS = frozenset({"VPWR", "VGND", "VPB", "VNB"})
 ROUTING_LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
-
-PICO = 1e-12
 
 
 class KitError(RuntimeError):
@@ -108,17 +107,22 @@ def _layer_from(path, name, body) -> Layer:
     for statement in body.split(";"):
         words = statement.split()
         if words:
-            statements.setdefault(tuple(words[:-1]), words[-1])
-    try:
-        return Layer(
-            name=name,
-            r_per_sq=float(statements[("RESISTANCE", "RPERSQ")]),
-            c_area=float(statements[("CAPACITANCE", "CPERSQDIST")]) * PICO,
-            c_edge=float(statements[("EDGECAPACITANCE",)]) * PICO,
-            min_width_um=float(statements[("WIDTH",)]),
-        )
-    except KeyError as missing:
-        raise KitError(f"{path}: layer {name} has no {' '.join(missing.args[0])}") from None
+            statements.setdefault(" ".join(words[:-1]), words[-1])
+
+    def value(key, scale=0):
+        if key not in statements:
+            raise KitError(f"{path}: layer {name} has no {key}")
+        try:
+            number = float(Decimal(statements[key]).scaleb(scale))
+        except InvalidOperation:
+            raise KitError(f"{path}: layer {name}: {key} {statements[key]} is not a number") from None
+        if not number > 0:
+            raise KitError(f"{path}: layer {name}: {key} {statements[key]} is not positive")
+        return number
+
+    # capacitance is in pF, so scaled by 1e-12 in decimal to round once
+    return Layer(name, value("RESISTANCE RPERSQ"), value("CAPACITANCE CPERSQDIST", -12),
+                 value("EDGECAPACITANCE", -12), value("WIDTH"))
 
 
 def wire_rc(layer, length_um, width_um=None) -> tuple[float, float]:

@@ -1,8 +1,5 @@
 """Lumped load models at B, equations (2) to (4) of "Efficient On-Chip Delay Estimation for Leaky Models
-of Multiple-Source Nets", Section 2.1.
-
-Every order is the one circuit G parallel c_near parallel (r in series with c_far).
-"""
+of Multiple-Source Nets", Section 2.1."""
 
 import math
 from dataclasses import dataclass
@@ -14,6 +11,7 @@ class LoadModelError(ValueError):
     pass
 
 
+# every order is one circuit, G parallel c_near parallel (r in series with c_far)
 @dataclass(frozen=True)
 class LoadModel:
     order: int
@@ -48,7 +46,7 @@ def load_model(y, order) -> LoadModel:
         raise LoadModelError(f"order {order} is not 1, 2 or 3")
     if len(y) != 4 or not all(math.isfinite(value) for value in y):
         raise LoadModelError(f"need four finite coefficients, got y = {y}")
-    if order > 1 and y[2] == 0 and (order == 2 or y[3] == 0):
+    if order > 1 and y[2] == 0 and y[3] == 0:
         return LoadModel(order, *first_order(y), fallback=ORDER1_FALLBACK)
     _check_divisors(y, order)
     parameters = (first_order, second_order, third_order)[order - 1](y)
@@ -57,10 +55,9 @@ def load_model(y, order) -> LoadModel:
 
 
 def _check_divisors(y, order):
-    divisors = {2: ("y1",), 3: ("y2", "y3")}.get(order, ())
-    for name in divisors:
-        if y[int(name[1])] == 0:
-            raise LoadModelError(f"order {order} needs {name} other than zero, y = {_listed(y)}")
+    for index in {1: (), 2: (1,), 3: (2, 3)}[order]:
+        if y[index] == 0:
+            raise LoadModelError(f"order {order} needs y{index} other than zero, y = {_listed(y)}")
 
 
 def _check_signs(y, order, parameters):

@@ -408,8 +408,13 @@ def _judge(folder: Path, jobs: list[Job], status: int, analysis, vectors) -> dic
     return verdicts
 
 
-def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"), workers=None) -> dict[str, np.ndarray]:
-    """Run every job not in the cache; per job name, the scale column and one column per vector part."""
+def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"), workers=None,
+        runs=None) -> dict[str, np.ndarray]:
+    """Run every job not in the cache; per job name, the scale column and one column per vector part.
+
+    Run folders go under `runs` (default ROOT/runs, or $WURC_RUNS when set, as the benches do to work in
+    $SIGNOFF_DIR); the cache stays in ROOT/cache.
+    """
     jobs = list(jobs)
     _check_jobs(jobs, batch)
     _check_template(template)
@@ -420,7 +425,8 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
     includes = [Path(path).resolve() for path in includes]
     root = Path(root)
     cache = root / "cache"
-    batch_folder = root / "runs" / batch
+    runs = Path(runs or os.environ.get("WURC_RUNS") or root / "runs")
+    batch_folder = runs / batch
     if batch_folder.exists():
         shutil.rmtree(batch_folder)
 

@@ -22,10 +22,12 @@ LADDER_SHARE = 0.001
 ORDERS = (1, 2, 3)
 EDGES = (("rise", True), ("fall", False))
 
-# transistor deck timing, as in decks/net_tran.sp
-RISE_EDGE = 11e-9
-FALL_EDGE = 21e-9
-STOP = 31e-9
+# transistor deck timing, as in decks/net_tran.sp; the slowest sample net settles with a time constant
+# of about 1.2 ns near the rail, so a 20 ns period leaves it flat before each measured edge
+PERIOD = 20e-9
+RISE_EDGE = 1e-9 + PERIOD
+FALL_EDGE = 1e-9 + 2 * PERIOD
+STOP = FALL_EDGE + 10e-9
 SETTLE = 2e-9
 FLAT_SHARE = 0.001
 TRAN = "tran 5p {stop} 0 5p"
@@ -93,10 +95,10 @@ class Ladder:
     spice_node: dict[int, str] = field(default_factory=dict)
 
 
-def ladder(built, sections, prefix="n"):
+def ladder(built, sections, prefix=""):
     """Each segment as `sections` pi sections; zero-valued elements are left out of the ladder."""
     out = Ladder()
-    out.spice_node[0] = "b"
+    out.spice_node[0] = f"{prefix}b"
     for index in range(1, len(built.nodes)):
         parent = out.spice_node[int(built.parent[index])]
         r, c = float(built.r[index]), float(built.c[index])
@@ -104,9 +106,9 @@ def ladder(built, sections, prefix="n"):
             # no series resistance: the node is its parent's, and any C is lumped there
             out.spice_node[index] = parent
             if c > 0.0:
-                out.lines.append(f"c{prefix}{index} {parent} 0 {c:.6e}")
+                out.lines.append(f"c{prefix}n{index} {parent} 0 {c:.6e}")
             continue
-        node = f"{prefix}{index}"
+        node = f"{prefix}n{index}"
         out.spice_node[index] = node
         count = sections if c > 0.0 else 1
         ends = [parent] + [f"{node}_{k}" for k in range(1, count)] + [node]
@@ -118,22 +120,22 @@ def ladder(built, sections, prefix="n"):
     return out
 
 
-def transistor_elements(net, built, sections):
+def transistor_elements(net, built, sections, prefix=""):
     """Ladder plus the net's own lumped capacitors, the extracted load cells and the kit leak devices."""
-    out = ladder(built, sections)
+    out = ladder(built, sections, prefix)
     for k, cap in enumerate(net.capacitors):
-        out.lines.append(f"cx{k} {out.spice_node[node_index(built, cap.node)]} 0 {cap.c:.6e}")
+        out.lines.append(f"c{prefix}x{k} {out.spice_node[node_index(built, cap.node)]} 0 {cap.c:.6e}")
     for k, load in enumerate(net.loads):
-        out.lines.append(load_instance(k, load, out.spice_node[node_index(built, load.node)]))
+        out.lines.append(load_instance(f"{prefix}load{k}", load, out.spice_node[node_index(built, load.node)]))
     for k, leak in enumerate(net.leaks):
         node = out.spice_node[node_index(built, leak.node)]
         if leak.kind != "poly":
             raise NotImplementedError(f"{net.path}: leak[{k}]: the {leak.kind} leak is not built yet")
-        out.lines.append(f"xleak{k} {node} 0 0 {leak.device} w={leak.w_um} l={leak.l_um}")
+        out.lines.append(f"x{prefix}leak{k} {node} 0 0 {leak.device} w={leak.w_um} l={leak.l_um}")
     return out
 
 
-def load_instance(k, load, node):
+def load_instance(name, load, node):
     """A load cell with its pin on the net, its other inputs low and its outputs left open."""
     directions = kit.cell_directions(load.cell)
     wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
@@ -146,8 +148,8 @@ def load_instance(k, load, node):
         elif directions.get(port) == "input":
             ports.append("vgnd")
         else:
-            ports.append(f"load{k}_{port.lower()}")
-    return f"xload{k} {' '.join(ports)} {load.cell}"
+            ports.append(f"{name}_{port.lower()}")
+    return f"x{name} {' '.join(ports)} {load.cell}"
 
 
 def linear_elements(built, sections):
@@ -213,27 +215,29 @@ def accept(name, levels, vdd, share=ACCEPT_SHARE):
 
 
 def dc_levels(nets, setting):
-    """Transistor DC level at B, every load and every leak node with the driver holding Q high."""
+    """Transistor DC level at B, every load and every leak node, from an operating point of each net.
+
+    One net a deck, because an operating point of all nets in one deck took 50 times as long.
+    """
     includes = setting.with_cells(load.cell for net in nets for load in net.loads)
-    plain = {}
-    for net in nets:
-        # levels do not depend on the leak's C or on the pin capacitances
-        plain[net.name] = tree.build_tree(net, pin_caps_zero(net), {k: (0.0, 0.0) for k in range(len(net.leaks))})
 
     def one(net):
-        built = plain[net.name]
-        template, elements = transistor_template(net, built, 1)
-        nodes = ["b"] + [elements.spice_node[node_index(built, load.node)] for load in net.loads] \
-            + [elements.spice_node[node_index(built, leak.node)] for leak in net.leaks]
-        labels = ["B"] + [load.node for load in net.loads] + [leak.node for leak in net.leaks]
-        vectors = [f"v({node})" for node in nodes]
-        job = spice.Job("levels", {"ramp": net.input_slew / 0.6})
-        data = spice.run(template, [job], includes=includes, analysis=TRAN.format(stop=f"{FALL_EDGE:.6e}"),
-                         vectors=vectors, batch=f"levels_{setting.corner.name}_{net.name}",
-                         root=setting.root, workers=1)["levels"]
-        where = f"{setting.root}/runs/levels_{setting.corner.name}_{net.name}"
-        return net.name, {label: settled(data[:, 0], data[:, 1 + k], FALL_EDGE, setting.corner.vdd, where)
-                          for k, label in enumerate(labels)}
+        # levels do not depend on the leak's C or on the pin capacitances
+        built = tree.build_tree(net, pin_caps_zero(net), {k: (0.0, 0.0) for k in range(len(net.leaks))})
+        elements = transistor_elements(net, built, 1)
+        block = [f"xdrv clk d vgnd vgnd vpwr vpwr b {net.driver_cell}", ".nodeset v(b)={vdd}", *elements.lines]
+        template = (DECKS / "net_op.sp").read_text().replace("@NETS@", "\n".join(block))
+        nodes = {"B": "b"}
+        for item in (*net.loads, *net.leaks):
+            nodes[item.node] = elements.spice_node[node_index(built, item.node)]
+        batch = f"levels_{setting.corner.name}_{net.name}"
+        data = spice.run(template, [spice.Job("op", {})], includes=includes, analysis="op",
+                         vectors=[f"v({node})" for node in nodes.values()], batch=batch, root=setting.root,
+                         workers=1)["op"]
+        levels = {label: float(data[0, column]) for column, label in enumerate(nodes, start=1)}
+        if levels["B"] < 0.5 * setting.corner.vdd:
+            raise MeasureError(f"run {batch}: the operating point holds B low ({levels['B']:.4f} V)")
+        return net.name, levels
 
     return dict(parallel(one, nets))
 
@@ -395,10 +399,10 @@ def simulate_transistor(net, built, sections, setting):
     includes = setting.with_cells(load.cell for load in net.loads)
     template, elements = transistor_template(net, built, sections)
     batch = f"transistor_{setting.corner.name}_{net.name}"
-    data = spice.run(template, [spice.Job("net", {"ramp": net.input_slew / 0.6})], includes=includes,
+    data = spice.run(template, [spice.Job("net", {"ramp": net.input_slew / 0.6, "period": PERIOD})], includes=includes,
                      analysis=TRAN.format(stop=f"{STOP:.6e}"), vectors=["v(clk)"] + watched(built, elements),
                      batch=batch, root=setting.root, workers=1)["net"]
-    where = f"{setting.root}/runs/{batch}"
+    where = f"run {batch}"
     t, clk, columns = data[:, 0], data[:, 1], [data[:, k] for k in range(2, data.shape[1])]
     vdd = setting.corner.vdd
     rows = []
@@ -432,7 +436,7 @@ def simulate_rc(net, built, sections, predictions, setting):
         t, columns = result[:, 0], [result[:, k] for k in range(1, result.shape[1])]
         rising = job.name == "rise"
         rows.append(Reference(net.name, "rc_reference", job.name,
-                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, f"{setting.root}/runs/{batch}")))
+                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, f"run {batch}")))
     return rows
 
 

@@ -11,8 +11,10 @@ import numpy as np
 from wurc import kit
 
 ROOT = "B"
-FEMTO = 1e-15
-PICO = 1e-12
+
+# dividing by these exact powers of ten rounds a file's value once, so 3 fF reads as exactly 3e-15
+PER_FEMTO = 1e15
+PER_PICO = 1e12
 
 
 class NetError(ValueError):
@@ -147,7 +149,7 @@ def read_net(path) -> Net:
         name=header.text("name"),
         path=path,
         driver_cell=_kit_cell(driver, "cell"),
-        input_slew=driver.number("input_slew_ps") * PICO,
+        input_slew=driver.number("input_slew_ps") / PER_PICO,
         segments=tuple(_segment(path, key, entry) for key, entry in _entries(path, document, "segment")),
         capacitors=tuple(_capacitor(path, key, entry) for key, entry in _entries(path, document, "capacitor")),
         loads=tuple(_load(path, key, entry) for key, entry in _entries(path, document, "load")),
@@ -181,7 +183,7 @@ def _segment(path, key, entry) -> Segment:
         if table.has("r_ohm") or table.has("c_ff"):
             table.fail(key, "give layer and length_um, or r_ohm and c_ff, not both")
         return _wire_segment(table, start, end)
-    return Segment(start, end, None, None, None, table.number("r_ohm"), table.number("c_ff") * FEMTO)
+    return Segment(start, end, None, None, None, table.number("r_ohm"), table.number("c_ff") / PER_FEMTO)
 
 
 def _wire_segment(table, start, end) -> Segment:
@@ -196,7 +198,7 @@ def _wire_segment(table, start, end) -> Segment:
 
 def _capacitor(path, key, entry) -> Capacitor:
     table = _Table(path, key, entry, {"node", "c_ff"})
-    return Capacitor(table.text("node"), table.number("c_ff") * FEMTO)
+    return Capacitor(table.text("node"), table.number("c_ff") / PER_FEMTO)
 
 
 def _load(path, key, entry) -> Load:
@@ -261,11 +263,11 @@ def _check_graph(net):
     for index, item in enumerate(net.segments):
         if item.start == item.end:
             raise NetError(f"{net.path}: segment[{index}]: loop from {item.start} to itself")
-    _, closing = _walk_from_root(net.segments)
+    closing = _first_loop(net.segments)
     if closing is not None:
         item = net.segments[closing]
         raise NetError(f"{net.path}: segment[{closing}]: closes a loop through {item.start} and {item.end}")
-    reached = set(_walk_from_root(net.segments)[0])
+    reached = _walk_from_root(net.segments)
     for index, item in enumerate(net.segments):
         if item.start not in reached:
             raise NetError(f"{net.path}: segment[{index}]: node {item.start} is not reached from {ROOT}")
@@ -276,32 +278,45 @@ def _check_graph(net):
                 raise NetError(f"{net.path}: {name}[{index}].node: missing node {item.node}")
 
 
-def _walk_from_root(segments):
-    """Breadth-first order from B as (node, parent, segment index), and the first segment closing a loop."""
+def _first_loop(segments) -> int | None:
+    """Index of the first segment, in file order, whose two nodes the earlier segments already join."""
+    group = {}
+
+    def root_of(node):
+        while group.setdefault(node, node) != node:
+            group[node] = group[group[node]]
+            node = group[node]
+        return node
+
+    for index, item in enumerate(segments):
+        start, end = root_of(item.start), root_of(item.end)
+        if start == end:
+            return index
+        group[start] = end
+    return None
+
+
+def _walk_from_root(segments) -> dict[str, tuple[str | None, int | None]]:
+    """Breadth-first order from B, each node with its parent and the index of the segment to it."""
     touching = {}
     for index, item in enumerate(segments):
         touching.setdefault(item.start, []).append((index, item.end))
         touching.setdefault(item.end, []).append((index, item.start))
     order = {ROOT: (None, None)}
     queue = deque([ROOT])
-    closing = None
     while queue:
         node = queue.popleft()
         for index, other in touching.get(node, []):
-            if index == order[node][1]:
-                continue
-            if other in order:
-                closing = index if closing is None else min(closing, index)
-                continue
-            order[other] = (node, index)
-            queue.append(other)
-    return order, closing
+            if other not in order:
+                order[other] = (node, index)
+                queue.append(other)
+    return order
 
 
 # numeric tree
 
 def build_tree(net, pin_caps, leak_gc) -> Tree:
-    order, _ = _walk_from_root(net.segments)
+    order = _walk_from_root(net.segments)
     nodes = list(order)
     index = {node: position for position, node in enumerate(nodes)}
     parent = np.array([-1 if up is None else index[up] for up, _ in order.values()], dtype=int)
@@ -349,13 +364,15 @@ def tree_from_arrays(nodes, parent, r, c, g_node, c_node, loads) -> Tree:
 
 
 def node_depths(parent) -> np.ndarray:
-    depth = np.zeros(len(parent), dtype=int)
+    depth = [0] * len(parent)
     for node, up in enumerate(parent.tolist()):
         if up >= node:
             raise ValueError(f"node {node} comes before its parent {up}")
-        if up >= 0:
+        if node and up < 0:
+            raise ValueError(f"node {node} has no parent, only node 0 may be the root")
+        if node:
             depth[node] = depth[up] + 1
-    return depth
+    return np.array(depth, dtype=int)
 
 
 def sweep_groups(levels) -> list[tuple[bool, np.ndarray]]:

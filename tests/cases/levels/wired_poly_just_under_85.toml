@@ -1,7 +1,7 @@
-# The example net of the plan, a met1 trunk with a li1 stub to a poly leak.
+# A wired net whose leak holds the load just under 85% of VDD at tt_025C_1v80, for the refusal case.
 
 [net]
-name = "stub_li1_met1_l2000_poly30k"
+name = "wired_poly_just_under_85"
 driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
 
 [[segment]]
@@ -13,14 +13,14 @@ length_um = 72
 [[segment]]
 from = "E"
 to = "D"
-layer = "li1"
-length_um = 130
+layer = "met1"
+length_um = 72
 
 [[segment]]
 from = "E"
 to = "C"
 layer = "met1"
-length_um = 2000
+length_um = 0
 
 [[load]]
 node = "C"
@@ -32,4 +32,4 @@ node = "D"
 kind = "poly"
 device = "sky130_fd_pr__res_high_po"
 w_um = 0.35
-l_um = 32.0
+l_um = 13.4

@@ -1,0 +1,16 @@
+# Refused: boolean length.
+
+[net]
+name = "boolean_length"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
+
+[[segment]]
+from = "B"
+to = "C"
+layer = "met1"
+length_um = true
+
+[[load]]
+node = "C"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"

@@ -1,0 +1,5 @@
+# Refused: garbled TOML.
+
+[net]
+name = "garbled
+driver = {

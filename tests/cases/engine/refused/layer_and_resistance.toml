@@ -1,0 +1,17 @@
+# Refused: layer and resistance.
+
+[net]
+name = "layer_and_resistance"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
+
+[[segment]]
+from = "B"
+to = "C"
+layer = "met1"
+length_um = 100
+r_ohm = 10
+
+[[load]]
+node = "C"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"

@@ -1,0 +1,23 @@
+# Refused: unknown device.
+
+[net]
+name = "unknown_device"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
+
+[[segment]]
+from = "B"
+to = "C"
+layer = "met1"
+length_um = 100
+
+[[load]]
+node = "C"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+
+[[leak]]
+node = "C"
+kind = "poly"
+device = "sky130_fd_pr__res_nokit"
+w_um = 0.35
+l_um = 32.0

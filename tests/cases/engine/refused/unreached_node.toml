@@ -1,0 +1,22 @@
+# Refused: unreached node.
+
+[net]
+name = "unreached_node"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
+
+[[segment]]
+from = "B"
+to = "C"
+layer = "met1"
+length_um = 100
+
+[[segment]]
+from = "X"
+to = "Y"
+layer = "met1"
+length_um = 100
+
+[[load]]
+node = "C"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"

@@ -1,0 +1,66 @@
+"""Median time to predict one net at orders 1 to 3 and both edges, against that net's transistor run."""
+
+import argparse
+import os
+import statistics
+import subprocess
+import tempfile
+import time
+from pathlib import Path
+
+from wurc import drivers, spice, study, tree
+
+REPEATS = 200
+SPICE_REPEATS = 3
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--net", default="tests/cases/nets/stub_li1_x10_l4000.toml")
+    args = parser.parse_args()
+
+    cells = study.signed_off_cells()
+    setting = study.Setting.for_study(args.corner, cells)
+    net = tree.read_net(args.net)
+    models = drivers.read_models(setting.root / "drivers" / f"{args.corner}.toml")
+    levels = study.dc_levels([net], setting)
+    built = study.measured_trees([net], levels, setting)[0][net.name]
+    vdd = setting.corner.vdd
+
+    times = []
+    for _ in range(REPEATS):
+        start = time.perf_counter()
+        rows = study.predict_tree(net, built, models, vdd)
+        times.append(time.perf_counter() - start)
+    misses = [row.miss for row in rows if row.miss]
+    if misses:
+        raise SystemExit(f"prediction failed: {misses}")
+    predict_s = statistics.median(times)
+
+    # one uncached transistor run of the same net, as the study writes it
+    driver = next(row.driver for row in rows if row.order == 3)
+    sections = study.sections_for(built, driver, vdd)
+    template, elements = study.transistor_template(net, built, sections)
+    job = spice.Job("net", {"ramp": net.input_slew / 0.6, "period": study.PERIOD})
+    includes = [path.resolve() for path in setting.with_cells(load.cell for load in net.loads)]
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "deck.sp"
+        deck.write_text(spice.render(template, job, includes, study.TRAN.format(stop=f"{study.STOP:.6e}"),
+                                     study.watched(built, elements), "out.txt"))
+        spice_times = []
+        for _ in range(SPICE_REPEATS):
+            start = time.perf_counter()
+            subprocess.run(["ngspice", "-b", deck.name], cwd=folder, check=True, capture_output=True,
+                           env={**os.environ, "OMP_NUM_THREADS": "1"})
+            spice_times.append(time.perf_counter() - start)
+    spice_s = statistics.median(spice_times)
+
+    print(f"net {net.name}, {sections} sections a segment")
+    print(f"prediction, 3 orders x 2 edges: median {predict_s * 1e3:.3f} ms over {REPEATS} runs")
+    print(f"transistor run in ngspice: median {spice_s:.3f} s over {SPICE_REPEATS} runs")
+    print(f"ratio: {spice_s / predict_s:.0f}")
+
+
+if __name__ == "__main__":
+    main()
