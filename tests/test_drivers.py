@@ -19,18 +19,24 @@ LOADS = np.array([1e-15, 4.5e-15, 20e-15, 90e-15, 400e-15])
 LEAKS = np.array([0.0, 30e-6, 60e-6])
 
 
-def made_up_arc(function=None):
-    """A table whose corners all differ: random values, or a given function of (slew, c, g)."""
+def made_up_arc(function=None, c_out=0.0):
+    """A table whose corners all differ: random values, or a given function of (slew, c, g).
+
+    The level falls with the leak as the transistor's does, and differs at every corner when random.
+    """
     shape = (len(SLEWS), len(LOADS), len(LEAKS))
     rng = np.random.default_rng(7)
+    s, c, g = np.meshgrid(SLEWS, LOADS, LEAKS, indexing="ij")
     values = {}
     for key, scale in (("t0", 1e-10), ("tr", 1e-10), ("rd", 1e3)):
         if function is None:
             values[key] = scale * (1 + rng.permutation(np.prod(shape)).reshape(shape))
         else:
-            s, c, g = np.meshgrid(SLEWS, LOADS, LEAKS, indexing="ij")
             values[key] = scale * function(s, c, g)
-    return Arc((SLEWS, LOADS, LEAKS), values)
+    values["level"] = 1 - 2e3 * g
+    if function is None:
+        values["level"] -= 1e-3 * rng.permutation(np.prod(shape)).reshape(shape) / np.prod(shape)
+    return Arc((SLEWS, LOADS, LEAKS), values, c_out)
 
 
 def models_of(arc):
@@ -44,28 +50,35 @@ def log_between(low, high, value, low_value, high_value):
 
 # interpolation
 
+@pytest.mark.parametrize("key", drivers.PARAMETERS)
 @pytest.mark.parametrize("interval", [0, -1])
-def test_interpolation_off_the_grid_in_each_axis_alone(interval):
+def test_interpolation_off_the_grid_in_each_axis_alone(interval, key):
     arc = made_up_arc()
-    table = arc.values["rd"]
+    table = arc.values[key]
     i = interval if interval == 0 else len(SLEWS) - 2
     j = interval if interval == 0 else len(LOADS) - 2
     k = interval if interval == 0 else len(LEAKS) - 2
 
     slew = math.sqrt(SLEWS[i] * SLEWS[i + 1]) * 1.1
-    got = drivers.interpolate(arc, (slew, LOADS[j], LEAKS[k]))["rd"]
+    got = drivers.interpolate(arc, (slew, LOADS[j], LEAKS[k]))[key]
     assert got == pytest.approx(log_between(SLEWS[i], SLEWS[i + 1], slew, table[i, j, k], table[i + 1, j, k]))
 
     c = math.sqrt(LOADS[j] * LOADS[j + 1]) * 0.8
-    got = drivers.interpolate(arc, (SLEWS[i], c, LEAKS[k]))["rd"]
+    got = drivers.interpolate(arc, (SLEWS[i], c, LEAKS[k]))[key]
     assert got == pytest.approx(log_between(LOADS[j], LOADS[j + 1], c, table[i, j, k], table[i, j + 1, k]))
 
     g = LEAKS[k] + 0.3 * (LEAKS[k + 1] - LEAKS[k])
-    got = drivers.interpolate(arc, (SLEWS[i], LOADS[j], g))["rd"]
+    got = drivers.interpolate(arc, (SLEWS[i], LOADS[j], g))[key]
     assert got == pytest.approx(table[i, j, k] + 0.3 * (table[i, j, k + 1] - table[i, j, k]))
 
 
-def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval():
+def test_level_table_corners_all_differ():
+    levels = made_up_arc().values["level"]
+    assert len(np.unique(levels)) == levels.size
+
+
+@pytest.mark.parametrize("key", drivers.PARAMETERS)
+def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval(key):
     arc = made_up_arc()
     i, j, k = len(SLEWS) - 2, len(LOADS) - 2, len(LEAKS) - 2
     point = (300e-12, 250e-15, 50e-6)
@@ -78,8 +91,8 @@ def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval():
             for d in (0, 1):
                 weight = ((shares[0] if a else 1 - shares[0]) * (shares[1] if b else 1 - shares[1])
                           * (shares[2] if d else 1 - shares[2]))
-                expected += weight * arc.values["t0"][i + a, j + b, k + d]
-    assert drivers.interpolate(arc, point)["t0"] == pytest.approx(expected, rel=1e-12)
+                expected += weight * arc.values[key][i + a, j + b, k + d]
+    assert drivers.interpolate(arc, point)[key] == pytest.approx(expected, rel=1e-12)
 
 
 def test_interpolation_is_exact_on_a_function_linear_in_log_slew_log_c_and_g():
@@ -112,21 +125,47 @@ def test_params_give_a_ramp_driver_of_the_edge():
     assert driver.rd == made_up_arc().values["rd"][1, 2, 0]
 
 
+def test_params_raise_the_source_so_that_b_settles_at_the_level():
+    arc = made_up_arc(c_out=3e-15)
+    driver = models_of(arc).params(CELL, True, SLEWS[2], LOADS[1], LEAKS[2])
+    rd, level = arc.values["rd"][2, 1, 2], arc.values["level"][2, 1, 2]
+    assert driver.v_high == pytest.approx(level * VDD * (1 + rd * LEAKS[2]), rel=1e-12)
+    assert driver.c_out == 3e-15
+    assert driver.source_levels() == (0.0, driver.v_high)
+    v_b, _ = response.at_b(driver, drivers.lumped.LoadModel(1, LEAKS[2], LOADS[1], 0.0, 0.0), [100e-9])
+    assert v_b[0] == pytest.approx(level * VDD, rel=1e-9)
+
+
 # model files
 
-def write_models(path, arc):
+def write_models(path, arc, keys=drivers.PARAMETERS):
     table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "runs": []}
     for edge in ("rise", "fall"):
-        table[edge] = {key: arc.values[key].tolist() for key in ("t0", "tr", "rd")}
+        table[edge] = {key: arc.values[key].tolist() for key in keys}
+        table[edge]["c_out"] = arc.c_out
     path.write_text(tomli_w.dumps({"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}))
 
 
 def test_model_file_reads_back(tmp_path):
-    arc = made_up_arc()
+    arc = made_up_arc(c_out=2.5e-15)
     write_models(tmp_path / "models.toml", arc)
     models = drivers.read_models(tmp_path / "models.toml")
     point = (60e-12, 33e-15, 20e-6)
-    assert models.params(CELL, True, *point).t0 == pytest.approx(drivers.interpolate(arc, point)["t0"])
+    driver = models.params(CELL, True, *point)
+    expected = drivers.interpolate(arc, point)
+    assert driver.t0 == pytest.approx(expected["t0"])
+    assert driver.v_high == pytest.approx(expected["level"] * VDD * (1 + expected["rd"] * point[2]))
+    assert driver.c_out == 2.5e-15
+
+
+def test_model_file_without_levels_or_with_a_negative_c_out_fails(tmp_path):
+    path = tmp_path / "models.toml"
+    write_models(path, made_up_arc(), keys=("t0", "tr", "rd"))
+    with pytest.raises(DriverError, match="not a driver model file .*level"):
+        drivers.read_models(path)
+    write_models(path, made_up_arc(c_out=-1e-15))
+    with pytest.raises(DriverError, match="not a driver model file .*c_out"):
+        drivers.read_models(path)
 
 
 def test_garbled_or_missing_model_file_fails(tmp_path):
@@ -148,6 +187,14 @@ def test_effective_capacitance_of_a_plain_capacitor_is_itself():
     assert driver.rd == pytest.approx(2e3)
 
 
+def test_effective_capacitance_leaves_out_the_driver_own():
+    models = models_of(made_up_arc(lambda s, c, g: 2 + 0 * s, c_out=4e-15))
+    for rising in (True, False):
+        driver, ceff = drivers.lookup_for_tree(models, CELL, rising, 50e-12, (30e-6, 20e-15, 0.0, 0.0), VDD)
+        assert driver.c_out == 4e-15
+        assert ceff == pytest.approx(20e-15, rel=1e-3)
+
+
 def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
     models = models_of(made_up_arc(lambda s, c, g: 1 + 1e12 * c + 0 * s + 1e4 * g))
     c_near, r, c_far = 20e-15, 3000.0, 100e-15
@@ -157,6 +204,71 @@ def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
         assert c_near < ceff < c_near + c_far
         load = drivers.lumped.load_model(y, 3)
         assert drivers.charge_capacitance(driver, load, VDD) == pytest.approx(ceff, rel=2e-3)
+
+
+# fitting
+
+def model_edge(driver, load):
+    """The fit window, T_AB and slew of a ramp-and-resistor edge, as measure() reads a transistor run."""
+    high = driver.v_high / (1 + driver.rd * load.g)
+    initial, final = (0.0, high) if driver.rising else (high, 0.0)
+    t = np.linspace(0, 5e-9, 200001)
+    v, _ = response.at_b(driver, load, t)
+    first, last = (response.crossing(t, v, initial + share * (final - initial), driver.rising)
+                   for share in drivers.WINDOW)
+    times = np.linspace(first, last, drivers.SAMPLES)
+    own = response.predict(driver, load, [], VDD)
+    return drivers.Edge(initial, final, own.t_ab, own.slew_b, times, response.at_b(driver, load, times)[0])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_fit_finds_a_known_driver_with_the_level_held(rising):
+    load = drivers.lumped.LoadModel(1, 45e-6, 20e-15, 0.0, 0.0)
+    rd = 3000.0 if rising else 1100.0
+    known = response.RampDriver(250e-12, 120e-12, rd, rising, VDD, 0.9 * VDD * (1 + rd * 45e-6), 3e-15)
+    driver, rms = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", 3e-15)
+    assert rms < 1e-4 * VDD
+    assert driver.rd == pytest.approx(rd, rel=1e-3)
+    assert driver.t0 == pytest.approx(known.t0, abs=0.1e-12)
+    assert driver.tr == pytest.approx(known.tr, rel=1e-3)
+    assert driver.v_high == pytest.approx(known.v_high, rel=1e-3)
+    assert driver.c_out == 3e-15
+
+
+def made_up_runs(c_out_rise, c_out_fall, loads=(1e-15, 2e-15, 4e-15, 8e-15), resistance=2500.0):
+    """No-leak fits without c_out of a driver whose rd is the same at every load once c_out is added."""
+    runs = []
+    for edge, c_out in (("rise", c_out_rise), ("fall", c_out_fall)):
+        for slew in (10e-12, 100e-12):
+            for c in loads:
+                rd = resistance * (c + c_out) / c
+                runs.append(drivers.FitRun("job", "grid", edge, slew, c, 0.0, 0.0, 0.0, 0.0, 1e-10, rd, 1.0,
+                                           0.0, 0.0, 0.0, 0.0, 0.0))
+    return runs
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, 7e-15), (7e-15, 3e-15)])
+def test_output_capacitance_is_the_smaller_edge_value(rise, fall):
+    loads = np.array([1e-15, 2e-15, 4e-15, 8e-15])
+    c_out, apparent = drivers.output_capacitance(made_up_runs(rise, fall), loads, "made-up runs")
+    assert apparent["rise"] == pytest.approx(rise, rel=1e-3)
+    assert apparent["fall"] == pytest.approx(fall, rel=1e-3)
+    assert c_out == pytest.approx(3e-15, rel=1e-3)
+
+
+def test_output_capacitance_needs_two_loads():
+    loads = np.array([1e-15])
+    with pytest.raises(DriverError, match="no two no-leak loads"):
+        drivers.output_capacitance(made_up_runs(3e-15, 3e-15, loads=(1e-15,)), loads, "made-up runs")
+
+
+def test_light_loads_are_the_lighter_half_and_two_at_least():
+    assert list(drivers.light_loads([1, 2, 3, 4, 5])) == [1, 2, 3]
+    assert list(drivers.light_loads([1, 2, 3, 4])) == [1, 2]
+    assert list(drivers.light_loads([1, 2, 3])) == [1, 2]
+    assert list(drivers.light_loads([10, 100])) == [10, 100]
+    with pytest.raises(DriverError, match="two values or more"):
+        drivers.light_loads([10])
 
 
 # grids
@@ -287,7 +399,7 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path):
         "[holdout.sky130_fd_sc_hd__dfxtp_2]\n"
         "points = [ { slew_ps = 50, c_ff = 30, g_us = 20 },\n"
         "           { slew_ps = 200, c_near_ff = 10, r_ohm = 2000, c_far_ff = 60, g_us = 0 } ]\n")
-    models = models_of(made_up_arc(lambda s, c, g: 2 + 1e12 * c + 0 * s + 1e4 * g))
+    models = models_of(made_up_arc(lambda s, c, g: 2 + 1e12 * c + 0 * s + 1e4 * g, c_out=3e-15))
     found = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2)
     assert len(found) == 4
     assert max(abs(point.error_pct) for point in found) < 1.0

@@ -71,6 +71,56 @@ def test_falling_edge_starts_at_the_model_own_level():
     assert i_in == pytest.approx([VDD / 1.2 * 100e-6] * 2, rel=1e-9)
 
 
+def test_ramp_to_v_high_settles_at_the_transistor_level():
+    # a 0 to v_high ramp through rd into C parallel G is the RC ramp scaled by 1 / (1 + rd G)
+    r, g, c, share = 3000.0, 60e-6, 40e-15, 0.8736
+    v_high = share * VDD * (1 + r * g)
+    driver = RampDriver(30e-12, 90e-12, r, True, VDD, v_high)
+    tau = r * c / (1 + r * g)
+    t = np.linspace(0, 3e-9, 301)
+    v_b, i_in = response.at_b(driver, capacitor(c, g), t)
+    expected = share * ramp_into_rc(t - driver.t0, driver.tr, tau)
+    assert np.max(np.abs(v_b - expected)) < 1e-9
+    assert v_b[-1] == pytest.approx(share * VDD, rel=1e-9)
+    assert i_in[-1] == pytest.approx(share * VDD * g, rel=1e-6)
+
+
+def test_falling_edge_starts_at_the_transistor_level():
+    r, g, c, share = 3000.0, 45e-6, 40e-15, 0.905
+    v_high = share * VDD * (1 + r * g)
+    rising = RampDriver(30e-12, 90e-12, r, True, VDD, v_high)
+    falling = RampDriver(30e-12, 90e-12, r, False, VDD, v_high)
+    t = np.linspace(0, 3e-9, 301)
+    up, _ = response.at_b(rising, capacitor(c, g), t)
+    down, i_in = response.at_b(falling, capacitor(c, g), t)
+    assert down[0] == pytest.approx(share * VDD, rel=1e-12)
+    assert i_in[0] == pytest.approx(share * VDD * g, rel=1e-9)
+    assert np.max(np.abs(up + down - share * VDD)) < 1e-12
+
+
+def test_source_levels_follow_the_edge():
+    assert RampDriver(0.0, 1e-11, 1000.0, True, VDD).source_levels() == (0.0, VDD)
+    assert RampDriver(0.0, 1e-11, 1000.0, False, VDD).source_levels() == (VDD, 0.0)
+    assert RampDriver(0.0, 1e-11, 1000.0, True, VDD, 2.1).source_levels() == (0.0, 2.1)
+    assert RampDriver(0.0, 1e-11, 1000.0, False, VDD, 2.1).source_levels() == (2.1, 0.0)
+
+
+def test_output_capacitance_adds_to_the_load_at_b():
+    driver = RampDriver(50e-12, 80e-12, 2000.0, True, VDD, c_out=3e-15)
+    t = np.linspace(0, 2e-9, 401)
+    v_b, _ = response.at_b(driver, capacitor(20e-15), t)
+    assert np.max(np.abs(v_b - ramp_into_rc(t - driver.t0, driver.tr, 2000.0 * 23e-15))) < 1e-9
+
+    load = LoadModel(3, 10e-6, 5e-15, 4000.0, 30e-15)
+    alone = RampDriver(50e-12, 80e-12, 2000.0, False, VDD, 2.0)
+    with_c_out = RampDriver(50e-12, 80e-12, 2000.0, False, VDD, 2.0, 3e-15)
+    moved = LoadModel(3, 10e-6, 8e-15, 4000.0, 30e-15)
+    mine = response.predict(with_c_out, load, [(1.0, 120e-12)], VDD)
+    theirs = response.predict(alone, moved, [(1.0, 120e-12)], VDD)
+    assert mine.t_ab == pytest.approx(theirs.t_ab, rel=1e-12)
+    assert mine.slew[0] == pytest.approx(theirs.slew[0], rel=1e-12)
+
+
 def test_second_order_load_follows_the_source_at_once():
     # with c_near = 0, B is a divider of the source and the far capacitor
     driver = RampDriver(0.0, 100e-12, 1000.0, True, VDD)
@@ -175,6 +225,9 @@ CASES = [
     (RampDriver(150e-12, 60e-12, 1200.0, True, VDD), LoadModel(3, 50e-6, 5e-15, 20000.0, 40e-15)),
     (RampDriver(150e-12, 120e-12, 2000.0, False, VDD), LoadModel(3, 0.0, 30e-15, 1000.0, 200e-15)),
     (RampDriver(80e-12, 15e-12, 1000.0, True, VDD), LoadModel(3, 55e-6, 2e-15, 300.0, 10e-15)),
+    (RampDriver(60e-12, 50e-12, 3000.0, True, VDD, 0.81 * VDD * 1.18, 3e-15), LoadModel(1, 60e-6, 30e-15, 0.0, 0.0)),
+    (RampDriver(60e-12, 50e-12, 1100.0, False, VDD, 0.87 * VDD * 1.066, 3e-15),
+     LoadModel(3, 60e-6, 4e-15, 8000.0, 25e-15)),
 ]
 
 
@@ -196,12 +249,12 @@ def test_predict_is_converged_to_well_under_a_tenth_of_a_percent(driver, load):
 def linear_run(tmp_path, cases, name):
     jobs, stop, step = [], 0.0, math.inf
     for index, (driver, load, r_far) in enumerate(cases):
-        v0, v1 = (0.0, VDD) if driver.rising else (VDD, 0.0)
+        v0, v1 = driver.source_levels()
         t_in = 1e-9
         jobs.append(spice.Job(f"case{index}", {
             "vdd": VDD, "v0": v0, "v1": v1, "t_in": t_in, "t0": driver.t0, "tr": driver.tr, "rd": driver.rd,
-            "c_near": load.c_near, "r_leak": 1 / load.g if load.g else 1e12, "r_pi": load.r or 1.0,
-            "c_far": load.c_far, "r_far": r_far}))
+            "c_out": driver.c_out, "c_near": load.c_near, "r_leak": 1 / load.g if load.g else 1e12,
+            "r_pi": load.r or 1.0, "c_far": load.c_far, "r_far": r_far}))
         grid = response.time_grid(driver, load, [(1.0, load.r * load.c_far)])
         stop = max(stop, t_in + 2 * (grid[-1] - driver.t0) + driver.t0)
         step = min(step, driver.tr / 400)
@@ -220,6 +273,10 @@ LINEAR = [
     (RampDriver(100e-12, 80e-12, 2000.0, False, VDD), LoadModel(1, 100e-6, 50e-15, 0.0, 0.0)),
     (RampDriver(50e-12, 60e-12, 1500.0, True, VDD), LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)),
     (RampDriver(50e-12, 60e-12, 1500.0, False, VDD), LoadModel(2, 0.0, 0.0, 2000.0, 80e-15)),
+    (RampDriver(50e-12, 60e-12, 3000.0, True, VDD, 0.8736 * VDD * 1.15, 3e-15),
+     LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
+    (RampDriver(50e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15),
+     LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
 ]
 
 
@@ -262,6 +319,14 @@ def test_load_pole_on_the_driver_pole_is_still_exact():
     assert figures.t_ac[0] == pytest.approx(response.crossing(t, v, VDD / 2, True), rel=1e-5)
 
 
+def test_playback_starts_a_falling_edge_at_the_level_ngspice_finds(tmp_path):
+    driver = RampDriver(200e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15)
+    load = LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)
+    data = linear_run(tmp_path, [(driver, load, 1e12)], "response_level")[0]
+    assert data[0, 1] == pytest.approx(0.8736 * VDD, rel=1e-6)
+    assert response.at_b(driver, load, np.array([0.0]))[0][0] == pytest.approx(0.8736 * VDD, rel=1e-12)
+
+
 def test_a_negative_element_or_ramp_time_is_refused():
     with pytest.raises(ValueError, match="negative element"):
         response.predict(RampDriver(0.0, 1e-11, 1000.0, True, VDD), LoadModel(3, 0.0, 1e-15, -5.0, 1e-15), [], VDD)
@@ -269,3 +334,7 @@ def test_a_negative_element_or_ramp_time_is_refused():
         response.at_b(RampDriver(0.0, 0.0, 1000.0, True, VDD), capacitor(1e-15), [0.0])
     with pytest.raises(ValueError, match="driver resistance"):
         response.predict(RampDriver(0.0, 1e-11, 0.0, True, VDD), capacitor(1e-15), [], VDD)
+    with pytest.raises(ValueError, match="output capacitance"):
+        response.at_b(RampDriver(0.0, 1e-11, 1000.0, True, VDD, c_out=-1e-16), capacitor(1e-15), [0.0])
+    with pytest.raises(ValueError, match="source level"):
+        response.predict(RampDriver(0.0, 1e-11, 1000.0, False, VDD, 0.0), capacitor(1e-15), [], VDD)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import tomli_w
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 import wurc
 from wurc import kit, lumped, response, spice
@@ -38,9 +38,10 @@ SLEW_SHARE = 0.6
 NO_LEAK = 1e12
 NO_PI = 1.0
 
-# fit window and samples
+# fit window and samples; a 1% miss of T_AB or slew costs as much as a 1% rms misfit of the window
 WINDOW = (0.1, 0.9)
 SAMPLES = 101
+FIGURE_WEIGHT = math.sqrt(SAMPLES)
 
 # effective capacitance
 CEFF_SHARE = 1e-3
@@ -285,20 +286,26 @@ class FitRun:
     slew_fit: float
 
 
-def fit_edge(edge: Edge, load, rising, vdd, where):
-    """t0, tr and rd of the ramp and resistor whose waveform at B best matches the measured window.
+def fit_edge(edge: Edge, load, rising, vdd, where, c_out=0.0):
+    """t0, tr and rd of the ramp and resistor that best match the measured window, T_AB and slew.
 
-    B's DC high level is held at the run's own, so rd shapes the edge alone.
+    B's DC high level is held at the run's own, so rd shapes the edge alone. One resistor cannot follow both the
+    saturated part of the edge and the tail, where a leak puts the 80% point, so the run's T_AB and slew are
+    fitted beside the window.
     """
     span = edge.times[-1] - edge.times[0]
     high = edge.final if rising else edge.initial
 
     def driver_of(x):
         rd = x[2] * 1e3
-        return response.RampDriver(x[0] * PICO, x[1] * PICO, rd, rising, vdd, high * (1 + rd * load.g))
+        return response.RampDriver(x[0] * PICO, x[1] * PICO, rd, rising, vdd, high * (1 + rd * load.g), c_out)
 
     def residual(x):
-        return (response.at_b(driver_of(x), load, edge.times)[0] - edge.values) / vdd
+        driver = driver_of(x)
+        window = (response.at_b(driver, load, edge.times)[0] - edge.values) / vdd
+        own = response.predict(driver, load, [], vdd)
+        misses = [error_pct(own.t_ab, edge.t_ab, where), error_pct(own.slew_b, edge.slew, where)]
+        return np.concatenate((window, FIGURE_WEIGHT / 100 * np.array(misses)))
 
     # a few starts, because a light load leaves rd loosely tied
     starts = [(edge.times[0], 0.5 * span, 3e3), (0.5 * edge.times[0], 0.2 * span, 1e3),
@@ -311,8 +318,46 @@ def fit_edge(edge: Edge, load, rising, vdd, where):
             raise DriverError(f"{where}: least squares stopped: {found.message}")
         if best is None or found.cost < best.cost:
             best = found
-    rms = float(np.sqrt(np.mean(np.square(best.fun)))) * vdd
+    rms = float(np.sqrt(np.mean(np.square(best.fun[:edge.times.size])))) * vdd
     return driver_of(best.x), rms
+
+
+def light_loads(loads):
+    """The lighter half of the load axis, two loads at least."""
+    if len(loads) < 2:
+        raise DriverError(f"the load axis needs two values or more to fit the output capacitance, not {len(loads)}")
+    return loads[:max(2, (len(loads) + 1) // 2)]
+
+
+def output_capacitance(runs, loads, where):
+    """The driver's own capacitance at B, from the fits without it to the no-leak runs at the lighter loads.
+
+    Into a capacitor alone the waveform fixes only rd (C + c_out), so each edge's c_out is the value that makes
+    rd flattest across those loads. An edge that follows its own gate at light loads shows too large a value,
+    so both edges take the smaller one.
+    """
+    found = {}
+    for edge_name, _ in EDGES:
+        rows = {}
+        for run in runs:
+            if run.edge == edge_name and run.kind == "grid" and run.g == 0 and run.c_near <= loads[-1]:
+                rows.setdefault(run.slew, []).append((run.c_near, run.rd * run.c_near))
+        if not rows or min(len(row) for row in rows.values()) < 2:
+            raise DriverError(f"{where}: no two no-leak loads per slew to fit the {edge_name} output capacitance")
+
+        def spread(c_out):
+            total = 0.0
+            for row in rows.values():
+                c, tau = np.array(row).T
+                log_rd = np.log(tau / (c + c_out * FEMTO))
+                total += float(np.sum(np.square(log_rd - log_rd.mean())))
+            return total
+
+        best = minimize_scalar(spread, bounds=(0.0, loads[-1] / FEMTO), method="bounded")
+        if not best.success:
+            raise DriverError(f"{where}: {edge_name} output capacitance: {best.message}")
+        found[edge_name] = float(best.x) * FEMTO
+    return min(found.values()), found
 
 
 def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -> Path:
@@ -320,27 +365,40 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
     spec = kit.corner(corner)
     root = Path(root)
     points = fit_points(cell, grids)
+    slews, loads, leaks, _ = fit_grid(cell, grids)
     batch = f"drivers_fit_{cell}_{spec.name}"
     data = _run_transistor(cell, points, includes, batch, root, workers)
 
-    runs = []
+    edges = {}
     for point in points:
         for edge_name, rising in EDGES:
             where = f"{root}/runs/{batch} job {point.name} ({point.label()}), Q {edge_name}"
-            edge = measure(data[point.name], point, rising, spec.vdd, where)
-            driver, rms = fit_edge(edge, point.load(), rising, spec.vdd, where)
-            own = response.predict(driver, point.load(), [], spec.vdd)
-            level = (edge.final if rising else edge.initial) / spec.vdd
-            runs.append(FitRun(point.name, point.kind, edge_name, point.slew, point.c_near, point.r,
-                               point.c_far, point.g, driver.t0, driver.tr, driver.rd, level, rms, edge.t_ab,
-                               edge.slew, own.t_ab, own.slew_b))
+            edges[point.name, edge_name] = where, measure(data[point.name], point, rising, spec.vdd, where)
 
-    slews, loads, leaks, _ = fit_grid(cell, grids)
+    def fit_runs(chosen, c_out):
+        runs = []
+        for point in chosen:
+            for edge_name, rising in EDGES:
+                where, edge = edges[point.name, edge_name]
+                driver, rms = fit_edge(edge, point.load(), rising, spec.vdd, where, c_out)
+                own = response.predict(driver, point.load(), [], spec.vdd)
+                level = (edge.final if rising else edge.initial) / spec.vdd
+                runs.append(FitRun(point.name, point.kind, edge_name, point.slew, point.c_near, point.r,
+                                   point.c_far, point.g, driver.t0, driver.tr, driver.rd, level, rms,
+                                   edge.t_ab, edge.slew, own.t_ab, own.slew_b))
+        return runs
+
+    # output capacitance first, then every run with it
+    light = light_loads(loads)
+    chosen = [point for point in points if point.kind == "grid" and point.g == 0 and point.c_near <= light[-1]]
+    c_out, apparent = output_capacitance(fit_runs(chosen, 0.0), light, f"{root}/runs/{batch}")
+    runs = fit_runs(points, c_out)
+
     cell_table = {"arc": "CLK rising to Q", "batch": batch, "slew": slews.tolist(), "c": loads.tolist(),
                   "g": leaks.tolist()}
     for edge_name, _ in EDGES:
         by_job = {run.job: run for run in runs if run.edge == edge_name and run.kind == "grid"}
-        arrays = {}
+        arrays = {"c_out": c_out, "c_out_apparent": apparent[edge_name]}
         for key in PARAMETERS + ("residual",):
             array = np.empty((len(slews), len(loads), len(leaks)))
             for i, j, k in np.ndindex(array.shape):
@@ -379,6 +437,7 @@ PARAMETERS = ("t0", "tr", "rd", "level")
 class Arc:
     axes: tuple
     values: dict
+    c_out: float = 0.0
 
 
 def _weights(axis, value, log, where, name):
@@ -435,10 +494,11 @@ class DriverModels:
 
     def params(self, cell, rising, slew, c, g) -> response.RampDriver:
         where = f"{cell} {'rise' if rising else 'fall'} at {self.corner}"
-        values = interpolate(self.arc(cell, rising), (slew, c, g), where)
+        arc = self.arc(cell, rising)
+        values = interpolate(arc, (slew, c, g), where)
         rd = float(values["rd"])
         v_high = float(values["level"]) * self.vdd * (1 + rd * g)
-        return response.RampDriver(float(values["t0"]), float(values["tr"]), rd, rising, self.vdd, v_high)
+        return response.RampDriver(float(values["t0"]), float(values["tr"]), rd, rising, self.vdd, v_high, arc.c_out)
 
 
 def read_models(path) -> DriverModels:
@@ -455,7 +515,10 @@ def read_models(path) -> DriverModels:
                 shape = tuple(len(axis) for axis in axes)
                 if any(array.shape != shape for array in values.values()):
                     raise ValueError(f"{cell} {edge_name}: tables are not {shape}")
-                arcs[(cell, edge_name)] = Arc(axes, values)
+                c_out = float(table[edge_name]["c_out"])
+                if not c_out >= 0:
+                    raise ValueError(f"{cell} {edge_name}: c_out = {c_out}")
+                arcs[(cell, edge_name)] = Arc(axes, values, c_out)
             runs[cell] = table.get("runs", [])
         return DriverModels(document["corner"], float(document["vdd"]), arcs, runs)
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
@@ -465,7 +528,7 @@ def read_models(path) -> DriverModels:
 # ---------------------------------------------------------------- effective capacitance
 
 def charge_capacitance(driver, load, vdd):
-    """Charge into the load's capacitors by B's 50% point over B's change by then."""
+    """Charge into the load's capacitors by B's 50% point over B's change by then; the driver's own is left out."""
     t50 = response.predict(driver, load, [], vdd).t_ab
     if not math.isfinite(t50):
         raise DriverError(f"B never crosses {0.5 * vdd:.4g} V with {driver} into {load}")
@@ -473,8 +536,9 @@ def charge_capacitance(driver, load, vdd):
     times = np.unique(np.concatenate([np.linspace(a, b, CHARGE_STEPS + 1)
                                       for a, b in zip(corners[:-1], corners[1:])]))
     v_b, i_in = response.at_b(driver, load, times)
-    charge = np.trapezoid(i_in - load.g * v_b, times)
-    return float(charge / (v_b[-1] - v_b[0]))
+    change = v_b[-1] - v_b[0]
+    charge = np.trapezoid(i_in - load.g * v_b, times) - driver.c_out * change
+    return float(charge / change)
 
 
 def lookup_for_tree(models, cell, rising, slew, y, vdd):
@@ -571,7 +635,7 @@ def linear_job(name, driver, load):
     v0, v1 = driver.source_levels()
     return spice.Job(name, {
         "vdd": driver.vdd, "v0": v0, "v1": v1, "t_in": LINEAR_INPUT + max(0.0, -driver.t0),
-        "t0": driver.t0, "tr": driver.tr, "rd": driver.rd,
+        "t0": driver.t0, "tr": driver.tr, "rd": driver.rd, "c_out": driver.c_out,
         "c_near": load.c_near, "r_leak": 1 / load.g if load.g > 0 else NO_LEAK,
         "r_pi": load.r if load.r > 0 else NO_PI, "c_far": load.c_far, "r_far": NO_LEAK,
     })
@@ -589,7 +653,7 @@ def linear_analysis(cases):
 
 
 def _linear_step(driver, load):
-    slowest = max(response.time_constants(driver.rd, load), default=driver.tr)
+    slowest = max(response.time_constants(driver.rd, load, driver.c_out), default=driver.tr)
     return min(driver.tr, slowest) / LINEAR_STEPS
 
 

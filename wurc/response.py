@@ -32,9 +32,9 @@ BLOCK = 500.0
 
 @dataclass(frozen=True)
 class RampDriver:
-    """A ramp source behind rd; the source moves between 0 and v_high (vdd unless given).
+    """A ramp source between 0 and v_high (vdd unless given) behind rd, and the driver's own c_out at B.
 
-    A leak holds the transistor's output below vdd, so the fitted driver raises its source to
+    A leak holds the transistor's output below vdd, so a fitted driver raises its source to
     v_high = h vdd (1 + rd g), which puts B's DC high level at the transistor's own h vdd.
     """
     t0: float
@@ -52,6 +52,11 @@ class RampDriver:
     def source_levels(self):
         """The source before and after its ramp."""
         return (0.0, self.v_high) if self.rising else (self.v_high, 0.0)
+
+    def spice_params(self):
+        """Parameters of the driver in decks/net_rc.sp, in SI units."""
+        v0, v1 = self.source_levels()
+        return {"t0": self.t0, "tr": self.tr, "rd": self.rd, "v0": v0, "v1": v1, "c_out": self.c_out}
 
 
 @dataclass

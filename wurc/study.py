@@ -418,12 +418,11 @@ def simulate_rc(net, built, sections, predictions, setting):
     template, elements = rc_template(built, sections)
     vdd = setting.corner.vdd
     jobs = []
-    for edge, rising in EDGES:
+    for edge, _ in EDGES:
         driver = next(row.driver for row in predictions if row.edge == edge and row.order == 3)
         if driver is None:
             continue
-        v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
-        jobs.append(spice.Job(edge, {"t0": driver.t0, "tr": driver.tr, "rd": driver.rd, "v0": v0, "v1": v1}))
+        jobs.append(spice.Job(edge, driver.spice_params()))
     if not jobs:
         return []
     stop = RC_INPUT + max(job.params["t0"] + job.params["tr"] for job in jobs) + RC_TAIL
