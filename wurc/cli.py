@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from wurc import bench, drivers, extract, study
+from wurc import bench, drivers, extract, report, study
 
 ROOT = Path("build")
 
@@ -56,12 +56,11 @@ def do_accept(args):
 
 def do_report(args):
     result = do_study(args, references=True)
-    classes = bench.net_classes(result)
     folder = ROOT / "report" / args.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "errors.txt", "w") as out:
-        bench.print_worst(classes, out=out, log=out)
-    print((folder / "errors.txt").read_text())
+    path = report.write(result, folder, args.corner)
+    with open(folder / "worst.txt", "w") as out:
+        bench.print_worst(bench.net_classes(result), out=out, log=out)
+    print(path.read_text())
 
 
 def do_bench(args):
