@@ -315,3 +315,12 @@ def test_dfxtp_2_q_switches(tmp_path):
     t, q = result[:, 0], result[:, 1]
     assert np.max(q[(t > 2.5e-9) & (t < 5e-9)]) < 0.1
     assert np.min(q[t > 6e-9]) > 1.7
+
+
+def test_worker_runs_ngspice_single_threaded(tmp_path):
+    # ngspice reads .spiceinit from its working folder; without num_threads it starts two model threads
+    root = tmp_path / "build"
+    spice.run("* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n", [spice.Job("one", {})], includes=[], analysis="op",
+              vectors=["v(b)"], batch="threads", root=root, workers=1)
+    init = root / "runs" / "threads" / "w0" / ".spiceinit"
+    assert init.read_text().split() == ["set", "num_threads=1"]

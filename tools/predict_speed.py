@@ -46,6 +46,7 @@ def main():
     includes = [path.resolve() for path in setting.with_cells(load.cell for load in net.loads)]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.sp"
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
         deck.write_text(spice.render(template, job, includes, study.TRAN.format(stop=f"{study.STOP:.6e}"),
                                      study.watched(built, elements), "out.txt"))
         spice_times = []

@@ -371,7 +371,7 @@ def _check_jobs(jobs: list[Job], batch: str):
 
 def _workers(workers) -> int:
     if workers is None:
-        workers = os.environ.get("WURC_WORKERS") or os.cpu_count() or 1
+        workers = os.environ.get("WURC_WORKERS") or len(os.sched_getaffinity(0))
     count = int(workers)
     if count < 1:
         raise ValueError(f"workers must be 1 or more, not {workers!r}")
@@ -379,6 +379,9 @@ def _workers(workers) -> int:
 
 
 def _run_worker(folder: Path, ngspice: str) -> int:
+    # ngspice starts two OpenMP threads for the device models unless num_threads is set before the deck is
+    # read; with two workers on two cores their spinning threads slowed a 2 s run to several minutes
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / CONSOLE_NAME, "wb") as console:
         finished = subprocess.run([ngspice, "-b", "-o", LOG_NAME, SCRIPT_NAME], cwd=folder, env=environment,

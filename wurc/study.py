@@ -247,7 +247,7 @@ def pin_caps_zero(net):
 
 
 def parallel(function, items):
-    workers = int(os.environ.get("WURC_WORKERS", os.cpu_count() or 1))
+    workers = int(os.environ.get("WURC_WORKERS", len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         return list(pool.map(function, items))
 
