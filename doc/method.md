@@ -55,3 +55,8 @@ with `ngspice -b deck.sp`. Each worker keeps one single-threaded ngspice process
 another with `alterparam` and `reset`. Results are cached in `build/cache/` under the hash of the deck with every
 included file expanded, so a planted fault that leaves the transistor decks alone reuses their runs, and a new
 extraction misses the cache. Inside signoff the run folders go under `$SIGNOFF_DIR`.
+
+ngspice starts two OpenMP threads for the device models unless `num_threads` is set before it reads the deck, and
+`OMP_NUM_THREADS` does not stop it. With two workers pinned to two cores, their spinning threads slowed a 2 s
+transient to several minutes. Each worker folder therefore gets a `.spiceinit` with `set num_threads=1`, which
+ngspice reads from its working folder.
