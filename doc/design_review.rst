@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once against the requirements before any design work, looking for failures in ordinary
-operation, at limits and mode changes, and in the budgets. A second review, made by reading the plan and the
-specification, added four cases. This page lists each case that held for our design, its fix, and the test or run
-that now covers it.
+Before any design work the plan was read against the requirements for failures in ordinary operation, at limits
+and mode changes, and in the budgets, with small ngspice runs and model calculations. A second reading of the plan
+and the specification, with no simulation, added four cases. This page lists each case that held for our design,
+its fix, and the test or run that now covers it.
 
 First review
 ------------

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wurc import admittance, response, study, tree
+from wurc import admittance, bench, response, study, tree
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "nets"
@@ -146,3 +146,18 @@ def test_operating_point_level_matches_the_settled_transient(typical):
                            batch="test_level_transient", root=typical.root, workers=1)["net"]
     settled = study.settled(data[:, 0], data[:, 1], study.FALL_EDGE, typical.corner.vdd, "test")
     assert abs(settled - level) < 1e-3
+
+
+class OutsideGrid:
+    """Driver models whose every lookup lies outside the fit grid."""
+
+    def arc(self, cell, rising):
+        raise study.drivers.GridError(f"{cell}: c = 1 pF is outside the fit grid")
+
+
+def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
+    net, built = example()
+    rows = study.predict_tree(net, built, OutsideGrid(), 1.8)
+    assert len(rows) == 6
+    assert all(row.miss and "outside the fit grid" in row.miss for row in rows)
+    assert bench.error_pct(rows[0].t_ab, 300e-12) == bench.MISS_PCT
