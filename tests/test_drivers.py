@@ -61,15 +61,17 @@ def test_interpolation_off_the_grid_in_each_axis_alone(interval, key):
 
     slew = math.sqrt(SLEWS[i] * SLEWS[i + 1]) * 1.1
     got = drivers.interpolate(arc, (slew, LOADS[j], LEAKS[k]))[key]
-    assert got == pytest.approx(log_between(SLEWS[i], SLEWS[i + 1], slew, table[i, j, k], table[i + 1, j, k]))
+    expected = log_between(SLEWS[i], SLEWS[i + 1], slew, table[i, j, k], table[i + 1, j, k])
+    assert got == pytest.approx(expected, rel=1e-12, abs=0)
 
     c = math.sqrt(LOADS[j] * LOADS[j + 1]) * 0.8
     got = drivers.interpolate(arc, (SLEWS[i], c, LEAKS[k]))[key]
-    assert got == pytest.approx(log_between(LOADS[j], LOADS[j + 1], c, table[i, j, k], table[i, j + 1, k]))
+    expected = log_between(LOADS[j], LOADS[j + 1], c, table[i, j, k], table[i, j + 1, k])
+    assert got == pytest.approx(expected, rel=1e-12, abs=0)
 
     g = LEAKS[k] + 0.3 * (LEAKS[k + 1] - LEAKS[k])
     got = drivers.interpolate(arc, (SLEWS[i], LOADS[j], g))[key]
-    assert got == pytest.approx(table[i, j, k] + 0.3 * (table[i, j, k + 1] - table[i, j, k]))
+    assert got == pytest.approx(table[i, j, k] + 0.3 * (table[i, j, k + 1] - table[i, j, k]), rel=1e-12, abs=0)
 
 
 def test_level_table_corners_all_differ():
@@ -92,7 +94,7 @@ def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval(key):
                 weight = ((shares[0] if a else 1 - shares[0]) * (shares[1] if b else 1 - shares[1])
                           * (shares[2] if d else 1 - shares[2]))
                 expected += weight * arc.values[key][i + a, j + b, k + d]
-    assert drivers.interpolate(arc, point)[key] == pytest.approx(expected, rel=1e-12)
+    assert drivers.interpolate(arc, point)[key] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_interpolation_is_exact_on_a_function_linear_in_log_slew_log_c_and_g():
@@ -100,7 +102,7 @@ def test_interpolation_is_exact_on_a_function_linear_in_log_slew_log_c_and_g():
     for point in [(17e-12, 2.7e-15, 11e-6), (400e-12, 333e-15, 59e-6), (10e-12, 100e-15, 0.0)]:
         s, c, g = point
         expected = 3 + 0.2 * math.log(s / 1e-12) - 0.1 * math.log(c / 1e-15) + 2e4 * g
-        assert drivers.interpolate(arc, point)["rd"] == pytest.approx(1e3 * expected, rel=1e-12)
+        assert drivers.interpolate(arc, point)["rd"] == pytest.approx(1e3 * expected, rel=1e-12, abs=0)
 
 
 def test_grid_ends_are_inside():
@@ -129,11 +131,11 @@ def test_params_raise_the_source_so_that_b_settles_at_the_level():
     arc = made_up_arc(c_out=3e-15)
     driver = models_of(arc).params(CELL, True, SLEWS[2], LOADS[1], LEAKS[2])
     rd, level = arc.values["rd"][2, 1, 2], arc.values["level"][2, 1, 2]
-    assert driver.v_high == pytest.approx(level * VDD * (1 + rd * LEAKS[2]), rel=1e-12)
+    assert driver.v_high == pytest.approx(level * VDD * (1 + rd * LEAKS[2]), rel=1e-12, abs=0)
     assert driver.c_out == 3e-15
     assert driver.source_levels() == (0.0, driver.v_high)
     v_b, _ = response.at_b(driver, drivers.lumped.LoadModel(1, LEAKS[2], LOADS[1], 0.0, 0.0), [100e-9])
-    assert v_b[0] == pytest.approx(level * VDD, rel=1e-9)
+    assert v_b[0] == pytest.approx(level * VDD, rel=1e-9, abs=0)
 
 
 # model files
@@ -153,8 +155,8 @@ def test_model_file_reads_back(tmp_path):
     point = (60e-12, 33e-15, 20e-6)
     driver = models.params(CELL, True, *point)
     expected = drivers.interpolate(arc, point)
-    assert driver.t0 == pytest.approx(expected["t0"])
-    assert driver.v_high == pytest.approx(expected["level"] * VDD * (1 + expected["rd"] * point[2]))
+    assert driver.t0 == pytest.approx(expected["t0"], rel=1e-12, abs=0)
+    assert driver.v_high == pytest.approx(expected["level"] * VDD * (1 + expected["rd"] * point[2]), rel=1e-12, abs=0)
     assert driver.c_out == 2.5e-15
 
 
@@ -183,8 +185,8 @@ def test_garbled_or_missing_model_file_fails(tmp_path):
 def test_effective_capacitance_of_a_plain_capacitor_is_itself():
     models = models_of(made_up_arc(lambda s, c, g: 2 + 0 * s))
     driver, ceff = drivers.lookup_for_tree(models, CELL, True, 50e-12, (20e-6, 80e-15, 0.0, 0.0), VDD)
-    assert ceff == pytest.approx(80e-15, rel=1e-3)
-    assert driver.rd == pytest.approx(2e3)
+    assert ceff == pytest.approx(80e-15, rel=1e-3, abs=0)
+    assert driver.rd == pytest.approx(2e3, rel=1e-12, abs=0)
 
 
 def test_effective_capacitance_leaves_out_the_driver_own():
@@ -192,7 +194,7 @@ def test_effective_capacitance_leaves_out_the_driver_own():
     for rising in (True, False):
         driver, ceff = drivers.lookup_for_tree(models, CELL, rising, 50e-12, (30e-6, 20e-15, 0.0, 0.0), VDD)
         assert driver.c_out == 4e-15
-        assert ceff == pytest.approx(20e-15, rel=1e-3)
+        assert ceff == pytest.approx(20e-15, rel=1e-3, abs=0)
 
 
 def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
@@ -203,7 +205,7 @@ def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
         driver, ceff = drivers.lookup_for_tree(models, CELL, rising, 50e-12, y, VDD)
         assert c_near < ceff < c_near + c_far
         load = drivers.lumped.load_model(y, 3)
-        assert drivers.charge_capacitance(driver, load, VDD) == pytest.approx(ceff, rel=2e-3)
+        assert drivers.charge_capacitance(driver, load, VDD) == pytest.approx(ceff, rel=2e-3, abs=0)
 
 
 # fitting
@@ -228,10 +230,10 @@ def test_fit_finds_a_known_driver_with_the_level_held(rising):
     known = response.RampDriver(250e-12, 120e-12, rd, rising, VDD, 0.9 * VDD * (1 + rd * 45e-6), 3e-15)
     driver, rms = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", 3e-15)
     assert rms < 1e-4 * VDD
-    assert driver.rd == pytest.approx(rd, rel=1e-3)
-    assert driver.t0 == pytest.approx(known.t0, abs=0.1e-12)
-    assert driver.tr == pytest.approx(known.tr, rel=1e-3)
-    assert driver.v_high == pytest.approx(known.v_high, rel=1e-3)
+    assert driver.rd == pytest.approx(rd, rel=1e-3, abs=0)
+    assert driver.t0 == pytest.approx(known.t0, rel=4e-4, abs=0)
+    assert driver.tr == pytest.approx(known.tr, rel=1e-3, abs=0)
+    assert driver.v_high == pytest.approx(known.v_high, rel=1e-3, abs=0)
     assert driver.c_out == 3e-15
 
 
@@ -251,9 +253,9 @@ def made_up_runs(c_out_rise, c_out_fall, loads=(1e-15, 2e-15, 4e-15, 8e-15), res
 def test_output_capacitance_is_the_smaller_edge_value(rise, fall):
     loads = np.array([1e-15, 2e-15, 4e-15, 8e-15])
     c_out, apparent = drivers.output_capacitance(made_up_runs(rise, fall), loads, "made-up runs")
-    assert apparent["rise"] == pytest.approx(rise, rel=1e-3)
-    assert apparent["fall"] == pytest.approx(fall, rel=1e-3)
-    assert c_out == pytest.approx(3e-15, rel=1e-3)
+    assert apparent["rise"] == pytest.approx(rise, rel=1e-3, abs=0)
+    assert apparent["fall"] == pytest.approx(fall, rel=1e-3, abs=0)
+    assert c_out == pytest.approx(3e-15, rel=1e-3, abs=0)
 
 
 def test_output_capacitance_needs_two_loads():
@@ -343,7 +345,7 @@ def test_a_garbled_result_is_an_error():
 
 # a small real fit
 
-def test_two_run_fit_through_ngspice(tmp_path):
+def test_two_run_fit_through_ngspice(tmp_path, within_or_listed):
     includes = [ROOT / "build" / "header" / f"{CORNER}.spice", ROOT / "build" / "extracted" / f"{CELL}.spice"]
     path = drivers.fit(CELL, CORNER, includes, tmp_path, grids=CASES / "two_runs.toml", workers=2)
     models = drivers.read_models(path)
@@ -352,7 +354,7 @@ def test_two_run_fit_through_ngspice(tmp_path):
     for run in runs:
         assert run["t0"] > 0 and run["tr"] > 0 and run["rd"] > 0
     worst = max(runs, key=lambda run: run["residual"])
-    assert worst["residual"] < 0.01 * VDD, f"{worst['job']} {worst['edge']}: {worst['residual'] / VDD:.2%} of vdd"
+    within_or_listed("drivers:fit_residual", 100 * worst["residual"] / VDD, 1.0)
     driver = models.params(CELL, True, 50e-12, 30e-15, 0.0)
     assert driver.tr > 0 and driver.rd > 0
 
@@ -374,7 +376,7 @@ def edge_run(drift):
 def test_flatness_limit_before_the_edge():
     point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
     edge = drivers.measure(edge_run(0.99 * drivers.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
-    assert edge.t_ab == pytest.approx(200e-12, rel=0.02)
+    assert edge.t_ab == pytest.approx(200e-12, rel=0.02, abs=0)
     with pytest.raises(DriverError, match="not settled before the edge"):
         drivers.measure(edge_run(1.01 * drivers.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
 

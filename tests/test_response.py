@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +41,7 @@ def test_ramp_into_one_rc_matches_its_closed_form():
 
     t50 = brentq(lambda x: ramp_into_rc(x - driver.t0, driver.tr, tau) - VDD / 2, 0, 2e-9, xtol=1e-18)
     figures = response.predict(driver, capacitor(100e-15), [], VDD)
-    assert figures.t_ab == pytest.approx(t50, rel=1e-6)
+    assert figures.t_ab == pytest.approx(t50, rel=1e-6, abs=0)
 
 
 def test_falling_ramp_mirrors_the_rising_one():
@@ -59,16 +60,16 @@ def test_leaky_divider_settles_at_its_level_and_time_constant():
     tau = r * c / (1 + r * g)
     t = driver.t0 + driver.tr + np.array([1, 3, 40]) * tau
     v_b, _ = response.at_b(driver, capacitor(c, g), t)
-    assert v_b[2] == pytest.approx(level, rel=1e-12)
-    assert (level - v_b[1]) / (level - v_b[0]) == pytest.approx(math.exp(-2), rel=1e-9)
+    assert v_b[2] == pytest.approx(level, rel=1e-12, abs=0)
+    assert (level - v_b[1]) / (level - v_b[0]) == pytest.approx(math.exp(-2), rel=1e-9, abs=0)
 
 
 def test_falling_edge_starts_at_the_model_own_level():
     driver = RampDriver(100e-12, 60e-12, 2000.0, False, VDD)
     load = LoadModel(3, 100e-6, 20e-15, 3000.0, 50e-15)
     v_b, i_in = response.at_b(driver, load, np.array([0.0, driver.t0]))
-    assert v_b == pytest.approx([VDD / 1.2] * 2, rel=1e-12)
-    assert i_in == pytest.approx([VDD / 1.2 * 100e-6] * 2, rel=1e-9)
+    assert v_b == pytest.approx([VDD / 1.2] * 2, rel=1e-12, abs=0)
+    assert i_in == pytest.approx([VDD / 1.2 * 100e-6] * 2, rel=1e-9, abs=0)
 
 
 def test_ramp_to_v_high_settles_at_the_transistor_level():
@@ -81,8 +82,8 @@ def test_ramp_to_v_high_settles_at_the_transistor_level():
     v_b, i_in = response.at_b(driver, capacitor(c, g), t)
     expected = share * ramp_into_rc(t - driver.t0, driver.tr, tau)
     assert np.max(np.abs(v_b - expected)) < 1e-9
-    assert v_b[-1] == pytest.approx(share * VDD, rel=1e-9)
-    assert i_in[-1] == pytest.approx(share * VDD * g, rel=1e-6)
+    assert v_b[-1] == pytest.approx(share * VDD, rel=1e-9, abs=0)
+    assert i_in[-1] == pytest.approx(share * VDD * g, rel=1e-6, abs=0)
 
 
 def test_falling_edge_starts_at_the_transistor_level():
@@ -93,9 +94,17 @@ def test_falling_edge_starts_at_the_transistor_level():
     t = np.linspace(0, 3e-9, 301)
     up, _ = response.at_b(rising, capacitor(c, g), t)
     down, i_in = response.at_b(falling, capacitor(c, g), t)
-    assert down[0] == pytest.approx(share * VDD, rel=1e-12)
-    assert i_in[0] == pytest.approx(share * VDD * g, rel=1e-9)
+    assert down[0] == pytest.approx(share * VDD, rel=1e-12, abs=0)
+    assert i_in[0] == pytest.approx(share * VDD * g, rel=1e-9, abs=0)
     assert np.max(np.abs(up + down - share * VDD)) < 1e-12
+
+
+def test_spice_params_are_what_the_rc_deck_uses():
+    params = RampDriver(5e-12, 1e-11, 1000.0, False, VDD, 2.1, 3e-15).spice_params()
+    assert params == {"t0": 5e-12, "tr": 1e-11, "rd": 1000.0, "v0": 2.1, "v1": 0.0, "c_out": 3e-15}
+    deck = (DECK.parent / "net_rc.sp").read_text()
+    used = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+    assert used == set(params)
 
 
 def test_source_levels_follow_the_edge():
@@ -117,8 +126,8 @@ def test_output_capacitance_adds_to_the_load_at_b():
     moved = LoadModel(3, 10e-6, 8e-15, 4000.0, 30e-15)
     mine = response.predict(with_c_out, load, [(1.0, 120e-12)], VDD)
     theirs = response.predict(alone, moved, [(1.0, 120e-12)], VDD)
-    assert mine.t_ab == pytest.approx(theirs.t_ab, rel=1e-12)
-    assert mine.slew[0] == pytest.approx(theirs.slew[0], rel=1e-12)
+    assert mine.t_ab == pytest.approx(theirs.t_ab, rel=1e-12, abs=0)
+    assert mine.slew[0] == pytest.approx(theirs.slew[0], rel=1e-12, abs=0)
 
 
 def test_second_order_load_follows_the_source_at_once():
@@ -126,7 +135,7 @@ def test_second_order_load_follows_the_source_at_once():
     driver = RampDriver(0.0, 100e-12, 1000.0, True, VDD)
     load = LoadModel(2, 0.0, 0.0, 3000.0, 100e-15)
     v_b, _ = response.at_b(driver, load, np.array([1e-15]))
-    assert v_b[0] == pytest.approx(VDD * 1e-15 / 100e-12 * 3000 / 4000, rel=1e-3)
+    assert v_b[0] == pytest.approx(VDD * 1e-15 / 100e-12 * 3000 / 4000, rel=1e-3, abs=0)
 
 
 # crossings
@@ -194,8 +203,8 @@ def test_load_delay_matches_the_sampled_transfer():
     v_b, _ = response.at_b(driver, load, t)
     for index, (a, b) in enumerate(pairs):
         v = response.through_transfer(t, v_b, a, b)
-        assert figures.t_ac[index] == pytest.approx(response.crossing(t, v, VDD / 2, False), rel=1e-5)
-        assert figures.t_bc[index] == pytest.approx(figures.t_ac[index] - figures.t_ab, rel=1e-12)
+        assert figures.t_ac[index] == pytest.approx(response.crossing(t, v, VDD / 2, False), rel=1e-5, abs=0)
+        assert figures.t_bc[index] == pytest.approx(figures.t_ac[index] - figures.t_ab, rel=1e-12, abs=0)
 
 
 # grid convergence
@@ -277,6 +286,10 @@ LINEAR = [
      LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
     (RampDriver(50e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15),
      LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
+    (RampDriver(50e-12, 60e-12, 3000.0, True, VDD, 0.8736 * VDD * 1.105, 3e-15),
+     LoadModel(3, 0.0, 3e-15, 8000.0, 25e-15)),
+    (RampDriver(50e-12, 200e-12, 1100.0, False, VDD, VDD, 3e-15),
+     LoadModel(3, 40e-6, 50e-15, 1500.0, 250e-15)),
 ]
 
 
@@ -286,12 +299,12 @@ def test_engine_agrees_with_ngspice_on_the_linear_circuits(tmp_path):
         t = data[:, 0] - 1e-9
         t_ab, slew = spice_figures(t, data[:, 1], driver.rising)
         figures = response.predict(driver, load, [(1.0, load.r * load.c_far)], VDD)
-        assert figures.t_ab == pytest.approx(t_ab, rel=1e-3)
-        assert figures.slew_b == pytest.approx(slew, rel=1e-3)
+        assert figures.t_ab == pytest.approx(t_ab, rel=1e-3, abs=0)
+        assert figures.slew_b == pytest.approx(slew, rel=1e-3, abs=0)
         if load.c_far:
             t_ac, far_slew = spice_figures(t, data[:, 2], driver.rising)
-            assert figures.t_ac[0] == pytest.approx(t_ac, rel=1e-3)
-            assert figures.slew[0] == pytest.approx(far_slew, rel=1e-3)
+            assert figures.t_ac[0] == pytest.approx(t_ac, rel=1e-3, abs=0)
+            assert figures.slew[0] == pytest.approx(far_slew, rel=1e-3, abs=0)
 
 
 def test_transfer_of_sampled_ngspice_waveform_agrees_with_its_far_node(tmp_path):
@@ -304,8 +317,8 @@ def test_transfer_of_sampled_ngspice_waveform_agrees_with_its_far_node(tmp_path)
     v = response.through_transfer(t, data[:, 1], 1 + load.r / r_far, load.r * load.c_far)
     t_far, slew_far = spice_figures(t, data[:, 2], True)
     t_ours, slew_ours = spice_figures(t, v, True)
-    assert t_ours - 1e-9 == pytest.approx(t_far - 1e-9, rel=1e-3)
-    assert slew_ours == pytest.approx(slew_far, rel=1e-3)
+    assert t_ours - 1e-9 == pytest.approx(t_far - 1e-9, rel=1e-3, abs=0)
+    assert slew_ours == pytest.approx(slew_far, rel=1e-3, abs=0)
 
 
 def test_load_pole_on_the_driver_pole_is_still_exact():
@@ -316,15 +329,15 @@ def test_load_pole_on_the_driver_pole_is_still_exact():
     t = np.linspace(driver.t0, 5e-9, 400001)
     v_b, _ = response.at_b(driver, load, t)
     v = response.through_transfer(t, v_b, 1.0, 100e-12)
-    assert figures.t_ac[0] == pytest.approx(response.crossing(t, v, VDD / 2, True), rel=1e-5)
+    assert figures.t_ac[0] == pytest.approx(response.crossing(t, v, VDD / 2, True), rel=1e-5, abs=0)
 
 
 def test_playback_starts_a_falling_edge_at_the_level_ngspice_finds(tmp_path):
     driver = RampDriver(200e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15)
     load = LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)
     data = linear_run(tmp_path, [(driver, load, 1e12)], "response_level")[0]
-    assert data[0, 1] == pytest.approx(0.8736 * VDD, rel=1e-6)
-    assert response.at_b(driver, load, np.array([0.0]))[0][0] == pytest.approx(0.8736 * VDD, rel=1e-12)
+    assert data[0, 1] == pytest.approx(0.8736 * VDD, rel=1e-6, abs=0)
+    assert response.at_b(driver, load, np.array([0.0]))[0][0] == pytest.approx(0.8736 * VDD, rel=1e-12, abs=0)
 
 
 def test_a_negative_element_or_ramp_time_is_refused():

@@ -49,6 +49,7 @@ def bin_labels():
 
 def markdown(found, rc_found, corner, count):
     lines = [f"# Errors at {corner}", "",
+             f"Written by `wurc report --corner {corner}` (the last step of `make study`) from that run's tables.", "",
              f"{count} sample nets, both edges. Errors are predicted minus ngspice, in percent of the ngspice "
              "figure or of 40 ps where that is smaller.", "",
              "| Figure | Order | Worst | Where | Median of magnitudes |", "|---|---|---|---|---|"]

@@ -23,7 +23,7 @@ MAX_EVEN = 4000
 REFINE = (1 / 32, 1 / 1024)
 
 # a load pole this close to a driver pole (relative) is moved by ten times as much
-CLASH = 1e-7
+CLASH = 1e-6
 
 # through_transfer(): a step this many time constants long forgets the past to double precision
 FORGET = 36.0
