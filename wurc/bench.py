@@ -120,11 +120,17 @@ def bench_nets():
 def bench_drivers():
     setting = signoff_setting()
     models = drivers.read_models(models_path(setting))
-    delays, slews, playback = [], [], []
+    delays, slews, playback, rows = [], [], [], []
     for cell in study.signed_off_cells():
         for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root):
             delays.append((point.where, point.delay_error_pct))
             slews.append((point.where, point.slew_error_pct))
+            rows.append((point.where, point.edge, f"{point.ceff * 1e15:.3f}", study.ps(point.t_ab),
+                         study.ps(point.t_ab_spice), study.ps(point.slew), study.ps(point.slew_spice),
+                         f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
         for point in drivers.playback_errors(models, cell, setting.corner, setting.root):
             playback.append((point.where, point.error_pct))
+    study.write_csv(Path(os.environ["SIGNOFF_DIR"]) / "holdout.csv",
+                    ["point", "edge", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps", "slew_ps", "slew_ngspice_ps",
+                     "delay_error_pct", "slew_error_pct"], rows)
     print_worst({"delay_error_pct": delays, "slew_error_pct": slews, "playback_error_pct": playback})

@@ -464,19 +464,20 @@ def interpolate(arc: Arc, point, where=""):
     """Each parameter at (slew, c, g), multilinear in log(slew), log(c) and g."""
     located = [_weights(axis, float(value), log, where, name)
                for axis, value, log, name in zip(arc.axes, point, LOG_AXES, AXES)]
-    result = {}
-    for key, table in arc.values.items():
-        total = 0.0
-        for corner in np.ndindex(2, 2, 2):
-            weight = 1.0
-            index = []
-            for (start, share), side in zip(located, corner):
-                weight *= share if side else 1.0 - share
-                index.append(start + side)
-            if weight:
-                total += weight * table[tuple(index)]
-        result[key] = total
-    return result
+
+    # the weights and cells of the eight corners are the same for every table
+    corners = []
+    for corner in CORNERS:
+        weight = 1.0
+        for (_, share), side in zip(located, corner):
+            weight *= share if side else 1.0 - share
+        if weight:
+            corners.append((weight, tuple(start + side for (start, _), side in zip(located, corner))))
+    return {key: sum(weight * float(table[index]) for weight, index in corners)
+            for key, table in arc.values.items()}
+
+
+CORNERS = tuple(np.ndindex(2, 2, 2))
 
 
 @dataclass
@@ -542,17 +543,30 @@ def charge_capacitance(driver, load, vdd):
 
 
 def lookup_for_tree(models, cell, rising, slew, y, vdd):
-    """The driver at G = y0 and the effective capacitance of the order-3 load, found by iteration from y1."""
+    """The driver at G = y0 and the effective capacitance of the order-3 load, found by iteration from y1.
+
+    The iteration solves charge_capacitance(C) = C by secant steps after one plain step, which settles in
+    about half the steps of plain substitution; a step that would leave the grid or divide by zero falls back
+    to plain substitution.
+    """
     load = lumped.load_model(y, 3)
     g = float(y[0])
     arc = models.arc(cell, rising)
-    ceff = min(max(float(y[1]), arc.axes[1][0]), arc.axes[1][-1])
+    low, high = arc.axes[1][0], arc.axes[1][-1]
+    ceff = min(max(float(y[1]), low), high)
+    previous = None
     for _ in range(CEFF_LOOPS):
-        driver = models.params(cell, rising, slew, ceff, g)
-        updated = charge_capacitance(driver, load, vdd)
-        if abs(updated - ceff) <= CEFF_SHARE * ceff:
+        updated = charge_capacitance(models.params(cell, rising, slew, ceff, g), load, vdd)
+        gap = updated - ceff
+        if abs(gap) <= CEFF_SHARE * ceff:
             return models.params(cell, rising, slew, updated, g), updated
-        ceff = updated
+        step = updated
+        if previous is not None and gap != previous[1]:
+            secant = ceff - gap * (ceff - previous[0]) / (gap - previous[1])
+            if low <= secant <= high:
+                step = secant
+        previous = (ceff, gap)
+        ceff = step
     raise DriverError(f"{cell}: effective capacitance did not settle in {CEFF_LOOPS} steps (last {ceff:.4g} F)")
 
 

@@ -23,9 +23,22 @@ kit's Liberty.
 
 Each driver arc is a ramp behind a resistor (`wurc/drivers.py`), with t0, tr and Rd as tables over input slew,
 load capacitance and leak conductance, fitted to ngspice runs of the extracted cell. The grids are in
-`wurc/drivers.toml`. For a tree the tables are read at G = y0 and at an effective capacitance found by iteration
-from y1. The effective capacitance is the charge that went into the order-3 load's capacitors by B's 50% point,
-divided by B's voltage then.
+`wurc/drivers.toml`. Three additions to the plain ramp and resistor came out of the hold-out runs.
+
+| Addition | Why |
+|---|---|
+| a level table h over the same axes | The transistor holds Q at h VDD against a leak, and no single Rd gives both the edge and that level. The source runs between 0 and h VDD (1 + Rd G), so B's DC level is the transistor's in both edges, and a falling edge starts there. |
+| an output capacitance c_out at B (2.96 fF for dfxtp_2) | Without it a light load's rounding, which comes from the cell's own output node, was absorbed into Rd (12 kOhm at 1 fF against 3 kOhm at 400 fF), and a pi load then charged its far capacitor far too slowly. c_out is the value that makes Rd flattest over the lighter loads without a leak; an ngspice AC run of Q gave 2.9 fF held high. |
+| the run's own T_AB and slew in the fit | The least-squares fit of the window from 10% to 90% of the run's swing also carries the 50% delay and the 20%-80% slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. |
+
+For a tree the tables are read at G = y0 and at an effective capacitance found by iteration from y1. The effective
+capacitance is the charge that went into the order-3 load's capacitors by B's 50% point, divided by B's voltage
+then; secant steps settle it to 0.1% in about seven evaluations a net.
+
+One resistor still cannot follow the transistor both during the edge and near the rail (the pull-up is about
+2.2 kOhm at 0.1 V below VDD and 5 kOhm at 1.2 V below), which shows on pi loads whose slew threshold sits near the
+rail. Switching to the near-rail resistance at the end of the ramp made every class worse, because on light loads
+the ramp ends near B's 50% point.
 
 ## Loads, leaks and levels
 
