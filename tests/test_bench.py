@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from wurc import bench, study
+from wurc import accuracy, bench, study
+from wurc.accuracy import AccuracyError
 from wurc.bench import BenchError, error_pct, worst
 
 
@@ -30,21 +31,21 @@ def test_missed_crossing_is_a_full_miss():
 
 @pytest.mark.parametrize("reference", [math.nan, None, math.inf])
 def test_missing_reference_fails(reference):
-    with pytest.raises(BenchError):
+    with pytest.raises(AccuracyError):
         error_pct(100e-12, reference)
 
 
 def test_worst_by_magnitude_in_both_orders():
     pairs = [("a", 3.0), ("b", -4.5)]
-    assert worst(pairs) == bench.Worst(4.5, "b")
-    assert worst(reversed(pairs)) == bench.Worst(4.5, "b")
+    assert worst(pairs) == accuracy.Worst(4.5, "b")
+    assert worst(reversed(pairs)) == accuracy.Worst(4.5, "b")
     pairs = [("a", 4.5), ("b", -3.0)]
-    assert worst(pairs) == bench.Worst(4.5, "a")
-    assert worst(reversed(pairs)) == bench.Worst(4.5, "a")
+    assert worst(pairs) == accuracy.Worst(4.5, "a")
+    assert worst(reversed(pairs)) == accuracy.Worst(4.5, "a")
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(BenchError):
+    with pytest.raises(AccuracyError):
         worst([])
 
 

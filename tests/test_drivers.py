@@ -6,6 +6,7 @@ import pytest
 import tomli_w
 
 from wurc import drivers, kit, response
+from wurc.accuracy import AccuracyError
 from wurc.drivers import Arc, DriverError, DriverModels, GridError
 
 CELL = "sky130_fd_sc_hd__dfxtp_2"
@@ -385,7 +386,7 @@ def test_error_share_turns_at_the_40_ps_knee():
     assert drivers.error_pct(42.1e-12, 40.1e-12) == pytest.approx(100 * 2e-12 / 40.1e-12)
     assert drivers.error_pct(41.9e-12, 39.9e-12) == pytest.approx(100 * 2e-12 / 40e-12)
     assert drivers.error_pct(math.nan, 100e-12) == drivers.MISS_PCT
-    with pytest.raises(DriverError, match="reference figure is missing"):
+    with pytest.raises(AccuracyError, match="reference figure is missing"):
         drivers.error_pct(100e-12, math.nan)
 
 

@@ -1,47 +1,16 @@
 """The drivers and nets benches that signoff runs, and the error figures they print."""
 
-import math
 import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from wurc import drivers, study
-
-KNEE = study.KNEE
-MISS_PCT = 100.0
+from wurc import accuracy, drivers, study
+from wurc.accuracy import MISS_PCT, error_pct, worst
 
 
-class BenchError(RuntimeError):
+
+class BenchError(accuracy.AccuracyError):
     pass
-
-
-def error_pct(predicted, reference, knee=KNEE):
-    """Predicted minus reference, as a share of the reference or of the knee where that is smaller.
-
-    A prediction that never crossed its threshold (nan) is a miss of the whole figure. A reference that is
-    missing is a failed measurement and stops the bench.
-    """
-    if reference is None or not math.isfinite(reference):
-        raise BenchError(f"reference figure is missing ({reference})")
-    if predicted is None or not math.isfinite(predicted):
-        return MISS_PCT
-    return 100.0 * (predicted - reference) / max(abs(reference), knee)
-
-
-@dataclass(frozen=True)
-class Worst:
-    value: float
-    where: str
-
-
-def worst(errors):
-    """Largest error by magnitude among (where, error_pct) pairs; an empty class is an error."""
-    errors = list(errors)
-    if not errors:
-        raise BenchError("no error to take the worst of")
-    where, value = max(errors, key=lambda pair: abs(pair[1]))
-    return Worst(abs(value), where)
 
 
 # ---------------------------------------------------------------- nets

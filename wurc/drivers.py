@@ -13,6 +13,7 @@ from scipy.optimize import least_squares, minimize_scalar
 
 import wurc
 from wurc import kit, lumped, response, spice
+from wurc.accuracy import MISS_PCT, error_pct
 
 GRIDS = Path(__file__).with_name("drivers.toml")
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -22,8 +23,6 @@ PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 EDGES = (("rise", True), ("fall", False))
 
 PICO, FEMTO, MICRO = 1e-12, 1e-15, 1e-6
-KNEE = 40e-12
-MISS_PCT = 100.0
 
 # transistor deck timing, as in decks/driver_tran.sp
 FIRST = 3e-9
@@ -596,15 +595,6 @@ class PlaybackPoint:
     delay_error_pct: float
     slew_error_pct: float
     error_pct: float
-
-
-def error_pct(predicted, reference, where=""):
-    """Predicted minus reference over the reference or 40 ps, whichever is larger; a missed figure is 100%."""
-    if not math.isfinite(reference):
-        raise DriverError(f"{where}: reference figure is missing ({reference})")
-    if not math.isfinite(predicted):
-        return MISS_PCT
-    return 100.0 * (predicted - reference) / max(abs(reference), KNEE)
 
 
 def _same_circuit_pct(predicted, reference, where):

@@ -10,13 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from wurc import admittance, characterise, drivers, elmore, kit, lumped, response, spice, tree
+from wurc.accuracy import KNEE
 
 SAMPLE = Path("tests/cases/nets")
 CONFIG = Path("signoff/wurc.toml")
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 ACCEPT_SHARE = 0.85
-KNEE = 40e-12
 MAX_SECTIONS = 64
 LADDER_SHARE = 0.001
 ORDERS = (1, 2, 3)
