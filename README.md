@@ -14,6 +14,11 @@ tree.
 | `make study` | extracts the cells, fits the driver models, checks the net levels, and predicts and simulates the committed sample at the typical corner; results go to `build/study/` and `build/report/` |
 | `make check` | runs the tests and `signoff run signoff/wurc.toml` |
 
+`make study` leaves its tables in `build/study/tt_025C_1v80/` (levels, predictions and both references) and the
+error tables and histograms per model order in `build/report/tt_025C_1v80/`. `tools/predict_speed.py` times the
+prediction of one net against its transistor run. `doc/method.md` explains how the method is carried out and
+`doc/results.md` gives the measured errors.
+
 Both commands do their own set-up on a fresh machine: they make a Python 3.11 virtual environment in `.venv` and
 install the packages of `pyproject.toml` (numpy, scipy, sympy, lmfit, tomli-w, matplotlib and pytest) from PyPI.
 The tools below must be on PATH.
@@ -44,4 +49,5 @@ Every figure not yet met and every part of the plan not built yet stands in `sig
 | `tcl/` | Magic scripts |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds the sample nets and other inputs we write |
+| `tools/` | the prediction benchmark |
 | `doc/` | the method, results and the design review |
