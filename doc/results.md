@@ -83,3 +83,10 @@ about seven times a net.
 
 The slow and fast corners, the other four drivers, the inactive-driver leak, the Liberty and its Yosys mapping,
 OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; each stands in `signoff/pending`.
+
+## Budget
+
+`.ci/run` on a fresh clone of commit c04d04d with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
+13 minutes: set-up 73 s, extraction 3 s, the driver fit 398 s (165 transistor runs of 51 ns), the tests 44 s
+(496 tests) and `signoff run` 275 s, of which the two planted faults took 111 s. It ended in the SIGNOFF FAIL of the
+slew row above.
