@@ -86,7 +86,7 @@ OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; eac
 
 ## Budget
 
-`.ci/run` on a fresh clone of commit 3e0cd43 with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
+`.ci/run` on a fresh clone of commit 93c3c8b with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
 13 minutes: set-up 73 s, extraction 3 s, the driver fit 398 s (165 transistor runs of 51 ns), the tests 44 s
 (496 tests) and `signoff run` 275 s, of which the two planted faults took 111 s. It ended in the SIGNOFF FAIL of the
 slew row above.
