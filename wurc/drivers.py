@@ -45,7 +45,6 @@ FIGURE_WEIGHT = math.sqrt(SAMPLES)
 # effective capacitance
 CEFF_SHARE = 1e-3
 CEFF_LOOPS = 50
-CHARGE_STEPS = 256
 
 # linear playback deck
 LINEAR_INPUT = 1e-9
@@ -528,17 +527,16 @@ def read_models(path) -> DriverModels:
 # ---------------------------------------------------------------- effective capacitance
 
 def charge_capacitance(driver, load, vdd):
-    """Charge into the load's capacitors by B's 50% point over B's change by then; the driver's own is left out."""
+    """Charge into the load's capacitors by B's 50% point over B's change by then; the driver's own is left out.
+
+    The charge is what c_near and c_far hold by then beyond what they held when the ramp started.
+    """
     t50 = response.predict(driver, load, [], vdd).t_ab
     if not math.isfinite(t50):
         raise DriverError(f"B never crosses {0.5 * vdd:.4g} V with {driver} into {load}")
-    corners = sorted({driver.t0, min(driver.t0 + driver.tr, t50), t50})
-    times = np.unique(np.concatenate([np.linspace(a, b, CHARGE_STEPS + 1)
-                                      for a, b in zip(corners[:-1], corners[1:])]))
-    v_b, i_in = response.at_b(driver, load, times)
-    change = v_b[-1] - v_b[0]
-    charge = np.trapezoid(i_in - load.g * v_b, times) - driver.c_out * change
-    return float(charge / change)
+    v_b, v_far = response.load_nodes(driver, load, [driver.t0, t50])
+    change = v_b[1] - v_b[0]
+    return float((load.c_near * change + load.c_far * (v_far[1] - v_far[0])) / change)
 
 
 def lookup_for_tree(models, cell, rising, slew, y, vdd):

@@ -203,6 +203,19 @@ def at_b(driver, load, t):
     return v_b, i_in
 
 
+def load_nodes(driver, load, t):
+    """Voltage at B and at the far node of the load (behind r), exact at every time in t."""
+    _check(driver)
+    t = np.asarray(t, dtype=float)
+    system = _transfer(driver.rd, load, driver.c_out)
+    systems = [system]
+    if load.r > 0 and load.c_far > 0:
+        systems.append(_cascade(system, 1.0, load.r * load.c_far))
+    waves = _evaluate(driver, _bank(systems), t.ravel())
+    v_b = waves[0].reshape(t.shape)
+    return v_b, waves[-1].reshape(t.shape)
+
+
 def through_transfer(t, v_b, a, b):
     """Waveform behind H(s) = 1 / (A + s B), exact for v_b linear between the points of t.
 
