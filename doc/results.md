@@ -73,7 +73,7 @@ driver model.
 
 ## Speed
 
-`.venv/bin/python tools/predict_speed.py`, run from the project root at commit 3e1d2c4 on stub_li1_x10_l4000,
+`.venv/bin/python tools/predict_speed.py`, run from the project root at commit ebcac3c on stub_li1_x10_l4000,
 gave a median of 4.5 ms to predict one net at three orders and both edges (200 runs), against 2.46 s for that
 net's transistor run in ngspice, a ratio of 547. The target of 1 ms is not met. Most of the time is the
 effective-capacitance iteration, which finds B's 50% point about nine times a net.
