@@ -32,8 +32,8 @@ load capacitance and leak conductance, fitted to ngspice runs of the extracted c
 | the run's own T_AB and slew in the fit | The least-squares fit of the window from 10% to 90% of the run's swing also carries the 50% delay and the 20%-80% slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. |
 
 For a tree the tables are read at G = y0 and at an effective capacitance found by iteration from y1. The effective
-capacitance is the charge that went into the order-3 load's capacitors by B's 50% point, divided by B's voltage
-then; secant steps settle it to 0.1% in about seven evaluations a net.
+capacitance is the charge that the order-3 load's capacitors hold at B's 50% point, beyond what they held when the
+ramp started, divided by B's change by then. Secant steps settle it to 0.1% in about seven evaluations a net.
 
 One resistor still cannot follow the transistor both during the edge and near the rail (the pull-up is about
 2.2 kOhm at 0.1 V below VDD and 5 kOhm at 1.2 V below), which shows on pi loads whose slew threshold sits near the
