@@ -6,7 +6,7 @@ smaller.
 
 ## Sign-off
 
-`signoff run signoff/wurc.toml` at commit c04d04d (the run of `make check`, on 6 cores of this machine) ends in
+`signoff run signoff/wurc.toml` at commit ba9afff (the run of `make check`, on this machine) ends in
 SIGNOFF FAIL, because the driver model misses the slew bound at pi-load hold-out points.
 
 | Row | Worst | Bound | Where |
@@ -31,7 +31,8 @@ T_AB error to 60.1% (wired_poly_l4000 fall).
 
 ## Driver model at the hold-out points
 
-From `holdout.csv` of the drivers bench in the same run: 46 points, both edges, worst error by class.
+From `holdout.csv` of the drivers bench in the same run (in `build/signoff/wurc/spec/drivers/`): 46 points, both
+edges, worst error by class.
 
 | Edge | Loads | Points | Worst delay | Worst slew | Figures past 5% |
 |---|---|---|---|---|---|
@@ -64,7 +65,7 @@ listed as a miss.
 
 ## Nets
 
-`make study` at commit c04d04d wrote `doc/errors_tt_025C_1v80.md` and `doc/histograms_tt_025C_1v80.png` (35 nets:
+`wurc report` (the last step of `make study`) at commit ba9afff wrote `doc/errors_tt_025C_1v80.md` and `doc/histograms_tt_025C_1v80.png` (35 nets:
 the wired family plain and with a poly leak, the stub family at x of about 0.2, 0.5 and 1, and six fan-out trees).
 The sample nets' DC levels run from 90.9% to 100% of VDD at the loads. Orders 2 and 3 both keep T_AB within 5%
 (order 2 at 3.60%, order 3 at 4.57%), and order 1 misses by up to 30.9% on the long leaky nets, as in the paper's
