@@ -59,6 +59,11 @@ the other rows come from scratch scripts run on the same transistor runs during 
 | the same, with Rd tied across neighbouring loads | not counted | 22.6% |
 | the same, with the resistance switched to the measured near-rail value at the end of the ramp | 15 to 28 | 13.5% to 42.7% |
 | the same, with the effective capacitance at B's 80% point (rising) or 20% point (falling) | 15 to 16 | 28.1% |
+| the same, with c_out set from 1.5 fF to 6 fF in place of 2.96 fF | 7 to 16 | 9.0% to 12.0% falling at every value |
+
+In the last row the falling pi slews stay past 9% whatever c_out is. The rising ones pass only near 3.5 fF (4.8%),
+while the fit's own pi loads, which alone could choose c_out, favour 5 fF, where the rising hold-out pi slew is
+23.6%. The model is therefore left at the c_out that its own rule gives.
 
 The fit of one run leaves 1.18% of VDD rms at 28 fF to 100 fF rising, against the 1% of its own test; that case is
 listed as a miss.
