@@ -324,3 +324,14 @@ def test_worker_runs_ngspice_single_threaded(tmp_path):
               vectors=["v(b)"], batch="threads", root=root, workers=1)
     init = root / "runs" / "threads" / "w0" / ".spiceinit"
     assert init.read_text().split() == ["set", "num_threads=1"]
+
+
+def test_bench_run_folders_move_and_the_cache_stays(tmp_path, monkeypatch):
+    monkeypatch.setenv("WURC_RUNS", str(tmp_path / "signoff" / "runs"))
+    root = tmp_path / "build"
+    spice.run("* rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n", [spice.Job("one", {})], includes=[], analysis="op",
+              vectors=["v(b)"], batch="moved", root=root, workers=1)
+    assert spice.runs_folder(root) == tmp_path / "signoff" / "runs"
+    assert (tmp_path / "signoff" / "runs" / "moved" / "w0" / "one" / "deck.sp").is_file()
+    assert not (root / "runs").exists()
+    assert len(list((root / "cache").glob("*.npy"))) == 1

@@ -35,8 +35,8 @@ class MeasureError(RuntimeError):
 
 
 def _folder(root: Path, batch: str, job: str) -> str:
-    found = sorted(Path(root, "runs", batch).glob(f"*/{job}"))
-    return str(found[0]) if found else str(Path(root, "runs", batch, job))
+    found = sorted((spice.runs_folder(root) / batch).glob(f"*/{job}"))
+    return str(found[0]) if found else str(spice.runs_folder(root) / batch / job)
 
 
 def _number(value: float) -> str:

@@ -370,7 +370,7 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
     edges = {}
     for point in points:
         for edge_name, rising in EDGES:
-            where = f"{root}/runs/{batch} job {point.name} ({point.label()}), Q {edge_name}"
+            where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
             edges[point.name, edge_name] = where, measure(data[point.name], point, rising, spec.vdd, where)
 
     def fit_runs(chosen, c_out):
@@ -389,7 +389,7 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
     # output capacitance first, then every run with it
     light = light_loads(loads)
     chosen = [point for point in points if point.kind == "grid" and point.g == 0 and point.c_near <= light[-1]]
-    c_out, apparent = output_capacitance(fit_runs(chosen, 0.0), light, f"{root}/runs/{batch}")
+    c_out, apparent = output_capacitance(fit_runs(chosen, 0.0), light, f"{spice.runs_folder(root) / batch}")
     runs = fit_runs(points, c_out)
 
     cell_table = {"arc": "CLK rising to Q", "batch": batch, "slew": slews.tolist(), "c": loads.tolist(),
@@ -621,7 +621,7 @@ def holdout_errors(models, cell, corner, includes, root=Path("build"), grids=GRI
     found = []
     for point in points:
         for edge_name, rising in EDGES:
-            where = f"{root}/runs/{batch} job {point.name} ({point.label()}), Q {edge_name}"
+            where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
             edge = measure(data[point.name], point, rising, spec.vdd, where)
             driver, ceff = drivers[point.name, edge_name]
             figures = response.predict(driver, point.load(), [], spec.vdd)
@@ -692,7 +692,7 @@ def playback_errors(models, cell, corner, root=Path("build"), grids=GRIDS, worke
     found = []
     for job in jobs:
         driver, point = cases[job.name]
-        where = f"{root}/runs/{batches[job.name]} job {job.name} ({point.label()})"
+        where = f"{spice.runs_folder(root) / batches[job.name]} job {job.name} ({point.label()})"
         t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
         low, half, high = (response.crossing(t, v_b, share * spec.vdd, driver.rising)
                            for share in response.THRESHOLDS)

@@ -411,6 +411,11 @@ def _judge(folder: Path, jobs: list[Job], status: int, analysis, vectors) -> dic
     return verdicts
 
 
+def runs_folder(root=Path("build")) -> Path:
+    """Where run folders go: $WURC_RUNS when set (the benches point it into $SIGNOFF_DIR), else ROOT/runs."""
+    return Path(os.environ.get("WURC_RUNS") or Path(root) / "runs")
+
+
 def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"), workers=None,
         runs=None) -> dict[str, np.ndarray]:
     """Run every job not in the cache; per job name, the scale column and one column per vector part.
@@ -428,7 +433,7 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
     includes = [Path(path).resolve() for path in includes]
     root = Path(root)
     cache = root / "cache"
-    runs = Path(runs or os.environ.get("WURC_RUNS") or root / "runs")
+    runs = Path(runs) if runs else runs_folder(root)
     batch_folder = runs / batch
     if batch_folder.exists():
         shutil.rmtree(batch_folder)

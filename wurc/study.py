@@ -236,7 +236,8 @@ def dc_levels(nets, setting):
                          workers=1)["op"]
         levels = {label: float(data[0, column]) for column, label in enumerate(nodes, start=1)}
         if levels["B"] < 0.5 * setting.corner.vdd:
-            raise MeasureError(f"run {batch}: the operating point holds B low ({levels['B']:.4f} V)")
+            folder = spice.runs_folder(setting.root) / batch
+            raise MeasureError(f"{folder}: the operating point holds B low ({levels['B']:.4f} V)")
         return net.name, levels
 
     return dict(parallel(one, nets))
@@ -402,7 +403,7 @@ def simulate_transistor(net, built, sections, setting):
     data = spice.run(template, [spice.Job("net", {"ramp": net.input_slew / 0.6, "period": PERIOD})], includes=includes,
                      analysis=TRAN.format(stop=f"{STOP:.6e}"), vectors=["v(clk)"] + watched(built, elements),
                      batch=batch, root=setting.root, workers=1)["net"]
-    where = f"run {batch}"
+    where = str(spice.runs_folder(setting.root) / batch)
     t, clk, columns = data[:, 0], data[:, 1], [data[:, k] for k in range(2, data.shape[1])]
     vdd = setting.corner.vdd
     rows = []
@@ -434,8 +435,9 @@ def simulate_rc(net, built, sections, predictions, setting):
         result = data[job.name]
         t, columns = result[:, 0], [result[:, k] for k in range(1, result.shape[1])]
         rising = job.name == "rise"
+        where = str(spice.runs_folder(setting.root) / batch)
         rows.append(Reference(net.name, "rc_reference", job.name,
-                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, f"run {batch}")))
+                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, where)))
     return rows
 
 
