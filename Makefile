@@ -26,7 +26,7 @@ $(EXTRACTED): $(VENV)/.installed signoff/wurc.toml wurc/extract.py wurc/kit.py t
 
 extract: $(EXTRACTED)
 
-$(MODELS): $(EXTRACTED) wurc/drivers.py wurc/drivers.toml wurc/response.py decks/driver_tran.sp
+$(MODELS): $(EXTRACTED) wurc/drivers.py wurc/drivers.toml wurc/response.py decks/driver_tran.sp decks/driver_iv.sp
 	$(PYTHON) -m wurc fit --corner $(CORNER)
 
 fit: $(MODELS)

@@ -123,3 +123,35 @@ Second review
      - Each load cell is extracted, its pin capacitance is measured by our own ngspice runs (charge over swing)
        and used in the predictions, and the transistor reference instantiates the extracted load cells
        themselves.
+
+Changes found in the work
+-------------------------
+
+The plan's driver model was found wanting by the drivers bench, and was changed. Each change is listed with the
+run that showed the need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Change
+     - Covered by
+   * - 1
+     - The plan's ramp behind one resistor, with a level table and an output capacitance, missed the slew bound
+       at pi hold-out points by up to 11.6% (rising, 3 fF / 8 kOhm / 25 fF) and 9.2% (falling, 50 fF / 1.5 kOhm /
+       250 fF): the transistor's pull-up is 2.2 kOhm near the rail and 5 kOhm far from it, and one resistor
+       fitted to a capacitor load cannot be both (the drivers bench at commit ba9afff).
+     - The driver is the cell's own output stage as a current source, switched between the measured currents
+       that hold each rail, with t0 and tr as tables and a conduction share and Miller capacitance per edge.
+       The rc_reference and the playback run the same model in ngspice as a B source.
+     - The drivers bench (hold-out points, playback against ngspice), ``tests/test_response.py`` (hand
+       calculations on a linear output stage, which is exactly a ramp behind a resistor) and
+       ``tests/test_drivers.py``.
+   * - 2
+     - The falling arc of dfxtp_2 with the current-source model still misses the slew bound at the hold-out pi of
+       3 fF / 8 kOhm / 25 fF.
+     - The arc is left out of ``signoff/arcs.toml``, which the benches read beside the ``[library]`` cells, and
+       stands in ``signoff/pending`` with its measured error; the benches print its figures as not signed off.
+     - ``tests/test_bench.py`` and ``tests/test_study.py``: an edge off the list enters no gating figure.

@@ -97,3 +97,90 @@ def test_orders_land_in_their_own_rows():
     classes = bench.net_classes(result(preds, refs, refs))
     assert worst(classes["order1_driver_delay_error_pct"]).value == pytest.approx(50.0)
     assert worst(classes["driver_delay_error_pct"]).value == pytest.approx(1.0)
+
+
+# signed-off arcs
+
+CELL = "sky130_fd_sc_hd__dfxtp_2"
+
+
+class DrivenNet(Net):
+    def __init__(self, name, leaky):
+        super().__init__(name, leaky)
+        self.driver_cell = CELL
+
+
+def driven_result(predictions, transistor):
+    return study.Study([DrivenNet("plain", False), DrivenNet("leaky", True)], {}, {}, {}, predictions, {},
+                       transistor, transistor)
+
+
+def edge_cases():
+    # the falling edge misses by far more than the rising one, in both nets
+    refs = [reference(name, edge, 100e-12, 200e-12) for name in ("plain", "leaky") for edge in ("rise", "fall")]
+    preds = [prediction("plain", "rise", 3, 102e-12, 200e-12), prediction("plain", "fall", 3, 130e-12, 200e-12),
+             prediction("leaky", "rise", 3, 103e-12, 200e-12), prediction("leaky", "fall", 3, 120e-12, 200e-12)]
+    return preds, refs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_edge_off_the_list_enters_no_gating_figure(order):
+    preds, refs = edge_cases()
+    classes = bench.net_classes(driven_result(preds[::order], refs), {CELL: ["rise"]})
+    assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(3.0), "leaky rise")
+    assert worst(classes["leaky_driver_delay_error_pct"]).value == pytest.approx(3.0)
+
+
+def test_the_left_out_edges_are_the_others_and_print_as_not_signed_off():
+    preds, refs = edge_cases()
+    signed = {CELL: ["rise"]}
+    assert bench.left_out(signed) == {CELL: ["fall"]}
+    classes = bench.net_classes(driven_result(preds, refs), bench.left_out(signed))
+    assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(30.0), "plain fall")
+    log = io.StringIO()
+    bench.print_left_out(classes, log=log)
+    assert "not signed off: driver_delay_error_pct: 30.0000 at plain fall" in log.getvalue()
+    assert "order1" not in log.getvalue()
+
+
+def test_a_cell_with_no_signed_off_edge_has_an_empty_gating_class():
+    preds, refs = edge_cases()
+    classes = bench.net_classes(driven_result(preds, refs), {CELL: []})
+    with pytest.raises(AccuracyError):
+        worst(classes["driver_delay_error_pct"])
+
+
+def write_arcs(tmp_path, text):
+    path = tmp_path / "arcs.toml"
+    path.write_text(text)
+    return path
+
+
+def test_signed_off_edges_are_read_per_cell(tmp_path):
+    path = write_arcs(tmp_path, f'[{CELL}]\nedges = ["rise"]\n')
+    assert study.signed_off_edges([CELL], path) == {CELL: ["rise"]}
+    path = write_arcs(tmp_path, f'[{CELL}]\nedges = ["fall", "rise"]\n')
+    assert study.signed_off_edges([CELL], path) == {CELL: ["fall", "rise"]}
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "must give edges"),
+    (f'[{CELL}]\nedges = ["up"]\n', "must give edges"),
+    (f'[{CELL}]\nedges = ["rise", "rise"]\n', "must give edges"),
+    (f'[{CELL}]\nedges = "rise"\n', "must give edges"),
+    (f'[{CELL}]\nedges = ["rise"]\nnote = "x"\n', "unknown keys"),
+    (f'[{CELL}\nedges = ["rise"]\n', "arcs.toml"),
+])
+def test_a_missing_or_garbled_arc_list_fails(tmp_path, text, reason):
+    with pytest.raises(ValueError, match=reason):
+        study.signed_off_edges([CELL], write_arcs(tmp_path, text))
+
+
+def test_a_missing_arc_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="absent.toml"):
+        study.signed_off_edges([CELL], tmp_path / "absent.toml")
+
+
+def test_the_committed_arc_list_names_every_signed_off_cell():
+    cells = study.signed_off_cells()
+    assert set(study.signed_off_edges(cells)) == set(cells)

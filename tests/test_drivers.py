@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -19,29 +20,31 @@ SLEWS = np.array([10e-12, 35e-12, 122e-12, 430e-12])
 LOADS = np.array([1e-15, 4.5e-15, 20e-15, 90e-15, 400e-15])
 LEAKS = np.array([0.0, 30e-6, 60e-6])
 
+STAGE_V = np.round(np.arange(-drivers.IV_MARGIN, VDD + drivers.IV_MARGIN + drivers.IV_STEP / 2, drivers.IV_STEP), 9)
 
-def made_up_arc(function=None, c_out=0.0):
-    """A table whose corners all differ: random values, or a given function of (slew, c, g).
 
-    The level falls with the leak as the transistor's does, and differs at every corner when random.
-    """
+def made_up_stage(c_out=3e-15):
+    """Saturating output currents, unequal on the two rails, on the voltage grid of output_stage()."""
+    return response.OutputStage(STAGE_V, 1.1e-3 * np.tanh((VDD - STAGE_V) / 0.6), -0.8e-3 * np.tanh(STAGE_V / 0.45),
+                                c_out)
+
+
+def made_up_arc(function=None, c_out=3e-15, theta=0.0, c_miller=0.0, seed=7):
+    """A table whose corners all differ: random values, or a given function of (slew, c, g) in units of 100 ps."""
     shape = (len(SLEWS), len(LOADS), len(LEAKS))
-    rng = np.random.default_rng(7)
+    rng = np.random.default_rng(seed)
     s, c, g = np.meshgrid(SLEWS, LOADS, LEAKS, indexing="ij")
     values = {}
-    for key, scale in (("t0", 1e-10), ("tr", 1e-10), ("rd", 1e3)):
+    for key in drivers.PARAMETERS:
         if function is None:
-            values[key] = scale * (1 + rng.permutation(np.prod(shape)).reshape(shape))
+            values[key] = 1e-10 * (1 + rng.permutation(np.prod(shape)).reshape(shape))
         else:
-            values[key] = scale * function(s, c, g)
-    values["level"] = 1 - 2e3 * g
-    if function is None:
-        values["level"] -= 1e-3 * rng.permutation(np.prod(shape)).reshape(shape) / np.prod(shape)
-    return Arc((SLEWS, LOADS, LEAKS), values, c_out)
+            values[key] = 1e-10 * function(s, c, g)
+    return Arc((SLEWS, LOADS, LEAKS), values, drivers.EdgeModel(made_up_stage(c_out), theta, c_miller))
 
 
-def models_of(arc):
-    return DriverModels(CORNER, VDD, {(CELL, "rise"): arc, (CELL, "fall"): arc}, {})
+def models_of(rise, fall=None):
+    return DriverModels(CORNER, VDD, {(CELL, "rise"): rise, (CELL, "fall"): fall or rise}, {})
 
 
 def log_between(low, high, value, low_value, high_value):
@@ -75,9 +78,10 @@ def test_interpolation_off_the_grid_in_each_axis_alone(interval, key):
     assert got == pytest.approx(table[i, j, k] + 0.3 * (table[i, j, k + 1] - table[i, j, k]), rel=1e-12, abs=0)
 
 
-def test_level_table_corners_all_differ():
-    levels = made_up_arc().values["level"]
-    assert len(np.unique(levels)) == levels.size
+@pytest.mark.parametrize("key", drivers.PARAMETERS)
+def test_table_corners_all_differ(key):
+    table = made_up_arc().values[key]
+    assert len(np.unique(table)) == table.size
 
 
 @pytest.mark.parametrize("key", drivers.PARAMETERS)
@@ -103,7 +107,7 @@ def test_interpolation_is_exact_on_a_function_linear_in_log_slew_log_c_and_g():
     for point in [(17e-12, 2.7e-15, 11e-6), (400e-12, 333e-15, 59e-6), (10e-12, 100e-15, 0.0)]:
         s, c, g = point
         expected = 3 + 0.2 * math.log(s / 1e-12) - 0.1 * math.log(c / 1e-15) + 2e4 * g
-        assert drivers.interpolate(arc, point)["rd"] == pytest.approx(1e3 * expected, rel=1e-12, abs=0)
+        assert drivers.interpolate(arc, point)["tr"] == pytest.approx(1e-10 * expected, rel=1e-12, abs=0)
 
 
 def test_grid_ends_are_inside():
@@ -121,59 +125,90 @@ def test_lookup_outside_the_grid_raises_naming_the_axis(axis, value):
         models_of(made_up_arc()).params(CELL, True, point["slew"], point["c"], point["g"])
 
 
-def test_params_give_a_ramp_driver_of_the_edge():
-    driver = models_of(made_up_arc()).params(CELL, False, SLEWS[1], LOADS[2], LEAKS[0])
-    assert isinstance(driver, response.RampDriver)
-    assert not driver.rising and driver.vdd == VDD
-    assert driver.rd == made_up_arc().values["rd"][1, 2, 0]
-
-
-def test_params_raise_the_source_so_that_b_settles_at_the_level():
-    arc = made_up_arc(c_out=3e-15)
-    driver = models_of(arc).params(CELL, True, SLEWS[2], LOADS[1], LEAKS[2])
-    rd, level = arc.values["rd"][2, 1, 2], arc.values["level"][2, 1, 2]
-    assert driver.v_high == pytest.approx(level * VDD * (1 + rd * LEAKS[2]), rel=1e-12, abs=0)
-    assert driver.c_out == 3e-15
-    assert driver.source_levels() == (0.0, driver.v_high)
-    v_b, _ = response.at_b(driver, drivers.lumped.LoadModel(1, LEAKS[2], LOADS[1], 0.0, 0.0), [100e-9])
-    assert v_b[0] == pytest.approx(level * VDD, rel=1e-9, abs=0)
+def test_params_give_the_current_driver_of_each_edge():
+    rise = made_up_arc(theta=0.2, c_miller=2e-15)
+    fall = made_up_arc(seed=8, theta=0.3, c_miller=1e-15)
+    assert rise.values["t0"][1, 2, 0] != fall.values["t0"][1, 2, 0]
+    models = models_of(rise, fall)
+    for arc, rising in ((rise, True), (fall, False)):
+        driver = models.params(CELL, rising, SLEWS[1], LOADS[2], LEAKS[0])
+        assert isinstance(driver, response.CurrentDriver)
+        assert driver.rising == rising and driver.vdd == VDD
+        assert (driver.t0, driver.tr) == (arc.values["t0"][1, 2, 0], arc.values["tr"][1, 2, 0])
+        assert driver.stage is arc.model.stage
+        assert (driver.theta, driver.c_miller) == (arc.model.theta, arc.model.c_miller)
 
 
 # model files
 
-def write_models(path, arc, keys=drivers.PARAMETERS):
-    table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "runs": []}
-    for edge in ("rise", "fall"):
-        table[edge] = {key: arc.values[key].tolist() for key in keys}
-        table[edge]["c_out"] = arc.c_out
-    path.write_text(tomli_w.dumps({"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}))
+def model_document(rise, fall):
+    stage = rise.model.stage
+    table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "runs": [],
+             "stage": {"v": stage.v.tolist(), "i_high": stage.i_high.tolist(), "i_low": stage.i_low.tolist(),
+                       "c_out": stage.c_out}}
+    for edge, arc in (("rise", rise), ("fall", fall)):
+        table[edge] = {key: arc.values[key].tolist() for key in drivers.PARAMETERS}
+        table[edge].update(theta=arc.model.theta, c_miller=arc.model.c_miller)
+    return {"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}
 
 
 def test_model_file_reads_back(tmp_path):
-    arc = made_up_arc(c_out=2.5e-15)
-    write_models(tmp_path / "models.toml", arc)
+    rise = made_up_arc(c_out=2.5e-15, theta=0.2, c_miller=2e-15)
+    fall = made_up_arc(c_out=2.5e-15, seed=8, theta=0.3, c_miller=1e-15)
+    (tmp_path / "models.toml").write_text(tomli_w.dumps(model_document(rise, fall)))
     models = drivers.read_models(tmp_path / "models.toml")
+    assert (models.corner, models.vdd) == (CORNER, VDD)
     point = (60e-12, 33e-15, 20e-6)
-    driver = models.params(CELL, True, *point)
-    expected = drivers.interpolate(arc, point)
-    assert driver.t0 == pytest.approx(expected["t0"], rel=1e-12, abs=0)
-    assert driver.v_high == pytest.approx(expected["level"] * VDD * (1 + expected["rd"] * point[2]), rel=1e-12, abs=0)
-    assert driver.c_out == 2.5e-15
+    for arc, rising in ((rise, True), (fall, False)):
+        driver = models.params(CELL, rising, *point)
+        expected = drivers.interpolate(arc, point)
+        assert driver.t0 == pytest.approx(expected["t0"], rel=1e-12, abs=0)
+        assert driver.tr == pytest.approx(expected["tr"], rel=1e-12, abs=0)
+        assert (driver.theta, driver.c_miller) == (arc.model.theta, arc.model.c_miller)
+        assert np.array_equal(driver.stage.v, STAGE_V)
+        assert np.array_equal(driver.stage.i_high, arc.model.stage.i_high)
+        assert np.array_equal(driver.stage.i_low, arc.model.stage.i_low)
+        assert driver.c_out == 2.5e-15
 
 
-def test_model_file_without_levels_or_with_a_negative_c_out_fails(tmp_path):
+@pytest.mark.parametrize("theta, c_miller", [(0.0, 0.0), (0.999, 0.0)])
+def test_model_file_takes_the_ends_of_the_shared_terms(tmp_path, theta, c_miller):
     path = tmp_path / "models.toml"
-    write_models(path, made_up_arc(), keys=("t0", "tr", "rd"))
-    with pytest.raises(DriverError, match="not a driver model file .*level"):
+    path.write_text(tomli_w.dumps(model_document(made_up_arc(), made_up_arc(theta=theta, c_miller=c_miller))))
+    model = drivers.read_models(path).arc(CELL, False).model
+    assert (model.theta, model.c_miller) == (theta, c_miller)
+
+
+@pytest.mark.parametrize("key, value", [("theta", 1.0), ("theta", -0.001), ("c_miller", -1e-18)])
+def test_model_file_with_shared_terms_out_of_range_fails(tmp_path, key, value):
+    document = model_document(made_up_arc(theta=0.2, c_miller=2e-15), made_up_arc(theta=0.3, c_miller=1e-15))
+    document["cells"][CELL]["fall"][key] = value
+    path = tmp_path / "models.toml"
+    path.write_text(tomli_w.dumps(document))
+    with pytest.raises(DriverError, match=rf"not a driver model file \(.* fall: .*{key} = {re.escape(str(value))}"):
         drivers.read_models(path)
-    write_models(path, made_up_arc(c_out=-1e-15))
-    with pytest.raises(DriverError, match="not a driver model file .*c_out"):
+
+
+@pytest.mark.parametrize("garble, message", [("missing", "stage"), ("c_out", "output capacitance 0.0"),
+                                             ("short", "i_high must be finite and match")])
+def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
+    document = model_document(made_up_arc(), made_up_arc())
+    stage = document["cells"][CELL]["stage"]
+    if garble == "missing":
+        del document["cells"][CELL]["stage"]
+    elif garble == "c_out":
+        stage["c_out"] = 0.0
+    else:
+        stage["i_high"] = stage["i_high"][:-1]
+    path = tmp_path / "models.toml"
+    path.write_text(tomli_w.dumps(document))
+    with pytest.raises(DriverError, match=f"not a driver model file .*{message}"):
         drivers.read_models(path)
 
 
 def test_garbled_or_missing_model_file_fails(tmp_path):
     path = tmp_path / "models.toml"
-    write_models(path, made_up_arc())
+    path.write_text(tomli_w.dumps(model_document(made_up_arc(), made_up_arc())))
     path.write_text(path.read_text().replace("[cells", "[[cells", 1))
     with pytest.raises(DriverError, match="not a driver model file"):
         drivers.read_models(path)
@@ -181,25 +216,84 @@ def test_garbled_or_missing_model_file_fails(tmp_path):
         drivers.read_models(tmp_path / "absent.toml")
 
 
+# output stage sweeps
+
+SWEEP_RUN = "runs/drivers_iv job high"
+
+
+def line_current(v):
+    return 0.9e-3 - 0.3e-3 * v
+
+
+def sweep_rows(current, c_out, low=-drivers.IV_MARGIN, top=VDD + drivers.IV_MARGIN, steps=2000):
+    """time, v(q) and i(vq) as decks/driver_iv.sp gives them for a made-up cell.
+
+    Q is held at vdd, taken to low in 1 ns, swept to top and back, and the cell's own c_out takes c_out dv/dt
+    of its current. The turning point is one row, with the rising pass's slope.
+    """
+    begin = drivers.IV_SETTLE + 1e-9
+    held = np.linspace(0, begin, 401)[:-1]
+    v_held = np.interp(held, [0, drivers.IV_SETTLE, begin], [VDD, VDD, low])
+    slope_held = np.where(held > drivers.IV_SETTLE, (low - VDD) / 1e-9, 0.0)
+
+    share = np.arange(2 * steps + 1) / steps
+    rate = (top - low) / drivers.IV_SWEEP
+    swept = begin + drivers.IV_SWEEP * share
+    v_swept = np.where(share <= 1, low + (top - low) * share, top - (top - low) * (share - 1))
+    slope_swept = np.where(share <= 1, rate, -rate)
+
+    v = np.concatenate((v_held, v_swept))
+    slope = np.concatenate((slope_held, slope_swept))
+    return np.column_stack((np.concatenate((held, swept)), v, current(v) - c_out * slope))
+
+
+@pytest.mark.parametrize("c_out", [2.5e-15, 1e-18])
+def test_sweep_gives_the_currents_and_the_output_capacitance(c_out):
+    currents, found = drivers.sweep_currents(sweep_rows(line_current, c_out), STAGE_V, VDD, SWEEP_RUN)
+    assert found == pytest.approx(c_out, rel=1e-6, abs=0)
+
+    # the top grid point reads the one turning row in both passes, so it keeps c_out's current
+    assert currents[:-1] == pytest.approx(line_current(STAGE_V[:-1]), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("end", ["low", "top"])
+def test_sweep_must_reach_each_end_of_the_grid_within_half_a_step(end):
+    def rows(short):
+        if end == "low":
+            return sweep_rows(line_current, 2.5e-15, low=STAGE_V[0] + short * drivers.IV_STEP)
+        return sweep_rows(line_current, 2.5e-15, top=STAGE_V[-1] - short * drivers.IV_STEP)
+
+    drivers.sweep_currents(rows(0.4), STAGE_V, VDD, SWEEP_RUN)
+    with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: Q does not sweep from -0.2 V to 2 V"):
+        drivers.sweep_currents(rows(0.6), STAGE_V, VDD, SWEEP_RUN)
+
+
+@pytest.mark.parametrize("rows", [np.zeros((10, 2)), np.zeros(30), np.zeros((1, 3))])
+def test_garbled_sweep_fails_naming_the_run(rows):
+    with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: expected time, v\(q\) and i\(vq\)"):
+        drivers.sweep_currents(rows, STAGE_V, VDD, SWEEP_RUN)
+
+
+@pytest.mark.parametrize("current, c_out", [(lambda v: np.full_like(v, 0.5e-3), 0.0), (line_current, -2.5e-15)])
+def test_sweep_whose_capacitance_is_not_above_zero_fails_naming_the_run(current, c_out):
+    with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: the passes give an output capacitance of "
+                                          r"\S+ F, not above zero"):
+        drivers.sweep_currents(sweep_rows(current, c_out), STAGE_V, VDD, SWEEP_RUN)
+
+
 # effective capacitance
 
-def test_effective_capacitance_of_a_plain_capacitor_is_itself():
-    models = models_of(made_up_arc(lambda s, c, g: 2 + 0 * s))
-    driver, ceff = drivers.lookup_for_tree(models, CELL, True, 50e-12, (20e-6, 80e-15, 0.0, 0.0), VDD)
-    assert ceff == pytest.approx(80e-15, rel=1e-3, abs=0)
-    assert driver.rd == pytest.approx(2e3, rel=1e-12, abs=0)
-
-
-def test_effective_capacitance_leaves_out_the_driver_own():
-    models = models_of(made_up_arc(lambda s, c, g: 2 + 0 * s, c_out=4e-15))
+def test_effective_capacitance_of_a_plain_capacitor_is_itself_without_c_out():
+    arc = made_up_arc(lambda s, c, g: 2 + 1e13 * c + 0 * s, c_out=4e-15, theta=0.2, c_miller=2e-15)
     for rising in (True, False):
-        driver, ceff = drivers.lookup_for_tree(models, CELL, rising, 50e-12, (30e-6, 20e-15, 0.0, 0.0), VDD)
+        driver, ceff = drivers.lookup_for_tree(models_of(arc), CELL, rising, 50e-12, (20e-6, 80e-15, 0.0, 0.0), VDD)
+        assert ceff == pytest.approx(80e-15, rel=1e-9, abs=0)
         assert driver.c_out == 4e-15
-        assert ceff == pytest.approx(20e-15, rel=1e-3, abs=0)
+        assert driver.tr == pytest.approx(drivers.interpolate(arc, (50e-12, 80e-15, 20e-6))["tr"], rel=1e-9, abs=0)
 
 
-def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
-    models = models_of(made_up_arc(lambda s, c, g: 1 + 1e12 * c + 0 * s + 1e4 * g))
+def test_effective_capacitance_of_a_pi_load_is_shielded_and_settled():
+    models = models_of(made_up_arc(lambda s, c, g: 1 + 1e13 * c + 0 * s + 1e4 * g, theta=0.2, c_miller=2e-15))
     c_near, r, c_far = 20e-15, 3000.0, 100e-15
     y = (10e-6, c_near + c_far, -r * c_far ** 2, r ** 2 * c_far ** 3)
     for rising in (True, False):
@@ -212,57 +306,39 @@ def test_effective_capacitance_of_a_pi_load_is_settled_and_shielded():
 # fitting
 
 def model_edge(driver, load):
-    """The fit window, T_AB and slew of a ramp-and-resistor edge, as measure() reads a transistor run."""
-    high = driver.v_high / (1 + driver.rd * load.g)
-    initial, final = (0.0, high) if driver.rising else (high, 0.0)
-    t = np.linspace(0, 5e-9, 200001)
-    v, _ = response.at_b(driver, load, t)
-    first, last = (response.crossing(t, v, initial + share * (final - initial), driver.rising)
+    """The fit window, T_AB and slew of the model's own edge, as measure() reads a transistor run."""
+    initial, final = driver.levels(load.g)
+    run = response.simulate(driver, load, response.settle_time(driver, load, [], VDD))
+    first, last = (response.crossing(run.t, run.v_b, initial + share * (final - initial), driver.rising)
                    for share in drivers.WINDOW)
     times = np.linspace(first, last, drivers.SAMPLES)
     own = response.predict(driver, load, [], VDD)
-    return drivers.Edge(initial, final, own.t_ab, own.slew_b, times, response.at_b(driver, load, times)[0])
+    return drivers.Edge(initial, final, own.t_ab, own.slew_b, times, response.at_b(driver, load, times))
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_fit_finds_a_known_driver_with_the_level_held(rising):
+def test_fit_finds_a_known_driver(rising):
+    model = drivers.EdgeModel(made_up_stage(), 0.2, 2e-15)
     load = drivers.lumped.LoadModel(1, 45e-6, 20e-15, 0.0, 0.0)
-    rd = 3000.0 if rising else 1100.0
-    known = response.RampDriver(250e-12, 120e-12, rd, rising, VDD, 0.9 * VDD * (1 + rd * 45e-6), 3e-15)
-    driver, rms = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", 3e-15)
-    assert rms < 1e-4 * VDD
-    assert driver.rd == pytest.approx(rd, rel=1e-3, abs=0)
-    assert driver.t0 == pytest.approx(known.t0, rel=4e-4, abs=0)
-    assert driver.tr == pytest.approx(known.tr, rel=1e-3, abs=0)
-    assert driver.v_high == pytest.approx(known.v_high, rel=1e-3, abs=0)
-    assert driver.c_out == 3e-15
+    known = model.driver(150e-12, 120e-12, rising, VDD)
+    driver, rms, cost = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", model)
+    assert rms < 1e-5 * VDD
+    assert cost < 1e-8
+    assert driver.t0 == pytest.approx(known.t0, rel=1e-4, abs=0)
+    assert driver.tr == pytest.approx(known.tr, rel=1e-4, abs=0)
+    assert driver.rising == rising
+    assert (driver.stage, driver.theta, driver.c_miller) == (model.stage, 0.2, 2e-15)
 
 
-def made_up_runs(c_out_rise, c_out_fall, loads=(1e-15, 2e-15, 4e-15, 8e-15), resistance=2500.0):
-    """No-leak fits without c_out of a driver whose rd is the same at every load once c_out is added."""
-    runs = []
-    for edge, c_out in (("rise", c_out_rise), ("fall", c_out_fall)):
-        for slew in (10e-12, 100e-12):
-            for c in loads:
-                rd = resistance * (c + c_out) / c
-                runs.append(drivers.FitRun("job", "grid", edge, slew, c, 0.0, 0.0, 0.0, 0.0, 1e-10, rd, 1.0,
-                                           0.0, 0.0, 0.0, 0.0, 0.0))
-    return runs
+def test_fit_of_an_edge_the_model_cannot_reach_fails_naming_the_run():
+    model = drivers.EdgeModel(made_up_stage(), 0.0, 0.0)
+    light = drivers.lumped.LoadModel(1, 0.0, 20e-15, 0.0, 0.0)
+    edge = model_edge(model.driver(150e-12, 120e-12, True, VDD), light)
 
-
-@pytest.mark.parametrize("rise, fall", [(3e-15, 7e-15), (7e-15, 3e-15)])
-def test_output_capacitance_is_the_smaller_edge_value(rise, fall):
-    loads = np.array([1e-15, 2e-15, 4e-15, 8e-15])
-    c_out, apparent = drivers.output_capacitance(made_up_runs(rise, fall), loads, "made-up runs")
-    assert apparent["rise"] == pytest.approx(rise, rel=1e-3, abs=0)
-    assert apparent["fall"] == pytest.approx(fall, rel=1e-3, abs=0)
-    assert c_out == pytest.approx(3e-15, rel=1e-3, abs=0)
-
-
-def test_output_capacitance_needs_two_loads():
-    loads = np.array([1e-15])
-    with pytest.raises(DriverError, match="no two no-leak loads"):
-        drivers.output_capacitance(made_up_runs(3e-15, 3e-15, loads=(1e-15,)), loads, "made-up runs")
+    # 2 mS holds B near 0.53 V, short of the 50% point
+    heavy = drivers.lumped.LoadModel(1, 2e-3, 20e-15, 0.0, 0.0)
+    with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
+        drivers.fit_edge(edge, heavy, True, VDD, "made-up run", model)
 
 
 def test_light_loads_are_the_lighter_half_and_two_at_least():
@@ -272,6 +348,69 @@ def test_light_loads_are_the_lighter_half_and_two_at_least():
     assert list(drivers.light_loads([10, 100])) == [10, 100]
     with pytest.raises(DriverError, match="two values or more"):
         drivers.light_loads([10])
+
+
+def test_light_slews_are_the_first_middle_and_last():
+    assert drivers.light_slews([1, 2, 3, 4, 5]) == [1, 3, 5]
+    assert drivers.light_slews([1, 2, 3, 4]) == [1, 3, 4]
+    assert drivers.light_slews([1, 2]) == [1, 2]
+    assert drivers.light_slews([7]) == [7]
+
+
+@pytest.mark.parametrize("rising, theta, c_miller", [(True, 2, 2), (False, 3, 1)])
+def test_shared_terms_of_a_known_driver_are_found(rising, theta, c_miller):
+    theta, c_miller = drivers.THETAS[theta], drivers.MILLERS[c_miller]
+    model = drivers.EdgeModel(made_up_stage(), theta, c_miller)
+    cases = []
+    for tr, c in ((40e-12, 1e-15), (60e-12, 8e-15)):
+        load = drivers.lumped.LoadModel(1, 0.0, c, 0.0, 0.0)
+        cases.append((f"run {c / 1e-15:g} fF", model_edge(model.driver(100e-12, tr, rising, VDD), load), load))
+    found, costs = drivers.shared_terms(cases, model.stage, rising, VDD, "made-up runs", workers=2)
+    assert found == (theta, c_miller)
+    assert len(costs) == len(drivers.THETAS) * len(drivers.MILLERS)
+
+
+SORTED_THETAS, SORTED_MILLERS = sorted(drivers.THETAS), sorted(drivers.MILLERS)
+
+
+def fake_fit_all(costs):
+    """fit_all giving each of the runs "a" and "b" the cost listed for its (theta, c_miller), else 5."""
+    def fit_all(tasks, workers=None):
+        return [(None, 0.0, costs.get((model.theta, model.c_miller), (5.0, 5.0))[0 if where.startswith("a ") else 1])
+                for _, _, _, _, where, model in tasks]
+    return fit_all
+
+
+def choose(monkeypatch, costs, order):
+    for name, values in (("THETAS", SORTED_THETAS), ("MILLERS", SORTED_MILLERS)):
+        monkeypatch.setattr(drivers, name, tuple(sorted(values, reverse=order == "decreasing")))
+    monkeypatch.setattr(drivers, "fit_all", fake_fit_all(costs))
+    load = drivers.lumped.LoadModel(1, 0.0, 1e-15, 0.0, 0.0)
+    return drivers.shared_terms([("a", None, load), ("b", None, load)], made_up_stage(), True, VDD, "runs")[0]
+
+
+@pytest.mark.parametrize("order", ["increasing", "decreasing"])
+def test_shared_terms_take_the_least_summed_cost_in_either_order(monkeypatch, order):
+    first, second = (SORTED_THETAS[1], SORTED_MILLERS[1]), (SORTED_THETAS[3], SORTED_MILLERS[3])
+
+    # the sum, not the least or the worst single run, decides
+    assert choose(monkeypatch, {first: (0.0, 3.0), second: (1.4, 1.4)}, order) == second
+    assert choose(monkeypatch, {first: (1.4, 1.4), second: (0.0, 3.0)}, order) == first
+    assert choose(monkeypatch, {first: (0.0, 2.0), second: (1.2, 1.2)}, order) == first
+    assert choose(monkeypatch, {first: (1.2, 1.2), second: (0.0, 2.0)}, order) == second
+
+
+@pytest.mark.parametrize("order", ["increasing", "decreasing"])
+def test_shared_terms_tie_goes_to_the_smaller_theta_then_c_miller(monkeypatch, order):
+    smaller_theta, larger_theta = (SORTED_THETAS[1], SORTED_MILLERS[3]), (SORTED_THETAS[3], SORTED_MILLERS[1])
+    assert choose(monkeypatch, {smaller_theta: (0.25, 0.25), larger_theta: (0.25, 0.25)}, order) == smaller_theta
+    smaller_miller, larger_miller = (SORTED_THETAS[2], SORTED_MILLERS[1]), (SORTED_THETAS[2], SORTED_MILLERS[3])
+    assert choose(monkeypatch, {smaller_miller: (0.25, 0.25), larger_miller: (0.25, 0.25)}, order) == smaller_miller
+
+
+def test_shared_terms_need_light_runs():
+    with pytest.raises(DriverError, match="runs: no light runs"):
+        drivers.shared_terms([], made_up_stage(), True, VDD, "runs")
 
 
 # grids
@@ -352,12 +491,24 @@ def test_two_run_fit_through_ngspice(tmp_path, within_or_listed):
     models = drivers.read_models(path)
     runs = models.runs[CELL]
     assert len(runs) == 4
+    assert {(run["job"], run["edge"]) for run in runs} == {(job, edge) for job in ("s0_c0_g0", "s0_c1_g0")
+                                                           for edge in ("rise", "fall")}
     for run in runs:
-        assert run["t0"] > 0 and run["tr"] > 0 and run["rd"] > 0
+        assert run["t0"] > 0 and run["tr"] > 0
     worst = max(runs, key=lambda run: run["residual"])
     within_or_listed("drivers:fit_residual", 100 * worst["residual"] / VDD, 1.0)
-    driver = models.params(CELL, True, 50e-12, 30e-15, 0.0)
-    assert driver.tr > 0 and driver.rd > 0
+
+    # the measured stage pulls B to each rail and no further
+    stage = models.arc(CELL, True).model.stage
+    assert stage is models.arc(CELL, False).model.stage
+    assert stage.current(True, 0.0) > 0 and stage.current(False, VDD) < 0
+    assert abs(stage.level(True, 0.0) - VDD) < 1e-3 and abs(stage.level(False, 0.0)) < 1e-3
+    assert 0 < stage.c_out < 20e-15
+    for rising in (True, False):
+        model = models.arc(CELL, rising).model
+        assert model.theta in drivers.THETAS and model.c_miller in drivers.MILLERS
+        driver = models.params(CELL, rising, 50e-12, 30e-15, 0.0)
+        assert driver.tr > 0 and driver.rising == rising and driver.stage is stage
 
 
 def edge_run(drift):
@@ -402,10 +553,16 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path):
         "[holdout.sky130_fd_sc_hd__dfxtp_2]\n"
         "points = [ { slew_ps = 50, c_ff = 30, g_us = 20 },\n"
         "           { slew_ps = 200, c_near_ff = 10, r_ohm = 2000, c_far_ff = 60, g_us = 0 } ]\n")
-    models = models_of(made_up_arc(lambda s, c, g: 2 + 1e12 * c + 0 * s + 1e4 * g, c_out=3e-15))
+    def table(s, c, g):
+        return 0.8 + 3e10 * s + 1e13 * c + 0 * g
+
+    models = models_of(made_up_arc(table, theta=0.2, c_miller=2e-15), made_up_arc(table, theta=0.3, c_miller=1e-15))
     found = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2)
-    assert len(found) == 4
-    assert max(abs(point.error_pct) for point in found) < 1.0
+    assert [(point.where.split()[1:3]) for point in found] == [["h00", "rise"], ["h01", "rise"], ["h00", "fall"],
+                                                                ["h01", "fall"]]
+    for point in found:
+        assert point.t_ab == pytest.approx(point.t_ab_spice, rel=1e-3, abs=0), point.where
+        assert point.slew == pytest.approx(point.slew_spice, rel=1e-3, abs=0), point.where
 
 
 def test_an_edge_unfinished_when_the_clock_falls_is_an_error():

@@ -8,134 +8,373 @@ from scipy.optimize import brentq
 
 from wurc import response, spice
 from wurc.lumped import LoadModel
-from wurc.response import RampDriver
+from wurc.response import CurrentDriver, OutputStage
 
 VDD = 1.8
-DECK = Path(__file__).resolve().parent.parent / "decks" / "driver_linear.sp"
+DECK = Path(__file__).resolve().parent.parent / "decks" / "driver_play.sp"
+
+# 30 mV steps with room on both sides of the supply for the Miller undershoot
+GRID = np.linspace(-0.45, 2.25, 91)
+
+# over a sweep of R, C, tr and leak, LSODA at 1e-7 V missed the ramp into RC by up to 8e-7 V and its 50% point
+# by up to 4e-7 relative
+WAVE_TOL = 2e-6
+TIME_TOL = 1e-6
+
+
+def linear_stage(r, c_out=1e-15):
+    """Both rails behind r, so the driver is a 0 to VDD ramp source behind r when theta and c_miller are 0."""
+    return OutputStage(GRID, (VDD - GRID) / r, -GRID / r, c_out)
+
+
+def made_up_stage(c_out=2e-15):
+    """Saturating pull-up and pull-down that leave B 50 mV under VDD and 30 mV over ground with no leak."""
+    return OutputStage(GRID, 600e-6 * np.tanh((VDD - 0.05 - GRID) / 0.5), -450e-6 * np.tanh((GRID - 0.03) / 0.4),
+                       c_out)
 
 
 def capacitor(c, g=0.0):
     return LoadModel(1, g, c, 0.0, 0.0)
 
 
-def ramp_into_rc(s, tr, tau):
-    """Hand solution of a 0 to VDD ramp over tr through R into C, s after the ramp starts."""
+def ramp_into_rc(s, tr, tau, top=VDD):
+    """Hand solution of a 0 to top ramp over tr through R into C, s after the ramp starts."""
     s = np.asarray(s, dtype=float)
-    during = (VDD / tr) * (s - tau * (1 - np.exp(-s / tau)))
-    after = VDD - (VDD * tau / tr) * np.exp(-s / tau) * np.expm1(tr / tau)
+    during = (top / tr) * (s - tau * (1 - np.exp(-s / tau)))
+    after = top - (top * tau / tr) * np.exp(-s / tau) * np.expm1(tr / tau)
     return np.where(s <= 0, 0.0, np.where(s <= tr, during, after))
+
+
+def hand_crossing(wave, level, stop):
+    return brentq(lambda x: float(wave(x)) - level, 0.0, stop, xtol=1e-20, rtol=1e-15)
+
+
+def edge_of(rising, wave, top=VDD):
+    """A rising closed form, or the falling one from top that mirrors it."""
+    return wave if rising else (lambda t: top - wave(t))
 
 
 # hand calculations
 
-def test_ramp_into_one_rc_matches_its_closed_form():
-    driver = RampDriver(50e-12, 80e-12, 2000.0, True, VDD)
-    tau = 2000.0 * 100e-15
+@pytest.mark.parametrize("rising", [True, False])
+def test_ramp_into_one_rc_matches_its_closed_form(rising):
+    r, c_near, c_out = 2000.0, 99e-15, 1e-15
+    driver = CurrentDriver(50e-12, 80e-12, rising, VDD, linear_stage(r, c_out))
+    wave = edge_of(rising, lambda t: ramp_into_rc(t - driver.t0, driver.tr, r * (c_near + c_out)))
     t = np.linspace(0, 2e-9, 401)
-    v_b, i_in = response.at_b(driver, capacitor(100e-15), t)
-    expected = ramp_into_rc(t - driver.t0, driver.tr, tau)
-    assert np.max(np.abs(v_b - expected)) < 1e-9
+    v_b = response.at_b(driver, capacitor(c_near), t)
+    assert v_b[0] == (0.0 if rising else VDD)
+    assert np.max(np.abs(v_b - wave(t))) < WAVE_TOL
 
-    source = VDD * np.clip((t - driver.t0) / driver.tr, 0, 1)
-    assert np.allclose(i_in, (source - v_b) / driver.rd, rtol=0, atol=1e-12)
-
-    t50 = brentq(lambda x: ramp_into_rc(x - driver.t0, driver.tr, tau) - VDD / 2, 0, 2e-9, xtol=1e-18)
-    figures = response.predict(driver, capacitor(100e-15), [], VDD)
-    assert figures.t_ab == pytest.approx(t50, rel=1e-6, abs=0)
+    figures = response.predict(driver, capacitor(c_near), [], VDD)
+    t20, t50, t80 = (hand_crossing(wave, share * VDD, 2e-9) for share in response.THRESHOLDS)
+    assert figures.t_ab == pytest.approx(t50, rel=TIME_TOL, abs=0)
+    assert figures.slew_b == pytest.approx(abs(t80 - t20), rel=TIME_TOL, abs=0)
 
 
-def test_falling_ramp_mirrors_the_rising_one():
-    rising = RampDriver(50e-12, 80e-12, 2000.0, True, VDD)
-    falling = RampDriver(50e-12, 80e-12, 2000.0, False, VDD)
-    t = np.linspace(0, 2e-9, 201)
-    up, _ = response.at_b(rising, capacitor(100e-15), t)
-    down, _ = response.at_b(falling, capacitor(100e-15), t)
-    assert np.max(np.abs(up + down - VDD)) < 1e-12
-
-
-def test_leaky_divider_settles_at_its_level_and_time_constant():
+@pytest.mark.parametrize("rising", [True, False])
+def test_leaky_divider_settles_at_its_level_and_time_constant(rising):
     r, g, c = 2000.0, 100e-6, 50e-15
-    driver = RampDriver(20e-12, 60e-12, r, True, VDD)
+    driver = CurrentDriver(20e-12, 60e-12, rising, VDD, linear_stage(r))
     level = VDD / (1 + r * g)
-    tau = r * c / (1 + r * g)
-    t = driver.t0 + driver.tr + np.array([1, 3, 40]) * tau
-    v_b, _ = response.at_b(driver, capacitor(c, g), t)
-    assert v_b[2] == pytest.approx(level, rel=1e-12, abs=0)
-    assert (level - v_b[1]) / (level - v_b[0]) == pytest.approx(math.exp(-2), rel=1e-9, abs=0)
+    tau = r * (c + driver.c_out) / (1 + r * g)
+    wave = edge_of(rising, lambda t: ramp_into_rc(t - driver.t0, driver.tr, tau, level), level)
+    assert driver.levels(g) == pytest.approx((0.0, level) if rising else (level, 0.0), rel=1e-9, abs=1e-12)
+
+    t = np.concatenate((np.linspace(0, driver.t0 + driver.tr, 81), driver.t0 + driver.tr + np.array([2, 4, 40]) * tau))
+    v_b = response.at_b(driver, capacitor(c, g), t)
+    assert np.max(np.abs(v_b - wave(t))) < WAVE_TOL
+    assert v_b[-1] == pytest.approx(level if rising else 0.0, rel=0, abs=WAVE_TOL)
+    ratio = (v_b[-2] - v_b[-1]) / (v_b[-3] - v_b[-1])
+    assert ratio == pytest.approx(math.exp(-2), rel=1e-4, abs=0)
 
 
-def test_falling_edge_starts_at_the_model_own_level():
-    driver = RampDriver(100e-12, 60e-12, 2000.0, False, VDD)
-    load = LoadModel(3, 100e-6, 20e-15, 3000.0, 50e-15)
-    v_b, i_in = response.at_b(driver, load, np.array([0.0, driver.t0]))
-    assert v_b == pytest.approx([VDD / 1.2] * 2, rel=1e-12, abs=0)
-    assert i_in == pytest.approx([VDD / 1.2 * 100e-6] * 2, rel=1e-9, abs=0)
+@pytest.mark.parametrize("rising", [True, False])
+def test_conduction_share_theta_is_a_later_shorter_ramp(rising):
+    r, c, theta = 1500.0, 60e-15, 0.3
+    stage = linear_stage(r)
+    driver = CurrentDriver(40e-12, 100e-12, rising, VDD, stage, theta=theta)
+    later = CurrentDriver(40e-12 + theta * 100e-12, (1 - theta) * 100e-12, rising, VDD, stage)
+    wave = edge_of(rising, lambda t: ramp_into_rc(t - later.t0, later.tr, r * (c + stage.c_out)))
+    t = np.linspace(0, 1.5e-9, 301)
+    v_b = response.at_b(driver, capacitor(c), t)
+    assert np.max(np.abs(v_b - wave(t))) < WAVE_TOL
+    assert np.max(np.abs(v_b - response.at_b(later, capacitor(c), t))) < WAVE_TOL
+
+    figures = response.predict(driver, capacitor(c), [], VDD)
+    assert figures.t_ab == pytest.approx(hand_crossing(wave, VDD / 2, 1.5e-9), rel=TIME_TOL, abs=0)
 
 
-def test_ramp_to_v_high_settles_at_the_transistor_level():
-    # a 0 to v_high ramp through rd into C parallel G is the RC ramp scaled by 1 / (1 + rd G)
-    r, g, c, share = 3000.0, 60e-6, 40e-15, 0.8736
-    v_high = share * VDD * (1 + r * g)
-    driver = RampDriver(30e-12, 90e-12, r, True, VDD, v_high)
-    tau = r * c / (1 + r * g)
-    t = np.linspace(0, 3e-9, 301)
-    v_b, i_in = response.at_b(driver, capacitor(c, g), t)
-    expected = share * ramp_into_rc(t - driver.t0, driver.tr, tau)
-    assert np.max(np.abs(v_b - expected)) < 1e-9
-    assert v_b[-1] == pytest.approx(share * VDD, rel=1e-9, abs=0)
-    assert i_in[-1] == pytest.approx(share * VDD * g, rel=1e-6, abs=0)
+@pytest.mark.parametrize("rising", [True, False])
+def test_miller_pulse_superposes_on_the_ramp(rising):
+    # the pulse works against the edge: -c_miller * VDD / tr into B on a rising edge
+    r, c, c_miller = 2000.0, 80e-15, 4e-15
+    stage = linear_stage(r)
+    driver = CurrentDriver(50e-12, 80e-12, rising, VDD, stage, c_miller=c_miller)
+    tau = r * (c + stage.c_out)
+    pulse = (-1 if rising else 1) * c_miller * VDD / driver.tr * r
 
+    def wave(t):
+        s = np.asarray(t, dtype=float) - driver.t0
+        kick = pulse * np.where(s <= 0, 0.0, np.where(s <= driver.tr, -np.expm1(-s / tau),
+                                                         -np.expm1(-driver.tr / tau) * np.exp(-(s - driver.tr) / tau)))
+        return edge_of(rising, lambda x: ramp_into_rc(x - driver.t0, driver.tr, tau))(t) + kick
 
-def test_falling_edge_starts_at_the_transistor_level():
-    r, g, c, share = 3000.0, 45e-6, 40e-15, 0.905
-    v_high = share * VDD * (1 + r * g)
-    rising = RampDriver(30e-12, 90e-12, r, True, VDD, v_high)
-    falling = RampDriver(30e-12, 90e-12, r, False, VDD, v_high)
-    t = np.linspace(0, 3e-9, 301)
-    up, _ = response.at_b(rising, capacitor(c, g), t)
-    down, i_in = response.at_b(falling, capacitor(c, g), t)
-    assert down[0] == pytest.approx(share * VDD, rel=1e-12, abs=0)
-    assert i_in[0] == pytest.approx(share * VDD * g, rel=1e-9, abs=0)
-    assert np.max(np.abs(up + down - share * VDD)) < 1e-12
+    t = np.linspace(0, 2e-9, 401)
+    v_b = response.at_b(driver, capacitor(c), t)
+    assert np.max(np.abs(v_b - wave(t))) < WAVE_TOL
 
-
-def test_spice_params_are_what_the_rc_deck_uses():
-    params = RampDriver(5e-12, 1e-11, 1000.0, False, VDD, 2.1, 3e-15).spice_params()
-    assert params == {"t0": 5e-12, "tr": 1e-11, "rd": 1000.0, "v0": 2.1, "v1": 0.0, "c_out": 3e-15}
-    deck = (DECK.parent / "net_rc.sp").read_text()
-    used = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
-    assert used == set(params)
-
-
-def test_source_levels_follow_the_edge():
-    assert RampDriver(0.0, 1e-11, 1000.0, True, VDD).source_levels() == (0.0, VDD)
-    assert RampDriver(0.0, 1e-11, 1000.0, False, VDD).source_levels() == (VDD, 0.0)
-    assert RampDriver(0.0, 1e-11, 1000.0, True, VDD, 2.1).source_levels() == (0.0, 2.1)
-    assert RampDriver(0.0, 1e-11, 1000.0, False, VDD, 2.1).source_levels() == (2.1, 0.0)
+    figures = response.predict(driver, capacitor(c), [], VDD)
+    assert figures.t_ab == pytest.approx(hand_crossing(wave, VDD / 2, 2e-9), rel=TIME_TOL, abs=0)
 
 
 def test_output_capacitance_adds_to_the_load_at_b():
-    driver = RampDriver(50e-12, 80e-12, 2000.0, True, VDD, c_out=3e-15)
+    r = 2000.0
+    driver = CurrentDriver(50e-12, 80e-12, True, VDD, linear_stage(r, 30e-15))
     t = np.linspace(0, 2e-9, 401)
-    v_b, _ = response.at_b(driver, capacitor(20e-15), t)
-    assert np.max(np.abs(v_b - ramp_into_rc(t - driver.t0, driver.tr, 2000.0 * 23e-15))) < 1e-9
+    v_b = response.at_b(driver, capacitor(70e-15), t)
+    assert np.max(np.abs(v_b - ramp_into_rc(t - driver.t0, driver.tr, r * 100e-15))) < WAVE_TOL
 
+    # on a pi load c_out sits at B, not behind r
     load = LoadModel(3, 10e-6, 5e-15, 4000.0, 30e-15)
-    alone = RampDriver(50e-12, 80e-12, 2000.0, False, VDD, 2.0)
-    with_c_out = RampDriver(50e-12, 80e-12, 2000.0, False, VDD, 2.0, 3e-15)
-    moved = LoadModel(3, 10e-6, 8e-15, 4000.0, 30e-15)
-    mine = response.predict(with_c_out, load, [(1.0, 120e-12)], VDD)
-    theirs = response.predict(alone, moved, [(1.0, 120e-12)], VDD)
+    moved = LoadModel(3, 10e-6, 7e-15, 4000.0, 30e-15)
+    mine = response.predict(CurrentDriver(50e-12, 80e-12, False, VDD, made_up_stage(3e-15)), load,
+                            [(1.0, 120e-12)], VDD)
+    theirs = response.predict(CurrentDriver(50e-12, 80e-12, False, VDD, made_up_stage(1e-15)), moved,
+                              [(1.0, 120e-12)], VDD)
     assert mine.t_ab == pytest.approx(theirs.t_ab, rel=1e-12, abs=0)
-    assert mine.slew[0] == pytest.approx(theirs.slew[0], rel=1e-12, abs=0)
+    assert mine.slew_b == pytest.approx(theirs.slew_b, rel=1e-12, abs=0)
+    assert mine.t_ac[0] == pytest.approx(theirs.t_ac[0], rel=1e-12, abs=0)
 
 
-def test_second_order_load_follows_the_source_at_once():
-    # with c_near = 0, B is a divider of the source and the far capacitor
-    driver = RampDriver(0.0, 100e-12, 1000.0, True, VDD)
-    load = LoadModel(2, 0.0, 0.0, 3000.0, 100e-15)
-    v_b, _ = response.at_b(driver, load, np.array([1e-15]))
-    assert v_b[0] == pytest.approx(VDD * 1e-15 / 100e-12 * 3000 / 4000, rel=1e-3, abs=0)
+# output stage
+
+def test_level_is_the_root_of_the_stage_current_against_the_leak():
+    # the high table meets 200 uS half way from 0.9 V to 1.35 V, the low one 14/15 of the way from -0.45 V to 0
+    v = np.linspace(-0.45, 1.8, 6)
+    i_high = np.array([500e-6, 400e-6, 380e-6, 300e-6, 150e-6, 0.0])
+    i_low = np.array([50e-6, -10e-6, -100e-6, -250e-6, -380e-6, -400e-6])
+    stage = OutputStage(v, i_high, i_low, 1e-15)
+    assert stage.level(True, 200e-6) == pytest.approx(1.125, rel=1e-9, abs=0)
+    assert stage.level(False, 200e-6) == pytest.approx(-0.03, rel=1e-9, abs=0)
+    assert stage.current(True, 1.125) == pytest.approx(225e-6, rel=1e-12, abs=0)
+
+    linear = linear_stage(2000.0)
+    assert linear.level(True, 0.0) == pytest.approx(VDD, rel=1e-9, abs=0)
+    assert linear.level(False, 0.0) == pytest.approx(0.0, rel=0, abs=1e-12)
+
+
+def test_level_takes_the_crossing_nearest_its_rail():
+    # the table crosses zero at 0.25 V, 0.75 V and 1.75 V
+    table = np.array([1e-4, -1e-4, 1e-4, 1e-4, -1e-4])
+    stage = OutputStage(np.linspace(0.0, 2.0, 5), table, table, 1e-15)
+    assert stage.level(True, 0.0) == pytest.approx(1.75, rel=1e-9, abs=0)
+    assert stage.level(False, 0.0) == pytest.approx(0.25, rel=1e-9, abs=0)
+
+
+def test_a_stage_that_never_meets_the_leak_is_refused():
+    # meeting it at the table's last point is enough, 1 nA short of it is not
+    v = np.linspace(0.0, VDD, 61)
+    assert OutputStage(v, (VDD - v) / 2000.0, -v / 2000.0, 1e-15).level(True, 0.0) == VDD
+    short = OutputStage(v, (VDD - v) / 2000.0 + 1e-9, -v / 2000.0, 1e-15)
+    with pytest.raises(ValueError, match="meets the leak"):
+        short.level(True, 0.0)
+    with pytest.raises(ValueError, match="meets the leak"):
+        response.predict(CurrentDriver(0.0, 1e-11, False, VDD, short), capacitor(1e-15), [], VDD)
+    with pytest.raises(ValueError, match="meets the leak"):
+        response.at_b(CurrentDriver(0.0, 1e-11, True, VDD, short), capacitor(1e-15), [0.0, 1e-9])
+
+
+@pytest.mark.parametrize("v, i_high, i_low, c_out, message", [
+    ([0.0, 1.0, 0.5], [1.0, 0.0, 0.5], [0.0, -1.0, -0.5], 1e-15, "must increase"),
+    ([0.0, 1.0, 1.0], [1.0, 0.0, 0.0], [0.0, -1.0, -1.0], 1e-15, "must increase"),
+    ([0.0], [1.0], [0.0], 1e-15, "must increase"),
+    ([0.0, 1.0, 2.0], [1.0, math.nan, 0.0], [0.0, -1.0, -2.0], 1e-15, "i_high must be finite"),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -math.inf, -2.0], 1e-15, "i_low must be finite"),
+    ([0.0, 1.0, 2.0], [1.0, 0.0], [0.0, -1.0, -2.0], 1e-15, "i_high must be finite and match"),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], 0.0, "output capacitance"),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], -1e-16, "output capacitance"),
+    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], math.nan, "output capacitance"),
+])
+def test_output_stage_refuses_a_bad_table(v, i_high, i_low, c_out, message):
+    with pytest.raises(ValueError, match=message):
+        OutputStage(np.array(v), np.array(i_high), np.array(i_low), c_out)
+
+
+def test_unevenly_spaced_voltages_are_refused():
+    # a step may be off by 1e-6 of the first one for rounding, which is 3e-8 V of the 30 mV grid
+    load = capacitor(50e-15)
+    for shift, accepted in ((1e-8, True), (1e-7, False)):
+        v = GRID.copy()
+        v[40] += shift
+        driver = CurrentDriver(20e-12, 50e-12, True, VDD, OutputStage(v, (VDD - v) / 2000.0, -v / 2000.0, 1e-15))
+        if accepted:
+            assert math.isfinite(response.predict(driver, load, [], VDD).t_ab)
+        else:
+            with pytest.raises(ValueError, match="evenly spaced"):
+                response.predict(driver, load, [], VDD)
+
+
+# current driver
+
+def test_share_grows_from_theta_to_the_end_of_the_ramp():
+    t0, tr, theta, step = 50e-12, 100e-12, 0.25, 1e-15
+    driver = CurrentDriver(t0, tr, True, VDD, made_up_stage(), theta=theta)
+    turn = t0 + theta * tr
+    times = [t0 - step, t0 + step, turn - step, turn + step, t0 + 0.5 * tr, t0 + tr - step, t0 + tr + step]
+    expected = [0.0, 0.0, 0.0, step / (0.75 * tr), 1 / 3, 1 - step / (0.75 * tr), 1.0]
+    assert driver.share(times) == pytest.approx(expected, rel=1e-6, abs=0)
+    falling = CurrentDriver(t0, tr, False, VDD, made_up_stage(), theta=theta)
+    assert falling.share(times) == pytest.approx(expected, rel=1e-6, abs=0)
+    plain = CurrentDriver(t0, tr, True, VDD, made_up_stage())
+    assert plain.share([t0 - step, t0 + step, t0 + tr - step, t0 + tr]) == pytest.approx(
+        [0.0, step / tr, 1 - step / tr, 1.0], rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rising, sign", [(True, -1.0), (False, 1.0)])
+def test_miller_current_lasts_the_ramp_against_the_edge(rising, sign):
+    t0, tr, step = 50e-12, 100e-12, 1e-15
+    driver = CurrentDriver(t0, tr, rising, VDD, made_up_stage(), theta=0.25, c_miller=3e-15)
+    pulse = sign * 3e-15 * VDD / tr
+    times = [t0 - step, t0, t0 + step, t0 + tr - step, t0 + tr, t0 + tr + step]
+    assert driver.miller(times) == pytest.approx([0.0, pulse, pulse, pulse, 0.0, 0.0], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_driver_current_blends_the_rails(rising):
+    stage = made_up_stage()
+    driver = CurrentDriver(50e-12, 100e-12, rising, VDD, stage, theta=0.2, c_miller=3e-15)
+    t, v = 50e-12 + 60e-12, 0.7
+    s = (0.6 - 0.2) / 0.8
+    old, new = stage.current(not rising, v), stage.current(rising, v)
+    miller = (-1 if rising else 1) * 3e-15 * VDD / 100e-12
+    assert driver.current(t, v) == pytest.approx((1 - s) * old + s * new + miller, rel=1e-9, abs=0)
+    assert driver.current(0.0, v) == pytest.approx(old, rel=1e-12, abs=0)
+    assert driver.current(1e-9, v) == pytest.approx(new, rel=1e-12, abs=0)
+    high, low = stage.level(True, 20e-6), stage.level(False, 20e-6)
+    assert driver.levels(20e-6) == ((low, high) if rising else (high, low))
+
+
+def test_spice_params_sign_follows_the_edge():
+    stage = made_up_stage(2.5e-15)
+    rising = CurrentDriver(30e-12, 90e-12, True, VDD, stage, theta=0.2, c_miller=3e-15).spice_params()
+    falling = CurrentDriver(30e-12, 90e-12, False, VDD, stage, theta=0.2, c_miller=3e-15).spice_params()
+    common = {"t0": 30e-12, "tr": 90e-12, "theta": 0.2, "c_out": 2.5e-15}
+    assert rising == pytest.approx({**common, "i_miller": -3e-15 * VDD / 90e-12, "rising": 1.0}, rel=1e-12, abs=0)
+    assert falling == pytest.approx({**common, "i_miller": 3e-15 * VDD / 90e-12, "rising": 0.0}, rel=1e-12, abs=0)
+
+    # the playback deck takes these and the load's values, nothing else
+    deck = DECK.read_text()
+    used = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
+    defined = set(re.findall(r"^\.param\s+(\w+)", deck, re.MULTILINE))
+    assert used - defined == set(rising) | {"t_in", "c_near", "r_leak", "r_pi", "c_far", "r_far"}
+
+
+# predict
+
+def test_load_delay_matches_the_sampled_transfer():
+    driver = CurrentDriver(30e-12, 70e-12, False, VDD, made_up_stage(), theta=0.15, c_miller=2e-15)
+    load = LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
+    pairs = [(1.0, 2500.0 * 60e-15), (1.1, 400e-12)]
+    figures = response.predict(driver, load, pairs, VDD)
+    t = np.linspace(driver.t0, 6e-9, 120001)
+    v_b = response.at_b(driver, load, t)
+    assert figures.t_ab == pytest.approx(response.crossing(t, v_b, VDD / 2, False), rel=1e-5, abs=0)
+    for index, (a, b) in enumerate(pairs):
+        v = response.through_transfer(t, v_b, a, b)
+        t_ac = response.crossing(t, v, VDD / 2, False)
+        slew = response.crossing(t, v, 0.2 * VDD, False) - response.crossing(t, v, 0.8 * VDD, False)
+        assert figures.t_ac[index] == pytest.approx(t_ac, rel=1e-5, abs=0)
+        assert figures.slew[index] == pytest.approx(slew, rel=1e-5, abs=0)
+        assert figures.t_bc[index] == pytest.approx(figures.t_ac[index] - figures.t_ab, rel=1e-12, abs=0)
+
+
+def test_load_pole_on_the_driver_pole_is_still_exact():
+    # r * C = B / A, a double pole of the cascade
+    driver = CurrentDriver(50e-12, 40e-12, True, VDD, linear_stage(1000.0))
+    load = capacitor(99e-15)
+    figures = response.predict(driver, load, [(1.0, 100e-12)], VDD)
+    t = np.linspace(driver.t0, 3e-9, 60001)
+    v = response.through_transfer(t, response.at_b(driver, load, t), 1.0, 100e-12)
+    assert figures.t_ac[0] == pytest.approx(response.crossing(t, v, VDD / 2, True), rel=1e-5, abs=0)
+
+
+def test_a_level_never_reached_is_a_nan_figure():
+    # a leak holding B at 75% of VDD: the delay exists, the 80% point and so the slew do not
+    driver = CurrentDriver(20e-12, 50e-12, True, VDD, linear_stage(1000.0))
+    figures = response.predict(driver, capacitor(50e-15, 1 / 3000), [(1.0, 1e-12), (0.9, 1e-12)], VDD)
+    assert math.isfinite(figures.t_ab)
+    assert math.isnan(figures.slew_b) and math.isnan(figures.slew[0])
+    assert math.isfinite(figures.t_ac[0])
+    assert math.isfinite(figures.slew[1])
+
+    # a pull-down that holds B at 0.5 V never reaches 20% on the way down
+    v = GRID
+    stage = OutputStage(v, (VDD - v) / 1000.0, -(v - 0.5) / 1000.0, 1e-15)
+    figures = response.predict(CurrentDriver(20e-12, 50e-12, False, VDD, stage), capacitor(50e-15), [(1.0, 1e-12)],
+                               VDD)
+    assert math.isfinite(figures.t_ab) and math.isfinite(figures.t_ac[0])
+    assert math.isnan(figures.slew_b) and math.isnan(figures.slew[0])
+
+
+def test_a_load_that_starts_past_a_level_is_a_nan_figure():
+    # B falls from 1.72 V, so a load behind A = 1.3 starts at 1.32 V, under 80% of VDD, and never crosses it
+    driver = CurrentDriver(30e-12, 70e-12, False, VDD, made_up_stage())
+    figures = response.predict(driver, LoadModel(1, 20e-6, 15e-15, 0.0, 0.0), [(1.3, 400e-12)], VDD)
+    assert math.isfinite(figures.t_ab) and math.isfinite(figures.slew_b)
+    assert math.isfinite(figures.t_ac[0])
+    assert math.isnan(figures.slew[0])
+
+
+def test_b_that_starts_past_a_level_is_a_nan_figure():
+    # a pull-down that holds B at 0.5 V, over 20% of VDD, before a rising edge
+    stage = OutputStage(GRID, (VDD - GRID) / 1000.0, -(GRID - 0.5) / 1000.0, 1e-15)
+    figures = response.predict(CurrentDriver(20e-12, 50e-12, True, VDD, stage), capacitor(50e-15), [], VDD)
+    assert math.isfinite(figures.t_ab)
+    assert math.isnan(figures.slew_b)
+
+
+def test_b_at_one_time_before_the_edge_is_its_start_level():
+    driver = CurrentDriver(50e-12, 80e-12, False, VDD, linear_stage(2000.0))
+    assert response.at_b(driver, capacitor(50e-15), [0.0]) == pytest.approx([VDD], rel=1e-12, abs=0)
+    assert response.at_b(driver, capacitor(50e-15), [-1e-12]) == pytest.approx([VDD], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("element", range(4))
+def test_a_negative_load_element_is_refused(element):
+    values = [0.0] * 4
+    values[element] = -1e-18
+    driver = CurrentDriver(0.0, 1e-11, True, VDD, linear_stage(1000.0))
+    with pytest.raises(ValueError, match="negative element"):
+        response.predict(driver, LoadModel(3, *values), [], VDD)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tr": 0.0}, "ramp time"),
+    ({"tr": -1e-12}, "ramp time"),
+    ({"tr": math.nan}, "ramp time"),
+    ({"theta": -1e-9}, "theta"),
+    ({"theta": 1.0}, "theta"),
+    ({"theta": math.nan}, "theta"),
+    ({"c_miller": -1e-18}, "Miller"),
+])
+def test_a_bad_driver_is_refused(change, message):
+    values = {"t0": 0.0, "tr": 1e-11, "rising": True, "vdd": VDD, "stage": linear_stage(1000.0), **change}
+    driver = CurrentDriver(**values)
+    with pytest.raises(ValueError, match=message):
+        response.predict(driver, capacitor(1e-15), [], VDD)
+    with pytest.raises(ValueError, match=message):
+        response.at_b(driver, capacitor(1e-15), [0.0, 1e-9])
+
+
+def test_bad_transfers_and_times_are_refused():
+    driver = CurrentDriver(0.0, 1e-11, True, VDD, linear_stage(1000.0))
+    for pair in ((0.0, 1e-12), (-1.0, 1e-12), (1.0, -1e-15)):
+        with pytest.raises(ValueError, match="A must be positive"):
+            response.predict(driver, capacitor(1e-15), [pair], VDD)
+    for times in ([1e-9, 1e-9], [2e-9, 1e-9], []):
+        with pytest.raises(ValueError, match="times must increase"):
+            response.at_b(driver, capacitor(1e-15), times)
 
 
 # crossings
@@ -151,15 +390,6 @@ def test_crossing_is_nan_when_never_reached_or_already_past():
     assert math.isnan(response.crossing(t, [0.0, 0.3, 0.49], 0.5, True))
     assert math.isnan(response.crossing(t, [0.6, 0.7, 0.9], 0.5, True))
     assert math.isnan(response.crossing(t, [0.0, 0.3, 0.9], 0.5, False))
-
-
-def test_a_level_never_reached_is_a_nan_figure():
-    # a leak holding B at 75% of vdd: the delay exists, the 80% point and so the slew do not
-    driver = RampDriver(20e-12, 50e-12, 1000.0, True, VDD)
-    figures = response.predict(driver, capacitor(50e-15, 1 / 3000), [(1.0, 1e-12)], VDD)
-    assert math.isfinite(figures.t_ab)
-    assert math.isnan(figures.slew_b) and math.isnan(figures.slew[0])
-    assert math.isfinite(figures.t_ac[0])
 
 
 # through_transfer
@@ -194,80 +424,23 @@ def test_transfer_refuses_a_non_positive_a():
         response.through_transfer([0.0, 1.0], [0.0, 1.0], 0.0, 1.0)
 
 
-def test_load_delay_matches_the_sampled_transfer():
-    driver = RampDriver(30e-12, 70e-12, 1500.0, False, VDD)
-    load = LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
-    pairs = [(1.0, 2500.0 * 60e-15), (1.3, 400e-12)]
-    figures = response.predict(driver, load, pairs, VDD)
-    t = np.linspace(driver.t0, 10e-9, 200001)
-    v_b, _ = response.at_b(driver, load, t)
-    for index, (a, b) in enumerate(pairs):
-        v = response.through_transfer(t, v_b, a, b)
-        assert figures.t_ac[index] == pytest.approx(response.crossing(t, v, VDD / 2, False), rel=1e-5, abs=0)
-        assert figures.t_bc[index] == pytest.approx(figures.t_ac[index] - figures.t_ab, rel=1e-12, abs=0)
+# ngspice on the same driver model
+
+T_IN = 1e-9
 
 
-# grid convergence
-
-def exact_figures(driver, load, pairs):
-    """Crossing times of B and each load, found on a 50 fs grid with no use of predict()'s own grid.
-
-    B's crossings are then solved on its closed form.
-    """
-    t = np.linspace(driver.t0, driver.t0 + 30e-9, 600001)
-    v_b, _ = response.at_b(driver, load, t)
-    rows = [v_b] + [response.through_transfer(t, v_b, a, b) for a, b in pairs]
-    found = np.array([[response.crossing(t, v, share * VDD, driver.rising) for share in response.THRESHOLDS]
-                      for v in rows])
-    for column, share in enumerate(response.THRESHOLDS):
-        if math.isfinite(found[0, column]):
-            index = int(np.searchsorted(t, found[0, column]))
-            found[0, column] = brentq(lambda x: response.at_b(driver, load, np.array([x]))[0][0] - share * VDD,
-                                      t[index - 1], t[index], xtol=1e-20, rtol=1e-14)
-    return found
-
-
-CASES = [
-    (RampDriver(100e-12, 40e-12, 3000.0, True, VDD), LoadModel(1, 0.0, 80e-15, 0.0, 0.0)),
-    (RampDriver(-20e-12, 900e-12, 900.0, False, VDD), LoadModel(1, 40e-6, 300e-15, 0.0, 0.0)),
-    (RampDriver(200e-12, 30e-12, 2500.0, True, VDD), LoadModel(2, 10e-6, 0.0, 8000.0, 60e-15)),
-    (RampDriver(150e-12, 60e-12, 1200.0, True, VDD), LoadModel(3, 50e-6, 5e-15, 20000.0, 40e-15)),
-    (RampDriver(150e-12, 120e-12, 2000.0, False, VDD), LoadModel(3, 0.0, 30e-15, 1000.0, 200e-15)),
-    (RampDriver(80e-12, 15e-12, 1000.0, True, VDD), LoadModel(3, 55e-6, 2e-15, 300.0, 10e-15)),
-    (RampDriver(60e-12, 50e-12, 3000.0, True, VDD, 0.81 * VDD * 1.18, 3e-15), LoadModel(1, 60e-6, 30e-15, 0.0, 0.0)),
-    (RampDriver(60e-12, 50e-12, 1100.0, False, VDD, 0.87 * VDD * 1.066, 3e-15),
-     LoadModel(3, 60e-6, 4e-15, 8000.0, 25e-15)),
-]
-
-
-@pytest.mark.parametrize("driver, load", CASES)
-def test_predict_is_converged_to_well_under_a_tenth_of_a_percent(driver, load):
-    pairs = [(1.0, 5e-12), (1.1, 150e-12), (1.02, 1e-9)]
-    figures = response.predict(driver, load, pairs, VDD)
-    exact = exact_figures(driver, load, pairs)
-    sign = 1 if driver.rising else -1
-    got = np.array([figures.t_ab, *figures.t_ac, figures.slew_b, *figures.slew])
-    want = np.array([*exact[:, 1], *(sign * (exact[:, 2] - exact[:, 0]))])
-    finite = np.isfinite(want)
-    assert np.array_equal(finite, np.isfinite(got))
-    assert np.max(np.abs(got - want)[finite] / np.abs(want[finite])) < 2e-4
-
-
-# ngspice on the same linear circuits
-
-def linear_run(tmp_path, cases, name):
+def play(tmp_path, cases, name):
+    """decks/driver_play.sp on (driver, load, r_far) cases that share one output stage."""
     jobs, stop, step = [], 0.0, math.inf
     for index, (driver, load, r_far) in enumerate(cases):
-        v0, v1 = driver.source_levels()
-        t_in = 1e-9
         jobs.append(spice.Job(f"case{index}", {
-            "vdd": VDD, "v0": v0, "v1": v1, "t_in": t_in, "t0": driver.t0, "tr": driver.tr, "rd": driver.rd,
-            "c_out": driver.c_out, "c_near": load.c_near, "r_leak": 1 / load.g if load.g else 1e12,
-            "r_pi": load.r or 1.0, "c_far": load.c_far, "r_far": r_far}))
-        grid = response.time_grid(driver, load, [(1.0, load.r * load.c_far)])
-        stop = max(stop, t_in + 2 * (grid[-1] - driver.t0) + driver.t0)
+            "t_in": T_IN, **driver.spice_params(), "c_near": load.c_near,
+            "r_leak": 1 / load.g if load.g else 1e12, "r_pi": load.r or 1.0, "c_far": load.c_far, "r_far": r_far}))
+        settled = response.settle_time(driver, load, [(1 + load.r / r_far, load.r * load.c_far)], VDD)
+        stop = max(stop, T_IN + 1.5 * settled)
         step = min(step, driver.tr / 400)
-    data = spice.run(DECK.read_text(), jobs, includes=[], analysis=f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    deck = response.spice_deck(DECK.read_text(), cases[0][0].stage)
+    data = spice.run(deck, jobs, includes=[], analysis=f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                      vectors=["v(b)", "v(f)"], batch=name, root=tmp_path, workers=2)
     return [data[job.name] for job in jobs]
 
@@ -277,28 +450,37 @@ def spice_figures(t, v, rising):
     return times[1], abs(times[2] - times[0])
 
 
-LINEAR = [
-    (RampDriver(100e-12, 50e-12, 2500.0, True, VDD), LoadModel(1, 0.0, 100e-15, 0.0, 0.0)),
-    (RampDriver(100e-12, 80e-12, 2000.0, False, VDD), LoadModel(1, 100e-6, 50e-15, 0.0, 0.0)),
-    (RampDriver(50e-12, 60e-12, 1500.0, True, VDD), LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)),
-    (RampDriver(50e-12, 60e-12, 1500.0, False, VDD), LoadModel(2, 0.0, 0.0, 2000.0, 80e-15)),
-    (RampDriver(50e-12, 60e-12, 3000.0, True, VDD, 0.8736 * VDD * 1.15, 3e-15),
-     LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
-    (RampDriver(50e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15),
-     LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)),
-    (RampDriver(50e-12, 60e-12, 3000.0, True, VDD, 0.8736 * VDD * 1.105, 3e-15),
-     LoadModel(3, 0.0, 3e-15, 8000.0, 25e-15)),
-    (RampDriver(50e-12, 200e-12, 1100.0, False, VDD, VDD, 3e-15),
-     LoadModel(3, 40e-6, 50e-15, 1500.0, 250e-15)),
-]
+PI = LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)
+PLAYED = {
+    "linear": (linear_stage(2500.0, 2e-15), [
+        (True, 0.0, 0.0, capacitor(100e-15)),
+        (False, 0.0, 0.0, capacitor(50e-15, 50e-6)),
+        (False, 0.0, 0.0, LoadModel(2, 0.0, 0.0, 2000.0, 80e-15)),
+        (True, 0.2, 3e-15, PI),
+    ]),
+    "made_up": (made_up_stage(), [
+        (True, 0.0, 0.0, capacitor(60e-15, 40e-6)),
+        (False, 0.0, 0.0, capacitor(60e-15, 40e-6)),
+        (True, 0.25, 2e-15, PI),
+        (False, 0.25, 2e-15, PI),
+    ]),
+}
 
 
-def test_engine_agrees_with_ngspice_on_the_linear_circuits(tmp_path):
-    results = linear_run(tmp_path, [(driver, load, 1e12) for driver, load in LINEAR], "response_linear")
-    for (driver, load), data in zip(LINEAR, results):
-        t = data[:, 0] - 1e-9
+@pytest.mark.parametrize("name", PLAYED)
+def test_predict_agrees_with_ngspice_playback(tmp_path, name):
+    stage, edges = PLAYED[name]
+    cases = [(CurrentDriver(40e-12, 60e-12, rising, VDD, stage, theta=theta, c_miller=c_miller), load, 1e12)
+             for rising, theta, c_miller, load in edges]
+    results = play(tmp_path, cases, f"response_{name}")
+    for (driver, load, r_far), data in zip(cases, results):
+        t = data[:, 0] - T_IN
+        start, _ = driver.levels(load.g)
+        assert data[0, 1] == pytest.approx(start, rel=1e-6, abs=1e-9)
+        assert response.at_b(driver, load, t[:2]) == pytest.approx([start] * 2, rel=1e-9, abs=1e-12)
+
+        figures = response.predict(driver, load, [(1 + load.r / r_far, load.r * load.c_far)], VDD)
         t_ab, slew = spice_figures(t, data[:, 1], driver.rising)
-        figures = response.predict(driver, load, [(1.0, load.r * load.c_far)], VDD)
         assert figures.t_ab == pytest.approx(t_ab, rel=1e-3, abs=0)
         assert figures.slew_b == pytest.approx(slew, rel=1e-3, abs=0)
         if load.c_far:
@@ -309,45 +491,23 @@ def test_engine_agrees_with_ngspice_on_the_linear_circuits(tmp_path):
 
 def test_transfer_of_sampled_ngspice_waveform_agrees_with_its_far_node(tmp_path):
     # a leak at the far node: V_f / V_b = 1 / (1 + r / r_far + s r c_far)
-    driver = RampDriver(40e-12, 50e-12, 1000.0, True, VDD)
+    driver = CurrentDriver(40e-12, 50e-12, True, VDD, linear_stage(1000.0))
     load = LoadModel(3, 0.0, 30e-15, 4000.0, 100e-15)
     r_far = 40000.0
-    data = linear_run(tmp_path, [(driver, load, r_far)], "response_transfer")[0]
-    t = data[:, 0]
+    data = play(tmp_path, [(driver, load, r_far)], "response_transfer")[0]
+    t = data[:, 0] - T_IN
     v = response.through_transfer(t, data[:, 1], 1 + load.r / r_far, load.r * load.c_far)
     t_far, slew_far = spice_figures(t, data[:, 2], True)
     t_ours, slew_ours = spice_figures(t, v, True)
-    assert t_ours - 1e-9 == pytest.approx(t_far - 1e-9, rel=1e-3, abs=0)
+    assert t_ours == pytest.approx(t_far, rel=1e-3, abs=0)
     assert slew_ours == pytest.approx(slew_far, rel=1e-3, abs=0)
 
 
-def test_load_pole_on_the_driver_pole_is_still_exact():
-    # rd * C = B / A, a double pole of the cascade
-    driver = RampDriver(50e-12, 40e-12, 1000.0, True, VDD)
-    load = capacitor(100e-15)
-    figures = response.predict(driver, load, [(1.0, 100e-12)], VDD)
-    t = np.linspace(driver.t0, 5e-9, 400001)
-    v_b, _ = response.at_b(driver, load, t)
-    v = response.through_transfer(t, v_b, 1.0, 100e-12)
-    assert figures.t_ac[0] == pytest.approx(response.crossing(t, v, VDD / 2, True), rel=1e-5, abs=0)
-
-
-def test_playback_starts_a_falling_edge_at_the_level_ngspice_finds(tmp_path):
-    driver = RampDriver(200e-12, 60e-12, 1100.0, False, VDD, 0.8736 * VDD * 1.055, 3e-15)
-    load = LoadModel(3, 50e-6, 10e-15, 4000.0, 40e-15)
-    data = linear_run(tmp_path, [(driver, load, 1e12)], "response_level")[0]
-    assert data[0, 1] == pytest.approx(0.8736 * VDD, rel=1e-6, abs=0)
-    assert response.at_b(driver, load, np.array([0.0]))[0][0] == pytest.approx(0.8736 * VDD, rel=1e-12, abs=0)
-
-
-def test_a_negative_element_or_ramp_time_is_refused():
-    with pytest.raises(ValueError, match="negative element"):
-        response.predict(RampDriver(0.0, 1e-11, 1000.0, True, VDD), LoadModel(3, 0.0, 1e-15, -5.0, 1e-15), [], VDD)
-    with pytest.raises(ValueError, match="ramp time"):
-        response.at_b(RampDriver(0.0, 0.0, 1000.0, True, VDD), capacitor(1e-15), [0.0])
-    with pytest.raises(ValueError, match="driver resistance"):
-        response.predict(RampDriver(0.0, 1e-11, 0.0, True, VDD), capacitor(1e-15), [], VDD)
-    with pytest.raises(ValueError, match="output capacitance"):
-        response.at_b(RampDriver(0.0, 1e-11, 1000.0, True, VDD, c_out=-1e-16), capacitor(1e-15), [0.0])
-    with pytest.raises(ValueError, match="source level"):
-        response.predict(RampDriver(0.0, 1e-11, 1000.0, False, VDD, 0.0), capacitor(1e-15), [], VDD)
+def test_spice_deck_needs_both_table_marks():
+    stage = OutputStage(np.array([0.0, 0.9, 1.8]), np.array([1e-3, 5e-4, 0.0]), np.array([0.0, -5e-4, -1e-3]), 1e-15)
+    deck = response.spice_deck("* title\nb1 0 b i = pwl(v(b), @I_LOW@) + pwl(v(b), @I_HIGH@)\n", stage)
+    assert "pwl(v(b), 0, 0, 0.9, -0.0005, 1.8, -0.001)" in deck
+    assert "pwl(v(b), 0, 0.001, 0.9, 0.0005, 1.8, 0)" in deck
+    for template in ("* title\nb1 0 b i = pwl(v(b), @I_HIGH@)\n", "* title\nb1 0 b i = pwl(v(b), @I_LOW@)\n"):
+        with pytest.raises(ValueError, match="has no @I_"):
+            response.spice_deck(template, stage)

@@ -69,18 +69,23 @@ def test_discretised_tree_keeps_y0_and_y1():
         assert lumped[1] == pytest.approx(exact[1], rel=0.02, abs=0)
 
 
+def made_up_driver():
+    """A rising current-source driver whose made-up output stage saturates near 1 mA on either rail."""
+    v = np.round(np.arange(-0.2, 2.0 + 0.005, 0.01), 9)
+    stage = response.OutputStage(v, 1.1e-3 * np.tanh((1.8 - v) / 0.6), -0.8e-3 * np.tanh(v / 0.45), 3e-15)
+    return response.CurrentDriver(100e-12, 80e-12, True, 1.8, stage, theta=0.2, c_miller=2e-15)
+
+
 def test_sections_on_a_tiny_segment_settle_at_once():
     net = tree.read_net(CASES / "ladder" / "tiny_segment.toml")
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
-    driver = response.RampDriver(t0=100e-12, tr=80e-12, rd=2e3, rising=True, vdd=1.8)
-    assert study.sections_for(built, driver, 1.8) == 1
+    assert study.sections_for(built, made_up_driver(), 1.8) == 1
 
 
 def test_sections_grow_on_a_long_resistive_segment():
     net = tree.read_net(SAMPLE / "stub_li1_x10_l4000.toml")
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {0: (1 / 20e3, 0.5e-15)})
-    driver = response.RampDriver(t0=100e-12, tr=80e-12, rd=2e3, rising=True, vdd=1.8)
-    count = study.sections_for(built, driver, 1.8)
+    count = study.sections_for(built, made_up_driver(), 1.8)
     assert 1 < count <= study.MAX_SECTIONS
 
 

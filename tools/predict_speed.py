@@ -4,11 +4,15 @@ import argparse
 import os
 import statistics
 import subprocess
+import sys
 import tempfile
 import time
 from pathlib import Path
 
-from wurc import drivers, spice, study, tree
+# the package of this checkout, not a copy installed in the environment
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wurc import drivers, spice, study, tree  # noqa: E402
 
 REPEATS = 200
 SPICE_REPEATS = 3

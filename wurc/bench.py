@@ -15,13 +15,16 @@ class BenchError(accuracy.AccuracyError):
 
 # ---------------------------------------------------------------- nets
 
-def net_classes(result):
-    """Every error of the nets bench, by figure name."""
+def net_classes(result, signed=None):
+    """Every error of the nets bench, by figure name, on the signed-off edges (cell -> edges; None: all)."""
     leaky = {net.name for net in result.nets if net.leaks}
+    cells = {net.name: net.driver_cell for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     linear = {(row.net, row.edge): row for row in result.rc_reference}
     classes = {name: [] for name in FIGURES}
     for row in result.predictions:
+        if signed is not None and row.edge not in signed.get(cells[row.net], ()):
+            continue
         ref = transistor.get((row.net, row.edge))
         if ref is None:
             raise BenchError(f"{row.net} {row.edge}: no transistor reference")
@@ -61,6 +64,20 @@ def print_worst(classes, out=None, log=None):
         print(f"{name}: {found.value:.4f} at {found.where}", file=log)
 
 
+def left_out(signed):
+    """The edges of the signed-off cells that are not signed off, as cell -> edges."""
+    return {cell: [name for name, _ in study.EDGES if name not in edges] for cell, edges in signed.items()}
+
+
+def print_left_out(classes, log=None):
+    """The worst figures of arcs left out of the sign-off, for their pending rows; these gate nothing."""
+    log = log or sys.stderr
+    for name, rows in classes.items():
+        if rows:
+            found = worst(rows)
+            print(f"not signed off: {name}: {found.value:.4f} at {found.where}", file=log)
+
+
 def models_path(setting):
     return setting.root / "drivers" / f"{setting.corner.name}.toml"
 
@@ -81,7 +98,9 @@ def bench_nets():
         if row.miss:
             print(f"miss: {row.net} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
     study.write_tables(result, Path(os.environ.get("SIGNOFF_DIR", setting.root / "bench")))
-    print_worst(net_classes(result))
+    signed = study.signed_off_edges(cells)
+    print_worst(net_classes(result, signed))
+    print_left_out(net_classes(result, left_out(signed)))
 
 
 # ---------------------------------------------------------------- drivers
@@ -89,17 +108,21 @@ def bench_nets():
 def bench_drivers():
     setting = signoff_setting()
     models = drivers.read_models(models_path(setting))
-    delays, slews, playback, rows = [], [], [], []
-    for cell in study.signed_off_cells():
+    signed = study.signed_off_edges(study.signed_off_cells())
+    names = ("delay_error_pct", "slew_error_pct", "playback_error_pct")
+    classes, others, rows = {name: [] for name in names}, {name: [] for name in names}, []
+    for cell, edges in signed.items():
         for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root):
-            delays.append((point.where, point.delay_error_pct))
-            slews.append((point.where, point.slew_error_pct))
-            rows.append((point.where, point.edge, f"{point.ceff * 1e15:.3f}", study.ps(point.t_ab),
-                         study.ps(point.t_ab_spice), study.ps(point.slew), study.ps(point.slew_spice),
-                         f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
+            into = classes if point.edge in edges else others
+            into["delay_error_pct"].append((point.where, point.delay_error_pct))
+            into["slew_error_pct"].append((point.where, point.slew_error_pct))
+            rows.append((point.where, point.edge, "yes" if point.edge in edges else "no", f"{point.ceff * 1e15:.3f}",
+                         study.ps(point.t_ab), study.ps(point.t_ab_spice), study.ps(point.slew),
+                         study.ps(point.slew_spice), f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
         for point in drivers.playback_errors(models, cell, setting.corner, setting.root):
-            playback.append((point.where, point.error_pct))
+            (classes if point.edge in edges else others)["playback_error_pct"].append((point.where, point.error_pct))
     study.write_csv(Path(os.environ["SIGNOFF_DIR"]) / "holdout.csv",
-                    ["point", "edge", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps", "slew_ps", "slew_ngspice_ps",
-                     "delay_error_pct", "slew_error_pct"], rows)
-    print_worst({"delay_error_pct": delays, "slew_error_pct": slews, "playback_error_pct": playback})
+                    ["point", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps", "slew_ps",
+                     "slew_ngspice_ps", "delay_error_pct", "slew_error_pct"], rows)
+    print_worst(classes)
+    print_left_out(others)

@@ -59,7 +59,9 @@ def do_report(args):
     folder = ROOT / "report" / args.corner
     path = report.write(result, folder, args.corner)
     with open(folder / "worst.txt", "w") as out:
-        bench.print_worst(bench.net_classes(result), out=out, log=out)
+        signed = study.signed_off_edges(signed_off_cells())
+        bench.print_worst(bench.net_classes(result, signed), out=out, log=out)
+        bench.print_left_out(bench.net_classes(result, bench.left_out(signed)), log=out)
     print(path.read_text())
 
 

@@ -1,6 +1,7 @@
-"""Ramp-and-resistor driver models, fitted to ngspice runs of the extracted cells and looked up for trees."""
+"""Current-source driver models, fitted to ngspice runs of the extracted cells and looked up for trees."""
 
 import math
+import multiprocessing
 import os
 import re
 import tomllib
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 import tomli_w
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import least_squares
 
 import wurc
 from wurc import kit, lumped, response, spice
@@ -18,7 +19,8 @@ from wurc.accuracy import MISS_PCT, error_pct
 GRIDS = Path(__file__).with_name("drivers.toml")
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 TRAN_DECK = DECKS / "driver_tran.sp"
-LINEAR_DECK = DECKS / "driver_linear.sp"
+PLAY_DECK = DECKS / "driver_play.sp"
+IV_DECK = DECKS / "driver_iv.sp"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 EDGES = (("rise", True), ("fall", False))
 
@@ -46,10 +48,10 @@ FIGURE_WEIGHT = math.sqrt(SAMPLES)
 CEFF_SHARE = 1e-3
 CEFF_LOOPS = 50
 
-# linear playback deck
-LINEAR_INPUT = 1e-9
-LINEAR_STEPS = 50
-LINEAR_TAIL = 1.5
+# playback deck: the input's 50% crossing, the step as a share of the ramp, and the run past the settle time
+PLAY_INPUT = 1e-9
+PLAY_STEPS = 500
+PLAY_TAIL = 1.5
 
 
 class DriverError(RuntimeError):
@@ -261,7 +263,85 @@ def measure(data, point, rising, vdd, where) -> Edge:
     return Edge(initial, final, half - t_in, abs(high - low), times - t_in, np.interp(times, t, q))
 
 
+# ---------------------------------------------------------------- output stage
+
+# Q is forced from this far past each rail, at a rate slow enough that the output's own capacitance takes a
+# current of a few tenths of a microampere
+IV_MARGIN = 0.2
+IV_SETTLE = 3e-9
+IV_SWEEP = 20e-9
+IV_STEP = 10e-3
+IV_TRAN = "tran 10p {stop:.6e} 0 10p"
+IV_CAP_SPAN = (0.1, 0.9)
+
+
+def output_stage(cell, corner, includes, root=Path("build"), workers=None) -> response.OutputStage:
+    """The cell's output current against Q while it holds Q high and low, and its own capacitance at Q."""
+    spec = kit.corner(corner)
+    root = Path(root)
+    ports = kit.cell_ports(cell)
+    if ports != PORTS:
+        raise DriverError(f"{cell}: ports {' '.join(ports)} are not those of {IV_DECK.name} ({' '.join(PORTS)})")
+    low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
+    jobs = [spice.Job(name, {"vdd": spec.vdd, "d_level": level, "q_hold": level, "v_low": low, "v_high": high,
+                             "settle": IV_SETTLE, "sweep": IV_SWEEP})
+            for name, level in (("high", spec.vdd), ("low", 0.0))]
+    batch = f"drivers_iv_{cell}_{spec.name}"
+    stop = IV_SETTLE + 1e-9 + 2 * IV_SWEEP
+    try:
+        data = spice.run(IV_DECK.read_text().replace("@CELL@", cell), jobs, includes=includes,
+                         analysis=IV_TRAN.format(stop=stop), vectors=["v(q)", "i(vq)"], batch=batch, root=root,
+                         workers=workers)
+    except spice.SpiceError as error:
+        raise DriverError(str(error)) from error
+    grid = np.round(np.arange(low, high + IV_STEP / 2, IV_STEP), 9)
+    currents, caps = {}, []
+    for job in jobs:
+        where = f"{spice.runs_folder(root) / batch} job {job.name}"
+        currents[job.name], cap = sweep_currents(data[job.name], grid, spec.vdd, where)
+        caps.append(cap)
+    return response.OutputStage(grid, currents["high"], currents["low"], float(np.mean(caps)))
+
+
+def sweep_currents(rows, grid, vdd, where):
+    """Mean of the up and down passes at each grid voltage, and the capacitance that their difference gives."""
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2:
+        raise DriverError(f"{where}: expected time, v(q) and i(vq), got an array of shape {rows.shape}")
+    t, v, i = rows.T
+    begin = IV_SETTLE + 1e-9
+    up = (t >= begin) & (t <= begin + IV_SWEEP)
+    down = t >= begin + IV_SWEEP
+    passes = []
+    for keep in (up, down):
+        volts, amps = v[keep], i[keep]
+        order = np.argsort(volts)
+        volts, amps = volts[order], amps[order]
+        if volts.size < 2 or volts[0] > grid[0] + IV_STEP / 2 or volts[-1] < grid[-1] - IV_STEP / 2:
+            raise DriverError(f"{where}: Q does not sweep from {grid[0]:.4g} V to {grid[-1]:.4g} V")
+        passes.append(np.interp(grid, volts, amps))
+    rate = (grid[-1] - grid[0]) / IV_SWEEP
+    middle = (grid >= IV_CAP_SPAN[0] * vdd) & (grid <= IV_CAP_SPAN[1] * vdd)
+
+    # i(vq) is the current out of the cell into Q; the source adds c dv/dt going up and takes it going down
+    cap = float(np.mean(passes[1][middle] - passes[0][middle]) / (2 * rate))
+    if not cap > 0:
+        raise DriverError(f"{where}: the passes give an output capacitance of {cap:.4g} F, not above zero")
+    return 0.5 * (passes[0] + passes[1]), cap
+
+
 # ---------------------------------------------------------------- fitting
+
+# conduction share and Miller capacitance of each edge are chosen from these on the light runs
+THETAS = (0.0, 0.1, 0.2, 0.3, 0.4)
+MILLERS = tuple(value * FEMTO for value in (0.0, 1.0, 2.0, 3.0, 4.0))
+
+# ramp times tried before the least-squares search, as shares of the fit window's span
+TR_SHARES = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8)
+STARTS = 2
+
+# relative step of the finite differences: far above the integration's own tolerance
+DIFF_STEP = 1e-4
+
 
 @dataclass
 class FitRun:
@@ -275,8 +355,6 @@ class FitRun:
     g: float
     t0: float
     tr: float
-    rd: float
-    level: float
     residual: float
     t_ab: float
     slew_q: float
@@ -284,78 +362,103 @@ class FitRun:
     slew_fit: float
 
 
-def fit_edge(edge: Edge, load, rising, vdd, where, c_out=0.0):
-    """t0, tr and rd of the ramp and resistor that best match the measured window, T_AB and slew.
+@dataclass(frozen=True)
+class EdgeModel:
+    """What every run of one edge shares: the output stage, the conduction share and the Miller capacitance."""
+    stage: response.OutputStage
+    theta: float
+    c_miller: float
 
-    B's DC high level is held at the run's own, so rd shapes the edge alone. One resistor cannot follow both the
-    saturated part of the edge and the tail, where a leak puts the 80% point, so the run's T_AB and slew are
-    fitted beside the window.
+    def driver(self, t0, tr, rising, vdd):
+        return response.CurrentDriver(t0, tr, rising, vdd, self.stage, self.theta, self.c_miller)
+
+
+def _figures(driver, load, vdd, where):
+    try:
+        return response.predict(driver, load, [], vdd)
+    except ValueError as error:
+        raise DriverError(f"{where}: {error}") from None
+
+
+def fit_edge(edge: Edge, load, rising, vdd, where, model: EdgeModel):
+    """t0 and tr of the driver that best match the measured window, T_AB and slew; with the rms misfit.
+
+    Before t0 every state sits at its DC level, so a change of t0 only moves the waveform in time. Each tried
+    ramp time is first placed so that its T_AB is the run's, and the best ones start the least-squares search.
     """
     span = edge.times[-1] - edge.times[0]
-    high = edge.final if rising else edge.initial
-
-    def driver_of(x):
-        rd = x[2] * 1e3
-        return response.RampDriver(x[0] * PICO, x[1] * PICO, rd, rising, vdd, high * (1 + rd * load.g), c_out)
 
     def residual(x):
-        driver = driver_of(x)
-        window = (response.at_b(driver, load, edge.times)[0] - edge.values) / vdd
-        own = response.predict(driver, load, [], vdd)
-        misses = [error_pct(own.t_ab, edge.t_ab, where), error_pct(own.slew_b, edge.slew, where)]
+        driver = model.driver(x[0] * PICO, x[1] * PICO, rising, vdd)
+        figures = _figures(driver, load, vdd, where)
+        window = (response.at_b(driver, load, edge.times) - edge.values) / vdd
+        if math.isfinite(figures.t_ab) and math.isfinite(figures.slew_b):
+            misses = [error_pct(figures.t_ab, edge.t_ab, where), error_pct(figures.slew_b, edge.slew, where)]
+        else:
+            misses = [MISS_PCT, MISS_PCT]
         return np.concatenate((window, FIGURE_WEIGHT / 100 * np.array(misses)))
 
-    # a few starts, because a light load leaves rd loosely tied
-    starts = [(edge.times[0], 0.5 * span, 3e3), (0.5 * edge.times[0], 0.2 * span, 1e3),
-              (0.5 * edge.times[0], span, 1e4)]
+    tried = []
+    for share in TR_SHARES:
+        tr = share * span
+        placed = _figures(model.driver(0.0, tr, rising, vdd), load, vdd, where).t_ab
+        if not math.isfinite(placed):
+            continue
+        x = np.array([(edge.t_ab - placed) / PICO, tr / PICO])
+        tried.append((float(np.sum(np.square(residual(x)))), tuple(x)))
+    if not tried:
+        raise DriverError(f"{where}: no tried ramp time takes B past {0.5 * vdd:.4g} V")
     best = None
-    for t0, tr, rd in starts:
-        found = least_squares(residual, [t0 / PICO, tr / PICO, rd / 1e3], x_scale="jac",
-                              bounds=([-1e4, 1e-2, 1e-3], [1e4, 2e4, 1e3]))
+    for _, x in sorted(tried)[:STARTS]:
+        found = least_squares(residual, x, x_scale="jac", diff_step=DIFF_STEP, bounds=([-1e4, 1e-1], [1e4, 2e4]))
         if found.status <= 0:
             raise DriverError(f"{where}: least squares stopped: {found.message}")
         if best is None or found.cost < best.cost:
             best = found
     rms = float(np.sqrt(np.mean(np.square(best.fun[:edge.times.size])))) * vdd
-    return driver_of(best.x), rms
+    return model.driver(best.x[0] * PICO, best.x[1] * PICO, rising, vdd), rms, float(2 * best.cost)
 
 
 def light_loads(loads):
     """The lighter half of the load axis, two loads at least."""
     if len(loads) < 2:
-        raise DriverError(f"the load axis needs two values or more to fit the output capacitance, not {len(loads)}")
+        raise DriverError(f"the load axis needs two values or more to choose the edge's shared terms, not {len(loads)}")
     return loads[:max(2, (len(loads) + 1) // 2)]
 
 
-def output_capacitance(runs, loads, where):
-    """The driver's own capacitance at B, from the fits without it to the no-leak runs at the lighter loads.
+def light_slews(slews):
+    """The first, middle and last input slew."""
+    return sorted({slews[0], slews[len(slews) // 2], slews[-1]})
 
-    Into a capacitor alone the waveform fixes only rd (C + c_out), so each edge's c_out is the value that makes
-    rd flattest across those loads. An edge that follows its own gate at light loads shows too large a value,
-    so both edges take the smaller one.
+
+def _fit_task(task):
+    return fit_edge(*task)
+
+
+def fit_all(tasks, workers=None):
+    """fit_edge on each (edge, load, rising, vdd, where, model), in a pool of one process a worker."""
+    count = min(spice._workers(workers), len(tasks))
+    if count <= 1:
+        return [_fit_task(task) for task in tasks]
+    with multiprocessing.get_context("fork").Pool(count) as pool:
+        return pool.map(_fit_task, tasks, chunksize=1)
+
+
+def shared_terms(cases, stage, rising, vdd, where, workers=None):
+    """The conduction share and Miller capacitance whose fits leave the least summed misfit on the light runs.
+
+    At light loads the output follows its own input closely, so the runs there show both terms best. Equal
+    sums go to the smaller theta, then the smaller c_miller.
     """
-    found = {}
-    for edge_name, _ in EDGES:
-        rows = {}
-        for run in runs:
-            if run.edge == edge_name and run.kind == "grid" and run.g == 0 and run.c_near <= loads[-1]:
-                rows.setdefault(run.slew, []).append((run.c_near, run.rd * run.c_near))
-        if not rows or min(len(row) for row in rows.values()) < 2:
-            raise DriverError(f"{where}: no two no-leak loads per slew to fit the {edge_name} output capacitance")
-
-        def spread(c_out):
-            total = 0.0
-            for row in rows.values():
-                c, tau = np.array(row).T
-                log_rd = np.log(tau / (c + c_out * FEMTO))
-                total += float(np.sum(np.square(log_rd - log_rd.mean())))
-            return total
-
-        best = minimize_scalar(spread, bounds=(0.0, loads[-1] / FEMTO), method="bounded")
-        if not best.success:
-            raise DriverError(f"{where}: {edge_name} output capacitance: {best.message}")
-        found[edge_name] = float(best.x) * FEMTO
-    return min(found.values()), found
+    if not cases:
+        raise DriverError(f"{where}: no light runs to choose the shared terms from")
+    keys = [(theta, c_miller) for theta in THETAS for c_miller in MILLERS]
+    tasks = [(edge, load, rising, vdd, f"{spot} (theta {theta:g}, c_miller {c_miller / FEMTO:g} fF)",
+              EdgeModel(stage, theta, c_miller)) for theta, c_miller in keys for spot, edge, load in cases]
+    found = fit_all(tasks, workers)
+    costs = {key: sum(result[2] for result in found[index * len(cases):(index + 1) * len(cases)])
+             for index, key in enumerate(keys)}
+    return min(costs, key=lambda key: (costs[key], key)), costs
 
 
 def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -> Path:
@@ -365,6 +468,7 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
     points = fit_points(cell, grids)
     slews, loads, leaks, _ = fit_grid(cell, grids)
     batch = f"drivers_fit_{cell}_{spec.name}"
+    stage = output_stage(cell, corner, includes, root, workers)
     data = _run_transistor(cell, points, includes, batch, root, workers)
 
     edges = {}
@@ -373,30 +477,28 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
             where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
             edges[point.name, edge_name] = where, measure(data[point.name], point, rising, spec.vdd, where)
 
-    def fit_runs(chosen, c_out):
-        runs = []
-        for point in chosen:
-            for edge_name, rising in EDGES:
-                where, edge = edges[point.name, edge_name]
-                driver, rms = fit_edge(edge, point.load(), rising, spec.vdd, where, c_out)
-                own = response.predict(driver, point.load(), [], spec.vdd)
-                level = (edge.final if rising else edge.initial) / spec.vdd
-                runs.append(FitRun(point.name, point.kind, edge_name, point.slew, point.c_near, point.r,
-                                   point.c_far, point.g, driver.t0, driver.tr, driver.rd, level, rms,
-                                   edge.t_ab, edge.slew, own.t_ab, own.slew_b))
-        return runs
-
-    # output capacitance first, then every run with it
-    light = light_loads(loads)
-    chosen = [point for point in points if point.kind == "grid" and point.g == 0 and point.c_near <= light[-1]]
-    c_out, apparent = output_capacitance(fit_runs(chosen, 0.0), light, f"{spice.runs_folder(root) / batch}")
-    runs = fit_runs(points, c_out)
+    light = [point for point in points if point.kind == "grid" and point.g == 0
+             and point.c_near <= light_loads(loads)[-1] and point.slew in light_slews(list(slews))]
+    models, runs = {}, []
+    for edge_name, rising in EDGES:
+        cases = [(edges[point.name, edge_name][0], edges[point.name, edge_name][1], point.load()) for point in light]
+        (theta, c_miller), _ = shared_terms(cases, stage, rising, spec.vdd, f"{spice.runs_folder(root) / batch}",
+                                            workers)
+        models[edge_name] = EdgeModel(stage, theta, c_miller)
+        tasks = [(edges[point.name, edge_name][1], point.load(), rising, spec.vdd, edges[point.name, edge_name][0],
+                  models[edge_name]) for point in points]
+        for point, (driver, rms, _) in zip(points, fit_all(tasks, workers)):
+            where, edge = edges[point.name, edge_name]
+            own = _figures(driver, point.load(), spec.vdd, where)
+            runs.append(FitRun(point.name, point.kind, edge_name, point.slew, point.c_near, point.r, point.c_far,
+                               point.g, driver.t0, driver.tr, rms, edge.t_ab, edge.slew, own.t_ab, own.slew_b))
 
     cell_table = {"arc": "CLK rising to Q", "batch": batch, "slew": slews.tolist(), "c": loads.tolist(),
-                  "g": leaks.tolist()}
+                  "g": leaks.tolist(), "stage": {"v": stage.v.tolist(), "i_high": stage.i_high.tolist(),
+                                                 "i_low": stage.i_low.tolist(), "c_out": stage.c_out}}
     for edge_name, _ in EDGES:
         by_job = {run.job: run for run in runs if run.edge == edge_name and run.kind == "grid"}
-        arrays = {"c_out": c_out, "c_out_apparent": apparent[edge_name]}
+        arrays = {"theta": models[edge_name].theta, "c_miller": models[edge_name].c_miller}
         for key in PARAMETERS + ("residual",):
             array = np.empty((len(slews), len(loads), len(leaks)))
             for i, j, k in np.ndindex(array.shape):
@@ -428,14 +530,14 @@ def _plain(value):
 
 AXES = ("slew", "c", "g")
 LOG_AXES = (True, True, False)
-PARAMETERS = ("t0", "tr", "rd", "level")
+PARAMETERS = ("t0", "tr")
 
 
 @dataclass
 class Arc:
     axes: tuple
     values: dict
-    c_out: float = 0.0
+    model: EdgeModel | None = None
 
 
 def _weights(axis, value, log, where, name):
@@ -491,13 +593,11 @@ class DriverModels:
             raise GridError(f"no driver model of {cell} at {self.corner}")
         return self.arcs[key]
 
-    def params(self, cell, rising, slew, c, g) -> response.RampDriver:
+    def params(self, cell, rising, slew, c, g) -> response.CurrentDriver:
         where = f"{cell} {'rise' if rising else 'fall'} at {self.corner}"
         arc = self.arc(cell, rising)
         values = interpolate(arc, (slew, c, g), where)
-        rd = float(values["rd"])
-        v_high = float(values["level"]) * self.vdd * (1 + rd * g)
-        return response.RampDriver(float(values["t0"]), float(values["tr"]), rd, rising, self.vdd, v_high, arc.c_out)
+        return arc.model.driver(float(values["t0"]), float(values["tr"]), rising, self.vdd)
 
 
 def read_models(path) -> DriverModels:
@@ -509,15 +609,18 @@ def read_models(path) -> DriverModels:
         arcs, runs = {}, {}
         for cell, table in document["cells"].items():
             axes = tuple(np.array(table[name], dtype=float) for name in AXES)
+            found = table["stage"]
+            stage = response.OutputStage(np.array(found["v"], dtype=float), np.array(found["i_high"], dtype=float),
+                                         np.array(found["i_low"], dtype=float), float(found["c_out"]))
             for edge_name, _ in EDGES:
                 values = {key: np.array(table[edge_name][key], dtype=float) for key in PARAMETERS}
                 shape = tuple(len(axis) for axis in axes)
                 if any(array.shape != shape for array in values.values()):
                     raise ValueError(f"{cell} {edge_name}: tables are not {shape}")
-                c_out = float(table[edge_name]["c_out"])
-                if not c_out >= 0:
-                    raise ValueError(f"{cell} {edge_name}: c_out = {c_out}")
-                arcs[(cell, edge_name)] = Arc(axes, values, c_out)
+                model = EdgeModel(stage, float(table[edge_name]["theta"]), float(table[edge_name]["c_miller"]))
+                if not 0 <= model.theta < 1 or not model.c_miller >= 0:
+                    raise ValueError(f"{cell} {edge_name}: theta = {model.theta}, c_miller = {model.c_miller}")
+                arcs[(cell, edge_name)] = Arc(axes, values, model)
             runs[cell] = table.get("runs", [])
         return DriverModels(document["corner"], float(document["vdd"]), arcs, runs)
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
@@ -529,14 +632,15 @@ def read_models(path) -> DriverModels:
 def charge_capacitance(driver, load, vdd):
     """Charge into the load's capacitors by B's 50% point over B's change by then; the driver's own is left out.
 
-    The charge is what c_near and c_far hold by then beyond what they held when the ramp started.
+    The charge is what c_near and c_far hold by then beyond their DC state before the edge.
     """
     t50 = response.predict(driver, load, [], vdd).t_ab
     if not math.isfinite(t50):
         raise DriverError(f"B never crosses {0.5 * vdd:.4g} V with {driver} into {load}")
-    v_b, v_far = response.load_nodes(driver, load, [driver.t0, t50])
-    change = v_b[1] - v_b[0]
-    return float((load.c_near * change + load.c_far * (v_far[1] - v_far[0])) / change)
+    start, _ = driver.levels(load.g)
+    v_b, v_far = response.load_nodes(driver, load, np.array([t50]))
+    change = v_b[0] - start
+    return float((load.c_near * change + load.c_far * (v_far[0] - start)) / change)
 
 
 def lookup_for_tree(models, cell, rising, slew, y, vdd):
@@ -632,77 +736,56 @@ def holdout_errors(models, cell, corner, includes, root=Path("build"), grids=GRI
     return found
 
 
-def linear_job(name, driver, load):
-    """Deck parameters of decks/driver_linear.sp for a ramp driver into a lumped load."""
-    v0, v1 = driver.source_levels()
+def play_job(name, driver, load):
+    """Deck parameters of decks/driver_play.sp for a driver model into a lumped load."""
     return spice.Job(name, {
-        "vdd": driver.vdd, "v0": v0, "v1": v1, "t_in": LINEAR_INPUT + max(0.0, -driver.t0),
-        "t0": driver.t0, "tr": driver.tr, "rd": driver.rd, "c_out": driver.c_out,
+        "vdd": driver.vdd, "t_in": PLAY_INPUT + max(0.0, -driver.t0), **driver.spice_params(),
         "c_near": load.c_near, "r_leak": 1 / load.g if load.g > 0 else NO_LEAK,
         "r_pi": load.r if load.r > 0 else NO_PI, "c_far": load.c_far, "r_far": NO_LEAK,
     })
 
 
-def linear_analysis(cases):
-    """One transient long and fine enough for every (driver, load) case of a batch.
-
-    The step resolves the ramp and the slowest pole, and ngspice's own step control follows faster ones.
-    """
-    stop = max(LINEAR_INPUT + max(0.0, -driver.t0) + driver.t0
-               + LINEAR_TAIL * (response.time_grid(driver, load)[-1] - driver.t0) for driver, load in cases)
-    step = min(_linear_step(driver, load) for driver, load in cases)
+def play_analysis(cases, vdd):
+    """One transient long and fine enough for every (driver, load) case of a batch."""
+    stop = max(PLAY_INPUT + max(0.0, -driver.t0) + driver.t0
+               + PLAY_TAIL * (response.settle_time(driver, load, [], vdd) - driver.t0) for driver, load in cases)
+    step = min(driver.tr for driver, _ in cases) / PLAY_STEPS
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 
-def _linear_step(driver, load):
-    slowest = max(response.time_constants(driver.rd, load, driver.c_out), default=driver.tr)
-    return min(driver.tr, slowest) / LINEAR_STEPS
-
-
-def run_linear(jobs, analysis, batch, root, workers=None, vectors=("v(b)", "v(f)")):
+def run_play(stage, jobs, analysis, batch, root, workers=None, vectors=("v(b)", "v(f)")):
     try:
-        return spice.run(LINEAR_DECK.read_text(), jobs, includes=[], analysis=analysis, vectors=list(vectors),
-                         batch=batch, root=root, workers=workers)
-    except spice.SpiceError as error:
+        return spice.run(response.spice_deck(PLAY_DECK.read_text(), stage), jobs, includes=[], analysis=analysis,
+                         vectors=list(vectors), batch=batch, root=root, workers=workers)
+    except (spice.SpiceError, ValueError) as error:
         raise DriverError(str(error)) from error
 
 
 def playback_errors(models, cell, corner, root=Path("build"), grids=GRIDS, workers=None):
-    """response.predict against ngspice on the same ramp, resistor and load at the hold-out points."""
+    """response.predict against ngspice on the same driver model and load at the hold-out points."""
     spec = kit.corner(corner)
     root = Path(root)
     points = holdout_points(cell, grids)
     drivers = _looked_up(models, cell, points, spec.vdd)
-    cases = {f"{point.name}_{edge_name}": (drivers[point.name, edge_name][0], point)
-             for point in points for edge_name, _ in EDGES}
-    jobs = [linear_job(name, driver, point.load()) for name, (driver, point) in cases.items()]
-
-    # jobs of like time scales share a batch, so that no run is stepped far finer than it needs
-    groups = {}
-    for job in jobs:
-        driver, point = cases[job.name]
-        groups.setdefault(math.floor(math.log2(_linear_step(driver, point.load()))), []).append(job)
-    data, batches = {}, {}
-    for index, group in enumerate(sorted(groups)):
-        batch = f"drivers_playback_{cell}_{spec.name}_{index}"
-        analysis = linear_analysis([(cases[job.name][0], cases[job.name][1].load()) for job in groups[group]])
-        data.update(run_linear(groups[group], analysis, batch, root, workers, vectors=("v(b)",)))
-        batches.update({job.name: batch for job in groups[group]})
-
     found = []
-    for job in jobs:
-        driver, point = cases[job.name]
-        where = f"{spice.runs_folder(root) / batches[job.name]} job {job.name} ({point.label()})"
-        t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
-        low, half, high = (response.crossing(t, v_b, share * spec.vdd, driver.rising)
-                           for share in response.THRESHOLDS)
-        if not math.isfinite(half):
-            raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
-        figures = response.predict(driver, point.load(), [], spec.vdd)
-        delay = error_pct(figures.t_ab, half, where)
-        slew = _same_circuit_pct(figures.slew_b, abs(high - low), where)
-        edge_name = "rise" if driver.rising else "fall"
-        found.append(PlaybackPoint(f"{cell} {point.name} {edge_name} ({point.label()})", edge_name,
-                                   figures.t_ab, half, figures.slew_b, abs(high - low), delay, slew,
-                                   max(delay, slew, key=abs)))
+    for edge_name, rising in EDGES:
+        cases = {f"{point.name}_{edge_name}": (drivers[point.name, edge_name][0], point) for point in points}
+        jobs = [play_job(name, driver, point.load()) for name, (driver, point) in cases.items()]
+        stage = models.arc(cell, rising).model.stage
+        batch = f"drivers_playback_{cell}_{spec.name}_{edge_name}"
+        analysis = play_analysis([(driver, point.load()) for driver, point in cases.values()], spec.vdd)
+        data = run_play(stage, jobs, analysis, batch, root, workers, vectors=("v(b)",))
+        for job in jobs:
+            driver, point = cases[job.name]
+            where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"
+            t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
+            low, half, high = (response.crossing(t, v_b, share * spec.vdd, rising) for share in response.THRESHOLDS)
+            if not math.isfinite(half):
+                raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
+            figures = response.predict(driver, point.load(), [], spec.vdd)
+            delay = error_pct(figures.t_ab, half, where)
+            slew = _same_circuit_pct(figures.slew_b, abs(high - low), where)
+            found.append(PlaybackPoint(f"{cell} {point.name} {edge_name} ({point.label()})", edge_name,
+                                       figures.t_ab, half, figures.slew_b, abs(high - low), delay, slew,
+                                       max(delay, slew, key=abs)))
     return found

@@ -1,62 +1,160 @@
-"""Waveforms, delays and slews of a ramp-and-resistor driver into a lumped load and its load pins."""
+"""Waveforms, delays and slews of a current-source driver into a lumped load and its load pins."""
 
-import functools
 import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.integrate import odeint
+from scipy.optimize import brentq
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 
-# time grid
-POINTS_PER_EFOLD = 6
-GRID_FLOOR = 0.01
-CORNER_SHARE = 0.1
-CORNER_FLOOR = 1e-4
-STEP_SHARE = 1 / 3
+# integration: relative and absolute tolerance (volts) and a cap on the steps between two samples
+RTOL = 1e-7
+ATOL = 1e-7
+MAX_STEPS = 100000
+HAIR = 1e-9
+
+# samples of B for the load transfers and the crossings, and the run's length in time constants
+SAMPLES = 6001
 SETTLE_EFOLDS = 4.0
 EXTRA_EFOLDS = 2.0
-MAX_EFOLDS = 60.0
-MAX_EVEN = 4000
+LONGER = 4
+TRIES = 3
 
-# each crossing is bracketed on the grid, then read between two exact points this share of the bracket apart
-REFINE = (1 / 32, 1 / 1024)
-
-# a load pole this close to a driver pole (relative) is moved by ten times as much
-CLASH = 1e-6
+# each crossing at B is bracketed on the samples, then read on a cubic by this many Newton steps
+NEWTON = 8
 
 # through_transfer(): a step this many time constants long forgets the past to double precision
 FORGET = 36.0
 BLOCK = 500.0
 
 
-@dataclass(frozen=True)
-class RampDriver:
-    """A ramp source between 0 and v_high (vdd unless given) behind rd, and the driver's own c_out at B.
+@dataclass(frozen=True, eq=False)
+class OutputStage:
+    """A driver cell's output current into B against B's voltage while it holds each rail, and its own capacitance.
 
-    A leak holds the transistor's output below vdd, so a fitted driver raises its source to
-    v_high = h vdd (1 + rd g), which puts B's DC high level at the transistor's own h vdd.
+    The currents are measured by ngspice with Q forced slowly across the supply (decks/driver_iv.sp).
+    """
+    v: np.ndarray
+    i_high: np.ndarray
+    i_low: np.ndarray
+    c_out: float
+
+    def __post_init__(self):
+        v = np.asarray(self.v, dtype=float)
+        if v.ndim != 1 or v.size < 2 or np.any(np.diff(v) <= 0):
+            raise ValueError("output stage voltages must increase, two or more")
+        for name in ("i_high", "i_low"):
+            current = np.asarray(getattr(self, name), dtype=float)
+            if current.shape != v.shape or not np.all(np.isfinite(current)):
+                raise ValueError(f"output stage {name} must be finite and match the voltages")
+            object.__setattr__(self, name, current)
+        object.__setattr__(self, "v", v)
+        if not self.c_out > 0:
+            raise ValueError(f"driver output capacitance {self.c_out} is not positive")
+
+    def current(self, high, v):
+        """The current at v, linear between the table's points and along its end segments past them, as
+        ngspice's pwl() reads it."""
+        current = self.i_high if high else self.i_low
+        v = np.asarray(v, dtype=float)
+        k = np.clip(np.searchsorted(self.v, v, side="right") - 1, 0, self.v.size - 2)
+        share = (v - self.v[k]) / (self.v[k + 1] - self.v[k])
+        return current[k] + share * (current[k + 1] - current[k])
+
+    def level(self, high, g):
+        """B's DC level with the driver holding a rail against a leak g to ground."""
+        current = self.i_high if high else self.i_low
+        gap = current - g * self.v
+        sign = np.sign(gap)
+        changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
+        if changes.size == 0:
+            raise ValueError(f"the output stage holding {'high' if high else 'low'} meets the leak {g:.4g} S "
+                             f"nowhere between {self.v[0]:.4g} V and {self.v[-1]:.4g} V")
+        k = int(changes[-1] if high else changes[0])
+        if gap[k] == 0:
+            return float(self.v[k])
+        return float(brentq(lambda x: self.current(high, x) - g * x, self.v[k], self.v[k + 1], xtol=1e-12))
+
+
+@dataclass(frozen=True, eq=False)
+class CurrentDriver:
+    """The output stage switched from one rail's current to the other's, with the Miller charge of its input.
+
+    An input ramp starts t0 after the driver input's 50% crossing and lasts tr. The output stage conducts from
+    the share theta of that ramp on, its share of the new rail's current growing linearly to one at the ramp's
+    end, and the ramp couples c_miller * vdd / tr into B against the edge while it lasts.
     """
     t0: float
     tr: float
-    rd: float
     rising: bool
     vdd: float
-    v_high: float | None = None
-    c_out: float = 0.0
+    stage: OutputStage
+    theta: float = 0.0
+    c_miller: float = 0.0
 
-    def __post_init__(self):
-        if self.v_high is None:
-            object.__setattr__(self, "v_high", self.vdd)
+    @property
+    def c_out(self):
+        return self.stage.c_out
 
-    def source_levels(self):
-        """The source before and after its ramp."""
-        return (0.0, self.v_high) if self.rising else (self.v_high, 0.0)
+    def share(self, t):
+        """The share of the new rail's current at the times t."""
+        ramp = np.clip((np.asarray(t, dtype=float) - self.t0) / self.tr, 0.0, 1.0)
+        return np.clip((ramp - self.theta) / (1.0 - self.theta), 0.0, 1.0)
+
+    def miller(self, t):
+        t = np.asarray(t, dtype=float)
+        during = (t >= self.t0) & (t < self.t0 + self.tr)
+        return np.where(during, (-1.0 if self.rising else 1.0) * self.c_miller * self.vdd / self.tr, 0.0)
+
+    def current(self, t, v):
+        """Current out of the driver into B at time t with B at v."""
+        s = self.share(t)
+        return ((1 - s) * self.stage.current(not self.rising, v) + s * self.stage.current(self.rising, v)
+                + self.miller(t))
+
+    def levels(self, g):
+        """B's DC level before and after the edge."""
+        return self.stage.level(not self.rising, g), self.stage.level(self.rising, g)
 
     def spice_params(self):
-        """Parameters of the driver in decks/net_rc.sp, in SI units."""
-        v0, v1 = self.source_levels()
-        return {"t0": self.t0, "tr": self.tr, "rd": self.rd, "v0": v0, "v1": v1, "c_out": self.c_out}
+        """Parameters of the driver in decks/net_rc.sp and decks/driver_play.sp, in SI units."""
+        sign = -1.0 if self.rising else 1.0
+        return {"t0": self.t0, "tr": self.tr, "theta": self.theta,
+                "i_miller": sign * self.c_miller * self.vdd / self.tr, "rising": 1.0 if self.rising else 0.0,
+                "c_out": self.c_out}
+
+
+def spice_table(stage, high):
+    """The output stage's current holding one rail as the pairs of an ngspice pwl() of v(b)."""
+    current = stage.i_high if high else stage.i_low
+    pairs = [f"{v:.6g}, {i:.9g}" for v, i in zip(stage.v, current)]
+    return ",\n+ ".join(", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+
+
+def spice_deck(template, stage):
+    """A deck template with the output stage's tables written into its pwl() calls."""
+    for mark, high in (("@I_LOW@", False), ("@I_HIGH@", True)):
+        if mark not in template:
+            raise ValueError(f"deck template has no {mark}")
+        template = template.replace(mark, spice_table(stage, high))
+    return template
+
+
+def check(driver):
+    if not driver.tr > 0:
+        raise ValueError(f"ramp time {driver.tr} is not positive")
+    if not 0 <= driver.theta < 1:
+        raise ValueError(f"conduction share theta = {driver.theta} is not in [0, 1)")
+    if not driver.c_miller >= 0:
+        raise ValueError(f"Miller capacitance {driver.c_miller} is negative")
+
+
+def check_load(load):
+    g, c_near, r, c_far = float(load.g), float(load.c_near), float(load.r), float(load.c_far)
+    if min(g, c_near, r, c_far) < 0:
+        raise ValueError(f"load has a negative element: g={g}, c_near={c_near}, r={r}, c_far={c_far}")
 
 
 @dataclass
@@ -68,152 +166,148 @@ class Figures:
     slew: np.ndarray
 
 
-# The source is piecewise linear, so every waveform is a sum of ramp responses of a transfer in partial
-# fractions, exact at any time with no time stepping.
-@dataclass(frozen=True)
-class _Transfer:
-    """A transfer from the source as d + sum(residues / (s - poles)), with its DC gain."""
-    d: float
-    poles: tuple
-    residues: tuple
-    dc: float
+@dataclass
+class Run:
+    """One integration: B and the far node (B again where the load has none) at the times t."""
+    t: np.ndarray
+    v_b: np.ndarray
+    v_far: np.ndarray
+    slope: object
+
+    def b_between(self, k, level):
+        """B's crossing of level between samples k and k + 1, on the cubic that matches B and its slope at both."""
+        t0, t1 = self.t[k], self.t[k + 1]
+        h = t1 - t0
+        y0, y1 = self.v_b[k], self.v_b[k + 1]
+        m0 = self.slope(t0, (self.v_b[k], self.v_far[k])) * h
+        m1 = self.slope(t1, (self.v_b[k + 1], self.v_far[k + 1])) * h
+        u = (level - y0) / (y1 - y0)
+        for _ in range(NEWTON):
+            u = min(max(u, 0.0), 1.0)
+            h00, h10, h01, h11 = 2 * u**3 - 3 * u**2 + 1, u**3 - 2 * u**2 + u, -2 * u**3 + 3 * u**2, u**3 - u**2
+            value = h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1 - level
+            slope = ((6 * u**2 - 6 * u) * y0 + (3 * u**2 - 4 * u + 1) * m0 + (6 * u - 6 * u**2) * y1
+                     + (3 * u**2 - 2 * u) * m1)
+            if slope == 0:
+                break
+            u -= value / slope
+        return float(t0 + min(max(u, 0.0), 1.0) * h)
 
 
-def _transfer(rd, load, c_out=0.0) -> _Transfer:
-    """V_b / V_source for the driver resistance into the lumped load and the driver's own capacitance at B."""
-    if not rd > 0:
-        raise ValueError(f"driver resistance {rd} is not positive")
-    if not c_out >= 0:
-        raise ValueError(f"driver output capacitance {c_out} is negative")
-    g, c_near, r, c_far = float(load.g), float(load.c_near), float(load.r), float(load.c_far)
-    if min(g, c_near, r, c_far) < 0:
-        raise ValueError(f"load has a negative element: g={g}, c_near={c_near}, r={r}, c_far={c_far}")
-    c_near += c_out
-    gd = 1.0 / rd
-    k = gd + g
-    dc = gd / k
+def _system(driver, load):
+    """Right-hand side of the node equations in plain floats, and whether the load has a far node.
 
-    # one capacitor, or none
-    if c_far == 0 or r == 0:
-        c = c_near + (c_far if r == 0 else 0.0)
-        if c == 0:
-            return _Transfer(dc, (), (), dc)
-        return _Transfer(0.0, (-k / c,), (gd / c,), dc)
+    The output stage's voltages are evenly spaced, so a current is read by index arithmetic.
+    """
+    check(driver)
+    check_load(load)
+    g, r, c_far = float(load.g), float(load.r), float(load.c_far)
+    two = r > 0 and c_far > 0
+    c_b = float(load.c_near) + driver.c_out + (0.0 if two or r > 0 else c_far)
+    stage = driver.stage
+    v_first, v_step, last = float(stage.v[0]), float(stage.v[1] - stage.v[0]), stage.v.size - 2
+    if not np.allclose(np.diff(stage.v), v_step, rtol=1e-6, atol=0):
+        raise ValueError("output stage voltages must be evenly spaced")
+    new = (stage.i_high if driver.rising else stage.i_low).tolist()
+    old = (stage.i_low if driver.rising else stage.i_high).tolist()
+    t0, tr, theta = float(driver.t0), float(driver.tr), float(driver.theta)
+    miller = (-1.0 if driver.rising else 1.0) * driver.c_miller * driver.vdd / tr
 
-    # far capacitor only, so B follows the source at once in part
-    tau_far = r * c_far
-    if c_near == 0:
-        span = c_far + k * tau_far
-        pole = -k / span
-        return _Transfer(gd * tau_far / span, (pole,), (gd * (1 + pole * tau_far) / span,), dc)
+    def current(t, v):
+        x = (v - v_first) / v_step
+        k = min(max(int(math.floor(x)), 0), last)
+        f = x - k
+        ramp = min(max((t - t0) / tr, 0.0), 1.0)
+        s = max(ramp - theta, 0.0) / (1.0 - theta)
+        i = (1.0 - s) * (old[k] + (old[k + 1] - old[k]) * f) + s * (new[k] + (new[k + 1] - new[k]) * f) - g * v
+        return i + miller if t0 <= t < t0 + tr else i
 
-    # both capacitors; the poles are real and distinct for any r > 0
-    a = c_near * tau_far
-    b = c_near + k * tau_far + c_far
-    q = -0.5 * (b + math.sqrt(b * b - 4 * a * k))
-    poles = (q / a, k / q)
-    residues = tuple(gd * (1 + pole * tau_far) / (a * (pole - other)) for pole, other in (poles, poles[::-1]))
-    return _Transfer(0.0, poles, residues, dc)
-
-
-def time_constants(rd, load, c_out=0.0):
-    """Time constants of the driver resistance into the lumped load, fastest first."""
-    return sorted(-1.0 / pole for pole in _transfer(rd, load, c_out).poles)
+    if two:
+        def rhs(t, x):
+            through = (x[0] - x[1]) / r
+            return [(current(t, x[0]) - through) / c_b, through / c_far]
+    else:
+        def rhs(t, x):
+            return [current(t, x[0]) / c_b]
+    return rhs, two
 
 
-def _cascade(system, a, b) -> _Transfer:
-    """The transfer to B followed by 1 / (A + sB)."""
-    if not a > 0 or not b >= 0:
-        raise ValueError(f"transfer 1/(A + sB) with A={a}, B={b}: A must be positive and B not negative")
-    if b == 0:
-        return _Transfer(system.d / a, system.poles, tuple(r / a for r in system.residues), system.dc / a)
-
-    # a double pole has no partial fractions, and moving one pole by a part in 1e6 changes no figure we read
-    for pole in system.poles:
-        if abs(a + b * pole) < CLASH * a:
-            b *= 1 + 10 * CLASH
-    own = -a / b
-    at_own = system.d + sum(r / (own - pole) for pole, r in zip(system.poles, system.residues))
-    residues = tuple(r / (a + b * pole) for pole, r in zip(system.poles, system.residues))
-    return _Transfer(0.0, system.poles + (own,), residues + (at_own / b,), system.dc / a)
-
-
-@dataclass(frozen=True)
-class _Bank:
-    """Several transfers padded to the same number of poles, for evaluation in one pass."""
-    d: np.ndarray
-    poles: np.ndarray
-    weights: np.ndarray
-    dc: np.ndarray
+def settle_time(driver, load, transfers, vdd):
+    """A time by which B and every load have settled, from a chord resistance of the new rail's current."""
+    start, final = driver.levels(load.g)
+    near = final + (start - final) * 0.2
+    current = abs(float(driver.stage.current(driver.rising, near) - load.g * near))
+    if not current > 0:
+        raise ValueError(f"the output stage drives no current into B at {near:.4g} V")
+    resistance = abs(final - near) / current
+    c_total = float(load.c_near + load.c_far) + driver.c_out
+    lag = max((b / a for a, b in transfers if b > 0), default=0.0)
+    tau = (resistance + float(load.r)) * c_total + lag
+    efolds = SETTLE_EFOLDS
+    for a, _ in list(transfers) + [(1.0, 0.0)]:
+        top = max(final, start) / a / vdd
+        if top > THRESHOLDS[-1]:
+            efolds = max(efolds, math.log(top / (top - THRESHOLDS[-1])) + EXTRA_EFOLDS)
+    return driver.t0 + driver.tr + efolds * tau
 
 
-def _bank(systems) -> _Bank:
-    width = max(1, max(len(system.poles) for system in systems))
-    poles, weights = [], []
-    for system in systems:
-        pad = width - len(system.poles)
-        poles.append(list(system.poles) + [-1.0] * pad)
-        weights.append([r / (pole * pole) for pole, r in zip(system.poles, system.residues)] + [0.0] * pad)
-    return _Bank(np.array([system.d for system in systems]), np.array(poles), np.array(weights),
-                 np.array([system.dc for system in systems]))
+def _corners(driver, begin, stop):
+    """Where the driver's current has a corner in time (the ramp's start and end and the start of conduction),
+    between begin and stop; the solver is stopped at each, so that no step passes one."""
+    found = {driver.t0, driver.t0 + driver.theta * driver.tr, driver.t0 + driver.tr}
+    return np.array(sorted(t for t in found if begin < t < stop))
 
 
-def _evaluate(driver, bank, t):
-    """Each transfer's waveform at the times t: shape (N,) shared by all rows, or one row of times each."""
-    s = np.asarray(t, dtype=float) - driver.t0
-    start = np.maximum(s, 0.0)
-    end = np.maximum(s - driver.tr, 0.0)
-    if s.ndim == 1:
-        start, end = start[None, :], end[None, :]
+def _integrate(driver, load, times):
+    """The node voltages at the increasing times.
 
-    # exp rather than expm1: where they differ the term is far below a microvolt
-    x = bank.poles[:, :, None] * start[:, None, :]
-    y = bank.poles[:, :, None] * end[:, None, :]
-    terms = np.exp(x) - np.exp(y) - (x - y)
-    swing = np.matmul(bank.weights[:, None, :], terms)[:, 0, :] + bank.d[:, None] * (start - end)
-    swing *= driver.v_high / driver.tr
-    if driver.rising:
-        return swing
-    return driver.v_high * bank.dc[:, None] - swing
+    Until t0 nothing moves, so every state holds its DC level exactly; the integration starts at t0.
+    """
+    rhs, two = _system(driver, load)
+    start, _ = driver.levels(load.g)
+    v_b, v_far = np.full(times.size, start), np.full(times.size, start)
+    after = times > driver.t0
+    if np.any(after):
+        later = times[after]
+        corners = _corners(driver, driver.t0, later[-1])
+
+        # a time within a hair of a corner is read at the corner, as the solver cannot step between them
+        hair = HAIR * driver.tr
+        near = np.zeros(later.size, dtype=bool)
+        for corner in (driver.t0, *corners):
+            near |= np.abs(later - corner) <= hair
+        grid = np.unique(np.concatenate(([driver.t0], corners, later[~near])))
+        x, info = odeint(rhs, [start, start] if two else [start], grid, tfirst=True, rtol=RTOL, atol=ATOL,
+                         tcrit=corners if corners.size else None, mxstep=MAX_STEPS, full_output=True)
+        if info["message"] != "Integration successful.":
+            raise ValueError(f"the driver's node equations failed to integrate: {info['message']}")
+        keep = np.minimum(np.searchsorted(grid, later - hair), grid.size - 1)
+        v_b[after], v_far[after] = x[keep, 0], x[keep, -1]
+    return v_b, v_far, rhs
 
 
-def _source(driver, t):
-    share = np.clip((t - driver.t0) / driver.tr, 0.0, 1.0)
-    return driver.v_high * (share if driver.rising else 1.0 - share)
-
-
-def _check(driver):
-    if not driver.tr > 0:
-        raise ValueError(f"ramp time {driver.tr} is not positive")
-    if not driver.v_high > 0:
-        raise ValueError(f"source level {driver.v_high} is not positive")
+def simulate(driver, load, stop) -> Run:
+    """B (and the far node) from the DC state before the edge until stop, on an even grid of SAMPLES points."""
+    begin = min(driver.t0, 0.0)
+    if not stop > begin:
+        raise ValueError(f"stop time {stop} is not after the start {begin}")
+    t = np.linspace(begin, stop, SAMPLES)
+    v_b, v_far, rhs = _integrate(driver, load, t)
+    return Run(t, v_b, v_far, lambda time, state: rhs(time, state)[0])
 
 
 def at_b(driver, load, t):
-    """Voltage at B and the current through rd, exact at every time in t.
-
-    Rising, B starts at 0. Falling, every state starts at the DC solution for the source at v_high, which puts B
-    at v_high / (1 + rd * g).
-    """
-    _check(driver)
-    t = np.asarray(t, dtype=float)
-    bank = _bank([_transfer(driver.rd, load, driver.c_out)])
-    v_b = _evaluate(driver, bank, t.ravel())[0].reshape(t.shape)
-    i_in = (_source(driver, t) - v_b) / driver.rd
-    return v_b, i_in
+    """Voltage at B at the times t (in increasing order), from the DC state before the edge."""
+    return load_nodes(driver, load, t)[0]
 
 
 def load_nodes(driver, load, t):
-    """Voltage at B and at the far node of the load (behind r), exact at every time in t."""
-    _check(driver)
+    """Voltage at B and at the far node of the load (behind r) at the times t, which must increase."""
     t = np.asarray(t, dtype=float)
-    system = _transfer(driver.rd, load, driver.c_out)
-    systems = [system]
-    if load.r > 0 and load.c_far > 0:
-        systems.append(_cascade(system, 1.0, load.r * load.c_far))
-    waves = _evaluate(driver, _bank(systems), t.ravel())
-    v_b = waves[0].reshape(t.shape)
-    return v_b, waves[-1].reshape(t.shape)
+    if t.ndim != 1 or t.size == 0 or np.any(np.diff(t) <= 0):
+        raise ValueError("times must increase")
+    v_b, v_far, _ = _integrate(driver, load, t)
+    return v_b, v_far
 
 
 def through_transfer(t, v_b, a, b):
@@ -273,102 +367,47 @@ def crossing(t, v, level, rising):
     return float(t[index - 1] + (level - before) * (t[index] - t[index - 1]) / (after - before))
 
 
-def _bracket(t, waves, levels, rising):
-    """Grid interval and linear estimate of the first crossing of each level by each row (nan if none)."""
-    levels = np.asarray(levels, dtype=float)[None, :, None]
-    past = waves[:, None, :] >= levels if rising else waves[:, None, :] <= levels
-    index = np.argmax(past, axis=2)
-    found = index > 0
-    index = np.maximum(index, 1)
-    rows = np.arange(waves.shape[0])[:, None]
-    before, after = waves[rows, index - 1], waves[rows, index]
-    low, high = t[index - 1], t[index]
-    estimate = low + (levels[..., 0] - before) * (high - low) / (after - before)
-    return np.where(found, estimate, np.nan), low, high
+def _refined(run, level, rising):
+    """B's crossing of level, bracketed on the samples and read on the cubic through the bracket's ends."""
+    found = crossing(run.t, run.v_b, level, rising)
+    if not math.isfinite(found):
+        return found
+    k = min(max(int(np.searchsorted(run.t, found)) - 1, 0), run.t.size - 2)
+    return run.b_between(k, level)
 
 
-def _crossings(driver, bank, t, waves, levels):
-    """Crossing times, shape (rows, levels): bracketed on the grid, then read between close exact points.
-
-    The ramp's corners are grid points, so every waveform is smooth inside a bracket.
-    """
-    level = np.asarray(levels, dtype=float)[None, :]
-    with np.errstate(invalid="ignore", divide="ignore"):
-        times, low, high = _bracket(t, waves, levels, driver.rising)
-        missed = np.isnan(times)
-        times = np.where(missed, low, times)
-        for share in REFINE:
-            half = share * (high - low)
-            pair = np.stack((np.maximum(times - half, low), np.minimum(times + half, high)), axis=2)
-            values = _evaluate(driver, bank, pair.reshape(pair.shape[0], -1)).reshape(pair.shape)
-            rise = values[..., 1] - values[..., 0]
-            moved = pair[..., 0] + (level - values[..., 0]) * (pair[..., 1] - pair[..., 0]) / rise
-            times = np.where(rise != 0, moved, times)
-    return np.where(missed, np.nan, times)
-
-
-def time_grid(driver, load, transfers=()):
-    """Time points for predict(): log-spaced after the ramp's start and after its end, then even.
-
-    The grid starts at t0 and runs until the slowest waveform has passed 80% of its swing with margin.
-    """
-    _check(driver)
-    system = _transfer(driver.rd, load, driver.c_out)
-    return _grid(driver, system, [(float(a), float(b)) for a, b in transfers])
-
-
-def _grid(driver, system, transfers):
-    taus = [-1.0 / pole for pole in system.poles]
-    lags = [b / a for a, b in transfers if b > 0]
-    settle = sum(taus) + max(lags, default=0.0)
-
-    # a level just over 80% of vdd takes many time constants to pass
-    efolds = SETTLE_EFOLDS
-    high = system.dc * driver.v_high / driver.vdd
-    for final in [high] + [high / a for a, _ in transfers]:
-        if final > THRESHOLDS[-1]:
-            efolds = max(efolds, math.log(final / (final - THRESHOLDS[-1])) + EXTRA_EFOLDS)
-    span = driver.tr + min(efolds, MAX_EFOLDS) * settle
-
-    # after the ramp's end a fast pole rounds the corner, and a crossing can sit in that corner
-    floor = GRID_FLOOR * driver.tr
-    corner = min(floor, max(CORNER_SHARE * min(taus + lags, default=floor), CORNER_FLOOR * driver.tr))
-    ladder = _ladder(POINTS_PER_EFOLD)
-    after_end = driver.tr + np.concatenate(([0.0], corner * ladder[:_points(driver.tr / corner)]))
-
-    # log-spaced from the start until the step reaches a share of the slowest time constant, then even
-    step = max(STEP_SHARE * max(taus + lags, default=floor), floor)
-    switch = min(span, step * POINTS_PER_EFOLD)
-    after_start = floor * ladder[:_points(switch / floor)]
-    even = np.arange(after_start[-1] + step, span + step, step)[:MAX_EVEN]
-    s = np.concatenate(([0.0], after_start, even))
-    s = np.sort(np.concatenate((s, after_end[after_end < s[-1]])))
-    s = s[np.concatenate(([True], np.diff(s) > 0))]
-    return driver.t0 + s
-
-
-@functools.cache
-def _ladder(density):
-    return np.exp(np.arange(int(MAX_EFOLDS * 2 * density) + 2) / density)
-
-
-def _points(ratio):
-    return min(max(2, int(math.ceil(POINTS_PER_EFOLD * math.log(max(ratio, 1.0)))) + 2),
-               _ladder(POINTS_PER_EFOLD).size)
+def _passes(value, level, rising):
+    return value >= level if rising else value <= level
 
 
 def predict(driver, load, transfers, vdd) -> Figures:
     """T_AB, the slew at B and each load's T_BC, T_AC and slew; nan where a threshold is never crossed.
 
-    Delays run from the driver input's 50% crossing (t = 0) and thresholds are 20%, 50% and 80% of vdd.
+    Delays run from the driver input's 50% crossing (t = 0) and thresholds are 20%, 50% and 80% of vdd. A
+    waveform that starts past a threshold, or whose DC level never passes it, has no crossing of it. A run that
+    ends before a waveform passes a threshold that it owes is run again, longer.
     """
-    _check(driver)
     transfers = [(float(a), float(b)) for a, b in transfers]
-    system = _transfer(driver.rd, load, driver.c_out)
-    bank = _bank([system] + [_cascade(system, a, b) for a, b in transfers])
-    t = _grid(driver, system, transfers)
-    waves = _evaluate(driver, bank, t)
-    times = _crossings(driver, bank, t, waves, vdd * np.asarray(THRESHOLDS))
+    for a, b in transfers:
+        if not a > 0 or not b >= 0:
+            raise ValueError(f"transfer 1/(A + sB) with A={a}, B={b}: A must be positive and B not negative")
+    check(driver)
+    start, final = driver.levels(load.g)
+    stop = settle_time(driver, load, transfers, vdd)
+    levels = vdd * np.asarray(THRESHOLDS)
+    for _ in range(TRIES):
+        run = simulate(driver, load, stop)
+        waves = [run.v_b] + [through_transfer(run.t, run.v_b, a, b) for a, b in transfers]
+        ends = [(start, final)] + [(start / a, final / a) for a, _ in transfers]
+        times = np.array([[crossing(run.t, wave, level, driver.rising) for level in levels] for wave in waves])
+        owed = np.array([[_passes(end, level, driver.rising) and not _passes(begin, level, driver.rising)
+                          for level in levels] for begin, end in ends])
+        if not np.any(np.isnan(times) & owed):
+            break
+        stop = driver.t0 + LONGER * (stop - driver.t0)
+    else:
+        raise ValueError(f"a waveform whose level passes a threshold had not passed it {stop:.4g} s on")
+    times[0] = [_refined(run, level, driver.rising) for level in levels]
     sign = 1.0 if driver.rising else -1.0
     half = times[0, 1]
     slews = sign * (times[:, 2] - times[:, 0])

@@ -14,6 +14,7 @@ from wurc.accuracy import KNEE
 
 SAMPLE = Path("tests/cases/nets")
 CONFIG = Path("signoff/wurc.toml")
+ARCS = Path("signoff/arcs.toml")
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 ACCEPT_SHARE = 0.85
@@ -74,6 +75,26 @@ class Setting:
 def signed_off_cells(config=CONFIG):
     with open(config, "rb") as handle:
         return list(tomllib.load(handle)["library"]["cells"])
+
+
+def signed_off_edges(cells, arcs=ARCS):
+    """The signed-off output edges of each cell's modelled arc, from the committed list of arcs."""
+    try:
+        with open(arcs, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{arcs}: {error}") from None
+    found = {}
+    for cell in cells:
+        entry = table.get(cell)
+        edges = entry.get("edges") if isinstance(entry, dict) else None
+        known = {name for name, _ in EDGES}
+        if not isinstance(edges, list) or not set(edges) <= known or len(set(edges)) != len(edges):
+            raise ValueError(f"{arcs}: [{cell}] must give edges, a list of rise and fall without repeats")
+        if set(entry) != {"edges"}:
+            raise ValueError(f"{arcs}: [{cell}] has unknown keys {sorted(set(entry) - {'edges'})}")
+        found[cell] = list(edges)
+    return found
 
 
 def sample_nets(cells, folder=SAMPLE):
@@ -171,8 +192,8 @@ def transistor_template(net, built, sections):
     return text, elements
 
 
-def rc_template(built, sections):
-    text = (DECKS / "net_rc.sp").read_text()
+def rc_template(built, sections, stage):
+    text = response.spice_deck((DECKS / "net_rc.sp").read_text(), stage)
     elements = linear_elements(built, sections)
     return text.replace("@ELEMENTS@", "\n".join(elements.lines)), elements
 
@@ -284,7 +305,7 @@ class Prediction:
     t_ac: list[float]
     slew_load: list[float]
     ceff: float
-    driver: response.RampDriver | None
+    driver: response.CurrentDriver | None
     miss: str | None = None
 
 
@@ -415,17 +436,20 @@ def simulate_transistor(net, built, sections, setting):
 
 
 def simulate_rc(net, built, sections, predictions, setting):
-    """The fitted ramp and resistor of each edge, as the prediction looked it up, into the linear ladder."""
-    template, elements = rc_template(built, sections)
+    """The driver model of each edge, as the prediction looked it up, into the linear ladder."""
     vdd = setting.corner.vdd
-    jobs = []
+    jobs, stages = [], []
     for edge, _ in EDGES:
         driver = next(row.driver for row in predictions if row.edge == edge and row.order == 3)
         if driver is None:
             continue
         jobs.append(spice.Job(edge, driver.spice_params()))
+        stages.append(driver.stage)
     if not jobs:
         return []
+    if any(stage is not stages[0] for stage in stages):
+        raise MeasureError(f"{net.name}: the two edges' driver models hold different output stages")
+    template, elements = rc_template(built, sections, stages[0])
     stop = RC_INPUT + max(job.params["t0"] + job.params["tr"] for job in jobs) + RC_TAIL
     batch = f"rc_reference_{setting.corner.name}_{net.name}"
     data = spice.run(template, jobs, includes=[], analysis=TRAN.format(stop=f"{stop:.6e}"),

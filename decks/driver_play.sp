@@ -1,0 +1,16 @@
+* wurc driver playback: the current-source driver model into G, c_near and r_pi in series with c_far
+* the driver input's 50% crossing is at t_in; the input ramp starts t0 later and lasts tr. The output stage
+* conducts from the share theta of the ramp on, and the ramp couples i_miller into b while it lasts.
+* rising is 1 for a rising edge and 0 for a falling one.
+.param ramp_at = {t_in + t0}
+bdrv 0 b i = ({rising} + (1 - 2 * {rising}) * min(max((min(max((time - {ramp_at}) / {tr}, 0), 1) - {theta})
++ / (1 - {theta}), 0), 1)) * pwl(v(b), @I_LOW@)
++ + (1 - {rising} - (1 - 2 * {rising}) * min(max((min(max((time - {ramp_at}) / {tr}, 0), 1) - {theta})
++ / (1 - {theta}), 0), 1)) * pwl(v(b), @I_HIGH@)
++ + {i_miller} * (u(time - {ramp_at}) - u(time - {ramp_at} - {tr}))
+cout b 0 {c_out}
+cnear b 0 {c_near}
+rleak b 0 {r_leak}
+rpi b f {r_pi}
+cfar f 0 {c_far}
+rfar f 0 {r_far}
