@@ -1,12 +1,9 @@
-* wurc driver playback: the current-source driver model into G, c_near and r_pi in series with c_far
-* the driver input's 50% crossing is at t_in; the input ramp starts t0 later and lasts tr. The output stage
-* conducts from the share theta of the ramp on, and the ramp couples i_miller into b while it lasts.
-* rising is 1 for a rising edge and 0 for a falling one.
+* wurc driver playback: the driver's output stage into G, c_near and r_pi in series with c_far
+* the driver input's 50% crossing is at t_in; the stage's gate ramps from gate_start to gate_end, starting t0
+* later and lasting tr, and the ramp couples i_miller into b while it lasts
 .param ramp_at = {t_in + t0}
-bdrv 0 b i = ({rising} + (1 - 2 * {rising}) * min(max((min(max((time - {ramp_at}) / {tr}, 0), 1) - {theta})
-+ / (1 - {theta}), 0), 1)) * pwl(v(b), @I_LOW@)
-+ + (1 - {rising} - (1 - 2 * {rising}) * min(max((min(max((time - {ramp_at}) / {tr}, 0), 1) - {theta})
-+ / (1 - {theta}), 0), 1)) * pwl(v(b), @I_HIGH@)
+vgate drv_gate 0 pwl(0 {gate_start} {ramp_at} {gate_start} {ramp_at + tr} {gate_end})
+bdrv 0 b i = @STAGE@
 + + {i_miller} * (u(time - {ramp_at}) - u(time - {ramp_at} - {tr}))
 cout b 0 {c_out}
 cnear b 0 {c_near}
@@ -14,3 +11,5 @@ rleak b 0 {r_leak}
 rpi b f {r_pi}
 cfar f 0 {c_far}
 rfar f 0 {r_far}
+* a tighter tolerance than the default, so that the crossings agree with the engine's to well under 0.1%
+.options reltol=1e-5

@@ -143,15 +143,19 @@ run that showed the need.
        at pi hold-out points by up to 11.6% (rising, 3 fF / 8 kOhm / 25 fF) and 9.2% (falling, 50 fF / 1.5 kOhm /
        250 fF): the transistor's pull-up is 2.2 kOhm near the rail and 5 kOhm far from it, and one resistor
        fitted to a capacitor load cannot be both (the drivers bench at commit ba9afff).
-     - The driver is the cell's own output stage as a current source, switched between the measured currents
-       that hold each rail, with t0 and tr as tables and a conduction share and Miller capacitance per edge.
-       The rc_reference and the playback run the same model in ngspice as a B source.
+     - The driver is the cell's output stage as a DC table over its gate and output voltage, with the gate ramped
+       by a fitted t0 and tr and a measured Miller capacitance. The rc_reference and the playback run the same
+       table in ngspice as a B source.
      - The drivers bench (hold-out points, playback against ngspice), ``tests/test_response.py`` (hand
-       calculations on a linear output stage, which is exactly a ramp behind a resistor) and
-       ``tests/test_drivers.py``.
+       calculations on a stage that is bilinear in gate and output voltage, which is exactly a ramp behind a
+       resistor) and ``tests/test_drivers.py``.
    * - 2
-     - The falling arc of dfxtp_2 with the current-source model still misses the slew bound at the hold-out pi of
-       3 fF / 8 kOhm / 25 fF.
-     - The arc is left out of ``signoff/arcs.toml``, which the benches read beside the ``[library]`` cells, and
-       stands in ``signoff/pending`` with its measured error; the benches print its figures as not signed off.
-     - ``tests/test_bench.py`` and ``tests/test_study.py``: an edge off the list enters no gating figure.
+     - A first current-source model scaled the fully-on currents by a share of the input ramp. Its falling arc
+       missed the slew bound by 8.2% at the 3 fF / 8 kOhm / 25 fF pi (commit ef6c5bc, which left that arc out).
+     - The table over the gate voltage replaced the share, and the Miller charge is measured rather than fitted.
+     - The drivers bench.
+   * - 3
+     - An arc whose model misses its bound must leave the sign-off by a commit, but the benches only knew cells.
+     - ``signoff/arcs.toml`` lists the signed-off edges of each cell's arc; the benches gate on those and print the
+       others as not signed off.
+     - ``tests/test_bench.py``: an edge off the list enters no gating figure.

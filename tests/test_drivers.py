@@ -21,15 +21,25 @@ LOADS = np.array([1e-15, 4.5e-15, 20e-15, 90e-15, 400e-15])
 LEAKS = np.array([0.0, 30e-6, 60e-6])
 
 STAGE_V = np.round(np.arange(-drivers.IV_MARGIN, VDD + drivers.IV_MARGIN + drivers.IV_STEP / 2, drivers.IV_STEP), 9)
+GATES = np.round(np.linspace(0.0, VDD, int(round(VDD / drivers.GATE_STEP)) + 1), 9)
+INCLUDES = [ROOT / "build" / "header" / f"{CORNER}.spice", ROOT / "build" / "extracted" / f"{CELL}.spice"]
+
+
+def drive(overdrive, width=0.05):
+    """A square law that turns smoothly off below zero overdrive."""
+    return (width * np.logaddexp(0.0, overdrive / width)) ** 2
 
 
 def made_up_stage(c_out=3e-15):
-    """Saturating output currents, unequal on the two rails, on the voltage grid of output_stage()."""
-    return response.OutputStage(STAGE_V, 1.1e-3 * np.tanh((VDD - STAGE_V) / 0.6), -0.8e-3 * np.tanh(STAGE_V / 0.45),
-                                c_out)
+    """An inverting output pair on the grids of output_stage(): square-law devices that saturate in B, with unequal
+    thresholds and strengths."""
+    gate, v = np.meshgrid(GATES, STAGE_V, indexing="ij")
+    up = 0.62e-3 * drive(VDD - gate - 0.4) * np.tanh((VDD - v) / 0.5)
+    down = 0.5e-3 * drive(gate - 0.45) * np.tanh(v / 0.4)
+    return response.OutputStage(STAGE_V, GATES, up - down, c_out)
 
 
-def made_up_arc(function=None, c_out=3e-15, theta=0.0, c_miller=0.0, seed=7):
+def made_up_arc(function=None, c_out=3e-15, c_miller=0.0, seed=7):
     """A table whose corners all differ: random values, or a given function of (slew, c, g) in units of 100 ps."""
     shape = (len(SLEWS), len(LOADS), len(LEAKS))
     rng = np.random.default_rng(seed)
@@ -40,7 +50,7 @@ def made_up_arc(function=None, c_out=3e-15, theta=0.0, c_miller=0.0, seed=7):
             values[key] = 1e-10 * (1 + rng.permutation(np.prod(shape)).reshape(shape))
         else:
             values[key] = 1e-10 * function(s, c, g)
-    return Arc((SLEWS, LOADS, LEAKS), values, drivers.EdgeModel(made_up_stage(c_out), theta, c_miller))
+    return Arc((SLEWS, LOADS, LEAKS), values, drivers.EdgeModel(made_up_stage(c_out), c_miller))
 
 
 def models_of(rise, fall=None):
@@ -126,8 +136,8 @@ def test_lookup_outside_the_grid_raises_naming_the_axis(axis, value):
 
 
 def test_params_give_the_current_driver_of_each_edge():
-    rise = made_up_arc(theta=0.2, c_miller=2e-15)
-    fall = made_up_arc(seed=8, theta=0.3, c_miller=1e-15)
+    rise = made_up_arc(c_miller=2e-15)
+    fall = made_up_arc(seed=8, c_miller=1e-15)
     assert rise.values["t0"][1, 2, 0] != fall.values["t0"][1, 2, 0]
     models = models_of(rise, fall)
     for arc, rising in ((rise, True), (fall, False)):
@@ -136,7 +146,7 @@ def test_params_give_the_current_driver_of_each_edge():
         assert driver.rising == rising and driver.vdd == VDD
         assert (driver.t0, driver.tr) == (arc.values["t0"][1, 2, 0], arc.values["tr"][1, 2, 0])
         assert driver.stage is arc.model.stage
-        assert (driver.theta, driver.c_miller) == (arc.model.theta, arc.model.c_miller)
+        assert driver.c_miller == arc.model.c_miller
 
 
 # model files
@@ -144,17 +154,17 @@ def test_params_give_the_current_driver_of_each_edge():
 def model_document(rise, fall):
     stage = rise.model.stage
     table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "runs": [],
-             "stage": {"v": stage.v.tolist(), "i_high": stage.i_high.tolist(), "i_low": stage.i_low.tolist(),
+             "stage": {"v": stage.v.tolist(), "gate": stage.gate.tolist(), "i": stage.i.tolist(),
                        "c_out": stage.c_out}}
     for edge, arc in (("rise", rise), ("fall", fall)):
         table[edge] = {key: arc.values[key].tolist() for key in drivers.PARAMETERS}
-        table[edge].update(theta=arc.model.theta, c_miller=arc.model.c_miller)
+        table[edge]["c_miller"] = arc.model.c_miller
     return {"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}
 
 
 def test_model_file_reads_back(tmp_path):
-    rise = made_up_arc(c_out=2.5e-15, theta=0.2, c_miller=2e-15)
-    fall = made_up_arc(c_out=2.5e-15, seed=8, theta=0.3, c_miller=1e-15)
+    rise = made_up_arc(c_out=2.5e-15, c_miller=2e-15)
+    fall = made_up_arc(c_out=2.5e-15, seed=8, c_miller=1e-15)
     (tmp_path / "models.toml").write_text(tomli_w.dumps(model_document(rise, fall)))
     models = drivers.read_models(tmp_path / "models.toml")
     assert (models.corner, models.vdd) == (CORNER, VDD)
@@ -164,33 +174,34 @@ def test_model_file_reads_back(tmp_path):
         expected = drivers.interpolate(arc, point)
         assert driver.t0 == pytest.approx(expected["t0"], rel=1e-12, abs=0)
         assert driver.tr == pytest.approx(expected["tr"], rel=1e-12, abs=0)
-        assert (driver.theta, driver.c_miller) == (arc.model.theta, arc.model.c_miller)
+        assert driver.c_miller == arc.model.c_miller
         assert np.array_equal(driver.stage.v, STAGE_V)
-        assert np.array_equal(driver.stage.i_high, arc.model.stage.i_high)
-        assert np.array_equal(driver.stage.i_low, arc.model.stage.i_low)
+        assert np.array_equal(driver.stage.gate, GATES)
+        assert np.array_equal(driver.stage.i, arc.model.stage.i)
         assert driver.c_out == 2.5e-15
+    assert models.arc(CELL, True).model.stage is models.arc(CELL, False).model.stage
 
 
-@pytest.mark.parametrize("theta, c_miller", [(0.0, 0.0), (0.999, 0.0)])
-def test_model_file_takes_the_ends_of_the_shared_terms(tmp_path, theta, c_miller):
+def test_model_file_takes_a_zero_miller_capacitance(tmp_path):
     path = tmp_path / "models.toml"
-    path.write_text(tomli_w.dumps(model_document(made_up_arc(), made_up_arc(theta=theta, c_miller=c_miller))))
-    model = drivers.read_models(path).arc(CELL, False).model
-    assert (model.theta, model.c_miller) == (theta, c_miller)
+    path.write_text(tomli_w.dumps(model_document(made_up_arc(c_miller=1e-15), made_up_arc(c_miller=0.0))))
+    models = drivers.read_models(path)
+    assert (models.arc(CELL, True).model.c_miller, models.arc(CELL, False).model.c_miller) == (1e-15, 0.0)
 
 
-@pytest.mark.parametrize("key, value", [("theta", 1.0), ("theta", -0.001), ("c_miller", -1e-18)])
-def test_model_file_with_shared_terms_out_of_range_fails(tmp_path, key, value):
-    document = model_document(made_up_arc(theta=0.2, c_miller=2e-15), made_up_arc(theta=0.3, c_miller=1e-15))
-    document["cells"][CELL]["fall"][key] = value
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_model_file_with_a_negative_miller_capacitance_fails(tmp_path, edge):
+    document = model_document(made_up_arc(c_miller=2e-15), made_up_arc(c_miller=1e-15))
+    document["cells"][CELL][edge]["c_miller"] = -1e-18
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=rf"not a driver model file \(.* fall: .*{key} = {re.escape(str(value))}"):
+    with pytest.raises(DriverError, match=rf"not a driver model file \(.* {edge}: c_miller = -1e-18"):
         drivers.read_models(path)
 
 
 @pytest.mark.parametrize("garble, message", [("missing", "stage"), ("c_out", "output capacitance 0.0"),
-                                             ("short", "i_high must be finite and match")])
+                                             *[(garble, "one row of 221 a gate voltage")
+                                               for garble in ("gate row", "v column", "gate axis", "one row")]])
 def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
     document = model_document(made_up_arc(), made_up_arc())
     stage = document["cells"][CELL]["stage"]
@@ -198,8 +209,14 @@ def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
         del document["cells"][CELL]["stage"]
     elif garble == "c_out":
         stage["c_out"] = 0.0
+    elif garble == "gate row":
+        stage["i"] = stage["i"][:-1]
+    elif garble == "v column":
+        stage["i"] = [row[:-1] for row in stage["i"]]
+    elif garble == "gate axis":
+        stage["gate"] = stage["gate"][:-1]
     else:
-        stage["i_high"] = stage["i_high"][:-1]
+        stage["i"] = stage["i"][0]
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
     with pytest.raises(DriverError, match=f"not a driver model file .*{message}"):
@@ -281,10 +298,197 @@ def test_sweep_whose_capacitance_is_not_above_zero_fails_naming_the_run(current,
         drivers.sweep_currents(sweep_rows(current, c_out), STAGE_V, VDD, SWEEP_RUN)
 
 
+# output stage devices
+
+def test_stage_devices_are_the_output_pair_renamed_for_the_stage_deck():
+    lines, gate = drivers.stage_devices(CASES / "stage_two_outputs.spice", "made_up_drv")
+    assert gate == "mid"
+    assert lines == ["X2 q gate vpwr vpwr sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 w=1 l=0.15",
+                     "X3 0 gate q 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 w=0.65 l=0.15",
+                     "C1 q gate 0.12f"]
+
+
+def test_stage_devices_of_the_extracted_flop_are_the_four_on_q():
+    lines, gate = drivers.stage_devices(INCLUDES[1], CELL)
+    assert gate == "a_1059_315#"
+    assert [line.split()[:5] for line in lines[:4]] == [["X0", "q", "gate", "0", "0"],
+                                                        ["X1", "vpwr", "gate", "q", "vpwr"],
+                                                        ["X5", "q", "gate", "vpwr", "vpwr"],
+                                                        ["X8", "0", "gate", "q", "0"]]
+    assert [line.split()[5] for line in lines[:4]] == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+                                                       "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__nfet_01v8"]
+
+    # the extracted coupling between Q and the stage's gate comes with the devices
+    assert lines[4:] == ["C17 q gate 0.12175f"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("stage_internal_node", "made_up_drv X4 does not sit between Q and a supply"),
+    ("stage_internal_bulk", "made_up_drv X3 does not sit between Q and a supply"),
+    ("stage_two_gates", r"the transistors on made_up_drv Q have gates \['down', 'up'\], not one"),
+    ("stage_no_device", "made_up_drv has no transistor on Q"),
+    ("stage_no_subckt", r"no \.subckt made_up_drv$"),
+])
+def test_stage_devices_of_a_cell_without_one_output_pair_fail_naming_the_file(name, message):
+    path = CASES / f"{name}.spice"
+    with pytest.raises(DriverError, match=rf"^{re.escape(str(path))}: {message}"):
+        drivers.stage_devices(path, "made_up_drv")
+
+
+# output stage against the whole cell
+
+def rail_row(scale=1e-3):
+    """A holding current whose largest size, at the low end of the grid, is abs(scale)."""
+    return scale * np.tanh((VDD - STAGE_V) / 0.5) / np.tanh((VDD - STAGE_V[0]) / 0.5)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("scale", [1e-3, -1e-3])
+def test_stage_agrees_up_to_the_limit_of_the_largest_current(sign, scale):
+    cell = rail_row(scale)
+    assert np.max(np.abs(cell)) == pytest.approx(1e-3, rel=1e-12, abs=0)
+    for share in (0.99, 1.01):
+        row = cell.copy()
+        row[150] += sign * share * drivers.STAGE_AGREEMENT * 1e-3
+        if share < 1:
+            found = drivers.stage_agrees(cell, row, SWEEP_RUN)
+            assert found == pytest.approx(share * drivers.STAGE_AGREEMENT, rel=1e-9, abs=0)
+        else:
+            with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: the output stage's table differs "
+                                                  r"from the whole cell by 2.02e-05 A \(largest current 0.001 A"):
+                drivers.stage_agrees(cell, row, SWEEP_RUN)
+
+
+@pytest.mark.parametrize("order", [(10, 200), (200, 10)])
+def test_stage_agrees_takes_the_largest_gap_in_either_order(order):
+    cell = rail_row()
+    row = cell.copy()
+    row[order[0]] -= 0.5 * drivers.STAGE_AGREEMENT * 1e-3
+    row[order[1]] += 1.5 * drivers.STAGE_AGREEMENT * 1e-3
+    with pytest.raises(DriverError, match=r"differs from the whole cell by 3e-05 A"):
+        drivers.stage_agrees(cell, row, SWEEP_RUN)
+
+
+def test_stage_agrees_refuses_a_cell_that_drives_no_current():
+    with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: .*largest current 0 A"):
+        drivers.stage_agrees(np.zeros(STAGE_V.size), np.zeros(STAGE_V.size), SWEEP_RUN)
+
+
+@pytest.mark.parametrize("garbled", ["cell", "stage"])
+def test_stage_agrees_refuses_a_current_that_is_not_a_number(garbled):
+    cell = rail_row()
+    row = cell.copy()
+    (cell if garbled == "cell" else row)[150] = math.nan
+    with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: "):
+        drivers.stage_agrees(cell, row, SWEEP_RUN)
+
+
+# Miller capacitance
+
+MILLER_RUN = "runs/drivers_miller job rise"
+
+
+def miller_rows(stage, q_hold, c_up, c_down, top=VDD, late=0.0):
+    """time, v(gate) and i(vq) as decks/driver_miller.sp gives them for a made-up stage.
+
+    The gate couples c_up while it rises and c_down while it falls; its current at each row is taken over the
+    step before, as a SPICE integrator does.
+    """
+    settle, ramp = drivers.MILLER_SETTLE, drivers.MILLER_RAMP
+    t = np.linspace(0.0, 3 * settle + 2 * ramp, 7001)
+    corners = np.array([0.0, settle, settle + ramp, 2 * settle + ramp, 2 * settle + 2 * ramp]) + late
+    gate = np.interp(t, corners, [0.0, 0.0, top, top, 0.0])
+    slope = np.concatenate(([0.0], np.diff(gate) / np.diff(t)))
+    return np.column_stack((t, gate, stage.current(gate, q_hold) + np.where(slope > 0, c_up, c_down) * slope))
+
+
+@pytest.mark.parametrize("falling_gate, q_hold", [(True, 0.0), (False, VDD)])
+@pytest.mark.parametrize("top", [VDD, 0.991 * VDD])
+def test_coupled_capacitance_of_each_gate_edge(falling_gate, q_hold, top):
+    stage = made_up_stage()
+    rows = miller_rows(stage, q_hold, 1.2e-15, 0.7e-15, top=top)
+    found = drivers.coupled_capacitance(rows, stage, q_hold, falling_gate, VDD, MILLER_RUN)
+    assert found == pytest.approx(0.7e-15 if falling_gate else 1.2e-15, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("falling_gate", [True, False])
+@pytest.mark.parametrize("top, late", [(0.989 * VDD, 0.0), (VDD, drivers.MILLER_SETTLE)])
+def test_coupled_capacitance_of_a_gate_that_does_not_swing_in_the_window_fails(falling_gate, top, late):
+    stage = made_up_stage()
+    rows = miller_rows(stage, 0.0, 1.2e-15, 0.7e-15, top=top, late=late)
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate does not swing across the supply"):
+        drivers.coupled_capacitance(rows, stage, 0.0, falling_gate, VDD, MILLER_RUN)
+
+
+@pytest.mark.parametrize("falling_gate", [True, False])
+@pytest.mark.parametrize("c", [0.0, -0.5e-15])
+def test_coupled_capacitance_not_above_zero_fails_naming_the_run(falling_gate, c):
+    stage = made_up_stage()
+    rows = miller_rows(stage, VDD, c, c)
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate couples \S+ C into Q over a "
+                                          r"\S+ V swing, not a positive capacitance"):
+        drivers.coupled_capacitance(rows, stage, VDD, falling_gate, VDD, MILLER_RUN)
+
+
+@pytest.mark.parametrize("rows", [np.zeros((10, 2)), np.zeros(30), np.zeros((1, 3))])
+def test_garbled_miller_run_fails_naming_the_run(rows):
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: expected time, v\(gate\) and i\(vq\)"):
+        drivers.coupled_capacitance(rows, made_up_stage(), 0.0, True, VDD, MILLER_RUN)
+
+
+# the extracted flop's own output stage
+
+@pytest.fixture(scope="module")
+def real_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("real_cell")
+
+
+@pytest.fixture(scope="module")
+def real_stage(real_root):
+    stage = drivers.output_stage(CELL, CORNER, INCLUDES, real_root, workers=2)
+    return stage, drivers.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2)
+
+
+def test_real_output_stage_inverts_and_holds_each_rail(real_stage):
+    stage, _ = real_stage
+    assert stage.gate.size == int(round(VDD / drivers.GATE_STEP)) + 1
+    assert stage.gate[0] == 0.0 and stage.gate[-1] == pytest.approx(VDD, rel=1e-9, abs=0)
+    assert np.diff(stage.gate) == pytest.approx(np.full(stage.gate.size - 1, drivers.GATE_STEP), rel=1e-6, abs=0)
+    assert np.array_equal(stage.v, STAGE_V)
+
+    # gate low pulls B up, gate high pulls it down, and with no leak each rail is held
+    assert stage.current(0.0, 0.5 * VDD) > 0 > stage.current(VDD, 0.5 * VDD)
+    assert stage.current(0.0, 0.0) > 0 > stage.current(VDD, VDD)
+    assert abs(stage.level(True, 0.0) - VDD) < 1e-3 and abs(stage.level(False, 0.0)) < 1e-3
+    assert 0.5e-15 < stage.c_out < 20e-15
+
+
+def test_real_miller_capacitance_of_each_edge(real_stage):
+    _, millers = real_stage
+    assert set(millers) == {True, False}
+    for rising in (True, False):
+        assert 0.1e-15 < millers[rising] < 5e-15
+
+
+def test_real_miller_runs_hold_q_at_the_rail_each_edge_starts_from(real_root, real_stage, monkeypatch):
+    stage, millers = real_stage
+    seen = {}
+    measure = drivers.coupled_capacitance
+
+    def spy(rows, stage, q_hold, falling_gate, vdd, where):
+        seen[where.split()[-1]] = (q_hold, falling_gate)
+        return measure(rows, stage, q_hold, falling_gate, vdd, where)
+
+    # the runs come from the cache that the fixture filled
+    monkeypatch.setattr(drivers, "coupled_capacitance", spy)
+    assert drivers.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2) == millers
+    assert seen == {"rise": (0.0, True), "fall": (VDD, False)}
+
+
 # effective capacitance
 
 def test_effective_capacitance_of_a_plain_capacitor_is_itself_without_c_out():
-    arc = made_up_arc(lambda s, c, g: 2 + 1e13 * c + 0 * s, c_out=4e-15, theta=0.2, c_miller=2e-15)
+    arc = made_up_arc(lambda s, c, g: 2 + 1e13 * c + 0 * s, c_out=4e-15, c_miller=2e-15)
     for rising in (True, False):
         driver, ceff = drivers.lookup_for_tree(models_of(arc), CELL, rising, 50e-12, (20e-6, 80e-15, 0.0, 0.0), VDD)
         assert ceff == pytest.approx(80e-15, rel=1e-9, abs=0)
@@ -293,7 +497,7 @@ def test_effective_capacitance_of_a_plain_capacitor_is_itself_without_c_out():
 
 
 def test_effective_capacitance_of_a_pi_load_is_shielded_and_settled():
-    models = models_of(made_up_arc(lambda s, c, g: 1 + 1e13 * c + 0 * s + 1e4 * g, theta=0.2, c_miller=2e-15))
+    models = models_of(made_up_arc(lambda s, c, g: 1 + 1e13 * c + 0 * s + 1e4 * g, c_miller=2e-15))
     c_near, r, c_far = 20e-15, 3000.0, 100e-15
     y = (10e-6, c_near + c_far, -r * c_far ** 2, r ** 2 * c_far ** 3)
     for rising in (True, False):
@@ -318,7 +522,7 @@ def model_edge(driver, load):
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_fit_finds_a_known_driver(rising):
-    model = drivers.EdgeModel(made_up_stage(), 0.2, 2e-15)
+    model = drivers.EdgeModel(made_up_stage(), 1.5e-15)
     load = drivers.lumped.LoadModel(1, 45e-6, 20e-15, 0.0, 0.0)
     known = model.driver(150e-12, 120e-12, rising, VDD)
     driver, rms, cost = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", model)
@@ -327,90 +531,19 @@ def test_fit_finds_a_known_driver(rising):
     assert driver.t0 == pytest.approx(known.t0, rel=1e-4, abs=0)
     assert driver.tr == pytest.approx(known.tr, rel=1e-4, abs=0)
     assert driver.rising == rising
-    assert (driver.stage, driver.theta, driver.c_miller) == (model.stage, 0.2, 2e-15)
+    assert (driver.stage, driver.c_miller) == (model.stage, 1.5e-15)
 
 
 def test_fit_of_an_edge_the_model_cannot_reach_fails_naming_the_run():
-    model = drivers.EdgeModel(made_up_stage(), 0.0, 0.0)
+    model = drivers.EdgeModel(made_up_stage(), 0.0)
     light = drivers.lumped.LoadModel(1, 0.0, 20e-15, 0.0, 0.0)
     edge = model_edge(model.driver(150e-12, 120e-12, True, VDD), light)
 
-    # 2 mS holds B near 0.53 V, short of the 50% point
+    # 2 mS holds B near 0.6 V, short of the 50% point
     heavy = drivers.lumped.LoadModel(1, 2e-3, 20e-15, 0.0, 0.0)
+    assert 0.55 < model.stage.level(True, heavy.g) < 0.65
     with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
         drivers.fit_edge(edge, heavy, True, VDD, "made-up run", model)
-
-
-def test_light_loads_are_the_lighter_half_and_two_at_least():
-    assert list(drivers.light_loads([1, 2, 3, 4, 5])) == [1, 2, 3]
-    assert list(drivers.light_loads([1, 2, 3, 4])) == [1, 2]
-    assert list(drivers.light_loads([1, 2, 3])) == [1, 2]
-    assert list(drivers.light_loads([10, 100])) == [10, 100]
-    with pytest.raises(DriverError, match="two values or more"):
-        drivers.light_loads([10])
-
-
-def test_light_slews_are_the_first_middle_and_last():
-    assert drivers.light_slews([1, 2, 3, 4, 5]) == [1, 3, 5]
-    assert drivers.light_slews([1, 2, 3, 4]) == [1, 3, 4]
-    assert drivers.light_slews([1, 2]) == [1, 2]
-    assert drivers.light_slews([7]) == [7]
-
-
-@pytest.mark.parametrize("rising, theta, c_miller", [(True, 2, 2), (False, 3, 1)])
-def test_shared_terms_of_a_known_driver_are_found(rising, theta, c_miller):
-    theta, c_miller = drivers.THETAS[theta], drivers.MILLERS[c_miller]
-    model = drivers.EdgeModel(made_up_stage(), theta, c_miller)
-    cases = []
-    for tr, c in ((40e-12, 1e-15), (60e-12, 8e-15)):
-        load = drivers.lumped.LoadModel(1, 0.0, c, 0.0, 0.0)
-        cases.append((f"run {c / 1e-15:g} fF", model_edge(model.driver(100e-12, tr, rising, VDD), load), load))
-    found, costs = drivers.shared_terms(cases, model.stage, rising, VDD, "made-up runs", workers=2)
-    assert found == (theta, c_miller)
-    assert len(costs) == len(drivers.THETAS) * len(drivers.MILLERS)
-
-
-SORTED_THETAS, SORTED_MILLERS = sorted(drivers.THETAS), sorted(drivers.MILLERS)
-
-
-def fake_fit_all(costs):
-    """fit_all giving each of the runs "a" and "b" the cost listed for its (theta, c_miller), else 5."""
-    def fit_all(tasks, workers=None):
-        return [(None, 0.0, costs.get((model.theta, model.c_miller), (5.0, 5.0))[0 if where.startswith("a ") else 1])
-                for _, _, _, _, where, model in tasks]
-    return fit_all
-
-
-def choose(monkeypatch, costs, order):
-    for name, values in (("THETAS", SORTED_THETAS), ("MILLERS", SORTED_MILLERS)):
-        monkeypatch.setattr(drivers, name, tuple(sorted(values, reverse=order == "decreasing")))
-    monkeypatch.setattr(drivers, "fit_all", fake_fit_all(costs))
-    load = drivers.lumped.LoadModel(1, 0.0, 1e-15, 0.0, 0.0)
-    return drivers.shared_terms([("a", None, load), ("b", None, load)], made_up_stage(), True, VDD, "runs")[0]
-
-
-@pytest.mark.parametrize("order", ["increasing", "decreasing"])
-def test_shared_terms_take_the_least_summed_cost_in_either_order(monkeypatch, order):
-    first, second = (SORTED_THETAS[1], SORTED_MILLERS[1]), (SORTED_THETAS[3], SORTED_MILLERS[3])
-
-    # the sum, not the least or the worst single run, decides
-    assert choose(monkeypatch, {first: (0.0, 3.0), second: (1.4, 1.4)}, order) == second
-    assert choose(monkeypatch, {first: (1.4, 1.4), second: (0.0, 3.0)}, order) == first
-    assert choose(monkeypatch, {first: (0.0, 2.0), second: (1.2, 1.2)}, order) == first
-    assert choose(monkeypatch, {first: (1.2, 1.2), second: (0.0, 2.0)}, order) == second
-
-
-@pytest.mark.parametrize("order", ["increasing", "decreasing"])
-def test_shared_terms_tie_goes_to_the_smaller_theta_then_c_miller(monkeypatch, order):
-    smaller_theta, larger_theta = (SORTED_THETAS[1], SORTED_MILLERS[3]), (SORTED_THETAS[3], SORTED_MILLERS[1])
-    assert choose(monkeypatch, {smaller_theta: (0.25, 0.25), larger_theta: (0.25, 0.25)}, order) == smaller_theta
-    smaller_miller, larger_miller = (SORTED_THETAS[2], SORTED_MILLERS[1]), (SORTED_THETAS[2], SORTED_MILLERS[3])
-    assert choose(monkeypatch, {smaller_miller: (0.25, 0.25), larger_miller: (0.25, 0.25)}, order) == smaller_miller
-
-
-def test_shared_terms_need_light_runs():
-    with pytest.raises(DriverError, match="runs: no light runs"):
-        drivers.shared_terms([], made_up_stage(), True, VDD, "runs")
 
 
 # grids
@@ -485,9 +618,8 @@ def test_a_garbled_result_is_an_error():
 
 # a small real fit
 
-def test_two_run_fit_through_ngspice(tmp_path, within_or_listed):
-    includes = [ROOT / "build" / "header" / f"{CORNER}.spice", ROOT / "build" / "extracted" / f"{CELL}.spice"]
-    path = drivers.fit(CELL, CORNER, includes, tmp_path, grids=CASES / "two_runs.toml", workers=2)
+def test_two_run_fit_through_ngspice(real_root, real_stage, within_or_listed):
+    path = drivers.fit(CELL, CORNER, INCLUDES, real_root, grids=CASES / "two_runs.toml", workers=2)
     models = drivers.read_models(path)
     runs = models.runs[CELL]
     assert len(runs) == 4
@@ -498,17 +630,19 @@ def test_two_run_fit_through_ngspice(tmp_path, within_or_listed):
     worst = max(runs, key=lambda run: run["residual"])
     within_or_listed("drivers:fit_residual", 100 * worst["residual"] / VDD, 1.0)
 
-    # the measured stage pulls B to each rail and no further
+    # both edges share the measured stage, and each carries its own measured Miller capacitance; the fit ran in
+    # the same folder, so its ngspice results come from the same cache entries
+    measured, millers = real_stage
     stage = models.arc(CELL, True).model.stage
     assert stage is models.arc(CELL, False).model.stage
-    assert stage.current(True, 0.0) > 0 and stage.current(False, VDD) < 0
-    assert abs(stage.level(True, 0.0) - VDD) < 1e-3 and abs(stage.level(False, 0.0)) < 1e-3
-    assert 0 < stage.c_out < 20e-15
+    assert np.array_equal(stage.v, measured.v) and np.array_equal(stage.gate, measured.gate)
+    assert np.array_equal(stage.i, measured.i) and stage.c_out == measured.c_out
+    assert millers[True] != millers[False]
     for rising in (True, False):
-        model = models.arc(CELL, rising).model
-        assert model.theta in drivers.THETAS and model.c_miller in drivers.MILLERS
+        assert models.arc(CELL, rising).model.c_miller == millers[rising]
         driver = models.params(CELL, rising, 50e-12, 30e-15, 0.0)
         assert driver.tr > 0 and driver.rising == rising and driver.stage is stage
+        assert driver.c_miller == millers[rising]
 
 
 def edge_run(drift):
@@ -556,7 +690,7 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path):
     def table(s, c, g):
         return 0.8 + 3e10 * s + 1e13 * c + 0 * g
 
-    models = models_of(made_up_arc(table, theta=0.2, c_miller=2e-15), made_up_arc(table, theta=0.3, c_miller=1e-15))
+    models = models_of(made_up_arc(table, c_miller=2e-15), made_up_arc(table, c_miller=1e-15))
     found = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2)
     assert [(point.where.split()[1:3]) for point in found] == [["h00", "rise"], ["h01", "rise"], ["h00", "fall"],
                                                                 ["h01", "fall"]]

@@ -15,22 +15,36 @@ DECK = Path(__file__).resolve().parent.parent / "decks" / "driver_play.sp"
 
 # 30 mV steps with room on both sides of the supply for the Miller undershoot
 GRID = np.linspace(-0.45, 2.25, 91)
+GATES = np.linspace(0.0, VDD, 7)
+MADE_UP_GATES = np.linspace(0.0, VDD, 37)
 
-# over a sweep of R, C, tr and leak, LSODA at 1e-7 V missed the ramp into RC by up to 8e-7 V and its 50% point
-# by up to 4e-7 relative
+# a gate swing other than VDD, so that a ramp or a Miller current scaled by vdd shows
+WIDE_GATES = np.linspace(-0.1, 1.9, 21)
+
+# on eight cases of R, C, tr and leak over both edges, LSODA at 1e-7 V missed the ramp into RC by up to 1.2e-6 V
+# and its 50% point by up to 4.2e-7 relative
 WAVE_TOL = 2e-6
 TIME_TOL = 1e-6
 
 
-def linear_stage(r, c_out=1e-15):
-    """Both rails behind r, so the driver is a 0 to VDD ramp source behind r when theta and c_miller are 0."""
-    return OutputStage(GRID, (VDD - GRID) / r, -GRID / r, c_out)
+def bilinear_stage(r, c_out=1e-15, gates=GATES):
+    """(s VDD - v) / r with s = 1 - gate / VDD, so the driver is a ramp source behind r when c_miller is 0."""
+    gate, v = gates[:, None], GRID[None, :]
+    return OutputStage(GRID, gates, (1 - gate / VDD) * (VDD - v) / r - (gate / VDD) * v / r, c_out)
 
 
-def made_up_stage(c_out=2e-15):
-    """Saturating pull-up and pull-down that leave B 50 mV under VDD and 30 mV over ground with no leak."""
-    return OutputStage(GRID, 600e-6 * np.tanh((VDD - 0.05 - GRID) / 0.5), -450e-6 * np.tanh((GRID - 0.03) / 0.4),
-                       c_out)
+def rails_stage(high, low, c_out=1e-15, v=GRID):
+    """Two gate rows, the stage holding B high at 0 V and low at VDD, linear in the gate between them."""
+    return OutputStage(v, np.array([0.0, VDD]), np.array([high, low]), c_out)
+
+
+def made_up_stage(c_out=2e-15, gates=MADE_UP_GATES):
+    """Square-law pull-up and pull-down with saturating outputs; the rails leave B 50 mV under VDD and 30 mV over
+    ground with no leak."""
+    gate, v = gates[:, None], GRID[None, :]
+    up = 600e-6 * np.clip((VDD - 0.4 - gate) / (VDD - 0.4), 0, 1) ** 2 * np.tanh((VDD - 0.05 - v) / 0.5)
+    down = 450e-6 * np.clip((gate - 0.4) / (VDD - 0.4), 0, 1) ** 2 * np.tanh((v - 0.03) / 0.4)
+    return OutputStage(GRID, gates, up - down, c_out)
 
 
 def capacitor(c, g=0.0):
@@ -59,7 +73,7 @@ def edge_of(rising, wave, top=VDD):
 @pytest.mark.parametrize("rising", [True, False])
 def test_ramp_into_one_rc_matches_its_closed_form(rising):
     r, c_near, c_out = 2000.0, 99e-15, 1e-15
-    driver = CurrentDriver(50e-12, 80e-12, rising, VDD, linear_stage(r, c_out))
+    driver = CurrentDriver(50e-12, 80e-12, rising, VDD, bilinear_stage(r, c_out))
     wave = edge_of(rising, lambda t: ramp_into_rc(t - driver.t0, driver.tr, r * (c_near + c_out)))
     t = np.linspace(0, 2e-9, 401)
     v_b = response.at_b(driver, capacitor(c_near), t)
@@ -75,7 +89,7 @@ def test_ramp_into_one_rc_matches_its_closed_form(rising):
 @pytest.mark.parametrize("rising", [True, False])
 def test_leaky_divider_settles_at_its_level_and_time_constant(rising):
     r, g, c = 2000.0, 100e-6, 50e-15
-    driver = CurrentDriver(20e-12, 60e-12, rising, VDD, linear_stage(r))
+    driver = CurrentDriver(20e-12, 60e-12, rising, VDD, bilinear_stage(r))
     level = VDD / (1 + r * g)
     tau = r * (c + driver.c_out) / (1 + r * g)
     wave = edge_of(rising, lambda t: ramp_into_rc(t - driver.t0, driver.tr, tau, level), level)
@@ -90,26 +104,10 @@ def test_leaky_divider_settles_at_its_level_and_time_constant(rising):
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_conduction_share_theta_is_a_later_shorter_ramp(rising):
-    r, c, theta = 1500.0, 60e-15, 0.3
-    stage = linear_stage(r)
-    driver = CurrentDriver(40e-12, 100e-12, rising, VDD, stage, theta=theta)
-    later = CurrentDriver(40e-12 + theta * 100e-12, (1 - theta) * 100e-12, rising, VDD, stage)
-    wave = edge_of(rising, lambda t: ramp_into_rc(t - later.t0, later.tr, r * (c + stage.c_out)))
-    t = np.linspace(0, 1.5e-9, 301)
-    v_b = response.at_b(driver, capacitor(c), t)
-    assert np.max(np.abs(v_b - wave(t))) < WAVE_TOL
-    assert np.max(np.abs(v_b - response.at_b(later, capacitor(c), t))) < WAVE_TOL
-
-    figures = response.predict(driver, capacitor(c), [], VDD)
-    assert figures.t_ab == pytest.approx(hand_crossing(wave, VDD / 2, 1.5e-9), rel=TIME_TOL, abs=0)
-
-
-@pytest.mark.parametrize("rising", [True, False])
 def test_miller_pulse_superposes_on_the_ramp(rising):
     # the pulse works against the edge: -c_miller * VDD / tr into B on a rising edge
     r, c, c_miller = 2000.0, 80e-15, 4e-15
-    stage = linear_stage(r)
+    stage = bilinear_stage(r)
     driver = CurrentDriver(50e-12, 80e-12, rising, VDD, stage, c_miller=c_miller)
     tau = r * (c + stage.c_out)
     pulse = (-1 if rising else 1) * c_miller * VDD / driver.tr * r
@@ -130,7 +128,7 @@ def test_miller_pulse_superposes_on_the_ramp(rising):
 
 def test_output_capacitance_adds_to_the_load_at_b():
     r = 2000.0
-    driver = CurrentDriver(50e-12, 80e-12, True, VDD, linear_stage(r, 30e-15))
+    driver = CurrentDriver(50e-12, 80e-12, True, VDD, bilinear_stage(r, 30e-15))
     t = np.linspace(0, 2e-9, 401)
     v_b = response.at_b(driver, capacitor(70e-15), t)
     assert np.max(np.abs(v_b - ramp_into_rc(t - driver.t0, driver.tr, r * 100e-15))) < WAVE_TOL
@@ -150,118 +148,218 @@ def test_output_capacitance_adds_to_the_load_at_b():
 # output stage
 
 def test_level_is_the_root_of_the_stage_current_against_the_leak():
-    # the high table meets 200 uS half way from 0.9 V to 1.35 V, the low one 14/15 of the way from -0.45 V to 0
+    # the gate-low row meets 200 uS half way from 0.9 V to 1.35 V, the gate-high row 14/15 of the way from -0.45 V
+    # to 0; the middle row would meet it elsewhere
     v = np.linspace(-0.45, 1.8, 6)
-    i_high = np.array([500e-6, 400e-6, 380e-6, 300e-6, 150e-6, 0.0])
-    i_low = np.array([50e-6, -10e-6, -100e-6, -250e-6, -380e-6, -400e-6])
-    stage = OutputStage(v, i_high, i_low, 1e-15)
+    table = np.array([[500e-6, 400e-6, 380e-6, 300e-6, 150e-6, 0.0],
+                      [300e-6, 150e-6, 60e-6, 20e-6, -80e-6, -200e-6],
+                      [50e-6, -10e-6, -100e-6, -250e-6, -380e-6, -400e-6]])
+    stage = OutputStage(v, np.array([0.0, 0.9, 1.8]), table, 1e-15)
     assert stage.level(True, 200e-6) == pytest.approx(1.125, rel=1e-9, abs=0)
     assert stage.level(False, 200e-6) == pytest.approx(-0.03, rel=1e-9, abs=0)
-    assert stage.current(True, 1.125) == pytest.approx(225e-6, rel=1e-12, abs=0)
+    assert stage.current(0.0, 1.125) == pytest.approx(225e-6, rel=1e-12, abs=0)
+    assert stage.current(1.8, -0.03) == pytest.approx(-6e-6, rel=1e-12, abs=0)
 
-    linear = linear_stage(2000.0)
+    linear = bilinear_stage(2000.0)
     assert linear.level(True, 0.0) == pytest.approx(VDD, rel=1e-9, abs=0)
     assert linear.level(False, 0.0) == pytest.approx(0.0, rel=0, abs=1e-12)
 
 
 def test_level_takes_the_crossing_nearest_its_rail():
-    # the table crosses zero at 0.25 V, 0.75 V and 1.75 V
-    table = np.array([1e-4, -1e-4, 1e-4, 1e-4, -1e-4])
-    stage = OutputStage(np.linspace(0.0, 2.0, 5), table, table, 1e-15)
+    # both rows cross zero at 0.25 V, 0.75 V and 1.75 V
+    row = np.array([1e-4, -1e-4, 1e-4, 1e-4, -1e-4])
+    stage = OutputStage(np.linspace(0.0, 2.0, 5), np.array([0.0, VDD]), np.array([row, -row]), 1e-15)
     assert stage.level(True, 0.0) == pytest.approx(1.75, rel=1e-9, abs=0)
     assert stage.level(False, 0.0) == pytest.approx(0.25, rel=1e-9, abs=0)
 
 
+def test_rail_gate_is_the_table_end():
+    stage = made_up_stage(gates=WIDE_GATES)
+    assert stage.rail_gate(True) == -0.1
+    assert stage.rail_gate(False) == 1.9
+
+
 def test_a_stage_that_never_meets_the_leak_is_refused():
-    # meeting it at the table's last point is enough, 1 nA short of it is not
+    # meeting it at the table's end is enough, 1 nA short of it is not
     v = np.linspace(0.0, VDD, 61)
-    assert OutputStage(v, (VDD - v) / 2000.0, -v / 2000.0, 1e-15).level(True, 0.0) == VDD
-    short = OutputStage(v, (VDD - v) / 2000.0 + 1e-9, -v / 2000.0, 1e-15)
+    stage = rails_stage((VDD - v) / 2000.0, -v / 2000.0, v=v)
+    assert stage.level(True, 0.0) == VDD
+    assert stage.level(False, 0.0) == 0.0
+    short_high = rails_stage((VDD - v) / 2000.0 + 1e-9, -v / 2000.0, v=v)
+    short_low = rails_stage((VDD - v) / 2000.0, -v / 2000.0 - 1e-9, v=v)
+    with pytest.raises(ValueError, match="holding high meets the leak"):
+        short_high.level(True, 0.0)
+    with pytest.raises(ValueError, match="holding low meets the leak"):
+        short_low.level(False, 0.0)
     with pytest.raises(ValueError, match="meets the leak"):
-        short.level(True, 0.0)
+        response.predict(CurrentDriver(0.0, 1e-11, False, VDD, short_high), capacitor(1e-15), [], VDD)
     with pytest.raises(ValueError, match="meets the leak"):
-        response.predict(CurrentDriver(0.0, 1e-11, False, VDD, short), capacitor(1e-15), [], VDD)
+        response.at_b(CurrentDriver(0.0, 1e-11, True, VDD, short_high), capacitor(1e-15), [0.0, 1e-9])
     with pytest.raises(ValueError, match="meets the leak"):
-        response.at_b(CurrentDriver(0.0, 1e-11, True, VDD, short), capacitor(1e-15), [0.0, 1e-9])
+        response.predict(CurrentDriver(0.0, 1e-11, True, VDD, short_low), capacitor(1e-15), [], VDD)
 
 
-@pytest.mark.parametrize("v, i_high, i_low, c_out, message", [
-    ([0.0, 1.0, 0.5], [1.0, 0.0, 0.5], [0.0, -1.0, -0.5], 1e-15, "must increase"),
-    ([0.0, 1.0, 1.0], [1.0, 0.0, 0.0], [0.0, -1.0, -1.0], 1e-15, "must increase"),
-    ([0.0], [1.0], [0.0], 1e-15, "must increase"),
-    ([0.0, 1.0, 2.0], [1.0, math.nan, 0.0], [0.0, -1.0, -2.0], 1e-15, "i_high must be finite"),
-    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -math.inf, -2.0], 1e-15, "i_low must be finite"),
-    ([0.0, 1.0, 2.0], [1.0, 0.0], [0.0, -1.0, -2.0], 1e-15, "i_high must be finite and match"),
-    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], 0.0, "output capacitance"),
-    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], -1e-16, "output capacitance"),
-    ([0.0, 1.0, 2.0], [1.0, 0.5, 0.0], [0.0, -1.0, -2.0], math.nan, "output capacitance"),
+V3 = [0.0, 0.9, 1.8]
+G2 = [0.0, 1.8]
+I23 = [[1e-3, 5e-4, 0.0], [0.0, -5e-4, -1e-3]]
+
+
+@pytest.mark.parametrize("v, gate, i, c_out, message", [
+    ([0.0, 1.8, 0.9], G2, I23, 1e-15, "stage voltages must increase"),
+    ([0.0, 0.9, 0.9], G2, I23, 1e-15, "stage voltages must increase"),
+    ([0.0, 0.9, math.nan], G2, I23, 1e-15, "stage voltages must increase"),
+    ([0.0], G2, [[1e-3], [-1e-3]], 1e-15, "stage voltages must increase"),
+    ([[0.0, 0.9, 1.8]], G2, I23, 1e-15, "stage voltages must increase"),
+    ([0.0, 0.9, 1.9], G2, I23, 1e-15, "stage voltages must be evenly spaced"),
+    (V3, [1.8, 0.0], I23, 1e-15, "gate voltages must increase"),
+    (V3, [0.9, 0.9], I23, 1e-15, "gate voltages must increase"),
+    (V3, [0.0, math.inf], I23, 1e-15, "gate voltages must increase"),
+    (V3, [0.0], [[1e-3, 5e-4, 0.0]], 1e-15, "gate voltages must increase"),
+    (V3, [0.0, 0.9, 1.9], [[1e-3, 5e-4, 0.0], [5e-4, 0.0, -5e-4], [0.0, -5e-4, -1e-3]], 1e-15, "evenly spaced"),
+    (V3, G2, np.transpose(I23), 1e-15, "one row of 3 a gate voltage"),
+    (V3, G2, I23[:1], 1e-15, "one row of 3 a gate voltage"),
+    (V3, G2, [[1e-3, 5e-4], [0.0, -5e-4]], 1e-15, "one row of 3 a gate voltage"),
+    (V3, G2, [1e-3, 5e-4, 0.0], 1e-15, "one row of 3 a gate voltage"),
+    (V3, G2, [[1e-3, 5e-4, math.nan], [0.0, -5e-4, -1e-3]], 1e-15, "currents must be finite"),
+    (V3, G2, [[1e-3, 5e-4, 0.0], [-math.inf, -5e-4, -1e-3]], 1e-15, "currents must be finite"),
+    (V3, G2, [[1e-3, 0.0, 0.0], [0.0, -5e-4, -1e-3]], 1e-15, "must pull B up with its gate low"),
+    (V3, G2, [[1e-3, 5e-4, 0.0], [0.0, 0.0, -1e-3]], 1e-15, "must pull B up with its gate low"),
+    (V3, G2, I23[::-1], 1e-15, "must pull B up with its gate low"),
+    (V3, G2, I23, 0.0, "output capacitance"),
+    (V3, G2, I23, -1e-16, "output capacitance"),
+    (V3, G2, I23, math.nan, "output capacitance"),
 ])
-def test_output_stage_refuses_a_bad_table(v, i_high, i_low, c_out, message):
+def test_output_stage_refuses_a_bad_table(v, gate, i, c_out, message):
     with pytest.raises(ValueError, match=message):
-        OutputStage(np.array(v), np.array(i_high), np.array(i_low), c_out)
+        OutputStage(np.array(v), np.array(gate), np.array(i), c_out)
 
 
-def test_unevenly_spaced_voltages_are_refused():
-    # a step may be off by 1e-6 of the first one for rounding, which is 3e-8 V of the 30 mV grid
+def test_output_stage_that_barely_inverts_is_accepted():
+    stage = OutputStage(np.array(V3), np.array(G2), np.array([[1e-3, 1e-15, 0.0], [0.0, -1e-15, -1e-3]]), 1e-18)
+    assert stage.c_out == 1e-18
+
+
+@pytest.mark.parametrize("axis", ["v", "gate"])
+def test_unevenly_spaced_axes_are_refused(axis):
+    # a step may be off by 1e-6 of the first one for rounding: 3e-8 V of the 30 mV grid, 3e-7 V of the 0.3 V one
     load = capacitor(50e-15)
-    for shift, accepted in ((1e-8, True), (1e-7, False)):
-        v = GRID.copy()
-        v[40] += shift
-        driver = CurrentDriver(20e-12, 50e-12, True, VDD, OutputStage(v, (VDD - v) / 2000.0, -v / 2000.0, 1e-15))
+    for share, accepted in ((0.9, True), (1.1, False)):
+        v, gates = GRID.copy(), GATES.copy()
+        if axis == "v":
+            v[40] += share * 1e-6 * (v[1] - v[0])
+        else:
+            gates[3] += share * 1e-6 * (gates[1] - gates[0])
+        table = (1 - gates[:, None] / VDD) * (VDD - v) / 2000.0 - (gates[:, None] / VDD) * v / 2000.0
         if accepted:
+            driver = CurrentDriver(20e-12, 50e-12, True, VDD, OutputStage(v, gates, table, 1e-15))
             assert math.isfinite(response.predict(driver, load, [], VDD).t_ab)
         else:
             with pytest.raises(ValueError, match="evenly spaced"):
-                response.predict(driver, load, [], VDD)
+                OutputStage(v, gates, table, 1e-15)
+
+
+# a table whose corners all differ, on gates 0, 0.9, 1.8 V and B at 0, 0.6, 1.2, 1.8 V (uA)
+CORNERS = np.array([[900.0, 700.0, 400.0, 100.0],
+                    [300.0, 100.0, -200.0, -600.0],
+                    [-50.0, -350.0, -650.0, -800.0]]) * 1e-6
+
+
+def corner_stage():
+    return OutputStage(np.linspace(0.0, 1.8, 4), np.array([0.0, 0.9, 1.8]), CORNERS, 1e-15)
+
+
+@pytest.mark.parametrize("gate, v, expected", [
+    (0.45, 0.3, 500.0),  # first cell, middle
+    (1.5, 1.5, -400.0 / 3 - 725.0 * 2 / 3),  # last interval in both axes
+    (1.8, 1.8, -800.0),  # the table's last corner
+    (0.0, 0.6, 700.0),  # on the grid
+    (0.3, 0.9, (550.0 * 2 - 50.0) / 3),  # between the grid points in both axes
+    (1.5, 2.1, -800.0 / 3 - 875.0 * 2 / 3),  # past the last voltage, along the last segment
+    (0.45, -0.3, 700.0),  # under the first voltage, along the first segment
+])
+def test_current_is_bilinear_and_continues_past_the_voltages(gate, v, expected):
+    assert corner_stage().current(gate, v) == pytest.approx(expected * 1e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("gate, v, expected", [
+    (2.5, 0.9, -500.0),  # held at 1.8 V
+    (1.8 + 1e-9, 0.9, -500.0),
+    (-0.4, 1.5, 250.0),  # held at 0 V
+    (-0.4, 2.4, -200.0),  # held, and past the voltages
+    (2.5, -0.6, 250.0),
+])
+def test_current_holds_the_gate_inside_the_table(gate, v, expected):
+    assert corner_stage().current(gate, v) == pytest.approx(expected * 1e-6, rel=1e-12, abs=0)
+
+
+def test_current_takes_arrays():
+    gates, v = np.array([0.45, 1.5, 2.5]), np.array([0.3, 2.1, 0.9])
+    expected = np.array([500.0, -800.0 / 3 - 875.0 * 2 / 3, -500.0]) * 1e-6
+    assert corner_stage().current(gates, v) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_integrated_current_is_the_stage_current(rising):
+    # the node equations read the table on their own; off the voltages, before, during and after the ramp
+    driver = CurrentDriver(50e-12, 100e-12, rising, VDD, made_up_stage(gates=WIDE_GATES), c_miller=3e-15)
+    g, c_near = 40e-6, 60e-15
+    rhs, two = response._system(driver, capacitor(c_near, g))
+    assert not two
+    for t in (0.0, 50e-12, 87e-12, 149e-12, 150e-12, 400e-12):
+        for v in (-0.6, -0.44, 0.71, 1.805, 2.4):
+            expected = float(driver.current(t, v)) - g * v
+            assert rhs(t, [v])[0] * (c_near + driver.c_out) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 # current driver
 
-def test_share_grows_from_theta_to_the_end_of_the_ramp():
-    t0, tr, theta, step = 50e-12, 100e-12, 0.25, 1e-15
-    driver = CurrentDriver(t0, tr, True, VDD, made_up_stage(), theta=theta)
-    turn = t0 + theta * tr
-    times = [t0 - step, t0 + step, turn - step, turn + step, t0 + 0.5 * tr, t0 + tr - step, t0 + tr + step]
-    expected = [0.0, 0.0, 0.0, step / (0.75 * tr), 1 / 3, 1 - step / (0.75 * tr), 1.0]
-    assert driver.share(times) == pytest.approx(expected, rel=1e-6, abs=0)
-    falling = CurrentDriver(t0, tr, False, VDD, made_up_stage(), theta=theta)
-    assert falling.share(times) == pytest.approx(expected, rel=1e-6, abs=0)
-    plain = CurrentDriver(t0, tr, True, VDD, made_up_stage())
-    assert plain.share([t0 - step, t0 + step, t0 + tr - step, t0 + tr]) == pytest.approx(
-        [0.0, step / tr, 1 - step / tr, 1.0], rel=1e-6, abs=0)
+@pytest.mark.parametrize("rising", [True, False])
+def test_gate_ramps_from_one_rail_to_the_other(rising):
+    t0, tr, step = 50e-12, 100e-12, 1e-15
+    driver = CurrentDriver(t0, tr, rising, VDD, made_up_stage(gates=WIDE_GATES))
+    start, end = (1.9, -0.1) if rising else (-0.1, 1.9)
+    assert driver.gate_ends() == (start, end)
+    times = [t0 - step, t0, t0 + step, t0 + 0.3 * tr, t0 + tr - step, t0 + tr, t0 + tr + step]
+    ramp = np.array([0.0, 0.0, step / tr, 0.3, 1 - step / tr, 1.0, 1.0])
+    assert driver.gate(times) == pytest.approx(start + ramp * (end - start), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising, sign", [(True, -1.0), (False, 1.0)])
 def test_miller_current_lasts_the_ramp_against_the_edge(rising, sign):
     t0, tr, step = 50e-12, 100e-12, 1e-15
-    driver = CurrentDriver(t0, tr, rising, VDD, made_up_stage(), theta=0.25, c_miller=3e-15)
-    pulse = sign * 3e-15 * VDD / tr
+    driver = CurrentDriver(t0, tr, rising, VDD, made_up_stage(gates=WIDE_GATES), c_miller=3e-15)
+    pulse = sign * 3e-15 * 2.0 / tr
     times = [t0 - step, t0, t0 + step, t0 + tr - step, t0 + tr, t0 + tr + step]
     assert driver.miller(times) == pytest.approx([0.0, pulse, pulse, pulse, 0.0, 0.0], rel=1e-12, abs=0)
+    assert CurrentDriver(t0, tr, rising, VDD, made_up_stage(gates=WIDE_GATES)).miller(times) == pytest.approx(
+        [0.0] * 6, rel=0, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
-def test_driver_current_blends_the_rails(rising):
-    stage = made_up_stage()
-    driver = CurrentDriver(50e-12, 100e-12, rising, VDD, stage, theta=0.2, c_miller=3e-15)
+def test_driver_current_is_the_stage_at_the_ramped_gate(rising):
+    stage = made_up_stage(gates=WIDE_GATES)
+    driver = CurrentDriver(50e-12, 100e-12, rising, VDD, stage, c_miller=3e-15)
     t, v = 50e-12 + 60e-12, 0.7
-    s = (0.6 - 0.2) / 0.8
-    old, new = stage.current(not rising, v), stage.current(rising, v)
-    miller = (-1 if rising else 1) * 3e-15 * VDD / 100e-12
-    assert driver.current(t, v) == pytest.approx((1 - s) * old + s * new + miller, rel=1e-9, abs=0)
-    assert driver.current(0.0, v) == pytest.approx(old, rel=1e-12, abs=0)
-    assert driver.current(1e-9, v) == pytest.approx(new, rel=1e-12, abs=0)
+    gate = 1.9 - 0.6 * 2.0 if rising else -0.1 + 0.6 * 2.0
+    miller = (-1 if rising else 1) * 3e-15 * 2.0 / 100e-12
+    assert driver.current(t, v) == pytest.approx(stage.current(gate, v) + miller, rel=1e-9, abs=0)
+    old, new = (1.9, -0.1) if rising else (-0.1, 1.9)
+    assert driver.current(0.0, v) == pytest.approx(stage.current(old, v), rel=1e-12, abs=0)
+    assert driver.current(1e-9, v) == pytest.approx(stage.current(new, v), rel=1e-12, abs=0)
     high, low = stage.level(True, 20e-6), stage.level(False, 20e-6)
+    assert high != low
     assert driver.levels(20e-6) == ((low, high) if rising else (high, low))
 
 
 def test_spice_params_sign_follows_the_edge():
-    stage = made_up_stage(2.5e-15)
-    rising = CurrentDriver(30e-12, 90e-12, True, VDD, stage, theta=0.2, c_miller=3e-15).spice_params()
-    falling = CurrentDriver(30e-12, 90e-12, False, VDD, stage, theta=0.2, c_miller=3e-15).spice_params()
-    common = {"t0": 30e-12, "tr": 90e-12, "theta": 0.2, "c_out": 2.5e-15}
-    assert rising == pytest.approx({**common, "i_miller": -3e-15 * VDD / 90e-12, "rising": 1.0}, rel=1e-12, abs=0)
-    assert falling == pytest.approx({**common, "i_miller": 3e-15 * VDD / 90e-12, "rising": 0.0}, rel=1e-12, abs=0)
+    stage = made_up_stage(2.5e-15, gates=WIDE_GATES)
+    rising = CurrentDriver(30e-12, 90e-12, True, VDD, stage, c_miller=3e-15).spice_params()
+    falling = CurrentDriver(30e-12, 90e-12, False, VDD, stage, c_miller=3e-15).spice_params()
+    common = {"t0": 30e-12, "tr": 90e-12, "c_out": 2.5e-15}
+    assert rising == pytest.approx({**common, "gate_start": 1.9, "gate_end": -0.1, "i_miller": -3e-15 * 2.0 / 90e-12},
+                                   rel=1e-12, abs=0)
+    assert falling == pytest.approx({**common, "gate_start": -0.1, "gate_end": 1.9, "i_miller": 3e-15 * 2.0 / 90e-12},
+                                    rel=1e-12, abs=0)
 
     # the playback deck takes these and the load's values, nothing else
     deck = DECK.read_text()
@@ -273,7 +371,7 @@ def test_spice_params_sign_follows_the_edge():
 # predict
 
 def test_load_delay_matches_the_sampled_transfer():
-    driver = CurrentDriver(30e-12, 70e-12, False, VDD, made_up_stage(), theta=0.15, c_miller=2e-15)
+    driver = CurrentDriver(30e-12, 70e-12, False, VDD, made_up_stage(), c_miller=2e-15)
     load = LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
     pairs = [(1.0, 2500.0 * 60e-15), (1.1, 400e-12)]
     figures = response.predict(driver, load, pairs, VDD)
@@ -291,7 +389,7 @@ def test_load_delay_matches_the_sampled_transfer():
 
 def test_load_pole_on_the_driver_pole_is_still_exact():
     # r * C = B / A, a double pole of the cascade
-    driver = CurrentDriver(50e-12, 40e-12, True, VDD, linear_stage(1000.0))
+    driver = CurrentDriver(50e-12, 40e-12, True, VDD, bilinear_stage(1000.0))
     load = capacitor(99e-15)
     figures = response.predict(driver, load, [(1.0, 100e-12)], VDD)
     t = np.linspace(driver.t0, 3e-9, 60001)
@@ -301,7 +399,7 @@ def test_load_pole_on_the_driver_pole_is_still_exact():
 
 def test_a_level_never_reached_is_a_nan_figure():
     # a leak holding B at 75% of VDD: the delay exists, the 80% point and so the slew do not
-    driver = CurrentDriver(20e-12, 50e-12, True, VDD, linear_stage(1000.0))
+    driver = CurrentDriver(20e-12, 50e-12, True, VDD, bilinear_stage(1000.0))
     figures = response.predict(driver, capacitor(50e-15, 1 / 3000), [(1.0, 1e-12), (0.9, 1e-12)], VDD)
     assert math.isfinite(figures.t_ab)
     assert math.isnan(figures.slew_b) and math.isnan(figures.slew[0])
@@ -309,8 +407,7 @@ def test_a_level_never_reached_is_a_nan_figure():
     assert math.isfinite(figures.slew[1])
 
     # a pull-down that holds B at 0.5 V never reaches 20% on the way down
-    v = GRID
-    stage = OutputStage(v, (VDD - v) / 1000.0, -(v - 0.5) / 1000.0, 1e-15)
+    stage = rails_stage((VDD - GRID) / 1000.0, -(GRID - 0.5) / 1000.0)
     figures = response.predict(CurrentDriver(20e-12, 50e-12, False, VDD, stage), capacitor(50e-15), [(1.0, 1e-12)],
                                VDD)
     assert math.isfinite(figures.t_ab) and math.isfinite(figures.t_ac[0])
@@ -328,14 +425,14 @@ def test_a_load_that_starts_past_a_level_is_a_nan_figure():
 
 def test_b_that_starts_past_a_level_is_a_nan_figure():
     # a pull-down that holds B at 0.5 V, over 20% of VDD, before a rising edge
-    stage = OutputStage(GRID, (VDD - GRID) / 1000.0, -(GRID - 0.5) / 1000.0, 1e-15)
+    stage = rails_stage((VDD - GRID) / 1000.0, -(GRID - 0.5) / 1000.0)
     figures = response.predict(CurrentDriver(20e-12, 50e-12, True, VDD, stage), capacitor(50e-15), [], VDD)
     assert math.isfinite(figures.t_ab)
     assert math.isnan(figures.slew_b)
 
 
 def test_b_at_one_time_before_the_edge_is_its_start_level():
-    driver = CurrentDriver(50e-12, 80e-12, False, VDD, linear_stage(2000.0))
+    driver = CurrentDriver(50e-12, 80e-12, False, VDD, bilinear_stage(2000.0))
     assert response.at_b(driver, capacitor(50e-15), [0.0]) == pytest.approx([VDD], rel=1e-12, abs=0)
     assert response.at_b(driver, capacitor(50e-15), [-1e-12]) == pytest.approx([VDD], rel=1e-12, abs=0)
 
@@ -344,7 +441,7 @@ def test_b_at_one_time_before_the_edge_is_its_start_level():
 def test_a_negative_load_element_is_refused(element):
     values = [0.0] * 4
     values[element] = -1e-18
-    driver = CurrentDriver(0.0, 1e-11, True, VDD, linear_stage(1000.0))
+    driver = CurrentDriver(0.0, 1e-11, True, VDD, bilinear_stage(1000.0))
     with pytest.raises(ValueError, match="negative element"):
         response.predict(driver, LoadModel(3, *values), [], VDD)
 
@@ -353,13 +450,11 @@ def test_a_negative_load_element_is_refused(element):
     ({"tr": 0.0}, "ramp time"),
     ({"tr": -1e-12}, "ramp time"),
     ({"tr": math.nan}, "ramp time"),
-    ({"theta": -1e-9}, "theta"),
-    ({"theta": 1.0}, "theta"),
-    ({"theta": math.nan}, "theta"),
     ({"c_miller": -1e-18}, "Miller"),
+    ({"c_miller": math.nan}, "Miller"),
 ])
 def test_a_bad_driver_is_refused(change, message):
-    values = {"t0": 0.0, "tr": 1e-11, "rising": True, "vdd": VDD, "stage": linear_stage(1000.0), **change}
+    values = {"t0": 0.0, "tr": 1e-11, "rising": True, "vdd": VDD, "stage": bilinear_stage(1000.0), **change}
     driver = CurrentDriver(**values)
     with pytest.raises(ValueError, match=message):
         response.predict(driver, capacitor(1e-15), [], VDD)
@@ -367,8 +462,17 @@ def test_a_bad_driver_is_refused(change, message):
         response.at_b(driver, capacitor(1e-15), [0.0, 1e-9])
 
 
+@pytest.mark.parametrize("t0", [math.nan, math.inf])
+def test_a_ramp_start_that_is_no_time_is_refused(t0):
+    driver = CurrentDriver(t0, 1e-11, True, VDD, bilinear_stage(1000.0))
+    with pytest.raises(ValueError):
+        response.predict(driver, capacitor(1e-15), [], VDD)
+    with pytest.raises(ValueError):
+        response.at_b(driver, capacitor(1e-15), [0.0, 1e-9])
+
+
 def test_bad_transfers_and_times_are_refused():
-    driver = CurrentDriver(0.0, 1e-11, True, VDD, linear_stage(1000.0))
+    driver = CurrentDriver(0.0, 1e-11, True, VDD, bilinear_stage(1000.0))
     for pair in ((0.0, 1e-12), (-1.0, 1e-12), (1.0, -1e-15)):
         with pytest.raises(ValueError, match="A must be positive"):
             response.predict(driver, capacitor(1e-15), [pair], VDD)
@@ -452,17 +556,17 @@ def spice_figures(t, v, rising):
 
 PI = LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)
 PLAYED = {
-    "linear": (linear_stage(2500.0, 2e-15), [
-        (True, 0.0, 0.0, capacitor(100e-15)),
-        (False, 0.0, 0.0, capacitor(50e-15, 50e-6)),
-        (False, 0.0, 0.0, LoadModel(2, 0.0, 0.0, 2000.0, 80e-15)),
-        (True, 0.2, 3e-15, PI),
+    "bilinear": (bilinear_stage(2500.0, 2e-15), [
+        (True, 0.0, capacitor(100e-15)),
+        (False, 0.0, capacitor(50e-15, 50e-6)),
+        (False, 0.0, LoadModel(2, 0.0, 0.0, 2000.0, 80e-15)),
+        (True, 3e-15, PI),
     ]),
     "made_up": (made_up_stage(), [
-        (True, 0.0, 0.0, capacitor(60e-15, 40e-6)),
-        (False, 0.0, 0.0, capacitor(60e-15, 40e-6)),
-        (True, 0.25, 2e-15, PI),
-        (False, 0.25, 2e-15, PI),
+        (True, 0.0, capacitor(60e-15, 40e-6)),
+        (False, 0.0, capacitor(60e-15, 40e-6)),
+        (True, 2e-15, PI),
+        (False, 2e-15, PI),
     ]),
 }
 
@@ -470,8 +574,8 @@ PLAYED = {
 @pytest.mark.parametrize("name", PLAYED)
 def test_predict_agrees_with_ngspice_playback(tmp_path, name):
     stage, edges = PLAYED[name]
-    cases = [(CurrentDriver(40e-12, 60e-12, rising, VDD, stage, theta=theta, c_miller=c_miller), load, 1e12)
-             for rising, theta, c_miller, load in edges]
+    cases = [(CurrentDriver(40e-12, 60e-12, rising, VDD, stage, c_miller=c_miller), load, 1e12)
+             for rising, c_miller, load in edges]
     results = play(tmp_path, cases, f"response_{name}")
     for (driver, load, r_far), data in zip(cases, results):
         t = data[:, 0] - T_IN
@@ -491,7 +595,7 @@ def test_predict_agrees_with_ngspice_playback(tmp_path, name):
 
 def test_transfer_of_sampled_ngspice_waveform_agrees_with_its_far_node(tmp_path):
     # a leak at the far node: V_f / V_b = 1 / (1 + r / r_far + s r c_far)
-    driver = CurrentDriver(40e-12, 50e-12, True, VDD, linear_stage(1000.0))
+    driver = CurrentDriver(40e-12, 50e-12, True, VDD, bilinear_stage(1000.0))
     load = LoadModel(3, 0.0, 30e-15, 4000.0, 100e-15)
     r_far = 40000.0
     data = play(tmp_path, [(driver, load, r_far)], "response_transfer")[0]
@@ -503,11 +607,31 @@ def test_transfer_of_sampled_ngspice_waveform_agrees_with_its_far_node(tmp_path)
     assert slew_ours == pytest.approx(slew_far, rel=1e-3, abs=0)
 
 
-def test_spice_deck_needs_both_table_marks():
-    stage = OutputStage(np.array([0.0, 0.9, 1.8]), np.array([1e-3, 5e-4, 0.0]), np.array([0.0, -5e-4, -1e-3]), 1e-15)
-    deck = response.spice_deck("* title\nb1 0 b i = pwl(v(b), @I_LOW@) + pwl(v(b), @I_HIGH@)\n", stage)
-    assert "pwl(v(b), 0, 0, 0.9, -0.0005, 1.8, -0.001)" in deck
-    assert "pwl(v(b), 0, 0.001, 0.9, 0.0005, 1.8, 0)" in deck
-    for template in ("* title\nb1 0 b i = pwl(v(b), @I_HIGH@)\n", "* title\nb1 0 b i = pwl(v(b), @I_LOW@)\n"):
-        with pytest.raises(ValueError, match="has no @I_"):
+def pwl(x, *pairs):
+    """ngspice's pwl() of a B source, which continues the end segments."""
+    xs, ys = np.array(pairs[0::2]), np.array(pairs[1::2])
+    k = min(max(int(np.searchsorted(xs, x, side="right")) - 1, 0), xs.size - 2)
+    return ys[k] + (x - xs[k]) * (ys[k + 1] - ys[k]) / (xs[k + 1] - xs[k])
+
+
+def test_spice_table_reads_as_the_stage_current():
+    # the expression evaluated in Python at gates inside the table, B on and off its voltages
+    stage = made_up_stage()
+    expression = response.spice_table(stage).replace("\n+", " ")
+    largest = np.max(np.abs(stage.i))
+    for gate in (0.0, 0.37, 0.9, 1.43, 1.8):
+        for v in (-0.6, -0.45, 0.2, 0.9, 1.77, 2.25, 2.4):
+            text = expression.replace("v(drv_gate)", f"({gate!r})").replace("v(b)", f"({v!r})")
+            value = eval(text, {"__builtins__": {}, "max": max, "abs": abs, "pwl": pwl})
+            assert value == pytest.approx(float(stage.current(gate, v)), rel=0, abs=1e-8 * largest)
+
+
+def test_spice_deck_needs_the_stage_mark():
+    stage = corner_stage()
+    deck = response.spice_deck("* title\nbdrv 0 b i = @STAGE@\n", stage)
+    assert "@STAGE@" not in deck
+    assert deck.startswith("* title\nbdrv 0 b i = max(0, 1 - abs(v(drv_gate) - 0) / 0.9) * pwl(v(b),")
+    assert deck.count("pwl(v(b),") == 3
+    for template in ("* title\nbdrv 0 b i = 0\n", "* title\nbdrv 0 b i = @I_HIGH@ + @I_LOW@\n"):
+        with pytest.raises(ValueError, match="no @STAGE@"):
             response.spice_deck(template, stage)

@@ -254,6 +254,9 @@ def test_ac_end_in_both_sweeps():
     with pytest.raises(spice.SpiceError):
         spice._check_end(np.array([1e6, 1e7]), spice.parse_analysis("ac dec 1 1e6 1e8"), "")
     assert spice._check_end(np.arange(1, 6) * 1e6, spice.parse_analysis("ac lin 5 1meg 5meg"), "") is None
+    assert spice._check_end(np.linspace(-0.2, 2.0, 221), spice.parse_analysis("dc vq -0.2 2.0 0.01"), "") is None
+    with pytest.raises(spice.SpiceError, match="before its end"):
+        spice._check_end(np.linspace(-0.2, 1.99, 220), spice.parse_analysis("dc vq -0.2 2.0 0.01"), "")
     with pytest.raises(spice.SpiceError):
         spice._check_end(np.arange(1, 5) * 1e6, spice.parse_analysis("ac lin 5 1meg 5meg"), "")
 
@@ -269,7 +272,10 @@ def test_spice_number(text, value):
 @pytest.mark.parametrize("change, reason", [
     (dict(template=RC_RAMP + ".include other.spice\n"), "must not hold"),
     (dict(template=RC_RAMP + ".end\n"), "must not hold"),
-    (dict(analysis="dc vin 0 1 0.1"), "expected 'op'"),
+    (dict(analysis="noise v(out) vin dec 10 1 1e6"), "expected 'op'"),
+    (dict(analysis="dc vin 1 0 0.1"), "must rise"),
+    (dict(analysis="dc vin 0 1 0"), "must rise"),
+    (dict(analysis="dc vin 0 1"), "expected 'op'"),
     (dict(analysis="ac lin 1 1e6 1e7"), "two points"),
     (dict(analysis="ac dec 5 0 1e7"), "F1 > 0"),
     (dict(jobs=[]), "no jobs"),
@@ -335,3 +341,21 @@ def test_bench_run_folders_move_and_the_cache_stays(tmp_path, monkeypatch):
     assert (tmp_path / "signoff" / "runs" / "moved" / "w0" / "one" / "deck.sp").is_file()
     assert not (root / "runs").exists()
     assert len(list((root / "cache").glob("*.npy"))) == 1
+
+
+SWEPT_DIVIDER = """* swept divider
+vin in 0 0
+r1 in out {r}
+r2 out 0 {r}
+"""
+
+
+def test_dc_sweep_runs_and_reads_back(tmp_path):
+    data = spice.run(SWEPT_DIVIDER, [spice.Job("a", {"r": 1e3}), spice.Job("b", {"r": 2e3})], includes=[],
+                     analysis="dc vin 0 1 0.1", vectors=["v(out)", "i(vin)"], batch="divider", root=tmp_path,
+                     workers=1)
+    for name, r in (("a", 1e3), ("b", 2e3)):
+        sweep, out, current = data[name].T
+        assert sweep == pytest.approx(np.linspace(0, 1, 11), rel=0, abs=1e-12)
+        assert out == pytest.approx(sweep / 2, rel=1e-9, abs=1e-12)
+        assert current == pytest.approx(-sweep / (2 * r), rel=1e-9, abs=1e-15)

@@ -70,10 +70,12 @@ def test_discretised_tree_keeps_y0_and_y1():
 
 
 def made_up_driver():
-    """A rising current-source driver whose made-up output stage saturates near 1 mA on either rail."""
-    v = np.round(np.arange(-0.2, 2.0 + 0.005, 0.01), 9)
-    stage = response.OutputStage(v, 1.1e-3 * np.tanh((1.8 - v) / 0.6), -0.8e-3 * np.tanh(v / 0.45), 3e-15)
-    return response.CurrentDriver(100e-12, 80e-12, True, 1.8, stage, theta=0.2, c_miller=2e-15)
+    """A rising current-source driver on a made-up inverting output pair that saturates near 1 mA on either rail."""
+    gate, v = np.meshgrid(np.linspace(0.0, 1.8, 37), np.round(np.arange(-0.2, 2.0 + 0.005, 0.01), 9), indexing="ij")
+    up = 0.62e-3 * (0.05 * np.logaddexp(0.0, (1.8 - gate - 0.4) / 0.05)) ** 2 * np.tanh((1.8 - v) / 0.5)
+    down = 0.5e-3 * (0.05 * np.logaddexp(0.0, (gate - 0.45) / 0.05)) ** 2 * np.tanh(v / 0.4)
+    stage = response.OutputStage(v[0], gate[:, 0], up - down, 3e-15)
+    return response.CurrentDriver(100e-12, 80e-12, True, 1.8, stage, c_miller=2e-15)
 
 
 def test_sections_on_a_tiny_segment_settle_at_once():

@@ -21,6 +21,8 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 TRAN_DECK = DECKS / "driver_tran.sp"
 PLAY_DECK = DECKS / "driver_play.sp"
 IV_DECK = DECKS / "driver_iv.sp"
+STAGE_DECK = DECKS / "driver_stage.sp"
+MILLER_DECK = DECKS / "driver_miller.sp"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 EDGES = (("rise", True), ("fall", False))
 
@@ -50,7 +52,7 @@ CEFF_LOOPS = 50
 
 # playback deck: the input's 50% crossing, the step as a share of the ramp, and the run past the settle time
 PLAY_INPUT = 1e-9
-PLAY_STEPS = 500
+PLAY_STEPS = 100
 PLAY_TAIL = 1.5
 
 
@@ -274,14 +276,97 @@ IV_STEP = 10e-3
 IV_TRAN = "tran 10p {stop:.6e} 0 10p"
 IV_CAP_SPAN = (0.1, 0.9)
 
+# gate steps of the output stage's table, and how closely its rail rows must give the whole cell's currents,
+# as a share of the largest
+GATE_STEP = 0.05
+STAGE_AGREEMENT = 0.02
+
+POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+COUPLING = re.compile(r"^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+DEVICE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
+
+
+def stage_devices(netlist, cell, port="Q"):
+    """The lines of the cell's output stage, renamed for decks/driver_stage.sp, and its gate node.
+
+    The stage is every transistor with its drain or source on the output port; each must sit between the port
+    and a supply and share one gate. The extracted capacitors between the port and that gate come with them.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise DriverError(f"{netlist}: no .subckt {cell}")
+    lines, gates = [], set()
+    for line in found.group(0).splitlines():
+        device = DEVICE.match(line)
+        if not device or port not in (device.group(2), device.group(4)):
+            continue
+        name, drain, gate, source, bulk, model, rest = device.groups()
+        ends = {drain, source} - {port}
+        if not ends or not ends <= set(POWER) or bulk not in POWER:
+            raise DriverError(f"{netlist}: {cell} {name} does not sit between {port} and a supply")
+        gates.add(gate)
+        nodes = [POWER.get(node, "q" if node == port else node) for node in (drain, gate, source, bulk)]
+        nodes[1] = "gate"
+        lines.append(" ".join([name, *nodes, model]) + rest)
+    if not lines:
+        raise DriverError(f"{netlist}: {cell} has no transistor on {port}")
+    if len(gates) != 1:
+        raise DriverError(f"{netlist}: the transistors on {cell} {port} have gates {sorted(gates)}, not one")
+    gate = gates.pop()
+    for line in found.group(0).splitlines():
+        capacitor = COUPLING.match(line)
+        if capacitor and {capacitor.group(2), capacitor.group(3)} == {port, gate}:
+            lines.append(f"{capacitor.group(1)} q gate {capacitor.group(4)}")
+    return lines, gate
+
+
+def _netlist_of(cell, includes):
+    for path in includes:
+        if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", Path(path).read_text(), re.MULTILINE | re.IGNORECASE):
+            return Path(path)
+    raise DriverError(f"no included netlist holds .subckt {cell}")
+
+
+def stage_table(cell, corner, includes, root=Path("build"), workers=None):
+    """The output stage's current into Q against its gate and Q: one DC sweep of Q a gate voltage."""
+    spec = kit.corner(corner)
+    root = Path(root)
+    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
+    gates = np.round(np.linspace(0.0, spec.vdd, int(round(spec.vdd / GATE_STEP)) + 1), 9)
+    low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
+    analysis = f"dc vq {low:.6g} {high:.6g} {IV_STEP:.6g}"
+    jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate}) for index, gate in enumerate(gates)]
+    batch = f"drivers_stage_{cell}_{spec.name}"
+    try:
+        data = spice.run(STAGE_DECK.read_text().replace("@DEVICES@", "\n".join(lines)), jobs, includes=includes[:1],
+                         analysis=analysis, vectors=["i(vq)"], batch=batch, root=root, workers=workers)
+    except spice.SpiceError as error:
+        raise DriverError(str(error)) from error
+    v = np.round(np.arange(low, high + IV_STEP / 2, IV_STEP), 9)
+    rows = []
+    for job in jobs:
+        sweep, current = data[job.name].T
+        if sweep.size != v.size or np.max(np.abs(sweep - v)) > IV_STEP * 1e-6:
+            raise DriverError(f"{spice.runs_folder(root) / batch} job {job.name}: the sweep is not {low} V to "
+                              f"{high} V in {IV_STEP} V steps")
+
+        # i(vq) runs into the source, which is out of the stage into Q
+        rows.append(current)
+    return v, gates, np.array(rows)
+
 
 def output_stage(cell, corner, includes, root=Path("build"), workers=None) -> response.OutputStage:
-    """The cell's output current against Q while it holds Q high and low, and its own capacitance at Q."""
+    """The output stage's table, and the whole cell's capacitance at Q from a slow forced sweep of Q.
+
+    The whole cell's currents while it holds Q high and low must agree with the table's rail rows.
+    """
     spec = kit.corner(corner)
     root = Path(root)
     ports = kit.cell_ports(cell)
     if ports != PORTS:
         raise DriverError(f"{cell}: ports {' '.join(ports)} are not those of {IV_DECK.name} ({' '.join(PORTS)})")
+    v, gates, table = stage_table(cell, corner, includes, root, workers)
     low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
     jobs = [spice.Job(name, {"vdd": spec.vdd, "d_level": level, "q_hold": level, "v_low": low, "v_high": high,
                              "settle": IV_SETTLE, "sweep": IV_SWEEP})
@@ -294,13 +379,23 @@ def output_stage(cell, corner, includes, root=Path("build"), workers=None) -> re
                          workers=workers)
     except spice.SpiceError as error:
         raise DriverError(str(error)) from error
-    grid = np.round(np.arange(low, high + IV_STEP / 2, IV_STEP), 9)
-    currents, caps = {}, []
-    for job in jobs:
+    caps = []
+    for job, row in zip(jobs, (table[0], table[-1])):
         where = f"{spice.runs_folder(root) / batch} job {job.name}"
-        currents[job.name], cap = sweep_currents(data[job.name], grid, spec.vdd, where)
+        currents, cap = sweep_currents(data[job.name], v, spec.vdd, where)
         caps.append(cap)
-    return response.OutputStage(grid, currents["high"], currents["low"], float(np.mean(caps)))
+        stage_agrees(currents, row, where)
+    return response.OutputStage(v, gates, table, float(np.mean(caps)))
+
+
+def stage_agrees(cell_currents, stage_row, where):
+    """The whole cell's holding currents against the stage table's rail row, within STAGE_AGREEMENT."""
+    scale = float(np.max(np.abs(cell_currents)))
+    gap = float(np.max(np.abs(cell_currents - stage_row)))
+    if not scale > 0 or not gap <= STAGE_AGREEMENT * scale:
+        raise DriverError(f"{where}: the output stage's table differs from the whole cell by {gap:.4g} A "
+                          f"(largest current {scale:.4g} A, limit {STAGE_AGREEMENT:.0%})")
+    return gap / scale
 
 
 def sweep_currents(rows, grid, vdd, where):
@@ -329,14 +424,61 @@ def sweep_currents(rows, grid, vdd, where):
     return 0.5 * (passes[0] + passes[1]), cap
 
 
+MILLER_SETTLE = 1e-9
+MILLER_RAMP = 2e-9
+MILLER_TRAN = "tran 2p {stop:.6e} 0 2p"
+
+
+def miller_capacitances(cell, corner, includes, stage, root=Path("build"), workers=None):
+    """The charge that the output stage's gate couples into Q over its swing, over vdd, for each edge.
+
+    Q is held at the rail that the edge starts from, as it is while the gate begins to move: low for a rising
+    edge, where the gate falls, and high for a falling edge, where the gate rises.
+    """
+    spec = kit.corner(corner)
+    root = Path(root)
+    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
+    params = {"vdd": spec.vdd, "settle": MILLER_SETTLE, "ramp": MILLER_RAMP}
+    jobs = [spice.Job(name, {**params, "q_hold": level}) for name, level in (("rise", 0.0), ("fall", spec.vdd))]
+    batch = f"drivers_miller_{cell}_{spec.name}"
+    stop = 3 * MILLER_SETTLE + 2 * MILLER_RAMP
+    try:
+        data = spice.run(MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines)), jobs,
+                         includes=includes[:1], analysis=MILLER_TRAN.format(stop=stop),
+                         vectors=["v(gate)", "i(vq)"], batch=batch, root=root, workers=workers)
+    except spice.SpiceError as error:
+        raise DriverError(str(error)) from error
+    found = {}
+    for job in jobs:
+        rising = job.name == "rise"
+        where = f"{spice.runs_folder(root) / batch} job {job.name}"
+        found[rising] = coupled_capacitance(data[job.name], stage, job.params["q_hold"], rising, spec.vdd, where)
+    return found
+
+
+def coupled_capacitance(rows, stage, q_hold, falling_gate, vdd, where):
+    """The charge into Q beyond the stage's DC current while the gate swings one way, over the swing."""
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2:
+        raise DriverError(f"{where}: expected time, v(gate) and i(vq), got an array of shape {rows.shape}")
+    t, gate, current = rows.T
+    begin = MILLER_SETTLE + (MILLER_SETTLE + MILLER_RAMP if falling_gate else 0.0)
+    keep = (t >= begin) & (t <= begin + MILLER_RAMP + MILLER_SETTLE / 2)
+    if np.count_nonzero(keep) < 2 or abs(gate[keep][-1] - gate[keep][0]) < 0.99 * vdd:
+        raise DriverError(f"{where}: the gate does not swing across the supply in the window")
+    beyond = current[keep] - stage.current(gate[keep], q_hold)
+    charge = float(np.sum(0.5 * (beyond[1:] + beyond[:-1]) * np.diff(t[keep])))
+    swing = gate[keep][-1] - gate[keep][0]
+    capacitance = charge / swing
+    if not capacitance > 0:
+        raise DriverError(f"{where}: the gate couples {charge:.4g} C into Q over a {swing:.4g} V swing, "
+                          "not a positive capacitance")
+    return capacitance
+
+
 # ---------------------------------------------------------------- fitting
 
-# conduction share and Miller capacitance of each edge are chosen from these on the light runs
-THETAS = (0.0, 0.1, 0.2, 0.3, 0.4)
-MILLERS = tuple(value * FEMTO for value in (0.0, 1.0, 2.0, 3.0, 4.0))
-
 # ramp times tried before the least-squares search, as shares of the fit window's span
-TR_SHARES = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8)
+TR_SHARES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2)
 STARTS = 2
 
 # relative step of the finite differences: far above the integration's own tolerance
@@ -364,13 +506,12 @@ class FitRun:
 
 @dataclass(frozen=True)
 class EdgeModel:
-    """What every run of one edge shares: the output stage, the conduction share and the Miller capacitance."""
+    """What every run of one edge shares: the output stage and the Miller capacitance."""
     stage: response.OutputStage
-    theta: float
     c_miller: float
 
     def driver(self, t0, tr, rising, vdd):
-        return response.CurrentDriver(t0, tr, rising, vdd, self.stage, self.theta, self.c_miller)
+        return response.CurrentDriver(t0, tr, rising, vdd, self.stage, self.c_miller)
 
 
 def _figures(driver, load, vdd, where):
@@ -419,18 +560,6 @@ def fit_edge(edge: Edge, load, rising, vdd, where, model: EdgeModel):
     return model.driver(best.x[0] * PICO, best.x[1] * PICO, rising, vdd), rms, float(2 * best.cost)
 
 
-def light_loads(loads):
-    """The lighter half of the load axis, two loads at least."""
-    if len(loads) < 2:
-        raise DriverError(f"the load axis needs two values or more to choose the edge's shared terms, not {len(loads)}")
-    return loads[:max(2, (len(loads) + 1) // 2)]
-
-
-def light_slews(slews):
-    """The first, middle and last input slew."""
-    return sorted({slews[0], slews[len(slews) // 2], slews[-1]})
-
-
 def _fit_task(task):
     return fit_edge(*task)
 
@@ -442,23 +571,6 @@ def fit_all(tasks, workers=None):
         return [_fit_task(task) for task in tasks]
     with multiprocessing.get_context("fork").Pool(count) as pool:
         return pool.map(_fit_task, tasks, chunksize=1)
-
-
-def shared_terms(cases, stage, rising, vdd, where, workers=None):
-    """The conduction share and Miller capacitance whose fits leave the least summed misfit on the light runs.
-
-    At light loads the output follows its own input closely, so the runs there show both terms best. Equal
-    sums go to the smaller theta, then the smaller c_miller.
-    """
-    if not cases:
-        raise DriverError(f"{where}: no light runs to choose the shared terms from")
-    keys = [(theta, c_miller) for theta in THETAS for c_miller in MILLERS]
-    tasks = [(edge, load, rising, vdd, f"{spot} (theta {theta:g}, c_miller {c_miller / FEMTO:g} fF)",
-              EdgeModel(stage, theta, c_miller)) for theta, c_miller in keys for spot, edge, load in cases]
-    found = fit_all(tasks, workers)
-    costs = {key: sum(result[2] for result in found[index * len(cases):(index + 1) * len(cases)])
-             for index, key in enumerate(keys)}
-    return min(costs, key=lambda key: (costs[key], key)), costs
 
 
 def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -> Path:
@@ -477,14 +589,10 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
             where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
             edges[point.name, edge_name] = where, measure(data[point.name], point, rising, spec.vdd, where)
 
-    light = [point for point in points if point.kind == "grid" and point.g == 0
-             and point.c_near <= light_loads(loads)[-1] and point.slew in light_slews(list(slews))]
+    millers = miller_capacitances(cell, corner, includes, stage, root, workers)
     models, runs = {}, []
     for edge_name, rising in EDGES:
-        cases = [(edges[point.name, edge_name][0], edges[point.name, edge_name][1], point.load()) for point in light]
-        (theta, c_miller), _ = shared_terms(cases, stage, rising, spec.vdd, f"{spice.runs_folder(root) / batch}",
-                                            workers)
-        models[edge_name] = EdgeModel(stage, theta, c_miller)
+        models[edge_name] = EdgeModel(stage, millers[rising])
         tasks = [(edges[point.name, edge_name][1], point.load(), rising, spec.vdd, edges[point.name, edge_name][0],
                   models[edge_name]) for point in points]
         for point, (driver, rms, _) in zip(points, fit_all(tasks, workers)):
@@ -494,11 +602,11 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
                                point.g, driver.t0, driver.tr, rms, edge.t_ab, edge.slew, own.t_ab, own.slew_b))
 
     cell_table = {"arc": "CLK rising to Q", "batch": batch, "slew": slews.tolist(), "c": loads.tolist(),
-                  "g": leaks.tolist(), "stage": {"v": stage.v.tolist(), "i_high": stage.i_high.tolist(),
-                                                 "i_low": stage.i_low.tolist(), "c_out": stage.c_out}}
+                  "g": leaks.tolist(), "stage": {"v": stage.v.tolist(), "gate": stage.gate.tolist(),
+                                                 "i": stage.i.tolist(), "c_out": stage.c_out}}
     for edge_name, _ in EDGES:
         by_job = {run.job: run for run in runs if run.edge == edge_name and run.kind == "grid"}
-        arrays = {"theta": models[edge_name].theta, "c_miller": models[edge_name].c_miller}
+        arrays = {"c_miller": models[edge_name].c_miller}
         for key in PARAMETERS + ("residual",):
             array = np.empty((len(slews), len(loads), len(leaks)))
             for i, j, k in np.ndindex(array.shape):
@@ -610,16 +718,16 @@ def read_models(path) -> DriverModels:
         for cell, table in document["cells"].items():
             axes = tuple(np.array(table[name], dtype=float) for name in AXES)
             found = table["stage"]
-            stage = response.OutputStage(np.array(found["v"], dtype=float), np.array(found["i_high"], dtype=float),
-                                         np.array(found["i_low"], dtype=float), float(found["c_out"]))
+            stage = response.OutputStage(np.array(found["v"], dtype=float), np.array(found["gate"], dtype=float),
+                                         np.array(found["i"], dtype=float), float(found["c_out"]))
             for edge_name, _ in EDGES:
                 values = {key: np.array(table[edge_name][key], dtype=float) for key in PARAMETERS}
                 shape = tuple(len(axis) for axis in axes)
                 if any(array.shape != shape for array in values.values()):
                     raise ValueError(f"{cell} {edge_name}: tables are not {shape}")
-                model = EdgeModel(stage, float(table[edge_name]["theta"]), float(table[edge_name]["c_miller"]))
-                if not 0 <= model.theta < 1 or not model.c_miller >= 0:
-                    raise ValueError(f"{cell} {edge_name}: theta = {model.theta}, c_miller = {model.c_miller}")
+                model = EdgeModel(stage, float(table[edge_name]["c_miller"]))
+                if not model.c_miller >= 0:
+                    raise ValueError(f"{cell} {edge_name}: c_miller = {model.c_miller}")
                 arcs[(cell, edge_name)] = Arc(axes, values, model)
             runs[cell] = table.get("runs", [])
         return DriverModels(document["corner"], float(document["vdd"]), arcs, runs)

@@ -1,4 +1,4 @@
-"""Waveforms, delays and slews of a current-source driver into a lumped load and its load pins."""
+"""Waveforms, delays and slews of a driver's output stage into a lumped load and its load pins."""
 
 import math
 from dataclasses import dataclass
@@ -13,6 +13,9 @@ THRESHOLDS = (0.2, 0.5, 0.8)
 RTOL = 1e-7
 ATOL = 1e-7
 MAX_STEPS = 100000
+
+# evenly spaced, to this share of a step
+EVEN = 1e-6
 HAIR = 1e-9
 
 # samples of B for the load transfers and the crossings, and the run's length in time constants
@@ -30,43 +33,60 @@ FORGET = 36.0
 BLOCK = 500.0
 
 
+def _even(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"output stage {name} must increase, two or more")
+    if not np.allclose(np.diff(values), values[1] - values[0], rtol=EVEN, atol=0):
+        raise ValueError(f"output stage {name} must be evenly spaced")
+    return values
+
+
 @dataclass(frozen=True, eq=False)
 class OutputStage:
-    """A driver cell's output current into B against B's voltage while it holds each rail, and its own capacitance.
+    """The output transistors of a driver cell: their current into B against the voltage at their common gate and
+    at B, from a DC table, and the cell's own capacitance at B.
 
-    The currents are measured by ngspice with Q forced slowly across the supply (decks/driver_iv.sp).
+    The stage inverts: with its gate low it pulls B up, and with its gate high it pulls B down.
     """
     v: np.ndarray
-    i_high: np.ndarray
-    i_low: np.ndarray
+    gate: np.ndarray
+    i: np.ndarray
     c_out: float
 
     def __post_init__(self):
-        v = np.asarray(self.v, dtype=float)
-        if v.ndim != 1 or v.size < 2 or np.any(np.diff(v) <= 0):
-            raise ValueError("output stage voltages must increase, two or more")
-        for name in ("i_high", "i_low"):
-            current = np.asarray(getattr(self, name), dtype=float)
-            if current.shape != v.shape or not np.all(np.isfinite(current)):
-                raise ValueError(f"output stage {name} must be finite and match the voltages")
-            object.__setattr__(self, name, current)
-        object.__setattr__(self, "v", v)
+        v, gate = _even(self.v, "voltages"), _even(self.gate, "gate voltages")
+        current = np.asarray(self.i, dtype=float)
+        if current.shape != (gate.size, v.size) or not np.all(np.isfinite(current)):
+            raise ValueError(f"output stage currents must be finite, one row of {v.size} a gate voltage")
+        middle = v.size // 2
+        if not (current[0, middle] > 0 > current[-1, middle]):
+            raise ValueError("the output stage must pull B up with its gate low and down with its gate high")
         if not self.c_out > 0:
             raise ValueError(f"driver output capacitance {self.c_out} is not positive")
+        for name, value in (("v", v), ("gate", gate), ("i", current)):
+            object.__setattr__(self, name, value)
 
-    def current(self, high, v):
-        """The current at v, linear between the table's points and along its end segments past them, as
-        ngspice's pwl() reads it."""
-        current = self.i_high if high else self.i_low
+    def current(self, gate, v):
+        """The current at (gate, v): bilinear, with the gate held inside the table and v continued along the end
+        segments, as the pwl() rows of spice_table() read it."""
+        gate = np.clip(np.asarray(gate, dtype=float), self.gate[0], self.gate[-1])
         v = np.asarray(v, dtype=float)
+        j = np.clip(np.searchsorted(self.gate, gate, side="right") - 1, 0, self.gate.size - 2)
         k = np.clip(np.searchsorted(self.v, v, side="right") - 1, 0, self.v.size - 2)
-        share = (v - self.v[k]) / (self.v[k + 1] - self.v[k])
-        return current[k] + share * (current[k + 1] - current[k])
+        up = (gate - self.gate[j]) / (self.gate[j + 1] - self.gate[j])
+        right = (v - self.v[k]) / (self.v[k + 1] - self.v[k])
+        low = self.i[j, k] + right * (self.i[j, k + 1] - self.i[j, k])
+        high = self.i[j + 1, k] + right * (self.i[j + 1, k + 1] - self.i[j + 1, k])
+        return low + up * (high - low)
+
+    def rail_gate(self, high):
+        """The gate voltage that holds B at the high or the low rail."""
+        return float(self.gate[0] if high else self.gate[-1])
 
     def level(self, high, g):
-        """B's DC level with the driver holding a rail against a leak g to ground."""
-        current = self.i_high if high else self.i_low
-        gap = current - g * self.v
+        """B's DC level with the stage holding a rail against a leak g to ground."""
+        gap = self.current(self.rail_gate(high), self.v) - g * self.v
         sign = np.sign(gap)
         changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
         if changes.size == 0:
@@ -75,44 +95,46 @@ class OutputStage:
         k = int(changes[-1] if high else changes[0])
         if gap[k] == 0:
             return float(self.v[k])
-        return float(brentq(lambda x: self.current(high, x) - g * x, self.v[k], self.v[k + 1], xtol=1e-12))
+        gate = self.rail_gate(high)
+        return float(brentq(lambda x: self.current(gate, x) - g * x, self.v[k], self.v[k + 1], xtol=1e-12))
 
 
 @dataclass(frozen=True, eq=False)
 class CurrentDriver:
-    """The output stage switched from one rail's current to the other's, with the Miller charge of its input.
+    """The output stage with its gate ramped from one rail to the other, and the Miller charge of that ramp.
 
-    An input ramp starts t0 after the driver input's 50% crossing and lasts tr. The output stage conducts from
-    the share theta of that ramp on, its share of the new rail's current growing linearly to one at the ramp's
-    end, and the ramp couples c_miller * vdd / tr into B against the edge while it lasts.
+    The gate ramp starts t0 after the driver input's 50% crossing and lasts tr; it falls for a rising edge at B
+    and rises for a falling one, and couples c_miller d(gate)/dt into B while it lasts.
     """
     t0: float
     tr: float
     rising: bool
     vdd: float
     stage: OutputStage
-    theta: float = 0.0
     c_miller: float = 0.0
 
     @property
     def c_out(self):
         return self.stage.c_out
 
-    def share(self, t):
-        """The share of the new rail's current at the times t."""
+    def gate_ends(self):
+        """The gate voltage before and after the ramp."""
+        return self.stage.rail_gate(not self.rising), self.stage.rail_gate(self.rising)
+
+    def gate(self, t):
+        start, end = self.gate_ends()
         ramp = np.clip((np.asarray(t, dtype=float) - self.t0) / self.tr, 0.0, 1.0)
-        return np.clip((ramp - self.theta) / (1.0 - self.theta), 0.0, 1.0)
+        return start + ramp * (end - start)
 
     def miller(self, t):
+        start, end = self.gate_ends()
         t = np.asarray(t, dtype=float)
         during = (t >= self.t0) & (t < self.t0 + self.tr)
-        return np.where(during, (-1.0 if self.rising else 1.0) * self.c_miller * self.vdd / self.tr, 0.0)
+        return np.where(during, self.c_miller * (end - start) / self.tr, 0.0)
 
     def current(self, t, v):
         """Current out of the driver into B at time t with B at v."""
-        s = self.share(t)
-        return ((1 - s) * self.stage.current(not self.rising, v) + s * self.stage.current(self.rising, v)
-                + self.miller(t))
+        return self.stage.current(self.gate(t), v) + self.miller(t)
 
     def levels(self, g):
         """B's DC level before and after the edge."""
@@ -120,33 +142,35 @@ class CurrentDriver:
 
     def spice_params(self):
         """Parameters of the driver in decks/net_rc.sp and decks/driver_play.sp, in SI units."""
-        sign = -1.0 if self.rising else 1.0
-        return {"t0": self.t0, "tr": self.tr, "theta": self.theta,
-                "i_miller": sign * self.c_miller * self.vdd / self.tr, "rising": 1.0 if self.rising else 0.0,
-                "c_out": self.c_out}
+        start, end = self.gate_ends()
+        return {"t0": self.t0, "tr": self.tr, "gate_start": start, "gate_end": end,
+                "i_miller": self.c_miller * (end - start) / self.tr, "c_out": self.c_out}
 
 
-def spice_table(stage, high):
-    """The output stage's current holding one rail as the pairs of an ngspice pwl() of v(b)."""
-    current = stage.i_high if high else stage.i_low
-    pairs = [f"{v:.6g}, {i:.9g}" for v, i in zip(stage.v, current)]
-    return ",\n+ ".join(", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+def spice_table(stage):
+    """The output stage's current as an ngspice expression of v(drv_gate) and v(b): one pwl() of v(b) a table
+    row, weighted by a hat of the gate voltage, which is bilinear between the rows."""
+    step = stage.gate[1] - stage.gate[0]
+    rows = []
+    for gate, current in zip(stage.gate, stage.i):
+        pairs = [f"{v:.6g}, {i:.9g}" for v, i in zip(stage.v, current)]
+        table = ",\n+ ".join(", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+        rows.append(f"max(0, 1 - abs(v(drv_gate) - {gate:.6g}) / {step:.6g}) * pwl(v(b),\n+ {table})")
+    return "\n+ + ".join(rows)
 
 
 def spice_deck(template, stage):
-    """A deck template with the output stage's tables written into its pwl() calls."""
-    for mark, high in (("@I_LOW@", False), ("@I_HIGH@", True)):
-        if mark not in template:
-            raise ValueError(f"deck template has no {mark}")
-        template = template.replace(mark, spice_table(stage, high))
-    return template
+    """A deck template with the output stage written into its @STAGE@ current."""
+    if "@STAGE@" not in template:
+        raise ValueError("deck template has no @STAGE@")
+    return template.replace("@STAGE@", spice_table(stage))
 
 
 def check(driver):
+    if not math.isfinite(driver.t0):
+        raise ValueError(f"ramp start {driver.t0} is not a time")
     if not driver.tr > 0:
         raise ValueError(f"ramp time {driver.tr} is not positive")
-    if not 0 <= driver.theta < 1:
-        raise ValueError(f"conduction share theta = {driver.theta} is not in [0, 1)")
     if not driver.c_miller >= 0:
         raise ValueError(f"Miller capacitance {driver.c_miller} is negative")
 
@@ -197,7 +221,7 @@ class Run:
 def _system(driver, load):
     """Right-hand side of the node equations in plain floats, and whether the load has a far node.
 
-    The output stage's voltages are evenly spaced, so a current is read by index arithmetic.
+    The table's voltages are evenly spaced, so a current is read by index arithmetic.
     """
     check(driver)
     check_load(load)
@@ -205,21 +229,25 @@ def _system(driver, load):
     two = r > 0 and c_far > 0
     c_b = float(load.c_near) + driver.c_out + (0.0 if two or r > 0 else c_far)
     stage = driver.stage
-    v_first, v_step, last = float(stage.v[0]), float(stage.v[1] - stage.v[0]), stage.v.size - 2
-    if not np.allclose(np.diff(stage.v), v_step, rtol=1e-6, atol=0):
-        raise ValueError("output stage voltages must be evenly spaced")
-    new = (stage.i_high if driver.rising else stage.i_low).tolist()
-    old = (stage.i_low if driver.rising else stage.i_high).tolist()
-    t0, tr, theta = float(driver.t0), float(driver.tr), float(driver.theta)
-    miller = (-1.0 if driver.rising else 1.0) * driver.c_miller * driver.vdd / tr
+    v_first, v_step, last_v = float(stage.v[0]), float(stage.v[1] - stage.v[0]), stage.v.size - 2
+    g_first, g_step, last_g = float(stage.gate[0]), float(stage.gate[1] - stage.gate[0]), stage.gate.size - 2
+    table = stage.i.tolist()
+    t0, tr = float(driver.t0), float(driver.tr)
+    start, end = driver.gate_ends()
+    miller = driver.c_miller * (end - start) / tr
 
     def current(t, v):
-        x = (v - v_first) / v_step
-        k = min(max(int(math.floor(x)), 0), last)
-        f = x - k
         ramp = min(max((t - t0) / tr, 0.0), 1.0)
-        s = max(ramp - theta, 0.0) / (1.0 - theta)
-        i = (1.0 - s) * (old[k] + (old[k + 1] - old[k]) * f) + s * (new[k] + (new[k + 1] - new[k]) * f) - g * v
+        y = (start + ramp * (end - start) - g_first) / g_step
+        j = min(max(int(math.floor(y)), 0), last_g)
+        up = min(max(y - j, 0.0), 1.0)
+        x = (v - v_first) / v_step
+        k = min(max(int(math.floor(x)), 0), last_v)
+        right = x - k
+        row, next_row = table[j], table[j + 1]
+        low = row[k] + (row[k + 1] - row[k]) * right
+        high = next_row[k] + (next_row[k + 1] - next_row[k]) * right
+        i = low + (high - low) * up - g * v
         return i + miller if t0 <= t < t0 + tr else i
 
     if two:
@@ -236,7 +264,7 @@ def settle_time(driver, load, transfers, vdd):
     """A time by which B and every load have settled, from a chord resistance of the new rail's current."""
     start, final = driver.levels(load.g)
     near = final + (start - final) * 0.2
-    current = abs(float(driver.stage.current(driver.rising, near) - load.g * near))
+    current = abs(float(driver.stage.current(driver.stage.rail_gate(driver.rising), near) - load.g * near))
     if not current > 0:
         raise ValueError(f"the output stage drives no current into B at {near:.4g} V")
     resistance = abs(final - near) / current
@@ -252,9 +280,9 @@ def settle_time(driver, load, transfers, vdd):
 
 
 def _corners(driver, begin, stop):
-    """Where the driver's current has a corner in time (the ramp's start and end and the start of conduction),
-    between begin and stop; the solver is stopped at each, so that no step passes one."""
-    found = {driver.t0, driver.t0 + driver.theta * driver.tr, driver.t0 + driver.tr}
+    """Where the driver's current has a corner in time (the ramp's start and end), between begin and stop; the
+    solver is stopped at each, so that no step passes one."""
+    found = {driver.t0, driver.t0 + driver.tr}
     return np.array(sorted(t for t in found if begin < t < stop))
 
 

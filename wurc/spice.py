@@ -77,7 +77,7 @@ class Analysis:
 
 
 def parse_analysis(analysis: str) -> Analysis:
-    """The analysis line's kind and the end it must reach (tran, ac and op are supported)."""
+    """The analysis line's kind and the end it must reach (tran, ac, dc of one source upwards, and op)."""
     words = analysis.split()
     kind = words[0].lower() if words else ""
     if kind == "op" and len(words) == 1:
@@ -93,7 +93,13 @@ def parse_analysis(analysis: str) -> Analysis:
         if sweep != "lin" and (points < 1 or not 0 < start <= stop):
             raise ValueError(f"analysis {analysis!r}: a log sweep needs one point or more from F1 > 0 up to F2")
         return Analysis("ac", start=start, stop=stop, sweep=sweep, points=points)
-    raise ValueError(f"analysis {analysis!r}: expected 'op', 'tran TSTEP TSTOP ...' or 'ac dec|oct|lin N F1 F2'")
+    if kind == "dc" and len(words) == 5:
+        start, stop, step = (spice_number(word) for word in words[2:])
+        if not (step > 0 and start < stop):
+            raise ValueError(f"analysis {analysis!r}: a dc sweep must rise from START to STOP by a STEP above zero")
+        return Analysis("dc", start=start, stop=stop)
+    raise ValueError(f"analysis {analysis!r}: expected 'op', 'tran TSTEP TSTOP ...', 'ac dec|oct|lin N F1 F2' or "
+                     "'dc SOURCE START STOP STEP'")
 
 
 def _value(value: float) -> str:
@@ -312,6 +318,8 @@ def _check_end(scale: np.ndarray, analysis: Analysis, where: str):
     # an ac sweep ends on the last grid point at or below its stop frequency, so the next one lies beyond
     if analysis.kind == "tran":
         reached = last >= analysis.stop * (1 - END_TOLERANCE)
+    elif analysis.kind == "dc":
+        reached = last >= analysis.stop - END_TOLERANCE * (analysis.stop - analysis.start)
     elif analysis.sweep == "lin":
         step = (analysis.stop - analysis.start) / (analysis.points - 1)
         reached = last + step > analysis.stop * (1 + END_TOLERANCE)

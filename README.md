@@ -3,9 +3,9 @@
 wurc tests one interconnect-delay method on sky130 cells: the leaky RC tree method of "Efficient On-Chip Delay
 Estimation for Leaky Models of Multiple-Source Nets" (O'Brien and Savarino). The upstream sweep of the paper gives
 the first four admittance moments of a net that may leak to ground, three lumped load models are built from them,
-and the downstream sweep gives an Elmore transfer to every load. A driver cell is modelled as its own output stage,
-a current source switched between the measured currents that hold each rail, and every prediction is held against
-ngspice runs of the extracted transistor netlist driving the same tree. The driver arcs signed off are listed in
+and the downstream sweep gives an Elmore transfer to every load. A driver cell is modelled as its own output stage, a
+measured table of current against gate and output voltage with the gate ramped, and every prediction is held
+against ngspice runs of the extracted transistor netlist driving the same tree. The driver arcs signed off are listed in
 `signoff/arcs.toml`.
 
 ## Commands

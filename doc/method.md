@@ -15,7 +15,7 @@ G parallel c_near parallel (r in series with c_far), which is also the pi load o
 sweep (`wurc/elmore.py`) applies equation 13 from B towards every load and gives A and B of H(s) = 1/(A + sB).
 
 `wurc/response.py` drives the load model at B with the driver model and passes B's waveform through each load's
-H(s). The driver is a nonlinear current source, so B's node equations (one state, or two where the load has a far
+H(s). The driver is a nonlinear current, so B's node equations (one state, or two where the load has a far
 capacitor) are integrated by LSODA (scipy's `odeint`) to 1e-7 V, stopping at every corner of the driver's input
 ramp. Each load's waveform is B's, sampled at 6001 points, passed exactly through H(s) as a piecewise-linear input.
 Delays are taken at 50% of VDD from the driver input's 50% crossing, and slews from 20% to 80% of VDD, as in the
@@ -23,43 +23,40 @@ kit's Liberty; B's crossings are read on the cubic through the bracketing sample
 
 ## Driver model
 
-Each driver arc is a current source (`wurc/drivers.py`): the cell's own output stage, switched from the current
-that holds the old rail to the current that drives the new one. The two currents come from one ngspice run each of
-the extracted cell (`decks/driver_iv.sp`): the flop stores a one or a zero, and Q is forced slowly from 0.2 V below
-ground to 0.2 V above VDD and back. The mean of the two passes is the output current at each voltage, and half
-their difference over the sweep rate is the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2).
+Each driver arc is the cell's own output stage, driven at its gate (`wurc/drivers.py`). The stage is the set of
+transistors with a drain or source on Q, read from the extracted netlist; in dfxtp_2 these are two nfets and two
+pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at each corner.
 
-An input ramp starts t0 after the driver input's 50% crossing and lasts tr. The output stage conducts from the
-share theta of that ramp on, and its share s of the new rail's current grows linearly to one at the ramp's end:
+| Run | Deck | What it gives |
+|---|---|---|
+| a DC sweep of Q from 0.2 V below ground to 0.2 V above VDD, one a gate voltage in 0.05 V steps | `decks/driver_stage.sp` | the stage's current into B against its gate and B, a table of 37 by 221 points |
+| Q forced slowly up and down across the same range while the whole cell holds Q high, and again low | `decks/driver_iv.sp` | the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2), from half the difference of the two passes; the mean of the passes must agree with the table's rail rows within 2% of the largest current |
+| the gate ramped across the supply with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the charge that the gate couples into Q beyond the DC current, over the swing: the Miller capacitance of each edge (1.33 fF rising, 1.50 fF falling) |
 
-    I(t, V) = (1 - s(t)) I_old(V) + s(t) I_new(V) + m(t)
+A prediction ramps the gate linearly from one rail to the other, starting t0 after the driver input's 50%
+crossing and lasting tr, and reads the current into B from the table (bilinear in gate and B) plus c_miller times
+the gate's slope. t0 and tr are tables over input slew, load capacitance and leak conductance, fitted to transistor
+runs of the extracted cell; everything else is measured. The grids are in `wurc/drivers.toml`. The least-squares
+fit of each run takes the window from 10% to 90% of the run's swing and also carries its 50% delay and 20%-80%
+slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. Before t0 every state
+sits at its DC level, so t0 only moves the waveform in time. The fit therefore tries nine ramp times, places each
+so that its T_AB is the run's, and starts the search from the best two.
 
-where m is a current of c_miller VDD / tr against the edge while the ramp lasts: the charge that the switching input
-couples into Q, which shows as the small rise of Q before a falling edge. t0 and tr are tables over input slew,
-load capacitance and leak conductance, fitted to transistor runs of the extracted cell; theta and c_miller are
-one value per edge. The grids are in `wurc/drivers.toml`.
-
-| Part | Why |
+| Choice | Why |
 |---|---|
-| the measured output currents, in place of a resistor | The pull-up is about 2.2 kOhm 0.1 V below VDD and 5 kOhm 1.2 V below, and the pull-down 0.75 kOhm to 2.3 kOhm. One resistor fitted to a capacitor load put the tail of a pi load's edge too slow (rising) or too fast (falling): slews at the pi hold-out points missed by up to 11.6% with a ramp and a resistor, and by 4.4% rising with the output currents (the drivers bench, see doc/results.md). |
-| B's DC level from the same currents | A leak meets the holding current at the transistor's own level (0.8736 VDD at 60 uS for dfxtp_2, as the transistor run gives), so no level table is needed and a falling edge starts there. |
-| theta and c_miller, one pair per edge | Each is chosen from 0, 0.1, 0.2, 0.3, 0.4 and 0 fF to 4 fF by the least summed misfit of the fits of the runs into 1 fF to 14.3 fF without a leak, at the first, middle and last input slew, where the output follows its input most closely. |
-| the run's own T_AB and slew in the fit | The least-squares fit of the window from 10% to 90% of the run's swing also carries the 50% delay and the 20%-80% slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. |
-
-Before t0 every state sits at its DC level, so t0 only moves the waveform in time. The fit therefore tries six ramp
-times, places each so that its T_AB is the run's, and starts the least-squares search from the best two.
+| the stage's measured currents, in place of a resistor | The pull-up is about 2.2 kOhm 0.1 V below VDD and 5 kOhm 1.2 V below, and the pull-down 0.75 kOhm to 2.3 kOhm. One resistor fitted to a capacitor load put the tail of a pi load's edge too slow (rising) or too fast (falling): slews at the pi hold-out points missed by up to 11.6% with a ramp and a resistor. |
+| the table over the gate voltage, in place of one current scaled by a share | Scaling the fully-on current by a share of the ramp left the falling slew 8.2% off at the 3 fF / 8 kOhm / 25 fF pi hold-out point, because a partly-on transistor saturates at a lower voltage than a fully-on one. |
+| B's DC level from the same table | A leak meets the holding current at the transistor's own level (0.8736 VDD at 60 uS for dfxtp_2, as the transistor run gives), and a falling edge starts there. |
+| the Miller charge measured with Q at its starting rail | It gives the small rise of Q before a falling edge, which comes while the gate starts to move and Q still sits at its rail. |
 
 For a tree the tables are read at G = y0 and at an effective capacitance found by iteration from y1. The
 effective capacitance is the charge that the order-3 load's capacitors hold at B's 50% point, beyond their DC
 state, divided by B's change by then. The driver then drives the order-3 load itself, so the effective
 capacitance only chooses t0 and tr. Secant steps settle it to 0.1%.
 
-The falling edge of dfxtp_2 still misses the slew bound at one hold-out shape, a pi of 3 fF, 8 kOhm and 25 fF,
-where the 20% point falls at the end of a 37 ps edge. Its fitted tr grows from 84 ps at 1 fF to 172 ps at 28 fF
-(122 ps input slew), so the slew there depends on the capacitance that the table is read at. The likely cause is
-that the model scales the full-drive current by one share, while the real output stage at a partial input drive
-saturates at a lower voltage. The falling arc is therefore left out of `signoff/arcs.toml` and stands in `signoff/pending` with
-its measured error.
+At loads of 28 fF and more, the edge follows the table's currents and hardly depends on the gate's ramp, so tr
+is loosely tied there: at 122 ps input slew the rising tr takes values from 4 ps to 925 ps between 28 fF and
+400 fF, with no trend. The hold-out points between these loads still pass.
 
 ## Loads, leaks and levels
 
@@ -78,8 +75,8 @@ operating point to under 1 mV (`tests/test_study.py`).
 
 Each net is run twice in ngspice. The transistor reference drives the ladder with the extracted driver cell,
 clocked so that Q rises at one clock edge and falls at the next, 20 ns apart. The rc_reference drives the same
-ladder with the driver model that the prediction looked up, as an ngspice current source (`decks/net_rc.sp`), with
-the leak and the loads as linear elements.
+ladder with the driver model that the prediction looked up, as an ngspice B source that reads the same table
+(`decks/net_rc.sp`), with the leak and the loads as linear elements.
 The ladder has N pi sections a segment, with N the smallest number up to 64 whose engine delays lie within 0.1% of
 the distributed tree's (or of 40 ps where the delay is smaller). Elements of zero value are left out.
 
