@@ -1,6 +1,6 @@
-* wurc driver: the output transistors of a cell with Q held at q_hold and their common gate ramped up and back
-* down over ramp each way, for the charge that the gate couples into Q beyond the DC current
+* wurc driver: the output transistors of a cell at one gate bias with Q held at q_hold, for the small-signal
+* current into Q that a unit swing of their common gate drives
 vpwr vpwr 0 {vdd}
-vgate gate 0 pwl(0 0 {settle} 0 {settle + ramp} {vdd} {2 * settle + ramp} {vdd} {2 * settle + 2 * ramp} 0)
+vgate gate 0 dc {gate} ac 1
 vq q 0 {q_hold}
 @DEVICES@

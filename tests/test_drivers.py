@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 import tomli_w
 
-from wurc import drivers, kit, response
+from wurc import drivers, kit, response, spice
 from wurc.accuracy import AccuracyError
 from wurc.drivers import Arc, DriverError, DriverModels, GridError
 
@@ -385,55 +385,46 @@ def test_stage_agrees_refuses_a_current_that_is_not_a_number(garbled):
 
 # Miller capacitance
 
-MILLER_RUN = "runs/drivers_miller job rise"
+MILLER_RUN = "runs/drivers_miller_rise"
+GATES = np.linspace(0.0, VDD, 37)
 
 
-def miller_rows(stage, q_hold, c_up, c_down, top=VDD, late=0.0):
-    """time, v(gate) and i(vq) as decks/driver_miller.sp gives them for a made-up stage.
-
-    The gate couples c_up while it rises and c_down while it falls; its current at each row is taken over the
-    step before, as a SPICE integrator does.
-    """
-    settle, ramp = drivers.MILLER_SETTLE, drivers.MILLER_RAMP
-    t = np.linspace(0.0, 3 * settle + 2 * ramp, 7001)
-    corners = np.array([0.0, settle, settle + ramp, 2 * settle + ramp, 2 * settle + 2 * ramp]) + late
-    gate = np.interp(t, corners, [0.0, 0.0, top, top, 0.0])
-    slope = np.concatenate(([0.0], np.diff(gate) / np.diff(t)))
-    return np.column_stack((t, gate, stage.current(gate, q_hold) + np.where(slope > 0, c_up, c_down) * slope))
+def ac_rows(capacitance, frequency=None):
+    """One ac run a gate voltage, as decks/driver_miller.sp gives them: frequency, real and imaginary i(vq)."""
+    frequency = drivers.MILLER_FREQUENCY if frequency is None else frequency
+    omega = 2 * math.pi * frequency
+    return [np.array([[frequency, -3e-4, omega * c], [10 * frequency, -3e-4, 10 * omega * c]]) for c in capacitance]
 
 
-@pytest.mark.parametrize("falling_gate, q_hold", [(True, 0.0), (False, VDD)])
-@pytest.mark.parametrize("top", [VDD, 0.991 * VDD])
-def test_coupled_capacitance_of_each_gate_edge(falling_gate, q_hold, top):
-    stage = made_up_stage()
-    rows = miller_rows(stage, q_hold, 1.2e-15, 0.7e-15, top=top)
-    found = drivers.coupled_capacitance(rows, stage, q_hold, falling_gate, VDD, MILLER_RUN)
-    assert found == pytest.approx(0.7e-15 if falling_gate else 1.2e-15, rel=1e-9, abs=0)
+@pytest.mark.parametrize("low, high", [(1.0e-15, 2.0e-15), (2.0e-15, 1.0e-15)])
+def test_gate_capacitance_is_the_mean_over_the_swing(low, high):
+    # linear in the gate, so the trapezoid rule is exact and the mean is the middle value
+    found = drivers.gate_capacitance(ac_rows(np.linspace(low, high, GATES.size)), GATES, MILLER_RUN)
+    assert found == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+
+    # a bump at one gate voltage counts by its share of the swing
+    bumped = np.full(GATES.size, 1e-15)
+    bumped[10] = 3e-15
+    found = drivers.gate_capacitance(ac_rows(bumped), GATES, MILLER_RUN)
+    assert found == pytest.approx(1e-15 + 2e-15 * (GATES[1] - GATES[0]) / VDD, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("falling_gate", [True, False])
-@pytest.mark.parametrize("top, late", [(0.989 * VDD, 0.0), (VDD, drivers.MILLER_SETTLE)])
-def test_coupled_capacitance_of_a_gate_that_does_not_swing_in_the_window_fails(falling_gate, top, late):
-    stage = made_up_stage()
-    rows = miller_rows(stage, 0.0, 1.2e-15, 0.7e-15, top=top, late=late)
-    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate does not swing across the supply"):
-        drivers.coupled_capacitance(rows, stage, 0.0, falling_gate, VDD, MILLER_RUN)
+@pytest.mark.parametrize("values", [np.zeros(37), np.full(37, -0.5e-15)])
+def test_gate_capacitance_not_above_zero_fails_naming_the_run(values):
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate-to-Q capacitance over the swing "
+                                          r"is \S+ F, not above zero"):
+        drivers.gate_capacitance(ac_rows(values), GATES, MILLER_RUN)
 
 
-@pytest.mark.parametrize("falling_gate", [True, False])
-@pytest.mark.parametrize("c", [0.0, -0.5e-15])
-def test_coupled_capacitance_not_above_zero_fails_naming_the_run(falling_gate, c):
-    stage = made_up_stage()
-    rows = miller_rows(stage, VDD, c, c)
-    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate couples \S+ C into Q over a "
-                                          r"\S+ V swing, not a positive capacitance"):
-        drivers.coupled_capacitance(rows, stage, VDD, falling_gate, VDD, MILLER_RUN)
-
-
-@pytest.mark.parametrize("rows", [np.zeros((10, 2)), np.zeros(30), np.zeros((1, 3))])
-def test_garbled_miller_run_fails_naming_the_run(rows):
-    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: expected time, v\(gate\) and i\(vq\)"):
-        drivers.coupled_capacitance(rows, made_up_stage(), 0.0, True, VDD, MILLER_RUN)
+def test_garbled_or_missing_ac_runs_fail_naming_the_run():
+    rows = ac_rows(np.full(GATES.size, 1e-15))
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: 36 ac runs for 37 gate voltages"):
+        drivers.gate_capacitance(rows[:-1], GATES, MILLER_RUN)
+    for bad in (np.zeros((2, 2)), np.zeros(3), np.zeros((0, 3))):
+        with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the ac run at a gate of 0 V"):
+            drivers.gate_capacitance([bad] + rows[1:], GATES, MILLER_RUN)
+    with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the ac run at a gate of 0 V"):
+        drivers.gate_capacitance(ac_rows(np.full(GATES.size, 1e-15), frequency=1e5), GATES, MILLER_RUN)
 
 
 # the extracted flop's own output stage
@@ -470,19 +461,25 @@ def test_real_miller_capacitance_of_each_edge(real_stage):
         assert 0.1e-15 < millers[rising] < 5e-15
 
 
-def test_real_miller_runs_hold_q_at_the_rail_each_edge_starts_from(real_root, real_stage, monkeypatch):
+def test_real_miller_capacitance_agrees_with_the_charge_of_a_gate_ramp(real_stage, real_root):
+    # a second simulation: the gate ramped across the supply with Q held at each edge's starting rail, and the
+    # charge into Q beyond the stage table's DC current, over the swing
     stage, millers = real_stage
-    seen = {}
-    measure = drivers.coupled_capacitance
-
-    def spy(rows, stage, q_hold, falling_gate, vdd, where):
-        seen[where.split()[-1]] = (q_hold, falling_gate)
-        return measure(rows, stage, q_hold, falling_gate, vdd, where)
-
-    # the runs come from the cache that the fixture filled
-    monkeypatch.setattr(drivers, "coupled_capacitance", spy)
-    assert drivers.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2) == millers
-    assert seen == {"rise": (0.0, True), "fall": (VDD, False)}
+    lines, _ = drivers.stage_devices(INCLUDES[1], CELL)
+    template = (CASES / "stage_miller_tran.sp").read_text().replace("@DEVICES@", "\n".join(lines))
+    settle, ramp = 1e-9, 2e-9
+    jobs = [spice.Job(name, {"vdd": VDD, "settle": settle, "ramp": ramp, "q_hold": q_hold})
+            for name, q_hold in (("rise", 0.0), ("fall", VDD))]
+    data = spice.run(template, jobs, includes=INCLUDES[:1], analysis=f"tran 2p {3 * settle + 2 * ramp:.6e} 0 2p",
+                     vectors=["v(gate)", "i(vq)"], batch="stage_miller_tran", root=real_root, workers=2)
+    for job in jobs:
+        rising = job.name == "rise"
+        t, gate, current = data[job.name].T
+        begin = settle + (settle + ramp if rising else 0.0)
+        keep = (t >= begin) & (t <= begin + ramp + settle / 2)
+        beyond = current[keep] - stage.current(gate[keep], job.params["q_hold"])
+        charge = np.sum(0.5 * (beyond[1:] + beyond[:-1]) * np.diff(t[keep]))
+        assert charge / (gate[keep][-1] - gate[keep][0]) == pytest.approx(millers[rising], rel=0.1, abs=0)
 
 
 # effective capacitance

@@ -424,54 +424,56 @@ def sweep_currents(rows, grid, vdd, where):
     return 0.5 * (passes[0] + passes[1]), cap
 
 
-MILLER_SETTLE = 1e-9
-MILLER_RAMP = 2e-9
-MILLER_TRAN = "tran 2p {stop:.6e} 0 2p"
+MILLER_FREQUENCY = 1e6
 
 
 def miller_capacitances(cell, corner, includes, stage, root=Path("build"), workers=None):
-    """The charge that the output stage's gate couples into Q over its swing, over vdd, for each edge.
+    """The charge that the output stage's gate couples into Q over its swing, over the swing, for each edge.
 
     Q is held at the rail that the edge starts from, as it is while the gate begins to move: low for a rising
-    edge, where the gate falls, and high for a falling edge, where the gate rises.
+    edge and high for a falling one. The gate-to-Q capacitance comes from an ac run at each gate voltage of the
+    stage's table, and is integrated over the swing.
     """
     spec = kit.corner(corner)
     root = Path(root)
     lines, _ = stage_devices(_netlist_of(cell, includes), cell)
-    params = {"vdd": spec.vdd, "settle": MILLER_SETTLE, "ramp": MILLER_RAMP}
-    jobs = [spice.Job(name, {**params, "q_hold": level}) for name, level in (("rise", 0.0), ("fall", spec.vdd))]
-    batch = f"drivers_miller_{cell}_{spec.name}"
-    stop = 3 * MILLER_SETTLE + 2 * MILLER_RAMP
-    try:
-        data = spice.run(MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines)), jobs,
-                         includes=includes[:1], analysis=MILLER_TRAN.format(stop=stop),
-                         vectors=["v(gate)", "i(vq)"], batch=batch, root=root, workers=workers)
-    except spice.SpiceError as error:
-        raise DriverError(str(error)) from error
+    template = MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines))
     found = {}
-    for job in jobs:
-        rising = job.name == "rise"
-        where = f"{spice.runs_folder(root) / batch} job {job.name}"
-        found[rising] = coupled_capacitance(data[job.name], stage, job.params["q_hold"], rising, spec.vdd, where)
+    for edge_name, rising in EDGES:
+        q_hold = 0.0 if rising else spec.vdd
+        jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate, "q_hold": q_hold})
+                for index, gate in enumerate(stage.gate)]
+        batch = f"drivers_miller_{cell}_{spec.name}_{edge_name}"
+        try:
+            data = spice.run(template, jobs, includes=includes[:1],
+                             analysis=f"ac dec 1 {MILLER_FREQUENCY:.6g} {10 * MILLER_FREQUENCY:.6g}",
+                             vectors=["i(vq)"], batch=batch, root=root, workers=workers)
+        except spice.SpiceError as error:
+            raise DriverError(str(error)) from error
+        rows = [data[job.name] for job in jobs]
+        found[rising] = gate_capacitance(rows, stage.gate, f"{spice.runs_folder(root) / batch}")
     return found
 
 
-def coupled_capacitance(rows, stage, q_hold, falling_gate, vdd, where):
-    """The charge into Q beyond the stage's DC current while the gate swings one way, over the swing."""
-    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2:
-        raise DriverError(f"{where}: expected time, v(gate) and i(vq), got an array of shape {rows.shape}")
-    t, gate, current = rows.T
-    begin = MILLER_SETTLE + (MILLER_SETTLE + MILLER_RAMP if falling_gate else 0.0)
-    keep = (t >= begin) & (t <= begin + MILLER_RAMP + MILLER_SETTLE / 2)
-    if np.count_nonzero(keep) < 2 or abs(gate[keep][-1] - gate[keep][0]) < 0.99 * vdd:
-        raise DriverError(f"{where}: the gate does not swing across the supply in the window")
-    beyond = current[keep] - stage.current(gate[keep], q_hold)
-    charge = float(np.sum(0.5 * (beyond[1:] + beyond[:-1]) * np.diff(t[keep])))
-    swing = gate[keep][-1] - gate[keep][0]
-    capacitance = charge / swing
+def gate_capacitance(rows, gates, where):
+    """The mean over the gate's swing of the capacitance from the gate into Q, from one ac run a gate voltage.
+
+    Each run gives the complex current out of the stage into Q for a unit gate swing; its imaginary part over
+    omega at MILLER_FREQUENCY is the capacitance.
+    """
+    if len(rows) != len(gates) or len(gates) < 2:
+        raise DriverError(f"{where}: {len(rows)} ac runs for {len(gates)} gate voltages")
+    values = []
+    for gate, row in zip(gates, rows):
+        if row.ndim != 2 or row.shape[1] != 3 or row.shape[0] < 1 or row[0, 0] != MILLER_FREQUENCY:
+            raise DriverError(f"{where}: the ac run at a gate of {gate:.4g} V is not one complex current at "
+                              f"{MILLER_FREQUENCY:.6g} Hz first (shape {row.shape})")
+        values.append(row[0, 2] / (2 * math.pi * MILLER_FREQUENCY))
+    values = np.array(values)
+    capacitance = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(gates)) / (gates[-1] - gates[0]))
     if not capacitance > 0:
-        raise DriverError(f"{where}: the gate couples {charge:.4g} C into Q over a {swing:.4g} V swing, "
-                          "not a positive capacitance")
+        raise DriverError(f"{where}: the gate-to-Q capacitance over the swing is {capacitance:.4g} F, "
+                          "not above zero")
     return capacitance
 
 

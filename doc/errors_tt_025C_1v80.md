@@ -6,27 +6,27 @@ Written by `wurc report --corner tt_025C_1v80` (the last step of `make study`) f
 
 | Figure | Order | Worst | Where | Median of magnitudes |
 |---|---|---|---|---|
-| T_AB, driver delay | 1 | 30.89 | wired_poly_l4000 fall | 4.46 |
-| T_AB, driver delay | 2 | 3.60 | stub_li1_x02_l4000 rise | 1.13 |
-| T_AB, driver delay | 3 | 4.57 | stub_li1_x02_l4000 rise | 1.11 |
-| T_BC, wire delay | 1 | 11.69 | stub_li1_x02_l3000 fall load 0 | 2.90 |
-| T_BC, wire delay | 2 | 9.24 | fanout3_li1 fall load 0 | 2.53 |
-| T_BC, wire delay | 3 | 8.74 | fanout3_li1 fall load 0 | 2.86 |
-| T_AC, path delay | 1 | 10.76 | fanout3_mixed fall load 0 | 4.26 |
-| T_AC, path delay | 2 | 2.43 | stub_li1_x02_l3000 fall load 0 | 0.71 |
-| T_AC, path delay | 3 | 4.17 | fanout3_li1 fall load 0 | 0.85 |
-| slew at B | 1 | 19.84 | stub_li1_x02_l4000 rise | 9.34 |
-| slew at B | 2 | 29.40 | fanout3_li1 fall | 1.31 |
-| slew at B | 3 | 11.15 | wired_plain_l4000 fall | 0.86 |
+| T_AB, driver delay | 1 | 61.38 | wired_poly_l4000 fall | 10.13 |
+| T_AB, driver delay | 2 | 15.47 | wired_poly_l4000 fall | 0.74 |
+| T_AB, driver delay | 3 | 2.96 | fanout3_li1 fall | 0.54 |
+| T_BC, wire delay | 1 | 12.92 | wired_plain_l4000 fall load 0 | 1.69 |
+| T_BC, wire delay | 2 | 8.38 | fanout3_li1 fall load 0 | 0.59 |
+| T_BC, wire delay | 3 | 9.30 | fanout3_li1 fall load 0 | 0.79 |
+| T_AC, path delay | 1 | 27.60 | fanout4_long fall load 0 | 10.85 |
+| T_AC, path delay | 2 | 4.96 | fanout3_li1 fall load 0 | 0.61 |
+| T_AC, path delay | 3 | 3.68 | fanout3_li1 fall load 0 | 0.51 |
+| slew at B | 1 | 35.42 | stub_li1_x02_l4000 fall | 4.67 |
+| slew at B | 2 | 21.01 | stub_li1_x10_l0 rise | 1.12 |
+| slew at B | 3 | 6.64 | fanout3_li1 fall | 0.61 |
 
 Order 3 against the rc_reference (the fitted driver into the same ladder):
 
 | Figure | Worst | Where |
 |---|---|---|
-| T_AB, driver delay | 0.34 | wired_plain_l4000 fall |
-| T_BC, wire delay | 8.22 | fanout3_li1 fall load 0 |
-| T_AC, path delay | 3.21 | fanout3_li1 fall load 2 |
-| slew at B | 8.32 | fanout3_li1 fall |
+| T_AB, driver delay | 2.18 | wired_plain_l4000 fall |
+| T_BC, wire delay | 8.83 | fanout3_li1 fall load 2 |
+| T_AC, path delay | 3.56 | wired_poly_l4000 fall load 0 |
+| slew at B | 5.87 | fanout3_li1 fall |
 
 ## Histograms against the transistor reference
 
@@ -37,33 +37,33 @@ Counts of errors in each bin, in percent.
 | Bin | Order 1 | Order 2 | Order 3 |
 |---|---|---|---|
 | < -20 | 0 | 0 | 0 |
-| -20 to -10 | 0 | 0 | 0 |
-| -10 to -5 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 14 | 9 |
-| -2 to -1 | 0 | 5 | 2 |
-| -1 to 0 | 0 | 16 | 13 |
-| 0 to 1 | 4 | 15 | 20 |
-| 1 to 2 | 12 | 19 | 23 |
-| 2 to 5 | 21 | 1 | 3 |
-| 5 to 10 | 15 | 0 | 0 |
-| 10 to 20 | 12 | 0 | 0 |
-| >= 20 | 6 | 0 | 0 |
+| -20 to -10 | 0 | 4 | 0 |
+| -10 to -5 | 0 | 3 | 0 |
+| -5 to -2 | 0 | 6 | 0 |
+| -2 to -1 | 0 | 0 | 9 |
+| -1 to 0 | 0 | 9 | 9 |
+| 0 to 1 | 2 | 38 | 44 |
+| 1 to 2 | 9 | 10 | 7 |
+| 2 to 5 | 11 | 0 | 1 |
+| 5 to 10 | 13 | 0 | 0 |
+| 10 to 20 | 15 | 0 | 0 |
+| >= 20 | 20 | 0 | 0 |
 
 ### T_BC, wire delay
 
 | Bin | Order 1 | Order 2 | Order 3 |
 |---|---|---|---|
 | < -20 | 0 | 0 | 0 |
-| -20 to -10 | 12 | 0 | 0 |
-| -10 to -5 | 20 | 8 | 23 |
-| -5 to -2 | 30 | 20 | 16 |
-| -2 to -1 | 0 | 3 | 2 |
-| -1 to 0 | 22 | 15 | 20 |
-| 0 to 1 | 7 | 9 | 9 |
-| 1 to 2 | 1 | 16 | 10 |
-| 2 to 5 | 1 | 14 | 6 |
-| 5 to 10 | 1 | 9 | 8 |
-| 10 to 20 | 0 | 0 | 0 |
+| -20 to -10 | 15 | 0 | 0 |
+| -10 to -5 | 12 | 0 | 4 |
+| -5 to -2 | 14 | 8 | 8 |
+| -2 to -1 | 11 | 13 | 13 |
+| -1 to 0 | 24 | 26 | 20 |
+| 0 to 1 | 15 | 37 | 38 |
+| 1 to 2 | 2 | 4 | 5 |
+| 2 to 5 | 0 | 4 | 5 |
+| 5 to 10 | 0 | 2 | 1 |
+| 10 to 20 | 1 | 0 | 0 |
 | >= 20 | 0 | 0 | 0 |
 
 ### T_AC, path delay
@@ -73,30 +73,30 @@ Counts of errors in each bin, in percent.
 | < -20 | 0 | 0 | 0 |
 | -20 to -10 | 0 | 0 | 0 |
 | -10 to -5 | 0 | 0 | 0 |
-| -5 to -2 | 0 | 4 | 10 |
-| -2 to -1 | 0 | 11 | 10 |
-| -1 to 0 | 0 | 19 | 26 |
-| 0 to 1 | 3 | 43 | 29 |
-| 1 to 2 | 17 | 17 | 17 |
-| 2 to 5 | 34 | 0 | 2 |
-| 5 to 10 | 36 | 0 | 0 |
-| 10 to 20 | 4 | 0 | 0 |
-| >= 20 | 0 | 0 | 0 |
+| -5 to -2 | 0 | 15 | 6 |
+| -2 to -1 | 0 | 5 | 6 |
+| -1 to 0 | 0 | 13 | 12 |
+| 0 to 1 | 2 | 55 | 59 |
+| 1 to 2 | 9 | 6 | 10 |
+| 2 to 5 | 14 | 0 | 1 |
+| 5 to 10 | 20 | 0 | 0 |
+| 10 to 20 | 37 | 0 | 0 |
+| >= 20 | 12 | 0 | 0 |
 
 ### slew at B
 
 | Bin | Order 1 | Order 2 | Order 3 |
 |---|---|---|---|
 | < -20 | 0 | 0 | 0 |
-| -20 to -10 | 32 | 0 | 0 |
-| -10 to -5 | 14 | 0 | 1 |
-| -5 to -2 | 10 | 0 | 1 |
-| -2 to -1 | 2 | 0 | 2 |
-| -1 to 0 | 5 | 12 | 14 |
-| 0 to 1 | 2 | 20 | 28 |
-| 1 to 2 | 2 | 10 | 8 |
-| 2 to 5 | 2 | 9 | 5 |
-| 5 to 10 | 1 | 5 | 9 |
-| 10 to 20 | 0 | 6 | 2 |
-| >= 20 | 0 | 8 | 0 |
+| -20 to -10 | 8 | 0 | 0 |
+| -10 to -5 | 12 | 0 | 1 |
+| -5 to -2 | 13 | 0 | 10 |
+| -2 to -1 | 5 | 0 | 10 |
+| -1 to 0 | 4 | 3 | 12 |
+| 0 to 1 | 7 | 29 | 35 |
+| 1 to 2 | 2 | 10 | 2 |
+| 2 to 5 | 4 | 12 | 0 |
+| 5 to 10 | 4 | 8 | 0 |
+| 10 to 20 | 6 | 6 | 0 |
+| >= 20 | 5 | 2 | 0 |
 

@@ -31,7 +31,7 @@ pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at 
 |---|---|---|
 | a DC sweep of Q from 0.2 V below ground to 0.2 V above VDD, one a gate voltage in 0.05 V steps | `decks/driver_stage.sp` | the stage's current into B against its gate and B, a table of 37 by 221 points |
 | Q forced slowly up and down across the same range while the whole cell holds Q high, and again low | `decks/driver_iv.sp` | the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2), from half the difference of the two passes; the mean of the passes must agree with the table's rail rows within 2% of the largest current |
-| the gate ramped across the supply with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the charge that the gate couples into Q beyond the DC current, over the swing: the Miller capacitance of each edge (1.33 fF rising, 1.50 fF falling) |
+| the gate ramped across the supply with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the charge that the gate couples into Q beyond the DC current, over the swing: the Miller capacitance of each edge (1.46 fF rising, 1.62 fF falling), with the extracted capacitance between Q and the gate beside the transistors |
 
 A prediction ramps the gate linearly from one rail to the other, starting t0 after the driver input's 50%
 crossing and lasting tr, and reads the current into B from the table (bilinear in gate and B) plus c_miller times
@@ -55,7 +55,7 @@ state, divided by B's change by then. The driver then drives the order-3 load it
 capacitance only chooses t0 and tr. Secant steps settle it to 0.1%.
 
 At loads of 28 fF and more, the edge follows the table's currents and hardly depends on the gate's ramp, so tr
-is loosely tied there: at 122 ps input slew the rising tr takes values from 4 ps to 925 ps between 28 fF and
+is loosely tied there: at 122 ps input slew the rising tr takes values from 11 ps to 479 ps between 28 fF and
 400 fF, with no trend. The hold-out points between these loads still pass.
 
 ## Loads, leaks and levels
