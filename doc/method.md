@@ -31,7 +31,7 @@ pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at 
 |---|---|---|
 | a DC sweep of Q from 0.2 V below ground to 0.2 V above VDD, one a gate voltage in 0.05 V steps | `decks/driver_stage.sp` | the stage's current into B against its gate and B, a table of 37 by 221 points |
 | Q forced slowly up and down across the same range while the whole cell holds Q high, and again low | `decks/driver_iv.sp` | the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2), from half the difference of the two passes; the mean of the passes must agree with the table's rail rows within 2% of the largest current |
-| the gate ramped across the supply with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the charge that the gate couples into Q beyond the DC current, over the swing: the Miller capacitance of each edge (1.46 fF rising, 1.62 fF falling), with the extracted capacitance between Q and the gate beside the transistors |
+| an ac run of the same transistors at each gate voltage of the table, with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the capacitance from the gate into Q, averaged over the gate's swing: the Miller capacitance of each edge (1.41 fF rising, 1.54 fF falling), with the extracted capacitance between Q and the gate beside the transistors |
 
 A prediction ramps the gate linearly from one rail to the other, starting t0 after the driver input's 50%
 crossing and lasting tr, and reads the current into B from the table (bilinear in gate and B) plus c_miller times
@@ -47,7 +47,7 @@ so that its T_AB is the run's, and starts the search from the best two.
 | the stage's measured currents, in place of a resistor | The pull-up is about 2.2 kOhm 0.1 V below VDD and 5 kOhm 1.2 V below, and the pull-down 0.75 kOhm to 2.3 kOhm. One resistor fitted to a capacitor load put the tail of a pi load's edge too slow (rising) or too fast (falling): slews at the pi hold-out points missed by up to 11.6% with a ramp and a resistor. |
 | the table over the gate voltage, in place of one current scaled by a share | Scaling the fully-on current by a share of the ramp left the falling slew 8.2% off at the 3 fF / 8 kOhm / 25 fF pi hold-out point, because a partly-on transistor saturates at a lower voltage than a fully-on one. |
 | B's DC level from the same table | A leak meets the holding current at the transistor's own level (0.8736 VDD at 60 uS for dfxtp_2, as the transistor run gives), and a falling edge starts there. |
-| the Miller charge measured with Q at its starting rail | It gives the small rise of Q before a falling edge, which comes while the gate starts to move and Q still sits at its rail. |
+| the Miller capacitance measured with Q at its starting rail | It gives the small rise of Q before a falling edge, which comes while the gate starts to move and Q still sits at its rail. The charge of a gate ramp less the table's DC current gave the same within 6% (`tests/test_drivers.py`), but it leans on the table's reading of a current some hundred times larger, so the ac runs are the measurement. |
 
 For a tree the tables are read at G = y0 and at an effective capacitance found by iteration from y1. The
 effective capacitance is the charge that the order-3 load's capacitors hold at B's 50% point, beyond their DC
@@ -55,7 +55,7 @@ state, divided by B's change by then. The driver then drives the order-3 load it
 capacitance only chooses t0 and tr. Secant steps settle it to 0.1%.
 
 At loads of 28 fF and more, the edge follows the table's currents and hardly depends on the gate's ramp, so tr
-is loosely tied there: at 122 ps input slew the rising tr takes values from 11 ps to 479 ps between 28 fF and
+is loosely tied there: at 122 ps input slew the rising tr takes values from 8 ps to 925 ps between 28 fF and
 400 fF, with no trend. The hold-out points between these loads still pass.
 
 ## Loads, leaks and levels
