@@ -93,5 +93,7 @@ OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; eac
 
 ## Budget
 
-`.ci/run` on a fresh clone of commit ef6c5bc with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
-12 minutes 41 s and ended in SIGNOFF PASS.
+`.ci/run` on a fresh clone of commit 249f848 with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
+11 minutes: set-up 32 s, extraction 1 s, the driver fit 271 s (the stage table, the Miller runs, 165 transistor runs
+and 330 fits), the tests 53 s (602 tests) and `signoff run` 307 s, of which the two planted faults took 105 s. It
+ended in SIGNOFF PASS with the figures above.
