@@ -31,8 +31,8 @@ T_AB error to 58.3% (wired_poly_l4000 fall).
 ## Driver model
 
 The fit of commit 4780984 measured c_out = 2.87 fF and a Miller capacitance of 1.41 fF for the rising edge and
-1.54 fF for the falling one. The whole cell's holding currents agreed with the stage table's rail rows within the
-2% that `output_stage` demands. Over the 165 fitted runs of each edge the window's rms misfit is 6.6 mV on average
+1.54 fF for the falling one. The whole cell's holding currents agreed with the stage table's rail rows to 0.19% of
+the largest current holding high and 0.07% holding low, against the 2% that `output_stage` demands. Over the 165 fitted runs of each edge the window's rms misfit is 6.6 mV on average
 rising and 12.6 mV falling, and 28 mV at worst.
 
 From `holdout.csv` of the drivers bench in the same run (in `build/signoff/wurc/spec/drivers/`), 46 points on
@@ -62,9 +62,10 @@ list by the fit's own misfit on the light runs: from 0 fF to 4 fF this chose 4 f
 falling slew there was 2.06%; from 0 fF to 8 fF it chose 7 fF, where some fits failed and the falling slew missed
 at 5.29%. With Q held at mid-supply instead of the starting rail, the measured value was 1.25 fF without the
 extracted coupling, and the falling slew missed at 5.17%. The rule now in the code measures with Q at the rail
-where the edge starts and with the extracted coupling, as written in `doc/method.md`. The falling slew passes
-under that rule with 0.22% to spare, so a change of the Miller capacitance by about a tenth can move it past the
-bound.
+where the edge starts and with the extracted coupling, as written in `doc/method.md`. That rule was settled after
+these runs had been read, so the hold-out points shaped the model's design, although the fit code never reads
+them. The falling slew passes under that rule with 0.22% to spare, so a change of the Miller capacitance by about
+a tenth can move it past the bound.
 
 ## Nets
 
