@@ -678,7 +678,7 @@ def test_playback_counts_a_level_missed_by_one_side_only():
     assert drivers._same_circuit_pct(50e-12, math.nan, "") == drivers.MISS_PCT
 
 
-def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path):
+def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch):
     grids = tmp_path / "drivers.toml"
     grids.write_text(
         "[holdout.sky130_fd_sc_hd__dfxtp_2]\n"
@@ -694,6 +694,17 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path):
     for point in found:
         assert point.t_ab == pytest.approx(point.t_ab_spice, rel=1e-3, abs=0), point.where
         assert point.slew == pytest.approx(point.slew_spice, rel=1e-3, abs=0), point.where
+
+    # the lookups handed in are used as they are, and give the same figures from the same runs
+    looked_up = drivers.holdout_lookups(models, CELL, CORNER, grids=grids)
+
+    def no_lookup(*args):
+        raise AssertionError("the hold-out lookups were made again")
+
+    monkeypatch.setattr(drivers, "_looked_up", no_lookup)
+    again = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2, drivers=looked_up)
+    assert [(point.t_ab, point.t_ab_spice, point.slew_spice) for point in again] == \
+        [(point.t_ab, point.t_ab_spice, point.slew_spice) for point in found]
 
 
 def test_an_edge_unfinished_when_the_clock_falls_is_an_error():

@@ -112,14 +112,16 @@ def bench_drivers():
     names = ("delay_error_pct", "slew_error_pct", "playback_error_pct")
     classes, others, rows = {name: [] for name in names}, {name: [] for name in names}, []
     for cell, edges in signed.items():
-        for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root):
+        looked_up = drivers.holdout_lookups(models, cell, setting.corner)
+        for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root,
+                                            drivers=looked_up):
             into = classes if point.edge in edges else others
             into["delay_error_pct"].append((point.where, point.delay_error_pct))
             into["slew_error_pct"].append((point.where, point.slew_error_pct))
             rows.append((point.where, point.edge, "yes" if point.edge in edges else "no", f"{point.ceff * 1e15:.3f}",
                          study.ps(point.t_ab), study.ps(point.t_ab_spice), study.ps(point.slew),
                          study.ps(point.slew_spice), f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
-        for point in drivers.playback_errors(models, cell, setting.corner, setting.root):
+        for point in drivers.playback_errors(models, cell, setting.corner, setting.root, drivers=looked_up):
             (classes if point.edge in edges else others)["playback_error_pct"].append((point.where, point.error_pct))
     study.write_csv(Path(os.environ["SIGNOFF_DIR"]) / "holdout.csv",
                     ["point", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps", "slew_ps",

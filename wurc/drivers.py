@@ -438,20 +438,22 @@ def miller_capacitances(cell, corner, includes, stage, root=Path("build"), worke
     root = Path(root)
     lines, _ = stage_devices(_netlist_of(cell, includes), cell)
     template = MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines))
+
+    # both edges in one batch, so that each worker loads the models once
+    holds = {edge_name: 0.0 if rising else spec.vdd for edge_name, rising in EDGES}
+    jobs = [spice.Job(f"{edge_name}_g{index:02d}", {"vdd": spec.vdd, "gate": gate, "q_hold": holds[edge_name]})
+            for edge_name, _ in EDGES for index, gate in enumerate(stage.gate)]
+    batch = f"drivers_miller_{cell}_{spec.name}"
+    try:
+        data = spice.run(template, jobs, includes=includes[:1],
+                         analysis=f"ac dec 1 {MILLER_FREQUENCY:.6g} {10 * MILLER_FREQUENCY:.6g}",
+                         vectors=["i(vq)"], batch=batch, root=root, workers=workers)
+    except spice.SpiceError as error:
+        raise DriverError(str(error)) from error
     found = {}
     for edge_name, rising in EDGES:
-        q_hold = 0.0 if rising else spec.vdd
-        jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate, "q_hold": q_hold})
-                for index, gate in enumerate(stage.gate)]
-        batch = f"drivers_miller_{cell}_{spec.name}_{edge_name}"
-        try:
-            data = spice.run(template, jobs, includes=includes[:1],
-                             analysis=f"ac dec 1 {MILLER_FREQUENCY:.6g} {10 * MILLER_FREQUENCY:.6g}",
-                             vectors=["i(vq)"], batch=batch, root=root, workers=workers)
-        except spice.SpiceError as error:
-            raise DriverError(str(error)) from error
-        rows = [data[job.name] for job in jobs]
-        found[rising] = gate_capacitance(rows, stage.gate, f"{spice.runs_folder(root) / batch}")
+        rows = [data[job.name] for job in jobs if job.name.startswith(f"{edge_name}_")]
+        found[rising] = gate_capacitance(rows, stage.gate, f"{spice.runs_folder(root) / batch} {edge_name}")
     return found
 
 
@@ -824,14 +826,20 @@ def _looked_up(models, cell, points, vdd):
     return drivers
 
 
-def holdout_errors(models, cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None):
+def holdout_lookups(models, cell, corner, grids=GRIDS):
+    """The driver and effective capacitance of each hold-out point and edge, for holdout_errors and
+    playback_errors to share."""
+    return _looked_up(models, cell, holdout_points(cell, grids), kit.corner(corner).vdd)
+
+
+def holdout_errors(models, cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
     """The model's T_AB and slew at Q against transistor runs at the hold-out points."""
     spec = kit.corner(corner)
     root = Path(root)
     points = holdout_points(cell, grids)
     batch = f"drivers_holdout_{cell}_{spec.name}"
     data = _run_transistor(cell, points, includes, batch, root, workers)
-    drivers = _looked_up(models, cell, points, spec.vdd)
+    drivers = drivers or _looked_up(models, cell, points, spec.vdd)
     found = []
     for point in points:
         for edge_name, rising in EDGES:
@@ -871,12 +879,12 @@ def run_play(stage, jobs, analysis, batch, root, workers=None, vectors=("v(b)", 
         raise DriverError(str(error)) from error
 
 
-def playback_errors(models, cell, corner, root=Path("build"), grids=GRIDS, workers=None):
+def playback_errors(models, cell, corner, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
     """response.predict against ngspice on the same driver model and load at the hold-out points."""
     spec = kit.corner(corner)
     root = Path(root)
     points = holdout_points(cell, grids)
-    drivers = _looked_up(models, cell, points, spec.vdd)
+    drivers = drivers or _looked_up(models, cell, points, spec.vdd)
     found = []
     for edge_name, rising in EDGES:
         cases = {f"{point.name}_{edge_name}": (drivers[point.name, edge_name][0], point) for point in points}
