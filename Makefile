@@ -26,7 +26,7 @@ $(EXTRACTED): $(VENV)/.installed signoff/wurc.toml wurc/extract.py wurc/kit.py t
 
 extract: $(EXTRACTED)
 
-$(MODELS): $(EXTRACTED) wurc/drivers.py wurc/drivers.toml wurc/response.py decks/driver_tran.sp decks/driver_iv.sp \
+$(MODELS): $(EXTRACTED) $(wildcard wurc/drivers/*.py) wurc/drivers.toml wurc/response.py wurc/linear.py decks/driver_tran.sp decks/driver_iv.sp \
 		decks/driver_stage.sp decks/driver_miller.sp
 	$(PYTHON) -m wurc fit --corner $(CORNER)
 

@@ -203,4 +203,23 @@ def test_wide_tree_is_swept_once_a_level(monkeypatch):
     monkeypatch.setattr(admittance, "across_segment", lambda *args: calls.append(1) or real(*args))
     upstream(tree)
     assert len(tree.levels) == 17
-    assert len(calls) == len(tree.levels)
+
+    # every level over SMALL_LEVEL nodes is one call, and the smaller ones go node by node in plain floats
+    sizes = [len(level) for level in tree.levels[1:]]
+    assert sum(size > admittance.SMALL_LEVEL for size in sizes) == 12
+    assert len(calls) == sum(1 if size > admittance.SMALL_LEVEL else size for size in sizes)
+
+
+def test_small_and_wide_levels_sweep_alike(monkeypatch):
+    rng = np.random.default_rng(3)
+    count = 200
+    parent = [-1] + [int(rng.integers(0, node)) // 4 for node in range(1, count)]
+    tree = tree_from_arrays([f"N{node}" for node in range(count)], parent, rng.uniform(0, 500, count),
+                            rng.uniform(0, 5e-15, count), rng.uniform(0, 2e-5, count), rng.uniform(0, 1e-15, count),
+                            [])
+    assert max(len(level) for level in tree.levels) > admittance.SMALL_LEVEL
+    wide = upstream(tree)
+    monkeypatch.setattr(admittance, "SMALL_LEVEL", count)
+    small = upstream(tree)
+    assert np.allclose(small.y_node, wide.y_node, rtol=1e-12, atol=0)
+    assert np.allclose(small.y_above, wide.y_above, rtol=1e-12, atol=0)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from wurc import accuracy, bench, study
+from wurc import accuracy, bench, drivers, study
 from wurc.accuracy import AccuracyError
 from wurc.bench import BenchError, error_pct, worst
 
@@ -62,8 +62,9 @@ def reference(net, edge, t_ab, t_ac):
     return study.Reference(net, "transistor", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12])
 
 
-def prediction(net, edge, order, t_ab, t_ac):
-    return study.Prediction(net, edge, order, None, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12], 1e-15, None)
+def prediction(net, edge, order, t_ab, t_ac, model="stage"):
+    return study.Prediction(net, model, edge, order, None, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12], 1e-15,
+                            None)
 
 
 class Net:
@@ -126,15 +127,15 @@ def edge_cases():
 @pytest.mark.parametrize("order", [1, -1])
 def test_an_edge_off_the_list_enters_no_gating_figure(order):
     preds, refs = edge_cases()
-    classes = bench.net_classes(driven_result(preds[::order], refs), {CELL: ["rise"]})
+    classes = bench.net_classes(driven_result(preds[::order], refs), {"stage": {CELL: ["rise"]}})
     assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(3.0), "leaky rise")
     assert worst(classes["leaky_driver_delay_error_pct"]).value == pytest.approx(3.0)
 
 
 def test_the_left_out_edges_are_the_others_and_print_as_not_signed_off():
     preds, refs = edge_cases()
-    signed = {CELL: ["rise"]}
-    assert bench.left_out(signed) == {CELL: ["fall"]}
+    signed = {"stage": {CELL: ["rise"]}}
+    assert bench.left_out(signed) == {"stage": {CELL: ["fall"]}}
     classes = bench.net_classes(driven_result(preds, refs), bench.left_out(signed))
     assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(30.0), "plain fall")
     log = io.StringIO()
@@ -145,7 +146,7 @@ def test_the_left_out_edges_are_the_others_and_print_as_not_signed_off():
 
 def test_a_cell_with_no_signed_off_edge_has_an_empty_gating_class():
     preds, refs = edge_cases()
-    classes = bench.net_classes(driven_result(preds, refs), {CELL: []})
+    classes = bench.net_classes(driven_result(preds, refs), {"stage": {CELL: []}})
     with pytest.raises(AccuracyError):
         worst(classes["driver_delay_error_pct"])
 
@@ -156,31 +157,166 @@ def write_arcs(tmp_path, text):
     return path
 
 
-def test_signed_off_edges_are_read_per_cell(tmp_path):
-    path = write_arcs(tmp_path, f'[{CELL}]\nedges = ["rise"]\n')
-    assert study.signed_off_edges([CELL], path) == {CELL: ["rise"]}
-    path = write_arcs(tmp_path, f'[{CELL}]\nedges = ["fall", "rise"]\n')
-    assert study.signed_off_edges([CELL], path) == {CELL: ["fall", "rise"]}
+CORNER = "tt_025C_1v80"
+ARC = f"[{CELL}.{CORNER}]\n"
+
+
+def test_signed_off_arcs_are_read_per_cell_corner_and_model(tmp_path):
+    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
+    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["rise"]}
+    assert study.signed_off_arcs([CELL], CORNER, "thevenin", path) == {CELL: []}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["fall", "rise"]\nthevenin = ["fall"]\n')
+    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["fall", "rise"]}
+    assert study.signed_off_arcs([CELL], CORNER, "thevenin", path) == {CELL: ["fall"]}
 
 
 @pytest.mark.parametrize("text, reason", [
-    ("", "must give edges"),
-    (f'[{CELL}]\nedges = ["up"]\n', "must give edges"),
-    (f'[{CELL}]\nedges = ["rise", "rise"]\n', "must give edges"),
-    (f'[{CELL}]\nedges = "rise"\n', "must give edges"),
-    (f'[{CELL}]\nedges = ["rise"]\nnote = "x"\n', "unknown keys"),
-    (f'[{CELL}\nedges = ["rise"]\n', "arcs.toml"),
+    ("", "is missing"),
+    (f'[{CELL}.ss_n40C_1v60]\nstage = ["rise"]\nthevenin = []\n', "is missing"),
+    (f'{ARC}stage = ["up"]\nthevenin = []\n', "stage must be a list"),
+    (f'{ARC}stage = ["rise", "rise"]\nthevenin = []\n', "stage must be a list"),
+    (f'{ARC}stage = "rise"\nthevenin = []\n', "stage must be a list"),
+    (f'{ARC}stage = ["rise"]\n', "must give exactly stage and thevenin"),
+    (f'{ARC}stage = ["rise"]\nthevenin = []\nnote = "x"\n', "must give exactly stage and thevenin"),
+    (f'[{CELL}.{CORNER}\nstage = ["rise"]\n', "arcs.toml"),
 ])
 def test_a_missing_or_garbled_arc_list_fails(tmp_path, text, reason):
     with pytest.raises(ValueError, match=reason):
-        study.signed_off_edges([CELL], write_arcs(tmp_path, text))
+        study.signed_off_arcs([CELL], CORNER, "stage", write_arcs(tmp_path, text))
+
+
+def test_an_unknown_driver_model_fails(tmp_path):
+    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
+    with pytest.raises(ValueError, match="no driver model 'ramp'"):
+        study.signed_off_arcs([CELL], CORNER, "ramp", path)
 
 
 def test_a_missing_arc_file_fails(tmp_path):
     with pytest.raises(ValueError, match="absent.toml"):
-        study.signed_off_edges([CELL], tmp_path / "absent.toml")
+        study.signed_off_arcs([CELL], CORNER, "stage", tmp_path / "absent.toml")
 
 
 def test_the_committed_arc_list_names_every_signed_off_cell():
     cells = study.signed_off_cells()
-    assert set(study.signed_off_edges(cells)) == set(cells)
+    for model in ("stage", "thevenin"):
+        assert set(study.signed_off_arcs(cells, CORNER, model)) == set(cells)
+
+
+# the thevenin model's figures
+
+def test_thevenin_figures_are_taken_over_every_arc_run_until_one_is_signed_off(tmp_path):
+    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
+    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["rise"]},
+                                                       "thevenin": {CELL: ["rise", "fall"]}}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = ["fall"]\n')
+    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["fall"]}}
+
+
+def thevenin_cases():
+    # the stage model is exact; the thevenin model misses the plain net's fall by 6% and the leaky net's rise by
+    # 4%, and the leaky fall's path by 12%
+    refs = [reference(name, edge, 100e-12, 200e-12) for name in ("plain", "leaky") for edge in ("rise", "fall")]
+    preds = [prediction(name, edge, 3, 100e-12, 200e-12) for name in ("plain", "leaky") for edge in ("rise", "fall")]
+    preds += [prediction("plain", "rise", 3, 101e-12, 200e-12, "thevenin"),
+              prediction("plain", "fall", 3, 106e-12, 202e-12, "thevenin"),
+              prediction("leaky", "rise", 3, 96e-12, 198e-12, "thevenin"),
+              prediction("leaky", "fall", 3, 100e-12, 224e-12, "thevenin"),
+              prediction("plain", "fall", 1, 190e-12, 290e-12, "thevenin")]
+    return preds, refs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_thevenin_rows_take_their_own_worst_in_either_order(order):
+    preds, refs = thevenin_cases()
+    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise", "fall"]}}
+    classes = bench.net_classes(driven_result(preds[::order], refs), signed)
+    assert worst(classes["thevenin_driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(6.0), "plain fall")
+    assert worst(classes["thevenin_path_error_pct"]) == accuracy.Worst(pytest.approx(12.0), "leaky fall load 0")
+
+    # the stage model's rows see none of it, and the thevenin order-1 row enters no figure of the bench
+    assert worst(classes["driver_delay_error_pct"]).value == 0.0
+    assert classes["order1_driver_delay_error_pct"] == []
+    assert len(classes["thevenin_driver_delay_error_pct"]) == 4
+
+
+def test_thevenin_rows_on_the_signed_off_thevenin_arcs_alone():
+    preds, refs = thevenin_cases()
+    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise"]}}
+    classes = bench.net_classes(driven_result(preds, refs), signed)
+    assert worst(classes["thevenin_driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(4.0), "leaky rise")
+    classes = bench.net_classes(driven_result(preds, refs), bench.left_out(signed))
+    assert worst(classes["thevenin_driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(6.0), "plain fall")
+
+
+@pytest.mark.parametrize("figure, bound", [("thevenin_driver_delay_error_pct", 5.0),
+                                           ("thevenin_path_error_pct", 10.0)])
+def test_a_thevenin_value_just_past_its_bound_is_printed_past_it(capsys, figure, bound):
+    value = error_pct((100 + bound + 0.01) * 1e-12, 100e-12)
+    bench.print_worst({figure: [("net", value)]}, log=io.StringIO())
+    printed = capsys.readouterr().out.strip()
+    assert printed == f"{figure} = {bound + 0.01:.4f}"
+
+
+def test_a_thevenin_delay_under_the_knee_is_a_share_of_40_ps():
+    # 2.1 ps on a 30 ps delay is 5.25% of 40 ps, past the bound, where 7% of the delay itself would be further
+    refs = [reference("plain", "rise", 30e-12, 60e-12)]
+    preds = [prediction("plain", "rise", 3, 30e-12, 60e-12), prediction("plain", "rise", 3, 32.1e-12, 60e-12,
+                                                                        "thevenin")]
+    signed = {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["rise"]}}
+    classes = bench.net_classes(driven_result(preds, refs), signed)
+    assert worst(classes["thevenin_driver_delay_error_pct"]).value == pytest.approx(5.25)
+
+
+# the drivers bench
+
+def holdout_point(model, edge, delay, slew, where="h00"):
+    return drivers.common.HoldoutPoint(f"{CELL} {where} {edge}", model, edge, 1e-14, 1e-10, 1e-10, 1e-11, 1e-11,
+                                       delay, slew)
+
+
+def playback_point(model, edge, error):
+    return drivers.common.PlaybackPoint(f"{CELL} h00 {edge}", model, edge, 1e-10, 1e-10, 1e-11, 1e-11, error, 0.0,
+                                        error)
+
+
+def holdout_cases():
+    return [holdout_point("stage", "rise", 1.0, -2.0), holdout_point("stage", "fall", 3.0, 4.9),
+            holdout_point("thevenin", "rise", -4.0, 11.6, "h01"), holdout_point("thevenin", "rise", 5.01, 1.0),
+            holdout_point("thevenin", "fall", 2.0, -3.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_holdout_figures_of_each_model_in_either_order(order):
+    points = {CELL: holdout_cases()[::order]}
+    playbacks = {CELL: [playback_point("stage", "rise", 0.05), playback_point("thevenin", "fall", -0.3)][::order]}
+    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise", "fall"]}}
+    classes, others = bench.holdout_classes(points, playbacks, signed)
+    assert worst(classes["slew_error_pct"]) == accuracy.Worst(4.9, f"{CELL} h00 fall")
+    assert worst(classes["delay_error_pct"]).value == 3.0
+    assert worst(classes["thevenin_delay_error_pct"]) == accuracy.Worst(5.01, f"{CELL} h00 rise")
+    assert worst(classes["thevenin_slew_error_pct"]) == accuracy.Worst(11.6, f"{CELL} h01 rise")
+    assert worst(classes["playback_error_pct"]) == accuracy.Worst(0.3, f"thevenin {CELL} h00 fall")
+    assert not any(others.values())
+
+
+def test_holdout_figures_off_the_signed_off_arcs_go_to_the_others():
+    points = {CELL: holdout_cases()}
+    playbacks = {CELL: [playback_point("stage", "fall", 0.05), playback_point("thevenin", "rise", 0.2)]}
+    signed = {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["fall"]}}
+    classes, others = bench.holdout_classes(points, playbacks, signed)
+    assert worst(classes["slew_error_pct"]).value == 2.0
+    assert worst(others["slew_error_pct"]).value == 4.9
+    assert worst(classes["thevenin_slew_error_pct"]).value == 3.0
+    assert worst(others["thevenin_slew_error_pct"]).value == 11.6
+    assert classes["playback_error_pct"] == []
+    assert worst(others["playback_error_pct"]).value == 0.2
+
+
+def test_arc_summaries_name_each_arc_its_worst_figures_and_the_bound():
+    lines = bench.arc_summaries({CELL: holdout_cases()}, CORNER)
+    assert lines == [
+        f"stage arc {CELL}/{CORNER}/rise: within 5%: delay 1.00% at {CELL} h00 rise; slew 2.00% at {CELL} h00 rise",
+        f"stage arc {CELL}/{CORNER}/fall: within 5%: delay 3.00% at {CELL} h00 fall; slew 4.90% at {CELL} h00 fall",
+        f"thevenin arc {CELL}/{CORNER}/rise: past 5%: delay 5.01% at {CELL} h00 rise; slew 11.60% at {CELL} h01 rise",
+        f"thevenin arc {CELL}/{CORNER}/fall: within 5%: delay 2.00% at {CELL} h00 fall; slew 3.00% at {CELL} h00 "
+        "fall"]

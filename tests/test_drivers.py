@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 import tomli_w
 
-from wurc import drivers, kit, response, spice
+from wurc import drivers, kit, linear, response, spice
 from wurc.accuracy import AccuracyError
-from wurc.drivers import Arc, DriverError, DriverModels, GridError
+from wurc.drivers import Arc, DriverError, DriverModels, GridError, common, thevenin
+from wurc.drivers import stage as stage_model
 
 CELL = "sky130_fd_sc_hd__dfxtp_2"
 CORNER = "tt_025C_1v80"
@@ -20,8 +21,9 @@ SLEWS = np.array([10e-12, 35e-12, 122e-12, 430e-12])
 LOADS = np.array([1e-15, 4.5e-15, 20e-15, 90e-15, 400e-15])
 LEAKS = np.array([0.0, 30e-6, 60e-6])
 
-STAGE_V = np.round(np.arange(-drivers.IV_MARGIN, VDD + drivers.IV_MARGIN + drivers.IV_STEP / 2, drivers.IV_STEP), 9)
-GATES = np.round(np.linspace(0.0, VDD, int(round(VDD / drivers.GATE_STEP)) + 1), 9)
+STAGE_V = np.round(np.arange(-stage_model.IV_MARGIN, VDD + stage_model.IV_MARGIN + stage_model.IV_STEP / 2,
+                             stage_model.IV_STEP), 9)
+GATES = np.round(np.linspace(0.0, VDD, int(round(VDD / stage_model.GATE_STEP)) + 1), 9)
 INCLUDES = [ROOT / "build" / "header" / f"{CORNER}.spice", ROOT / "build" / "extracted" / f"{CELL}.spice"]
 
 
@@ -39,22 +41,34 @@ def made_up_stage(c_out=3e-15):
     return response.OutputStage(STAGE_V, GATES, up - down, c_out)
 
 
-def made_up_arc(function=None, c_out=3e-15, c_miller=0.0, seed=7):
-    """A table whose corners all differ: random values, or a given function of (slew, c, g) in units of 100 ps."""
+def made_up_arc(function=None, c_out=3e-15, c_miller=0.0, seed=7, model="stage"):
+    """A table whose corners all differ: random values, or a given function of (slew, c, g) in units of 100 ps
+    (and of 1 kOhm for rd)."""
     shape = (len(SLEWS), len(LOADS), len(LEAKS))
     rng = np.random.default_rng(seed)
     s, c, g = np.meshgrid(SLEWS, LOADS, LEAKS, indexing="ij")
+    made = (stage_model.StageModel(made_up_stage(c_out), c_miller) if model == "stage"
+            else thevenin.TheveninModel(c_out))
     values = {}
-    for key in drivers.PARAMETERS:
+    for key in made.PARAMETERS:
+        unit = 1e3 if key == "rd" else 1e-10
         if function is None:
-            values[key] = 1e-10 * (1 + rng.permutation(np.prod(shape)).reshape(shape))
+            values[key] = unit * (1 + rng.permutation(np.prod(shape)).reshape(shape))
         else:
-            values[key] = 1e-10 * function(s, c, g)
-    return Arc((SLEWS, LOADS, LEAKS), values, drivers.EdgeModel(made_up_stage(c_out), c_miller))
+            values[key] = unit * function(s, c, g)
+    return Arc((SLEWS, LOADS, LEAKS), values, made)
 
 
-def models_of(rise, fall=None):
-    return DriverModels(CORNER, VDD, {(CELL, "rise"): rise, (CELL, "fall"): fall or rise}, {})
+def made_up_thevenin_arc(function=None, c_out=3e-15, seed=7):
+    return made_up_arc(function, c_out, seed=seed, model="thevenin")
+
+
+TABLES = [("stage", key) for key in stage_model.StageModel.PARAMETERS] + [
+    ("thevenin", key) for key in thevenin.TheveninModel.PARAMETERS]
+
+
+def models_of(rise, fall=None, model="stage"):
+    return DriverModels(CORNER, VDD, {(CELL, "rise", model): rise, (CELL, "fall", model): fall or rise}, {})
 
 
 def log_between(low, high, value, low_value, high_value):
@@ -64,10 +78,10 @@ def log_between(low, high, value, low_value, high_value):
 
 # interpolation
 
-@pytest.mark.parametrize("key", drivers.PARAMETERS)
+@pytest.mark.parametrize("model, key", TABLES)
 @pytest.mark.parametrize("interval", [0, -1])
-def test_interpolation_off_the_grid_in_each_axis_alone(interval, key):
-    arc = made_up_arc()
+def test_interpolation_off_the_grid_in_each_axis_alone(interval, model, key):
+    arc = made_up_arc(model=model)
     table = arc.values[key]
     i = interval if interval == 0 else len(SLEWS) - 2
     j = interval if interval == 0 else len(LOADS) - 2
@@ -88,15 +102,15 @@ def test_interpolation_off_the_grid_in_each_axis_alone(interval, key):
     assert got == pytest.approx(table[i, j, k] + 0.3 * (table[i, j, k + 1] - table[i, j, k]), rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("key", drivers.PARAMETERS)
-def test_table_corners_all_differ(key):
-    table = made_up_arc().values[key]
+@pytest.mark.parametrize("model, key", TABLES)
+def test_table_corners_all_differ(model, key):
+    table = made_up_arc(model=model).values[key]
     assert len(np.unique(table)) == table.size
 
 
-@pytest.mark.parametrize("key", drivers.PARAMETERS)
-def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval(key):
-    arc = made_up_arc()
+@pytest.mark.parametrize("model, key", TABLES)
+def test_interpolation_off_the_grid_in_every_axis_in_the_last_interval(model, key):
+    arc = made_up_arc(model=model)
     i, j, k = len(SLEWS) - 2, len(LOADS) - 2, len(LEAKS) - 2
     point = (300e-12, 250e-15, 50e-6)
     shares = (math.log(point[0] / SLEWS[i]) / math.log(SLEWS[i + 1] / SLEWS[i]),
@@ -149,16 +163,32 @@ def test_params_give_the_current_driver_of_each_edge():
         assert driver.c_miller == arc.model.c_miller
 
 
+def test_params_give_the_ramp_and_resistor_of_each_edge():
+    rise = made_up_thevenin_arc(c_out=2e-15)
+    fall = made_up_thevenin_arc(c_out=2e-15, seed=8)
+    models = models_of(rise, fall, model="thevenin")
+    for arc, rising in ((rise, True), (fall, False)):
+        driver = models.params(CELL, rising, SLEWS[1], LOADS[2], LEAKS[1], model="thevenin")
+        assert isinstance(driver, linear.RampDriver)
+        assert (driver.rising, driver.vdd, driver.c_out) == (rising, VDD, 2e-15)
+        assert (driver.t0, driver.tr, driver.rd) == tuple(arc.values[key][1, 2, 1] for key in ("t0", "tr", "rd"))
+    with pytest.raises(GridError, match="no stage driver model"):
+        models.params(CELL, True, SLEWS[1], LOADS[2], LEAKS[1])
+
+
 # model files
 
-def model_document(rise, fall):
+def model_document(rise, fall, thevenin_rise=None, thevenin_fall=None):
     stage = rise.model.stage
-    table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "runs": [],
-             "stage": {"v": stage.v.tolist(), "gate": stage.gate.tolist(), "i": stage.i.tolist(),
-                       "c_out": stage.c_out}}
+    table = {"slew": SLEWS.tolist(), "c": LOADS.tolist(), "g": LEAKS.tolist(), "c_out": stage.c_out,
+             "stage": {"v": stage.v.tolist(), "gate": stage.gate.tolist(), "i": stage.i.tolist(), "runs": []},
+             "thevenin": {"runs": []}}
     for edge, arc in (("rise", rise), ("fall", fall)):
-        table[edge] = {key: arc.values[key].tolist() for key in drivers.PARAMETERS}
-        table[edge]["c_miller"] = arc.model.c_miller
+        table["stage"][edge] = {key: arc.values[key].tolist() for key in stage_model.StageModel.PARAMETERS}
+        table["stage"][edge]["c_miller"] = arc.model.c_miller
+    for edge, arc in (("rise", thevenin_rise or made_up_thevenin_arc()),
+                      ("fall", thevenin_fall or made_up_thevenin_arc(seed=9))):
+        table["thevenin"][edge] = {key: arc.values[key].tolist() for key in thevenin.TheveninModel.PARAMETERS}
     return {"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}
 
 
@@ -192,14 +222,14 @@ def test_model_file_takes_a_zero_miller_capacitance(tmp_path):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_model_file_with_a_negative_miller_capacitance_fails(tmp_path, edge):
     document = model_document(made_up_arc(c_miller=2e-15), made_up_arc(c_miller=1e-15))
-    document["cells"][CELL][edge]["c_miller"] = -1e-18
+    document["cells"][CELL]["stage"][edge]["c_miller"] = -1e-18
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=rf"not a driver model file \(.* {edge}: c_miller = -1e-18"):
+    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.stage\]: stage {edge}: c_miller = -1e-18"):
         drivers.read_models(path)
 
 
-@pytest.mark.parametrize("garble, message", [("missing", "stage"), ("c_out", "output capacitance 0.0"),
+@pytest.mark.parametrize("garble, message", [("missing", "missing 'stage'"), ("c_out", "output capacitance 0.0"),
                                              *[(garble, "one row of 221 a gate voltage")
                                                for garble in ("gate row", "v column", "gate axis", "one row")]])
 def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
@@ -208,7 +238,7 @@ def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
     if garble == "missing":
         del document["cells"][CELL]["stage"]
     elif garble == "c_out":
-        stage["c_out"] = 0.0
+        document["cells"][CELL]["c_out"] = 0.0
     elif garble == "gate row":
         stage["i"] = stage["i"][:-1]
     elif garble == "v column":
@@ -219,7 +249,48 @@ def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
         stage["i"] = stage["i"][0]
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=f"not a driver model file .*{message}"):
+    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.stage\]: .*{message}"):
+        drivers.read_models(path)
+
+
+def test_model_file_reads_back_the_thevenin_tables(tmp_path):
+    rise, fall = made_up_thevenin_arc(c_out=3e-15), made_up_thevenin_arc(c_out=3e-15, seed=8)
+    path = tmp_path / "models.toml"
+    path.write_text(tomli_w.dumps(model_document(made_up_arc(), made_up_arc(seed=8), rise, fall)))
+    models = drivers.read_models(path)
+    point = (60e-12, 33e-15, 20e-6)
+    for arc, rising in ((rise, True), (fall, False)):
+        driver = models.params(CELL, rising, *point, model="thevenin")
+        expected = drivers.interpolate(arc, point)
+        assert (driver.t0, driver.tr, driver.rd) == pytest.approx((expected["t0"], expected["tr"], expected["rd"]),
+                                                                  rel=1e-12, abs=0)
+        assert driver.c_out == 3e-15
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("missing", "missing 'thevenin'"), ("edge", "missing 'fall'"), ("rd", "missing 'rd'"),
+    ("shape", r"rise rd is not a table of \(4, 5, 3\)"), ("zero", "rise rd holds a value that is not a positive"),
+    ("text", "could not convert"), ("nan", "rise t0 holds a value that is not a number")])
+def test_model_file_with_a_missing_or_garbled_thevenin_table_fails_naming_the_file(tmp_path, garble, message):
+    document = model_document(made_up_arc(), made_up_arc(seed=8))
+    table = document["cells"][CELL]["thevenin"]
+    if garble == "missing":
+        del document["cells"][CELL]["thevenin"]
+    elif garble == "edge":
+        del table["fall"]
+    elif garble == "rd":
+        del table["rise"]["rd"]
+    elif garble == "shape":
+        table["rise"]["rd"] = table["rise"]["rd"][:-1]
+    elif garble == "zero":
+        table["rise"]["rd"][1][2][0] = 0.0
+    elif garble == "text":
+        table["rise"]["tr"][0][0][0] = "fast"
+    else:
+        table["rise"]["t0"][0][0][0] = math.nan
+    path = tmp_path / "models.toml"
+    path.write_text(tomli_w.dumps(document))
+    with pytest.raises(DriverError, match=rf"^{re.escape(str(path))}: \[cells.{CELL}.thevenin\]: .*{message}"):
         drivers.read_models(path)
 
 
@@ -242,20 +313,20 @@ def line_current(v):
     return 0.9e-3 - 0.3e-3 * v
 
 
-def sweep_rows(current, c_out, low=-drivers.IV_MARGIN, top=VDD + drivers.IV_MARGIN, steps=2000):
+def sweep_rows(current, c_out, low=-stage_model.IV_MARGIN, top=VDD + stage_model.IV_MARGIN, steps=2000):
     """time, v(q) and i(vq) as decks/driver_iv.sp gives them for a made-up cell.
 
     Q is held at vdd, taken to low in 1 ns, swept to top and back, and the cell's own c_out takes c_out dv/dt
     of its current. The turning point is one row, with the rising pass's slope.
     """
-    begin = drivers.IV_SETTLE + 1e-9
+    begin = stage_model.IV_SETTLE + 1e-9
     held = np.linspace(0, begin, 401)[:-1]
-    v_held = np.interp(held, [0, drivers.IV_SETTLE, begin], [VDD, VDD, low])
-    slope_held = np.where(held > drivers.IV_SETTLE, (low - VDD) / 1e-9, 0.0)
+    v_held = np.interp(held, [0, stage_model.IV_SETTLE, begin], [VDD, VDD, low])
+    slope_held = np.where(held > stage_model.IV_SETTLE, (low - VDD) / 1e-9, 0.0)
 
     share = np.arange(2 * steps + 1) / steps
-    rate = (top - low) / drivers.IV_SWEEP
-    swept = begin + drivers.IV_SWEEP * share
+    rate = (top - low) / stage_model.IV_SWEEP
+    swept = begin + stage_model.IV_SWEEP * share
     v_swept = np.where(share <= 1, low + (top - low) * share, top - (top - low) * (share - 1))
     slope_swept = np.where(share <= 1, rate, -rate)
 
@@ -266,7 +337,7 @@ def sweep_rows(current, c_out, low=-drivers.IV_MARGIN, top=VDD + drivers.IV_MARG
 
 @pytest.mark.parametrize("c_out", [2.5e-15, 1e-18])
 def test_sweep_gives_the_currents_and_the_output_capacitance(c_out):
-    currents, found = drivers.sweep_currents(sweep_rows(line_current, c_out), STAGE_V, VDD, SWEEP_RUN)
+    currents, found = stage_model.sweep_currents(sweep_rows(line_current, c_out), STAGE_V, VDD, SWEEP_RUN)
     assert found == pytest.approx(c_out, rel=1e-6, abs=0)
 
     # the top grid point reads the one turning row in both passes, so it keeps c_out's current
@@ -277,31 +348,31 @@ def test_sweep_gives_the_currents_and_the_output_capacitance(c_out):
 def test_sweep_must_reach_each_end_of_the_grid_within_half_a_step(end):
     def rows(short):
         if end == "low":
-            return sweep_rows(line_current, 2.5e-15, low=STAGE_V[0] + short * drivers.IV_STEP)
-        return sweep_rows(line_current, 2.5e-15, top=STAGE_V[-1] - short * drivers.IV_STEP)
+            return sweep_rows(line_current, 2.5e-15, low=STAGE_V[0] + short * stage_model.IV_STEP)
+        return sweep_rows(line_current, 2.5e-15, top=STAGE_V[-1] - short * stage_model.IV_STEP)
 
-    drivers.sweep_currents(rows(0.4), STAGE_V, VDD, SWEEP_RUN)
+    stage_model.sweep_currents(rows(0.4), STAGE_V, VDD, SWEEP_RUN)
     with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: Q does not sweep from -0.2 V to 2 V"):
-        drivers.sweep_currents(rows(0.6), STAGE_V, VDD, SWEEP_RUN)
+        stage_model.sweep_currents(rows(0.6), STAGE_V, VDD, SWEEP_RUN)
 
 
 @pytest.mark.parametrize("rows", [np.zeros((10, 2)), np.zeros(30), np.zeros((1, 3))])
 def test_garbled_sweep_fails_naming_the_run(rows):
     with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: expected time, v\(q\) and i\(vq\)"):
-        drivers.sweep_currents(rows, STAGE_V, VDD, SWEEP_RUN)
+        stage_model.sweep_currents(rows, STAGE_V, VDD, SWEEP_RUN)
 
 
 @pytest.mark.parametrize("current, c_out", [(lambda v: np.full_like(v, 0.5e-3), 0.0), (line_current, -2.5e-15)])
 def test_sweep_whose_capacitance_is_not_above_zero_fails_naming_the_run(current, c_out):
     with pytest.raises(DriverError, match=rf"{re.escape(SWEEP_RUN)}: the passes give an output capacitance of "
                                           r"\S+ F, not above zero"):
-        drivers.sweep_currents(sweep_rows(current, c_out), STAGE_V, VDD, SWEEP_RUN)
+        stage_model.sweep_currents(sweep_rows(current, c_out), STAGE_V, VDD, SWEEP_RUN)
 
 
 # output stage devices
 
 def test_stage_devices_are_the_output_pair_renamed_for_the_stage_deck():
-    lines, gate = drivers.stage_devices(CASES / "stage_two_outputs.spice", "made_up_drv")
+    lines, gate = stage_model.stage_devices(CASES / "stage_two_outputs.spice", "made_up_drv")
     assert gate == "mid"
     assert lines == ["X2 q gate vpwr vpwr sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 w=1 l=0.15",
                      "X3 0 gate q 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 w=0.65 l=0.15",
@@ -309,7 +380,7 @@ def test_stage_devices_are_the_output_pair_renamed_for_the_stage_deck():
 
 
 def test_stage_devices_of_the_extracted_flop_are_the_four_on_q():
-    lines, gate = drivers.stage_devices(INCLUDES[1], CELL)
+    lines, gate = stage_model.stage_devices(INCLUDES[1], CELL)
     assert gate == "a_1059_315#"
     assert [line.split()[:5] for line in lines[:4]] == [["X0", "q", "gate", "0", "0"],
                                                         ["X1", "vpwr", "gate", "q", "vpwr"],
@@ -332,7 +403,7 @@ def test_stage_devices_of_the_extracted_flop_are_the_four_on_q():
 def test_stage_devices_of_a_cell_without_one_output_pair_fail_naming_the_file(name, message):
     path = CASES / f"{name}.spice"
     with pytest.raises(DriverError, match=rf"^{re.escape(str(path))}: {message}"):
-        drivers.stage_devices(path, "made_up_drv")
+        stage_model.stage_devices(path, "made_up_drv")
 
 
 # output stage against the whole cell
@@ -349,29 +420,29 @@ def test_stage_agrees_up_to_the_limit_of_the_largest_current(sign, scale):
     assert np.max(np.abs(cell)) == pytest.approx(1e-3, rel=1e-12, abs=0)
     for share in (0.99, 1.01):
         row = cell.copy()
-        row[150] += sign * share * drivers.STAGE_AGREEMENT * 1e-3
+        row[150] += sign * share * stage_model.STAGE_AGREEMENT * 1e-3
         if share < 1:
-            found = drivers.stage_agrees(cell, row, SWEEP_RUN)
-            assert found == pytest.approx(share * drivers.STAGE_AGREEMENT, rel=1e-9, abs=0)
+            found = stage_model.stage_agrees(cell, row, SWEEP_RUN)
+            assert found == pytest.approx(share * stage_model.STAGE_AGREEMENT, rel=1e-9, abs=0)
         else:
             with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: the output stage's table differs "
                                                   r"from the whole cell by 2.02e-05 A \(largest current 0.001 A"):
-                drivers.stage_agrees(cell, row, SWEEP_RUN)
+                stage_model.stage_agrees(cell, row, SWEEP_RUN)
 
 
 @pytest.mark.parametrize("order", [(10, 200), (200, 10)])
 def test_stage_agrees_takes_the_largest_gap_in_either_order(order):
     cell = rail_row()
     row = cell.copy()
-    row[order[0]] -= 0.5 * drivers.STAGE_AGREEMENT * 1e-3
-    row[order[1]] += 1.5 * drivers.STAGE_AGREEMENT * 1e-3
+    row[order[0]] -= 0.5 * stage_model.STAGE_AGREEMENT * 1e-3
+    row[order[1]] += 1.5 * stage_model.STAGE_AGREEMENT * 1e-3
     with pytest.raises(DriverError, match=r"differs from the whole cell by 3e-05 A"):
-        drivers.stage_agrees(cell, row, SWEEP_RUN)
+        stage_model.stage_agrees(cell, row, SWEEP_RUN)
 
 
 def test_stage_agrees_refuses_a_cell_that_drives_no_current():
     with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: .*largest current 0 A"):
-        drivers.stage_agrees(np.zeros(STAGE_V.size), np.zeros(STAGE_V.size), SWEEP_RUN)
+        stage_model.stage_agrees(np.zeros(STAGE_V.size), np.zeros(STAGE_V.size), SWEEP_RUN)
 
 
 @pytest.mark.parametrize("garbled", ["cell", "stage"])
@@ -380,7 +451,7 @@ def test_stage_agrees_refuses_a_current_that_is_not_a_number(garbled):
     row = cell.copy()
     (cell if garbled == "cell" else row)[150] = math.nan
     with pytest.raises(DriverError, match=rf"^{re.escape(SWEEP_RUN)}: "):
-        drivers.stage_agrees(cell, row, SWEEP_RUN)
+        stage_model.stage_agrees(cell, row, SWEEP_RUN)
 
 
 # Miller capacitance
@@ -391,7 +462,7 @@ GATES = np.linspace(0.0, VDD, 37)
 
 def ac_rows(capacitance, frequency=None):
     """One ac run a gate voltage, as decks/driver_miller.sp gives them: frequency, real and imaginary i(vq)."""
-    frequency = drivers.MILLER_FREQUENCY if frequency is None else frequency
+    frequency = stage_model.MILLER_FREQUENCY if frequency is None else frequency
     omega = 2 * math.pi * frequency
     return [np.array([[frequency, -3e-4, omega * c], [10 * frequency, -3e-4, 10 * omega * c]]) for c in capacitance]
 
@@ -399,13 +470,13 @@ def ac_rows(capacitance, frequency=None):
 @pytest.mark.parametrize("low, high", [(1.0e-15, 2.0e-15), (2.0e-15, 1.0e-15)])
 def test_gate_capacitance_is_the_mean_over_the_swing(low, high):
     # linear in the gate, so the trapezoid rule is exact and the mean is the middle value
-    found = drivers.gate_capacitance(ac_rows(np.linspace(low, high, GATES.size)), GATES, MILLER_RUN)
+    found = stage_model.gate_capacitance(ac_rows(np.linspace(low, high, GATES.size)), GATES, MILLER_RUN)
     assert found == pytest.approx(1.5e-15, rel=1e-9, abs=0)
 
     # a bump at one gate voltage counts by its share of the swing
     bumped = np.full(GATES.size, 1e-15)
     bumped[10] = 3e-15
-    found = drivers.gate_capacitance(ac_rows(bumped), GATES, MILLER_RUN)
+    found = stage_model.gate_capacitance(ac_rows(bumped), GATES, MILLER_RUN)
     assert found == pytest.approx(1e-15 + 2e-15 * (GATES[1] - GATES[0]) / VDD, rel=1e-9, abs=0)
 
 
@@ -413,18 +484,18 @@ def test_gate_capacitance_is_the_mean_over_the_swing(low, high):
 def test_gate_capacitance_not_above_zero_fails_naming_the_run(values):
     with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the gate-to-Q capacitance over the swing "
                                           r"is \S+ F, not above zero"):
-        drivers.gate_capacitance(ac_rows(values), GATES, MILLER_RUN)
+        stage_model.gate_capacitance(ac_rows(values), GATES, MILLER_RUN)
 
 
 def test_garbled_or_missing_ac_runs_fail_naming_the_run():
     rows = ac_rows(np.full(GATES.size, 1e-15))
     with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: 36 ac runs for 37 gate voltages"):
-        drivers.gate_capacitance(rows[:-1], GATES, MILLER_RUN)
+        stage_model.gate_capacitance(rows[:-1], GATES, MILLER_RUN)
     for bad in (np.zeros((2, 2)), np.zeros(3), np.zeros((0, 3))):
         with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the ac run at a gate of 0 V"):
-            drivers.gate_capacitance([bad] + rows[1:], GATES, MILLER_RUN)
+            stage_model.gate_capacitance([bad] + rows[1:], GATES, MILLER_RUN)
     with pytest.raises(DriverError, match=rf"^{re.escape(MILLER_RUN)}: the ac run at a gate of 0 V"):
-        drivers.gate_capacitance(ac_rows(np.full(GATES.size, 1e-15), frequency=1e5), GATES, MILLER_RUN)
+        stage_model.gate_capacitance(ac_rows(np.full(GATES.size, 1e-15), frequency=1e5), GATES, MILLER_RUN)
 
 
 # the extracted flop's own output stage
@@ -436,15 +507,15 @@ def real_root(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def real_stage(real_root):
-    stage = drivers.output_stage(CELL, CORNER, INCLUDES, real_root, workers=2)
-    return stage, drivers.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2)
+    stage = stage_model.output_stage(CELL, CORNER, INCLUDES, real_root, workers=2)
+    return stage, stage_model.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2)
 
 
 def test_real_output_stage_inverts_and_holds_each_rail(real_stage):
     stage, _ = real_stage
-    assert stage.gate.size == int(round(VDD / drivers.GATE_STEP)) + 1
+    assert stage.gate.size == int(round(VDD / stage_model.GATE_STEP)) + 1
     assert stage.gate[0] == 0.0 and stage.gate[-1] == pytest.approx(VDD, rel=1e-9, abs=0)
-    assert np.diff(stage.gate) == pytest.approx(np.full(stage.gate.size - 1, drivers.GATE_STEP), rel=1e-6, abs=0)
+    assert np.diff(stage.gate) == pytest.approx(np.full(stage.gate.size - 1, stage_model.GATE_STEP), rel=1e-6, abs=0)
     assert np.array_equal(stage.v, STAGE_V)
 
     # gate low pulls B up, gate high pulls it down, and with no leak each rail is held
@@ -465,7 +536,7 @@ def test_real_miller_capacitance_agrees_with_the_charge_of_a_gate_ramp(real_stag
     # a second simulation: the gate ramped across the supply with Q held at each edge's starting rail, and the
     # charge into Q beyond the stage table's DC current, over the swing
     stage, millers = real_stage
-    lines, _ = drivers.stage_devices(INCLUDES[1], CELL)
+    lines, _ = stage_model.stage_devices(INCLUDES[1], CELL)
     template = (CASES / "stage_miller_tran.sp").read_text().replace("@DEVICES@", "\n".join(lines))
     settle, ramp = 1e-9, 2e-9
     jobs = [spice.Job(name, {"vdd": VDD, "settle": settle, "ramp": ramp, "q_hold": q_hold})
@@ -500,7 +571,7 @@ def test_effective_capacitance_of_a_pi_load_is_shielded_and_settled():
     for rising in (True, False):
         driver, ceff = drivers.lookup_for_tree(models, CELL, rising, 50e-12, y, VDD)
         assert c_near < ceff < c_near + c_far
-        load = drivers.lumped.load_model(y, 3)
+        load = common.lumped.load_model(y, 3)
         assert drivers.charge_capacitance(driver, load, VDD) == pytest.approx(ceff, rel=2e-3, abs=0)
 
 
@@ -511,18 +582,18 @@ def model_edge(driver, load):
     initial, final = driver.levels(load.g)
     run = response.simulate(driver, load, response.settle_time(driver, load, [], VDD))
     first, last = (response.crossing(run.t, run.v_b, initial + share * (final - initial), driver.rising)
-                   for share in drivers.WINDOW)
-    times = np.linspace(first, last, drivers.SAMPLES)
+                   for share in common.WINDOW)
+    times = np.linspace(first, last, common.SAMPLES)
     own = response.predict(driver, load, [], VDD)
-    return drivers.Edge(initial, final, own.t_ab, own.slew_b, times, response.at_b(driver, load, times))
+    return common.Edge(initial, final, own.t_ab, own.slew_b, times, response.at_b(driver, load, times))
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_fit_finds_a_known_driver(rising):
-    model = drivers.EdgeModel(made_up_stage(), 1.5e-15)
-    load = drivers.lumped.LoadModel(1, 45e-6, 20e-15, 0.0, 0.0)
+    model = stage_model.StageModel(made_up_stage(), 1.5e-15)
+    load = common.lumped.LoadModel(1, 45e-6, 20e-15, 0.0, 0.0)
     known = model.driver(150e-12, 120e-12, rising, VDD)
-    driver, rms, cost = drivers.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", model)
+    driver, rms, cost = stage_model.fit_edge(model_edge(known, load), load, rising, VDD, "made-up run", model)
     assert rms < 1e-5 * VDD
     assert cost < 1e-8
     assert driver.t0 == pytest.approx(known.t0, rel=1e-4, abs=0)
@@ -532,43 +603,90 @@ def test_fit_finds_a_known_driver(rising):
 
 
 def test_fit_of_an_edge_the_model_cannot_reach_fails_naming_the_run():
-    model = drivers.EdgeModel(made_up_stage(), 0.0)
-    light = drivers.lumped.LoadModel(1, 0.0, 20e-15, 0.0, 0.0)
+    model = stage_model.StageModel(made_up_stage(), 0.0)
+    light = common.lumped.LoadModel(1, 0.0, 20e-15, 0.0, 0.0)
     edge = model_edge(model.driver(150e-12, 120e-12, True, VDD), light)
 
     # 2 mS holds B near 0.6 V, short of the 50% point
-    heavy = drivers.lumped.LoadModel(1, 2e-3, 20e-15, 0.0, 0.0)
+    heavy = common.lumped.LoadModel(1, 2e-3, 20e-15, 0.0, 0.0)
     assert 0.55 < model.stage.level(True, heavy.g) < 0.65
     with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
-        drivers.fit_edge(edge, heavy, True, VDD, "made-up run", model)
+        stage_model.fit_edge(edge, heavy, True, VDD, "made-up run", model)
+
+
+def ngspice_edge(t, v_b, rising):
+    """The fit window, T_AB and slew of an ngspice waveform of B, as measure() reads a transistor run; t starts
+    at the input's 50% crossing."""
+    initial, final = v_b[0], v_b[-1]
+    first, last = (response.crossing(t, v_b, initial + share * (final - initial), rising) for share in common.WINDOW)
+    low, half, high = (response.crossing(t, v_b, share * VDD, rising) for share in response.THRESHOLDS)
+    times = np.linspace(first, last, common.SAMPLES)
+    return common.Edge(initial, final, half, abs(high - low), times, np.interp(times, t, v_b))
+
+
+THEVENIN_LOADS = [drivers.common.lumped.LoadModel(1, 30e-6, 25e-15, 0.0, 0.0),
+                  drivers.common.lumped.LoadModel(3, 0.0, 10e-15, 3000.0, 60e-15)]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_thevenin_fit_recovers_a_made_up_driver_from_ngspice_runs(tmp_path, rising):
+    model = thevenin.TheveninModel(3e-15)
+    known = model.driver(80e-12, 120e-12, 2500.0, rising, VDD)
+    jobs = [common.play_job(f"load{k}", known, load) for k, load in enumerate(THEVENIN_LOADS)]
+    step = known.tr / 400
+    stop = common.PLAY_INPUT + max(known.settle_time(load, [], VDD) for load in THEVENIN_LOADS)
+    data = spice.run(model.play_template(), jobs, includes=[], analysis=f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                     vectors=["v(b)"], batch="thevenin_recovery", root=tmp_path, workers=2)
+    for job, load in zip(jobs, THEVENIN_LOADS):
+        t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
+        edge = ngspice_edge(t, v_b, rising)
+        driver, rms, _ = thevenin.fit_edge(edge, load, rising, VDD, f"ngspice {job.name}", model)
+        assert rms < 1e-4 * VDD, job.name
+        assert driver.rd == pytest.approx(known.rd, rel=2e-3, abs=0), job.name
+        assert driver.tr == pytest.approx(known.tr, rel=5e-3, abs=0), job.name
+        assert driver.t0 == pytest.approx(known.t0, rel=5e-3, abs=0), job.name
+        assert (driver.rising, driver.c_out) == (rising, 3e-15)
+
+
+def test_thevenin_fit_of_an_edge_it_cannot_reach_fails_naming_the_run():
+    model = thevenin.TheveninModel(3e-15)
+    light = drivers.common.lumped.LoadModel(1, 0.0, 20e-15, 0.0, 0.0)
+    known = model.driver(80e-12, 120e-12, 2500.0, True, VDD)
+    t = np.linspace(0.0, known.settle_time(light, [], VDD), 4001)
+    edge = ngspice_edge(t, known.at_b(light, t), True)
+
+    # 10 mS holds B under 0.3 V at every resistance tried before the search, short of the 50% point
+    heavy = drivers.common.lumped.LoadModel(1, 10e-3, 20e-15, 0.0, 0.0)
+    with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
+        thevenin.fit_edge(edge, heavy, True, VDD, "made-up run", model)
 
 
 # grids
 
 def test_fit_code_never_reads_the_holdout_section(tmp_path):
-    text = drivers.GRIDS.read_text()
+    text = common.GRIDS.read_text()
     garbled = tmp_path / "drivers.toml"
     garbled.write_text(text[:text.index("[holdout.")] + "[holdout.sky130_fd_sc_hd__dfxtp_2]\npoints = [ {{ =\n")
-    assert drivers.fit_points(CELL, garbled) == drivers.fit_points(CELL)
+    assert common.fit_points(CELL, garbled) == common.fit_points(CELL)
     with pytest.raises(DriverError, match="holdout"):
-        drivers.holdout_points(CELL, garbled)
+        common.holdout_points(CELL, garbled)
 
 
 def test_unknown_cell_in_the_grids_fails():
     with pytest.raises(DriverError, match=r"no \[fit.nokit_cell\] table"):
-        drivers.fit_points("nokit_cell")
+        common.fit_points("nokit_cell")
 
 
 def test_fit_grid_reaches_past_the_loads_and_leaks_it_serves():
-    slews, loads, leaks, _ = drivers.fit_grid(CELL)
+    slews, loads, leaks, _ = common.fit_grid(CELL)
     assert slews[0] <= 10e-12 and slews[-1] >= 1.5e-9
     assert loads[-1] >= max(400e-15, kit.liberty_max_capacitance(CELL, "Q", CORNER))
     assert leaks[0] == 0 and leaks[-1] >= 1 / 18e3
 
 
 def test_holdout_points_lie_between_fit_points_and_cover_every_interval():
-    slews, loads, leaks, pis = drivers.fit_grid(CELL)
-    points = drivers.holdout_points(CELL)
+    slews, loads, leaks, pis = common.fit_grid(CELL)
+    points = common.holdout_points(CELL)
     for axis, values in ((slews, [p.slew for p in points]), (loads, [p.c_near for p in points if p.kind == "c"])):
         assert not set(np.round(values, 20)) & set(np.round(axis, 20))
         assert set(np.searchsorted(axis, values)) == set(range(1, len(axis)))
@@ -583,34 +701,34 @@ def test_holdout_points_lie_between_fit_points_and_cover_every_interval():
 # measurements
 
 def synthetic_run(q_wave):
-    t = np.linspace(0, drivers.STOP, 20001)
-    ramp = 50e-12 / drivers.SLEW_SHARE
+    t = np.linspace(0, common.STOP, 20001)
+    ramp = 50e-12 / common.SLEW_SHARE
     clk = np.zeros_like(t)
-    for edge in (drivers.FIRST + n * drivers.PERIOD for n in range(3)):
+    for edge in (common.FIRST + n * common.PERIOD for n in range(3)):
         clk += VDD * np.clip((t - edge + ramp / 2) / ramp, 0, 1) - VDD * np.clip(
-            (t - edge - drivers.PERIOD / 2 + ramp / 2) / ramp, 0, 1)
+            (t - edge - common.PERIOD / 2 + ramp / 2) / ramp, 0, 1)
     return np.column_stack((t, clk, q_wave(t)))
 
 
 def test_a_q_that_never_switches_is_an_error_naming_the_run():
-    point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
+    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
     data = synthetic_run(lambda t: np.zeros_like(t))
     with pytest.raises(DriverError, match="runs/batch job s0: Q moves"):
-        drivers.measure(data, point, True, VDD, "runs/batch job s0")
+        common.measure(data, point, True, VDD, "runs/batch job s0")
 
 
 def test_a_q_still_moving_before_the_edge_is_an_error():
-    point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    rise = drivers.FIRST + drivers.PERIOD
+    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
+    rise = common.FIRST + common.PERIOD
     data = synthetic_run(lambda t: VDD * np.clip((t - rise + 1e-9) / 5e-9, 0, 1))
     with pytest.raises(DriverError, match="not settled before the edge"):
-        drivers.measure(data, point, True, VDD, "runs/batch job s0")
+        common.measure(data, point, True, VDD, "runs/batch job s0")
 
 
 def test_a_garbled_result_is_an_error():
-    point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
+    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
     with pytest.raises(DriverError, match="expected time, v\\(clk\\) and v\\(q\\)"):
-        drivers.measure(np.zeros((10, 2)), point, True, VDD, "runs/batch job s0")
+        common.measure(np.zeros((10, 2)), point, True, VDD, "runs/batch job s0")
 
 
 # a small real fit
@@ -618,13 +736,14 @@ def test_a_garbled_result_is_an_error():
 def test_two_run_fit_through_ngspice(real_root, real_stage, within_or_listed):
     path = drivers.fit(CELL, CORNER, INCLUDES, real_root, grids=CASES / "two_runs.toml", workers=2)
     models = drivers.read_models(path)
-    runs = models.runs[CELL]
-    assert len(runs) == 4
-    assert {(run["job"], run["edge"]) for run in runs} == {(job, edge) for job in ("s0_c0_g0", "s0_c1_g0")
-                                                           for edge in ("rise", "fall")}
-    for run in runs:
-        assert run["t0"] > 0 and run["tr"] > 0
-    worst = max(runs, key=lambda run: run["residual"])
+    jobs = {(job, edge) for job in ("s0_c0_g0", "s0_c1_g0") for edge in ("rise", "fall")}
+    for name in drivers.NAMES:
+        runs = models.runs[(CELL, name)]
+        assert {(run["job"], run["edge"]) for run in runs} == jobs and len(runs) == 4
+        for run in runs:
+            assert run["t0"] > 0 and run["tr"] > 0
+    assert all(run["rd"] > 0 for run in models.runs[(CELL, "thevenin")])
+    worst = max(models.runs[(CELL, "stage")], key=lambda run: run["residual"])
     within_or_listed("drivers:fit_residual", 100 * worst["residual"] / VDD, 1.0)
 
     # both edges share the measured stage, and each carries its own measured Miller capacitance; the fit ran in
@@ -641,14 +760,18 @@ def test_two_run_fit_through_ngspice(real_root, real_stage, within_or_listed):
         assert driver.tr > 0 and driver.rising == rising and driver.stage is stage
         assert driver.c_miller == millers[rising]
 
+        # the thevenin model of the same runs carries the same output capacitance
+        ramp = models.params(CELL, rising, 50e-12, 30e-15, 0.0, model="thevenin")
+        assert ramp.c_out == measured.c_out and ramp.rd > 0 and ramp.rising == rising
+
 
 def edge_run(drift):
     """A clean Q edge pair, with Q drifting by `drift` volts over the settle window before the rising edge."""
-    rise_at, fall_at = drivers.FIRST + drivers.PERIOD, drivers.FIRST + 2 * drivers.PERIOD
-    start = rise_at - 50e-12 / drivers.SLEW_SHARE / 2
+    rise_at, fall_at = common.FIRST + common.PERIOD, common.FIRST + 2 * common.PERIOD
+    start = rise_at - 50e-12 / common.SLEW_SHARE / 2
 
     def q(t):
-        before = drift * np.clip((t - start + drivers.SETTLE) / drivers.SETTLE, 0, 1)
+        before = drift * np.clip((t - start + common.SETTLE) / common.SETTLE, 0, 1)
         up = (VDD - drift) * np.clip((t - rise_at - 100e-12) / 200e-12, 0, 1)
         down = VDD * np.clip((t - fall_at - 100e-12) / 200e-12, 0, 1)
         return before + up - down
@@ -657,63 +780,68 @@ def edge_run(drift):
 
 
 def test_flatness_limit_before_the_edge():
-    point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    edge = drivers.measure(edge_run(0.99 * drivers.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
+    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
+    edge = common.measure(edge_run(0.99 * common.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
     assert edge.t_ab == pytest.approx(200e-12, rel=0.02, abs=0)
     with pytest.raises(DriverError, match="not settled before the edge"):
-        drivers.measure(edge_run(1.01 * drivers.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
+        common.measure(edge_run(1.01 * common.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
 
 
 def test_error_share_turns_at_the_40_ps_knee():
-    assert drivers.error_pct(42.1e-12, 40.1e-12) == pytest.approx(100 * 2e-12 / 40.1e-12)
-    assert drivers.error_pct(41.9e-12, 39.9e-12) == pytest.approx(100 * 2e-12 / 40e-12)
-    assert drivers.error_pct(math.nan, 100e-12) == drivers.MISS_PCT
+    assert common.error_pct(42.1e-12, 40.1e-12) == pytest.approx(100 * 2e-12 / 40.1e-12)
+    assert common.error_pct(41.9e-12, 39.9e-12) == pytest.approx(100 * 2e-12 / 40e-12)
+    assert common.error_pct(math.nan, 100e-12) == common.MISS_PCT
     with pytest.raises(AccuracyError, match="reference figure is missing"):
-        drivers.error_pct(100e-12, math.nan)
+        common.error_pct(100e-12, math.nan)
 
 
 def test_playback_counts_a_level_missed_by_one_side_only():
-    assert drivers._same_circuit_pct(math.nan, math.nan, "") == 0.0
-    assert drivers._same_circuit_pct(math.nan, 50e-12, "") == drivers.MISS_PCT
-    assert drivers._same_circuit_pct(50e-12, math.nan, "") == drivers.MISS_PCT
+    assert common._same_circuit_pct(math.nan, math.nan, "") == 0.0
+    assert common._same_circuit_pct(math.nan, 50e-12, "") == common.MISS_PCT
+    assert common._same_circuit_pct(50e-12, math.nan, "") == common.MISS_PCT
 
 
-def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch):
+@pytest.mark.parametrize("model", drivers.NAMES)
+def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch, model):
     grids = tmp_path / "drivers.toml"
     grids.write_text(
         "[holdout.sky130_fd_sc_hd__dfxtp_2]\n"
         "points = [ { slew_ps = 50, c_ff = 30, g_us = 20 },\n"
         "           { slew_ps = 200, c_near_ff = 10, r_ohm = 2000, c_far_ff = 60, g_us = 0 } ]\n")
+
     def table(s, c, g):
         return 0.8 + 3e10 * s + 1e13 * c + 0 * g
 
-    models = models_of(made_up_arc(table, c_miller=2e-15), made_up_arc(table, c_miller=1e-15))
-    found = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2)
+    models = models_of(made_up_arc(table, c_miller=2e-15, model=model),
+                       made_up_arc(table, c_miller=1e-15, model=model), model=model)
+    found = drivers.playback_errors(models, CELL, CORNER, (model,), tmp_path, grids=grids, workers=2)
     assert [(point.where.split()[1:3]) for point in found] == [["h00", "rise"], ["h01", "rise"], ["h00", "fall"],
                                                                 ["h01", "fall"]]
     for point in found:
+        assert point.model == model
         assert point.t_ab == pytest.approx(point.t_ab_spice, rel=1e-3, abs=0), point.where
         assert point.slew == pytest.approx(point.slew_spice, rel=1e-3, abs=0), point.where
 
     # the lookups handed in are used as they are, and give the same figures from the same runs
-    looked_up = drivers.holdout_lookups(models, CELL, CORNER, grids=grids)
+    looked_up = drivers.holdout_lookups(models, CELL, CORNER, (model,), grids=grids)
 
     def no_lookup(*args):
         raise AssertionError("the hold-out lookups were made again")
 
-    monkeypatch.setattr(drivers, "_looked_up", no_lookup)
-    again = drivers.playback_errors(models, CELL, CORNER, tmp_path, grids=grids, workers=2, drivers=looked_up)
+    monkeypatch.setattr(common, "_looked_up", no_lookup)
+    again = drivers.playback_errors(models, CELL, CORNER, (model,), tmp_path, grids=grids, workers=2,
+                                    drivers=looked_up)
     assert [(point.t_ab, point.t_ab_spice, point.slew_spice) for point in again] == \
         [(point.t_ab, point.t_ab_spice, point.slew_spice) for point in found]
 
 
 def test_an_edge_unfinished_when_the_clock_falls_is_an_error():
-    point = drivers.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    rise_at, fall_at = drivers.FIRST + drivers.PERIOD, drivers.FIRST + 2 * drivers.PERIOD
-    slow = drivers.PERIOD / 2 / 0.8
+    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
+    rise_at, fall_at = common.FIRST + common.PERIOD, common.FIRST + 2 * common.PERIOD
+    slow = common.PERIOD / 2 / 0.8
 
     def q(t):
         return VDD * np.clip((t - rise_at) / slow, 0, 1) - VDD * np.clip((t - fall_at) / 200e-12, 0, 1)
 
     with pytest.raises(DriverError, match="only after the clock falls"):
-        drivers.measure(synthetic_run(q), point, True, VDD, "runs/batch job s0")
+        common.measure(synthetic_run(q), point, True, VDD, "runs/batch job s0")

@@ -1,5 +1,6 @@
 """Equation (13) against exact series of 1/H."""
 
+import numpy as np
 import pytest
 import sympy as sp
 
@@ -63,4 +64,22 @@ def test_wide_tree_is_swept_once_a_level(monkeypatch):
     real = elmore.transfer_across_segment
     monkeypatch.setattr(elmore, "transfer_across_segment", lambda *args: calls.append(1) or real(*args))
     downstream(tree, moments)
-    assert len(calls) == len(tree.levels) - 1 == 16
+
+    # every level over SMALL_LEVEL nodes is one call, and the smaller ones go node by node in plain floats
+    sizes = [len(level) for level in tree.levels[1:]]
+    assert len(sizes) == 16 and sum(size > elmore.SMALL_LEVEL for size in sizes) == 12
+    assert len(calls) == sum(1 if size > elmore.SMALL_LEVEL else size for size in sizes)
+
+
+def test_small_and_wide_levels_sweep_alike(monkeypatch):
+    rng = np.random.default_rng(4)
+    count = 200
+    parent = [-1] + [int(rng.integers(0, node)) // 4 for node in range(1, count)]
+    tree = tree_from_arrays([f"N{node}" for node in range(count)], parent, rng.uniform(0, 500, count),
+                            rng.uniform(0, 5e-15, count), rng.uniform(0, 2e-5, count), rng.uniform(0, 1e-15, count),
+                            [])
+    assert max(len(level) for level in tree.levels) > elmore.SMALL_LEVEL
+    moments = upstream(tree)
+    wide = downstream(tree, moments)
+    monkeypatch.setattr(elmore, "SMALL_LEVEL", count)
+    assert np.allclose(downstream(tree, moments), wide, rtol=1e-12, atol=0)

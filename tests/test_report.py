@@ -22,7 +22,8 @@ class Net:
 
 
 def result(transistor):
-    prediction = study.Prediction("n", "rise", 3, None, 110e-12, 50e-12, [20e-12], [130e-12], [60e-12], 1e-15, None)
+    prediction = study.Prediction("n", "stage", "rise", 3, None, 110e-12, 50e-12, [20e-12], [130e-12], [60e-12], 1e-15,
+                                  None)
     reference = study.Reference("n", "transistor", "rise", 100e-12, 50e-12, [20e-12], [120e-12], [60e-12])
     return study.Study([Net()], {}, {}, {}, [prediction], {}, [reference] if transistor else [], [])
 

@@ -158,13 +158,15 @@ def test_operating_point_level_matches_the_settled_transient(typical):
 class OutsideGrid:
     """Driver models whose every lookup lies outside the fit grid."""
 
-    def arc(self, cell, rising):
+    def arc(self, cell, rising, model="stage"):
         raise study.drivers.GridError(f"{cell}: c = 1 pF is outside the fit grid")
 
 
 def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
     net, built = example()
     rows = study.predict_tree(net, built, OutsideGrid(), 1.8)
-    assert len(rows) == 6
+    assert len(rows) == 12
+    assert {(row.model, row.edge, row.order) for row in rows} == {
+        (model, edge, order) for model in ("stage", "thevenin") for edge in ("rise", "fall") for order in (1, 2, 3)}
     assert all(row.miss and "outside the fit grid" in row.miss for row in rows)
     assert bench.error_pct(rows[0].t_ab, 300e-12) == bench.MISS_PCT

@@ -1,4 +1,5 @@
-"""Median time to predict one net at orders 1 to 3 and both edges, against that net's transistor run."""
+"""Median time to predict one net at orders 1 to 3 and both edges with each driver model, against that net's
+transistor run."""
 
 import argparse
 import os
@@ -32,18 +33,21 @@ def main():
     built = study.measured_trees([net], levels, setting)[0][net.name]
     vdd = setting.corner.vdd
 
-    times = []
-    for _ in range(REPEATS):
-        start = time.perf_counter()
-        rows = study.predict_tree(net, built, models, vdd)
-        times.append(time.perf_counter() - start)
-    misses = [row.miss for row in rows if row.miss]
-    if misses:
-        raise SystemExit(f"prediction failed: {misses}")
-    predict_s = statistics.median(times)
+    predict_s = {}
+    for model in drivers.NAMES:
+        times = []
+        for _ in range(REPEATS):
+            start = time.perf_counter()
+            rows = study.predict_tree(net, built, models, vdd, names=(model,))
+            times.append(time.perf_counter() - start)
+        misses = [row.miss for row in rows if row.miss]
+        if misses:
+            raise SystemExit(f"{model} prediction failed: {misses}")
+        predict_s[model] = statistics.median(times)
 
     # one uncached transistor run of the same net, as the study writes it
-    driver = next(row.driver for row in rows if row.order == 3)
+    driver = next(row.driver for row in study.predict_tree(net, built, models, vdd, names=("stage",))
+                  if row.order == 3)
     sections = study.sections_for(built, driver, vdd)
     template, elements = study.transistor_template(net, built, sections)
     job = spice.Job("net", {"ramp": net.input_slew / 0.6, "period": study.PERIOD})
@@ -62,9 +66,10 @@ def main():
     spice_s = statistics.median(spice_times)
 
     print(f"net {net.name}, {sections} sections a segment")
-    print(f"prediction, 3 orders x 2 edges: median {predict_s * 1e3:.3f} ms over {REPEATS} runs")
+    for model, seconds in predict_s.items():
+        print(f"{model} prediction, 3 orders x 2 edges: median {seconds * 1e3:.3f} ms over {REPEATS} runs, "
+              f"{spice_s / seconds:.0f} times faster than ngspice")
     print(f"transistor run in ngspice: median {spice_s:.3f} s over {SPICE_REPEATS} runs")
-    print(f"ratio: {spice_s / predict_s:.0f}")
 
 
 if __name__ == "__main__":

@@ -56,9 +56,9 @@ def in_parallel(y, branch):
 
 
 def lumped_at_nodes(tree: Tree) -> np.ndarray:
+    # a lumped capacitor is a segment with no resistance, which rule 2 carries up as y1 = c alone
     zero = np.zeros(len(tree.nodes))
-    y = across_segment((zero, zero, zero, zero), zero, tree.c_node)
-    return np.column_stack(add_conductance(y, tree.g_node))
+    return np.column_stack(add_conductance((zero, tree.c_node, zero, zero), tree.g_node))
 
 
 def upstream(tree: Tree) -> Moments:
@@ -70,7 +70,18 @@ def upstream(tree: Tree) -> Moments:
     return Moments(y_node, y_above)
 
 
+# a level of up to this many nodes is swept in plain floats, which is cheaper than numpy calls this short
+SMALL_LEVEL = 16
+
+
 def _up_level(tree, nodes, y_node, y_above):
+    if len(nodes) <= SMALL_LEVEL:
+        rows, r, c = y_node[nodes].tolist(), tree.r[nodes].tolist(), tree.c[nodes].tolist()
+        above = [across_segment(row, resistance, capacitance) for row, resistance, capacitance in zip(rows, r, c)]
+        y_above[nodes] = above
+        for parent, branch in zip(tree.parent[nodes].tolist(), above):
+            y_node[parent] += branch  # (10)
+        return
     above = np.column_stack(across_segment(y_node[nodes].T, tree.r[nodes], tree.c[nodes]))
     y_above[nodes] = above
     np.add.at(y_node, tree.parent[nodes], above)  # (10) at every parent at once

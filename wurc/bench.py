@@ -1,5 +1,6 @@
 """The drivers and nets benches that signoff runs, and the error figures they print."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,22 +9,55 @@ from wurc import accuracy, drivers, study
 from wurc.accuracy import MISS_PCT, error_pct, worst
 
 
-
 class BenchError(accuracy.AccuracyError):
     pass
 
 
+# ---------------------------------------------------------------- arcs
+
+def gating_arcs(cells, corner, arcs=study.ARCS):
+    """The arcs each model's figures are taken over, as model -> cell -> edges.
+
+    The stage model's are its signed-off arcs. The thevenin model's are its signed-off arcs too once it has one;
+    until then its figures can only be printed, and they are taken over every arc of the cells run.
+    """
+    found = {model: study.signed_off_arcs(cells, corner, model, arcs) for model in drivers.NAMES}
+    if not any(found["thevenin"].values()):
+        found["thevenin"] = {cell: [name for name, _ in study.EDGES] for cell in cells}
+    return found
+
+
+def left_out(signed):
+    """The edges of the cells run that a model's figures are not taken over, as model -> cell -> edges."""
+    return {model: {cell: [name for name, _ in study.EDGES if name not in edges] for cell, edges in cells.items()}
+            for model, cells in signed.items()}
+
+
+def _taken(signed, model, cell, edge):
+    return signed is None or edge in signed.get(model, {}).get(cell, ())
+
+
 # ---------------------------------------------------------------- nets
 
+FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct",
+           "order1_driver_delay_error_pct", "order2_driver_delay_error_pct", "order1_path_error_pct",
+           "order2_path_error_pct", "wire_delay_error_pct", "rc_reference_path_error_pct",
+           "thevenin_driver_delay_error_pct", "thevenin_path_error_pct"]
+
+
 def net_classes(result, signed=None):
-    """Every error of the nets bench, by figure name, on the signed-off edges (cell -> edges; None: all)."""
+    """Every error of the nets bench, by figure name, on the arcs given (model -> cell -> edges; None: all).
+
+    The stage model gives the gating rows at order 3 and the printed rows of orders 1 and 2; the thevenin model
+    gives its own order-3 rows.
+    """
     leaky = {net.name for net in result.nets if net.leaks}
     cells = {net.name: net.driver_cell for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
-    linear = {(row.net, row.edge): row for row in result.rc_reference}
+    linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
     classes = {name: [] for name in FIGURES}
     for row in result.predictions:
-        if signed is not None and row.edge not in signed.get(cells[row.net], ()):
+        if signed is not None and not _taken(signed, row.model, cells[row.net], row.edge):
             continue
         ref = transistor.get((row.net, row.edge))
         if ref is None:
@@ -32,7 +66,11 @@ def net_classes(result, signed=None):
         delay = (tag, error_pct(row.t_ab, ref.t_ab))
         paths = [(f"{tag} load {k}", error_pct(row.t_ac[k], ref.t_ac[k])) for k in range(len(ref.t_ac))]
         wires = [(f"{tag} load {k}", error_pct(row.t_bc[k], ref.t_bc[k])) for k in range(len(ref.t_bc))]
-        if row.order == 3:
+        if row.model == "thevenin":
+            if row.order == 3:
+                classes["thevenin_driver_delay_error_pct"].append(delay)
+                classes["thevenin_path_error_pct"] += paths
+        elif row.order == 3:
             classes["driver_delay_error_pct"].append(delay)
             classes["path_error_pct"] += paths
             classes["wire_delay_error_pct"] += wires
@@ -51,22 +89,12 @@ def net_classes(result, signed=None):
     return classes
 
 
-FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct",
-           "order1_driver_delay_error_pct", "order2_driver_delay_error_pct", "order1_path_error_pct",
-           "order2_path_error_pct", "wire_delay_error_pct", "rc_reference_path_error_pct"]
-
-
 def print_worst(classes, out=None, log=None):
     out, log = out or sys.stdout, log or sys.stderr
     for name in classes:
         found = worst(classes[name])
         print(f"{name} = {found.value:.4f}", file=out)
         print(f"{name}: {found.value:.4f} at {found.where}", file=log)
-
-
-def left_out(signed):
-    """The edges of the signed-off cells that are not signed off, as cell -> edges."""
-    return {cell: [name for name, _ in study.EDGES if name not in edges] for cell, edges in signed.items()}
 
 
 def print_left_out(classes, log=None):
@@ -96,35 +124,88 @@ def bench_nets():
     result = study.run_study(setting, models, nets)
     for row in result.predictions:
         if row.miss:
-            print(f"miss: {row.net} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
+            print(f"miss: {row.net} {row.model} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
     study.write_tables(result, Path(os.environ.get("SIGNOFF_DIR", setting.root / "bench")))
-    signed = study.signed_off_edges(cells)
+    signed = gating_arcs(cells, setting.corner.name)
     print_worst(net_classes(result, signed))
     print_left_out(net_classes(result, left_out(signed)))
 
 
 # ---------------------------------------------------------------- drivers
 
+# the bound that a driver model's arc must meet at every hold-out point to be signed off
+HOLDOUT_BOUND = 5.0
+
+HOLDOUT_FIGURES = {"stage": ("delay_error_pct", "slew_error_pct"),
+                   "thevenin": ("thevenin_delay_error_pct", "thevenin_slew_error_pct")}
+
+
+def holdout_classes(points, playbacks, signed):
+    """The drivers bench's figures on the arcs given (model -> cell -> edges) and on the others.
+
+    The playback of either model checks the waveform engine, not the model, so it enters one figure over the
+    arcs each model's figures are taken over.
+    """
+    names = [name for pair in HOLDOUT_FIGURES.values() for name in pair] + ["playback_error_pct"]
+    classes, others = {name: [] for name in names}, {name: [] for name in names}
+    for cell, cell_points in points.items():
+        for point in cell_points:
+            into = classes if _taken(signed, point.model, cell, point.edge) else others
+            delay, slew = HOLDOUT_FIGURES[point.model]
+            into[delay].append((point.where, point.delay_error_pct))
+            into[slew].append((point.where, point.slew_error_pct))
+        for point in playbacks[cell]:
+            into = classes if _taken(signed, point.model, cell, point.edge) else others
+            into["playback_error_pct"].append((f"{point.model} {point.where}", point.error_pct))
+    return classes, others
+
+
+def arc_summaries(points, corner):
+    """Each model's arc by cell, corner and edge, with its worst delay and slew at the hold-out points and whether
+    both lie within HOLDOUT_BOUND."""
+    lines = []
+    for cell, cell_points in points.items():
+        for model in drivers.NAMES:
+            for edge, _ in study.EDGES:
+                chosen = [point for point in cell_points if point.model == model and point.edge == edge]
+                if not chosen:
+                    continue
+                delay = worst((point.where, point.delay_error_pct) for point in chosen)
+                slew = worst((point.where, point.slew_error_pct) for point in chosen)
+                verdict = "within" if max(delay.value, slew.value) <= HOLDOUT_BOUND else "past"
+                lines.append(f"{model} arc {cell}/{corner}/{edge}: {verdict} {HOLDOUT_BOUND:g}%: delay "
+                             f"{delay.value:.2f}% at {delay.where}; slew {slew.value:.2f}% at {slew.where}")
+    return lines
+
+
 def bench_drivers():
     setting = signoff_setting()
     models = drivers.read_models(models_path(setting))
-    signed = study.signed_off_edges(study.signed_off_cells())
-    names = ("delay_error_pct", "slew_error_pct", "playback_error_pct")
-    classes, others, rows = {name: [] for name in names}, {name: [] for name in names}, []
-    for cell, edges in signed.items():
-        looked_up = drivers.holdout_lookups(models, cell, setting.corner)
-        for point in drivers.holdout_errors(models, cell, setting.corner, setting.includes, setting.root,
-                                            drivers=looked_up):
-            into = classes if point.edge in edges else others
-            into["delay_error_pct"].append((point.where, point.delay_error_pct))
-            into["slew_error_pct"].append((point.where, point.slew_error_pct))
-            rows.append((point.where, point.edge, "yes" if point.edge in edges else "no", f"{point.ceff * 1e15:.3f}",
+    cells = study.signed_off_cells()
+    signed = gating_arcs(cells, setting.corner.name)
+    listed = {model: study.signed_off_arcs(cells, setting.corner.name, model) for model in drivers.NAMES}
+    points, playbacks, rows = {}, {}, []
+    for cell in cells:
+        looked_up = drivers.holdout_lookups(models, cell, setting.corner, drivers.NAMES)
+        points[cell] = drivers.holdout_errors(models, cell, setting.corner, setting.includes, drivers.NAMES,
+                                              setting.root, drivers=looked_up)
+        playbacks[cell] = drivers.playback_errors(models, cell, setting.corner, drivers.NAMES, setting.root,
+                                                  drivers=looked_up)
+        for point in points[cell]:
+            ceff = f"{point.ceff * 1e15:.3f}" if math.isfinite(point.ceff) else ""
+            rows.append((point.where, point.model, point.edge,
+                         "yes" if _taken(listed, point.model, cell, point.edge) else "no", ceff,
                          study.ps(point.t_ab), study.ps(point.t_ab_spice), study.ps(point.slew),
                          study.ps(point.slew_spice), f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
-        for point in drivers.playback_errors(models, cell, setting.corner, setting.root, drivers=looked_up):
-            (classes if point.edge in edges else others)["playback_error_pct"].append((point.where, point.error_pct))
     study.write_csv(Path(os.environ["SIGNOFF_DIR"]) / "holdout.csv",
-                    ["point", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps", "slew_ps",
-                     "slew_ngspice_ps", "delay_error_pct", "slew_error_pct"], rows)
+                    ["point", "driver_model", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps",
+                     "slew_ps", "slew_ngspice_ps", "delay_error_pct", "slew_error_pct"], rows)
+    classes, others = holdout_classes(points, playbacks, signed)
     print_worst(classes)
     print_left_out(others)
+    for line in arc_summaries(points, setting.corner.name):
+        print(line, file=sys.stderr)
+    for model in drivers.NAMES:
+        found = worst((point.where, point.error_pct) for cell in cells for point in playbacks[cell]
+                      if point.model == model)
+        print(f"{model} playback: {found.value:.4f} at {found.where}", file=sys.stderr)

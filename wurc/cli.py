@@ -59,7 +59,7 @@ def do_report(args):
     folder = ROOT / "report" / args.corner
     path = report.write(result, folder, args.corner)
     with open(folder / "worst.txt", "w") as out:
-        signed = study.signed_off_edges(signed_off_cells())
+        signed = bench.gating_arcs(signed_off_cells(), args.corner)
         bench.print_worst(bench.net_classes(result, signed), out=out, log=out)
         bench.print_left_out(bench.net_classes(result, bench.left_out(signed)), log=out)
     print(path.read_text())

@@ -3,7 +3,7 @@ Estimation for Leaky Models of Multiple-Source Nets", Section 3."""
 
 import numpy as np
 
-from wurc.admittance import Moments
+from wurc.admittance import SMALL_LEVEL, Moments
 from wurc.tree import Tree, sweep_groups
 
 
@@ -24,6 +24,12 @@ def downstream(tree: Tree, moments: Moments) -> np.ndarray:
 
 
 def _down_level(tree, y_node, nodes, ab):
+    if len(nodes) <= SMALL_LEVEL:
+        up = ab[tree.parent[nodes]].tolist()
+        y0, y1 = y_node[nodes, 0].tolist(), y_node[nodes, 1].tolist()
+        r, c = tree.r[nodes].tolist(), tree.c[nodes].tolist()
+        ab[nodes] = [transfer_across_segment(*up[k], y0[k], y1[k], r[k], c[k]) for k in range(len(nodes))]
+        return
     up = ab[tree.parent[nodes]]
     ab[nodes] = np.column_stack(transfer_across_segment(
         up[:, 0], up[:, 1], y_node[nodes, 0], y_node[nodes, 1], tree.r[nodes], tree.c[nodes]))

@@ -146,6 +146,26 @@ class CurrentDriver:
         return {"t0": self.t0, "tr": self.tr, "gate_start": start, "gate_end": end,
                 "i_miller": self.c_miller * (end - start) / self.tr, "c_out": self.c_out}
 
+    def predict(self, load, transfers, vdd):
+        return predict(self, load, transfers, vdd)
+
+    def at_b(self, load, t):
+        return at_b(self, load, t)
+
+    def load_nodes(self, load, t):
+        return load_nodes(self, load, t)
+
+    def settle_time(self, load, transfers, vdd):
+        return settle_time(self, load, transfers, vdd)
+
+    def half_point(self, load, vdd):
+        """B's 50% crossing, nan if it never crosses, and the far node's voltage then."""
+        t50 = predict(self, load, [], vdd).t_ab
+        if not math.isfinite(t50):
+            return t50, math.nan
+        _, v_far = load_nodes(self, load, np.array([t50]))
+        return t50, float(v_far[0])
+
 
 def spice_table(stage):
     """The output stage's current as an ngspice expression of v(drv_gate) and v(b): one pwl() of v(b) a table

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wurc import admittance, characterise, drivers, elmore, kit, lumped, response, spice, tree
+from wurc import admittance, characterise, drivers, elmore, kit, linear, lumped, response, spice, tree
 from wurc.accuracy import KNEE
 
 SAMPLE = Path("tests/cases/nets")
@@ -33,7 +33,7 @@ SETTLE = 2e-9
 FLAT_SHARE = 0.001
 TRAN = "tran 5p {stop} 0 5p"
 
-# linear deck timing, as in decks/net_rc.sp
+# linear deck timing, as in decks/net_rc.sp and decks/net_rc_thevenin.sp
 RC_INPUT = 1e-9
 RC_TAIL = 20e-9
 
@@ -77,22 +77,28 @@ def signed_off_cells(config=CONFIG):
         return list(tomllib.load(handle)["library"]["cells"])
 
 
-def signed_off_edges(cells, arcs=ARCS):
-    """The signed-off output edges of each cell's modelled arc, from the committed list of arcs."""
+def signed_off_arcs(cells, corner, model, arcs=ARCS):
+    """The signed-off output edges of each cell's modelled arc at a corner for one driver model, from the
+    committed list of arcs."""
     try:
         with open(arcs, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"{arcs}: {error}") from None
+    if model not in drivers.NAMES:
+        raise ValueError(f"{arcs}: no driver model {model!r}; the models are {', '.join(drivers.NAMES)}")
+    known = {name for name, _ in EDGES}
     found = {}
     for cell in cells:
-        entry = table.get(cell)
-        edges = entry.get("edges") if isinstance(entry, dict) else None
-        known = {name for name, _ in EDGES}
+        entry = table.get(cell, {}).get(corner) if isinstance(table.get(cell), dict) else None
+        where = f"{arcs}: [{cell}.{corner}]"
+        if not isinstance(entry, dict):
+            raise ValueError(f"{where} is missing")
+        if set(entry) != set(drivers.NAMES):
+            raise ValueError(f"{where} must give exactly {' and '.join(drivers.NAMES)}, not {sorted(entry)}")
+        edges = entry[model]
         if not isinstance(edges, list) or not set(edges) <= known or len(set(edges)) != len(edges):
-            raise ValueError(f"{arcs}: [{cell}] must give edges, a list of rise and fall without repeats")
-        if set(entry) != {"edges"}:
-            raise ValueError(f"{arcs}: [{cell}] has unknown keys {sorted(set(entry) - {'edges'})}")
+            raise ValueError(f"{where}: {model} must be a list of rise and fall without repeats")
         found[cell] = list(edges)
     return found
 
@@ -192,8 +198,13 @@ def transistor_template(net, built, sections):
     return text, elements
 
 
-def rc_template(built, sections, stage):
-    text = response.spice_deck((DECKS / "net_rc.sp").read_text(), stage)
+def rc_template(built, sections, driver):
+    """The rc_reference deck of a driver model into the net's ladder: the stage table as a B source, or the
+    ramp behind rd."""
+    if isinstance(driver, linear.RampDriver):
+        text = (DECKS / "net_rc_thevenin.sp").read_text()
+    else:
+        text = response.spice_deck((DECKS / "net_rc.sp").read_text(), driver.stage)
     elements = linear_elements(built, sections)
     return text.replace("@ELEMENTS@", "\n".join(elements.lines)), elements
 
@@ -296,6 +307,7 @@ def measured_trees(nets, levels, setting):
 @dataclass
 class Prediction:
     net: str
+    model: str
     edge: str
     order: int
     fallback: str | None
@@ -305,39 +317,48 @@ class Prediction:
     t_ac: list[float]
     slew_load: list[float]
     ceff: float
-    driver: response.CurrentDriver | None
+    driver: response.CurrentDriver | linear.RampDriver | None
     miss: str | None = None
 
 
-def predict_tree(net, built, models, vdd):
-    """Orders 1 to 3 and both edges; a failed lookup or load model is a 100% miss of that row, never a stop."""
+def predict_tree(net, built, models, vdd, names=drivers.NAMES):
+    """Orders 1 to 3, both edges and each driver model; a failed lookup or load model is a 100% miss of that row,
+    never a stop."""
     moments = admittance.upstream(built)
     transfers = elmore.downstream(built, moments)
     y = moments.y_node[0]
     pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
-    rows = []
-    for edge, rising in EDGES:
+    loads = {}
+    for order in ORDERS:
         try:
-            driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd)
-        except Exception as error:  # the bench must run to the end under a planted fault
-            rows += [missed(net, built, edge, order, f"lookup: {error}") for order in ORDERS]
-            continue
-        for order in ORDERS:
+            loads[order] = lumped.load_model(y, order)
+        except lumped.LoadModelError as error:
+            loads[order] = error
+    rows = []
+    for model in names:
+        for edge, rising in EDGES:
             try:
-                load = lumped.load_model(y, order)
-                figures = response.predict(driver, load, pairs, vdd)
-            except Exception as error:
-                rows.append(missed(net, built, edge, order, f"order {order}: {error}"))
+                driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd, model)
+            except Exception as error:  # the bench must run to the end under a planted fault
+                rows += [missed(net, built, model, edge, order, f"lookup: {error}") for order in ORDERS]
                 continue
-            rows.append(Prediction(net.name, edge, order, load.fallback, figures.t_ab, figures.slew_b,
-                                   list(figures.t_bc), list(figures.t_ac), list(figures.slew),
-                                   ceff, driver))
+            for order in ORDERS:
+                load = loads[order]
+                try:
+                    if isinstance(load, Exception):
+                        raise load
+                    figures = driver.predict(load, pairs, vdd)
+                except Exception as error:
+                    rows.append(missed(net, built, model, edge, order, f"order {order}: {error}"))
+                    continue
+                rows.append(Prediction(net.name, model, edge, order, load.fallback, figures.t_ab, figures.slew_b,
+                                       list(figures.t_bc), list(figures.t_ac), list(figures.slew), ceff, driver))
     return rows
 
 
-def missed(net, built, edge, order, reason):
+def missed(net, built, model, edge, order, reason):
     count = len(built.loads)
-    return Prediction(net.name, edge, order, None, np.nan, np.nan, [np.nan] * count, [np.nan] * count,
+    return Prediction(net.name, model, edge, order, None, np.nan, np.nan, [np.nan] * count, [np.nan] * count,
                       [np.nan] * count, np.nan, None, reason)
 
 
@@ -371,7 +392,7 @@ def engine_delays(built, driver, vdd):
     moments = admittance.upstream(built)
     transfers = elmore.downstream(built, moments)
     pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
-    figures = response.predict(driver, lumped.load_model(moments.y_node[0], 3), pairs, vdd)
+    figures = driver.predict(lumped.load_model(moments.y_node[0], 3), pairs, vdd)
     return np.array([figures.t_ab, *figures.t_bc])
 
 
@@ -398,6 +419,7 @@ class Reference:
     t_bc: list[float]
     t_ac: list[float]
     slew_load: list[float]
+    model: str = ""
 
 
 def edge_figures(t, columns, start, t_in, rising, vdd, where):
@@ -435,23 +457,23 @@ def simulate_transistor(net, built, sections, setting):
     return rows
 
 
-def simulate_rc(net, built, sections, predictions, setting):
-    """The driver model of each edge, as the prediction looked it up, into the linear ladder."""
+def simulate_rc(net, built, sections, predictions, setting, model="stage"):
+    """A driver model of each edge, as the prediction looked it up, into the linear ladder."""
     vdd = setting.corner.vdd
-    jobs, stages = [], []
+    jobs, found = [], []
     for edge, _ in EDGES:
-        driver = next(row.driver for row in predictions if row.edge == edge and row.order == 3)
+        driver = next(row.driver for row in predictions if row.model == model and row.edge == edge and row.order == 3)
         if driver is None:
             continue
         jobs.append(spice.Job(edge, driver.spice_params()))
-        stages.append(driver.stage)
+        found.append(driver)
     if not jobs:
         return []
-    if any(stage is not stages[0] for stage in stages):
+    if model == "stage" and any(driver.stage is not found[0].stage for driver in found):
         raise MeasureError(f"{net.name}: the two edges' driver models hold different output stages")
-    template, elements = rc_template(built, sections, stages[0])
+    template, elements = rc_template(built, sections, found[0])
     stop = RC_INPUT + max(job.params["t0"] + job.params["tr"] for job in jobs) + RC_TAIL
-    batch = f"rc_reference_{setting.corner.name}_{net.name}"
+    batch = f"rc_reference_{setting.corner.name}_{model}_{net.name}"
     data = spice.run(template, jobs, includes=[], analysis=TRAN.format(stop=f"{stop:.6e}"),
                      vectors=watched(built, elements), batch=batch, root=setting.root, workers=1)
     rows = []
@@ -461,7 +483,7 @@ def simulate_rc(net, built, sections, predictions, setting):
         rising = job.name == "rise"
         where = str(spice.runs_folder(setting.root) / batch)
         rows.append(Reference(net.name, "rc_reference", job.name,
-                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, where)))
+                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, where), model=model))
     return rows
 
 
@@ -479,14 +501,16 @@ class Study:
     rc_reference: list
 
 
-def run_study(setting, models, nets, references=True):
+def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     vdd = setting.corner.vdd
     levels = dc_levels(nets, setting)
     for net in nets:
         accept(net.name, {node: level for node, level in levels[net.name].items()
                           if node == "B" or node in {load.node for load in net.loads}}, vdd)
     trees, pin_caps = measured_trees(nets, levels, setting)
-    predictions = {net.name: predict_tree(net, trees[net.name], models, vdd) for net in nets}
+    predictions = {net.name: predict_tree(net, trees[net.name], models, vdd, names) for net in nets}
+
+    # one ladder for every model, chosen on the first model's order-3 driver
     sections = {}
     for net in nets:
         driver = next((row.driver for row in predictions[net.name] if row.order == 3 and row.driver), None)
@@ -495,8 +519,9 @@ def run_study(setting, models, nets, references=True):
     if references:
         transistor = sum(parallel(lambda net: simulate_transistor(net, trees[net.name], sections[net.name], setting),
                                   nets), [])
-        rc = sum(parallel(lambda net: simulate_rc(net, trees[net.name], sections[net.name],
-                                                  predictions[net.name], setting), nets), [])
+        rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name], sections[job[0].name],
+                                                  predictions[job[0].name], setting, job[1]),
+                          [(net, model) for model in names for net in nets]), [])
     flat = [row for net in nets for row in predictions[net.name]]
     return Study(nets, levels, trees, pin_caps, flat, sections, transistor, rc)
 
@@ -524,18 +549,19 @@ def write_tables(study, folder):
     rows = []
     for row in study.predictions:
         for k, label in enumerate(label for label, _ in study.trees[row.net].loads):
-            rows.append((row.net, row.edge, row.order, row.fallback or "", label, ps(row.t_ab), ps(row.slew_b),
-                         ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k]),
+            rows.append((row.net, row.model, row.edge, row.order, row.fallback or "", label, ps(row.t_ab),
+                         ps(row.slew_b), ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k]),
                          "" if not np.isfinite(row.ceff) else f"{row.ceff * 1e15:.3f}",
                          study.sections.get(row.net, ""), row.miss or ""))
     write_csv(folder / "predictions.csv",
-              ["net", "edge", "order", "fallback", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps", "t_ac_ps",
-               "slew_load_ps", "ceff_ff", "sections", "miss"], rows)
+              ["net", "driver_model", "edge", "order", "fallback", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps",
+               "t_ac_ps", "slew_load_ps", "ceff_ff", "sections", "miss"], rows)
     for name, references in (("transistor", study.transistor), ("rc_reference", study.rc_reference)):
         rows = []
         for row in references:
             for k, label in enumerate(label for label, _ in study.trees[row.net].loads):
-                rows.append((row.net, row.edge, label, ps(row.t_ab), ps(row.slew_b), ps(row.t_bc[k]),
-                             ps(row.t_ac[k]), ps(row.slew_load[k])))
+                rows.append((row.net, *((row.model,) if name == "rc_reference" else ()), row.edge, label, ps(row.t_ab),
+                             ps(row.slew_b), ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k])))
         write_csv(folder / f"{name}.csv",
-                  ["net", "edge", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps", "t_ac_ps", "slew_load_ps"], rows)
+                  ["net", *(("driver_model",) if name == "rc_reference" else ()), "edge", "load", "t_ab_ps",
+                   "slew_b_ps", "t_bc_ps", "t_ac_ps", "slew_load_ps"], rows)

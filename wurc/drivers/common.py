@@ -1,28 +1,24 @@
-"""Current-source driver models, fitted to ngspice runs of the extracted cells and looked up for trees."""
+"""What both driver models share: the grids, the transistor runs and their edges, the fit, the tables and their
+lookup for a tree, and the checks at the hold-out points."""
 
+import bisect
 import math
 import multiprocessing
-import os
+import operator
 import re
 import tomllib
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-import tomli_w
 from scipy.optimize import least_squares
 
-import wurc
 from wurc import kit, lumped, response, spice
 from wurc.accuracy import MISS_PCT, error_pct
 
-GRIDS = Path(__file__).with_name("drivers.toml")
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+GRIDS = Path(__file__).resolve().parent.parent / "drivers.toml"
+DECKS = Path(__file__).resolve().parents[2] / "decks"
 TRAN_DECK = DECKS / "driver_tran.sp"
-PLAY_DECK = DECKS / "driver_play.sp"
-IV_DECK = DECKS / "driver_iv.sp"
-STAGE_DECK = DECKS / "driver_stage.sp"
-MILLER_DECK = DECKS / "driver_miller.sp"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 EDGES = (("rise", True), ("fall", False))
 
@@ -205,7 +201,7 @@ def tran_template(cell):
     return TRAN_DECK.read_text().replace("@CELL@", cell)
 
 
-def _run_transistor(cell, points, includes, batch, root, workers):
+def run_transistor(cell, points, includes, batch, root, workers):
     jobs = [spice.Job(point.name, point.params()) for point in points]
     try:
         return spice.run(tran_template(cell), jobs, includes=includes, analysis=TRAN,
@@ -265,227 +261,9 @@ def measure(data, point, rising, vdd, where) -> Edge:
     return Edge(initial, final, half - t_in, abs(high - low), times - t_in, np.interp(times, t, q))
 
 
-# ---------------------------------------------------------------- output stage
-
-# Q is forced from this far past each rail, at a rate slow enough that the output's own capacitance takes a
-# current of a few tenths of a microampere
-IV_MARGIN = 0.2
-IV_SETTLE = 3e-9
-IV_SWEEP = 20e-9
-IV_STEP = 10e-3
-IV_TRAN = "tran 10p {stop:.6e} 0 10p"
-IV_CAP_SPAN = (0.1, 0.9)
-
-# gate steps of the output stage's table, and how closely its rail rows must give the whole cell's currents,
-# as a share of the largest
-GATE_STEP = 0.05
-STAGE_AGREEMENT = 0.02
-
-POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-COUPLING = re.compile(r"^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
-DEVICE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
-
-
-def stage_devices(netlist, cell, port="Q"):
-    """The lines of the cell's output stage, renamed for decks/driver_stage.sp, and its gate node.
-
-    The stage is every transistor with its drain or source on the output port; each must sit between the port
-    and a supply and share one gate. The extracted capacitors between the port and that gate come with them.
-    """
-    text = Path(netlist).read_text()
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise DriverError(f"{netlist}: no .subckt {cell}")
-    lines, gates = [], set()
-    for line in found.group(0).splitlines():
-        device = DEVICE.match(line)
-        if not device or port not in (device.group(2), device.group(4)):
-            continue
-        name, drain, gate, source, bulk, model, rest = device.groups()
-        ends = {drain, source} - {port}
-        if not ends or not ends <= set(POWER) or bulk not in POWER:
-            raise DriverError(f"{netlist}: {cell} {name} does not sit between {port} and a supply")
-        gates.add(gate)
-        nodes = [POWER.get(node, "q" if node == port else node) for node in (drain, gate, source, bulk)]
-        nodes[1] = "gate"
-        lines.append(" ".join([name, *nodes, model]) + rest)
-    if not lines:
-        raise DriverError(f"{netlist}: {cell} has no transistor on {port}")
-    if len(gates) != 1:
-        raise DriverError(f"{netlist}: the transistors on {cell} {port} have gates {sorted(gates)}, not one")
-    gate = gates.pop()
-    for line in found.group(0).splitlines():
-        capacitor = COUPLING.match(line)
-        if capacitor and {capacitor.group(2), capacitor.group(3)} == {port, gate}:
-            lines.append(f"{capacitor.group(1)} q gate {capacitor.group(4)}")
-    return lines, gate
-
-
-def _netlist_of(cell, includes):
-    for path in includes:
-        if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", Path(path).read_text(), re.MULTILINE | re.IGNORECASE):
-            return Path(path)
-    raise DriverError(f"no included netlist holds .subckt {cell}")
-
-
-def stage_table(cell, corner, includes, root=Path("build"), workers=None):
-    """The output stage's current into Q against its gate and Q: one DC sweep of Q a gate voltage."""
-    spec = kit.corner(corner)
-    root = Path(root)
-    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
-    gates = np.round(np.linspace(0.0, spec.vdd, int(round(spec.vdd / GATE_STEP)) + 1), 9)
-    low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
-    analysis = f"dc vq {low:.6g} {high:.6g} {IV_STEP:.6g}"
-    jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate}) for index, gate in enumerate(gates)]
-    batch = f"drivers_stage_{cell}_{spec.name}"
-    try:
-        data = spice.run(STAGE_DECK.read_text().replace("@DEVICES@", "\n".join(lines)), jobs, includes=includes[:1],
-                         analysis=analysis, vectors=["i(vq)"], batch=batch, root=root, workers=workers)
-    except spice.SpiceError as error:
-        raise DriverError(str(error)) from error
-    v = np.round(np.arange(low, high + IV_STEP / 2, IV_STEP), 9)
-    rows = []
-    for job in jobs:
-        sweep, current = data[job.name].T
-        if sweep.size != v.size or np.max(np.abs(sweep - v)) > IV_STEP * 1e-6:
-            raise DriverError(f"{spice.runs_folder(root) / batch} job {job.name}: the sweep is not {low} V to "
-                              f"{high} V in {IV_STEP} V steps")
-
-        # i(vq) runs into the source, which is out of the stage into Q
-        rows.append(current)
-    return v, gates, np.array(rows)
-
-
-def output_stage(cell, corner, includes, root=Path("build"), workers=None) -> response.OutputStage:
-    """The output stage's table, and the whole cell's capacitance at Q from a slow forced sweep of Q.
-
-    The whole cell's currents while it holds Q high and low must agree with the table's rail rows.
-    """
-    spec = kit.corner(corner)
-    root = Path(root)
-    ports = kit.cell_ports(cell)
-    if ports != PORTS:
-        raise DriverError(f"{cell}: ports {' '.join(ports)} are not those of {IV_DECK.name} ({' '.join(PORTS)})")
-    v, gates, table = stage_table(cell, corner, includes, root, workers)
-    low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
-    jobs = [spice.Job(name, {"vdd": spec.vdd, "d_level": level, "q_hold": level, "v_low": low, "v_high": high,
-                             "settle": IV_SETTLE, "sweep": IV_SWEEP})
-            for name, level in (("high", spec.vdd), ("low", 0.0))]
-    batch = f"drivers_iv_{cell}_{spec.name}"
-    stop = IV_SETTLE + 1e-9 + 2 * IV_SWEEP
-    try:
-        data = spice.run(IV_DECK.read_text().replace("@CELL@", cell), jobs, includes=includes,
-                         analysis=IV_TRAN.format(stop=stop), vectors=["v(q)", "i(vq)"], batch=batch, root=root,
-                         workers=workers)
-    except spice.SpiceError as error:
-        raise DriverError(str(error)) from error
-    caps = []
-    for job, row in zip(jobs, (table[0], table[-1])):
-        where = f"{spice.runs_folder(root) / batch} job {job.name}"
-        currents, cap = sweep_currents(data[job.name], v, spec.vdd, where)
-        caps.append(cap)
-        stage_agrees(currents, row, where)
-    return response.OutputStage(v, gates, table, float(np.mean(caps)))
-
-
-def stage_agrees(cell_currents, stage_row, where):
-    """The whole cell's holding currents against the stage table's rail row, within STAGE_AGREEMENT."""
-    scale = float(np.max(np.abs(cell_currents)))
-    gap = float(np.max(np.abs(cell_currents - stage_row)))
-    if not scale > 0 or not gap <= STAGE_AGREEMENT * scale:
-        raise DriverError(f"{where}: the output stage's table differs from the whole cell by {gap:.4g} A "
-                          f"(largest current {scale:.4g} A, limit {STAGE_AGREEMENT:.0%})")
-    return gap / scale
-
-
-def sweep_currents(rows, grid, vdd, where):
-    """Mean of the up and down passes at each grid voltage, and the capacitance that their difference gives."""
-    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 2:
-        raise DriverError(f"{where}: expected time, v(q) and i(vq), got an array of shape {rows.shape}")
-    t, v, i = rows.T
-    begin = IV_SETTLE + 1e-9
-    up = (t >= begin) & (t <= begin + IV_SWEEP)
-    down = t >= begin + IV_SWEEP
-    passes = []
-    for keep in (up, down):
-        volts, amps = v[keep], i[keep]
-        order = np.argsort(volts)
-        volts, amps = volts[order], amps[order]
-        if volts.size < 2 or volts[0] > grid[0] + IV_STEP / 2 or volts[-1] < grid[-1] - IV_STEP / 2:
-            raise DriverError(f"{where}: Q does not sweep from {grid[0]:.4g} V to {grid[-1]:.4g} V")
-        passes.append(np.interp(grid, volts, amps))
-    rate = (grid[-1] - grid[0]) / IV_SWEEP
-    middle = (grid >= IV_CAP_SPAN[0] * vdd) & (grid <= IV_CAP_SPAN[1] * vdd)
-
-    # i(vq) is the current out of the cell into Q; the source adds c dv/dt going up and takes it going down
-    cap = float(np.mean(passes[1][middle] - passes[0][middle]) / (2 * rate))
-    if not cap > 0:
-        raise DriverError(f"{where}: the passes give an output capacitance of {cap:.4g} F, not above zero")
-    return 0.5 * (passes[0] + passes[1]), cap
-
-
-MILLER_FREQUENCY = 1e6
-
-
-def miller_capacitances(cell, corner, includes, stage, root=Path("build"), workers=None):
-    """The charge that the output stage's gate couples into Q over its swing, over the swing, for each edge.
-
-    Q is held at the rail that the edge starts from, as it is while the gate begins to move: low for a rising
-    edge and high for a falling one. The gate-to-Q capacitance comes from an ac run at each gate voltage of the
-    stage's table, and is integrated over the swing.
-    """
-    spec = kit.corner(corner)
-    root = Path(root)
-    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
-    template = MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines))
-
-    # both edges in one batch, so that each worker loads the models once
-    holds = {edge_name: 0.0 if rising else spec.vdd for edge_name, rising in EDGES}
-    jobs = [spice.Job(f"{edge_name}_g{index:02d}", {"vdd": spec.vdd, "gate": gate, "q_hold": holds[edge_name]})
-            for edge_name, _ in EDGES for index, gate in enumerate(stage.gate)]
-    batch = f"drivers_miller_{cell}_{spec.name}"
-    try:
-        data = spice.run(template, jobs, includes=includes[:1],
-                         analysis=f"ac dec 1 {MILLER_FREQUENCY:.6g} {10 * MILLER_FREQUENCY:.6g}",
-                         vectors=["i(vq)"], batch=batch, root=root, workers=workers)
-    except spice.SpiceError as error:
-        raise DriverError(str(error)) from error
-    found = {}
-    for edge_name, rising in EDGES:
-        rows = [data[job.name] for job in jobs if job.name.startswith(f"{edge_name}_")]
-        found[rising] = gate_capacitance(rows, stage.gate, f"{spice.runs_folder(root) / batch} {edge_name}")
-    return found
-
-
-def gate_capacitance(rows, gates, where):
-    """The mean over the gate's swing of the capacitance from the gate into Q, from one ac run a gate voltage.
-
-    Each run gives the complex current out of the stage into Q for a unit gate swing; its imaginary part over
-    omega at MILLER_FREQUENCY is the capacitance.
-    """
-    if len(rows) != len(gates) or len(gates) < 2:
-        raise DriverError(f"{where}: {len(rows)} ac runs for {len(gates)} gate voltages")
-    values = []
-    for gate, row in zip(gates, rows):
-        if row.ndim != 2 or row.shape[1] != 3 or row.shape[0] < 1 or row[0, 0] != MILLER_FREQUENCY:
-            raise DriverError(f"{where}: the ac run at a gate of {gate:.4g} V is not one complex current at "
-                              f"{MILLER_FREQUENCY:.6g} Hz first (shape {row.shape})")
-        values.append(row[0, 2] / (2 * math.pi * MILLER_FREQUENCY))
-    values = np.array(values)
-    capacitance = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(gates)) / (gates[-1] - gates[0]))
-    if not capacitance > 0:
-        raise DriverError(f"{where}: the gate-to-Q capacitance over the swing is {capacitance:.4g} F, "
-                          "not above zero")
-    return capacitance
-
-
 # ---------------------------------------------------------------- fitting
 
-# ramp times tried before the least-squares search, as shares of the fit window's span
-TR_SHARES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2)
-STARTS = 2
-
-# relative step of the finite differences: far above the integration's own tolerance
+# relative step of the finite differences: far above the stage integration's own tolerance
 DIFF_STEP = 1e-4
 
 
@@ -499,77 +277,80 @@ class FitRun:
     r: float
     c_far: float
     g: float
-    t0: float
-    tr: float
+    params: dict
     residual: float
     t_ab: float
     slew_q: float
     t_ab_fit: float
     slew_fit: float
 
-
-@dataclass(frozen=True)
-class EdgeModel:
-    """What every run of one edge shares: the output stage and the Miller capacitance."""
-    stage: response.OutputStage
-    c_miller: float
-
-    def driver(self, t0, tr, rising, vdd):
-        return response.CurrentDriver(t0, tr, rising, vdd, self.stage, self.c_miller)
+    def row(self):
+        """The run as one flat table row of plain numbers, for the model file."""
+        fields = {key: getattr(self, key) for key in ("job", "kind", "edge", "slew", "c_near", "r", "c_far", "g")}
+        fields.update({key: float(value) for key, value in self.params.items()})
+        for key in ("residual", "t_ab", "slew_q", "t_ab_fit", "slew_fit"):
+            fields[key] = float(getattr(self, key))
+        return fields
 
 
-def _figures(driver, load, vdd, where):
+def figures(driver, load, vdd, where):
     try:
-        return response.predict(driver, load, [], vdd)
+        return driver.predict(load, [], vdd)
     except ValueError as error:
         raise DriverError(f"{where}: {error}") from None
 
 
-def fit_edge(edge: Edge, load, rising, vdd, where, model: EdgeModel):
-    """t0 and tr of the driver that best match the measured window, T_AB and slew; with the rms misfit.
+def misfit(driver, edge: Edge, load, vdd, where):
+    """The window's misfit in shares of vdd, then the T_AB and slew misses weighted by FIGURE_WEIGHT."""
+    own = figures(driver, load, vdd, where)
+    window = (driver.at_b(load, edge.times) - edge.values) / vdd
+    if math.isfinite(own.t_ab) and math.isfinite(own.slew_b):
+        misses = [error_pct(own.t_ab, edge.t_ab, where), error_pct(own.slew_b, edge.slew, where)]
+    else:
+        misses = [MISS_PCT, MISS_PCT]
+    return np.concatenate((window, FIGURE_WEIGHT / 100 * np.array(misses)))
 
-    Before t0 every state sits at its DC level, so a change of t0 only moves the waveform in time. Each tried
-    ramp time is first placed so that its T_AB is the run's, and the best ones start the least-squares search.
+
+def placed_starts(edge: Edge, load, vdd, where, build, make, shapes, scales, count):
+    """The count best of the given (tr, ...) shapes, each placed in time so that its T_AB is the run's.
+
+    Before t0 every state sits at its DC level, so t0 only moves the waveform in time. build(t0, *shape) gives
+    the driver in SI units, make(x) the driver of x = (t0, tr, ...) in the search's units, and scales the size of
+    each of those units (t0 is in ps).
     """
-    span = edge.times[-1] - edge.times[0]
-
-    def residual(x):
-        driver = model.driver(x[0] * PICO, x[1] * PICO, rising, vdd)
-        figures = _figures(driver, load, vdd, where)
-        window = (response.at_b(driver, load, edge.times) - edge.values) / vdd
-        if math.isfinite(figures.t_ab) and math.isfinite(figures.slew_b):
-            misses = [error_pct(figures.t_ab, edge.t_ab, where), error_pct(figures.slew_b, edge.slew, where)]
-        else:
-            misses = [MISS_PCT, MISS_PCT]
-        return np.concatenate((window, FIGURE_WEIGHT / 100 * np.array(misses)))
-
     tried = []
-    for share in TR_SHARES:
-        tr = share * span
-        placed = _figures(model.driver(0.0, tr, rising, vdd), load, vdd, where).t_ab
+    for shape in shapes:
+        placed = figures(build(0.0, *shape), load, vdd, where).t_ab
         if not math.isfinite(placed):
             continue
-        x = np.array([(edge.t_ab - placed) / PICO, tr / PICO])
-        tried.append((float(np.sum(np.square(residual(x)))), tuple(x)))
+        x = np.array([(edge.t_ab - placed) / PICO, *(value / scale for value, scale in zip(shape, scales))])
+        tried.append((float(np.sum(np.square(misfit(make(x), edge, load, vdd, where)))), tuple(x)))
     if not tried:
         raise DriverError(f"{where}: no tried ramp time takes B past {0.5 * vdd:.4g} V")
+    return [x for _, x in sorted(tried)[:count]]
+
+
+def search(edge: Edge, load, vdd, where, make, starts, bounds):
+    """The best least-squares fit from the starts: the driver, its window's rms misfit and the total cost."""
     best = None
-    for _, x in sorted(tried)[:STARTS]:
-        found = least_squares(residual, x, x_scale="jac", diff_step=DIFF_STEP, bounds=([-1e4, 1e-1], [1e4, 2e4]))
+    for x in starts:
+        found = least_squares(lambda x: misfit(make(x), edge, load, vdd, where), x, x_scale="jac",
+                              diff_step=DIFF_STEP, bounds=bounds)
         if found.status <= 0:
             raise DriverError(f"{where}: least squares stopped: {found.message}")
         if best is None or found.cost < best.cost:
             best = found
     rms = float(np.sqrt(np.mean(np.square(best.fun[:edge.times.size])))) * vdd
-    return model.driver(best.x[0] * PICO, best.x[1] * PICO, rising, vdd), rms, float(2 * best.cost)
+    return make(best.x), rms, float(2 * best.cost)
 
 
 def _fit_task(task):
-    return fit_edge(*task)
+    function, *arguments = task
+    return function(*arguments)
 
 
 def fit_all(tasks, workers=None):
-    """fit_edge on each (edge, load, rising, vdd, where, model), in a pool of one process a worker."""
+    """Each (fit_edge, edge, load, rising, vdd, where, model) task, in a pool of one process a worker."""
     count = min(spice._workers(workers), len(tasks))
     if count <= 1:
         return [_fit_task(task) for task in tasks]
@@ -577,79 +358,24 @@ def fit_all(tasks, workers=None):
         return pool.map(_fit_task, tasks, chunksize=1)
 
 
-def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -> Path:
-    """Fit the cell's arc at a corner and write its tables into build/drivers/CORNER.toml."""
-    spec = kit.corner(corner)
-    root = Path(root)
-    points = fit_points(cell, grids)
-    slews, loads, leaks, _ = fit_grid(cell, grids)
-    batch = f"drivers_fit_{cell}_{spec.name}"
-    stage = output_stage(cell, corner, includes, root, workers)
-    data = _run_transistor(cell, points, includes, batch, root, workers)
-
-    edges = {}
-    for point in points:
-        for edge_name, rising in EDGES:
-            where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
-            edges[point.name, edge_name] = where, measure(data[point.name], point, rising, spec.vdd, where)
-
-    millers = miller_capacitances(cell, corner, includes, stage, root, workers)
-    models, runs = {}, []
-    for edge_name, rising in EDGES:
-        models[edge_name] = EdgeModel(stage, millers[rising])
-        tasks = [(edges[point.name, edge_name][1], point.load(), rising, spec.vdd, edges[point.name, edge_name][0],
-                  models[edge_name]) for point in points]
-        for point, (driver, rms, _) in zip(points, fit_all(tasks, workers)):
-            where, edge = edges[point.name, edge_name]
-            own = _figures(driver, point.load(), spec.vdd, where)
-            runs.append(FitRun(point.name, point.kind, edge_name, point.slew, point.c_near, point.r, point.c_far,
-                               point.g, driver.t0, driver.tr, rms, edge.t_ab, edge.slew, own.t_ab, own.slew_b))
-
-    cell_table = {"arc": "CLK rising to Q", "batch": batch, "slew": slews.tolist(), "c": loads.tolist(),
-                  "g": leaks.tolist(), "stage": {"v": stage.v.tolist(), "gate": stage.gate.tolist(),
-                                                 "i": stage.i.tolist(), "c_out": stage.c_out}}
-    for edge_name, _ in EDGES:
-        by_job = {run.job: run for run in runs if run.edge == edge_name and run.kind == "grid"}
-        arrays = {"c_miller": models[edge_name].c_miller}
-        for key in PARAMETERS + ("residual",):
-            array = np.empty((len(slews), len(loads), len(leaks)))
-            for i, j, k in np.ndindex(array.shape):
-                array[i, j, k] = getattr(by_job[f"s{i}_c{j}_g{k}"], key)
-            arrays[key] = array.tolist()
-        cell_table[edge_name] = arrays
-    cell_table["runs"] = [{key: _plain(value) for key, value in asdict(run).items()} for run in runs]
-
-    path = root / "drivers" / f"{spec.name}.toml"
-    document = {"corner": spec.name, "vdd": spec.vdd, "version": wurc.__version__, "cells": {}}
-    if path.is_file():
-        document = tomllib.loads(path.read_text())
-        if document.get("corner") != spec.name or document.get("vdd") != spec.vdd:
-            raise DriverError(f"{path}: holds corner {document.get('corner')}, not {spec.name}")
-        document["version"] = wurc.__version__
-    document.setdefault("cells", {})[cell] = cell_table
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(tomli_w.dumps(document))
-    os.replace(temporary, path)
-    return path
-
-
-def _plain(value):
-    return float(value) if isinstance(value, (float, np.floating)) else value
-
-
 # ---------------------------------------------------------------- tables
 
 AXES = ("slew", "c", "g")
 LOG_AXES = (True, True, False)
-PARAMETERS = ("t0", "tr")
 
 
 @dataclass
 class Arc:
     axes: tuple
     values: dict
-    model: EdgeModel | None = None
+    model: object = None
+
+    def __post_init__(self):
+        # plain lists for the lookup, which runs some ten times a net and is slow on numpy scalars
+        self.lists = tuple(np.asarray(axis, dtype=float).tolist() for axis in self.axes)
+        self.flat = {key: np.asarray(table, dtype=float).ravel().tolist() for key, table in self.values.items()}
+        sizes = [len(axis) for axis in self.lists]
+        self.strides = (sizes[1] * sizes[2], sizes[2], 1)
 
 
 def _weights(axis, value, log, where, name):
@@ -664,7 +390,7 @@ def _weights(axis, value, log, where, name):
     if len(axis) == 1:
         return 0, 0.0
     value = min(max(value, low), high)
-    index = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
+    index = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
     if log:
         share = math.log(value / axis[index]) / math.log(axis[index + 1] / axis[index])
     else:
@@ -672,71 +398,50 @@ def _weights(axis, value, log, where, name):
     return index, share
 
 
+CORNERS = tuple(np.ndindex(2, 2, 2))
+
+
 def interpolate(arc: Arc, point, where=""):
     """Each parameter at (slew, c, g), multilinear in log(slew), log(c) and g."""
-    located = [_weights(axis, float(value), log, where, name)
-               for axis, value, log, name in zip(arc.axes, point, LOG_AXES, AXES)]
+    return blend(arc, [_weights(axis, float(value), log, where, name)
+                       for axis, value, log, name in zip(arc.lists, point, LOG_AXES, AXES)])
+
+
+def blend(arc: Arc, located):
+    """Each parameter at the (index, share) of each axis that _weights gives."""
+    (i, slew), (j, c), (k, g) = located
 
     # the weights and cells of the eight corners are the same for every table
-    corners = []
-    for corner in CORNERS:
-        weight = 1.0
-        for (_, share), side in zip(located, corner):
-            weight *= share if side else 1.0 - share
+    first, second, _ = arc.strides
+    base = i * first + j * second + k
+    weights, cells = [], []
+    for a, b, d in CORNERS:
+        weight = (slew if a else 1.0 - slew) * (c if b else 1.0 - c) * (g if d else 1.0 - g)
         if weight:
-            corners.append((weight, tuple(start + side for (start, _), side in zip(located, corner))))
-    return {key: sum(weight * float(table[index]) for weight, index in corners)
-            for key, table in arc.values.items()}
-
-
-CORNERS = tuple(np.ndindex(2, 2, 2))
+            weights.append(weight)
+            cells.append(base + a * first + b * second + d)
+    return {key: sum(map(operator.mul, weights, map(table.__getitem__, cells))) for key, table in arc.flat.items()}
 
 
 @dataclass
 class DriverModels:
+    """Every arc of a model file, keyed by (cell, edge, model name), and the fit runs by (cell, model name)."""
     corner: str
     vdd: float
     arcs: dict
-    runs: dict
+    runs: dict = field(default_factory=dict)
 
-    def arc(self, cell, rising) -> Arc:
-        key = (cell, "rise" if rising else "fall")
+    def arc(self, cell, rising, model="stage") -> Arc:
+        key = (cell, "rise" if rising else "fall", model)
         if key not in self.arcs:
-            raise GridError(f"no driver model of {cell} at {self.corner}")
+            raise GridError(f"no {model} driver model of {cell} at {self.corner}")
         return self.arcs[key]
 
-    def params(self, cell, rising, slew, c, g) -> response.CurrentDriver:
-        where = f"{cell} {'rise' if rising else 'fall'} at {self.corner}"
-        arc = self.arc(cell, rising)
+    def params(self, cell, rising, slew, c, g, model="stage"):
+        where = f"{cell} {'rise' if rising else 'fall'} {model} at {self.corner}"
+        arc = self.arc(cell, rising, model)
         values = interpolate(arc, (slew, c, g), where)
-        return arc.model.driver(float(values["t0"]), float(values["tr"]), rising, self.vdd)
-
-
-def read_models(path) -> DriverModels:
-    path = Path(path)
-    if not path.is_file():
-        raise DriverError(f"{path}: no driver models; run the fit first")
-    try:
-        document = tomllib.loads(path.read_text())
-        arcs, runs = {}, {}
-        for cell, table in document["cells"].items():
-            axes = tuple(np.array(table[name], dtype=float) for name in AXES)
-            found = table["stage"]
-            stage = response.OutputStage(np.array(found["v"], dtype=float), np.array(found["gate"], dtype=float),
-                                         np.array(found["i"], dtype=float), float(found["c_out"]))
-            for edge_name, _ in EDGES:
-                values = {key: np.array(table[edge_name][key], dtype=float) for key in PARAMETERS}
-                shape = tuple(len(axis) for axis in axes)
-                if any(array.shape != shape for array in values.values()):
-                    raise ValueError(f"{cell} {edge_name}: tables are not {shape}")
-                model = EdgeModel(stage, float(table[edge_name]["c_miller"]))
-                if not model.c_miller >= 0:
-                    raise ValueError(f"{cell} {edge_name}: c_miller = {model.c_miller}")
-                arcs[(cell, edge_name)] = Arc(axes, values, model)
-            runs[cell] = table.get("runs", [])
-        return DriverModels(document["corner"], float(document["vdd"]), arcs, runs)
-    except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise DriverError(f"{path}: not a driver model file ({error})") from None
+        return arc.model.driver(rising=rising, vdd=self.vdd, **values)
 
 
 # ---------------------------------------------------------------- effective capacitance
@@ -746,33 +451,40 @@ def charge_capacitance(driver, load, vdd):
 
     The charge is what c_near and c_far hold by then beyond their DC state before the edge.
     """
-    t50 = response.predict(driver, load, [], vdd).t_ab
+    t50, v_far = driver.half_point(load, vdd)
     if not math.isfinite(t50):
         raise DriverError(f"B never crosses {0.5 * vdd:.4g} V with {driver} into {load}")
     start, _ = driver.levels(load.g)
-    v_b, v_far = response.load_nodes(driver, load, np.array([t50]))
-    change = v_b[0] - start
-    return float((load.c_near * change + load.c_far * (v_far[0] - start)) / change)
+    change = 0.5 * vdd - start
+    return float((load.c_near * change + load.c_far * (v_far - start)) / change)
 
 
-def lookup_for_tree(models, cell, rising, slew, y, vdd):
+def lookup_for_tree(models, cell, rising, slew, y, vdd, model="stage"):
     """The driver at G = y0 and the effective capacitance of the order-3 load, found by iteration from y1.
 
     The iteration solves charge_capacitance(C) = C by secant steps after one plain step, which settles in
     about half the steps of plain substitution; a step that would leave the grid or divide by zero falls back
-    to plain substitution.
+    to plain substitution. Slew and G stay put, so their place in the tables is found once.
     """
     load = lumped.load_model(y, 3)
     g = float(y[0])
-    arc = models.arc(cell, rising)
-    low, high = arc.axes[1][0], arc.axes[1][-1]
+    arc = models.arc(cell, rising, model)
+    where = f"{cell} {'rise' if rising else 'fall'} {model} at {models.corner}"
+    fixed = [_weights(axis, float(value), log, where, name)
+             for axis, value, log, name in zip(arc.lists[::2], (slew, g), LOG_AXES[::2], AXES[::2])]
+
+    def driver_at(c):
+        located = [fixed[0], _weights(arc.lists[1], float(c), LOG_AXES[1], where, AXES[1]), fixed[1]]
+        return arc.model.driver(rising=rising, vdd=models.vdd, **blend(arc, located))
+
+    low, high = arc.lists[1][0], arc.lists[1][-1]
     ceff = min(max(float(y[1]), low), high)
     previous = None
     for _ in range(CEFF_LOOPS):
-        updated = charge_capacitance(models.params(cell, rising, slew, ceff, g), load, vdd)
+        updated = charge_capacitance(driver_at(ceff), load, vdd)
         gap = updated - ceff
         if abs(gap) <= CEFF_SHARE * ceff:
-            return models.params(cell, rising, slew, updated, g), updated
+            return driver_at(updated), updated
         step = updated
         if previous is not None and gap != previous[1]:
             secant = ceff - gap * (ceff - previous[0]) / (gap - previous[1])
@@ -783,11 +495,12 @@ def lookup_for_tree(models, cell, rising, slew, y, vdd):
     raise DriverError(f"{cell}: effective capacitance did not settle in {CEFF_LOOPS} steps (last {ceff:.4g} F)")
 
 
-# ---------------------------------------------------------------- playback at the hold-out points
+# ---------------------------------------------------------------- the hold-out points
 
 @dataclass
 class HoldoutPoint:
     where: str
+    model: str
     edge: str
     ceff: float
     t_ab: float
@@ -801,6 +514,7 @@ class HoldoutPoint:
 @dataclass
 class PlaybackPoint:
     where: str
+    model: str
     edge: str
     t_ab: float
     t_ab_spice: float
@@ -818,44 +532,60 @@ def _same_circuit_pct(predicted, reference, where):
     return 0.0
 
 
-def _looked_up(models, cell, points, vdd):
+def _looked_up(models, cell, points, vdd, names):
+    """(driver, ceff) of each model, point and edge; a lookup that fails is kept as its reason."""
     drivers = {}
-    for point in points:
-        for edge_name, rising in EDGES:
-            drivers[point.name, edge_name] = lookup_for_tree(models, cell, rising, point.slew, point.y(), vdd)
+    for name in names:
+        for point in points:
+            for edge_name, rising in EDGES:
+                try:
+                    found = lookup_for_tree(models, cell, rising, point.slew, point.y(), vdd, name)
+                except (DriverError, GridError, ValueError) as error:
+                    found = str(error)
+                drivers[name, point.name, edge_name] = found
     return drivers
 
 
-def holdout_lookups(models, cell, corner, grids=GRIDS):
-    """The driver and effective capacitance of each hold-out point and edge, for holdout_errors and
+def holdout_lookups(models, cell, corner, names, grids=GRIDS):
+    """The driver and effective capacitance of each model, hold-out point and edge, for holdout_errors and
     playback_errors to share."""
-    return _looked_up(models, cell, holdout_points(cell, grids), kit.corner(corner).vdd)
+    return _looked_up(models, cell, holdout_points(cell, grids), kit.corner(corner).vdd, names)
 
 
-def holdout_errors(models, cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
-    """The model's T_AB and slew at Q against transistor runs at the hold-out points."""
+def holdout_errors(models, cell, corner, includes, names, root=Path("build"), grids=GRIDS, workers=None,
+                   drivers=None):
+    """Each model's T_AB and slew at Q against transistor runs at the hold-out points.
+
+    A lookup that fails at a point is a full miss of that point's figures.
+    """
     spec = kit.corner(corner)
     root = Path(root)
     points = holdout_points(cell, grids)
     batch = f"drivers_holdout_{cell}_{spec.name}"
-    data = _run_transistor(cell, points, includes, batch, root, workers)
-    drivers = drivers or _looked_up(models, cell, points, spec.vdd)
+    data = run_transistor(cell, points, includes, batch, root, workers)
+    drivers = drivers or _looked_up(models, cell, points, spec.vdd, names)
     found = []
-    for point in points:
-        for edge_name, rising in EDGES:
-            where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
-            edge = measure(data[point.name], point, rising, spec.vdd, where)
-            driver, ceff = drivers[point.name, edge_name]
-            figures = response.predict(driver, point.load(), [], spec.vdd)
-            found.append(HoldoutPoint(f"{cell} {point.name} {edge_name} ({point.label()})", edge_name, ceff,
-                                      figures.t_ab, edge.t_ab, figures.slew_b, edge.slew,
-                                      error_pct(figures.t_ab, edge.t_ab, where),
-                                      error_pct(figures.slew_b, edge.slew, where)))
+    for name in names:
+        for point in points:
+            for edge_name, rising in EDGES:
+                where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
+                edge = measure(data[point.name], point, rising, spec.vdd, where)
+                label = f"{cell} {point.name} {edge_name} ({point.label()})"
+                looked_up = drivers[name, point.name, edge_name]
+                if isinstance(looked_up, str):
+                    found.append(HoldoutPoint(f"{label}, lookup: {looked_up}", name, edge_name, math.nan,
+                                              math.nan, edge.t_ab, math.nan, edge.slew, MISS_PCT, MISS_PCT))
+                    continue
+                driver, ceff = looked_up
+                own = driver.predict(point.load(), [], spec.vdd)
+                found.append(HoldoutPoint(label, name, edge_name, ceff, own.t_ab, edge.t_ab, own.slew_b, edge.slew,
+                                          error_pct(own.t_ab, edge.t_ab, where),
+                                          error_pct(own.slew_b, edge.slew, where)))
     return found
 
 
 def play_job(name, driver, load):
-    """Deck parameters of decks/driver_play.sp for a driver model into a lumped load."""
+    """Deck parameters of a playback deck for a driver model into a lumped load."""
     return spice.Job(name, {
         "vdd": driver.vdd, "t_in": PLAY_INPUT + max(0.0, -driver.t0), **driver.spice_params(),
         "c_near": load.c_near, "r_leak": 1 / load.g if load.g > 0 else NO_LEAK,
@@ -863,47 +593,67 @@ def play_job(name, driver, load):
     })
 
 
-def play_analysis(cases, vdd):
+def play_analysis(cases, vdd, model):
     """One transient long and fine enough for every (driver, load) case of a batch."""
     stop = max(PLAY_INPUT + max(0.0, -driver.t0) + driver.t0
-               + PLAY_TAIL * (response.settle_time(driver, load, [], vdd) - driver.t0) for driver, load in cases)
-    step = min(driver.tr for driver, _ in cases) / PLAY_STEPS
+               + PLAY_TAIL * (driver.settle_time(load, [], vdd) - driver.t0) for driver, load in cases)
+    step = min(model.play_step(driver, load) for driver, load in cases) / PLAY_STEPS
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
 
 
-def run_play(stage, jobs, analysis, batch, root, workers=None, vectors=("v(b)", "v(f)")):
+def run_play(template, jobs, analysis, batch, root, workers=None, vectors=("v(b)", "v(f)")):
     try:
-        return spice.run(response.spice_deck(PLAY_DECK.read_text(), stage), jobs, includes=[], analysis=analysis,
-                         vectors=list(vectors), batch=batch, root=root, workers=workers)
+        return spice.run(template, jobs, includes=[], analysis=analysis, vectors=list(vectors), batch=batch,
+                         root=root, workers=workers)
     except (spice.SpiceError, ValueError) as error:
         raise DriverError(str(error)) from error
 
 
-def playback_errors(models, cell, corner, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
-    """response.predict against ngspice on the same driver model and load at the hold-out points."""
+def _play_groups(cases, model):
+    """The cases as batches: one batch, or where the model splits them, one for each factor of two of the
+    playback step, so that a short fitted ramp does not make every run of the batch step finely."""
+    if not model.split_playback:
+        return [cases]
+    groups = {}
+    for name, (driver, point) in cases.items():
+        groups.setdefault(math.floor(math.log2(model.play_step(driver, point.load()))), {})[name] = (driver, point)
+    return [groups[key] for key in sorted(groups)]
+
+
+def playback_errors(models, cell, corner, names, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
+    """Each model's waveform engine against ngspice on the same driver model and load at the hold-out points.
+
+    A point whose lookup failed has no driver to play back, and stands in the hold-out figures as a miss.
+    """
     spec = kit.corner(corner)
     root = Path(root)
     points = holdout_points(cell, grids)
-    drivers = drivers or _looked_up(models, cell, points, spec.vdd)
+    drivers = drivers or _looked_up(models, cell, points, spec.vdd, names)
     found = []
-    for edge_name, rising in EDGES:
-        cases = {f"{point.name}_{edge_name}": (drivers[point.name, edge_name][0], point) for point in points}
-        jobs = [play_job(name, driver, point.load()) for name, (driver, point) in cases.items()]
-        stage = models.arc(cell, rising).model.stage
-        batch = f"drivers_playback_{cell}_{spec.name}_{edge_name}"
-        analysis = play_analysis([(driver, point.load()) for driver, point in cases.values()], spec.vdd)
-        data = run_play(stage, jobs, analysis, batch, root, workers, vectors=("v(b)",))
-        for job in jobs:
-            driver, point = cases[job.name]
-            where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"
-            t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
-            low, half, high = (response.crossing(t, v_b, share * spec.vdd, rising) for share in response.THRESHOLDS)
-            if not math.isfinite(half):
-                raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
-            figures = response.predict(driver, point.load(), [], spec.vdd)
-            delay = error_pct(figures.t_ab, half, where)
-            slew = _same_circuit_pct(figures.slew_b, abs(high - low), where)
-            found.append(PlaybackPoint(f"{cell} {point.name} {edge_name} ({point.label()})", edge_name,
-                                       figures.t_ab, half, figures.slew_b, abs(high - low), delay, slew,
-                                       max(delay, slew, key=abs)))
+    for name in names:
+        for edge_name, rising in EDGES:
+            model = models.arc(cell, rising, name).model
+            cases = {f"{point.name}_{edge_name}": (drivers[name, point.name, edge_name][0], point)
+                     for point in points if not isinstance(drivers[name, point.name, edge_name], str)}
+            for index, group in enumerate(_play_groups(cases, model)):
+                batch = f"drivers_playback_{cell}_{spec.name}_{name}_{edge_name}"
+                batch += f"_{index}" if model.split_playback else ""
+                jobs = [play_job(job_name, driver, point.load()) for job_name, (driver, point) in group.items()]
+                analysis = play_analysis([(driver, point.load()) for driver, point in group.values()], spec.vdd,
+                                         model)
+                data = run_play(model.play_template(), jobs, analysis, batch, root, workers, vectors=("v(b)",))
+                for job in jobs:
+                    driver, point = group[job.name]
+                    where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"
+                    t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
+                    low, half, high = (response.crossing(t, v_b, share * spec.vdd, rising)
+                                       for share in response.THRESHOLDS)
+                    if not math.isfinite(half):
+                        raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
+                    own = driver.predict(point.load(), [], spec.vdd)
+                    delay = error_pct(own.t_ab, half, where)
+                    slew = _same_circuit_pct(own.slew_b, abs(high - low), where)
+                    found.append(PlaybackPoint(f"{cell} {point.name} {edge_name} ({point.label()})", name, edge_name,
+                                               own.t_ab, half, own.slew_b, abs(high - low), delay, slew,
+                                               max(delay, slew, key=abs)))
     return found
