@@ -159,3 +159,58 @@ run that showed the need.
      - ``signoff/arcs.toml`` lists the signed-off edges of each cell's arc; the benches gate on those and print the
        others as not signed off.
      - ``tests/test_bench.py``: an edge off the list enters no gating figure.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first driver was built: the stage model became the signed-off driver and the paper's
+ramp behind a resistor stayed beside it as the thevenin model, the Liberty grew to seven cells, and the budgets were
+rewritten. A second review of the changed plan, with short ngspice runs of the kit's plain dfxtp_2 netlist, found
+four cases. The numbers follow the first review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The leak axis of the fit grid was the same at every corner. At ss_n40C_1v60 dfxtp_2 holds Q at 79.8% of
+       VDD against 60 uS (87.4% at tt), so every fit run at that leak misses the 80% slew threshold and the fit
+       stops, and the only way out was to drop dfxtp_2 from the typical corner too.
+     - high
+     - The leak axis is set per driver and corner, a grid point whose transistor level is under 85% of VDD is
+       refused before any fit run, and ``signoff/arcs.toml`` lists arcs by corner, so a miss at one corner leaves
+       that corner's list only.
+     - ``tests/test_bench.py``: the arc list is read by cell, corner and model, and a list without the corner
+       fails. Not built yet: the grids per corner and the refusal of a grid point at 84.9% of VDD (step 4 of the
+       order of work), and the fit at each new corner (step 6).
+   * - 12
+     - A missed Liberty table took its whole cell out of the library. A miss of dfxtp_1's CLK to Q table at ss
+       would leave every sample net with a black box, so every path row would fail for every driver.
+     - high
+     - Only the arc that misses leaves the file and is listed by name with its error. A cell leaves a corner's
+       file only when it cannot be characterised at all, and the nets bench times only the paths whose arcs are
+       present.
+     - Not built yet: no Liberty is written (step 3). The test is to write the library with one arc left out and
+       time a sample net through it with no warning.
+   * - 13
+     - The budget rows did not add up, and one driver at one corner cost 578 s, so five drivers at three corners
+       would take about 145 minutes before any Liberty run.
+     - high
+     - The budget is kept in core-minutes, with rows that scale by driver and corner, from measured seconds.
+     - ``.ci/run`` prints the seconds of each step. Not built yet: the budget table of ``doc/results.md`` per
+       driver and step, with the cheaper runs that it calls for (step 4).
+   * - 14
+     - The thevenin model was checked at the hold-out points, but its rows were printed only, so its 11.6% slew
+       miss at pi loads never failed CI, and an arc of it that passed was not protected against a later break.
+     - high
+     - The thevenin model has its own list of signed-off arcs in ``signoff/arcs.toml``. An arc that misses
+       stays off it and stands in ``signoff/pending`` as ``miss:thevenin:CELL/CORNER/EDGE`` with its worst
+       delay and slew errors. While none is signed off its rows are printed over every arc the benches run.
+     - The drivers bench's thevenin figures and its per-arc lines in the bench log; ``tests/test_bench.py``: the
+       thevenin figures are taken over every arc until one is signed off and over the signed-off arcs after, in
+       either order of unequal values and just past each bound.

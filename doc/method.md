@@ -14,16 +14,52 @@ segment. `wurc/lumped.py` turns y at B into the load models of equations 2 to 4.
 G parallel c_near parallel (r in series with c_far), which is also the pi load of the driver fit. The downstream
 sweep (`wurc/elmore.py`) applies equation 13 from B towards every load and gives A and B of H(s) = 1/(A + sB).
 
-`wurc/response.py` drives the load model at B with the driver model and passes B's waveform through each load's
-H(s). The driver is a nonlinear current, so B's node equations (one state, or two where the load has a far
-capacitor) are integrated by LSODA (scipy's `odeint`) to 1e-7 V, stopping at every corner of the driver's input
-ramp. Each load's waveform is B's, sampled at 6001 points, passed exactly through H(s) as a piecewise-linear input.
-Delays are taken at 50% of VDD from the driver input's 50% crossing, and slews from 20% to 80% of VDD, as in the
-kit's Liberty; B's crossings are read on the cubic through the bracketing samples and their slopes.
+The driver model drives the load model at B, and B's waveform passes through each load's H(s). Delays are taken at
+50% of VDD from the driver input's 50% crossing, and slews from 20% to 80% of VDD, as in the kit's Liberty. How the
+waveforms are found depends on the driver model.
 
-## Driver model
+| Driver model | Waveform engine | How |
+|---|---|---|
+| thevenin (the paper's ramp behind a resistor) | `wurc/linear.py` | The circuit is linear, so B and every load pin are sums of ramp responses of at most three poles, in partial fractions. Each crossing is found on that closed form by a few safeguarded Halley steps from a first guess at the ramp's end or on the slowest pole's line, to about 1e-9 of the time. A load pole within a part in 1e6 of a network pole is read as the mean of two loads with the pole moved either side. |
+| stage (the cell's output stage) | `wurc/response.py` | The driver is a nonlinear current, so B's node equations (one state, or two where the load has a far capacitor) are integrated by LSODA (scipy's `odeint`) to 1e-7 V, stopping at every corner of the driver's input ramp. Each load's waveform is B's, sampled at 6001 points, passed exactly through H(s) as a piecewise-linear input. B's crossings are read on the cubic through the bracketing samples and their slopes. |
 
-Each driver arc is the cell's own output stage, driven at its gate (`wurc/drivers.py`). The stage is the set of
+`tests/test_linear.py` holds the closed form to a hand calculation of a ramp behind R into one C, to the state
+equations of pi loads solved by a matrix exponential, and to ngspice running the same linear circuit
+(`decks/driver_play_thevenin.sp`).
+
+## Driver models
+
+Each driver arc has two models, fitted to the same transistor runs of the extracted cell at the points of the fit
+grid (`wurc/drivers.toml`), and stored side by side in `build/drivers/CORNER.toml`. The package `wurc/drivers/` has
+one module for what both share (the grids, the transistor runs, the fit, the tables and their lookup, the checks at
+the hold-out points) and one for each model.
+
+| Model | Circuit | Fitted per run | Measured once per arc | Role |
+|---|---|---|---|---|
+| thevenin (`thevenin.py`) | a source ramping from rail to rail over tr, t0 after the input's 50% crossing, behind rd, with c_out at B | t0, tr, rd | c_out | the method as the paper publishes it, reported at every order |
+| stage (`stage.py`) | the cell's output transistors as a DC table over their gate and B, the gate ramped over tr from t0, c_out at B and a Miller capacitance | t0, tr | the table, c_out, the Miller capacitance of each edge | the signed-off driver, on which the benches gate |
+
+Both fits take each run's output between 10% and 90% of its own swing and also carry its 50% delay and 20%-80%
+slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. Before t0 every state
+sits at its DC level, so t0 only moves the waveform in time. Each tried shape of the ramp is therefore placed so that
+its T_AB is the run's, and the best ones start a least-squares search. The stage model tries nine ramp times and
+starts from the best two. The thevenin model tries five ramp times against four resistances around the one that
+puts the window's span at 2.2 time constants of the whole load, and starts from the best three.
+
+### The thevenin model
+
+The paper drives the net with a ramp source behind a resistor and a capacitor at B (Section 4, Figure 4). We fit
+t0, tr and rd to every run and take c_out from the stage model's slow forced sweep of the whole cell, so both models
+see the same output capacitance. The source swings from rail to rail, so beside a leak g the model holds B at
+VDD / (1 + rd g), and the fitted rd has to serve both the edge and that level. It cannot do both everywhere: the
+pull-up of dfxtp_2 is about 2.2 kOhm 0.1 V below VDD and 5 kOhm 1.2 V below it, so a resistor that follows the
+saturated part of the edge leaves the tail of a pi load's edge too slow or too fast. `tests/test_drivers.py` fits
+the model to ngspice runs of the same linear circuit with a made-up driver and recovers its rd, t0 and tr within
+0.5%.
+
+### The stage model
+
+The stage model drives the cell's own output stage at its gate. The stage is the set of
 transistors with a drain or source on Q, read from the extracted netlist; in dfxtp_2 these are two nfets and two
 pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at each corner.
 
@@ -36,11 +72,7 @@ pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at 
 A prediction ramps the gate linearly from one rail to the other, starting t0 after the driver input's 50%
 crossing and lasting tr, and reads the current into B from the table (bilinear in gate and B) plus c_miller times
 the gate's slope. t0 and tr are tables over input slew, load capacitance and leak conductance, fitted to transistor
-runs of the extracted cell; everything else is measured. The grids are in `wurc/drivers.toml`. The least-squares
-fit of each run takes the window from 10% to 90% of the run's swing and also carries its 50% delay and 20%-80%
-slew, weighted so that a 1% miss of either costs as much as a 1% rms misfit of the window. Before t0 every state
-sits at its DC level, so t0 only moves the waveform in time. The fit therefore tries nine ramp times, places each
-so that its T_AB is the run's, and starts the search from the best two.
+runs of the extracted cell; everything else is measured.
 
 | Choice | Why |
 |---|---|
@@ -49,10 +81,11 @@ so that its T_AB is the run's, and starts the search from the best two.
 | B's DC level from the same table | A leak meets the holding current at the transistor's own level (0.8736 VDD at 60 uS for dfxtp_2, as the transistor run gives), and a falling edge starts there. |
 | the Miller capacitance measured with Q at its starting rail | It gives the small rise of Q before a falling edge, which comes while the gate starts to move and Q still sits at its rail. The charge of a gate ramp less the table's DC current gave the same within 6% (`tests/test_drivers.py`), but it leans on the table's reading of a current some hundred times larger, so the ac runs are the measurement. |
 
-For a tree the tables are read at G = y0 and at an effective capacitance found by iteration from y1. The
-effective capacitance is the charge that the order-3 load's capacitors hold at B's 50% point, beyond their DC
-state, divided by B's change by then. The driver then drives the order-3 load itself, so the effective
-capacitance only chooses t0 and tr. Secant steps settle it to 0.1%.
+For a tree the tables of either model are read at G = y0 and at an effective capacitance found by iteration from
+y1, multilinear in log slew, log capacitance and G. The effective capacitance is the charge that the order-3 load's
+capacitors hold at B's 50% point, beyond their DC state, divided by B's change by then, with the model being looked
+up driving the load. The driver then drives the order-i load itself, so the effective capacitance only chooses the
+table entry. Secant steps settle it to 0.1%.
 
 At loads of 28 fF and more, the edge follows the table's currents and hardly depends on the gate's ramp, so tr
 is loosely tied there: at 122 ps input slew the rising tr takes values from 8 ps to 925 ps between 28 fF and
@@ -75,8 +108,9 @@ operating point to under 1 mV (`tests/test_study.py`).
 
 Each net is run twice in ngspice. The transistor reference drives the ladder with the extracted driver cell,
 clocked so that Q rises at one clock edge and falls at the next, 20 ns apart. The rc_reference drives the same
-ladder with the driver model that the prediction looked up, as an ngspice B source that reads the same table
-(`decks/net_rc.sp`), with the leak and the loads as linear elements.
+ladder with each driver model as the prediction looked it up, with the leak and the loads as linear elements: the
+stage model as an ngspice B source that reads the same table (`decks/net_rc.sp`), and the thevenin model as a ramp
+source behind rd (`decks/net_rc_thevenin.sp`).
 The ladder has N pi sections a segment, with N the smallest number up to 64 whose engine delays lie within 0.1% of
 the distributed tree's (or of 40 ps where the delay is smaller). Elements of zero value are left out.
 

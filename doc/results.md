@@ -1,51 +1,77 @@
 # Results
 
 Everything below is for sky130_fd_sc_hd__dfxtp_2, CLK rising to Q, both output edges, at tt_025C_1v80, the only
-driver and corner built so far. Errors are predicted minus ngspice, as a share of the ngspice figure or of 40 ps
-where that is smaller.
+driver and corner built so far, with both driver models: the stage model, which is signed off, and the paper's ramp
+behind a resistor (the thevenin model), which is reported beside it. Errors are predicted minus ngspice, as a share
+of the ngspice figure or of 40 ps where that is smaller.
 
 ## Sign-off
 
-`signoff run signoff/wurc.toml` at commit 4780984 (the run of `make check`, on this machine) ends in SIGNOFF PASS.
+`signoff run signoff/wurc.toml` on the code of commit 404bfd6 (the run of `make check` on this machine) ends in
+SIGNOFF PASS. The stage model's figures are the same, to the digit, as at commit 4780984: moving the driver code
+into a package and adding the thevenin model left the stage tables unchanged.
 
-| Row | Worst | Bound | Where |
-|---|---|---|---|
-| drivers_delay | 1.71 | 5 | h37 fall: 65.3 ps, pi 15 fF / 2 kOhm / 80 fF, 40 uS |
-| drivers_slew | 4.78 | 5 | h42 fall: 18.7 ps, pi 3 fF / 8 kOhm / 25 fF |
-| drivers_playback | 0.046 | 1 | h18 fall: 65.3 ps, 2.12 fF |
-| nets_driver_delay | 2.96 | 5 | fanout3_li1 fall |
-| nets_leaky_driver_delay | 1.85 | 5 | stub_li1_x02_l3000 fall |
-| nets_path | 3.69 | 10 | fanout3_li1 fall, load C1 |
-| nets_leaky_path | 3.57 | 10 | stub_li1_x02_l4000 fall |
-| nets_order1_driver_delay (printed only) | 61.38 | 5 | wired_poly_l4000 fall |
-| nets_order2_driver_delay (printed only) | 15.51 | 5 | wired_poly_l4000 fall |
-| nets_order1_path (printed only) | 27.60 | 10 | fanout4_long fall |
-| nets_order2_path (printed only) | 4.96 | 10 | fanout3_li1 fall |
-| nets_wire_delay (printed only) | 9.30 | 10 | fanout3_li1 fall |
-| nets_rc_reference_path (printed only) | 3.56 | 10 | wired_poly_l4000 fall |
+| Row | Model | Worst | Bound | Where |
+|---|---|---|---|---|
+| drivers_delay | stage | 1.71 | 5 | h37 fall: 65.3 ps, pi 15 fF / 2 kOhm / 80 fF, 40 uS |
+| drivers_slew | stage | 4.78 | 5 | h42 fall: 18.7 ps, pi 3 fF / 8 kOhm / 25 fF |
+| drivers_playback | both | 0.046 | 1 | h18 fall, stage: 65.3 ps, 2.12 fF (thevenin 0.004, h43 fall) |
+| nets_driver_delay | stage | 2.96 | 5 | fanout3_li1 fall |
+| nets_leaky_driver_delay | stage | 1.85 | 5 | stub_li1_x02_l3000 fall |
+| nets_path | stage | 3.69 | 10 | fanout3_li1 fall, load C1 |
+| nets_leaky_path | stage | 3.57 | 10 | stub_li1_x02_l4000 fall |
+| nets_order1_driver_delay (printed only) | stage | 61.38 | 5 | wired_poly_l4000 fall |
+| nets_order2_driver_delay (printed only) | stage | 15.51 | 5 | wired_poly_l4000 fall |
+| nets_order1_path (printed only) | stage | 27.60 | 10 | fanout4_long fall |
+| nets_order2_path (printed only) | stage | 4.96 | 10 | fanout3_li1 fall |
+| nets_wire_delay (printed only) | stage | 9.30 | 10 | fanout3_li1 fall |
+| nets_rc_reference_path (printed only) | stage | 3.56 | 10 | wired_poly_l4000 fall |
+| drivers_thevenin_delay (printed only) | thevenin | 5.80 | 5 | h41 fall: 65.3 ps, pi 50 fF / 1.5 kOhm / 250 fF, 40 uS |
+| drivers_thevenin_slew (printed only) | thevenin | 17.62 | 5 | h45 rise: 65.3 ps, pi 3 fF / 8 kOhm / 25 fF, 40 uS |
+| nets_thevenin_driver_delay (printed only) | thevenin | 4.59 | 5 | wired_poly_l4000 fall |
+| nets_thevenin_path (printed only) | thevenin | 4.23 | 10 | fanout3_li1 fall, load C1 |
+
+No thevenin arc is signed off, so the thevenin rows are taken over both edges of dfxtp_2 and print only. Both
+thevenin arcs miss the 5% bound at pi hold-out points and stand in `signoff/pending` as
+`miss:thevenin:sky130_fd_sc_hd__dfxtp_2/tt_025C_1v80/rise` and `.../fall`. The playback row covers the waveform
+engines of both models, since it checks the engine and not the model.
 
 Both planted faults were caught in the same run. Dropping x from rule 2 took the leaky T_AB error from 1.85% to
 12.21% (stub_li1_x10_l4000 rise). Swapping C1 and C2 took the leaky T_AC error from 3.57% to 19.31% and the leaky
-T_AB error to 58.3% (wired_poly_l4000 fall).
+T_AB error to 58.3% (wired_poly_l4000 fall). The thevenin rows moved with them, from 4.59% to 8.59% in T_AB under the
+first fault and to 61.3% under the second, but they gate nothing.
 
-## Driver model
+## Driver models
 
-The fit of commit 4780984 measured c_out = 2.87 fF and a Miller capacitance of 1.41 fF for the rising edge and
+The fit at commit 404bfd6 measured c_out = 2.87 fF and a Miller capacitance of 1.41 fF for the rising edge and
 1.54 fF for the falling one. The whole cell's holding currents agreed with the stage table's rail rows to 0.19% of
-the largest current holding high and 0.07% holding low, against the 2% that `output_stage` demands. Over the 165 fitted runs of each edge the window's rms misfit is 6.6 mV on average
-rising and 12.6 mV falling, and 28 mV at worst.
+the largest current holding high and 0.07% holding low, against the 2% that `output_stage` demands. Both models are
+fitted to the same 165 transistor runs of each edge.
+
+| Model | Edge | Mean rms misfit of the window | Worst | Fitted rd |
+|---|---|---|---|---|
+| stage | rise | 6.6 mV | 28.0 mV | |
+| stage | fall | 12.6 mV | 26.6 mV | |
+| thevenin | rise | 20.6 mV | 42.1 mV | 2.92 kOhm to 3.19 kOhm |
+| thevenin | fall | 18.4 mV | 39.8 mV | 0.99 kOhm to 4.09 kOhm |
 
 From `holdout.csv` of the drivers bench in the same run (in `build/signoff/wurc/spec/drivers/`), 46 points on
-each edge:
+each edge, for each model. The figures are the worst delay and slew errors of each class, in percent, and the count
+of figures past 5%.
 
-| Edge | Loads | Points | Worst delay | Worst slew | Figures past 5% |
-|---|---|---|---|---|---|
-| rise | capacitor, leak 0 to 15 uS | 20 | +1.57 | +1.80 | 0 |
-| rise | capacitor, leak 40 to 55 uS | 14 | +1.61 | +1.17 | 0 |
-| rise | pi | 12 | +1.09 | -2.21 | 0 |
-| fall | capacitor, leak 0 to 15 uS | 20 | +1.49 | +1.47 | 0 |
-| fall | capacitor, leak 40 to 55 uS | 14 | +1.59 | +0.92 | 0 |
-| fall | pi | 12 | +1.71 | -4.78 | 0 |
+| Edge | Loads | Points | Stage delay | Stage slew | Past 5% | Thevenin delay | Thevenin slew | Past 5% |
+|---|---|---|---|---|---|---|---|---|
+| rise | capacitor, leak 0 to 15 uS | 20 | +1.57 | +1.81 | 0 | +1.89 | +1.76 | 0 |
+| rise | capacitor, leak 40 to 55 uS | 14 | +1.61 | +1.17 | 0 | +2.10 | +1.68 | 0 |
+| rise | pi | 12 | +1.09 | -2.21 | 0 | -4.26 | +17.62 | 4 |
+| fall | capacitor, leak 0 to 15 uS | 20 | +1.49 | +1.47 | 0 | +1.63 | +2.94 | 0 |
+| fall | capacitor, leak 40 to 55 uS | 14 | +1.59 | +0.92 | 0 | +1.54 | +3.20 | 0 |
+| fall | pi | 12 | +1.71 | -4.78 | 0 | +5.80 | +12.70 | 9 |
+
+The thevenin model meets the bound on every capacitor load, leaky or not, and misses it only behind a resistor.
+Into a pi load the edge at B has a fast part, while the near capacitor charges, and a slow tail, while the far one
+does. The transistor's resistance is lower near the rail than far from it, and one rd fitted on capacitor loads
+cannot give both parts.
 
 The model came to its present form through four versions, each run against the same hold-out points.
 
@@ -69,23 +95,37 @@ a tenth can move it past the bound.
 
 ## Nets
 
-`wurc report` (the last step of `make study`) on the models of commit 4780984 wrote
-`doc/errors_tt_025C_1v80.md` and `doc/histograms_tt_025C_1v80.png` (35 nets: the wired family plain and with a
-poly leak, the stub family at x of about 0.2, 0.5 and 1, and six fan-out trees). Order 3 keeps T_AB within 2.96%
-and T_AC within 3.69%, with medians of 0.53% and 0.53%. Against the rc_reference it is within 2.15% in T_AB.
+`wurc report` (the last step of `make study`) on the models of commit 404bfd6 wrote `doc/errors_tt_025C_1v80.md` and
+`doc/histograms_tt_025C_1v80.png` (35 nets: the wired family plain and with a poly leak, the stub family at x of
+about 0.2, 0.5 and 1, and six fan-out trees), with both driver models at every order.
 
-Order 1 misses by up to 61% on the long leaky nets, as in the paper's Figure 5. Order 2 misses T_AB by up to 15.5%
-on wired_poly_l4000 falling, where it missed by 3.6% with the ramp and resistor. Its load has no capacitor at B
-(c_near = 0) beyond the driver's own, which is the likely cause: the stage's current depends on B's own voltage,
-so B moves quickly to where the current meets the far branch, and the ramp and resistor had hidden this inside the
+| Figure | Order | Stage, worst | Stage, median | Thevenin, worst | Thevenin, median |
+|---|---|---|---|---|---|
+| T_AB | 1 | 61.38 | 10.16 | 33.23 | 4.28 |
+| T_AB | 2 | 15.51 | 0.72 | 4.29 | 1.36 |
+| T_AB | 3 | 2.96 | 0.53 | 4.59 | 1.52 |
+| T_AC | 1 | 27.60 | 10.85 | 10.77 | 4.25 |
+| T_AC | 2 | 4.96 | 0.62 | 2.19 | 0.76 |
+| T_AC | 3 | 3.69 | 0.53 | 4.23 | 0.71 |
+| slew at B | 3 | 6.66 | 0.61 | 15.58 | 0.94 |
+
+Order 3 against each model's own rc_reference is within 2.15% (stage) and 0.51% (thevenin) in T_AB, so most of
+each model's error at order 3 is the driver's and not the load model's.
+
+Order 1 misses by up to 61% (stage) and 33% (thevenin) on the long leaky nets, as in the paper's Figure 5. Order 2
+misses T_AB by up to 15.5% with the stage model on wired_poly_l4000 falling, but by 4.3% with the thevenin model.
+That load has no capacitor at B (c_near = 0) beyond the driver's own. The stage's current depends on B's own
+voltage, so B moves quickly to where the current meets the far branch, while a resistor hides this inside the
 effective capacitance. We have not run a case that separates the two.
 
 ## Speed
 
-`tools/predict_speed.py` at commit 4780984 on stub_li1_x10_l4000 gave a median of 113 ms to predict one net at
-three orders and both edges (200 runs), against 3.89 s for that net's transistor run in ngspice, a ratio of 34.
-The 1 ms target is not met. The prediction integrates the driver's node equations 16 times for this net, mostly in
-the effective-capacitance iteration.
+`tools/predict_speed.py` on stub_li1_x10_l4000 times the prediction of one net at three orders and both edges
+(median of 200 runs) against that net's transistor run in ngspice. Runs on the code of commit 404bfd6 on this
+machine gave 0.81 ms, 1.11 ms, 0.86 ms, 1.53 ms and 1.63 ms for the thevenin model, and 200 ms to 317 ms for the
+stage model, against 3.7 s to 6.0 s for the transistor run. The same stage code took 113 ms at commit 4780984, so
+the machine ran two to three times slower during these runs. The thevenin model's 1 ms target is met in two of
+five runs and is listed as a miss. The stage model's 10 ms target is not met.
 
 ## Not run
 
@@ -94,7 +134,18 @@ OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; eac
 
 ## Budget
 
-`.ci/run` on a fresh clone of commit 249f848 with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
-11 minutes: set-up 32 s, extraction 1 s, the driver fit 271 s (the stage table, the Miller runs, 165 transistor runs
-and 330 fits), the tests 53 s (602 tests) and `signoff run` 307 s, of which the two planted faults took 105 s. It
-ended in SIGNOFF PASS with the figures above.
+`.ci/run` on a fresh clone of commit 404bfd6 with an empty HOME, pinned to two cores with `taskset -c 6,7`, took
+20 minutes 41 seconds and ended in SIGNOFF PASS with the figures above.
+
+| Step | Seconds | Core-minutes | Budget (core-minutes) |
+|---|---|---|---|
+| set-up, extraction and tests (685 tests) | 54 + 3 + 110 | 5.6 | 4 |
+| driver fit (stage table, Miller runs, 165 transistor runs, 330 fits of each model) | 522 | 17.4 | 2 |
+| both benches (`signoff run`, spec) | 364 | 12.1 | 2.2 |
+| both planted faults | 186 | 6.2 | 0.4 |
+
+The fit, the benches and the faults took 255 s, 198 s and 105 s at commit de8448f. The stage model's prediction benchmark ran two to three
+times slower in this session than at commit 4780984 on unchanged code, so most of the growth is the machine's. The
+thevenin model adds 330 fits (about 0.1 s each against 1.2 s for a stage fit), 70 linear playback runs and
+35 linear rc_reference runs. Every step is over its budget, and each stands in `signoff/pending` as a `miss:budget:`
+row.
