@@ -144,8 +144,8 @@ OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; eac
 | both benches (`signoff run`, spec) | 364 | 12.1 | 2.2 |
 | both planted faults | 186 | 6.2 | 0.4 |
 
-The fit, the benches and the faults took 255 s, 198 s and 105 s at commit de8448f. The stage model's prediction benchmark ran two to three
-times slower in this session than at commit 4780984 on unchanged code, so most of the growth is the machine's. The
-thevenin model adds 330 fits (about 0.1 s each against 1.2 s for a stage fit), 70 linear playback runs and
-35 linear rc_reference runs. Every step is over its budget, and each stands in `signoff/pending` as a `miss:budget:`
-row.
+The fit, the benches and the faults took 255 s, 198 s and 105 s at commit de8448f. The stage model's prediction
+benchmark ran two to three times slower in this session than at commit 4780984 on unchanged code, so most of the
+growth is the machine's. The thevenin model adds 330 fits (about 0.1 s each against 1.2 s for a stage fit), 92
+linear playback runs and 70 linear rc_reference runs. Every step is over its budget, and each stands in
+`signoff/pending` as a `miss:budget:` row.
