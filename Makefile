@@ -5,7 +5,7 @@ PYTHON := $(abspath $(VENV))/bin/python
 CORNER ?= tt_025C_1v80
 EXTRACTED := build/header/$(CORNER).spice
 MODELS := build/drivers/$(CORNER).toml
-SOURCES := $(wildcard wurc/*.py wurc/*.toml decks/*.sp tcl/*.tcl)
+SOURCES := $(wildcard wurc/*.py wurc/*.toml wurc/decks/*.sp wurc/tcl/*.tcl)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
@@ -21,13 +21,13 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-$(EXTRACTED): $(VENV)/.installed signoff/wurc.toml wurc/extract.py wurc/kit.py tcl/extract.tcl
+$(EXTRACTED): $(VENV)/.installed signoff/wurc.toml wurc/extract.py wurc/kit.py wurc/tcl/extract.tcl
 	$(PYTHON) -m wurc extract --corner $(CORNER)
 
 extract: $(EXTRACTED)
 
-$(MODELS): $(EXTRACTED) $(wildcard wurc/drivers/*.py) wurc/drivers.toml wurc/response.py wurc/linear.py decks/driver_tran.sp decks/driver_iv.sp \
-		decks/driver_stage.sp decks/driver_miller.sp
+$(MODELS): $(EXTRACTED) $(wildcard wurc/drivers/*.py) wurc/drivers.toml wurc/response.py wurc/linear.py \
+		wurc/decks/driver_tran.sp wurc/decks/driver_iv.sp wurc/decks/driver_stage.sp wurc/decks/driver_miller.sp
 	$(PYTHON) -m wurc fit --corner $(CORNER)
 
 fit: $(MODELS)
@@ -36,10 +36,10 @@ accept: $(EXTRACTED)
 	$(PYTHON) -m wurc accept --corner $(CORNER)
 
 predict: $(MODELS)
-	$(PYTHON) -m wurc predict --corner $(CORNER)
+	$(PYTHON) -m wurc predict --corner $(CORNER) --driver-model both --out build/study/$(CORNER)/predictions.csv
 
 simulate: $(MODELS)
-	$(PYTHON) -m wurc simulate --corner $(CORNER)
+	$(PYTHON) -m wurc simulate --corner $(CORNER) --driver-model both --out build/study/$(CORNER)/check.csv
 
 report: $(MODELS)
 	$(PYTHON) -m wurc report --corner $(CORNER)

@@ -15,7 +15,7 @@ from wurc.lumped import LoadModel
 from wurc.response import THRESHOLDS, crossing, through_transfer
 
 VDD = 1.8
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parent.parent / "wurc" / "decks"
 T_IN = 1e-9
 
 PI = LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)

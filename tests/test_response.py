@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import solve_ivp
+from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from wurc import response, spice
@@ -11,7 +13,7 @@ from wurc.lumped import LoadModel
 from wurc.response import CurrentDriver, OutputStage
 
 VDD = 1.8
-DECK = Path(__file__).resolve().parent.parent / "decks" / "driver_play.sp"
+DECK = Path(__file__).resolve().parent.parent / "wurc" / "decks" / "driver_play.sp"
 
 # 30 mV steps with room on both sides of the supply for the Miller undershoot
 GRID = np.linspace(-0.45, 2.25, 91)
@@ -21,10 +23,10 @@ MADE_UP_GATES = np.linspace(0.0, VDD, 37)
 # a gate swing other than VDD, so that a ramp or a Miller current scaled by vdd shows
 WIDE_GATES = np.linspace(-0.1, 1.9, 21)
 
-# on eight cases of R, C, tr and leak over both edges, LSODA at 1e-7 V missed the ramp into RC by up to 1.2e-6 V
-# and its 50% point by up to 4.2e-7 relative
-WAVE_TOL = 2e-6
-TIME_TOL = 1e-6
+# the bilinear stage is linear in B and in the gate, so every piece of the walk is exact and these leave room for
+# rounding only
+WAVE_TOL = 1e-12
+TIME_TOL = 1e-11
 
 
 def bilinear_stage(r, c_out=1e-15, gates=GATES):
@@ -366,6 +368,138 @@ def test_spice_params_sign_follows_the_edge():
     used = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck))))
     defined = set(re.findall(r"^\.param\s+(\w+)", deck, re.MULTILINE))
     assert used - defined == set(rising) | {"t_in", "c_near", "r_leak", "r_pi", "c_far", "r_far"}
+
+
+# the walk
+
+def linear_nodes(driver, r, load, t):
+    """B and the far node of the bilinear stage's circuit at time t, from its matrix exponential: a source ramped
+    from one rail to the other behind r, with the Miller current over the ramp.
+
+    The source and a unit state ride along, so that the ramp and the Miller current are states too.
+    """
+    params = driver.spice_params()
+    c_b, g = load.c_near + driver.c_out, load.g
+    source = VDD - params["gate_start"]
+    start = source / (1 + r * g)
+    if t <= driver.t0:
+        return np.array([start, start])
+    block = np.zeros((4, 4))
+    block[0, :] = [-(1 / r + g + 1 / load.r) / c_b, 1 / (load.r * c_b), 1 / (r * c_b), params["i_miller"] / c_b]
+    block[1, :2] = [1 / (load.r * load.c_far), -1 / (load.r * load.c_far)]
+    block[2, 3] = (params["gate_start"] - params["gate_end"]) / driver.tr
+    x = expm(block * min(t - driver.t0, driver.tr)) @ np.array([start, start, source, 1.0])
+    if t > driver.t0 + driver.tr:
+        block[0, 3] = block[2, 3] = 0.0
+        x = expm(block * (t - driver.t0 - driver.tr)) @ x
+    return x[:2]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_far_node_load_matches_its_matrix_exponential(rising):
+    r = 2500.0
+    driver = CurrentDriver(40e-12, 60e-12, rising, VDD, bilinear_stage(r, 2e-15), c_miller=3e-15)
+    load = LoadModel(3, 30e-6, 20e-15, 3000.0, 120e-15)
+    t = np.linspace(0.0, 3e-9, 301)
+    exact = np.array([linear_nodes(driver, r, load, time) for time in t])
+    v_b, v_far = response.load_nodes(driver, load, t)
+    assert np.max(np.abs(v_b - exact[:, 0])) < WAVE_TOL
+    assert np.max(np.abs(v_far - exact[:, 1])) < WAVE_TOL
+
+    t50 = hand_crossing(lambda x: linear_nodes(driver, r, load, x)[0], VDD / 2, 3e-9)
+    assert response.predict(driver, load, [], VDD).t_ab == pytest.approx(t50, rel=TIME_TOL, abs=0)
+    half, far = driver.half_point(load, VDD)
+    assert half == pytest.approx(t50, rel=TIME_TOL, abs=0)
+    assert far == pytest.approx(linear_nodes(driver, r, load, t50)[1], rel=0, abs=10 * WAVE_TOL)
+
+
+def tight_nodes(driver, load, t):
+    """B and the far node from DOP853 at a tight tolerance, restarted at every gate row that the ramp passes, so
+    that no step spans a corner in time."""
+    rhs, two = response._system(driver, load)
+    start, _ = driver.levels(load.g)
+    cells = driver.stage.gate.size - 1
+    corners = [driver.t0 + driver.tr * m / cells for m in range(1, cells + 1)]
+    x, now, found = [start, start] if two else [start], driver.t0, []
+    for stop in corners + [t[-1]]:
+        if stop <= now:
+            continue
+        run = solve_ivp(rhs, (now, stop), x, method="DOP853", rtol=1e-12, atol=1e-14, dense_output=True)
+        inside = t[(t > now) & (t <= stop)]
+        if inside.size:
+            found.append(run.sol(inside))
+        x, now = run.y[:, -1], stop
+    values = np.concatenate(found, axis=1)
+    return values[0], values[-1]
+
+
+# volts: during the ramp a piece holds the stage's slope and reads its turn to second order
+RAMP_TOL = 1e-6
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("load", [LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15), LoadModel(2, 0.0, 0.0, 2000.0, 80e-15),
+                                  capacitor(60e-15, 40e-6)], ids=["pi", "bare_b", "capacitor"])
+def test_a_turning_stage_follows_a_tight_integration(rising, load):
+    driver = CurrentDriver(30e-12, 150e-12, rising, VDD, made_up_stage(), c_miller=2e-15)
+    t = np.linspace(driver.t0, 1.5e-9, 1501)[1:]
+    v_b, v_far = response.load_nodes(driver, load, t)
+    tight_b, tight_far = tight_nodes(driver, load, t)
+    assert np.max(np.abs(v_b - tight_b)) < RAMP_TOL
+    assert np.max(np.abs(v_far - tight_far)) < RAMP_TOL
+
+
+# the fit takes finite differences at steps of 1e-4 of t0 and tr, so a figure must not jump on that scale; times
+# are held to this share of themselves and B to this share of VDD
+SMOOTH_TOL = 1e-9
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("moved", ["t0", "tr"])
+def test_figures_are_smooth_in_the_ramp(rising, moved):
+    # a cubic in the parameter must hold every figure over 21 steps of 1e-4 at two ramp times. B is read at times
+    # clear of the ramp's end and of its gate rows, where the model itself has corners in time
+    stage, load = made_up_stage(), LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
+    pins = [(1.0, 2500.0 * 60e-15), (1.1, 400e-12)]
+    steps = np.arange(-10, 11) * 1e-4
+    for ramp in (90e-12, 200e-12):
+        times, voltages = [], []
+        for step in steps:
+            t0, tr = 30e-12 * (1 + (step if moved == "t0" else 0)), ramp * (1 + (step if moved == "tr" else 0))
+            driver = CurrentDriver(t0, tr, rising, VDD, stage, c_miller=2e-15)
+            figures = driver.predict(load, pins, VDD)
+            t50, v_far = driver.half_point(load, VDD)
+            times.append([figures.t_ab, figures.slew_b, *figures.t_ac, *figures.slew, t50])
+            voltages.append([v_far, *driver.at_b(load, np.array([83e-12, 300e-12, 700e-12]))])
+        for columns, scale in ((np.array(times), None), (np.array(voltages), VDD)):
+            for column in columns.T:
+                cubic = np.polyval(np.polyfit(steps, column, 3), steps)
+                assert np.max(np.abs(column - cubic)) <= SMOOTH_TOL * (scale or np.max(np.abs(column)))
+
+
+def test_half_point_is_the_delay_and_the_far_node_then():
+    stage, load = made_up_stage(), LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
+    for rising in (True, False):
+        driver = CurrentDriver(30e-12, 70e-12, rising, VDD, stage, c_miller=2e-15)
+        t50, v_far = driver.half_point(load, VDD)
+        assert t50 == pytest.approx(driver.predict(load, [], VDD).t_ab, rel=1e-12, abs=0)
+        assert v_far == pytest.approx(driver.load_nodes(load, np.array([t50]))[1][0], rel=0, abs=1e-12)
+        assert driver.half_point(capacitor(50e-15), VDD)[1] == pytest.approx(VDD / 2, rel=0, abs=1e-12)
+
+    # a leak that holds B under 50% of VDD
+    driver = CurrentDriver(20e-12, 50e-12, True, VDD, bilinear_stage(1000.0))
+    assert all(math.isnan(value) for value in driver.half_point(capacitor(50e-15, 1 / 500), VDD))
+
+
+def test_b_does_not_depend_on_how_far_the_walk_goes():
+    # predict() walks on from where it stopped when it must look further, so a shorter walk must agree exactly
+    driver = CurrentDriver(30e-12, 120e-12, False, VDD, made_up_stage(), c_miller=2e-15)
+    load = LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
+    t = np.linspace(0.0, 2e-9, 201)
+    whole = response.load_nodes(driver, load, t)
+    for end in (37, 101, 150):
+        part = response.load_nodes(driver, load, t[:end])
+        assert np.array_equal(part[0], whole[0][:end]) and np.array_equal(part[1], whole[1][:end])
 
 
 # predict

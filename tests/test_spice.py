@@ -1,5 +1,7 @@
+import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -359,3 +361,79 @@ def test_dc_sweep_runs_and_reads_back(tmp_path):
         assert sweep == pytest.approx(np.linspace(0, 1, 11), rel=0, abs=1e-12)
         assert out == pytest.approx(sweep / 2, rel=1e-9, abs=1e-12)
         assert current == pytest.approx(-sweep / (2 * r), rel=1e-9, abs=1e-15)
+
+
+# progress lines
+
+def run_ramps(root, batch, count, first=0):
+    jobs = [spice.Job(f"rc{index}", {"r": 1e3 * (index + 1), "c": 1e-12, "tr": 1e-9})
+            for index in range(first, first + count)]
+    return spice.run(RC_RAMP, jobs, includes=[], analysis="tran 10p 1n", vectors=["v(out)"], batch=batch,
+                     root=root, workers=1)
+
+
+def test_progress_prints_one_line_per_batch(tmp_path, capsys):
+    with spice.progress("fit", 3):
+        run_ramps(tmp_path, "first", 2)
+        run_ramps(tmp_path, "second", 1, first=2)
+    assert capsys.readouterr().err.splitlines() == [
+        "wurc fit: first: 2 runs (0 from the cache); 2 of 3 done, 1 to go",
+        "wurc fit: second: 1 run (0 from the cache); 3 of 3 done, 0 to go",
+    ]
+
+
+def test_progress_counts_cached_runs_as_done(tmp_path, capsys):
+    run_ramps(tmp_path, "warm", 1)
+    with spice.progress("simulate", 2):
+        run_ramps(tmp_path, "warm", 2)
+    assert capsys.readouterr().err == "wurc simulate: warm: 2 runs (1 from the cache); 2 of 2 done, 0 to go\n"
+
+
+def test_progress_overrun_says_how_far_past(tmp_path, capsys):
+    with spice.progress("report", 1):
+        run_ramps(tmp_path, "over", 3)
+    assert capsys.readouterr().err == "wurc report: over: 3 runs (0 from the cache); 3 done, 2 past the 1 expected\n"
+
+
+def test_progress_without_total_until_expect(tmp_path, capsys):
+    with spice.progress("fit", None):
+        run_ramps(tmp_path, "unknown", 1)
+        spice.expect(2)
+        run_ramps(tmp_path, "known", 1, first=1)
+    assert capsys.readouterr().err.splitlines() == [
+        "wurc fit: unknown: 1 run (0 from the cache); 1 done",
+        "wurc fit: known: 1 run (0 from the cache); 2 of 3 done, 1 to go",
+    ]
+
+
+def test_no_progress_outside_a_step(tmp_path, capsys):
+    run_ramps(tmp_path, "quiet", 2)
+    with spice.progress("fit", 1):
+        pass
+    spice.expect(5)
+    run_ramps(tmp_path, "quiet", 2)
+    assert capsys.readouterr().err == ""
+
+
+def test_progress_lines_stay_whole_across_threads(tmp_path, capsys):
+    with spice.progress("simulate", 8), ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda index: run_ramps(tmp_path, f"net{index}", 1, first=index), range(8)))
+    lines = capsys.readouterr().err.splitlines()
+    pattern = re.compile(r"wurc simulate: (net\d): 1 run \(0 from the cache\); (\d) of 8 done, (\d) to go")
+    found = [pattern.fullmatch(line) for line in lines]
+    assert all(found), lines
+    assert sorted(match.group(1) for match in found) == [f"net{index}" for index in range(8)]
+    assert [int(match.group(2)) for match in found] == list(range(1, 9))
+    assert [int(match.group(3)) for match in found] == list(range(7, -1, -1))
+
+
+def test_failed_batch_still_prints_its_line(tmp_path, capsys):
+    jobs = [spice.Job("solvable", {"k": 0.0}), spice.Job("unsolvable", {"k": 1.0})]
+    with spice.progress("fit", 2), pytest.raises(spice.SpiceError):
+        spice.run(NO_SOLUTION, jobs, includes=[], analysis="tran 10p 1n", vectors=["v(y)"],
+                  batch="converge", root=tmp_path, workers=1)
+    assert capsys.readouterr().err == "wurc fit: converge: 1 run (0 from the cache), 1 failed; 1 of 2 done, 1 to go\n"
+
+    # the step closed on the error, so the next run is quiet
+    run_ramps(tmp_path, "after", 1)
+    assert capsys.readouterr().err == ""

@@ -147,11 +147,13 @@ def test_operating_point_level_matches_the_settled_transient(typical):
     level = study.dc_levels([net], typical)[net.name]["B"]
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 0.0}, {0: (0.0, 0.0)})
     template, elements = study.transistor_template(net, built, 1)
-    data = study.spice.run(template, [study.spice.Job("net", {"ramp": net.input_slew / 0.6, "period": study.PERIOD})],
+    period = study.FALLBACK_PERIOD
+    fall_edge = study.FIRST_EDGE + 2 * period
+    data = study.spice.run(template, [study.spice.Job("net", {"ramp": study.ramp_of(net), "period": period})],
                            includes=typical.with_cells(["sky130_fd_sc_hd__dfxtp_1"]),
-                           analysis=study.TRAN.format(stop=f"{study.FALL_EDGE:.6e}"), vectors=["v(b)"],
+                           analysis=study.TRAN.format(stop=f"{fall_edge:.6e}"), vectors=["v(b)"],
                            batch="test_level_transient", root=typical.root, workers=1)["net"]
-    settled = study.settled(data[:, 0], data[:, 1], study.FALL_EDGE, typical.corner.vdd, "test")
+    settled = study.settled(data[:, 0], data[:, 1], fall_edge, typical.corner.vdd, "test")
     assert abs(settled - level) < 1e-3
 
 
@@ -170,3 +172,36 @@ def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
         (model, edge, order) for model in ("stage", "thevenin") for edge in ("rise", "fall") for order in (1, 2, 3)}
     assert all(row.miss and "outside the fit grid" in row.miss for row in rows)
     assert bench.error_pct(rows[0].t_ab, 300e-12) == bench.MISS_PCT
+
+
+# reference timing
+
+class Slewed:
+    def __init__(self, slew_ps):
+        self.input_slew = slew_ps * 1e-12
+
+
+@pytest.mark.parametrize("settle, slew_ps, period_ns", [
+    (5e-9, 80, 13),                 # 2 x 5 ns + the 2 ns window + a 133 ps ramp, up to the next ns
+    (5.5e-9 - 0.134e-9 / 2, 80, 13),
+    (5.5e-9 - 0.132e-9 / 2, 80, 14),
+    (0.2e-9, 1500, 10),             # two 2.5 ns ramps in each clock phase
+    (None, 80, 20),                 # no prediction at all
+])
+def test_transistor_period_follows_the_predicted_settle_time(settle, slew_ps, period_ns):
+    assert study.transistor_period(Slewed(slew_ps), settle) == pytest.approx(period_ns * 1e-9, rel=1e-12, abs=0)
+
+
+def test_a_slow_net_settles_and_runs_to_the_end(typical):
+    # 7 mm of met1 behind a 230 um li1 start settles in about 93 ns by the prediction, far past a fixed 20 ns period
+    net = tree.read_net(CASES / "settle" / "fanout4_li1_start_7mm.toml")
+    models = study.drivers.read_models(typical.root / "drivers" / "tt_025C_1v80.toml")
+    result = study.run_study(typical, models, [net])
+    settle = max(study.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
+    assert study.transistor_period(net, settle) > 4 * study.FALLBACK_PERIOD
+    assert {(row.kind, row.model, row.edge) for row in result.transistor + result.rc_reference} == {
+        (kind, model, edge) for kind, model in (("transistor", ""), ("rc_reference", "stage"),
+                                                ("rc_reference", "thevenin")) for edge in ("rise", "fall")}
+    for row in result.transistor + result.rc_reference:
+        assert all(np.isfinite([row.t_ab, row.slew_b, *row.t_ac, *row.slew_load])), (row.kind, row.model, row.edge)
+        assert len(row.t_ac) == 4

@@ -46,16 +46,17 @@ def main():
         predict_s[model] = statistics.median(times)
 
     # one uncached transistor run of the same net, as the study writes it
-    driver = next(row.driver for row in study.predict_tree(net, built, models, vdd, names=("stage",))
-                  if row.order == 3)
+    rows = study.predict_tree(net, built, models, vdd)
+    driver = next(row.driver for row in rows if row.model == "stage" and row.order == 3)
     sections = study.sections_for(built, driver, vdd)
     template, elements = study.transistor_template(net, built, sections)
-    job = spice.Job("net", {"ramp": net.input_slew / 0.6, "period": study.PERIOD})
+    period = study.transistor_period(net, max(study.settle_times(built, rows, vdd).values()))
+    job = spice.Job("net", {"ramp": study.ramp_of(net), "period": period})
     includes = [path.resolve() for path in setting.with_cells(load.cell for load in net.loads)]
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.sp"
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-        deck.write_text(spice.render(template, job, includes, study.TRAN.format(stop=f"{study.STOP:.6e}"),
+        deck.write_text(spice.render(template, job, includes, study.TRAN.format(stop=f"{study.FIRST_EDGE + 3 * period:.6e}"),
                                      study.watched(built, elements), "out.txt"))
         spice_times = []
         for _ in range(SPICE_REPEATS):

@@ -12,7 +12,7 @@ from scipy.integrate import cumulative_trapezoid
 
 from wurc import kit, spice
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parent / "decks"
 
 # 1 MHz lies three decades or more below the pole G / (2 pi C) of the poly leaks we use (8 GHz for
 # res_high_po w=0.35 l=32), so Re(Y) and Im(Y) / omega are the low-frequency terms y0 and y1, and omega C

@@ -1,48 +1,152 @@
-"""wurc command line: one subcommand a flow step, each writing only under build/."""
+"""wurc command line: one subcommand a flow step. A command that cannot run as asked (a bad net file, no project,
+kit or tool) says why in one line on standard error and exits with status 2, having written nothing."""
 
 import argparse
+import csv
+import io
+import os
+import shutil
 import sys
 from pathlib import Path
 
-from wurc import bench, drivers, extract, report, study
+from wurc import bench, drivers, extract, kit, report, spice, study, tree
 
 ROOT = Path("build")
+REFUSED = 2
+FAILED = 1
+
+
+class Refusal(Exception):
+    """A command that cannot run as asked; the message is the whole line the user sees."""
+
+
+# ---------------------------------------------------------------- what a command needs
+
+def find_project(given, start):
+    """The project folder: the one given, or the nearest of start and its parents with signoff/wurc.toml."""
+    if given is not None:
+        folder = (start / given).resolve()
+        if not (folder / study.CONFIG).is_file():
+            raise Refusal(f"{folder}: no project configuration {study.CONFIG}")
+        return folder
+    for folder in (start, *start.parents):
+        if (folder / study.CONFIG).is_file():
+            return folder
+    raise Refusal(f"no project configuration: {study.CONFIG} is in neither {start} nor a folder above it; run wurc "
+                  "in the project or give --project")
+
+
+def need_tools(*tools):
+    missing = [tool for tool in tools if shutil.which(tool) is None]
+    if missing:
+        raise Refusal(f"{' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not on PATH")
+
+
+def need_kit():
+    try:
+        kit.kit_root()
+    except kit.KitError as error:
+        raise Refusal(f"no kit: {error}") from None
 
 
 def signed_off_cells():
-    return study.signed_off_cells()
+    try:
+        return study.signed_off_cells()
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise Refusal(f"{study.CONFIG}: no [library] cells ({error})") from None
 
 
 def load_cells(cells):
     return sorted({load.cell for net in study.sample_nets(cells) for load in net.loads})
 
 
+def setting_for(args):
+    return study.Setting.for_study(args.corner, signed_off_cells(), ROOT)
+
+
+def models_for(corner):
+    path = ROOT / "drivers" / f"{corner}.toml"
+    if not path.is_file():
+        raise Refusal(f"{path}: no driver models at {corner}; run wurc fit --corner {corner} first")
+    return drivers.read_models(path)
+
+
+def chosen_models(args):
+    return drivers.NAMES if args.driver_model == "both" else (args.driver_model,)
+
+
+def read_nets(args, cells):
+    """The net files named, every one checked before anything runs, or the committed sample."""
+    if not args.nets:
+        return study.sample_nets(cells)
+    try:
+        return [tree.read_net(path) for path in args.nets]
+    except tree.NetError as error:
+        raise Refusal(str(error)) from None
+
+
+def check_drivers(nets, models, names):
+    fitted = sorted({cell for cell, _, _ in models.arcs})
+    for net in nets:
+        for name in names:
+            if not any(key[0] == net.driver_cell and key[2] == name for key in models.arcs):
+                raise Refusal(f"{net.path}: net.driver: no {name} driver model of {net.driver_cell} at "
+                              f"{models.corner}; the fitted drivers are {', '.join(fitted) or 'none'}")
+
+
+def extract_missing(cells, corner):
+    """Extract the cells whose netlists are not built yet, and write the corner's header if it is missing."""
+    missing = [cell for cell in sorted(set(cells)) if not (ROOT / "extracted" / f"{cell}.spice").is_file()]
+    if missing:
+        need_tools("magic")
+        extract.extract(missing, ROOT / "extracted")
+    header = ROOT / "header" / f"{corner}.spice"
+    if not header.is_file():
+        extract.write_header(corner, header)
+
+
+# ---------------------------------------------------------------- tables
+
+def write_table(header, rows, out):
+    """A CSV table to standard output, or to the file out, whole or not at all."""
+    if out is None:
+        writer = csv.writer(sys.stdout)
+        writer.writerow(header)
+        writer.writerows(rows)
+        return
+    text = io.StringIO()
+    writer = csv.writer(text)
+    writer.writerow(header)
+    writer.writerows(rows)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(f"{out.name}.{os.getpid()}.tmp")
+    partial.write_text(text.getvalue())
+    partial.replace(out)
+
+
+# ---------------------------------------------------------------- commands
+
 def do_extract(args):
+    need_kit()
+    need_tools("magic")
     cells = signed_off_cells()
     extract.extract(sorted(set(cells) | set(load_cells(cells))), ROOT / "extracted")
     extract.write_header(args.corner, ROOT / "header" / f"{args.corner}.spice")
 
 
-def setting_for(args):
-    return study.Setting.for_study(args.corner, signed_off_cells(), ROOT)
-
-
 def do_fit(args):
+    need_kit()
+    need_tools("ngspice")
     setting = setting_for(args)
-    for cell in signed_off_cells():
-        drivers.fit(cell, setting.corner, [setting.includes[0], ROOT / "extracted" / f"{cell}.spice"], ROOT)
-
-
-def do_study(args, references):
-    setting = setting_for(args)
-    nets = study.sample_nets(signed_off_cells())
-    models = drivers.read_models(ROOT / "drivers" / f"{args.corner}.toml")
-    result = study.run_study(setting, models, nets, references=references)
-    study.write_tables(result, ROOT / "study" / args.corner)
-    return result
+    cells = signed_off_cells()
+    with spice.progress("fit", None):
+        for cell in cells:
+            drivers.fit(cell, setting.corner, [setting.includes[0], ROOT / "extracted" / f"{cell}.spice"], ROOT)
 
 
 def do_accept(args):
+    need_kit()
+    need_tools("ngspice")
     setting = setting_for(args)
     nets = study.sample_nets(signed_off_cells())
     levels = study.dc_levels(nets, setting)
@@ -54,8 +158,41 @@ def do_accept(args):
                                 if node == "B" or node in loads}, setting.corner.vdd)
 
 
+def study_of(args, references):
+    """Levels, predictions and, when asked, the references of the nets named or of the sample."""
+    need_kit()
+    need_tools("ngspice")
+    cells = signed_off_cells()
+    nets = read_nets(args, cells)
+    names = chosen_models(args)
+    models = models_for(args.corner)
+    check_drivers(nets, models, names)
+    extract_missing([net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads],
+                    args.corner)
+    setting = setting_for(args)
+    with spice.progress("simulate" if references else "predict", None):
+        return study.run_study(setting, models, nets, references=references, names=names)
+
+
+def do_predict(args):
+    result = study_of(args, references=False)
+    write_table(*study.prediction_table(result), args.out)
+
+
+def do_simulate(args):
+    result = study_of(args, references=True)
+    write_table(*study.check_table(result), args.out)
+
+
 def do_report(args):
-    result = do_study(args, references=True)
+    need_kit()
+    need_tools("ngspice")
+    setting = setting_for(args)
+    nets = study.sample_nets(signed_off_cells())
+    models = models_for(args.corner)
+    with spice.progress("report", None):
+        result = study.run_study(setting, models, nets)
+    study.write_tables(result, ROOT / "study" / args.corner)
     folder = ROOT / "report" / args.corner
     path = report.write(result, folder, args.corner)
     with open(folder / "worst.txt", "w") as out:
@@ -69,25 +206,60 @@ def do_bench(args):
     {"drivers": bench.bench_drivers, "nets": bench.bench_nets}[args.name]()
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="wurc")
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("extract", "fit", "accept", "predict", "simulate", "report"):
-        sub = commands.add_parser(name)
-        sub.add_argument("--corner", default="tt_025C_1v80")
-    sub = commands.add_parser("bench")
+# ---------------------------------------------------------------- main
+
+COMMANDS = {
+    "extract": (do_extract, "extract the signed-off drivers and the sample's load cells with Magic"),
+    "fit": (do_fit, "fit both driver models of every signed-off driver"),
+    "accept": (do_accept, "check the sample nets' transistor levels"),
+    "predict": (do_predict, "predict nets (the sample, or the files named) at every order"),
+    "simulate": (do_simulate, "predict nets and check them against their ngspice references"),
+    "report": (do_report, "error tables and histograms of the sample"),
+}
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="wurc", description="Leaky RC tree delay estimation on sky130.")
+    commands = top.add_subparsers(dest="command", required=True)
+    for name, (_, about) in COMMANDS.items():
+        sub = commands.add_parser(name, help=about, description=about)
+        sub.add_argument("--corner", default="tt_025C_1v80", choices=list(kit.CORNERS))
+        sub.add_argument("--project", help="the project folder (default: the nearest with signoff/wurc.toml)")
+        if name in ("predict", "simulate"):
+            sub.add_argument("nets", nargs="*", type=Path, metavar="NET.toml",
+                             help="net files (default: the committed sample)")
+            sub.add_argument("--driver-model", choices=["stage", "thevenin", "both"], default="stage")
+            sub.add_argument("--out", type=Path, help="write the table here (default: standard output)")
+    sub = commands.add_parser("bench", help="a bench that signoff runs")
     sub.add_argument("name", choices=["drivers", "nets"])
-    args = parser.parse_args(argv)
-    actions = {
-        "extract": do_extract,
-        "fit": do_fit,
-        "accept": do_accept,
-        "predict": lambda a: do_study(a, references=False),
-        "simulate": lambda a: do_study(a, references=True),
-        "report": do_report,
-        "bench": do_bench,
-    }
-    actions[args.command](args)
+    sub.add_argument("--project", help="the project folder (default: the nearest with signoff/wurc.toml)")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    start = Path.cwd()
+    for name in ("nets",):
+        if hasattr(args, name):
+            setattr(args, name, [start / path for path in getattr(args, name)])
+    if getattr(args, "out", None) is not None:
+        args.out = start / args.out
+    action = do_bench if args.command == "bench" else COMMANDS[args.command][0]
+    try:
+        os.chdir(find_project(args.project, start))
+        action(args)
+    except (Refusal, study.NetRefused) as error:
+        print(f"wurc: {error}", file=sys.stderr)
+        return REFUSED
+    except (spice.SpiceError, study.MeasureError, drivers.DriverError, extract.ExtractError) as error:
+        print(f"wurc: {error}", file=sys.stderr)
+        return FAILED
+    except BrokenPipeError:
+        # the reader of standard output went away (head, less); the rest of the table has nowhere to go
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return FAILED
+    finally:
+        os.chdir(start)
     return 0
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from wurc import kit
 
-SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "extract.tcl"
+SCRIPT = Path(__file__).resolve().parent / "tcl" / "extract.tcl"
 LOG_TAIL = 20
 
 

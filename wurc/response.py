@@ -1,36 +1,51 @@
 """Waveforms, delays and slews of a driver's output stage into a lumped load and its load pins."""
 
+import bisect
 import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.integrate import odeint
-from scipy.optimize import brentq
 
 THRESHOLDS = (0.2, 0.5, 0.8)
 
-# integration: relative and absolute tolerance (volts) and a cap on the steps between two samples
-RTOL = 1e-7
-ATOL = 1e-7
-MAX_STEPS = 100000
-
 # evenly spaced, to this share of a step
 EVEN = 1e-6
-HAIR = 1e-9
 
-# samples of B for the load transfers and the crossings, and the run's length in time constants
+# samples of B in simulate(), and the run's length in time constants
 SAMPLES = 6001
 SETTLE_EFOLDS = 4.0
 EXTRA_EFOLDS = 2.0
 LONGER = 4
 TRIES = 3
 
-# each crossing at B is bracketed on the samples, then read on a cubic by this many Newton steps
+# a crossing is read by this many Newton steps, and is settled once one moves it by less than this share of the
+# piece or sample step it lies in
 NEWTON = 8
+SETTLE_STEP = 1e-7
 
 # through_transfer(): a step this many time constants long forgets the past to double precision
 FORGET = 36.0
 BLOCK = 500.0
+
+# pieces: how near (volts) a piece must end to the cell edge it aims at, and Newton steps before bisection. A
+# miss of the edge costs only its square times the kink in the stage's slope there.
+EDGE_TOL = 1e-6
+EDGE_STEPS = 6
+
+# a ramp piece is cut short where the change of B's rate constant across it, times its length, would pass this
+TWIST = 0.01
+
+# phi functions are summed as series below this |z|
+SERIES = 0.1
+
+# a fast mode this many time constants into a piece counts as gone when guessing the piece's length
+SETTLED = 3.0
+
+# a mode that bends by more than this over its piece goes through a load's transfer exactly
+BEND = 1e-3
+
+# loads whose settled cells a stage keeps
+CACHED = 64
 
 
 def _even(values, name):
@@ -67,6 +82,13 @@ class OutputStage:
         for name, value in (("v", v), ("gate", gate), ("i", current)):
             object.__setattr__(self, name, value)
 
+        # each row as a line in every voltage cell, and the cells' edges, open at both ends
+        slopes = np.diff(current, axis=1) / np.diff(v)
+        edges = np.concatenate(([-math.inf], v[1:-1], [math.inf])).tolist()
+        object.__setattr__(self, "_cells", (slopes.tolist(), (current[:, :-1] - slopes * v[:-1]).tolist(), edges))
+        object.__setattr__(self, "_levels", {})
+        object.__setattr__(self, "_settled", {})
+
     def current(self, gate, v):
         """The current at (gate, v): bilinear, with the gate held inside the table and v continued along the end
         segments, as the pwl() rows of spice_table() read it."""
@@ -85,8 +107,18 @@ class OutputStage:
         return float(self.gate[0] if high else self.gate[-1])
 
     def level(self, high, g):
-        """B's DC level with the stage holding a rail against a leak g to ground."""
-        gap = self.current(self.rail_gate(high), self.v) - g * self.v
+        """B's DC level with the stage holding a rail against a leak g to ground.
+
+        A rail row is linear between the table's voltages, so the root in the segment that holds it is exact.
+        """
+        key = (bool(high), float(g))
+        found = self._levels.get(key)
+        if found is None:
+            found = self._levels[key] = self._level(*key)
+        return found
+
+    def _level(self, high, g):
+        gap = (self.i[0] if high else self.i[-1]) - g * self.v
         sign = np.sign(gap)
         changes = np.flatnonzero(sign[:-1] * sign[1:] <= 0)
         if changes.size == 0:
@@ -95,8 +127,8 @@ class OutputStage:
         k = int(changes[-1] if high else changes[0])
         if gap[k] == 0:
             return float(self.v[k])
-        gate = self.rail_gate(high)
-        return float(brentq(lambda x: self.current(gate, x) - g * x, self.v[k], self.v[k + 1], xtol=1e-12))
+        share = gap[k] / (gap[k] - gap[k + 1])
+        return float(self.v[k] + share * (self.v[k + 1] - self.v[k]))
 
 
 @dataclass(frozen=True, eq=False)
@@ -159,12 +191,22 @@ class CurrentDriver:
         return settle_time(self, load, transfers, vdd)
 
     def half_point(self, load, vdd):
-        """B's 50% crossing, nan if it never crosses, and the far node's voltage then."""
-        t50 = predict(self, load, [], vdd).t_ab
-        if not math.isfinite(t50):
-            return t50, math.nan
-        _, v_far = load_nodes(self, load, np.array([t50]))
-        return t50, float(v_far[0])
+        """B's 50% crossing, nan if it never crosses, and the far node's voltage then.
+
+        The walk stops at the crossing, or where predict() would have given up on it.
+        """
+        path = _Path(self, load)
+        level = 0.5 * vdd
+        if _passes(path.start, level, self.rising) or not _passes(path.final, level, self.rising):
+            return math.nan, math.nan
+        stop = settle_time(self, load, [], vdd)
+        for _ in range(TRIES):
+            path.advance(stop, level)
+            found = path.crossing(level)
+            if found is not None:
+                return found
+            stop = self.t0 + LONGER * (stop - self.t0)
+        raise ValueError(f"a waveform whose level passes a threshold had not passed it {stop:.4g} s on")
 
 
 def spice_table(stage):
@@ -212,7 +254,7 @@ class Figures:
 
 @dataclass
 class Run:
-    """One integration: B and the far node (B again where the load has none) at the times t."""
+    """B and the far node (B again where the load has none) at the times t."""
     t: np.ndarray
     v_b: np.ndarray
     v_far: np.ndarray
@@ -221,21 +263,49 @@ class Run:
     def b_between(self, k, level):
         """B's crossing of level between samples k and k + 1, on the cubic that matches B and its slope at both."""
         t0, t1 = self.t[k], self.t[k + 1]
-        h = t1 - t0
-        y0, y1 = self.v_b[k], self.v_b[k + 1]
-        m0 = self.slope(t0, (self.v_b[k], self.v_far[k])) * h
-        m1 = self.slope(t1, (self.v_b[k + 1], self.v_far[k + 1])) * h
-        u = (level - y0) / (y1 - y0)
-        for _ in range(NEWTON):
-            u = min(max(u, 0.0), 1.0)
-            h00, h10, h01, h11 = 2 * u**3 - 3 * u**2 + 1, u**3 - 2 * u**2 + u, -2 * u**3 + 3 * u**2, u**3 - u**2
-            value = h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1 - level
-            slope = ((6 * u**2 - 6 * u) * y0 + (3 * u**2 - 4 * u + 1) * m0 + (6 * u - 6 * u**2) * y1
-                     + (3 * u**2 - 2 * u) * m1)
-            if slope == 0:
-                break
-            u -= value / slope
-        return float(t0 + min(max(u, 0.0), 1.0) * h)
+        m0 = self.slope(t0, (self.v_b[k], self.v_far[k]))
+        m1 = self.slope(t1, (self.v_b[k + 1], self.v_far[k + 1]))
+        return _hermite_crossing(t0, t1, self.v_b[k], self.v_b[k + 1], m0, m1, level)
+
+
+def _hermite_crossing(t0, t1, y0, y1, slope0, slope1, level):
+    """The crossing of level on the cubic that matches y and its slope at t0 and t1, by Newton steps from the
+    chord."""
+    h = t1 - t0
+    m0, m1 = slope0 * h, slope1 * h
+
+    # the cubic as c0 + u (c1 + u (c2 + u c3)) on u in [0, 1]
+    c0, c1 = y0 - level, m0
+    c2 = 3.0 * (y1 - y0) - 2.0 * m0 - m1
+    c3 = 2.0 * (y0 - y1) + m0 + m1
+    u = (level - y0) / (y1 - y0)
+    for _ in range(NEWTON):
+        u = min(max(u, 0.0), 1.0)
+        slope = c1 + u * (2.0 * c2 + 3.0 * u * c3)
+        if slope == 0:
+            break
+        step = (c0 + u * (c1 + u * (c2 + u * c3))) / slope
+        u -= step
+        if abs(step) <= 1e-15:
+            break
+    return float(t0 + min(max(u, 0.0), 1.0) * h)
+
+
+def _newton(wave, into, longest, level):
+    """Where in [0, longest] wave(s), which gives (value, slope), crosses level, by Newton steps from into.
+
+    Newton's error squares at each step, so once a step moves it by less than SETTLE_STEP of the piece, what is
+    left is far below rounding.
+    """
+    for _ in range(3 * NEWTON):
+        value, slope = wave(into)
+        if slope == 0:
+            break
+        moved = min(max(into - (value - level) / slope, 0.0), longest)
+        if abs(moved - into) <= SETTLE_STEP * longest:
+            return moved
+        into = moved
+    return into
 
 
 def _system(driver, load):
@@ -284,7 +354,10 @@ def settle_time(driver, load, transfers, vdd):
     """A time by which B and every load have settled, from a chord resistance of the new rail's current."""
     start, final = driver.levels(load.g)
     near = final + (start - final) * 0.2
-    current = abs(float(driver.stage.current(driver.stage.rail_gate(driver.rising), near) - load.g * near))
+    slopes, intercepts, edges = driver.stage._cells
+    row = 0 if driver.rising else len(slopes) - 1
+    k = min(max(bisect.bisect_right(edges, near) - 1, 0), len(edges) - 2)
+    current = abs(intercepts[row][k] + slopes[row][k] * near - load.g * near)
     if not current > 0:
         raise ValueError(f"the output stage drives no current into B at {near:.4g} V")
     resistance = abs(final - near) / current
@@ -299,40 +372,578 @@ def settle_time(driver, load, transfers, vdd):
     return driver.t0 + driver.tr + efolds * tau
 
 
-def _corners(driver, begin, stop):
-    """Where the driver's current has a corner in time (the ramp's start and end), between begin and stop; the
-    solver is stopped at each, so that no step passes one."""
-    found = {driver.t0, driver.t0 + driver.tr}
-    return np.array(sorted(t for t in found if begin < t < stop))
+# ---------------------------------------------------------------- pieces
+
+# a piece: (t, s, v, w, mode, mode) from time t for s, with B and the far node at (v, w) at its start and two
+# modes of five numbers (rate, share, d, kappa, rho); a load without a far node has d = kappa = rho = 0 in the
+# second
+START, LENGTH, B0, FAR0 = range(4)
 
 
-def _integrate(driver, load, times):
-    """The node voltages at the increasing times.
+def _value(v, w, modes, s):
+    """B, the far node and B's slope s into a piece that starts at (v, w), from its ten mode numbers.
 
-    Until t0 nothing moves, so every state holds its DC level exactly; the integration starts at t0.
+    Each mode (rate, share, d, kappa, rho) adds d E0 + kappa E1 + rho E2 to B and share times that to the far
+    node, where E_n = n! s^(n+1) phi_(n+1)(rate s) and phi_n(z) is the sum of z^m / (m + n)!.
     """
-    rhs, two = _system(driver, load)
-    start, _ = driver.levels(load.g)
-    v_b, v_far = np.full(times.size, start), np.full(times.size, start)
-    after = times > driver.t0
-    if np.any(after):
-        later = times[after]
-        corners = _corners(driver, driver.t0, later[-1])
+    lead, lead_share, d, kappa, rho, lag, lag_share, e, lag_kappa, lag_rho = modes
+    step, slope = _mode(lead, d, kappa, rho, s)
+    if e or lag_kappa or lag_rho:
+        lag_step, lag_slope = _mode(lag, e, lag_kappa, lag_rho, s)
+        return v + step + lag_step, w + lead_share * step + lag_share * lag_step, slope + lag_slope
+    return v + step, w + lead_share * step, slope
 
-        # a time within a hair of a corner is read at the corner, as the solver cannot step between them
-        hair = HAIR * driver.tr
-        near = np.zeros(later.size, dtype=bool)
-        for corner in (driver.t0, *corners):
-            near |= np.abs(later - corner) <= hair
-        grid = np.unique(np.concatenate(([driver.t0], corners, later[~near])))
-        x, info = odeint(rhs, [start, start] if two else [start], grid, tfirst=True, rtol=RTOL, atol=ATOL,
-                         tcrit=corners if corners.size else None, mxstep=MAX_STEPS, full_output=True)
-        if info["message"] != "Integration successful.":
-            raise ValueError(f"the driver's node equations failed to integrate: {info['message']}")
-        keep = np.minimum(np.searchsorted(grid, later - hair), grid.size - 1)
-        v_b[after], v_far[after] = x[keep, 0], x[keep, -1]
-    return v_b, v_far, rhs
 
+def _mode(rate, d, kappa, rho, s, expm1=math.expm1):
+    """One mode's step and slope s into its piece."""
+    z = rate * s
+    if kappa or rho:
+        if -SERIES < z < SERIES:
+            p3 = ((((((z / 3628800 + 1 / 362880) * z + 1 / 40320) * z + 1 / 5040) * z + 1 / 720) * z
+                   + 1 / 120) * z + 1 / 24) * z + 1 / 6
+            p2 = 0.5 + z * p3
+            p1 = 1.0 + z * p2
+        else:
+            p1 = expm1(z) / z
+            p2 = (p1 - 1.0) / z
+            p3 = (p2 - 0.5) / z
+        first = s * p1
+        return (d * first + s * s * (kappa * p2 + 2.0 * rho * s * p3),
+                d * (1.0 + z * p1) + kappa * first + 2.0 * rho * s * s * p2)
+    grown = expm1(z)
+    return d * grown / rate if rate else d * s, d * (grown + 1.0)
+
+
+def _at(piece, s):
+    return _value(piece[B0], piece[FAR0], piece[4:], s)
+
+
+def _start(piece):
+    return piece[START]
+
+
+def _exit(v, w, modes, lo, hi, rate, step, guess, longest, leave):
+    """How far into a piece B first reaches an edge of its cell [lo, hi], within longest.
+
+    Returns (s, step, x, y, slope) at the end of the piece, where step is +1 or -1 for the edge reached and 0 if
+    the piece runs to longest. Newton steps start from the guess; a piece that turns or overshoots falls back on
+    bisection. B already at the edge it heads for, and moving across it, leaves at once unless it has just come
+    back across it.
+    """
+    edge = hi if step > 0 else lo
+    if (edge - v) * step <= EDGE_TOL and rate * step > 0 and leave:
+        return 0.0, step, v, w, rate
+    s = guess if 0 < guess < longest else longest
+    for _ in range(EDGE_STEPS):
+        x, y, slope = _value(v, w, modes, s)
+        if s == longest and lo - EDGE_TOL <= x <= hi + EDGE_TOL:
+            return s, 0, x, y, slope
+        miss = x - edge
+        if -EDGE_TOL <= miss <= EDGE_TOL:
+            return s, step, x, y, slope
+        if slope * step <= 0:
+            break
+        s -= miss / slope
+        if s >= longest:
+            s = longest
+        elif s <= 0:
+            break
+    return _bisect(v, w, modes, lo, hi, longest)
+
+
+def _aim(v, lo, hi, rate, curve):
+    """The edge of [lo, hi] that B heads for on its Taylor series to second order, as +1 or -1, and the time it
+    takes; B that would turn before the edge it moves toward heads for the other one."""
+    step = 1 if rate > 0 or (rate == 0 and curve > 0) else -1
+    for _ in range(2):
+        gap = (hi if step > 0 else lo) - v
+        if not -math.inf < gap < math.inf:
+            return step, math.inf
+        reach = rate * rate + 2.0 * curve * gap
+        if reach >= 0:
+            root = math.sqrt(reach)
+            if rate * step > 0:
+                return step, 2.0 * gap / (rate + step * root)
+            return step, (step * root - rate) / curve if curve else math.inf
+        step = -step
+    return step, math.inf
+
+
+def _bisect(v, w, modes, lo, hi, longest):
+    """The first exit of B from [lo, hi] within longest, bracketed on a coarse grid and then halved."""
+    inside = 0.0
+    for share in (0.125, 0.25, 0.5, 0.75, 1.0):
+        x, y, slope = _value(v, w, modes, share * longest)
+        if not lo - EDGE_TOL <= x <= hi + EDGE_TOL:
+            outside = share * longest
+            break
+        inside = share * longest
+    else:
+        return longest, 0, x, y, slope
+    edge, step = (hi, 1) if x > hi else (lo, -1)
+    while True:
+        s = 0.5 * (inside + outside)
+        x, y, slope = _value(v, w, modes, s)
+        if -EDGE_TOL <= x - edge <= EDGE_TOL or outside - inside <= 1e-15 * longest:
+            return s, step, x, y, slope
+        if (x - edge) * step < 0:
+            inside = s
+        else:
+            outside = s
+
+
+class _Path:
+    """B and the far node from the DC state before the edge, as pieces that each solve the node equations in
+    closed form.
+
+    A piece lies within one voltage cell of the table. After the ramp the stage's row is fixed, so each piece is
+    exact. During the ramp a piece also lies within one gate cell, where the current is bilinear in time and B.
+    There the stage's slope is held at one point of the piece and its turn about that point is read on B's
+    linear guess, which leaves an error of second order in the turn; TWIST bounds the turn.
+    """
+
+    def __init__(self, driver, load):
+        check(driver)
+        check_load(load)
+        stage = driver.stage
+        self.driver = driver
+        g, r, c_far = float(load.g), float(load.r), float(load.c_far)
+        self.two = two = r > 0 and c_far > 0
+        self.c_b = float(load.c_near) + driver.c_out + (0.0 if two or r > 0 else c_far)
+        self.g = g
+        self.conductance = 1.0 / r if two else 0.0
+        self.alpha = self.conductance / self.c_b
+        self.beta = 1.0 / (r * c_far) if two else 0.0
+        self.start, self.final = driver.levels(g)
+        self.slopes, self.intercepts, self.edges = stage._cells
+        self.stage_cache = stage._settled
+        self.last = len(self.edges) - 2
+        self.cells = stage.gate.size - 1
+        start, end = driver.gate_ends()
+        self.miller = driver.c_miller * (end - start) / driver.tr
+        self.sign = 1.0 if driver.rising else -1.0
+
+        # the walk: its time, state, voltage cell and gate cell, the pieces so far and B at the end of each
+        self.t = float(driver.t0)
+        self.v = self.w = self.start
+        self.k = min(max(bisect.bisect_right(self.edges, self.start) - 1, 0), self.last)
+        self.m = 0
+        self.leave = True
+        self.pieces = []
+        self.ends = []
+        self.end_slopes = []
+
+    def advance(self, stop, level=None):
+        """Walk on to stop, or until B passes level."""
+        mark = self.sign * level if level is not None else math.inf
+        if self.m < self.cells:
+            self._ramp(stop, mark)
+        if self.m == self.cells and self.t < stop and self.sign * self.v < mark:
+            if self.two:
+                self._settled_two(stop, mark)
+            else:
+                self._settled_one(stop, mark)
+
+    def _ramp(self, stop, mark, sqrt=math.sqrt):
+        """Pieces during the ramp, one gate cell at a time."""
+        driver, c_b, g, two, sign = self.driver, self.c_b, self.g, self.two, self.sign
+        alpha, beta, conductance, miller = self.alpha, self.beta, self.conductance, self.miller
+        edges, last, pieces, ends, end_slopes = self.edges, self.last, self.pieces, self.ends, self.end_slopes
+        t, v, w, k, leave = self.t, self.v, self.w, self.k, self.leave
+        duration = driver.tr / self.cells
+        pace, inverse = 1.0 / duration, 1.0 / c_b
+        twist = TWIST * c_b * duration
+        while self.m < self.cells and t < stop and sign * v < mark:
+            m = self.m
+            begin = driver.t0 + driver.tr * m / self.cells
+            end = driver.t0 + driver.tr * (m + 1) / self.cells
+            row = self.cells - m if driver.rising else m
+            after = row - 1 if driver.rising else row + 1
+            low_slopes, low_intercepts = self.slopes[row], self.intercepts[row]
+            high_slopes, high_intercepts = self.slopes[after], self.intercepts[after]
+            while t < end and t < stop and sign * v < mark:
+                lo, hi = edges[k], edges[k + 1]
+                low_slope, low_intercept = low_slopes[k], low_intercepts[k]
+                turn, rise = high_slopes[k] - low_slope, high_intercepts[k] - low_intercept
+                u = (t - begin) * pace
+
+                # B's rate and curvature now, the edge it heads for and when
+                net = low_slope + u * turn - g
+                rate = (low_intercept + u * rise + miller + net * v - (v - w) * conductance) * inverse
+                curve = (pace * (rise + turn * v) + net * rate - (rate - beta * (v - w)) * conductance) * inverse
+                to_end = end - t
+                longest = to_end if to_end < stop - t else stop - t
+                step, gap = (1, hi - v) if rate > 0 else (-1, lo - v)
+                reach = rate * rate + 2.0 * curve * gap
+                if reach >= 0 and 0 < gap * step < math.inf:
+                    guess = 2.0 * gap / (rate + step * sqrt(reach))
+                else:
+                    step, guess = _aim(v, lo, hi, rate, curve)
+
+                if turn:
+                    # bound the turn, and hold the slope where the fastest mode's weight puts the leading error to
+                    # zero over the piece's likely length: 3/4 of it for a slow mode, nearer its end for a fast one
+                    bound = sqrt(twist / abs(turn))
+                    if bound < longest:
+                        longest = bound
+                    span = guess if 0 < guess < longest else longest
+                    width = 0.15 * span * (alpha + beta - net * inverse)
+                    held = u + pace * span * ((0.75 + width) / (1.0 + width) if width > 0 else 0.75)
+                    shift = u - held
+                    b = low_slope + held * turn - g
+                    forcing = (pace * rise + turn * (shift * rate + pace * v)) * inverse
+                    square = turn * pace * rate * inverse
+                else:
+                    b, forcing, square = net, pace * rise * inverse, 0.0
+
+                # the modes, and B's third derivative now for a better guess
+                if two:
+                    m11 = b * inverse - alpha
+                    lead = 0.5 * (m11 - beta) - sqrt(0.25 * (m11 + beta) ** 2 + alpha * beta)
+                    lag = -beta * b * inverse / lead
+                    lead_share, lag_share = beta / (lead + beta), beta / (lag + beta)
+                    apart = 1.0 / (lead_share - lag_share)
+                    d = (beta * (v - w) - lag_share * rate) * apart
+                    kappa, rho = -lag_share * forcing * apart, -lag_share * square * apart
+                    modes = (lead, lead_share, d, kappa, rho, lag, lag_share, rate - d, forcing - kappa, square - rho)
+                    third = lead * (lead * d + kappa) + lag * (lag * (rate - d) + forcing - kappa) + 2.0 * square
+                else:
+                    lead = b * inverse
+                    modes = (lead, 1.0, rate, forcing, square, 0.0, 1.0, 0.0, 0.0, 0.0)
+                    third = lead * (lead * rate + forcing) + 2.0 * square
+                if 0 < guess < math.inf:
+                    slope = rate + guess * (curve + 0.5 * guess * third)
+                    if slope * step > 0:
+                        gap = (hi if step > 0 else lo) - v
+                        guess -= (guess * (rate + guess * (0.5 * curve + guess * third / 6.0)) - gap) / slope
+                s, step, x, y, slope = _exit(v, w, modes, lo, hi, rate, step, guess, longest, leave)
+                pieces.append((t, s, v, w) + modes)
+                ends.append(x)
+                end_slopes.append(slope)
+                t = t + s if step or s < to_end else end
+                v, w = x, y
+                k += step
+                k = 0 if k < 0 else last if k > last else k
+                leave = s > 0
+            if t >= end:
+                self.m += 1
+        self.t, self.v, self.w, self.k, self.leave = t, v, w, k, leave
+
+    def _settled_cells(self):
+        """What the pieces in each voltage cell share once the gate is at its new rail.
+
+        Without a far node that is B's rate and forcing, and with one each cell's (m11, forcing, fast and slow rate,
+        the far node's share of each, 1 / the difference of the shares). The stage keeps them for the next walk
+        into the same load.
+        """
+        key = (self.driver.rising, self.two, self.c_b, self.alpha, self.beta, self.g)
+        found = self.stage_cache.get(key)
+        if found is not None:
+            return found
+        c_b, alpha, beta = self.c_b, self.alpha, self.beta
+        row = 0 if self.driver.rising else self.cells
+        net = np.array(self.slopes[row]) - self.g
+        forcing = np.array(self.intercepts[row]) / c_b
+        if not self.two:
+            found = ((net / c_b).tolist(), forcing.tolist())
+        else:
+            m11 = net / c_b - alpha
+            fast = 0.5 * (m11 - beta) - np.sqrt(0.25 * (m11 + beta) ** 2 + alpha * beta)
+            slow = -beta * (net / c_b) / fast
+            w_fast, w_slow = beta / (fast + beta), beta / (slow + beta)
+            apart = 1.0 / (w_fast - w_slow)
+            found = list(zip(*(x.tolist() for x in (m11, forcing, fast, slow, w_fast, w_slow, apart))))
+        if len(self.stage_cache) >= CACHED:
+            self.stage_cache.clear()
+        self.stage_cache[key] = found
+        return found
+
+    def _settled_one(self, stop, mark, expm1=math.expm1, log1p=math.log1p):
+        """Pieces after the ramp with B alone: each cell's exit has a closed form."""
+        sign = self.sign
+        rates, forcing = self._settled_cells()
+        edges, last, pieces, ends, end_slopes = self.edges, self.last, self.pieces, self.ends, self.end_slopes
+        t, v, k = self.t, self.v, self.k
+        while t < stop and sign * v < mark:
+            lead = rates[k]
+            rate = lead * v + forcing[k]
+            edge = edges[k + 1] if rate > 0 else edges[k]
+            share = lead * (edge - v) / rate if rate else -1.0
+            s = (log1p(share) / lead if lead else (edge - v) / rate) if share > -1.0 else math.inf
+            if s < 0:
+                s = 0.0
+            if s < stop - t:
+                step = 1 if rate > 0 else -1
+                x = edge
+            else:
+                s = stop - t
+                step = 0
+                x = v + (rate * expm1(lead * s) / lead if lead else rate * s)
+            pieces.append((t, s, v, v, lead, 1.0, rate, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0))
+            ends.append(x)
+            end_slopes.append(rate + lead * (x - v))
+            t += s
+            v = x
+            k += step
+            k = 0 if k < 0 else last if k > last else k
+        self.t, self.v, self.w, self.k, self.leave = t, v, v, k, True
+
+    def _settled_two(self, stop, mark, expm1=math.expm1, log1p=math.log1p, sqrt=math.sqrt):
+        """Pieces after the ramp with a far node: each cell has fixed modes, and its exit is found by Newton."""
+        alpha, beta, sign = self.alpha, self.beta, self.sign
+        cells = self._settled_cells()
+        edges, last, pieces, ends, end_slopes = self.edges, self.last, self.pieces, self.ends, self.end_slopes
+        t, v, w, k, leave = self.t, self.v, self.w, self.k, self.leave
+        while t < stop and sign * v < mark:
+            m11, forcing, lead, lag, lead_share, lag_share, apart = cells[k]
+            rate = m11 * v + alpha * w + forcing
+            d = (beta * (v - w) - lag_share * rate) * apart
+            e = rate - d
+            longest = stop - t
+            if rate > 0:
+                step, edge = 1, edges[k + 1]
+            else:
+                step, edge = -1, edges[k]
+            gap = edge - v
+            if gap * step <= EDGE_TOL and leave and rate:
+                s, x, y, slope = 0.0, v, w, rate
+            else:
+                # the first try: the slow mode alone where the fast one will have died away, else the Taylor series
+                if rate and lead * gap / rate < -SETTLED:
+                    share = (gap + d / lead) * lag / e if lag and e else -1.0
+                    s = log1p(share) / lag if share > -1.0 else math.inf
+                else:
+                    curve = lead * d + lag * e
+                    reach = rate * rate + 2.0 * curve * gap
+                    s = 2.0 * gap / (rate + step * sqrt(reach)) if reach >= 0 else math.inf
+                    if s < math.inf:
+                        third = lead * lead * d + lag * lag * e
+                        slope = rate + s * (curve + 0.5 * s * third)
+                        if slope * step > 0:
+                            s -= (s * (rate + s * (0.5 * curve + s * third / 6.0)) - gap) / slope
+                if not 0 < s < longest:
+                    s = longest
+                for _ in range(EDGE_STEPS):
+                    grown, crept = expm1(lead * s), expm1(lag * s)
+                    quick, slow_part = d * grown / lead, (e * crept / lag if lag else e * s)
+                    x = v + quick + slow_part
+                    slope = d * (grown + 1.0) + e * (crept + 1.0)
+                    if s == longest and edges[k] - EDGE_TOL <= x <= edges[k + 1] + EDGE_TOL:
+                        step = 0
+                        break
+                    miss = x - edge
+                    if -EDGE_TOL <= miss <= EDGE_TOL or slope * step <= 0:
+                        break
+                    s -= miss / slope
+                    if s >= longest:
+                        s = longest
+                    elif s <= 0:
+                        break
+                y = w + lead_share * quick + lag_share * slow_part
+                if step and not -EDGE_TOL <= x - edge <= EDGE_TOL:
+                    modes = (lead, lead_share, d, 0.0, 0.0, lag, lag_share, e, 0.0, 0.0)
+                    s, step, x, y, slope = _bisect(v, w, modes, edges[k], edges[k + 1], longest)
+            pieces.append((t, s, v, w, lead, lead_share, d, 0.0, 0.0, lag, lag_share, e, 0.0, 0.0))
+            ends.append(x)
+            end_slopes.append(slope)
+            t += s
+            v, w = x, y
+            k += step
+            k = 0 if k < 0 else last if k > last else k
+            leave = s > 0
+        self.t, self.v, self.w, self.k, self.leave = t, v, w, k, leave
+
+    def at(self, times):
+        """B and the far node at the increasing times, which must lie before the walk's time."""
+        v_b, v_far = np.full(len(times), self.start), np.full(len(times), self.start)
+        for index, time in enumerate(times):
+            k = bisect.bisect_right(self.pieces, time, key=_start) - 1
+            if k >= 0:
+                piece = self.pieces[k]
+                v_b[index], v_far[index], _ = _at(piece, min(time - piece[START], piece[LENGTH]))
+        return v_b, v_far
+
+    def crossing(self, level):
+        """B's first crossing of level in the edge's direction and the far node then, or None before it."""
+        return self.crossings([level])[0]
+
+    def crossings(self, levels):
+        """B's first crossing of each level in the edge's direction and the far node then, or None where the walk
+        has not reached it; one pass over the pieces finds them all."""
+        sign = self.sign
+        found = [None] * len(levels)
+        order = sorted(range(len(levels)), key=lambda index: sign * levels[index])
+        k = 0
+        for index in order:
+            level = levels[index]
+            mark = sign * level
+            if sign * self.start >= mark:
+                found[index] = (math.nan, math.nan)
+                continue
+            while k < len(self.ends) and sign * self.ends[k] < mark:
+                k += 1
+            if k < len(self.ends):
+                found[index] = self._solve(self.pieces[k], self.ends[k], level)
+        return found
+
+    def _solve(self, piece, end, level):
+        """Where within a piece B crosses level, by Newton steps from the chord, and the far node then."""
+        s, v, modes = piece[LENGTH], piece[B0], piece[4:]
+
+        def b(into):
+            x, _, slope = _value(v, piece[FAR0], modes, into)
+            return x, slope
+
+        into = _newton(b, s * (level - v) / (end - v) if end != v else s, s, level)
+        return piece[START] + into, _at(piece, into)[1]
+
+    def through(self, a, b):
+        """The waveform behind H(s) = 1 / (A + s B) at the end of every piece, and what pin_crossings() needs to
+        read it within one.
+
+        Each mode that bends B over its piece is carried through the transfer exactly. What is left of B is a
+        polynomial to within the modes that barely bend, and it is read on the cubic that matches its values and
+        slopes at the piece's ends.
+        """
+        table = np.array(self.pieces, dtype=float)
+        ends, fall = np.array(self.ends), np.array(self.end_slopes)
+        keep = table[:, LENGTH] > 0
+        if not keep.all():
+            table, ends, fall = table[keep], ends[keep], fall[keep]
+        h = table[:, LENGTH]
+        pole = -a / b
+        first, last, rise = table[:, B0].copy(), ends.copy(), table[:, 6] + table[:, 11]
+        steps = np.zeros(h.size)
+        bent = []
+        for column in (4, 9):
+            rates = table[:, column]
+            z = rates * h
+            bends = np.abs(z) > BEND
+            if not bends.any():
+                bent.append(np.zeros(h.size))
+                continue
+            safe = np.where(bends, rates, 1.0)
+            heights = np.where(bends, (table[:, column + 2] + (table[:, column + 3] + 2.0 * table[:, column + 4] / safe)
+                                       / safe) / safe, 0.0)
+            gone = heights * np.exp(np.where(bends, z, 0.0))
+            first -= heights
+            last -= gone
+            rise -= heights * rates
+            fall = fall - gone * rates
+            steps += heights * _apart(rates, pole, h)
+            bent.append(heights)
+
+        # what is left of B through the transfer, on its cubic from the values and slopes at each end
+        q1, q2, q3, q4 = _phis(pole * h)
+        change = last - first
+        steps += h * (first * q1 + change * (6.0 * q3 - 12.0 * q4) + h * (rise * (q2 - 4.0 * q3 + 6.0 * q4)
+                                                                          + fall * (6.0 * q4 - 2.0 * q3)))
+        steps /= b
+        chord = change / h
+        square = (3.0 * chord - 2.0 * rise - fall) / h
+        cube = (rise + fall - 2.0 * chord) / (h * h)
+        heights = np.stack(bent, axis=1)
+        rates = table[:, (4, 9)]
+
+        # the pin from its DC state at t0, one piece at a time
+        y = [self.start / a]
+        for decay, step in zip(np.exp(pole * h).tolist(), steps.tolist()):
+            y.append(decay * y[-1] + step)
+        return y, (table, ends, first, rise, square, cube, heights, rates)
+
+    def pin_crossings(self, a, b, levels, found):
+        """The first time the waveform behind H(s) = 1 / (A + s B) passes each level in the edge's direction."""
+        y, (table, ends, first, rise, square, cube, heights, rates) = found
+        sign = self.sign
+        times = [math.nan] * len(levels)
+        order = sorted(range(len(levels)), key=lambda index: sign * levels[index])
+        index = 0
+        for which in order:
+            level = levels[which]
+            mark = sign * level
+            if sign * y[0] >= mark:
+                continue
+            while index < len(y) and sign * y[index] < mark:
+                index += 1
+            if index == len(y):
+                break
+            k = index - 1
+            times[which] = self._pin_solve(a, b, level, y[k], y[index], float(ends[k]), tuple(table[k].tolist()),
+                                           (float(first[k]), float(rise[k]), float(square[k]), float(cube[k])),
+                                           [(height, rate) for height, rate in zip(heights[k].tolist(),
+                                                                                   rates[k].tolist()) if height])
+        return times
+
+    def _pin_solve(self, a, b, level, start, end, b_end, piece, cubic, modes):
+        """Where within a piece the pin crosses level: the cubic through its ends gives the start, and Newton
+        steps on the piece's own pin finish it."""
+        h = piece[LENGTH]
+        first, rise, square, cube = cubic
+        pole = -a / b
+
+        def pin(s):
+            p1, p2, p3, p4 = _phi(pole * s)
+            decay = math.exp(pole * s)
+            value = decay * start + (s / b) * (first * p1 + s * (rise * p2 + s * (2.0 * square * p3
+                                                                                   + 6.0 * s * cube * p4)))
+            for height, rate in modes:
+                gap = (rate - pole) * s
+                if -1.0 < gap < 1.0:
+                    value += height / b * s * decay * (math.expm1(gap) / gap if gap else 1.0)
+                else:
+                    value += height / b * (math.exp(rate * s) - decay) / (rate - pole)
+            return value, (_at(piece, s)[0] - a * value) / b
+
+        into = _hermite_crossing(0.0, h, start, end, (piece[B0] - a * start) / b, (b_end - a * end) / b, level)
+        return piece[START] + _newton(pin, into, h, level)
+
+
+def _apart(rates, pole, h):
+    """(e^(rate h) - e^(pole h)) / (rate - pole) of arrays, kept exact where the two are close."""
+    gap = (rates - pole) * h
+    near = np.abs(gap) < 1.0
+    inner = np.where(near & (gap != 0), gap, 1.0)
+    close = h * np.exp(pole * h) * np.where(gap == 0, 1.0, np.expm1(np.where(near, gap, 0.0)) / inner)
+    far = (np.exp(rates * h) - np.exp(pole * h)) / np.where(near, 1.0, rates - pole)
+    return np.where(near, close, far)
+
+
+def _phi(z):
+    """phi1 to phi4 of z, where phi_n(z) is the sum of z^m / (m + n)!."""
+    if -SERIES < z < SERIES:
+        p4 = (((((((z / 39916800 + 1 / 3628800) * z + 1 / 362880) * z + 1 / 40320) * z + 1 / 5040) * z + 1 / 720)
+               * z + 1 / 120) * z + 1 / 24)
+        p3 = 1 / 6 + z * p4
+        p2 = 0.5 + z * p3
+        return 1.0 + z * p2, p2, p3, p4
+    p1 = math.expm1(z) / z
+    p2 = (p1 - 1.0) / z
+    p3 = (p2 - 0.5) / z
+    return p1, p2, p3, (p3 - 1 / 6) / z
+
+
+def _phis(z):
+    """phi1 to phi4 of the array z, summed as series to as many terms as its largest |z| needs and set exactly
+    where |z| is too large for them."""
+    z = np.asarray(z, dtype=float)
+    size = np.abs(z)
+    largest = float(size.max(initial=0.0))
+    x = z if largest < SERIES else np.where(size < SERIES, z, 0.0)
+    reach = min(largest, SERIES)
+    terms = next((count for count in range(2, 10) if reach ** count < 1e-17 * math.factorial(count + 4)), 10)
+    p4 = np.full(z.shape, 1.0 / math.factorial(terms + 3))
+    for count in range(terms + 2, 3, -1):
+        p4 = p4 * x + 1.0 / math.factorial(count)
+    p3 = 1 / 6 + x * p4
+    p2 = 0.5 + x * p3
+    p1 = 1.0 + x * p2
+    if largest >= SERIES:
+        for index in np.flatnonzero(size >= SERIES):
+            p1[index], p2[index], p3[index], p4[index] = _phi(float(z[index]))
+    return p1, p2, p3, p4
+
+
+# ---------------------------------------------------------------- runs and figures
 
 def simulate(driver, load, stop) -> Run:
     """B (and the far node) from the DC state before the edge until stop, on an even grid of SAMPLES points."""
@@ -340,7 +951,8 @@ def simulate(driver, load, stop) -> Run:
     if not stop > begin:
         raise ValueError(f"stop time {stop} is not after the start {begin}")
     t = np.linspace(begin, stop, SAMPLES)
-    v_b, v_far, rhs = _integrate(driver, load, t)
+    v_b, v_far = load_nodes(driver, load, t)
+    rhs, _ = _system(driver, load)
     return Run(t, v_b, v_far, lambda time, state: rhs(time, state)[0])
 
 
@@ -354,8 +966,9 @@ def load_nodes(driver, load, t):
     t = np.asarray(t, dtype=float)
     if t.ndim != 1 or t.size == 0 or np.any(np.diff(t) <= 0):
         raise ValueError("times must increase")
-    v_b, v_far, _ = _integrate(driver, load, t)
-    return v_b, v_far
+    path = _Path(driver, load)
+    path.advance(float(t[-1]))
+    return path.at(t)
 
 
 def through_transfer(t, v_b, a, b):
@@ -415,15 +1028,6 @@ def crossing(t, v, level, rising):
     return float(t[index - 1] + (level - before) * (t[index] - t[index - 1]) / (after - before))
 
 
-def _refined(run, level, rising):
-    """B's crossing of level, bracketed on the samples and read on the cubic through the bracket's ends."""
-    found = crossing(run.t, run.v_b, level, rising)
-    if not math.isfinite(found):
-        return found
-    k = min(max(int(np.searchsorted(run.t, found)) - 1, 0), run.t.size - 2)
-    return run.b_between(k, level)
-
-
 def _passes(value, level, rising):
     return value >= level if rising else value <= level
 
@@ -432,30 +1036,36 @@ def predict(driver, load, transfers, vdd) -> Figures:
     """T_AB, the slew at B and each load's T_BC, T_AC and slew; nan where a threshold is never crossed.
 
     Delays run from the driver input's 50% crossing (t = 0) and thresholds are 20%, 50% and 80% of vdd. A
-    waveform that starts past a threshold, or whose DC level never passes it, has no crossing of it. A run that
-    ends before a waveform passes a threshold that it owes is run again, longer.
+    waveform that starts past a threshold, or whose DC level never passes it, has no crossing of it. A walk that
+    ends before a waveform passes a threshold that it owes goes on, longer.
     """
     transfers = [(float(a), float(b)) for a, b in transfers]
     for a, b in transfers:
         if not a > 0 or not b >= 0:
             raise ValueError(f"transfer 1/(A + sB) with A={a}, B={b}: A must be positive and B not negative")
     check(driver)
-    start, final = driver.levels(load.g)
+    path = _Path(driver, load)
+    start, final = path.start, path.final
     stop = settle_time(driver, load, transfers, vdd)
-    levels = vdd * np.asarray(THRESHOLDS)
+    levels = [share * vdd for share in THRESHOLDS]
+    ends = [(start, final)] + [(start / a, final / a) for a, _ in transfers]
+    owed = np.array([[_passes(end, level, driver.rising) and not _passes(begin, level, driver.rising)
+                      for level in levels] for begin, end in ends])
     for _ in range(TRIES):
-        run = simulate(driver, load, stop)
-        waves = [run.v_b] + [through_transfer(run.t, run.v_b, a, b) for a, b in transfers]
-        ends = [(start, final)] + [(start / a, final / a) for a, _ in transfers]
-        times = np.array([[crossing(run.t, wave, level, driver.rising) for level in levels] for wave in waves])
-        owed = np.array([[_passes(end, level, driver.rising) and not _passes(begin, level, driver.rising)
-                          for level in levels] for begin, end in ends])
+        path.advance(stop)
+        times = [[math.nan if time is None else time[0] for time in path.crossings(levels)]]
+        for a, b in transfers:
+            if b == 0:
+                found = path.crossings([level * a for level in levels])
+                times.append([math.nan if time is None else time[0] for time in found])
+            else:
+                times.append(path.pin_crossings(a, b, levels, path.through(a, b)))
+        times = np.array(times)
         if not np.any(np.isnan(times) & owed):
             break
         stop = driver.t0 + LONGER * (stop - driver.t0)
     else:
         raise ValueError(f"a waveform whose level passes a threshold had not passed it {stop:.4g} s on")
-    times[0] = [_refined(run, level, driver.rising) for level in levels]
     sign = 1.0 if driver.rising else -1.0
     half = times[0, 1]
     slews = sign * (times[:, 2] - times[:, 0])

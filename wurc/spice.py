@@ -8,7 +8,10 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -354,6 +357,67 @@ def _first_error(lines: list[str]) -> str | None:
     return next((line.strip() for line in lines if ERROR_LINE.search(line)), None)
 
 
+# progress
+
+@dataclass(eq=False)
+class _Step:
+    name: str
+    total: int | None
+    done: int = 0
+
+
+# one stack shared by every thread rather than a context variable, because pool threads (the study's nets)
+# do not inherit the caller's context and would count nowhere
+_STEPS: list[_Step] = []
+_STEPS_LOCK = threading.Lock()
+
+
+@contextmanager
+def progress(name: str, total: int | None):
+    """Every batch run inside prints one line to stderr with the step's runs done and, given a total, to go.
+
+    A nested step takes over the count until it closes.
+    """
+    step = _Step(name, None if total is None else int(total))
+    with _STEPS_LOCK:
+        _STEPS.append(step)
+    try:
+        yield
+    finally:
+        with _STEPS_LOCK:
+            _STEPS.remove(step)
+
+
+def expect(more: int):
+    """Add runs to the innermost step's total; a step without one starts from the runs it has done."""
+    with _STEPS_LOCK:
+        if _STEPS:
+            step = _STEPS[-1]
+            step.total = (step.done if step.total is None else step.total) + int(more)
+
+
+def _count(batch: str, done: int, cached: int, failed: int):
+    with _STEPS_LOCK:
+        if not _STEPS:
+            return
+        step = _STEPS[-1]
+        step.done += done
+        runs = f"{done} run{'' if done == 1 else 's'} ({cached} from the cache)"
+        if failed:
+            runs += f", {failed} failed"
+        if step.total is None:
+            tally = f"{step.done} done"
+        elif step.done <= step.total:
+            tally = f"{step.done} of {step.total} done, {step.total - step.done} to go"
+        else:
+            tally = f"{step.done} done, {step.done - step.total} past the {step.total} expected"
+
+        # one write under the lock keeps lines from several threads whole and in count order
+        stream = sys.stderr
+        stream.write(f"wurc {step.name}: {batch}: {runs}; {tally}\n")
+        stream.flush()
+
+
 # running
 
 def _check_jobs(jobs: list[Job], batch: str):
@@ -429,7 +493,8 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
     """Run every job not in the cache; per job name, the scale column and one column per vector part.
 
     Run folders go under `runs` (default ROOT/runs, or $WURC_RUNS when set, as the benches do to work in
-    $SIGNOFF_DIR); the cache stays in ROOT/cache.
+    $SIGNOFF_DIR); the cache stays in ROOT/cache. Inside a `progress` step the batch prints its line when it
+    ends, failed or not.
     """
     jobs = list(jobs)
     _check_jobs(jobs, batch)
@@ -439,18 +504,28 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
     if not vectors or any(len(vector.split()) != 1 for vector in vectors):
         raise ValueError(f"vectors {vectors!r}: give one or more names without spaces")
     includes = [Path(path).resolve() for path in includes]
+    count = min(_workers(workers), len(jobs))
     root = Path(root)
-    cache = root / "cache"
     runs = Path(runs) if runs else runs_folder(root)
-    batch_folder = runs / batch
+
+    results, cached = {}, set()
+    try:
+        _run_batch(template, jobs, includes, analysis, vectors, runs / batch, root / "cache", count, results,
+                   cached)
+    finally:
+        _count(batch, len(results), len(cached), len(jobs) - len(results))
+    return {job.name: results[job.name] for job in jobs}
+
+
+def _run_batch(template, jobs, includes, analysis, vectors, batch_folder, cache, count, results, cached):
+    """Fill results with each job's data and cached with the names that came from the cache."""
     if batch_folder.exists():
         shutil.rmtree(batch_folder)
 
     # jobs go round robin to the workers in job order, so a job keeps its folder whatever the cache holds
-    count = min(_workers(workers), len(jobs))
     shares = [jobs[index::count] for index in range(count)]
     folders = [batch_folder / f"w{index}" for index in range(count)]
-    results, pending = {}, []
+    pending = []
     for folder, share in zip(folders, shares):
         waiting = []
         for job in share:
@@ -460,6 +535,7 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
             (folder / job.name / DECK_NAME).write_text(deck)
             if entry.is_file():
                 results[job.name] = _load_cached(entry)
+                cached.add(job.name)
                 (folder / job.name / CACHED_NAME).write_text(f"{entry.resolve()}\n")
             else:
                 waiting.append((job, entry))
@@ -468,7 +544,7 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
             (folder / SCRIPT_NAME).write_text(script)
             pending.append((folder, waiting))
     if not pending:
-        return {job.name: results[job.name] for job in jobs}
+        return
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -491,4 +567,3 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
         lines = [f"{folder}: {reason}" for folder, reason in failures]
         raise SpiceError(f"{len(failures)} of {len(jobs)} ngspice jobs failed\n" + "\n".join(lines),
                          [folder for folder, _ in failures])
-    return {job.name: results[job.name] for job in jobs}

@@ -1,6 +1,7 @@
 """Levels, references and predictions of the sample nets at one corner."""
 
 import csv
+import math
 import os
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -9,13 +10,13 @@ from pathlib import Path
 
 import numpy as np
 
-from wurc import admittance, characterise, drivers, elmore, kit, linear, lumped, response, spice, tree
+from wurc import accuracy, admittance, characterise, drivers, elmore, kit, linear, lumped, response, spice, tree
 from wurc.accuracy import KNEE
 
 SAMPLE = Path("tests/cases/nets")
 CONFIG = Path("signoff/wurc.toml")
 ARCS = Path("signoff/arcs.toml")
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+DECKS = Path(__file__).resolve().parent / "decks"
 
 ACCEPT_SHARE = 0.85
 MAX_SECTIONS = 64
@@ -23,19 +24,21 @@ LADDER_SHARE = 0.001
 ORDERS = (1, 2, 3)
 EDGES = (("rise", True), ("fall", False))
 
-# transistor deck timing, as in decks/net_tran.sp; the slowest sample net settles with a time constant
-# of about 1.2 ns near the rail, so a 20 ns period leaves it flat before each measured edge
-PERIOD = 20e-9
-RISE_EDGE = 1e-9 + PERIOD
-FALL_EDGE = 1e-9 + 2 * PERIOD
-STOP = FALL_EDGE + 10e-9
+# transistor deck timing, as in decks/net_tran.sp: clock edges start at FIRST_EDGE and one and two periods later.
+# The period is twice the net's own predicted settle time, with the flatness window and the clock ramp on top, so
+# each measured edge starts some eight time constants after the last one; a net with no prediction at all runs
+# FALLBACK_PERIOD, and every clock phase holds two ramps at least
+FIRST_EDGE = 1e-9
+SETTLE_SPAN = 2.0
+FALLBACK_PERIOD = 20e-9
+PHASE_RAMPS = 2
 SETTLE = 2e-9
 FLAT_SHARE = 0.001
 TRAN = "tran 5p {stop} 0 5p"
+SLEW_SHARE = 0.6
 
 # linear deck timing, as in decks/net_rc.sp and decks/net_rc_thevenin.sp
 RC_INPUT = 1e-9
-RC_TAIL = 20e-9
 
 
 class NetRefused(RuntimeError):
@@ -439,26 +442,57 @@ def edge_figures(t, columns, start, t_in, rising, vdd, where):
             [slew for _, slew in loads])
 
 
-def simulate_transistor(net, built, sections, setting):
+def ramp_of(net):
+    """The clock ramp, 0% to 100%, of a net's 20%-80% input slew."""
+    return net.input_slew / SLEW_SHARE
+
+
+def settle_times(built, predictions, vdd):
+    """Each order-3 driver's predicted settle time on the tree, from the input's 50% crossing, by driver model."""
+    moments = admittance.upstream(built)
+    transfers = elmore.downstream(built, moments)
+    pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
+    load = lumped.load_model(moments.y_node[0], 3)
+    found = {}
+    for row in predictions:
+        if row.order == 3 and row.driver is not None:
+            found[row.model] = max(found.get(row.model, 0.0), row.driver.settle_time(load, pairs, vdd))
+    return found
+
+
+def transistor_period(net, settle):
+    """The clock period of a net's transistor run, from its longest predicted settle time (None: no prediction)."""
+    ramp = ramp_of(net)
+    period = FALLBACK_PERIOD if settle is None else SETTLE_SPAN * settle + SETTLE + ramp
+
+    # whole nanoseconds, because ngspice's pulse source stopped with "timestep too small" at a clock edge of a
+    # 189.985 ns period; the rounding to 1 fs first keeps 13 ns from reading as 13.000000000000002
+    return math.ceil(round(max(period, 2 * PHASE_RAMPS * ramp) / 1e-9, 6)) * 1e-9
+
+
+def simulate_transistor(net, built, sections, setting, settle=None):
     includes = setting.with_cells(load.cell for load in net.loads)
     template, elements = transistor_template(net, built, sections)
     batch = f"transistor_{setting.corner.name}_{net.name}"
-    data = spice.run(template, [spice.Job("net", {"ramp": net.input_slew / 0.6, "period": PERIOD})], includes=includes,
-                     analysis=TRAN.format(stop=f"{STOP:.6e}"), vectors=["v(clk)"] + watched(built, elements),
-                     batch=batch, root=setting.root, workers=1)["net"]
+    period = transistor_period(net, settle)
+    rise_edge, fall_edge = FIRST_EDGE + period, FIRST_EDGE + 2 * period
+    data = spice.run(template, [spice.Job("net", {"ramp": ramp_of(net), "period": period})], includes=includes,
+                     analysis=TRAN.format(stop=f"{fall_edge + period:.6e}"),
+                     vectors=["v(clk)"] + watched(built, elements), batch=batch, root=setting.root, workers=1)["net"]
     where = str(spice.runs_folder(setting.root) / batch)
     t, clk, columns = data[:, 0], data[:, 1], [data[:, k] for k in range(2, data.shape[1])]
     vdd = setting.corner.vdd
     rows = []
-    for edge, rising, start in (("rise", True, RISE_EDGE), ("fall", False, FALL_EDGE)):
+    for edge, rising, start in (("rise", True, rise_edge), ("fall", False, fall_edge)):
         settled(t, columns[0], start, vdd, where)
         t_in = crossing_after(t, clk, 0.5 * vdd, True, start, where)
         rows.append(Reference(net.name, "transistor", edge, *edge_figures(t, columns, start, t_in, rising, vdd, where)))
     return rows
 
 
-def simulate_rc(net, built, sections, predictions, setting, model="stage"):
-    """A driver model of each edge, as the prediction looked it up, into the linear ladder."""
+def simulate_rc(net, built, sections, predictions, setting, model, settle):
+    """A driver model of each edge, as the prediction looked it up, into the linear ladder, run for SETTLE_SPAN
+    times the model's own predicted settle time."""
     vdd = setting.corner.vdd
     jobs, found = [], []
     for edge, _ in EDGES:
@@ -472,7 +506,7 @@ def simulate_rc(net, built, sections, predictions, setting, model="stage"):
     if model == "stage" and any(driver.stage is not found[0].stage for driver in found):
         raise MeasureError(f"{net.name}: the two edges' driver models hold different output stages")
     template, elements = rc_template(built, sections, found[0])
-    stop = RC_INPUT + max(job.params["t0"] + job.params["tr"] for job in jobs) + RC_TAIL
+    stop = RC_INPUT + SETTLE_SPAN * settle
     batch = f"rc_reference_{setting.corner.name}_{model}_{net.name}"
     data = spice.run(template, jobs, includes=[], analysis=TRAN.format(stop=f"{stop:.6e}"),
                      vectors=watched(built, elements), batch=batch, root=setting.root, workers=1)
@@ -501,8 +535,17 @@ class Study:
     rc_reference: list
 
 
+def expected_runs(nets, names, references):
+    """The ngspice runs of a study: levels, pin capacitances, leaks and, with references, the transistor run and
+    each model's rc_reference of both edges."""
+    pins = {(load.cell, load.pin) for net in nets for load in net.loads}
+    count = len(nets) + len(pins) + sum(len(net.leaks) for net in nets)
+    return count + (len(nets) * (1 + len(EDGES) * len(names)) if references else 0)
+
+
 def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     vdd = setting.corner.vdd
+    spice.expect(expected_runs(nets, names, references))
     levels = dc_levels(nets, setting)
     for net in nets:
         accept(net.name, {node: level for node, level in levels[net.name].items()
@@ -517,10 +560,13 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
         sections[net.name] = sections_for(trees[net.name], driver, vdd) if driver else MAX_SECTIONS
     transistor, rc = [], []
     if references:
-        transistor = sum(parallel(lambda net: simulate_transistor(net, trees[net.name], sections[net.name], setting),
+        settles = {net.name: settle_times(trees[net.name], predictions[net.name], vdd) for net in nets}
+        transistor = sum(parallel(lambda net: simulate_transistor(net, trees[net.name], sections[net.name], setting,
+                                                                  max(settles[net.name].values(), default=None)),
                                   nets), [])
         rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name], sections[job[0].name],
-                                                  predictions[job[0].name], setting, job[1]),
+                                                  predictions[job[0].name], setting, job[1],
+                                                  settles[job[0].name].get(job[1])),
                           [(net, model) for model in names for net in nets]), [])
     flat = [row for net in nets for row in predictions[net.name]]
     return Study(nets, levels, trees, pin_caps, flat, sections, transistor, rc)
@@ -542,10 +588,8 @@ def ps(value):
     return "" if not np.isfinite(value) else f"{value * 1e12:.3f}"
 
 
-def write_tables(study, folder):
-    write_csv(folder / "levels.csv", ["net", "node", "level_v"],
-              [(name, node, f"{level:.5f}") for name, nodes in study.levels.items()
-               for node, level in nodes.items()])
+def prediction_table(study):
+    """Header and rows of the predictions, a row for each net, driver model, edge, order and load."""
     rows = []
     for row in study.predictions:
         for k, label in enumerate(label for label, _ in study.trees[row.net].loads):
@@ -553,9 +597,47 @@ def write_tables(study, folder):
                          ps(row.slew_b), ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k]),
                          "" if not np.isfinite(row.ceff) else f"{row.ceff * 1e15:.3f}",
                          study.sections.get(row.net, ""), row.miss or ""))
-    write_csv(folder / "predictions.csv",
-              ["net", "driver_model", "edge", "order", "fallback", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps",
-               "t_ac_ps", "slew_load_ps", "ceff_ff", "sections", "miss"], rows)
+    return (["net", "driver_model", "edge", "order", "fallback", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps",
+             "t_ac_ps", "slew_load_ps", "ceff_ff", "sections", "miss"], rows)
+
+
+CHECKED = (("t_ab", "T_AB"), ("slew_b", "slew at B"), ("t_bc", "T_BC"), ("t_ac", "T_AC"), ("slew_load", "slew"))
+
+
+def _figure(source, key, load):
+    """One figure of a prediction or reference row: of the load given, or of B where load is None."""
+    if source is None:
+        return np.nan
+    found = getattr(source, key)
+    return found if load is None else found[load]
+
+
+def check_table(study):
+    """Header and rows of each predicted figure beside its transistor and rc_reference figures, with the error
+    against the transistor as the benches take it."""
+    transistor = {(row.net, row.edge): row for row in study.transistor}
+    linear = {(row.net, row.model, row.edge): row for row in study.rc_reference}
+    rows = []
+    for row in study.predictions:
+        reference, own = transistor.get((row.net, row.edge)), linear.get((row.net, row.model, row.edge))
+        labels = [label for label, _ in study.trees[row.net].loads]
+        for key, name in CHECKED:
+            per_load = isinstance(getattr(row, key), list)
+            for k, label in enumerate(labels if per_load else [""]):
+                predicted, measured, linear_figure = (_figure(source, key, k if per_load else None)
+                                                      for source in (row, reference, own))
+                error = "" if not np.isfinite(measured) else f"{accuracy.error_pct(predicted, measured):.3f}"
+                rows.append((row.net, row.model, row.edge, row.order, label, name, ps(predicted), ps(measured),
+                             ps(linear_figure), error, row.miss or ""))
+    return (["net", "driver_model", "edge", "order", "load", "figure", "predicted_ps", "transistor_ps",
+             "rc_reference_ps", "error_pct", "miss"], rows)
+
+
+def write_tables(study, folder):
+    write_csv(folder / "levels.csv", ["net", "node", "level_v"],
+              [(name, node, f"{level:.5f}") for name, nodes in study.levels.items()
+               for node, level in nodes.items()])
+    write_csv(folder / "predictions.csv", *prediction_table(study))
     for name, references in (("transistor", study.transistor), ("rc_reference", study.rc_reference)):
         rows = []
         for row in references:

@@ -34,6 +34,7 @@ def fit(cell, corner, includes, root=Path("build"), grids=GRIDS, workers=None) -
     points = fit_points(cell, grids)
     slews, loads, leaks, _ = fit_grid(cell, grids)
     batch = f"drivers_fit_{cell}_{spec.name}"
+    spice.expect(len(points) + stage.run_count(spec))
     stage_models, c_out, stage_table = stage.measured(cell, corner, includes, root, workers)
     data = run_transistor(cell, points, includes, batch, root, workers)
 

@@ -17,7 +17,7 @@ from wurc import kit, lumped, response, spice
 from wurc.accuracy import MISS_PCT, error_pct
 
 GRIDS = Path(__file__).resolve().parent.parent / "drivers.toml"
-DECKS = Path(__file__).resolve().parents[2] / "decks"
+DECKS = Path(__file__).resolve().parents[1] / "decks"
 TRAN_DECK = DECKS / "driver_tran.sp"
 PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 EDGES = (("rise", True), ("fall", False))
@@ -263,7 +263,7 @@ def measure(data, point, rising, vdd, where) -> Edge:
 
 # ---------------------------------------------------------------- fitting
 
-# relative step of the finite differences: far above the stage integration's own tolerance
+# relative step of the finite differences: far above the waveform engines' own error, about 1e-9 of a crossing
 DIFF_STEP = 1e-4
 
 

@@ -78,12 +78,21 @@ def _netlist_of(cell, includes):
     raise DriverError(f"no included netlist holds .subckt {cell}")
 
 
+def gate_voltages(vdd):
+    return np.round(np.linspace(0.0, vdd, int(round(vdd / GATE_STEP)) + 1), 9)
+
+
+def run_count(corner):
+    """The ngspice runs that measure a stage: a DC sweep and two ac runs a gate voltage, and two slow sweeps."""
+    return 3 * gate_voltages(kit.corner(corner).vdd).size + 2
+
+
 def stage_table(cell, corner, includes, root=Path("build"), workers=None):
     """The output stage's current into Q against its gate and Q: one DC sweep of Q a gate voltage."""
     spec = kit.corner(corner)
     root = Path(root)
     lines, _ = stage_devices(_netlist_of(cell, includes), cell)
-    gates = np.round(np.linspace(0.0, spec.vdd, int(round(spec.vdd / GATE_STEP)) + 1), 9)
+    gates = gate_voltages(spec.vdd)
     low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
     analysis = f"dc vq {low:.6g} {high:.6g} {IV_STEP:.6g}"
     jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate}) for index, gate in enumerate(gates)]
