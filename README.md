@@ -37,6 +37,74 @@ The tools below must be on PATH.
 
 The kit is read from `$PDK_ROOT/sky130A`.
 
+## Predicting your own net
+
+A net is a TOML file: its driver and input slew, wire segments by layer and length (or by `r_ohm` and `c_ff`), and
+the load pins and leaks at its nodes. `tests/cases/example_net.toml` is a 2 mm met1 net with a poly leak on an li1
+stub:
+
+```toml
+[net]
+name = "stub_li1_met1_l2000_poly30k"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_2", input_slew_ps = 50 }
+
+[[segment]]
+from = "B"
+to = "E"
+layer = "met1"
+length_um = 72
+
+[[segment]]
+from = "E"
+to = "D"
+layer = "li1"
+length_um = 130
+
+[[segment]]
+from = "E"
+to = "C"
+layer = "met1"
+length_um = 2000
+
+[[load]]
+node = "C"
+cell = "sky130_fd_sc_hd__dfxtp_1"
+pin = "D"
+
+[[leak]]
+node = "D"
+kind = "poly"
+device = "sky130_fd_pr__res_high_po"
+w_um = 0.35
+l_um = 32.0
+```
+
+`wurc predict NET.toml ...` prints a CSV table of T_AB, the slew at B, and T_BC, T_AC and the slew of every load,
+at each load-model order and edge, in ps. `--driver-model thevenin` or `both` adds the paper's driver beside the
+signed-off stage model, and `--out FILE` writes the table to a file. `wurc simulate NET.toml ...` also runs the
+transistor reference and each model's rc_reference in ngspice and prints every predicted figure beside them, with
+its error against the transistor run as the benches take it. For example, `wurc simulate --driver-model both
+tests/cases/example_net.toml` took 10 s on this machine and printed, among its rows:
+
+```
+net,driver_model,edge,order,load,figure,predicted_ps,transistor_ps,rc_reference_ps,error_pct,miss
+stub_li1_met1_l2000_poly30k,stage,rise,3,,T_AB,947.090,943.061,947.474,0.427,
+stub_li1_met1_l2000_poly30k,stage,rise,3,C/sky130_fd_sc_hd__dfxtp_1/D,T_AC,1122.044,1116.711,1120.428,0.478,
+stub_li1_met1_l2000_poly30k,thevenin,fall,3,,T_AB,507.456,497.584,508.206,1.984,
+stub_li1_met1_l2000_poly30k,thevenin,fall,3,C/sky130_fd_sc_hd__dfxtp_1/D,T_AC,665.907,667.126,669.515,-0.183,
+```
+
+A net's driver must be one of the fitted drivers, and its load cells are extracted on first use. The references run
+for twice the net's own predicted settle time, so a long or slow net settles before each measured edge. A lookup
+outside the driver's fit grid is a row whose `miss` column gives the value and the grid's range. A bad net file,
+a net whose transistor level is under 85% of VDD, or a missing project, kit or tool stops the command with one line
+on standard error and status 2, and nothing is written. Progress goes to standard error, one line a batch of ngspice
+runs.
+
+The commands find the project by looking for `signoff/wurc.toml` in the current folder and above it. The package
+installs with `pip install .` (the decks and Magic scripts go with it), and the installed `wurc` then works from any
+folder given `--project` with the path of a project whose drivers are fitted.
+
 ## Sign-off
 
 `signoff` is a tool the project needs: `make check` runs `signoff run signoff/wurc.toml`, which runs our two
@@ -49,8 +117,8 @@ Every figure not yet met and every part of the plan not built yet stands in `sig
 | Path | Contents |
 |---|---|
 | `wurc/` | the package |
-| `decks/` | ngspice deck templates |
-| `tcl/` | Magic scripts |
+| `wurc/decks/` | ngspice deck templates, installed with the package |
+| `wurc/tcl/` | Magic scripts, installed with the package |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds the sample nets and other inputs we write |
 | `tools/` | the prediction benchmark |

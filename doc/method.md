@@ -21,11 +21,13 @@ waveforms are found depends on the driver model.
 | Driver model | Waveform engine | How |
 |---|---|---|
 | thevenin (the paper's ramp behind a resistor) | `wurc/linear.py` | The circuit is linear, so B and every load pin are sums of ramp responses of at most three poles, in partial fractions. Each crossing is found on that closed form by a few safeguarded Halley steps from a first guess at the ramp's end or on the slowest pole's line, to about 1e-9 of the time. A load pole within a part in 1e6 of a network pole is read as the mean of two loads with the pole moved either side. |
-| stage (the cell's output stage) | `wurc/response.py` | The driver is a nonlinear current, so B's node equations (one state, or two where the load has a far capacitor) are integrated by LSODA (scipy's `odeint`) to 1e-7 V, stopping at every corner of the driver's input ramp. Each load's waveform is B's, sampled at 6001 points, passed exactly through H(s) as a piecewise-linear input. B's crossings are read on the cubic through the bracketing samples and their slopes. |
+| stage (the cell's output stage) | `wurc/response.py` | The driver is a current read bilinearly from a table, so B's node equations (one state, or two where the load has a far capacitor) are walked in pieces that each stay inside one 10 mV cell of the table. After the gate's ramp the table row is fixed and every piece is linear, so it is solved exactly, with the time to the cell's next edge in closed form (or by Newton on the 2x2 system of a far node). During the ramp a piece also stays inside one gate row, and the stage's slope is frozen at a point in the piece with the change fed back as a polynomial current, which leaves an error of second order in that change. B's crossings come from the pieces, and each pin's waveform goes through its H(s) piece by piece. Against a tight DOP853 integration the waveforms agree to 1e-6 V, and the crossings are smooth in t0 and tr to 1e-9, which the fit's finite differences need. |
 
 `tests/test_linear.py` holds the closed form to a hand calculation of a ramp behind R into one C, to the state
 equations of pi loads solved by a matrix exponential, and to ngspice running the same linear circuit
-(`decks/driver_play_thevenin.sp`).
+(`wurc/decks/driver_play_thevenin.sp`). `tests/test_response.py` holds the stage walk to hand calculations on a stage
+that is bilinear in gate and B (exactly a ramp behind a resistor), to a matrix exponential with a far node, to a
+tight DOP853 integration of a nonlinear stage, and to ngspice playing back the same table.
 
 ## Driver models
 
@@ -65,9 +67,9 @@ pfets on one internal gate node (a_1059_315#). Three ngspice runs measure it at 
 
 | Run | Deck | What it gives |
 |---|---|---|
-| a DC sweep of Q from 0.2 V below ground to 0.2 V above VDD, one a gate voltage in 0.05 V steps | `decks/driver_stage.sp` | the stage's current into B against its gate and B, a table of 37 by 221 points |
-| Q forced slowly up and down across the same range while the whole cell holds Q high, and again low | `decks/driver_iv.sp` | the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2), from half the difference of the two passes; the mean of the passes must agree with the table's rail rows within 2% of the largest current |
-| an ac run of the same transistors at each gate voltage of the table, with Q held at the rail where the edge starts | `decks/driver_miller.sp` | the capacitance from the gate into Q, averaged over the gate's swing: the Miller capacitance of each edge (1.41 fF rising, 1.54 fF falling), with the extracted capacitance between Q and the gate beside the transistors |
+| a DC sweep of Q from 0.2 V below ground to 0.2 V above VDD, one a gate voltage in 0.05 V steps | `wurc/decks/driver_stage.sp` | the stage's current into B against its gate and B, a table of 37 by 221 points |
+| Q forced slowly up and down across the same range while the whole cell holds Q high, and again low | `wurc/decks/driver_iv.sp` | the cell's own capacitance at Q, c_out (2.87 fF for dfxtp_2), from half the difference of the two passes; the mean of the passes must agree with the table's rail rows within 2% of the largest current |
+| an ac run of the same transistors at each gate voltage of the table, with Q held at the rail where the edge starts | `wurc/decks/driver_miller.sp` | the capacitance from the gate into Q, averaged over the gate's swing: the Miller capacitance of each edge (1.41 fF rising, 1.54 fF falling), with the extracted capacitance between Q and the gate beside the transistors |
 
 A prediction ramps the gate linearly from one rail to the other, starting t0 after the driver input's 50%
 crossing and lasting tr, and reads the current into B from the table (bilinear in gate and B) plus c_miller times
@@ -107,12 +109,25 @@ operating point to under 1 mV (`tests/test_study.py`).
 ## References
 
 Each net is run twice in ngspice. The transistor reference drives the ladder with the extracted driver cell,
-clocked so that Q rises at one clock edge and falls at the next, 20 ns apart. The rc_reference drives the same
-ladder with each driver model as the prediction looked it up, with the leak and the loads as linear elements: the
-stage model as an ngspice B source that reads the same table (`decks/net_rc.sp`), and the thevenin model as a ramp
-source behind rd (`decks/net_rc_thevenin.sp`).
-The ladder has N pi sections a segment, with N the smallest number up to 64 whose engine delays lie within 0.1% of
-the distributed tree's (or of 40 ps where the delay is smaller). Elements of zero value are left out.
+clocked so that Q rises at one clock edge and falls at the next (`wurc/decks/net_tran.sp`). The rc_reference drives
+the same ladder with each driver model as the prediction looked it up, with the leak and the loads as linear
+elements: the stage model as an ngspice B source that reads the same table (`wurc/decks/net_rc.sp`), and the thevenin
+model as a ramp source behind rd (`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment, with N
+the smallest number up to 64 whose engine delays lie within 0.1% of the distributed tree's (or of 40 ps where the
+delay is smaller). Elements of zero value are left out.
+
+Both runs last as long as the net needs. The settle time that each model predicts for the net (its last threshold
+crossing at B or a pin, plus several of its slowest time constants) sets them:
+
+| Run | Length |
+|---|---|
+| transistor | a clock period of twice the longest predicted settle time, plus the 2 ns flatness window and the clock ramp, rounded up to a whole ns and never under two ramps a clock phase; three periods in all |
+| rc_reference | twice that model's own predicted settle time after the input's 50% crossing |
+
+So the sample's periods run from 4 ns to 26 ns, and the 7 mm net of `tests/cases/settle/` gets 190 ns where a fixed
+20 ns period had left it unsettled. A net with no prediction at all runs a 20 ns period. The periods are whole
+nanoseconds because ngspice's pulse source stopped with "timestep too small" at a clock edge of a 189.985 ns
+period, and D changes a quarter period after each clock edge, clear of the clock's own corners.
 
 ## Runs
 

@@ -121,11 +121,48 @@ effective capacitance. We have not run a case that separates the two.
 ## Speed
 
 `tools/predict_speed.py` on stub_li1_x10_l4000 times the prediction of one net at three orders and both edges
-(median of 200 runs) against that net's transistor run in ngspice. Runs on the code of commit 404bfd6 on this
-machine gave 0.81 ms, 1.11 ms, 0.86 ms, 1.53 ms and 1.63 ms for the thevenin model, and 200 ms to 317 ms for the
-stage model, against 3.7 s to 6.0 s for the transistor run. The same stage code took 113 ms at commit 4780984, so
-the machine ran two to three times slower during these runs. The thevenin model's 1 ms target is met in two of
-five runs and is listed as a miss. The stage model's 10 ms target is not met.
+(median of 200 runs) against that net's transistor run in ngspice. The machine's speed swung by up to two times
+within this session, so old and new code were timed in the same sitting, pinned to one core.
+
+| Model | Code | Median | Target |
+|---|---|---|---|
+| stage, integrated by LSODA | commit 404bfd6 | 222 ms (200 ms to 317 ms over six runs) | 10 ms |
+| stage, walked in closed-form pieces | this change | 19.4 ms and 20.2 ms in the same sitting; 18.5 ms and 20.7 ms in two later runs | 10 ms |
+| thevenin, closed form | commit 404bfd6 and this change | 0.81 ms to 1.77 ms over seven runs | 1 ms |
+
+The stage model now walks B's node equations in pieces that each stay inside one 10 mV cell of its table, so it
+takes 11 walks of about 1,900 pieces for this net where LSODA took 16 integrations and 19,944 calls of the
+right-hand side. It is ten times faster and still misses its 10 ms target: the time is Python's own overhead per
+piece (about 8 us for a piece during the ramp). The thevenin model meets its 1 ms target in two of seven runs. Both
+misses stand in `signoff/pending`. Against that net's transistor run (7.3 s and 9.8 s with its own period, against
+3.9 s at a fixed 20 ns), the stage model is 355 to 530 times faster.
+
+## References and the new stage engine
+
+The transistor and rc_reference runs now last as long as each net's predicted settle time asks, where they ran a
+fixed 20 ns period and 20 ns tail before (`doc/method.md`, References). The sample's periods now run from 4 ns to
+26 ns. The 7 mm net of `tests/cases/settle/`, which stopped with "not settled before 41 ns" at the fixed period,
+runs a 190 ns period, settles before each edge, and predicts T_AB within 2.2% (stage) and 2.7% (thevenin) of its
+transistor run. With the new stage engine as well, every signed-off figure moved by less than 0.01 point, and the
+playback row by 0.006 point (`signoff run` of this change on this machine, against the clean-clone run of commit
+404bfd6):
+
+| Row | Commit 404bfd6 | This change |
+|---|---|---|
+| drivers_delay | 1.7127 | 1.7124 |
+| drivers_slew | 4.7797 | 4.7795 |
+| drivers_playback | 0.0462 | 0.0517 |
+| nets_driver_delay | 2.9585 | 2.9609 |
+| nets_leaky_driver_delay | 1.8490 | 1.8493 |
+| nets_path | 3.6854 | 3.6876 |
+| nets_leaky_path | 3.5742 | 3.5745 |
+| nets_order2_driver_delay (printed only) | 15.508 | 15.420 |
+| nets_thevenin_driver_delay (printed only) | 4.5928 | 4.5919 |
+| drop_x_rule2 caught at | 12.2147 | 12.2266 |
+| swap_c1_c2 caught at | 19.3107 | 19.2402 |
+
+Most of the nets' movement came with the new periods alone: a run of the benches with the new periods and the old
+engine gave 2.9611, 1.8487, 3.6878 and 3.5746 for the four nets rows.
 
 ## Not run
 
