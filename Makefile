@@ -5,11 +5,12 @@ PYTHON := $(abspath $(VENV))/bin/python
 CORNER ?= tt_025C_1v80
 EXTRACTED := build/header/$(CORNER).spice
 MODELS := build/drivers/$(CORNER).toml
+LIBERTY := build/liberty/wurc_$(CORNER).lib
 SOURCES := $(wildcard wurc/*.py wurc/*.toml wurc/decks/*.sp wurc/tcl/*.tcl)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup extract fit accept predict simulate report study test signoff check clean
+.PHONY: all setup extract fit liberty accept predict simulate report study test signoff check clean
 
 all: study
 
@@ -32,6 +33,12 @@ $(MODELS): $(EXTRACTED) $(wildcard wurc/drivers/*.py) wurc/drivers.toml wurc/res
 
 fit: $(MODELS)
 
+$(LIBERTY): $(EXTRACTED) wurc/liberty.py wurc/cells.toml wurc/characterise.py wurc/kit.py wurc/decks/cell_arc.sp \
+		wurc/decks/pin_cap.sp
+	$(PYTHON) -m wurc characterise --corner $(CORNER)
+
+liberty: $(LIBERTY)
+
 accept: $(EXTRACTED)
 	$(PYTHON) -m wurc accept --corner $(CORNER)
 
@@ -46,11 +53,11 @@ report: $(MODELS)
 
 study: accept report
 
-test: $(EXTRACTED)
+test: $(EXTRACTED) $(LIBERTY)
 	@start=$$(date +%s); $(PYTHON) -m pytest -q; status=$$?; \
 	echo "== test: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: $(MODELS)
+signoff: $(MODELS) $(LIBERTY)
 	@start=$$(date +%s); signoff run signoff/wurc.toml; status=$$?; \
 	echo "== signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 

@@ -195,8 +195,9 @@ four cases. The numbers follow the first review's.
      - Only the arc that misses leaves the file and is listed by name with its error. A cell leaves a corner's
        file only when it cannot be characterised at all, and the nets bench times only the paths whose arcs are
        present.
-     - Not built yet: no Liberty is written (step 3). The test is to write the library with one arc left out and
-       time a sample net through it with no warning.
+     - ``tests/test_liberty.py``: a library written with dfxtp_1's CLK to Q arc left out keeps the cell, and
+       OpenSTA times a sample net from dfxtp_2 into dfxtp_1's D with no warning. ``wurc characterise`` leaves out
+       only an arc whose midpoints miss, and ``signoff run`` judges the rest.
    * - 13
      - The budget rows did not add up, and one driver at one corner cost 578 s, so five drivers at three corners
        would take about 145 minutes before any Liberty run.

@@ -437,3 +437,16 @@ def test_failed_batch_still_prints_its_line(tmp_path, capsys):
     # the step closed on the error, so the next run is quiet
     run_ramps(tmp_path, "after", 1)
     assert capsys.readouterr().err == ""
+
+
+def test_a_job_runs_its_own_analysis(tmp_path):
+    # two lengths of the same deck in one batch; each must reach its own end, and the cache tells them apart
+    short, long = "tran 1p 1n 0 10p", "tran 1p 3n 0 10p"
+    params = {"tr": 1e-10, "r": 1e3, "c": 1e-13}
+    jobs = [spice.Job("short", params, short), spice.Job("long", params, long)]
+    data = spice.run(RC_RAMP, jobs, includes=[], analysis="tran 1p 2n 0 10p", vectors=["v(out)"], batch="own",
+                     root=tmp_path, workers=1)
+    assert data["short"][-1, 0] == pytest.approx(1e-9, rel=1e-6)
+    assert data["long"][-1, 0] == pytest.approx(3e-9, rel=1e-6)
+    deck = (tmp_path / "runs" / "own" / "w0" / "long" / "deck.sp").read_text()
+    assert long in deck and "tran 1p 2n" not in deck

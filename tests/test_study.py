@@ -100,8 +100,19 @@ def test_driver_off_the_list_is_not_read(tmp_path):
     assert study.sample_nets(["sky130_fd_sc_hd__dlxtp_1"], tmp_path)[0].driver_cell == "sky130_fd_sc_hd__dlxtp_1"
 
 
-def test_signed_off_list_is_read_from_the_configuration():
+def test_signed_off_drivers_are_read_from_the_arc_list_alone(tmp_path):
     assert study.signed_off_cells() == ["sky130_fd_sc_hd__dfxtp_2"]
+    arcs = tmp_path / "arcs.toml"
+    arcs.write_text('[sky130_fd_sc_hd__dlxtp_1.tt_025C_1v80]\nstage = ["rise"]\nthevenin = []\n')
+    assert study.signed_off_cells(arcs) == ["sky130_fd_sc_hd__dlxtp_1"]
+
+
+@pytest.mark.parametrize("text", ["", "edges = 1\n", "[sky130_fd_sc_hd__dfxtp_2\n"])
+def test_a_missing_or_garbled_arc_list_of_drivers_fails(tmp_path, text):
+    arcs = tmp_path / "arcs.toml"
+    arcs.write_text(text)
+    with pytest.raises(ValueError, match="arcs.toml"):
+        study.signed_off_cells(arcs)
 
 
 def test_crossing_missing_fails():

@@ -9,7 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from wurc import bench, drivers, extract, kit, report, spice, study, tree
+from wurc import bench, drivers, extract, kit, liberty, report, spice, study, tree
 
 ROOT = Path("build")
 REFUSED = 2
@@ -52,8 +52,8 @@ def need_kit():
 def signed_off_cells():
     try:
         return study.signed_off_cells()
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise Refusal(f"{study.CONFIG}: no [library] cells ({error})") from None
+    except ValueError as error:
+        raise Refusal(str(error)) from None
 
 
 def load_cells(cells):
@@ -130,7 +130,7 @@ def do_extract(args):
     need_kit()
     need_tools("magic")
     cells = signed_off_cells()
-    extract.extract(sorted(set(cells) | set(load_cells(cells))), ROOT / "extracted")
+    extract.extract(sorted(set(cells) | set(load_cells(cells)) | set(liberty.read_cells())), ROOT / "extracted")
     extract.write_header(args.corner, ROOT / "header" / f"{args.corner}.spice")
 
 
@@ -142,6 +142,20 @@ def do_fit(args):
     with spice.progress("fit", None):
         for cell in cells:
             drivers.fit(cell, setting.corner, [setting.includes[0], ROOT / "extracted" / f"{cell}.spice"], ROOT)
+
+
+def do_characterise(args):
+    need_kit()
+    need_tools("ngspice")
+    extract_missing(liberty.read_cells(), args.corner)
+    with spice.progress("characterise", None):
+        path, results, misses = liberty.characterise(args.corner, ROOT)
+    report_path = path.with_suffix(".txt")
+    report_path.write_text(liberty.summary(results, args.corner))
+    print(report_path.read_text(), end="")
+    for cell, arc, edge, found in misses:
+        print(f"left out: {cell} {arc.name(edge)}: midpoint miss {found.worst:.2f}% at {found.worst_at}",
+              file=sys.stderr)
 
 
 def do_accept(args):
@@ -210,6 +224,7 @@ def do_bench(args):
 
 COMMANDS = {
     "extract": (do_extract, "extract the signed-off drivers and the sample's load cells with Magic"),
+    "characterise": (do_characterise, "write the Liberty of the cells of wurc/cells.toml"),
     "fit": (do_fit, "fit both driver models of every signed-off driver"),
     "accept": (do_accept, "check the sample nets' transistor levels"),
     "predict": (do_predict, "predict nets (the sample, or the files named) at every order"),

@@ -230,6 +230,76 @@ def _group_body(text, kind, name, path) -> str:
     raise KitError(f"{path}: {kind} {name} is not closed")
 
 
+THRESHOLD_NAMES = tuple(f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")
+                        for edge in ("rise", "fall"))
+
+
+def liberty_thresholds(corner) -> dict[str, float]:
+    """The delay and slew thresholds of the kit's Liberty, in percent, by their Liberty names."""
+    spec = _corner_of(corner)
+    path = library_file("lib", f"{LIBRARY}__{spec.name}.lib")
+    text = _liberty_text(path)
+    found = {}
+    for name in THRESHOLD_NAMES:
+        value = re.search(rf"\b{name}\s*:\s*([0-9.eE+-]+)\s*;", text)
+        if not value:
+            raise KitError(f"{path}: no {name}")
+        found[name] = float(value.group(1))
+    return found
+
+
+def liberty_index(cell, output, related, corner) -> tuple[list[float], list[float]]:
+    """Input slews (s) and loads (F) of the kit's cell_rise table of an arc, the index the written tables start
+    from; nothing else of the kit's tables is read."""
+    spec = _corner_of(corner)
+    path = library_file("lib", f"{LIBRARY}__{spec.name}.lib")
+    text = _liberty_text(path)
+    pin_body = _group_body(_group_body(text, "cell", cell, path), "pin", output, path)
+    time_unit = re.search(r'time_unit\s*:\s*"1(ns|ps)"', text)
+    if not time_unit:
+        raise KitError(f"{path}: time_unit is not 1ns or 1ps")
+    seconds = {"ns": 1e-9, "ps": 1e-12}[time_unit.group(1)]
+    farads = _liberty_load_unit(path, text)
+    for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin_body):
+        body = _group_body(pin_body[timing.start():], "timing", "", path)
+        if not re.search(rf'related_pin\s*:\s*"{re.escape(related)}"', body):
+            continue
+        table = re.search(r'\bcell_(?:rise|fall)\s*\(\s*"?\w*"?\s*\)\s*\{\s*index_1\s*\(\s*"([^"]+)"\s*\)\s*;'
+                          r'\s*index_2\s*\(\s*"([^"]+)"\s*\)', body)
+        if table:
+            return ([float(value) * seconds for value in table.group(1).split(",")],
+                    [float(value) * farads for value in table.group(2).split(",")])
+    raise KitError(f"{path}: {cell} has no delay table from {related} to {output}")
+
+
+def liberty_pin_capacitance(cell, pin, corner) -> float:
+    """The capacitance of an input pin in the kit's Liberty, in F; it is printed beside ours and never used."""
+    spec = _corner_of(corner)
+    path = library_file("lib", f"{LIBRARY}__{spec.name}.lib")
+    text = _liberty_text(path)
+    pin_body = _group_body(_group_body(text, "cell", cell, path), "pin", pin, path)
+    found = re.search(r"(?m)^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", pin_body)
+    if not found:
+        raise KitError(f"{path}: {cell}/{pin} has no capacitance")
+    return float(found.group(1)) * _liberty_load_unit(path, text)
+
+
+def lef_area(cell) -> float:
+    """A cell's area in square micrometres, from the SIZE of its macro in the kit's LEF."""
+    path = library_file("lef", f"{LIBRARY}.lef")
+    found = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", _lef_text(path),
+                      re.M | re.S)
+    size = found and re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", found.group(1))
+    if not size:
+        raise KitError(f"{path}: no SIZE of {cell}")
+    return float(size.group(1)) * float(size.group(2))
+
+
+@functools.cache
+def _lef_text(path: Path) -> str:
+    return path.read_text()
+
+
 # model headers
 
 HEADER_PARAMS = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")

@@ -52,6 +52,11 @@ class SpiceError(RuntimeError):
 class Job:
     name: str
     params: dict[str, float]
+    analysis: str | None = None
+
+    def analysis_or(self, analysis: str) -> str:
+        """The job's own analysis line where it has one, else the batch's."""
+        return self.analysis or analysis
 
 
 # deck rendering
@@ -126,6 +131,7 @@ def _check_template(template: str) -> tuple[str, str]:
 def render(template, job, includes, analysis, vectors, out_file) -> str:
     """The standalone deck of one job; `ngspice -b deck.sp` reruns it and writes out_file."""
     title, body = _check_template(template)
+    analysis = job.analysis_or(analysis)
     parse_analysis(analysis)
     lines = [title]
     lines += [f'.include "{Path(path)}"' for path in includes]
@@ -160,7 +166,7 @@ def worker_script(template, jobs, includes, analysis, vectors) -> str:
         lines += [f"alterparam {name}={_value(value)}" for name, value in job.params.items()]
         lines += [
             "reset",
-            analysis,
+            job.analysis_or(analysis),
             f"wrdata {job.name}/{OUT_NAME} {' '.join(vectors)}",
             "destroy all",
             f"echo {MARK_END} {job.name}",
@@ -477,7 +483,8 @@ def _judge(folder: Path, jobs: list[Job], status: int, analysis, vectors) -> dic
             verdicts[job.name] = error
         else:
             try:
-                verdicts[job.name] = read_output(folder / job.name / OUT_NAME, analysis, vectors)
+                verdicts[job.name] = read_output(folder / job.name / OUT_NAME, job.analysis_or(analysis),
+                                                 vectors)
             except SpiceError as problem:
                 verdicts[job.name] = str(problem)
     return verdicts
@@ -499,7 +506,8 @@ def run(template, jobs, *, includes, analysis, vectors, batch, root=Path("build"
     jobs = list(jobs)
     _check_jobs(jobs, batch)
     _check_template(template)
-    parse_analysis(analysis)
+    for job in jobs:
+        parse_analysis(job.analysis_or(analysis))
     vectors = list(vectors)
     if not vectors or any(len(vector.split()) != 1 for vector in vectors):
         raise ValueError(f"vectors {vectors!r}: give one or more names without spaces")

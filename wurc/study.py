@@ -75,9 +75,17 @@ class Setting:
         return [*self.includes, *extra]
 
 
-def signed_off_cells(config=CONFIG):
-    with open(config, "rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+def signed_off_cells(arcs=ARCS):
+    """The drivers of the committed list of arcs; the benches and the fit take their cells from it alone, and the
+    Liberty's [library] cells of the sign-off configuration play no part."""
+    try:
+        with open(arcs, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{arcs}: {error}") from None
+    if not table or not all(isinstance(entry, dict) for entry in table.values()):
+        raise ValueError(f"{arcs}: no [CELL.CORNER] tables of driver arcs")
+    return list(table)
 
 
 def signed_off_arcs(cells, corner, model, arcs=ARCS):

@@ -1,0 +1,224 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wurc import kit, liberty
+
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+SLEWS = [10e-12, 50e-12, 200e-12, 800e-12]
+LOADS = [0.5e-15, 3e-15, 20e-15, 150e-15]
+
+
+def distinct_table(seed, scale=1e-10):
+    """A table whose entries, and so its corners, all differ."""
+    rng = np.random.default_rng(seed)
+    return (scale * (1 + rng.permutation(len(SLEWS) * len(LOADS)).reshape(len(SLEWS), len(LOADS)))).tolist()
+
+
+# interpolation
+
+def bilinear(table, i, j, x, y):
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j] + (1 - x) * y * table[i][j + 1]
+            + x * y * table[i + 1][j + 1])
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (2, 2), (0, 2), (2, 0)])
+def test_interpolation_off_the_grid_in_both_axes_and_the_last_interval(i, j):
+    table = distinct_table(1)
+    slew = SLEWS[i] + 0.3 * (SLEWS[i + 1] - SLEWS[i])
+    load = LOADS[j] + 0.7 * (LOADS[j + 1] - LOADS[j])
+    assert liberty.interpolate(SLEWS, LOADS, table, slew, load) == pytest.approx(bilinear(table, i, j, 0.3, 0.7),
+                                                                               rel=1e-12)
+    assert liberty.interpolate(SLEWS, LOADS, table, SLEWS[i], LOADS[j + 1]) == pytest.approx(table[i][j + 1])
+
+
+# the midpoint rule
+
+def centre_of(table, i, j):
+    return bilinear(table, i, j, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("share, split", [(1.0249, False), (1.0251, True), (0.9751, False), (0.9749, True)])
+def test_a_midpoint_just_past_the_half_bound_splits_and_one_just_under_does_not(share, split):
+    tables = {"delay": distinct_table(2, 1e-9), "transition": distinct_table(3, 1e-9)}
+    centres = {(i, j): {key: centre_of(tables[key], i, j) for key in tables} for i in range(3) for j in range(3)}
+    centres[1, 2]["transition"] = centre_of(tables["transition"], 1, 2) / share
+    slews, loads, worst = liberty.splits(SLEWS, LOADS, tables, centres)
+    assert (slews, loads) == (({1}, {2}) if split else (set(), set()))
+    assert worst[1:] == ("transition", 1, 2)
+
+
+def test_a_midpoint_under_40_ps_is_held_to_1_ps():
+    tables = {"delay": [[20e-12] * len(LOADS) for _ in SLEWS]}
+    for miss, split in ((0.99e-12, False), (1.01e-12, True)):
+        centres = {(0, 0): {"delay": 20e-12 + miss}}
+        assert bool(liberty.splits(SLEWS, LOADS, tables, centres)[0]) == split
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_midpoint_is_the_largest_in_either_order(order):
+    tables = {"delay": distinct_table(4, 1e-9)}
+    centres = {(0, 1): {"delay": centre_of(tables["delay"], 0, 1) * 1.01},
+               (2, 0): {"delay": centre_of(tables["delay"], 2, 0) * 0.97}}
+    centres = dict(list(centres.items())[::order])
+    _, _, worst = liberty.splits(SLEWS, LOADS, tables, centres)
+    assert worst[0] == pytest.approx(0.03 / 0.97 / liberty.MIDPOINT_SHARE, rel=1e-9)
+    assert worst[2:] == (2, 0)
+
+
+def test_refined_index_gains_the_midpoints_of_the_split_intervals():
+    assert liberty.refined(SLEWS, {0, 2}) == [10e-12, 30e-12, 50e-12, 200e-12, 500e-12, 800e-12]
+
+
+# measurement
+
+def waveform(rising=True, settle_share=0.0, end=VDD):
+    stimulus = liberty.Stimulus({}, t_edge=1e-9, stop=2e-9, settle=0.5e-9, input_rising=True)
+    t = np.linspace(0, 2e-9, 2001)
+    v_in = VDD * np.clip((t - 1e-9) / 50e-12, 0, 1)
+    up = np.clip((t - 1.1e-9) / 100e-12, 0, 1) * end
+    v_out = up if rising else VDD - up
+    v_out = v_out + settle_share * VDD * np.clip((t - 0.8e-9) / 0.2e-9, 0, 1) * (t < 1e-9)
+    return np.column_stack((t, v_in, v_out)), stimulus
+
+
+def test_a_clean_edge_gives_its_delay_and_transition():
+    data, stimulus = waveform()
+    point = liberty.measure(data, stimulus, True, VDD, "runs/batch job one")
+    assert point.delay == pytest.approx(1.1e-9 + 50e-12 - 1.025e-9, rel=1e-6)
+    assert point.transition == pytest.approx(60e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("garbled", "expected time, the input and the output"),
+    ("unsettled", "not settled at 0 before its edge"),
+    ("short", "ends at"),
+])
+def test_a_failed_or_garbled_measurement_names_its_run(change, message):
+    data, stimulus = waveform()
+    if change == "garbled":
+        data = data[:, :2]
+    elif change == "unsettled":
+        data, stimulus = waveform(settle_share=0.002)
+    else:
+        data, stimulus = waveform(end=0.7 * VDD)
+    with pytest.raises(liberty.LibertyError, match=rf"^runs/batch job one: .*{message}"):
+        liberty.measure(data, stimulus, True, VDD, "runs/batch job one")
+
+
+# stimuli
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"])
+def test_every_stimulus_moves_its_inputs_in_order_before_the_end(cell):
+    spec = liberty.read_cells()[cell]
+    _, inputs, _ = liberty.cell_template(cell)
+    for arc in spec.arcs:
+        for edge in arc.edges():
+            for sides in liberty.side_states(arc, edge):
+                found = liberty.stimulus(arc, edge, inputs, sides, 1e-9, 2e-9)
+                for changes in found.changes.values():
+                    times = sorted(time for time, _, _ in changes)
+                    assert all(later - earlier > 2 * liberty.SIDE_RAMP for earlier, later in zip(times, times[1:]))
+                    assert times[-1] < found.stop
+                assert (found.t_edge, int(found.input_rising), 1e-9) in found.changes[arc.related]
+                assert found.stop - found.t_edge >= (1e-9 + 2e-9) * (1 - 1e-9)
+
+
+def test_a_clear_only_falls_and_a_preset_only_rises():
+    arcs = {(arc.related, arc.output): arc for arc in liberty.read_cells()["sky130_fd_sc_hd__dfrbp_1"].arcs}
+    assert arcs["RESET_B", "Q"].edges() == ("fall",)
+    assert arcs["RESET_B", "Q_N"].edges() == ("rise",)
+    assert arcs["CLK", "Q"].edges() == ("rise", "fall")
+
+
+def test_a_garbled_cell_list_fails(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text('[cell]\narcs = [ { related = "CLK", output = "Q", stimulus = "spin" } ]\n')
+    with pytest.raises(liberty.LibertyError, match="cells.toml: .* stimulus must be one of"):
+        liberty.read_cells(path)
+    path.write_text("[cell\n")
+    with pytest.raises(liberty.LibertyError, match="cells.toml"):
+        liberty.read_cells(path)
+
+
+# the written file
+
+def made_up_result(cell, seed, left_out=()):
+    spec = liberty.read_cells()[cell]
+    tables = {}
+    for k, arc in enumerate(spec.arcs):
+        for edge in arc.edges():
+            delay, transition = distinct_table(seed + k), distinct_table(seed + k + 50, 3e-11)
+            points = {(slew, load): liberty.Point(delay[i][j], transition[i][j])
+                      for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
+            tables[arc, edge] = liberty.EdgeTables(list(SLEWS), list(LOADS), points, {})
+    pins = [pin for pin, way in kit.cell_directions(cell).items() if way == "input"]
+    capacitances = {pin: (1.5e-15 + 0.1e-15 * n, 1.6e-15 + 0.1e-15 * n) for n, pin in enumerate(pins)}
+    chosen = {arc: 7.5 for arc in spec.arcs if (arc.related, arc.output) in left_out}
+    return liberty.CellResult(spec, kit.lef_area(cell), capacitances, tables, chosen)
+
+
+def read_tables(text, cell, output, related, name):
+    """The index and values of one table of a written Liberty, read back with nothing but regular expressions."""
+    body = text[text.index(f'cell ("{cell}")'):]
+    body = body[body.index(f'pin ("{output}")'):]
+    timing = re.search(rf'related_pin : "{related}";(.*?)\n            }}', body, re.S).group(1)
+    table = re.search(rf'{name} \("\w+"\) \{{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
+                      timing, re.S)
+    values = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', table.group(3))]
+    return ([float(value) for value in table.group(1).split(",")], [float(value) for value in table.group(2).split(",")],
+            values)
+
+
+def test_the_written_tables_read_back_in_the_library_units(tmp_path):
+    result = made_up_result("sky130_fd_sc_hd__dfrbp_1", 10)
+    path = liberty.write_liberty(tmp_path / "out.lib", CORNER, [result])
+    text = path.read_text()
+    for (arc, edge), found in result.tables.items():
+        for figure in liberty.FIGURES:
+            slews, loads, values = read_tables(text, "sky130_fd_sc_hd__dfrbp_1", arc.output, arc.related,
+                                               liberty.TABLE_NAMES[figure, edge])
+            assert slews == pytest.approx([slew / 1e-9 for slew in SLEWS], rel=1e-6)
+            assert loads == pytest.approx([load / 1e-12 for load in LOADS], rel=1e-6)
+            assert np.array(values) == pytest.approx(np.array(found.table(figure)) / 1e-9, rel=1e-6)
+    assert "cell_rise" not in re.search(r'related_pin : "RESET_B";.*?\n            }',
+                                        text[text.index('pin ("Q")'):], re.S).group(0)
+
+
+def opensta(tmp_path, lib):
+    (tmp_path / "net.v").write_text(
+        "module net (clk, d);\n  input clk, d;\n  wire q;\n"
+        "  sky130_fd_sc_hd__dfxtp_2 driver (.CLK(clk), .D(d), .Q(q));\n"
+        "  sky130_fd_sc_hd__dfxtp_1 load (.CLK(clk), .D(q), .Q());\nendmodule\n")
+    (tmp_path / "time.tcl").write_text(
+        f"read_liberty {lib}\nread_verilog {tmp_path / 'net.v'}\nlink_design net\n"
+        "create_clock -name clk -period 5 [get_ports clk]\nset_input_delay 0 -clock clk [get_ports d]\n"
+        "report_checks -unconstrained -from [get_pins driver/CLK] -to [get_pins load/D] -format full\nexit\n")
+    sta = shutil.which("sta")
+    assert sta, "sta (OpenSTA) is not on PATH"
+    return subprocess.run([sta, "-no_init", "-exit", str(tmp_path / "time.tcl")], capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_a_library_with_one_arc_left_out_times_a_sample_net_with_no_warning(tmp_path):
+    results = [made_up_result("sky130_fd_sc_hd__dfxtp_2", 20),
+               made_up_result("sky130_fd_sc_hd__dfxtp_1", 30, left_out={("CLK", "Q")})]
+    path = liberty.write_liberty(tmp_path / "wurc.lib", CORNER, results)
+    text = path.read_text()
+    load_cell = text[text.index('cell ("sky130_fd_sc_hd__dfxtp_1")'):]
+    assert 'pin ("Q")' in load_cell and "timing ()" not in load_cell[:load_cell.index('cell ("', 10)
+                                                                      if 'cell ("' in load_cell[10:] else None]
+
+    finished = opensta(tmp_path, path)
+    output = finished.stdout + finished.stderr
+    assert finished.returncode == 0, output
+    assert not re.search(r"(?i)warning|error|black box", output), output
+    assert "driver/Q (sky130_fd_sc_hd__dfxtp_2)" in output and "load/D (sky130_fd_sc_hd__dfxtp_1)" in output
+    arrival = re.search(r"([0-9.]+)\s+data arrival time", output)
+    assert arrival and float(arrival.group(1)) > 0, output

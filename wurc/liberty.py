@@ -1,0 +1,731 @@
+"""Liberty of the cells' delay arcs, from ngspice runs of their extracted netlists.
+
+Each arc edge is run at the kit's own slews and loads, then at the centre of every cell of that grid; a centre that
+the table's bilinear interpolation misses by more than half the sign-off bound splits its intervals, and the new
+points are run in turn. An arc whose tables still miss after the last round is left out of the file and reported.
+"""
+
+import itertools
+import math
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import wurc
+from wurc import kit, response, spice
+from wurc.characterise import kit_pins, pin_capacitances
+
+CELLS = Path(__file__).with_name("cells.toml")
+DECK = Path(__file__).resolve().parent / "decks" / "cell_arc.sp"
+EDGES = ("rise", "fall")
+
+# a midpoint that the table misses by more than this share of its value, or this time where that is larger, is
+# added to the index: half of the 5% or 2 ps that sign-off allows
+MIDPOINT_SHARE = 0.025
+MIDPOINT_FLOOR = 1e-12
+ROUNDS = 2
+
+# stimulus timing: each phase lasts a base time and SETTLE_TAUS time constants of the edge's own drive into the
+# load, which a probe at the largest load measures first; the output must be flat before its edge and near its rail
+# by the end
+START = 0.2e-9
+SETTLE_BASE = 0.6e-9
+PROBE_PER_FARAD = 60e-9 / 1e-12
+SETTLE_TAUS = 5.0
+LN4 = math.log(4.0)
+SIDE_RAMP = 50e-12
+MAX_STEP = 5e-12
+FLAT_SHARE = 0.001
+FLAT_SPAN = 0.2
+END_SHARE = 0.02
+SLEW_SHARE = 0.6
+CHANGES = 3
+STOP_GRID = 0.1e-9
+
+# the probe of side states runs at this point of the grid
+PROBE = (3, 3)
+
+POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+class LibertyError(RuntimeError):
+    """A failed run or measurement; the message names the run folder."""
+
+
+# ---------------------------------------------------------------- cells and arcs
+
+@dataclass(frozen=True)
+class ArcSpec:
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    stimulus: str
+    data: str = ""
+    hold: tuple = ()
+    sides: tuple = ()
+    fall_sides: tuple = ()
+    inverted: bool = False
+
+    def edges(self):
+        """The output edges of the arc: a clear only falls and a preset only rises."""
+        return {"clear": ("fall",), "preset": ("rise",)}.get(self.timing_type, EDGES)
+
+    def name(self, edge):
+        return f"{self.related}-{self.output}/{edge}"
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    table: dict
+    arcs: tuple
+
+
+ARC_KEYS = {"related", "output", "timing_type", "timing_sense", "stimulus", "data", "hold", "sides", "fall_sides",
+            "inverted"}
+STIMULI = ("flop", "reset", "latch_gate", "follow")
+
+
+def read_cells(path=CELLS):
+    """Every cell of the written Liberty, checked."""
+    try:
+        document = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LibertyError(f"{path}: {error}") from None
+    cells = {}
+    for name, table in document.items():
+        arcs = []
+        for index, entry in enumerate(table.get("arcs", [])):
+            where = f"{path}: [{name}] arc {index}"
+            if not isinstance(entry, dict) or not set(entry) <= ARC_KEYS:
+                raise LibertyError(f"{where}: unknown keys {sorted(set(entry) - ARC_KEYS)}")
+            if entry.get("stimulus") not in STIMULI:
+                raise LibertyError(f"{where}: stimulus must be one of {', '.join(STIMULI)}")
+            arcs.append(ArcSpec(**{**entry, "hold": tuple(sorted(entry.get("hold", {}).items())),
+                                   "sides": tuple(entry.get("sides", ())),
+                                   "fall_sides": tuple(entry.get("fall_sides", ()))}))
+        if not arcs:
+            raise LibertyError(f"{path}: [{name}] has no arcs")
+        cells[name] = CellSpec(name, table, tuple(arcs))
+    return cells
+
+
+# ---------------------------------------------------------------- stimuli
+
+@dataclass
+class Stimulus:
+    """Each input's initial level and changes (time, level, ramp), and the measured edge."""
+    initial: dict
+    changes: dict = field(default_factory=dict)
+    related: str = ""
+    input_rising: bool = True
+    t_edge: float = 0.0
+    stop: float = 0.0
+    settle: float = 0.0
+
+    def change(self, pin, time, level, ramp=SIDE_RAMP):
+        self.changes.setdefault(pin, []).append((time, level, ramp))
+
+
+def stimulus(arc, edge, inputs, sides, ramp, settle):
+    """The inputs' waveforms that give the arc's output edge from the side state given (input -> level).
+
+    Every input but the measured edge moves on a SIDE_RAMP, so that the run is as long as the load needs and only
+    the measured edge carries the slow ramp.
+    """
+    output_rises = edge == "rise"
+    target = int(output_rises != arc.inverted)
+    levels = {pin: 0 for pin in inputs}
+    levels.update(dict(arc.hold))
+    found = Stimulus(levels, settle=settle)
+
+    if arc.stimulus == "flop":
+        levels[arc.data] = 1 - target
+        levels.update(sides)
+        found.change(arc.related, START, 1)
+        found.change(arc.related, START + settle, 0)
+        found.change(arc.data, START + 1.5 * settle, target)
+        found.t_edge, found.input_rising = START + 2 * settle, True
+    elif arc.stimulus == "reset":
+        levels.update({arc.data: 1, "CLK": 0, arc.related: 1})
+        found.change("CLK", START, 1)
+        if sides.get("CLK", 1) == 0:
+            found.change("CLK", START + 0.5 * settle, 0)
+        if sides.get(arc.data, 1) == 0:
+            found.change(arc.data, START + 1.25 * settle, 0)
+        found.t_edge, found.input_rising = START + 2 * settle, False
+    elif arc.stimulus == "latch_gate":
+        levels[arc.data] = 1 - target
+        found.change(arc.related, START, 1)
+        found.change(arc.related, START + settle, 0)
+        found.change(arc.data, START + 1.5 * settle, target)
+        found.t_edge, found.input_rising = START + 2 * settle, True
+    else:
+        found.input_rising = output_rises
+        if output_rises:
+            found.t_edge = START + settle
+        else:
+            found.change(arc.related, START, 1)
+            for pin, level in sides.items():
+                found.change(pin, START + 0.5 * settle, level)
+            found.t_edge = START + 2 * settle
+    found.change(arc.related, found.t_edge, int(found.input_rising), ramp)
+
+    # whole tenths of a nanosecond, because ngspice stopped with "timestep too small" at an end of 25.7375 ns
+    found.related = arc.related
+    found.stop = math.ceil(round((found.t_edge + ramp + settle) / STOP_GRID, 6)) * STOP_GRID
+    return found
+
+
+def side_states(arc, edge):
+    """Every combination of the side inputs that the edge allows, as (input -> level) dicts."""
+    pins = arc.sides + (arc.fall_sides if edge == "fall" else ())
+    return [dict(zip(pins, levels)) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+# ---------------------------------------------------------------- decks
+
+def node(pin):
+    return pin.lower()
+
+
+def cell_template(cell):
+    """The arc deck of a cell: every input a pwl of CHANGES changes with its own parameters, every output loaded."""
+    directions = kit.cell_directions(cell)
+    ports = kit.cell_ports(cell)
+    inputs = [port for port in ports if directions.get(port) == "input"]
+    outputs = [port for port in ports if directions.get(port) == "output"]
+    sources = []
+    for pin in inputs:
+        name = node(pin)
+        points = [f"0 {{{name}_v0 * vdd}}"]
+        for k in range(1, CHANGES + 1):
+            points.append(f"{{{name}_t{k}}} {{{name}_v{k - 1} * vdd}}")
+            points.append(f"{{{name}_t{k} + {name}_r{k}}} {{{name}_v{k} * vdd}}")
+        sources.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    loads = [f"cload_{node(pin)} {node(pin)} 0 {{load_{node(pin)}}}" for pin in outputs]
+    text = DECK.read_text().replace("@SOURCES@", "\n".join(sources))
+    text = text.replace("@PORTS@", " ".join(POWER.get(port, node(port)) for port in ports))
+    text = text.replace("@CELL@", cell)
+    head, _, tail = text.rpartition("cload @OUTPUT@ 0 {load}")
+    return head + "\n".join(loads) + tail, inputs, outputs
+
+
+def job_params(stimulus_, inputs, outputs, output, load, vdd):
+    """Deck parameters of one run; unused changes sit past the end at the level before them."""
+    params = {"vdd": vdd, "t_edge": stimulus_.t_edge}
+    for pin in inputs:
+        name = node(pin)
+        level = stimulus_.initial[pin]
+        params[f"{name}_v0"] = float(level)
+        changes = sorted(stimulus_.changes.get(pin, []))
+        if len(changes) > CHANGES:
+            raise ValueError(f"{pin}: {len(changes)} changes, the deck holds {CHANGES}")
+        for k in range(1, CHANGES + 1):
+            if k <= len(changes):
+                time, level, ramp = changes[k - 1]
+            else:
+                time, ramp = stimulus_.stop + k * 1e-9, SIDE_RAMP
+            params[f"{name}_t{k}"], params[f"{name}_r{k}"], params[f"{name}_v{k}"] = time, ramp, float(level)
+    for pin in outputs:
+        params[f"load_{node(pin)}"] = load if pin == output else 1e-18
+    return params
+
+
+# ---------------------------------------------------------------- measurement
+
+@dataclass(frozen=True)
+class Point:
+    """One measured edge: the delay from the input's 50% crossing to the output's, and the output's 20%-80% slew."""
+    delay: float
+    transition: float
+
+
+def measure(data, stimulus_, output_rising, vdd, where):
+    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
+        raise LibertyError(f"{where}: expected time, the input and the output, got an array of shape {data.shape}")
+    t, v_in, v_out = data.T
+    before = (t >= stimulus_.t_edge - FLAT_SPAN * stimulus_.settle) & (t <= stimulus_.t_edge)
+    start_rail = 0.0 if output_rising else vdd
+    if not np.any(before) or np.max(np.abs(v_out[before] - start_rail)) > FLAT_SHARE * vdd * 10 \
+            or np.ptp(v_out[before]) > FLAT_SHARE * vdd:
+        raise LibertyError(f"{where}: the output is not settled at {'0' if output_rising else 'vdd'} before its edge "
+                           f"({v_out[before].min():.4f} V to {v_out[before].max():.4f} V)")
+    end_rail = vdd if output_rising else 0.0
+    if abs(v_out[-1] - end_rail) > END_SHARE * vdd:
+        raise LibertyError(f"{where}: the output ends at {v_out[-1]:.4f} V, not at its rail")
+    after = t >= stimulus_.t_edge
+    t, v_in, v_out = t[after], v_in[after], v_out[after]
+    t_in = response.crossing(t, v_in, 0.5 * vdd, stimulus_.input_rising)
+    low, half, high = (response.crossing(t, v_out, share * vdd, output_rising) for share in response.THRESHOLDS)
+    if not all(math.isfinite(value) for value in (t_in, low, half, high)):
+        raise LibertyError(f"{where}: a threshold is never crossed after the edge")
+    return Point(half - t_in, abs(high - low))
+
+
+# ---------------------------------------------------------------- tables
+
+def interpolate(slews, loads, table, slew, load):
+    """Bilinear in the index values, as OpenSTA reads a table."""
+    i = min(max(int(np.searchsorted(slews, slew, side="right")) - 1, 0), len(slews) - 2)
+    j = min(max(int(np.searchsorted(loads, load, side="right")) - 1, 0), len(loads) - 2)
+    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j] + (1 - x) * y * table[i][j + 1]
+            + x * y * table[i + 1][j + 1])
+
+
+def midpoint_error(predicted, measured):
+    """The miss of a table at a midpoint, as a share of the half bound: above 1 is a miss."""
+    return abs(predicted - measured) / max(MIDPOINT_SHARE * abs(measured), MIDPOINT_FLOOR)
+
+
+@dataclass
+class EdgeTables:
+    """The delay and transition tables of one arc edge over its index, its worst midpoint miss (percent of the
+    value, or of 40 ps where that is smaller) and whether every midpoint met the half bound."""
+    slews: list
+    loads: list
+    points: dict
+    sides: dict
+    worst: float = 0.0
+    worst_at: str = ""
+    passed: bool = True
+
+    def table(self, key):
+        return [[getattr(self.points[slew, load], key) for load in self.loads] for slew in self.slews]
+
+
+# ---------------------------------------------------------------- runs
+
+@dataclass(frozen=True)
+class Request:
+    arc: ArcSpec
+    edge: str
+    sides: tuple
+    slew: float
+    load: float
+    drive: float = 0.0
+
+    def label(self, cell):
+        side = "".join(f"_{node(pin)}{level}" for pin, level in self.sides)
+        drive = f"_r{self.drive:.4g}" if self.drive else ""
+        return (f"{self.arc.related}_{self.arc.output}_{self.edge}{side}_s{self.slew / 1e-12:.4g}"
+                f"_c{self.load / 1e-15:.4g}{drive}").replace(".", "p")
+
+    def settle(self):
+        """The time the output needs to settle: the edge's measured drive, or the probe's rule before it is known."""
+        if self.drive:
+            return SETTLE_BASE + SETTLE_TAUS * self.drive * self.load
+        return SETTLE_BASE + PROBE_PER_FARAD * self.load
+
+
+class Runner:
+    """Runs the requests of one cell in batches and keeps every measured point."""
+
+    def __init__(self, cell, corner, includes, root, workers):
+        self.cell, self.corner, self.includes, self.root, self.workers = cell, corner, includes, root, workers
+        self.template, self.inputs, self.outputs = cell_template(cell)
+        self.found = {}
+        self.batches = 0
+
+    def run(self, requests):
+        """Measure every request not measured yet, in one batch, so that each worker loads the models once."""
+        wanted = [request for request in dict.fromkeys(requests) if request not in self.found]
+        if not wanted:
+            return
+        self.batches += 1
+        batch = f"liberty_{self.corner.name}_{self.cell}_{self.batches}"
+        jobs, made = [], {}
+        for request in wanted:
+            ramp = request.slew / SLEW_SHARE
+            found = stimulus(request.arc, request.edge, self.inputs, dict(request.sides), ramp, request.settle())
+            name = request.label(self.cell)
+            made[name] = (request, found)
+            step = min(MAX_STEP, ramp / 4)
+            jobs.append(spice.Job(name, job_params(found, self.inputs, self.outputs, request.arc.output,
+                                                   request.load, self.corner.vdd),
+                                  f"tran {step:.4e} {found.stop:.6e} 0 {step:.4e}"))
+        pins = self.inputs + self.outputs
+        try:
+            data = spice.run(self.template, jobs, includes=self.includes, analysis=jobs[0].analysis,
+                             vectors=[f"v({node(pin)})" for pin in pins], batch=batch, root=self.root,
+                             workers=self.workers)
+        except spice.SpiceError as error:
+            raise LibertyError(str(error)) from error
+        for job in jobs:
+            request, found = made[job.name]
+            where = f"{spice.runs_folder(self.root) / batch} job {job.name}"
+            rows = data[job.name]
+            columns = [0, 1 + pins.index(request.arc.related), 1 + pins.index(request.arc.output)]
+            self.found[request] = measure(rows[:, columns], found, request.edge == "rise", self.corner.vdd, where)
+
+
+# ---------------------------------------------------------------- index refinement
+
+def drive_resistance(point, load):
+    """An exponential edge takes ln 4 time constants from 20% to 80%."""
+    return point.transition / LN4 / load
+
+
+def midpoints(values):
+    return [0.5 * (low + high) for low, high in zip(values[:-1], values[1:])]
+
+
+def splits(slews, loads, tables, centres):
+    """The slew and load intervals whose centre misses a table by more than the half bound, and the worst miss.
+
+    tables holds each figure's table over (slews, loads); centres maps (i, j) to the measured figures at the centre
+    of cell (i, j), each a dict of figure -> value. The worst is (share of the half bound, figure, i, j).
+    """
+    slew_splits, load_splits, worst = set(), set(), (0.0, "", -1, -1)
+    for (i, j), measured in sorted(centres.items()):
+        slew, load = midpoints(slews[i:i + 2])[0], midpoints(loads[j:j + 2])[0]
+        for key, value in measured.items():
+            error = midpoint_error(interpolate(slews, loads, tables[key], slew, load), value)
+            if error > worst[0]:
+                worst = (error, key, i, j)
+            if error > 1.0:
+                slew_splits.add(i)
+                load_splits.add(j)
+    return slew_splits, load_splits, worst
+
+
+def refined(values, chosen):
+    """The index with the midpoint of every chosen interval added."""
+    added = [0.5 * (values[k] + values[k + 1]) for k in sorted(chosen)]
+    return sorted(values + added)
+
+
+FIGURES = ("delay", "transition")
+
+
+@dataclass
+class EdgeState:
+    arc: ArcSpec
+    edge: str
+    slews: list
+    loads: list
+    sides: tuple = ()
+    drive: float = 0.0
+    checked: set = field(default_factory=set)
+    worst: tuple = (0.0, "", -1, -1)
+    done: bool = False
+
+    def request(self, slew, load):
+        return Request(self.arc, self.edge, self.sides, slew, load, self.drive)
+
+    def grid(self):
+        return [self.request(slew, load) for slew in self.slews for load in self.loads]
+
+    def centres(self):
+        """The centres of the cells not checked yet, by (i, j)."""
+        found = {}
+        for i, j in itertools.product(range(len(self.slews) - 1), range(len(self.loads) - 1)):
+            cell = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1])
+            if cell not in self.checked:
+                found[i, j] = self.request(0.5 * (cell[0] + cell[1]), 0.5 * (cell[2] + cell[3]))
+        return found
+
+
+def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=None):
+    """Every arc edge of a cell, with its index refined; returns the EdgeTables of each (arc, edge)."""
+    corner = kit.corner(corner)
+    runner = Runner(cell_spec.name, corner, includes, Path(root), workers)
+    states = []
+    for arc in cell_spec.arcs:
+        slews, loads = kit.liberty_index(cell_spec.name, arc.output, arc.related, corner)
+        for edge in arc.edges():
+            states.append(EdgeState(arc, edge, list(slews), list(loads)))
+
+    # the slowest side state of each edge, from one probe point
+    probes = {}
+    for state in states:
+        options = side_states(state.arc, state.edge)
+        if len(options) > 1:
+            i, j = PROBE
+            probes[id(state)] = [Request(state.arc, state.edge, tuple(sorted(option.items())), state.slews[i],
+                                         state.loads[j]) for option in options]
+    runner.run([request for requests in probes.values() for request in requests])
+    for state in states:
+        if id(state) in probes:
+            state.sides = max(probes[id(state)], key=lambda request: runner.found[request].delay).sides
+        else:
+            state.sides = tuple(sorted(side_states(state.arc, state.edge)[0].items()))
+
+    # each edge's drive: the time constant of its transition into the largest load, over that load; an arc
+    # with one edge (a clear or a preset) was set up by an edge of the other direction, which the probe's rule
+    # covers
+    drives = {id(state): Request(state.arc, state.edge, state.sides, state.slews[0], state.loads[-1])
+              for state in states}
+    runner.run(list(drives.values()))
+
+    # the edge before the measured one drives the other way, so both edges of an arc take the weaker drive
+    weakest = {}
+    for state in states:
+        resistance = drive_resistance(runner.found[drives[id(state)]], state.loads[-1])
+        weakest[state.arc] = max(weakest.get(state.arc, 0.0), resistance)
+    for state in states:
+        state.drive = weakest[state.arc]
+
+    # grids and the centres of their cells, refined where a centre misses
+    for round_ in range(ROUNDS + 1):
+        active = [state for state in states if not state.done]
+        if not active:
+            break
+        centres = {id(state): state.centres() for state in active}
+        runner.run([request for state in active for request in state.grid() + list(centres[id(state)].values())])
+        for state in active:
+            tables = {key: [[getattr(runner.found[state.request(slew, load)], key) for load in state.loads]
+                            for slew in state.slews] for key in FIGURES}
+            measured = {cell: {key: getattr(runner.found[request], key) for key in FIGURES}
+                        for cell, request in centres[id(state)].items()}
+            slew_splits, load_splits, worst = splits(state.slews, state.loads, tables, measured)
+            for (i, j) in measured:
+                state.checked.add((state.slews[i], state.slews[i + 1], state.loads[j], state.loads[j + 1]))
+            state.worst = max(state.worst, worst) if round_ else worst
+            if not slew_splits and not load_splits:
+                state.done = True
+            elif round_ < ROUNDS:
+                state.slews, state.loads = refined(state.slews, slew_splits), refined(state.loads, load_splits)
+                state.worst = (0.0, "", -1, -1)
+    found = {}
+    for state in states:
+        error, figure, i, j = state.worst
+        where = (f"{figure} at slew {midpoints(state.slews[i:i + 2])[0] / 1e-12:.4g} ps, load "
+                 f"{midpoints(state.loads[j:j + 2])[0] / 1e-15:.4g} fF" if figure else "")
+        found[state.arc, state.edge] = EdgeTables(
+            state.slews, state.loads, {(slew, load): runner.found[state.request(slew, load)]
+                                       for slew in state.slews for load in state.loads},
+            dict(state.sides), error * MIDPOINT_SHARE * 100, where, state.done)
+    return found
+
+
+# ---------------------------------------------------------------- the library
+
+NS, PF = 1e-9, 1e-12
+
+PG_PINS = (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+           ("VPWR", "primary_power", "VPB"))
+
+TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+               ("transition", "rise"): "rise_transition", ("transition", "fall"): "fall_transition"}
+
+
+@dataclass
+class CellResult:
+    spec: CellSpec
+    area: float
+    capacitances: dict
+    tables: dict
+    left_out: dict
+
+
+def _numbers(values, scale):
+    return ", ".join(f"{value / scale:.7g}" for value in values)
+
+
+def _group(lines, depth, head, body):
+    pad = "    " * depth
+    lines.append(f"{pad}{head} {{")
+    body(lines, depth + 1)
+    lines.append(f"{pad}}}")
+
+
+def _table_lines(lines, depth, name, template, tables):
+    pad = "    " * depth
+    rows = [_numbers(row, NS) for row in tables.table(name_key(name))]
+    lines.append(f'{pad}{name} ("{template}") {{')
+    lines.append(f'{pad}    index_1 ("{_numbers(tables.slews, NS)}");')
+    lines.append(f'{pad}    index_2 ("{_numbers(tables.loads, PF)}");')
+    lines.append(f"{pad}    values ( \\")
+    for k, row in enumerate(rows):
+        lines.append(f'{pad}        "{row}"{", " + chr(92) if k < len(rows) - 1 else " );"}')
+    lines.append(f"{pad}}}")
+
+
+def name_key(table_name):
+    return "delay" if table_name.startswith("cell_") else "transition"
+
+
+def template_name(tables):
+    return f"delay_{len(tables.slews)}x{len(tables.loads)}"
+
+
+def write_liberty(path, corner, results):
+    """The Liberty file of the characterised cells, written whole or not at all."""
+    corner = kit.corner(corner)
+    thresholds = kit.liberty_thresholds(corner)
+    shapes = sorted({(len(tables.slews), len(tables.loads)) for result in results
+                     for tables in result.tables.values()})
+    lines = [f"/* {Path(path).name}: generated by wurc characterise (wurc {wurc.__version__}) from ngspice runs of",
+             " * the Magic-extracted kit cells at this corner; edit wurc/cells.toml or wurc/liberty.py, not this file.",
+             " * Only the kit's index values and thresholds come from its Liberty. */",
+             f'library ("wurc_{corner.name}") {{',
+             '    delay_model : "table_lookup";',
+             '    time_unit : "1ns";',
+             '    voltage_unit : "1V";',
+             '    current_unit : "1mA";',
+             '    pulling_resistance_unit : "1kohm";',
+             '    capacitive_load_unit (1.0, "pf");']
+    lines += [f"    {name} : {value:g};" for name, value in thresholds.items()]
+    lines += ["    slew_derate_from_library : 1.0;",
+              f"    nom_process : 1.0;",
+              f"    nom_temperature : {corner.temp:g};",
+              f"    nom_voltage : {corner.vdd:g};",
+              f'    operating_conditions ("{corner.name}") {{',
+              f"        process : 1.0;",
+              f"        temperature : {corner.temp:g};",
+              f"        voltage : {corner.vdd:g};",
+              "    }",
+              f'    default_operating_conditions : "{corner.name}";']
+    for name, level in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        lines.append(f'    voltage_map ("{name}", {level:g});')
+    for rows, columns in shapes:
+        lines += [f'    lu_table_template ("delay_{rows}x{columns}") {{',
+                  "        variable_1 : input_net_transition;",
+                  "        variable_2 : total_output_net_capacitance;",
+                  f'        index_1 ("{", ".join(str(k + 1) for k in range(rows))}");',
+                  f'        index_2 ("{", ".join(str(k + 1) for k in range(columns))}");',
+                  "    }"]
+    for result in results:
+        lines += cell_lines(result)
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.{os.getpid()}.tmp")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)
+    return path
+
+
+def cell_lines(result):
+    spec = result.spec
+    table = spec.table
+    lines = [f'    cell ("{spec.name}") {{', f"        area : {result.area:.6g};"]
+    if "clock_gate" in table:
+        lines.append('        clock_gating_integrated_cell : "latch_posedge";')
+    for name, kind, bias in PG_PINS:
+        lines.append(f'        pg_pin ("{name}") {{')
+        lines.append(f'            pg_type : "{kind}";')
+        lines.append(f'            voltage_name : "{name}";')
+        if bias:
+            lines.append(f'            related_bias_pin : "{bias}";')
+        else:
+            lines.append('            physical_connection : "device_layer";')
+        lines.append("        }")
+    if "ff" in table:
+        body = "".join(f' {key} : "{table["ff"][key]}";' for key in ("clocked_on", "next_state", "clear")
+                       if key in table["ff"])
+        lines.append(f'        ff ("IQ", "IQ_N") {{{body} }}')
+    if "latch" in table:
+        lines.append(f'        latch ("IQ", "IQ_N") {{ enable : "{table["latch"]["enable"]}"; '
+                     f'data_in : "{table["latch"]["data_in"]}"; }}')
+    if "clock_gate" in table:
+        gate = table["clock_gate"]
+        lines.append(f'        statetable ("{gate["clock"]} {gate["enable"]}", "M0") {{ '
+                     'table : "L L : - : L, L H : - : H, H - : - : N"; }')
+        lines.append('        pin ("M0") { direction : "internal"; internal_node : "M0"; }')
+    directions = kit.cell_directions(spec.name)
+    clocks = set(table.get("clock", []))
+    gate = table.get("clock_gate", {})
+    for pin in kit.cell_ports(spec.name):
+        if pin in POWER:
+            continue
+        lines.append(f'        pin ("{pin}") {{')
+        lines.append(f'            direction : "{directions[pin]}";')
+        lines.append('            related_power_pin : "VPWR";')
+        lines.append('            related_ground_pin : "VGND";')
+        if directions[pin] == "input":
+            rise, fall = result.capacitances[pin]
+            lines.append(f"            capacitance : {0.5 * (rise + fall) / PF:.6g};")
+            lines.append(f"            rise_capacitance : {rise / PF:.6g};")
+            lines.append(f"            fall_capacitance : {fall / PF:.6g};")
+            if pin in clocks:
+                lines.append('            clock : "true";')
+            if gate.get("clock") == pin:
+                lines.append('            clock_gate_clock_pin : "true";')
+            if gate.get("enable") == pin:
+                lines.append('            clock_gate_enable_pin : "true";')
+        else:
+            if gate.get("output") == pin:
+                lines.append('            clock_gate_out_pin : "true";')
+                lines.append(f'            state_function : "{gate["clock"]}&M0";')
+            else:
+                lines.append(f'            function : "{table["functions"][pin]}";')
+            arcs = [(arc, edge) for (arc, edge) in result.tables if arc.output == pin]
+            loads = [tables.loads[-1] for (arc, _), tables in result.tables.items() if arc.output == pin]
+            if loads:
+                lines.append(f"            max_capacitance : {max(loads) / PF:.7g};")
+            for arc in dict.fromkeys(arc for arc, _ in arcs):
+                if arc in result.left_out:
+                    continue
+                lines.append("            timing () {")
+                lines.append(f'                related_pin : "{arc.related}";')
+                lines.append(f'                timing_type : "{arc.timing_type}";')
+                lines.append(f'                timing_sense : "{arc.timing_sense}";')
+                for edge in arc.edges():
+                    tables = result.tables[arc, edge]
+                    for figure in FIGURES:
+                        _table_lines(lines, 4, TABLE_NAMES[figure, edge], template_name(tables), tables)
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+# ---------------------------------------------------------------- a corner
+
+def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
+    """Characterise every cell of cells.toml at a corner and write build/liberty/wurc_CORNER.lib; returns the path
+    and every arc left out, as (cell, arc, edge tables) for the pending list."""
+    corner = kit.corner(corner)
+    root = Path(root)
+    results, misses = [], []
+    for name, spec in read_cells(cells_path).items():
+        includes = [root / "header" / f"{corner.name}.spice", root / "extracted" / f"{name}.spice"]
+        for path in includes:
+            if not path.is_file():
+                raise LibertyError(f"{path}: missing; run wurc extract first")
+        tables = characterise_cell(spec, corner, includes, root, workers)
+        pins = kit_pins(name)
+        inputs = list(pins.inputs)
+        figures = pin_capacitances(pins, [(pin, None) for pin in inputs], corner, includes, root)
+        left_out = {}
+        for (arc, edge), found in tables.items():
+            if not found.passed:
+                left_out[arc] = max(left_out.get(arc, 0.0), found.worst)
+                misses.append((name, arc, edge, found))
+        results.append(CellResult(spec, kit.lef_area(name), dict(zip(inputs, figures)), tables, left_out))
+    path = write_liberty(root / "liberty" / f"wurc_{corner.name}.lib", corner, results)
+    return path, results, misses
+
+
+def summary(results, corner):
+    """A short report of each arc edge (its index, the side state it was run at and its worst midpoint) and of
+    each input pin's capacitance beside the kit's, which is printed here and used nowhere."""
+    corner = kit.corner(corner)
+    lines = [f"# Liberty arcs at {corner.name}", "",
+             "| Cell | Arc | Edge | Slews x loads | Side state | Worst midpoint miss (%) | Where | Written |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        for (arc, edge), found in result.tables.items():
+            side = " ".join(f"{pin}={level}" for pin, level in found.sides.items()) or "-"
+            lines.append(f"| {result.spec.name} | {arc.related} to {arc.output} ({arc.timing_type}) | {edge} | "
+                         f"{len(found.slews)} x {len(found.loads)} | {side} | {found.worst:.2f} | {found.worst_at} | "
+                         f"{'no' if arc in result.left_out else 'yes'} |")
+    lines += ["", "## Input pin capacitance", "",
+              "Ours is charge over swing of the extracted cell; the kit's is its Liberty's `capacitance`.", "",
+              "| Cell | Pin | Rise (fF) | Fall (fF) | Ours (fF) | Kit (fF) | Ours against the kit (%) |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for pin, (rise, fall) in result.capacitances.items():
+            ours = 0.5 * (rise + fall)
+            theirs = kit.liberty_pin_capacitance(result.spec.name, pin, corner)
+            lines.append(f"| {result.spec.name} | {pin} | {rise / 1e-15:.3f} | {fall / 1e-15:.3f} | "
+                         f"{ours / 1e-15:.3f} | {theirs / 1e-15:.3f} | {100 * (ours - theirs) / theirs:+.1f} |")
+    return "\n".join(lines) + "\n"

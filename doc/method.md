@@ -129,6 +129,42 @@ So the sample's periods run from 4 ns to 26 ns, and the 7 mm net of `tests/cases
 nanoseconds because ngspice's pulse source stopped with "timestep too small" at a clock edge of a 189.985 ns
 period, and D changes a quarter period after each clock edge, clear of the clock's own corners.
 
+## Liberty
+
+`wurc characterise` writes `build/liberty/wurc_CORNER.lib` for the cells of `wurc/cells.toml`: the five drivers and
+the sample's load cell dfxtp_1. Their storage groups and output functions are those of each cell's module in the
+kit's Verilog, and their areas come from the kit's LEF. Every arc is run on the Magic-extracted netlist with the
+kit's device models, the same netlist that `signoff run` simulates.
+
+| Cell | Arcs |
+|---|---|
+| dfxtp_1, dfxtp_2 | CLK rising to Q |
+| dfrbp_1 | CLK rising to Q and to Q_N, RESET_B falling to Q (clear) and to Q_N (preset) |
+| sdfxtp_4 | CLK rising to Q |
+| dlxtp_1 | GATE rising to Q, D to Q while GATE is high |
+| dlclkp_4 | CLK to GCLK while GATE is high |
+
+Each run measures one output edge (`wurc/decks/cell_arc.sp`). The other inputs first set the cell's state with
+50 ps edges (a clock edge that stores the opposite value, then the data for the measured edge), and the related
+input then moves on a straight ramp whose 20%-80% time is the table's slew, with the load on the measured output
+alone. Delays run from the input's 50% crossing to the output's, and transitions from 20% to 80%, the thresholds of
+the kit's Liberty. Where an input beside the related one may take either level (SCD of sdfxtp_4, CLK and D of
+dfrbp_1 before a reset, GATE of dlclkp_4 while CLK is high), every combination is run at one point of the grid and
+the slowest is kept, since `signoff run` holds a table to the slowest side state its `when` allows.
+
+Each phase of a run lasts 0.6 ns plus five time constants of the arc's own drive into the load. A first run at the
+largest load gives that drive, as the output's 20%-80% time over ln 4 and over the load, and both edges of an arc
+take the weaker one. The output must then be flat to 0.1% of VDD before its edge and within 2% of its rail at the
+end, or the run is an error that names its folder. The maximum step is 5 ps: at 10 ps and 20 ps, with trtol=1, a
+25 ps output edge read 6% and 20% long, because too few points fell on it.
+
+The index starts from the kit's own slews and loads for each table. Every cell of the grid is then run at its
+centre, and a centre that the table's bilinear interpolation (as OpenSTA reads it) misses by more than 2.5% of the
+value, or by 1 ps where the value is under 40 ps, adds the midpoint of its slew interval and of its load interval.
+The new points and the centres of the new cells are run in turn, for up to two rounds. An arc whose centres still
+miss is left out of the file alone, and stands on the pending list by name with its miss. Input pins carry their
+capacitance as charge over swing (`wurc/characterise.py`), rise and fall apart.
+
 ## Runs
 
 `wurc/spice.py` renders a standalone deck for every job into `build/runs/BATCH/wK/JOB/`, so any point can be rerun

@@ -164,10 +164,68 @@ playback row by 0.006 point (`signoff run` of this change on this machine, again
 Most of the nets' movement came with the new periods alone: a run of the benches with the new periods and the old
 engine gave 2.9611, 1.8487, 3.6878 and 3.5746 for the four nets rows.
 
+## Liberty
+
+`wurc characterise` on the code of this change wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
+`lib/wurc_tt_025C_1v80.lib`) from 1,824 ngspice runs of the six cells. Every arc of the table in `doc/method.md`
+met the 2.5% midpoint rule, so none is left out. Three tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 11
+loads) and both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling). The probes of the side inputs chose
+SCD = 1 for sdfxtp_4's rising Q and SCD = 0 for its falling Q, CLK = 0 and D = 1 before dfrbp_1's reset, and
+GATE = 1 while dlclkp_4's CLK falls.
+
+`signoff run signoff/wurc.toml` on the same build, on this machine, passed the liberty (22 items), logic (7),
+arcs (87) and reference checks, with the rebuilt Liberty equal to the committed one. The arcs check compares each
+table at one grid point and one point between, and its worst gap per cell, against the nearest end of ngspice's
+range of side states, was:
+
+| Cell | Worst arc error (%) | Table and point | Median against the kit's tables (%) |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | -1.08 | CLK to Q fall delay, 466.5 ps, 2.37 fF (between points) | 5.56 |
+| sky130_fd_sc_hd__dfxtp_2 | +0.88 | CLK to Q rise slew, 53.1 ps, 1.46 fF | 4.60 |
+| sky130_fd_sc_hd__dfrbp_1 | +1.52 | CLK to Q_N fall slew, 202.4 ps, 2.41 fF (between points) | 5.23 |
+| sky130_fd_sc_hd__sdfxtp_4 | -0.85 | CLK to Q fall slew, 87.8 ps, 34.5 fF (between points) | 3.98 |
+| sky130_fd_sc_hd__dlxtp_1 | -0.56 | D to Q fall delay, 87.8 ps, 0.90 fF (between points) | 6.40 |
+| sky130_fd_sc_hd__dlclkp_4 | -1.39 | CLK to GCLK rise delay, 466.5 ps, 41.9 fF (between points) | 3.70 |
+
+The median over all 1,972 entries against the kit's own tables is 4.75% (at most 10%, as the reference check
+requires of extracted netlists), from `models/reference.tt_025C_1v80.csv` of that run. Our delays run longer than
+the kit's, which fits the extracted netlists: the kit's tables held against the same netlists missed the arcs check
+by up to 17.6% in a scratch run (not kept) made before this Liberty was written.
+
+Yosys maps `tests/cases/yosys/registers.v` onto the written file with `dfflibmap` and no warning: the shift register
+with reset to three dfrbp_1, its plain stage to dfxtp_1 (the smaller of the two dfxtp cells), the latch to dlxtp_1,
+and the clock gate is the dlclkp_4 instance (`tests/test_yosys.py`).
+
+### Input pin capacitance
+
+Charge over swing of the extracted cells (the mean of rise and fall) beside the kit's Liberty `capacitance`, which
+is printed and used nowhere. The same code reads a made-up cell of linear capacitors (2.2 fF, and 3.7 fF or 1.2 fF
+by the state of another input) within 0.5% (`tests/test_characterise.py`), and `signoff run` found every pin
+within its own ngspice range.
+
+| Cell | Pin | Ours (fF) | Kit (fF) | Ours against the kit (%) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1 | CLK | 2.037 | 1.794 | +13.6 |
+| sky130_fd_sc_hd__dfxtp_1 | D | 1.830 | 1.678 | +9.0 |
+| sky130_fd_sc_hd__dfxtp_2 | CLK | 2.037 | 1.787 | +14.0 |
+| sky130_fd_sc_hd__dfxtp_2 | D | 1.830 | 1.677 | +9.1 |
+| sky130_fd_sc_hd__dfrbp_1 | CLK | 2.071 | 1.794 | +15.4 |
+| sky130_fd_sc_hd__dfrbp_1 | D | 2.152 | 1.977 | +8.9 |
+| sky130_fd_sc_hd__dfrbp_1 | RESET_B | 3.778 | 3.557 | +6.2 |
+| sky130_fd_sc_hd__sdfxtp_4 | CLK | 2.037 | 1.775 | +14.8 |
+| sky130_fd_sc_hd__sdfxtp_4 | D | 1.796 | 1.693 | +6.1 |
+| sky130_fd_sc_hd__sdfxtp_4 | SCD | 1.689 | 1.816 | -7.0 |
+| sky130_fd_sc_hd__sdfxtp_4 | SCE | 3.752 | 3.376 | +11.1 |
+| sky130_fd_sc_hd__dlxtp_1 | D | 2.044 | 1.774 | +15.2 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 1.983 | 1.751 | +13.2 |
+| sky130_fd_sc_hd__dlclkp_4 | CLK | 5.080 | 4.878 | +4.1 |
+| sky130_fd_sc_hd__dlclkp_4 | GATE | 1.706 | 1.664 | +2.5 |
+
 ## Not run
 
-The slow and fast corners, the other four drivers, the inactive-driver leak, the Liberty and its Yosys mapping,
-OpenSTA, SPEF and SDF, and nets extracted from a routed block are not built; each stands in `signoff/pending`.
+The slow and fast corners, the other four drivers' models, the inactive-driver leak and its ebufn_2 cell, the
+Liberty's constraints, leakage and energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not
+built; each stands in `signoff/pending`.
 
 ## Budget
 
