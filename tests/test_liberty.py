@@ -78,13 +78,13 @@ def test_refined_index_gains_the_midpoints_of_the_split_intervals():
 
 # measurement
 
-def waveform(rising=True, settle_share=0.0, end=VDD):
+def waveform(rising=True, settle_share=0.0, end=VDD, offset=0.0):
     stimulus = liberty.Stimulus({}, t_edge=1e-9, stop=2e-9, settle=0.5e-9, input_rising=True)
     t = np.linspace(0, 2e-9, 2001)
     v_in = VDD * np.clip((t - 1e-9) / 50e-12, 0, 1)
     up = np.clip((t - 1.1e-9) / 100e-12, 0, 1) * end
     v_out = up if rising else VDD - up
-    v_out = v_out + settle_share * VDD * np.clip((t - 0.8e-9) / 0.2e-9, 0, 1) * (t < 1e-9)
+    v_out = v_out + (settle_share * VDD * np.clip((t - 0.95e-9) / 0.05e-9, 0, 1) + offset) * (t <= 1e-9)
     return np.column_stack((t, v_in, v_out)), stimulus
 
 
@@ -109,6 +109,19 @@ def test_a_failed_or_garbled_measurement_names_its_run(change, message):
     else:
         data, stimulus = waveform(end=0.7 * VDD)
     with pytest.raises(liberty.LibertyError, match=rf"^runs/batch job one: .*{message}"):
+        liberty.measure(data, stimulus, True, VDD, "runs/batch job one")
+
+
+@pytest.mark.parametrize("keyword, inside, past, message", [
+    ("settle_share", 0.99 * liberty.FLAT_SHARE, 1.01 * liberty.FLAT_SHARE, "not settled"),
+    ("offset", 0.99 * liberty.RAIL_SHARE * VDD, 1.01 * liberty.RAIL_SHARE * VDD, "not settled"),
+    ("end", (1 - 0.99 * liberty.END_SHARE) * VDD, (1 - 1.01 * liberty.END_SHARE) * VDD, "ends at"),
+])
+def test_each_settling_limit_passes_just_inside_and_fails_just_past(keyword, inside, past, message):
+    data, stimulus = waveform(**{keyword: inside})
+    liberty.measure(data, stimulus, True, VDD, "runs/batch job one")
+    data, stimulus = waveform(**{keyword: past})
+    with pytest.raises(liberty.LibertyError, match=message):
         liberty.measure(data, stimulus, True, VDD, "runs/batch job one")
 
 
@@ -211,9 +224,9 @@ def test_a_library_with_one_arc_left_out_times_a_sample_net_with_no_warning(tmp_
                made_up_result("sky130_fd_sc_hd__dfxtp_1", 30, left_out={("CLK", "Q")})]
     path = liberty.write_liberty(tmp_path / "wurc.lib", CORNER, results)
     text = path.read_text()
+    # the load cell is written last, so the rest of the file is its own: its pins stay and its one arc is gone
     load_cell = text[text.index('cell ("sky130_fd_sc_hd__dfxtp_1")'):]
-    assert 'pin ("Q")' in load_cell and "timing ()" not in load_cell[:load_cell.index('cell ("', 10)
-                                                                      if 'cell ("' in load_cell[10:] else None]
+    assert 'pin ("Q")' in load_cell and "timing ()" not in load_cell
 
     finished = opensta(tmp_path, path)
     output = finished.stdout + finished.stderr

@@ -39,6 +39,7 @@ LN4 = math.log(4.0)
 SIDE_RAMP = 50e-12
 MAX_STEP = 5e-12
 FLAT_SHARE = 0.001
+RAIL_SHARE = 0.01
 FLAT_SPAN = 0.2
 END_SHARE = 0.02
 SLEW_SHARE = 0.6
@@ -249,12 +250,13 @@ def measure(data, stimulus_, output_rising, vdd, where):
     if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
         raise LibertyError(f"{where}: expected time, the input and the output, got an array of shape {data.shape}")
     t, v_in, v_out = data.T
-    before = (t >= stimulus_.t_edge - FLAT_SPAN * stimulus_.settle) & (t <= stimulus_.t_edge)
+    before = v_out[(t >= stimulus_.t_edge - FLAT_SPAN * stimulus_.settle) & (t <= stimulus_.t_edge)]
     start_rail = 0.0 if output_rising else vdd
-    if not np.any(before) or np.max(np.abs(v_out[before] - start_rail)) > FLAT_SHARE * vdd * 10 \
-            or np.ptp(v_out[before]) > FLAT_SHARE * vdd:
+    if before.size < 2:
+        raise LibertyError(f"{where}: the run holds no samples before the edge")
+    if np.max(np.abs(before - start_rail)) > RAIL_SHARE * vdd or np.ptp(before) > FLAT_SHARE * vdd:
         raise LibertyError(f"{where}: the output is not settled at {'0' if output_rising else 'vdd'} before its edge "
-                           f"({v_out[before].min():.4f} V to {v_out[before].max():.4f} V)")
+                           f"({before.min():.4f} V to {before.max():.4f} V)")
     end_rail = vdd if output_rising else 0.0
     if abs(v_out[-1] - end_rail) > END_SHARE * vdd:
         raise LibertyError(f"{where}: the output ends at {v_out[-1]:.4f} V, not at its rail")
