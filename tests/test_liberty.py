@@ -235,3 +235,10 @@ def test_a_library_with_one_arc_left_out_times_a_sample_net_with_no_warning(tmp_
     assert "driver/Q (sky130_fd_sc_hd__dfxtp_2)" in output and "load/D (sky130_fd_sc_hd__dfxtp_1)" in output
     arrival = re.search(r"([0-9.]+)\s+data arrival time", output)
     assert arrival and float(arrival.group(1)) > 0, output
+
+
+def test_a_corner_expects_its_probes_grids_centres_and_pins():
+    cells = {name: spec for name, spec in liberty.read_cells().items() if name == "sky130_fd_sc_hd__dfxtp_1"}
+    assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (1 + 7 * 7 + 6 * 6) + 2
+    cells = {name: spec for name, spec in liberty.read_cells().items() if name == "sky130_fd_sc_hd__sdfxtp_4"}
+    assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (2 + 1 + 7 * 7 + 6 * 6) + 4

@@ -682,13 +682,29 @@ def cell_lines(result):
 
 # ---------------------------------------------------------------- a corner
 
+def expected_runs(cells, corner):
+    """The runs of a corner before any refinement: side probes, drive probes, grids, their centres and the pins."""
+    count = 0
+    for name, spec in cells.items():
+        count += len(kit_pins(name).inputs)
+        for arc in spec.arcs:
+            slews, loads = kit.liberty_index(name, arc.output, arc.related, corner)
+            for edge in arc.edges():
+                sides = len(side_states(arc, edge))
+                count += (sides if sides > 1 else 0) + 1 + len(slews) * len(loads)
+                count += (len(slews) - 1) * (len(loads) - 1)
+    return count
+
+
 def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
     """Characterise every cell of cells.toml at a corner and write build/liberty/wurc_CORNER.lib; returns the path
     and every arc left out, as (cell, arc, edge tables) for the pending list."""
     corner = kit.corner(corner)
     root = Path(root)
+    cells = read_cells(cells_path)
+    spice.expect(expected_runs(cells, corner))
     results, misses = [], []
-    for name, spec in read_cells(cells_path).items():
+    for name, spec in cells.items():
         includes = [root / "header" / f"{corner.name}.spice", root / "extracted" / f"{name}.spice"]
         for path in includes:
             if not path.is_file():

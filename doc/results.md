@@ -166,14 +166,15 @@ engine gave 2.9611, 1.8487, 3.6878 and 3.5746 for the four nets rows.
 
 ## Liberty
 
-`wurc characterise` on the code of this change wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
+`wurc characterise` on the code of commit a3d428d wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
 `lib/wurc_tt_025C_1v80.lib`) from 1,824 ngspice runs of the six cells. Every arc of the table in `doc/method.md`
 met the 2.5% midpoint rule, so none is left out. Three tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 11
 loads) and both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling). The probes of the side inputs chose
 SCD = 1 for sdfxtp_4's rising Q and SCD = 0 for its falling Q, CLK = 0 and D = 1 before dfrbp_1's reset, and
 GATE = 1 while dlclkp_4's CLK falls.
 
-`signoff run signoff/wurc.toml` on the same build, on this machine, passed the liberty (22 items), logic (7),
+`signoff run signoff/wurc.toml` on the same build, on this machine, ended in SIGNOFF PASS with the benches and
+faults as well, and passed the liberty (22 items), logic (7),
 arcs (87) and reference checks, with the rebuilt Liberty equal to the committed one. The arcs check compares each
 table at one grid point and one point between, and its worst gap per cell, against the nearest end of ngspice's
 range of side states, was:
