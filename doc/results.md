@@ -230,21 +230,24 @@ built; each stands in `signoff/pending`.
 
 ## Budget
 
-`.ci/run` on a fresh clone of commit 1035ecd with an empty HOME and ../shared beside it, pinned to two cores with
-`taskset -c 6,7`, took 22 minutes 31 seconds and ended in SIGNOFF PASS with the lock check passed. The same run of
-commit 404bfd6 took 20 minutes 41 seconds.
+`.ci/run` on a fresh clone of commit dde8967 with an empty HOME and ../shared beside it, pinned to two cores with
+`taskset -c 6,7`, took 32 minutes 40 seconds and ended in SIGNOFF PASS with all eight checks judged (lock,
+rebuilt, liberty, reference, arcs, logic, spec and faults). The earlier runs of commits 404bfd6 and 1035ecd, before
+the Liberty, took 20 minutes 41 seconds and 22 minutes 31 seconds.
 
-| Step | 404bfd6 (s) | 1035ecd (s) | 1035ecd (core-minutes) | Budget (core-minutes) |
-|---|---|---|---|---|
-| set-up, extraction and tests | 54 + 3 + 110 (685 tests) | 59 + 3 + 313 (727 tests) | 12.5 | 4 |
-| driver fit (stage table, Miller runs, 165 transistor runs, 330 fits of each model) | 522 | 425 | 14.2 | 2 |
-| both benches (`signoff run`, spec) | 364 | 340 | 11.3 | 2.2 |
-| both planted faults | 186 | 209 | 7.0 | 0.4 |
+| Step | 404bfd6 (s) | 1035ecd (s) | dde8967 (s) | dde8967 (core-minutes) | Budget (core-minutes) |
+|---|---|---|---|---|---|
+| set-up, extraction and tests | 54 + 3 + 110 (685 tests) | 59 + 3 + 313 (727 tests) | 63 + 7 + 294 (763 tests) | 12.1 | 4 |
+| driver fit (stage table, Miller runs, 165 transistor runs, 330 fits of each model) | 522 | 425 | 426 | 14.2 | 2 |
+| Liberty of six cells (1,824 runs) | | | 577 | 19.2 | 6 |
+| both benches and signoff's own Liberty runs (`signoff run` before the faults) | 364 | 340 | 378 | 12.6 | 2.2 + 2 |
+| both planted faults | 186 | 209 | 215 | 7.2 | 0.4 |
 
-The tests grew by 200 s: the 7 mm net of `tests/cases/settle/` runs its transistor reference over a 190 ns period
-(about 130 s on two cores), and the installed command predicts a net from a fresh environment. The fit got faster
-with the stage walk. The fit, the benches and the faults took 255 s, 198 s and 105 s at commit de8448f, and the stage
-model's prediction benchmark ran two to three times slower in this session than at commit 4780984 on unchanged
-code, so much of the growth since then is the machine's. The thevenin model adds 330 fits (about 0.1 s each against
-1.2 s for a stage fit), 92 linear playback runs and 70 linear rc_reference runs. Every step is over its budget, and
-each stands in `signoff/pending` as a `miss:budget:` row.
+The tests grew by 200 s at 1035ecd: the 7 mm net of `tests/cases/settle/` runs its transistor reference over a
+190 ns period (about 130 s on two cores), and the installed command predicts a net from a fresh environment. The
+Liberty costs about 0.63 s of a core a run: most runs last a few nanoseconds at the 5 ps maximum step, and the
+centre of every grid cell is run besides the grid (36 of every 85 runs of an edge). signoff's own arcs and logic
+runs went beside the benches and added 38 s to that part of the run. The fit, the benches and the faults took 255 s,
+198 s and 105 s at commit de8448f, and the stage model's prediction benchmark ran two to three times slower in this
+session than at commit 4780984 on unchanged code, so much of the growth since then is the machine's. Every step is
+over its budget, and each stands in `signoff/pending` as a `miss:budget:` row.
