@@ -109,6 +109,7 @@ class DrivenNet(Net):
     def __init__(self, name, leaky):
         super().__init__(name, leaky)
         self.driver_cell = CELL
+        self.driver_pin = ""
 
 
 def driven_result(predictions, transistor):
@@ -127,15 +128,15 @@ def edge_cases():
 @pytest.mark.parametrize("order", [1, -1])
 def test_an_edge_off_the_list_enters_no_gating_figure(order):
     preds, refs = edge_cases()
-    classes = bench.net_classes(driven_result(preds[::order], refs), {"stage": {CELL: ["rise"]}})
+    classes = bench.net_classes(driven_result(preds[::order], refs), {"stage": {CELL: ["Q rise"]}})
     assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(3.0), "leaky rise")
     assert worst(classes["leaky_driver_delay_error_pct"]).value == pytest.approx(3.0)
 
 
 def test_the_left_out_edges_are_the_others_and_print_as_not_signed_off():
     preds, refs = edge_cases()
-    signed = {"stage": {CELL: ["rise"]}}
-    assert bench.left_out(signed) == {"stage": {CELL: ["fall"]}}
+    signed = {"stage": {CELL: ["Q rise"]}}
+    assert bench.left_out(signed) == {"stage": {CELL: ["Q fall"]}}
     classes = bench.net_classes(driven_result(preds, refs), bench.left_out(signed))
     assert worst(classes["driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(30.0), "plain fall")
     log = io.StringIO()
@@ -162,23 +163,23 @@ ARC = f"[{CELL}.{CORNER}]\n"
 
 
 def test_signed_off_arcs_are_read_per_cell_corner_and_model(tmp_path):
-    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
-    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["rise"]}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["Q rise"]\nthevenin = []\n')
+    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["Q rise"]}
     assert study.signed_off_arcs([CELL], CORNER, "thevenin", path) == {CELL: []}
-    path = write_arcs(tmp_path, f'{ARC}stage = ["fall", "rise"]\nthevenin = ["fall"]\n')
-    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["fall", "rise"]}
-    assert study.signed_off_arcs([CELL], CORNER, "thevenin", path) == {CELL: ["fall"]}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["Q fall", "Q rise"]\nthevenin = ["Q fall"]\n')
+    assert study.signed_off_arcs([CELL], CORNER, "stage", path) == {CELL: ["Q fall", "Q rise"]}
+    assert study.signed_off_arcs([CELL], CORNER, "thevenin", path) == {CELL: ["Q fall"]}
 
 
 @pytest.mark.parametrize("text, reason", [
     ("", "is missing"),
-    (f'[{CELL}.ss_n40C_1v60]\nstage = ["rise"]\nthevenin = []\n', "is missing"),
-    (f'{ARC}stage = ["up"]\nthevenin = []\n', "stage must be a list"),
-    (f'{ARC}stage = ["rise", "rise"]\nthevenin = []\n', "stage must be a list"),
-    (f'{ARC}stage = "rise"\nthevenin = []\n', "stage must be a list"),
-    (f'{ARC}stage = ["rise"]\n', "must give exactly stage and thevenin"),
-    (f'{ARC}stage = ["rise"]\nthevenin = []\nnote = "x"\n', "must give exactly stage and thevenin"),
-    (f'[{CELL}.{CORNER}\nstage = ["rise"]\n', "arcs.toml"),
+    (f'[{CELL}.ss_n40C_1v60]\nstage = ["Q rise"]\nthevenin = []\n', "is missing"),
+    (f'{ARC}stage = ["rise"]\nthevenin = []\n', "stage must list edges of"),
+    (f'{ARC}stage = ["Q rise", "Q rise"]\nthevenin = []\n', "stage must list edges of"),
+    (f'{ARC}stage = "Q rise"\nthevenin = []\n', "stage must list edges of"),
+    (f'{ARC}stage = ["Q rise"]\n', "must give exactly stage and thevenin"),
+    (f'{ARC}stage = ["Q rise"]\nthevenin = []\nnote = "x"\n', "must give exactly stage and thevenin"),
+    (f'[{CELL}.{CORNER}\nstage = ["Q rise"]\n', "arcs.toml"),
 ])
 def test_a_missing_or_garbled_arc_list_fails(tmp_path, text, reason):
     with pytest.raises(ValueError, match=reason):
@@ -186,7 +187,7 @@ def test_a_missing_or_garbled_arc_list_fails(tmp_path, text, reason):
 
 
 def test_an_unknown_driver_model_fails(tmp_path):
-    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
+    path = write_arcs(tmp_path, f'{ARC}stage = ["Q rise"]\nthevenin = []\n')
     with pytest.raises(ValueError, match="no driver model 'ramp'"):
         study.signed_off_arcs([CELL], CORNER, "ramp", path)
 
@@ -205,11 +206,11 @@ def test_the_committed_arc_list_names_every_signed_off_cell():
 # the thevenin model's figures
 
 def test_thevenin_figures_are_taken_over_every_arc_run_until_one_is_signed_off(tmp_path):
-    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = []\n')
-    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["rise"]},
-                                                       "thevenin": {CELL: ["rise", "fall"]}}
-    path = write_arcs(tmp_path, f'{ARC}stage = ["rise"]\nthevenin = ["fall"]\n')
-    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["fall"]}}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["Q rise"]\nthevenin = []\n')
+    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["Q rise"]},
+                                                       "thevenin": {CELL: ["Q rise", "Q fall"]}}
+    path = write_arcs(tmp_path, f'{ARC}stage = ["Q rise"]\nthevenin = ["Q fall"]\n')
+    assert bench.gating_arcs([CELL], CORNER, path) == {"stage": {CELL: ["Q rise"]}, "thevenin": {CELL: ["Q fall"]}}
 
 
 def thevenin_cases():
@@ -228,7 +229,7 @@ def thevenin_cases():
 @pytest.mark.parametrize("order", [1, -1])
 def test_thevenin_rows_take_their_own_worst_in_either_order(order):
     preds, refs = thevenin_cases()
-    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise", "fall"]}}
+    signed = {"stage": {CELL: ["Q rise", "Q fall"]}, "thevenin": {CELL: ["Q rise", "Q fall"]}}
     classes = bench.net_classes(driven_result(preds[::order], refs), signed)
     assert worst(classes["thevenin_driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(6.0), "plain fall")
     assert worst(classes["thevenin_path_error_pct"]) == accuracy.Worst(pytest.approx(12.0), "leaky fall load 0")
@@ -241,7 +242,7 @@ def test_thevenin_rows_take_their_own_worst_in_either_order(order):
 
 def test_thevenin_rows_on_the_signed_off_thevenin_arcs_alone():
     preds, refs = thevenin_cases()
-    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise"]}}
+    signed = {"stage": {CELL: ["Q rise", "Q fall"]}, "thevenin": {CELL: ["Q rise"]}}
     classes = bench.net_classes(driven_result(preds, refs), signed)
     assert worst(classes["thevenin_driver_delay_error_pct"]) == accuracy.Worst(pytest.approx(4.0), "leaky rise")
     classes = bench.net_classes(driven_result(preds, refs), bench.left_out(signed))
@@ -262,7 +263,7 @@ def test_a_thevenin_delay_under_the_knee_is_a_share_of_40_ps():
     refs = [reference("plain", "rise", 30e-12, 60e-12)]
     preds = [prediction("plain", "rise", 3, 30e-12, 60e-12), prediction("plain", "rise", 3, 32.1e-12, 60e-12,
                                                                         "thevenin")]
-    signed = {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["rise"]}}
+    signed = {"stage": {CELL: ["Q rise"]}, "thevenin": {CELL: ["Q rise"]}}
     classes = bench.net_classes(driven_result(preds, refs), signed)
     assert worst(classes["thevenin_driver_delay_error_pct"]).value == pytest.approx(5.25)
 
@@ -270,12 +271,12 @@ def test_a_thevenin_delay_under_the_knee_is_a_share_of_40_ps():
 # the drivers bench
 
 def holdout_point(model, edge, delay, slew, where="h00"):
-    return drivers.common.HoldoutPoint(f"{CELL} {where} {edge}", model, edge, 1e-14, 1e-10, 1e-10, 1e-11, 1e-11,
+    return drivers.common.HoldoutPoint(f"{CELL} {where} {edge}", model, "Q", edge, 1e-14, 1e-10, 1e-10, 1e-11, 1e-11,
                                        delay, slew)
 
 
 def playback_point(model, edge, error):
-    return drivers.common.PlaybackPoint(f"{CELL} h00 {edge}", model, edge, 1e-10, 1e-10, 1e-11, 1e-11, error, 0.0,
+    return drivers.common.PlaybackPoint(f"{CELL} h00 {edge}", model, "Q", edge, 1e-10, 1e-10, 1e-11, 1e-11, error, 0.0,
                                         error)
 
 
@@ -289,7 +290,7 @@ def holdout_cases():
 def test_holdout_figures_of_each_model_in_either_order(order):
     points = {CELL: holdout_cases()[::order]}
     playbacks = {CELL: [playback_point("stage", "rise", 0.05), playback_point("thevenin", "fall", -0.3)][::order]}
-    signed = {"stage": {CELL: ["rise", "fall"]}, "thevenin": {CELL: ["rise", "fall"]}}
+    signed = {"stage": {CELL: ["Q rise", "Q fall"]}, "thevenin": {CELL: ["Q rise", "Q fall"]}}
     classes, others = bench.holdout_classes(points, playbacks, signed)
     assert worst(classes["slew_error_pct"]) == accuracy.Worst(4.9, f"{CELL} h00 fall")
     assert worst(classes["delay_error_pct"]).value == 3.0
@@ -302,7 +303,7 @@ def test_holdout_figures_of_each_model_in_either_order(order):
 def test_holdout_figures_off_the_signed_off_arcs_go_to_the_others():
     points = {CELL: holdout_cases()}
     playbacks = {CELL: [playback_point("stage", "fall", 0.05), playback_point("thevenin", "rise", 0.2)]}
-    signed = {"stage": {CELL: ["rise"]}, "thevenin": {CELL: ["fall"]}}
+    signed = {"stage": {CELL: ["Q rise"]}, "thevenin": {CELL: ["Q fall"]}}
     classes, others = bench.holdout_classes(points, playbacks, signed)
     assert worst(classes["slew_error_pct"]).value == 2.0
     assert worst(others["slew_error_pct"]).value == 4.9
@@ -315,8 +316,8 @@ def test_holdout_figures_off_the_signed_off_arcs_go_to_the_others():
 def test_arc_summaries_name_each_arc_its_worst_figures_and_the_bound():
     lines = bench.arc_summaries({CELL: holdout_cases()}, CORNER)
     assert lines == [
-        f"stage arc {CELL}/{CORNER}/rise: within 5%: delay 1.00% at {CELL} h00 rise; slew 2.00% at {CELL} h00 rise",
-        f"stage arc {CELL}/{CORNER}/fall: within 5%: delay 3.00% at {CELL} h00 fall; slew 4.90% at {CELL} h00 fall",
-        f"thevenin arc {CELL}/{CORNER}/rise: past 5%: delay 5.01% at {CELL} h00 rise; slew 11.60% at {CELL} h01 rise",
-        f"thevenin arc {CELL}/{CORNER}/fall: within 5%: delay 2.00% at {CELL} h00 fall; slew 3.00% at {CELL} h00 "
+        f"stage arc {CELL}/{CORNER}/Q/rise: within 5%: delay 1.00% at {CELL} h00 rise; slew 2.00% at {CELL} h00 rise",
+        f"stage arc {CELL}/{CORNER}/Q/fall: within 5%: delay 3.00% at {CELL} h00 fall; slew 4.90% at {CELL} h00 fall",
+        f"thevenin arc {CELL}/{CORNER}/Q/rise: past 5%: delay 5.01% at {CELL} h00 rise; slew 11.60% at {CELL} h01 rise",
+        f"thevenin arc {CELL}/{CORNER}/Q/fall: within 5%: delay 2.00% at {CELL} h00 fall; slew 3.00% at {CELL} h00 "
         "fall"]

@@ -171,8 +171,11 @@ def test_operating_point_level_matches_the_settled_transient(typical):
 class OutsideGrid:
     """Driver models whose every lookup lies outside the fit grid."""
 
-    def arc(self, cell, rising, model="stage"):
+    def arc(self, cell, rising, model="stage", pin=None):
         raise study.drivers.GridError(f"{cell}: c = 1 pF is outside the fit grid")
+
+    def pin(self, cell, pin=None):
+        return pin or "Q"
 
 
 def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():

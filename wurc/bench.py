@@ -23,13 +23,13 @@ def gating_arcs(cells, corner, arcs=study.ARCS):
     """
     found = {model: study.signed_off_arcs(cells, corner, model, arcs) for model in drivers.NAMES}
     if not any(found["thevenin"].values()):
-        found["thevenin"] = {cell: [name for name, _ in study.EDGES] for cell in cells}
+        found["thevenin"] = {cell: study.arc_edges(cell) for cell in cells}
     return found
 
 
 def left_out(signed):
     """The edges of the cells run that a model's figures are not taken over, as model -> cell -> edges."""
-    return {model: {cell: [name for name, _ in study.EDGES if name not in edges] for cell, edges in cells.items()}
+    return {model: {cell: [name for name in study.arc_edges(cell) if name not in edges] for cell, edges in cells.items()}
             for model, cells in signed.items()}
 
 
@@ -52,12 +52,12 @@ def net_classes(result, signed=None):
     gives its own order-3 rows.
     """
     leaky = {net.name for net in result.nets if net.leaks}
-    cells = {net.name: net.driver_cell for net in result.nets} if signed is not None else {}
+    cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
     classes = {name: [] for name in FIGURES}
     for row in result.predictions:
-        if signed is not None and not _taken(signed, row.model, cells[row.net], row.edge):
+        if signed is not None and not _taken(signed, row.model, cells[row.net][0], f"{cells[row.net][1]} {row.edge}"):
             continue
         ref = transistor.get((row.net, row.edge))
         if ref is None:
@@ -150,12 +150,12 @@ def holdout_classes(points, playbacks, signed):
     classes, others = {name: [] for name in names}, {name: [] for name in names}
     for cell, cell_points in points.items():
         for point in cell_points:
-            into = classes if _taken(signed, point.model, cell, point.edge) else others
+            into = classes if _taken(signed, point.model, cell, f"{point.pin} {point.edge}") else others
             delay, slew = HOLDOUT_FIGURES[point.model]
             into[delay].append((point.where, point.delay_error_pct))
             into[slew].append((point.where, point.slew_error_pct))
         for point in playbacks[cell]:
-            into = classes if _taken(signed, point.model, cell, point.edge) else others
+            into = classes if _taken(signed, point.model, cell, f"{point.pin} {point.edge}") else others
             into["playback_error_pct"].append((f"{point.model} {point.where}", point.error_pct))
     return classes, others
 
@@ -166,14 +166,14 @@ def arc_summaries(points, corner):
     lines = []
     for cell, cell_points in points.items():
         for model in drivers.NAMES:
-            for edge, _ in study.EDGES:
-                chosen = [point for point in cell_points if point.model == model and point.edge == edge]
+            for edge in study.arc_edges(cell):
+                chosen = [point for point in cell_points if point.model == model and f"{point.pin} {point.edge}" == edge]
                 if not chosen:
                     continue
                 delay = worst((point.where, point.delay_error_pct) for point in chosen)
                 slew = worst((point.where, point.slew_error_pct) for point in chosen)
                 verdict = "within" if max(delay.value, slew.value) <= HOLDOUT_BOUND else "past"
-                lines.append(f"{model} arc {cell}/{corner}/{edge}: {verdict} {HOLDOUT_BOUND:g}%: delay "
+                lines.append(f"{model} arc {cell}/{corner}/{edge.replace(' ', '/')}: {verdict} {HOLDOUT_BOUND:g}%: delay "
                              f"{delay.value:.2f}% at {delay.where}; slew {slew.value:.2f}% at {slew.where}")
     return lines
 
@@ -193,12 +193,12 @@ def bench_drivers():
                                                   drivers=looked_up)
         for point in points[cell]:
             ceff = f"{point.ceff * 1e15:.3f}" if math.isfinite(point.ceff) else ""
-            rows.append((point.where, point.model, point.edge,
-                         "yes" if _taken(listed, point.model, cell, point.edge) else "no", ceff,
+            rows.append((point.where, point.model, point.pin, point.edge,
+                         "yes" if _taken(listed, point.model, cell, f"{point.pin} {point.edge}") else "no", ceff,
                          study.ps(point.t_ab), study.ps(point.t_ab_spice), study.ps(point.slew),
                          study.ps(point.slew_spice), f"{point.delay_error_pct:.3f}", f"{point.slew_error_pct:.3f}"))
     study.write_csv(Path(os.environ["SIGNOFF_DIR"]) / "holdout.csv",
-                    ["point", "driver_model", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps",
+                    ["point", "driver_model", "pin", "edge", "signed_off", "ceff_ff", "t_ab_ps", "t_ab_ngspice_ps",
                      "slew_ps", "slew_ngspice_ps", "delay_error_pct", "slew_error_pct"], rows)
     classes, others = holdout_classes(points, playbacks, signed)
     print_worst(classes)

@@ -86,10 +86,10 @@ def read_nets(args, cells):
 
 
 def check_drivers(nets, models, names):
-    fitted = sorted({cell for cell, _, _ in models.arcs})
+    fitted = sorted({cell for cell, _, _, _ in models.arcs})
     for net in nets:
         for name in names:
-            if not any(key[0] == net.driver_cell and key[2] == name for key in models.arcs):
+            if not any(key[0] == net.driver_cell and key[3] == name for key in models.arcs):
                 raise Refusal(f"{net.path}: net.driver: no {name} driver model of {net.driver_cell} at "
                               f"{models.corner}; the fitted drivers are {', '.join(fitted) or 'none'}")
 

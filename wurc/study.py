@@ -89,8 +89,8 @@ def signed_off_cells(arcs=ARCS):
 
 
 def signed_off_arcs(cells, corner, model, arcs=ARCS):
-    """The signed-off output edges of each cell's modelled arc at a corner for one driver model, from the
-    committed list of arcs."""
+    """The signed-off edges of each cell's modelled outputs at a corner for one driver model, as "PIN EDGE" names
+    (Q rise), from the committed list of arcs."""
     try:
         with open(arcs, "rb") as handle:
             table = tomllib.load(handle)
@@ -98,7 +98,6 @@ def signed_off_arcs(cells, corner, model, arcs=ARCS):
         raise ValueError(f"{arcs}: {error}") from None
     if model not in drivers.NAMES:
         raise ValueError(f"{arcs}: no driver model {model!r}; the models are {', '.join(drivers.NAMES)}")
-    known = {name for name, _ in EDGES}
     found = {}
     for cell in cells:
         entry = table.get(cell, {}).get(corner) if isinstance(table.get(cell), dict) else None
@@ -107,11 +106,26 @@ def signed_off_arcs(cells, corner, model, arcs=ARCS):
             raise ValueError(f"{where} is missing")
         if set(entry) != set(drivers.NAMES):
             raise ValueError(f"{where} must give exactly {' and '.join(drivers.NAMES)}, not {sorted(entry)}")
+        try:
+            outputs = drivers.describe(cell).outputs
+        except drivers.DriverError as error:
+            raise ValueError(f"{where}: {error}") from None
+        known = {f"{pin} {name}" for pin in outputs for name, _ in EDGES}
         edges = entry[model]
         if not isinstance(edges, list) or not set(edges) <= known or len(set(edges)) != len(edges):
-            raise ValueError(f"{where}: {model} must be a list of rise and fall without repeats")
+            raise ValueError(f"{where}: {model} must list edges of {', '.join(sorted(known))} without repeats")
         found[cell] = list(edges)
     return found
+
+
+def arc_edges(cell):
+    """Every "PIN EDGE" of a driver cell's modelled outputs."""
+    return [f"{pin} {name}" for pin in drivers.describe(cell).outputs for name, _ in EDGES]
+
+
+def driver_pin(net):
+    """The output a net hangs on: its own pin, or the driver's first modelled output."""
+    return net.driver_pin or drivers.describe(net.driver_cell).outputs[0]
 
 
 def sample_nets(cells, folder=SAMPLE):
@@ -349,7 +363,8 @@ def predict_tree(net, built, models, vdd, names=drivers.NAMES):
     for model in names:
         for edge, rising in EDGES:
             try:
-                driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd, model)
+                driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd, model,
+                                                       net.driver_pin or None)
             except Exception as error:  # the bench must run to the end under a planted fault
                 rows += [missed(net, built, model, edge, order, f"lookup: {error}") for order in ORDERS]
                 continue

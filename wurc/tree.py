@@ -69,6 +69,7 @@ class Net:
     capacitors: tuple[Capacitor, ...]
     loads: tuple[Load, ...]
     leaks: tuple[Leak, ...]
+    driver_pin: str = ""
 
 
 @dataclass
@@ -144,11 +145,16 @@ def read_net(path) -> Net:
     document = _load_toml(path)
     top = _Table(path, "", document, {"net", "segment", "capacitor", "load", "leak"})
     header = top.table_of("net", {"name", "driver"})
-    driver = header.table_of("driver", {"cell", "input_slew_ps"})
+    driver = header.table_of("driver", {"cell", "input_slew_ps", "pin"})
+    driver_cell = _kit_cell(driver, "cell")
+    driver_pin = driver.text("pin") if driver.has("pin") else ""
+    if driver_pin and kit.cell_directions(driver_cell).get(driver_pin) != "output":
+        driver.fail(driver.child("pin"), f"{driver_pin} is not an output of {driver_cell}")
     net = Net(
         name=header.text("name"),
         path=path,
-        driver_cell=_kit_cell(driver, "cell"),
+        driver_cell=driver_cell,
+        driver_pin=driver_pin,
         input_slew=driver.number("input_slew_ps") / PER_PICO,
         segments=tuple(_segment(path, key, entry) for key, entry in _entries(path, document, "segment")),
         capacitors=tuple(_capacitor(path, key, entry) for key, entry in _entries(path, document, "capacitor")),

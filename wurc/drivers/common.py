@@ -15,23 +15,34 @@ from scipy.optimize import least_squares
 
 from wurc import kit, lumped, response, spice
 from wurc.accuracy import MISS_PCT, error_pct
+from wurc.drivers.cell import GRIDS, DriverCell, DriverError, describe, netlist_of, stage_devices
 
-GRIDS = Path(__file__).resolve().parent.parent / "drivers.toml"
 DECKS = Path(__file__).resolve().parents[1] / "decks"
 TRAN_DECK = DECKS / "driver_tran.sp"
-PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+HOLD_DECK = DECKS / "driver_hold.sp"
 EDGES = (("rise", True), ("fall", False))
 
 PICO, FEMTO, MICRO = 1e-12, 1e-15, 1e-6
 
-# transistor deck timing, as in decks/driver_tran.sp
-FIRST = 3e-9
-PERIOD = 16e-9
-STOP = FIRST + 3 * PERIOD
-TRAN = f"tran 1p {STOP:.6e} 0 5p"
+# transistor run timing: the cell's own delay and the time constants allowed for each edge to settle, the flat
+# window before each edge (a share of the output's level over it), and the step as a share of the fastest edge.
+# A flop's data moves DATA_HOLD after its input falls back, because data moved a quarter period before the
+# second edge sped a 1 fF falling edge up by 0.5%; the same runs at 5 ps steps set STEP_SHARE
+CELL_DELAY = 0.5e-9
+SETTLE_TAUS = 7.0
+FLAT_TAUS = 3.0
+MIN_WINDOW = 0.1e-9
 SETTLE = 2e-9
 FLAT_SHARE = 0.001
+MIN_PERIOD = 2e-9
+DATA_HOLD = 0.2e-9
+PHASE_RAMPS = 4
+MIN_STEP = 5e-12
+STEP_SHARE = 0.0125
 SLEW_SHARE = 0.6
+
+# the least level, as a share of vdd, that the cell may hold its output high at into any leak of the grids
+LEVEL_SHARE = 0.85
 
 # a missing leak or pi in the deck
 NO_LEAK = 1e12
@@ -50,10 +61,6 @@ CEFF_LOOPS = 50
 PLAY_INPUT = 1e-9
 PLAY_STEPS = 100
 PLAY_TAIL = 1.5
-
-
-class DriverError(RuntimeError):
-    """A failed run, measurement or fit; the message names the run folder."""
 
 
 class GridError(ValueError):
@@ -86,8 +93,6 @@ class Point:
             "r_pi": self.r if self.r > 0 else NO_PI,
             "c_far": self.c_far,
             "r_leak": 1 / self.g if self.g > 0 else NO_LEAK,
-            "first": FIRST,
-            "period": PERIOD,
         }
 
     def label(self):
@@ -102,8 +107,8 @@ class Point:
 HEADER = re.compile(r"^\s*\[\[?\s*([A-Za-z0-9_.\"-]+?)\s*\]\]?\s*(#.*)?$")
 
 
-def _section(path, top, cell):
-    """The table top.cell of a grid file, parsed alone so that no other section is read."""
+def _section(path, top, cell, corner):
+    """The table top.cell.corner of a grid file, parsed alone so that no other top-level section is read."""
     path = Path(path)
     kept, keep = [], False
     for line in path.read_text().splitlines():
@@ -116,9 +121,10 @@ def _section(path, top, cell):
         tables = tomllib.loads("\n".join(kept))
     except tomllib.TOMLDecodeError as error:
         raise DriverError(f"{path}: [{top}]: {error}") from None
-    if cell not in tables.get(top, {}):
-        raise DriverError(f"{path}: no [{top}.{cell}] table")
-    return tables[top][cell]
+    found = tables.get(top, {}).get(cell, {}).get(corner)
+    if not isinstance(found, dict):
+        raise DriverError(f"{path}: no [{top}.{cell}.{corner}] table")
+    return found
 
 
 def _number(table, key, where):
@@ -138,10 +144,10 @@ def _axis(table, key, scale, where, log):
     return axis
 
 
-def fit_grid(cell, grids=GRIDS):
-    """Slew, capacitance and leak axes of a cell's fit, and its pi loads; reads only the [fit] table."""
-    where = f"{grids}: [fit.{cell}]"
-    table = _section(grids, "fit", cell)
+def fit_grid(cell, corner, grids=GRIDS):
+    """Slew, capacitance and leak axes of a cell's fit at a corner, and its pi loads; reads only the [fit] table."""
+    where = f"{grids}: [fit.{cell}.{corner}]"
+    table = _section(grids, "fit", cell, corner)
     unknown = set(table) - {"slew_ps", "c_ff", "g_us", "pi"}
     if unknown:
         raise DriverError(f"{where}: unknown key {sorted(unknown)[0]}")
@@ -159,8 +165,8 @@ def _pi(entry, where):
             _number(entry, "c_far_ff", where) * FEMTO)
 
 
-def fit_points(cell, grids=GRIDS):
-    slews, loads, leaks, pis = fit_grid(cell, grids)
+def fit_points(cell, corner, grids=GRIDS):
+    slews, loads, leaks, pis = fit_grid(cell, corner, grids)
     points = []
     for i, slew in enumerate(slews):
         for j, c in enumerate(loads):
@@ -171,9 +177,9 @@ def fit_points(cell, grids=GRIDS):
     return points
 
 
-def holdout_points(cell, grids=GRIDS):
-    where = f"{grids}: [holdout.{cell}]"
-    table = _section(grids, "holdout", cell)
+def holdout_points(cell, corner, grids=GRIDS):
+    where = f"{grids}: [holdout.{cell}.{corner}]"
+    table = _section(grids, "holdout", cell, corner)
     entries = table.get("points")
     if not isinstance(entries, list) or not entries:
         raise DriverError(f"{where}: points must list the hold-out points")
@@ -194,25 +200,135 @@ def holdout_points(cell, grids=GRIDS):
 
 # ---------------------------------------------------------------- transistor runs
 
-def tran_template(cell):
-    ports = kit.cell_ports(cell)
-    if ports != PORTS:
-        raise DriverError(f"{cell}: ports {' '.join(ports)} are not those of {TRAN_DECK.name} ({' '.join(PORTS)})")
-    return TRAN_DECK.read_text().replace("@CELL@", cell)
+def _rendered(deck, driver: DriverCell, pin, sources, includes):
+    """A deck of the cell with the output on q; the operating point's nodeset names its output stage's gate."""
+    _, gate = stage_devices(netlist_of(driver.cell, includes), driver.cell, pin)
+    text = deck.read_text().replace("@SOURCES@", "\n".join(sources)).replace("@GATE@", f"x1.{gate}")
+    return text.replace("@INSTANCE@", driver.instance("1", {pin: "q"}))
 
 
-def run_transistor(cell, points, includes, batch, root, workers):
-    jobs = [spice.Job(point.name, point.params()) for point in points]
+def tran_template(driver: DriverCell, pin, includes):
+    return _rendered(TRAN_DECK, driver, pin, driver.stimulus(pin), includes)
+
+
+def hold_template(driver: DriverCell, pin, includes):
+    return _rendered(HOLD_DECK, driver, pin, driver.holding(pin, True), includes)
+
+
+def grid_leaks(cell, corner, grids=GRIDS):
+    """Every leak of the fit grid and of the hold-out points. The level check reads the hold-out leaks; nothing
+    of the fit itself does."""
+    _, _, leaks, _ = fit_grid(cell, corner, grids)
+    return sorted({float(g) for g in leaks} | {point.g for point in holdout_points(cell, corner, grids)})
+
+
+def hold_levels(driver: DriverCell, corner, includes, root=Path("build"), grids=GRIDS, workers=None):
+    """The output's DC level with the cell holding it high into each leak of both grids, by pin, from operating
+    points of the extracted cell."""
+    spec = kit.corner(corner)
+    leaks = grid_leaks(driver.cell, spec.name, grids)
+    jobs = [spice.Job(f"g{index:02d}", {"r_leak": 1 / g if g > 0 else NO_LEAK}) for index, g in enumerate(leaks)]
+    found = {}
+    for pin in driver.outputs:
+        batch = f"drivers_levels_{driver.cell}_{pin}_{spec.name}"
+        try:
+            data = spice.run(hold_template(driver, pin, includes), jobs, includes=includes, analysis="op", vectors=["v(q)"],
+                             batch=batch, root=root, workers=workers)
+        except spice.SpiceError as error:
+            raise DriverError(str(error)) from error
+        for job, g in zip(jobs, leaks):
+            found[pin, g] = float(data[job.name][0, 1])
+    return found
+
+
+def refuse_low(levels, vdd, where, share=LEVEL_SHARE):
+    """Refuse the grids if any leak leaves the output held high under share * vdd, naming each such point."""
+    low = sorted((level, pin, g) for (pin, g), level in levels.items() if level < share * vdd)
+    if low:
+        points = "; ".join(f"{pin} against {g / MICRO:.4g} uS holds {level:.4f} V ({100 * level / vdd:.2f}% of VDD)"
+                           for level, pin, g in low)
+        raise GridError(f"{where}: under {100 * share:.0f}% of VDD: {points}")
+
+
+@dataclass(frozen=True)
+class Timing:
+    """When a run's input moves, how long Q gets to settle before each check, and the run's step and stop."""
+    first: float
+    back: float
+    data_at: float
+    second: float
+    stop: float
+    window: float
+    step: float
+    ramp: float
+
+    def params(self):
+        return {"first": self.first, "back": self.back, "data_at": self.data_at, "second": self.second}
+
+    def analysis(self):
+        return f"tran {self.step:.4e} {self.stop:.6e} 0 {self.step:.4e}"
+
+
+def _rates(stage, rising, load):
+    """The output's drive at mid-swing and its slowest time constant at the final rail, read off the stage table.
+
+    The holding conductance is the rail row's slope at the rail; a pi load adds its far node's mode.
+    """
+    vdd = float(stage.gate[-1])
+    row = stage.i[0] if rising else stage.i[-1]
+    drive = abs(float(np.interp(0.5 * vdd, stage.v, row)))
+    rail = vdd if rising else 0.0
+    k = min(max(int(np.searchsorted(stage.v, rail)) - 1, 0), stage.v.size - 2)
+    hold = abs(float((row[k + 1] - row[k]) / (stage.v[k + 1] - stage.v[k]))) + load.g
+    c_b = stage.c_out + load.c_near
+    if load.r > 0 and load.c_far > 0:
+        link = 1.0 / load.r
+        matrix = np.array([[(hold + link) / c_b, -link / c_b], [-link / load.c_far, link / load.c_far]])
+        slowest = 1.0 / float(np.min(np.real(np.linalg.eigvals(matrix))))
+    else:
+        slowest = (c_b + load.c_far) / hold
+    return drive, slowest
+
+
+def run_timing(stage, point, vdd):
+    """The run's timing from the output stage: each edge gets the input ramp, the cell's own delay, the swing at
+    mid-swing drive and SETTLE_TAUS of its slowest time constant, and a flat window of FLAT_TAUS of it.
+
+    The maximum step is a STEP_SHARE of the faster of the input ramp and the output's swing, never under MIN_STEP.
+    The period leaves a flop's data DATA_HOLD after the input falls back and half a period less a ramp before the
+    next edge.
+    """
+    ramp = point.slew / SLEW_SHARE
+    load = point.load()
+    c_total = stage.c_out + load.c_near + load.c_far
+    settle, window, swing_fastest = 0.0, 0.0, math.inf
+    for rising in (True, False):
+        drive, slowest = _rates(stage, rising, load)
+        swing = c_total * vdd / drive
+        settle = max(settle, CELL_DELAY + ramp / 2 + swing + SETTLE_TAUS * slowest)
+        window = max(window, min(max(FLAT_TAUS * slowest, MIN_WINDOW), SETTLE))
+        swing_fastest = min(swing_fastest, swing)
+    period = max(settle + window + ramp, PHASE_RAMPS * ramp, MIN_PERIOD)
+    step = max(MIN_STEP, min(ramp, swing_fastest) * STEP_SHARE)
+    first = window + ramp / 2
+    back = first + period / 2
+    return Timing(first, back, back + ramp / 2 + DATA_HOLD, first + period, first + 2 * period, window, step, ramp)
+
+
+def run_transistor(driver: DriverCell, pin, points, timings, includes, batch, root, workers):
+    """One run a point, each with its own timing."""
+    jobs = [spice.Job(point.name, {**point.params(), **timing.params()}, timing.analysis())
+            for point, timing in zip(points, timings)]
     try:
-        return spice.run(tran_template(cell), jobs, includes=includes, analysis=TRAN,
-                         vectors=["v(clk)", "v(q)"], batch=batch, root=root, workers=workers)
+        return spice.run(tran_template(driver, pin, includes), jobs, includes=includes, analysis=jobs[0].analysis,
+                         vectors=["v(in)", "v(q)"], batch=batch, root=root, workers=workers)
     except spice.SpiceError as error:
         raise DriverError(str(error)) from error
 
 
 @dataclass
 class Edge:
-    """One measured output edge; times are from the clock's 50% crossing."""
+    """One measured output edge; times are from the input's 50% crossing."""
     initial: float
     final: float
     t_ab: float
@@ -221,11 +337,11 @@ class Edge:
     values: np.ndarray
 
 
-def _flat(t, v, at, vdd, where, what):
-    before, level = np.interp([at - SETTLE, at], t, v)
+def _flat(t, v, at, window, vdd, where, what):
+    before, level = np.interp([at - window, at], t, v)
     if abs(level - before) > FLAT_SHARE * vdd:
-        raise DriverError(f"{where}: Q is not settled {what} ({before:.5f} V to {level:.5f} V over "
-                          f"{SETTLE / 1e-9:g} ns before {at / 1e-9:.4g} ns)")
+        raise DriverError(f"{where}: the output is not settled {what} ({before:.5f} V to {level:.5f} V over "
+                          f"{window / 1e-9:.4g} ns before {at / 1e-9:.4g} ns)")
     return level
 
 
@@ -236,27 +352,32 @@ def _cross(t, v, level, rising, where, what):
     return found
 
 
-def measure(data, point, rising, vdd, where) -> Edge:
-    """The measured Q edge of one run: levels, T_AB, 20%-80% slew and the fit window's samples."""
+def measure(data, timing: Timing, rising, input_rises, vdd, where) -> Edge:
+    """The measured output edge of one run: levels, T_AB, 20%-80% slew and the fit window's samples.
+
+    The rising edge follows the input edge centred at timing.first, the falling one that at timing.second.
+    """
     if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
-        raise DriverError(f"{where}: expected time, v(clk) and v(q), got an array of shape {data.shape}")
-    t, clk, q = data[:, 0], data[:, 1], data[:, 2]
-    ramp = point.slew / SLEW_SHARE
-    edge_at = FIRST + (1 if rising else 2) * PERIOD
+        raise DriverError(f"{where}: expected time, v(in) and v(q), got an array of shape {data.shape}")
+    t, source, q = data[:, 0], data[:, 1], data[:, 2]
+    ramp = timing.ramp
+    edge_at = timing.first if rising else timing.second
+    period = timing.second - timing.first
     start = edge_at - ramp / 2
-    initial = _flat(t, q, start, vdd, where, "before the edge")
-    final = _flat(t, q, edge_at + PERIOD - ramp / 2, vdd, where, "before the next edge")
+    initial = _flat(t, q, start, timing.window, vdd, where, "before the edge")
+    final = _flat(t, q, edge_at + period - ramp / 2, timing.window, vdd, where, "before the next edge")
     swing = final - initial
     if (swing if rising else -swing) < 0.5 * vdd:
-        raise DriverError(f"{where}: Q moves from {initial:.4f} V to {final:.4f} V, less than half of vdd")
+        raise DriverError(f"{where}: the output moves from {initial:.4f} V to {final:.4f} V, less than half of vdd")
 
     keep = t >= start
-    t, clk, q = t[keep], clk[keep], q[keep]
-    t_in = _cross(t, clk, 0.5 * vdd, True, where, "CLK")
-    low, half, high = (_cross(t, q, share * vdd, rising, where, "Q") for share in response.THRESHOLDS)
-    first, last = (_cross(t, q, initial + share * swing, rising, where, "Q") for share in WINDOW)
-    if last > edge_at + PERIOD / 2 - ramp / 2:
-        raise DriverError(f"{where}: Q reaches {WINDOW[1]:.0%} of its swing only after the clock falls")
+    t, source, q = t[keep], source[keep], q[keep]
+    t_in = _cross(t, source, 0.5 * vdd, input_rises, where, "the input")
+    low, half, high = (_cross(t, q, share * vdd, rising, where, "the output") for share in response.THRESHOLDS)
+    first, last = (_cross(t, q, initial + share * swing, rising, where, "the output") for share in WINDOW)
+    if last > (timing.back if rising else edge_at + period / 2) - ramp / 2:
+        raise DriverError(f"{where}: the output reaches {WINDOW[1]:.0%} of its swing only after the input "
+                          "moves again")
     times = np.linspace(first, last, SAMPLES)
     return Edge(initial, final, half - t_in, abs(high - low), times - t_in, np.interp(times, t, q))
 
@@ -425,21 +546,35 @@ def blend(arc: Arc, located):
 
 @dataclass
 class DriverModels:
-    """Every arc of a model file, keyed by (cell, edge, model name), and the fit runs by (cell, model name)."""
+    """Every arc of a model file, keyed by (cell, output pin, edge, model name), and the fit runs by (cell, pin,
+    model name). A cell's first pin in the file is the one a lookup without a pin takes."""
     corner: str
     vdd: float
     arcs: dict
     runs: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
 
-    def arc(self, cell, rising, model="stage") -> Arc:
-        key = (cell, "rise" if rising else "fall", model)
+    def __post_init__(self):
+        for cell, pin, _, _ in self.arcs:
+            if pin not in self.pins.setdefault(cell, []):
+                self.pins[cell].append(pin)
+
+    def pin(self, cell, pin=None):
+        if pin is not None:
+            return pin
+        if cell not in self.pins:
+            raise GridError(f"no driver model of {cell} at {self.corner}")
+        return self.pins[cell][0]
+
+    def arc(self, cell, rising, model="stage", pin=None) -> Arc:
+        key = (cell, self.pin(cell, pin), "rise" if rising else "fall", model)
         if key not in self.arcs:
-            raise GridError(f"no {model} driver model of {cell} at {self.corner}")
+            raise GridError(f"no {model} driver model of {cell} {key[1]} at {self.corner}")
         return self.arcs[key]
 
-    def params(self, cell, rising, slew, c, g, model="stage"):
-        where = f"{cell} {'rise' if rising else 'fall'} {model} at {self.corner}"
-        arc = self.arc(cell, rising, model)
+    def params(self, cell, rising, slew, c, g, model="stage", pin=None):
+        where = f"{cell} {self.pin(cell, pin)} {'rise' if rising else 'fall'} {model} at {self.corner}"
+        arc = self.arc(cell, rising, model, pin)
         values = interpolate(arc, (slew, c, g), where)
         return arc.model.driver(rising=rising, vdd=self.vdd, **values)
 
@@ -459,7 +594,7 @@ def charge_capacitance(driver, load, vdd):
     return float((load.c_near * change + load.c_far * (v_far - start)) / change)
 
 
-def lookup_for_tree(models, cell, rising, slew, y, vdd, model="stage"):
+def lookup_for_tree(models, cell, rising, slew, y, vdd, model="stage", pin=None):
     """The driver at G = y0 and the effective capacitance of the order-3 load, found by iteration from y1.
 
     The iteration solves charge_capacitance(C) = C by secant steps after one plain step, which settles in
@@ -468,8 +603,8 @@ def lookup_for_tree(models, cell, rising, slew, y, vdd, model="stage"):
     """
     load = lumped.load_model(y, 3)
     g = float(y[0])
-    arc = models.arc(cell, rising, model)
-    where = f"{cell} {'rise' if rising else 'fall'} {model} at {models.corner}"
+    arc = models.arc(cell, rising, model, pin)
+    where = f"{cell} {models.pin(cell, pin)} {'rise' if rising else 'fall'} {model} at {models.corner}"
     fixed = [_weights(axis, float(value), log, where, name)
              for axis, value, log, name in zip(arc.lists[::2], (slew, g), LOG_AXES[::2], AXES[::2])]
 
@@ -501,6 +636,7 @@ def lookup_for_tree(models, cell, rising, slew, y, vdd, model="stage"):
 class HoldoutPoint:
     where: str
     model: str
+    pin: str
     edge: str
     ceff: float
     t_ab: float
@@ -515,6 +651,7 @@ class HoldoutPoint:
 class PlaybackPoint:
     where: str
     model: str
+    pin: str
     edge: str
     t_ab: float
     t_ab_spice: float
@@ -533,54 +670,61 @@ def _same_circuit_pct(predicted, reference, where):
 
 
 def _looked_up(models, cell, points, vdd, names):
-    """(driver, ceff) of each model, point and edge; a lookup that fails is kept as its reason."""
+    """(driver, ceff) of each model, pin, point and edge; a lookup that fails is kept as its reason."""
     drivers = {}
     for name in names:
-        for point in points:
-            for edge_name, rising in EDGES:
-                try:
-                    found = lookup_for_tree(models, cell, rising, point.slew, point.y(), vdd, name)
-                except (DriverError, GridError, ValueError) as error:
-                    found = str(error)
-                drivers[name, point.name, edge_name] = found
+        for pin in models.pins.get(cell, []):
+            for point in points:
+                for edge_name, rising in EDGES:
+                    try:
+                        found = lookup_for_tree(models, cell, rising, point.slew, point.y(), vdd, name, pin)
+                    except (DriverError, GridError, ValueError) as error:
+                        found = str(error)
+                    drivers[name, pin, point.name, edge_name] = found
     return drivers
 
 
 def holdout_lookups(models, cell, corner, names, grids=GRIDS):
-    """The driver and effective capacitance of each model, hold-out point and edge, for holdout_errors and
+    """The driver and effective capacitance of each model, pin, hold-out point and edge, for holdout_errors and
     playback_errors to share."""
-    return _looked_up(models, cell, holdout_points(cell, grids), kit.corner(corner).vdd, names)
+    spec = kit.corner(corner)
+    return _looked_up(models, cell, holdout_points(cell, spec.name, grids), spec.vdd, names)
 
 
 def holdout_errors(models, cell, corner, includes, names, root=Path("build"), grids=GRIDS, workers=None,
                    drivers=None):
-    """Each model's T_AB and slew at Q against transistor runs at the hold-out points.
+    """Each model's T_AB and slew at each modelled output against transistor runs at the hold-out points.
 
-    A lookup that fails at a point is a full miss of that point's figures.
+    The runs of a pin are timed from its stage table. A lookup that fails at a point is a full miss of that
+    point's figures.
     """
     spec = kit.corner(corner)
     root = Path(root)
-    points = holdout_points(cell, grids)
-    batch = f"drivers_holdout_{cell}_{spec.name}"
-    data = run_transistor(cell, points, includes, batch, root, workers)
+    wiring = describe(cell, grids)
+    points = holdout_points(cell, spec.name, grids)
     drivers = drivers or _looked_up(models, cell, points, spec.vdd, names)
     found = []
-    for name in names:
-        for point in points:
+    for pin in models.pins.get(cell, []):
+        stage = models.arc(cell, True, "stage", pin).model.stage
+        timings = [run_timing(stage, point, spec.vdd) for point in points]
+        batch = f"drivers_holdout_{cell}_{pin}_{spec.name}"
+        data = run_transistor(wiring, pin, points, timings, includes, batch, root, workers)
+        for point, timing in zip(points, timings):
             for edge_name, rising in EDGES:
-                where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), Q {edge_name}"
-                edge = measure(data[point.name], point, rising, spec.vdd, where)
-                label = f"{cell} {point.name} {edge_name} ({point.label()})"
-                looked_up = drivers[name, point.name, edge_name]
-                if isinstance(looked_up, str):
-                    found.append(HoldoutPoint(f"{label}, lookup: {looked_up}", name, edge_name, math.nan,
-                                              math.nan, edge.t_ab, math.nan, edge.slew, MISS_PCT, MISS_PCT))
-                    continue
-                driver, ceff = looked_up
-                own = driver.predict(point.load(), [], spec.vdd)
-                found.append(HoldoutPoint(label, name, edge_name, ceff, own.t_ab, edge.t_ab, own.slew_b, edge.slew,
-                                          error_pct(own.t_ab, edge.t_ab, where),
-                                          error_pct(own.slew_b, edge.slew, where)))
+                where = f"{spice.runs_folder(root) / batch} job {point.name} ({point.label()}), {pin} {edge_name}"
+                edge = measure(data[point.name], timing, rising, wiring.input_rises(rising), spec.vdd, where)
+                label = f"{cell} {pin} {point.name} {edge_name} ({point.label()})"
+                for name in names:
+                    looked_up = drivers[name, pin, point.name, edge_name]
+                    if isinstance(looked_up, str):
+                        found.append(HoldoutPoint(f"{label}, lookup: {looked_up}", name, pin, edge_name, math.nan,
+                                                  math.nan, edge.t_ab, math.nan, edge.slew, MISS_PCT, MISS_PCT))
+                        continue
+                    driver, ceff = looked_up
+                    own = driver.predict(point.load(), [], spec.vdd)
+                    found.append(HoldoutPoint(label, name, pin, edge_name, ceff, own.t_ab, edge.t_ab, own.slew_b,
+                                              edge.slew, error_pct(own.t_ab, edge.t_ab, where),
+                                              error_pct(own.slew_b, edge.slew, where)))
     return found
 
 
@@ -627,33 +771,35 @@ def playback_errors(models, cell, corner, names, root=Path("build"), grids=GRIDS
     """
     spec = kit.corner(corner)
     root = Path(root)
-    points = holdout_points(cell, grids)
+    points = holdout_points(cell, spec.name, grids)
     drivers = drivers or _looked_up(models, cell, points, spec.vdd, names)
     found = []
     for name in names:
-        for edge_name, rising in EDGES:
-            model = models.arc(cell, rising, name).model
-            cases = {f"{point.name}_{edge_name}": (drivers[name, point.name, edge_name][0], point)
-                     for point in points if not isinstance(drivers[name, point.name, edge_name], str)}
-            for index, group in enumerate(_play_groups(cases, model)):
-                batch = f"drivers_playback_{cell}_{spec.name}_{name}_{edge_name}"
-                batch += f"_{index}" if model.split_playback else ""
-                jobs = [play_job(job_name, driver, point.load()) for job_name, (driver, point) in group.items()]
-                analysis = play_analysis([(driver, point.load()) for driver, point in group.values()], spec.vdd,
-                                         model)
-                data = run_play(model.play_template(), jobs, analysis, batch, root, workers, vectors=("v(b)",))
-                for job in jobs:
-                    driver, point = group[job.name]
-                    where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"
-                    t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
-                    low, half, high = (response.crossing(t, v_b, share * spec.vdd, rising)
-                                       for share in response.THRESHOLDS)
-                    if not math.isfinite(half):
-                        raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
-                    own = driver.predict(point.load(), [], spec.vdd)
-                    delay = error_pct(own.t_ab, half, where)
-                    slew = _same_circuit_pct(own.slew_b, abs(high - low), where)
-                    found.append(PlaybackPoint(f"{cell} {point.name} {edge_name} ({point.label()})", name, edge_name,
-                                               own.t_ab, half, own.slew_b, abs(high - low), delay, slew,
-                                               max(delay, slew, key=abs)))
+        for pin in models.pins.get(cell, []):
+            for edge_name, rising in EDGES:
+                model = models.arc(cell, rising, name, pin).model
+                looked_up = {point.name: drivers[name, pin, point.name, edge_name] for point in points}
+                cases = {f"{point.name}_{edge_name}": (looked_up[point.name][0], point)
+                         for point in points if not isinstance(looked_up[point.name], str)}
+                for index, group in enumerate(_play_groups(cases, model)):
+                    batch = f"drivers_playback_{cell}_{pin}_{spec.name}_{name}_{edge_name}"
+                    batch += f"_{index}" if model.split_playback else ""
+                    jobs = [play_job(job_name, driver, point.load()) for job_name, (driver, point) in group.items()]
+                    analysis = play_analysis([(driver, point.load()) for driver, point in group.values()],
+                                             spec.vdd, model)
+                    data = run_play(model.play_template(), jobs, analysis, batch, root, workers, vectors=("v(b)",))
+                    for job in jobs:
+                        driver, point = group[job.name]
+                        where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"
+                        t, v_b = data[job.name][:, 0] - job.params["t_in"], data[job.name][:, 1]
+                        low, half, high = (response.crossing(t, v_b, share * spec.vdd, rising)
+                                           for share in response.THRESHOLDS)
+                        if not math.isfinite(half):
+                            raise DriverError(f"{where}: B never crosses {0.5 * spec.vdd:.4f} V")
+                        own = driver.predict(point.load(), [], spec.vdd)
+                        delay = error_pct(own.t_ab, half, where)
+                        slew = _same_circuit_pct(own.slew_b, abs(high - low), where)
+                        found.append(PlaybackPoint(f"{cell} {pin} {point.name} {edge_name} ({point.label()})", name,
+                                                   pin, edge_name, own.t_ab, half, own.slew_b, abs(high - low),
+                                                   delay, slew, max(delay, slew, key=abs)))
     return found

@@ -10,7 +10,8 @@ from typing import ClassVar
 import numpy as np
 
 from wurc import kit, response, spice
-from wurc.drivers.common import DECKS, EDGES, PICO, PORTS, DriverError, Edge, placed_starts, search
+from wurc.drivers.cell import DriverCell, netlist_of, stage_devices
+from wurc.drivers.common import DECKS, EDGES, PICO, DriverError, Edge, placed_starts, search
 
 IV_DECK = DECKS / "driver_iv.sp"
 STAGE_DECK = DECKS / "driver_stage.sp"
@@ -31,53 +32,6 @@ IV_CAP_SPAN = (0.1, 0.9)
 GATE_STEP = 0.05
 STAGE_AGREEMENT = 0.02
 
-POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-COUPLING = re.compile(r"^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
-DEVICE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
-
-
-def stage_devices(netlist, cell, port="Q"):
-    """The lines of the cell's output stage, renamed for decks/driver_stage.sp, and its gate node.
-
-    The stage is every transistor with its drain or source on the output port; each must sit between the port
-    and a supply and share one gate. The extracted capacitors between the port and that gate come with them.
-    """
-    text = Path(netlist).read_text()
-    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise DriverError(f"{netlist}: no .subckt {cell}")
-    lines, gates = [], set()
-    for line in found.group(0).splitlines():
-        device = DEVICE.match(line)
-        if not device or port not in (device.group(2), device.group(4)):
-            continue
-        name, drain, gate, source, bulk, model, rest = device.groups()
-        ends = {drain, source} - {port}
-        if not ends or not ends <= set(POWER) or bulk not in POWER:
-            raise DriverError(f"{netlist}: {cell} {name} does not sit between {port} and a supply")
-        gates.add(gate)
-        nodes = [POWER.get(node, "q" if node == port else node) for node in (drain, gate, source, bulk)]
-        nodes[1] = "gate"
-        lines.append(" ".join([name, *nodes, model]) + rest)
-    if not lines:
-        raise DriverError(f"{netlist}: {cell} has no transistor on {port}")
-    if len(gates) != 1:
-        raise DriverError(f"{netlist}: the transistors on {cell} {port} have gates {sorted(gates)}, not one")
-    gate = gates.pop()
-    for line in found.group(0).splitlines():
-        capacitor = COUPLING.match(line)
-        if capacitor and {capacitor.group(2), capacitor.group(3)} == {port, gate}:
-            lines.append(f"{capacitor.group(1)} q gate {capacitor.group(4)}")
-    return lines, gate
-
-
-def _netlist_of(cell, includes):
-    for path in includes:
-        if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", Path(path).read_text(), re.MULTILINE | re.IGNORECASE):
-            return Path(path)
-    raise DriverError(f"no included netlist holds .subckt {cell}")
-
-
 def gate_voltages(vdd):
     return np.round(np.linspace(0.0, vdd, int(round(vdd / GATE_STEP)) + 1), 9)
 
@@ -87,16 +41,17 @@ def run_count(corner):
     return 3 * gate_voltages(kit.corner(corner).vdd).size + 2
 
 
-def stage_table(cell, corner, includes, root=Path("build"), workers=None):
-    """The output stage's current into Q against its gate and Q: one DC sweep of Q a gate voltage."""
+def stage_table(cell, corner, includes, root=Path("build"), workers=None, pin="Q"):
+    """The output stage's current into the output against its gate and the output: one DC sweep of the output a
+    gate voltage."""
     spec = kit.corner(corner)
     root = Path(root)
-    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
+    lines, _ = stage_devices(netlist_of(cell, includes), cell, pin)
     gates = gate_voltages(spec.vdd)
     low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
     analysis = f"dc vq {low:.6g} {high:.6g} {IV_STEP:.6g}"
     jobs = [spice.Job(f"g{index:02d}", {"vdd": spec.vdd, "gate": gate}) for index, gate in enumerate(gates)]
-    batch = f"drivers_stage_{cell}_{spec.name}"
+    batch = f"drivers_stage_{cell}_{pin}_{spec.name}"
     try:
         data = spice.run(STAGE_DECK.read_text().replace("@DEVICES@", "\n".join(lines)), jobs, includes=includes[:1],
                          analysis=analysis, vectors=["i(vq)"], batch=batch, root=root, workers=workers)
@@ -115,25 +70,24 @@ def stage_table(cell, corner, includes, root=Path("build"), workers=None):
     return v, gates, np.array(rows)
 
 
-def output_stage(cell, corner, includes, root=Path("build"), workers=None) -> response.OutputStage:
-    """The output stage's table, and the whole cell's capacitance at Q from a slow forced sweep of Q.
+def output_stage(driver: DriverCell, pin, corner, includes, root=Path("build"), workers=None) -> response.OutputStage:
+    """The output stage's table, and the whole cell's capacitance at the output from a slow forced sweep of it.
 
-    The whole cell's currents while it holds Q high and low must agree with the table's rail rows.
+    The whole cell's currents while it holds the output high and low must agree with the table's rail rows.
     """
     spec = kit.corner(corner)
     root = Path(root)
-    ports = kit.cell_ports(cell)
-    if ports != PORTS:
-        raise DriverError(f"{cell}: ports {' '.join(ports)} are not those of {IV_DECK.name} ({' '.join(PORTS)})")
-    v, gates, table = stage_table(cell, corner, includes, root, workers)
+    cell = driver.cell
+    v, gates, table = stage_table(cell, corner, includes, root, workers, pin)
     low, high = -IV_MARGIN, spec.vdd + IV_MARGIN
-    jobs = [spice.Job(name, {"vdd": spec.vdd, "d_level": level, "q_hold": level, "v_low": low, "v_high": high,
-                             "settle": IV_SETTLE, "sweep": IV_SWEEP})
+    jobs = [spice.Job(name, {"vdd": spec.vdd, **driver.stored(pin, level > 0, spec.vdd), "q_hold": level,
+                             "v_low": low, "v_high": high, "settle": IV_SETTLE, "sweep": IV_SWEEP})
             for name, level in (("high", spec.vdd), ("low", 0.0))]
-    batch = f"drivers_iv_{cell}_{spec.name}"
+    batch = f"drivers_iv_{cell}_{pin}_{spec.name}"
     stop = IV_SETTLE + 1e-9 + 2 * IV_SWEEP
+    template = IV_DECK.read_text().replace("@SOURCES@", "\n".join(driver.storing()))
     try:
-        data = spice.run(IV_DECK.read_text().replace("@CELL@", cell), jobs, includes=includes,
+        data = spice.run(template.replace("@INSTANCE@", driver.instance("1", {pin: "q"})), jobs, includes=includes,
                          analysis=IV_TRAN.format(stop=stop), vectors=["v(q)", "i(vq)"], batch=batch, root=root,
                          workers=workers)
     except spice.SpiceError as error:
@@ -186,7 +140,7 @@ def sweep_currents(rows, grid, vdd, where):
 MILLER_FREQUENCY = 1e6
 
 
-def miller_capacitances(cell, corner, includes, stage, root=Path("build"), workers=None):
+def miller_capacitances(cell, corner, includes, stage, root=Path("build"), workers=None, pin="Q"):
     """The charge that the output stage's gate couples into Q over its swing, over the swing, for each edge.
 
     Q is held at the rail that the edge starts from, as it is while the gate begins to move: low for a rising
@@ -195,14 +149,14 @@ def miller_capacitances(cell, corner, includes, stage, root=Path("build"), worke
     """
     spec = kit.corner(corner)
     root = Path(root)
-    lines, _ = stage_devices(_netlist_of(cell, includes), cell)
+    lines, _ = stage_devices(netlist_of(cell, includes), cell, pin)
     template = MILLER_DECK.read_text().replace("@DEVICES@", "\n".join(lines))
 
     # both edges in one batch, so that each worker loads the models once
     holds = {edge_name: 0.0 if rising else spec.vdd for edge_name, rising in EDGES}
     jobs = [spice.Job(f"{edge_name}_g{index:02d}", {"vdd": spec.vdd, "gate": gate, "q_hold": holds[edge_name]})
             for edge_name, _ in EDGES for index, gate in enumerate(stage.gate)]
-    batch = f"drivers_miller_{cell}_{spec.name}"
+    batch = f"drivers_miller_{cell}_{pin}_{spec.name}"
     try:
         data = spice.run(template, jobs, includes=includes[:1],
                          analysis=f"ac dec 1 {MILLER_FREQUENCY:.6g} {10 * MILLER_FREQUENCY:.6g}",
@@ -301,9 +255,9 @@ def models_of(table):
     return models
 
 
-def measured(cell, corner, includes, root=Path("build"), workers=None):
-    """The stage model of each edge and the cell's own output capacitance, from the stage's runs."""
-    stage = output_stage(cell, corner, includes, root, workers)
-    millers = miller_capacitances(cell, corner, includes, stage, root, workers)
+def measured(driver: DriverCell, pin, corner, includes, root=Path("build"), workers=None):
+    """The stage model of each edge of an output and the cell's own capacitance there, from the stage's runs."""
+    stage = output_stage(driver, pin, corner, includes, root, workers)
+    millers = miller_capacitances(driver.cell, corner, includes, stage, root, workers, pin)
     table = {"v": stage.v.tolist(), "gate": stage.gate.tolist(), "i": stage.i.tolist()}
     return {edge_name: StageModel(stage, millers[rising]) for edge_name, rising in EDGES}, stage.c_out, table
