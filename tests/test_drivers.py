@@ -68,7 +68,7 @@ TABLES = [("stage", key) for key in stage_model.StageModel.PARAMETERS] + [
 
 
 def models_of(rise, fall=None, model="stage"):
-    return DriverModels(CORNER, VDD, {(CELL, "rise", model): rise, (CELL, "fall", model): fall or rise}, {})
+    return DriverModels(CORNER, VDD, {(CELL, "Q", "rise", model): rise, (CELL, "Q", "fall", model): fall or rise}, {})
 
 
 def log_between(low, high, value, low_value, high_value):
@@ -189,7 +189,7 @@ def model_document(rise, fall, thevenin_rise=None, thevenin_fall=None):
     for edge, arc in (("rise", thevenin_rise or made_up_thevenin_arc()),
                       ("fall", thevenin_fall or made_up_thevenin_arc(seed=9))):
         table["thevenin"][edge] = {key: arc.values[key].tolist() for key in thevenin.TheveninModel.PARAMETERS}
-    return {"corner": CORNER, "vdd": VDD, "cells": {CELL: table}}
+    return {"corner": CORNER, "vdd": VDD, "cells": {CELL: {"Q": table}}}
 
 
 def test_model_file_reads_back(tmp_path):
@@ -222,10 +222,10 @@ def test_model_file_takes_a_zero_miller_capacitance(tmp_path):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_model_file_with_a_negative_miller_capacitance_fails(tmp_path, edge):
     document = model_document(made_up_arc(c_miller=2e-15), made_up_arc(c_miller=1e-15))
-    document["cells"][CELL]["stage"][edge]["c_miller"] = -1e-18
+    document["cells"][CELL]["Q"]["stage"][edge]["c_miller"] = -1e-18
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.stage\]: stage {edge}: c_miller = -1e-18"):
+    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.Q.stage\]: stage {edge}: c_miller = -1e-18"):
         drivers.read_models(path)
 
 
@@ -234,11 +234,11 @@ def test_model_file_with_a_negative_miller_capacitance_fails(tmp_path, edge):
                                                for garble in ("gate row", "v column", "gate axis", "one row")]])
 def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
     document = model_document(made_up_arc(), made_up_arc())
-    stage = document["cells"][CELL]["stage"]
+    stage = document["cells"][CELL]["Q"]["stage"]
     if garble == "missing":
-        del document["cells"][CELL]["stage"]
+        del document["cells"][CELL]["Q"]["stage"]
     elif garble == "c_out":
-        document["cells"][CELL]["c_out"] = 0.0
+        document["cells"][CELL]["Q"]["c_out"] = 0.0
     elif garble == "gate row":
         stage["i"] = stage["i"][:-1]
     elif garble == "v column":
@@ -249,7 +249,7 @@ def test_model_file_without_a_good_stage_fails(tmp_path, garble, message):
         stage["i"] = stage["i"][0]
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.stage\]: .*{message}"):
+    with pytest.raises(DriverError, match=rf"models.toml: \[cells.{CELL}.Q.stage\]: .*{message}"):
         drivers.read_models(path)
 
 
@@ -273,9 +273,9 @@ def test_model_file_reads_back_the_thevenin_tables(tmp_path):
     ("text", "could not convert"), ("nan", "rise t0 holds a value that is not a number")])
 def test_model_file_with_a_missing_or_garbled_thevenin_table_fails_naming_the_file(tmp_path, garble, message):
     document = model_document(made_up_arc(), made_up_arc(seed=8))
-    table = document["cells"][CELL]["thevenin"]
+    table = document["cells"][CELL]["Q"]["thevenin"]
     if garble == "missing":
-        del document["cells"][CELL]["thevenin"]
+        del document["cells"][CELL]["Q"]["thevenin"]
     elif garble == "edge":
         del table["fall"]
     elif garble == "rd":
@@ -290,7 +290,7 @@ def test_model_file_with_a_missing_or_garbled_thevenin_table_fails_naming_the_fi
         table["rise"]["t0"][0][0][0] = math.nan
     path = tmp_path / "models.toml"
     path.write_text(tomli_w.dumps(document))
-    with pytest.raises(DriverError, match=rf"^{re.escape(str(path))}: \[cells.{CELL}.thevenin\]: .*{message}"):
+    with pytest.raises(DriverError, match=rf"^{re.escape(str(path))}: \[cells.{CELL}.Q.thevenin\]: .*{message}"):
         drivers.read_models(path)
 
 
@@ -507,7 +507,7 @@ def real_root(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def real_stage(real_root):
-    stage = stage_model.output_stage(CELL, CORNER, INCLUDES, real_root, workers=2)
+    stage = stage_model.output_stage(drivers.describe(CELL), "Q", CORNER, INCLUDES, real_root, workers=2)
     return stage, stage_model.miller_capacitances(CELL, CORNER, INCLUDES, stage, real_root, workers=2)
 
 
@@ -666,27 +666,29 @@ def test_thevenin_fit_of_an_edge_it_cannot_reach_fails_naming_the_run():
 def test_fit_code_never_reads_the_holdout_section(tmp_path):
     text = common.GRIDS.read_text()
     garbled = tmp_path / "drivers.toml"
-    garbled.write_text(text[:text.index("[holdout.")] + "[holdout.sky130_fd_sc_hd__dfxtp_2]\npoints = [ {{ =\n")
-    assert common.fit_points(CELL, garbled) == common.fit_points(CELL)
+    garbled.write_text(text[:text.index("[holdout.")] + f"[holdout.{CELL}.{CORNER}]\npoints = [ {{{{ =\n")
+    assert common.fit_points(CELL, CORNER, garbled) == common.fit_points(CELL, CORNER)
     with pytest.raises(DriverError, match="holdout"):
-        common.holdout_points(CELL, garbled)
+        common.holdout_points(CELL, CORNER, garbled)
 
 
 def test_unknown_cell_in_the_grids_fails():
-    with pytest.raises(DriverError, match=r"no \[fit.nokit_cell\] table"):
-        common.fit_points("nokit_cell")
+    with pytest.raises(DriverError, match=r"no \[fit.nokit_cell.tt_025C_1v80\] table"):
+        common.fit_points("nokit_cell", CORNER)
+    with pytest.raises(DriverError, match=r"no \[fit.sky130_fd_sc_hd__dfxtp_2.nokit_corner\] table"):
+        common.fit_points(CELL, "nokit_corner")
 
 
 def test_fit_grid_reaches_past_the_loads_and_leaks_it_serves():
-    slews, loads, leaks, _ = common.fit_grid(CELL)
+    slews, loads, leaks, _ = common.fit_grid(CELL, CORNER)
     assert slews[0] <= 10e-12 and slews[-1] >= 1.5e-9
     assert loads[-1] >= max(400e-15, kit.liberty_max_capacitance(CELL, "Q", CORNER))
     assert leaks[0] == 0 and leaks[-1] >= 1 / 18e3
 
 
 def test_holdout_points_lie_between_fit_points_and_cover_every_interval():
-    slews, loads, leaks, pis = common.fit_grid(CELL)
-    points = common.holdout_points(CELL)
+    slews, loads, leaks, pis = common.fit_grid(CELL, CORNER)
+    points = common.holdout_points(CELL, CORNER)
     for axis, values in ((slews, [p.slew for p in points]), (loads, [p.c_near for p in points if p.kind == "c"])):
         assert not set(np.round(values, 20)) & set(np.round(axis, 20))
         assert set(np.searchsorted(axis, values)) == set(range(1, len(axis)))
@@ -700,35 +702,77 @@ def test_holdout_points_lie_between_fit_points_and_cover_every_interval():
 
 # measurements
 
-def synthetic_run(q_wave):
-    t = np.linspace(0, common.STOP, 20001)
-    ramp = 50e-12 / common.SLEW_SHARE
-    clk = np.zeros_like(t)
-    for edge in (common.FIRST + n * common.PERIOD for n in range(3)):
-        clk += VDD * np.clip((t - edge + ramp / 2) / ramp, 0, 1) - VDD * np.clip(
-            (t - edge - common.PERIOD / 2 + ramp / 2) / ramp, 0, 1)
-    return np.column_stack((t, clk, q_wave(t)))
+TIMING = common.Timing(first=1e-9, back=3e-9, data_at=3.3e-9, second=5e-9, stop=9e-9, window=0.5e-9, step=5e-12,
+                       ramp=50e-12 / common.SLEW_SHARE)
+
+
+def synthetic_run(q_wave, falling_input=False):
+    """time, v(in) and v(q) of a made-up run: the input rises at TIMING.first, falls back at TIMING.back and rises
+    again at TIMING.second, or for a clock gate rises at first and falls at second."""
+    t = np.linspace(0, TIMING.stop, 20001)
+    ramp = TIMING.ramp
+
+    def step(at):
+        return VDD * np.clip((t - at + ramp / 2) / ramp, 0, 1)
+
+    source = step(TIMING.first) - step(TIMING.second) if falling_input else (
+        step(TIMING.first) - step(TIMING.back) + step(TIMING.second))
+    return np.column_stack((t, source, q_wave(t)))
 
 
 def test_a_q_that_never_switches_is_an_error_naming_the_run():
-    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
     data = synthetic_run(lambda t: np.zeros_like(t))
-    with pytest.raises(DriverError, match="runs/batch job s0: Q moves"):
-        common.measure(data, point, True, VDD, "runs/batch job s0")
+    with pytest.raises(DriverError, match="runs/batch job s0: the output moves"):
+        common.measure(data, TIMING, True, True, VDD, "runs/batch job s0")
 
 
 def test_a_q_still_moving_before_the_edge_is_an_error():
-    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    rise = common.FIRST + common.PERIOD
-    data = synthetic_run(lambda t: VDD * np.clip((t - rise + 1e-9) / 5e-9, 0, 1))
+    data = synthetic_run(lambda t: VDD * np.clip((t - TIMING.first + 1e-9) / 5e-9, 0, 1))
     with pytest.raises(DriverError, match="not settled before the edge"):
-        common.measure(data, point, True, VDD, "runs/batch job s0")
+        common.measure(data, TIMING, True, True, VDD, "runs/batch job s0")
 
 
 def test_a_garbled_result_is_an_error():
-    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    with pytest.raises(DriverError, match="expected time, v\\(clk\\) and v\\(q\\)"):
-        common.measure(np.zeros((10, 2)), point, True, VDD, "runs/batch job s0")
+    with pytest.raises(DriverError, match="expected time, v\\(in\\) and v\\(q\\)"):
+        common.measure(np.zeros((10, 2)), TIMING, True, True, VDD, "runs/batch job s0")
+
+
+def clean_edges(t, delay=100e-12):
+    return VDD * np.clip((t - TIMING.first - delay) / 200e-12, 0, 1) - VDD * np.clip(
+        (t - TIMING.second - delay) / 200e-12, 0, 1)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_each_edge_is_timed_from_its_own_input_crossing(rising):
+    edge = common.measure(synthetic_run(clean_edges), TIMING, rising, True, VDD, "runs/batch job s0")
+    assert edge.t_ab == pytest.approx(200e-12, rel=1e-3, abs=0)
+    assert edge.slew == pytest.approx(120e-12, rel=1e-3, abs=0)
+
+
+def test_a_clock_gate_falls_from_the_input_falling_edge():
+    data = synthetic_run(clean_edges, falling_input=True)
+    edge = common.measure(data, TIMING, False, False, VDD, "runs/batch job s0")
+    assert edge.t_ab == pytest.approx(200e-12, rel=1e-3, abs=0)
+
+    # timed from a rising input crossing that the run lacks, the edge is an error, not a number
+    with pytest.raises(DriverError, match="the input never crosses"):
+        common.measure(data, TIMING, False, True, VDD, "runs/batch job s0")
+
+
+def test_run_timing_lets_a_heavy_edge_settle_and_steps_a_light_one_finely():
+    stage = made_up_stage()
+    light = common.Point("a", 10e-12, 1e-15, 0.0, 0.0, 0.0, "c")
+    heavy = common.Point("b", 1.5e-9, 400e-15, 0.0, 0.0, 30e-6, "c")
+    fast, slow = (common.run_timing(stage, point, VDD) for point in (light, heavy))
+    assert fast.step == common.MIN_STEP and fast.second - fast.first == common.MIN_PERIOD
+    assert slow.step > fast.step and slow.second - slow.first > 4 * common.MIN_PERIOD
+
+    # the heavy load's slowest time constant at the rails, and the data moving clear of both input edges
+    _, tau = common._rates(stage, True, heavy.load())
+    assert slow.second - slow.first > common.SETTLE_TAUS * tau
+    for timing in (fast, slow):
+        assert timing.back + timing.ramp / 2 < timing.data_at < timing.second - timing.ramp / 2
+        assert timing.stop == pytest.approx(timing.first + 2 * (timing.second - timing.first), rel=1e-12)
 
 
 # a small real fit
@@ -738,12 +782,12 @@ def test_two_run_fit_through_ngspice(real_root, real_stage, within_or_listed):
     models = drivers.read_models(path)
     jobs = {(job, edge) for job in ("s0_c0_g0", "s0_c1_g0") for edge in ("rise", "fall")}
     for name in drivers.NAMES:
-        runs = models.runs[(CELL, name)]
+        runs = models.runs[(CELL, "Q", name)]
         assert {(run["job"], run["edge"]) for run in runs} == jobs and len(runs) == 4
         for run in runs:
             assert run["t0"] > 0 and run["tr"] > 0
-    assert all(run["rd"] > 0 for run in models.runs[(CELL, "thevenin")])
-    worst = max(models.runs[(CELL, "stage")], key=lambda run: run["residual"])
+    assert all(run["rd"] > 0 for run in models.runs[(CELL, "Q", "thevenin")])
+    worst = max(models.runs[(CELL, "Q", "stage")], key=lambda run: run["residual"])
     within_or_listed("drivers:fit_residual", 100 * worst["residual"] / VDD, 1.0)
 
     # both edges share the measured stage, and each carries its own measured Miller capacitance; the fit ran in
@@ -766,25 +810,21 @@ def test_two_run_fit_through_ngspice(real_root, real_stage, within_or_listed):
 
 
 def edge_run(drift):
-    """A clean Q edge pair, with Q drifting by `drift` volts over the settle window before the rising edge."""
-    rise_at, fall_at = common.FIRST + common.PERIOD, common.FIRST + 2 * common.PERIOD
-    start = rise_at - 50e-12 / common.SLEW_SHARE / 2
+    """A clean edge pair, with the output drifting by `drift` volts over the flat window before the rising edge."""
+    start = TIMING.first - TIMING.ramp / 2
 
     def q(t):
-        before = drift * np.clip((t - start + common.SETTLE) / common.SETTLE, 0, 1)
-        up = (VDD - drift) * np.clip((t - rise_at - 100e-12) / 200e-12, 0, 1)
-        down = VDD * np.clip((t - fall_at - 100e-12) / 200e-12, 0, 1)
-        return before + up - down
+        before = drift * np.clip((t - start + TIMING.window) / TIMING.window, 0, 1)
+        return before + (1 - drift / VDD) * clean_edges(t)
 
     return synthetic_run(q)
 
 
 def test_flatness_limit_before_the_edge():
-    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    edge = common.measure(edge_run(0.99 * common.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
+    edge = common.measure(edge_run(0.99 * common.FLAT_SHARE * VDD), TIMING, True, True, VDD, "runs/batch job s0")
     assert edge.t_ab == pytest.approx(200e-12, rel=0.02, abs=0)
     with pytest.raises(DriverError, match="not settled before the edge"):
-        common.measure(edge_run(1.01 * common.FLAT_SHARE * VDD), point, True, VDD, "runs/batch job s0")
+        common.measure(edge_run(1.01 * common.FLAT_SHARE * VDD), TIMING, True, True, VDD, "runs/batch job s0")
 
 
 def test_error_share_turns_at_the_40_ps_knee():
@@ -805,7 +845,7 @@ def test_playback_counts_a_level_missed_by_one_side_only():
 def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch, model):
     grids = tmp_path / "drivers.toml"
     grids.write_text(
-        "[holdout.sky130_fd_sc_hd__dfxtp_2]\n"
+        f"[holdout.{CELL}.{CORNER}]\n"
         "points = [ { slew_ps = 50, c_ff = 30, g_us = 20 },\n"
         "           { slew_ps = 200, c_near_ff = 10, r_ohm = 2000, c_far_ff = 60, g_us = 0 } ]\n")
 
@@ -815,8 +855,8 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch, 
     models = models_of(made_up_arc(table, c_miller=2e-15, model=model),
                        made_up_arc(table, c_miller=1e-15, model=model), model=model)
     found = drivers.playback_errors(models, CELL, CORNER, (model,), tmp_path, grids=grids, workers=2)
-    assert [(point.where.split()[1:3]) for point in found] == [["h00", "rise"], ["h01", "rise"], ["h00", "fall"],
-                                                                ["h01", "fall"]]
+    assert [(point.where.split()[1:4]) for point in found] == [["Q", "h00", "rise"], ["Q", "h01", "rise"],
+                                                                ["Q", "h00", "fall"], ["Q", "h01", "fall"]]
     for point in found:
         assert point.model == model
         assert point.t_ab == pytest.approx(point.t_ab_spice, rel=1e-3, abs=0), point.where
@@ -835,13 +875,11 @@ def test_playback_of_a_made_up_model_agrees_with_ngspice(tmp_path, monkeypatch, 
         [(point.t_ab, point.t_ab_spice, point.slew_spice) for point in found]
 
 
-def test_an_edge_unfinished_when_the_clock_falls_is_an_error():
-    point = common.Point("s0", 50e-12, 10e-15, 0.0, 0.0, 0.0, "grid")
-    rise_at, fall_at = common.FIRST + common.PERIOD, common.FIRST + 2 * common.PERIOD
-    slow = common.PERIOD / 2 / 0.8
+def test_an_edge_unfinished_when_the_input_falls_back_is_an_error():
+    slow = (TIMING.back - TIMING.first) / 0.8
 
     def q(t):
-        return VDD * np.clip((t - rise_at) / slow, 0, 1) - VDD * np.clip((t - fall_at) / 200e-12, 0, 1)
+        return VDD * np.clip((t - TIMING.first) / slow, 0, 1) - VDD * np.clip((t - TIMING.second) / 200e-12, 0, 1)
 
-    with pytest.raises(DriverError, match="only after the clock falls"):
-        common.measure(synthetic_run(q), point, True, VDD, "runs/batch job s0")
+    with pytest.raises(DriverError, match="only after the input moves again"):
+        common.measure(synthetic_run(q), TIMING, True, True, VDD, "runs/batch job s0")

@@ -1,5 +1,6 @@
 """The drivers and nets benches that signoff runs, and the error figures they print."""
 
+import dataclasses
 import math
 import os
 import sys
@@ -129,6 +130,33 @@ def bench_nets():
     signed = gating_arcs(cells, setting.corner.name)
     print_worst(net_classes(result, signed))
     print_left_out(net_classes(result, left_out(signed)))
+    for line in driver_summaries(result, signed):
+        print(line, file=sys.stderr)
+
+
+LEAKY = ("leaky_driver_delay_error_pct", "leaky_path_error_pct")
+
+
+def of_driver(result, cell):
+    """The study's rows of one driver's nets."""
+    names = {net.name for net in result.nets if net.driver_cell == cell}
+    return dataclasses.replace(
+        result, nets=[net for net in result.nets if net.name in names],
+        predictions=[row for row in result.predictions if row.net in names],
+        transistor=[row for row in result.transistor if row.net in names],
+        rc_reference=[row for row in result.rc_reference if row.net in names])
+
+
+def driver_summaries(result, signed):
+    """The leaky rows of each driver's own nets, so that a planted fault's catch can be read driver by driver."""
+    lines = []
+    for cell in sorted({net.driver_cell for net in result.nets}):
+        classes = net_classes(of_driver(result, cell), signed)
+        for name in LEAKY:
+            if classes[name]:
+                found = worst(classes[name])
+                lines.append(f"driver {cell}: {name}: {found.value:.4f} at {found.where}")
+    return lines
 
 
 # ---------------------------------------------------------------- drivers
@@ -187,8 +215,8 @@ def bench_drivers():
     points, playbacks, rows = {}, {}, []
     for cell in cells:
         looked_up = drivers.holdout_lookups(models, cell, setting.corner, drivers.NAMES)
-        points[cell] = drivers.holdout_errors(models, cell, setting.corner, setting.includes, drivers.NAMES,
-                                              setting.root, drivers=looked_up)
+        points[cell] = drivers.holdout_errors(models, cell, setting.corner, setting.with_cells([cell]),
+                                              drivers.NAMES, setting.root, drivers=looked_up)
         playbacks[cell] = drivers.playback_errors(models, cell, setting.corner, drivers.NAMES, setting.root,
                                                   drivers=looked_up)
         for point in points[cell]:
