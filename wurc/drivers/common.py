@@ -7,6 +7,7 @@ import multiprocessing
 import operator
 import re
 import tomllib
+import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -738,7 +739,7 @@ def play_job(name, driver, load):
 
 
 def play_analysis(cases, vdd, model):
-    """One transient long and fine enough for every (driver, load) case of a batch."""
+    """One transient long and fine enough for every (driver, load) case given; each playback job gets its own."""
     stop = max(PLAY_INPUT + max(0.0, -driver.t0) + driver.t0
                + PLAY_TAIL * (driver.settle_time(load, [], vdd) - driver.t0) for driver, load in cases)
     step = min(model.play_step(driver, load) for driver, load in cases) / PLAY_STEPS
@@ -751,17 +752,6 @@ def run_play(template, jobs, analysis, batch, root, workers=None, vectors=("v(b)
                          root=root, workers=workers)
     except (spice.SpiceError, ValueError) as error:
         raise DriverError(str(error)) from error
-
-
-def _play_groups(cases, model):
-    """The cases as batches: one batch, or where the model splits them, one for each factor of two of the
-    playback step, so that a short fitted ramp does not make every run of the batch step finely."""
-    if not model.split_playback:
-        return [cases]
-    groups = {}
-    for name, (driver, point) in cases.items():
-        groups.setdefault(math.floor(math.log2(model.play_step(driver, point.load()))), {})[name] = (driver, point)
-    return [groups[key] for key in sorted(groups)]
 
 
 def playback_errors(models, cell, corner, names, root=Path("build"), grids=GRIDS, workers=None, drivers=None):
@@ -779,15 +769,16 @@ def playback_errors(models, cell, corner, names, root=Path("build"), grids=GRIDS
             for edge_name, rising in EDGES:
                 model = models.arc(cell, rising, name, pin).model
                 looked_up = {point.name: drivers[name, pin, point.name, edge_name] for point in points}
-                cases = {f"{point.name}_{edge_name}": (looked_up[point.name][0], point)
+                group = {f"{point.name}_{edge_name}": (looked_up[point.name][0], point)
                          for point in points if not isinstance(looked_up[point.name], str)}
-                for index, group in enumerate(_play_groups(cases, model)):
+                if group:
+                    # each job steps as finely and runs as long as its own case needs
                     batch = f"drivers_playback_{cell}_{pin}_{spec.name}_{name}_{edge_name}"
-                    batch += f"_{index}" if model.split_playback else ""
-                    jobs = [play_job(job_name, driver, point.load()) for job_name, (driver, point) in group.items()]
-                    analysis = play_analysis([(driver, point.load()) for driver, point in group.values()],
-                                             spec.vdd, model)
-                    data = run_play(model.play_template(), jobs, analysis, batch, root, workers, vectors=("v(b)",))
+                    jobs = [dataclasses.replace(play_job(job_name, driver, point.load()),
+                                                analysis=play_analysis([(driver, point.load())], spec.vdd, model))
+                            for job_name, (driver, point) in group.items()]
+                    data = run_play(model.play_template(), jobs, jobs[0].analysis, batch, root, workers,
+                                    vectors=("v(b)",))
                     for job in jobs:
                         driver, point = group[job.name]
                         where = f"{spice.runs_folder(root) / batch} job {job.name} ({point.label()})"

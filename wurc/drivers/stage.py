@@ -209,7 +209,6 @@ class StageModel:
     name: ClassVar[str] = "stage"
     PARAMETERS: ClassVar[tuple] = ("t0", "tr")
     POSITIVE: ClassVar[tuple] = ("tr",)
-    split_playback: ClassVar[bool] = False
 
     def driver(self, t0, tr, rising, vdd):
         return response.CurrentDriver(t0, tr, rising, vdd, self.stage, self.c_miller)

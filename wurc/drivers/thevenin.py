@@ -30,7 +30,6 @@ class TheveninModel:
     name: ClassVar[str] = "thevenin"
     PARAMETERS: ClassVar[tuple] = ("t0", "tr", "rd")
     POSITIVE: ClassVar[tuple] = ("tr", "rd")
-    split_playback: ClassVar[bool] = True
 
     def driver(self, t0, tr, rd, rising, vdd):
         return linear.RampDriver(t0, tr, rd, rising, vdd, self.c_out)
