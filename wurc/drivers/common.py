@@ -742,8 +742,14 @@ def play_analysis(cases, vdd, model):
     """One transient long and fine enough for every (driver, load) case given; each playback job gets its own."""
     stop = max(PLAY_INPUT + max(0.0, -driver.t0) + driver.t0
                + PLAY_TAIL * (driver.settle_time(load, [], vdd) - driver.t0) for driver, load in cases)
-    step = min(model.play_step(driver, load) for driver, load in cases) / PLAY_STEPS
+    step = min(min(model.play_step(driver, load), _own_slew(driver, load, vdd)) for driver, load in cases) / PLAY_STEPS
     return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+def _own_slew(driver, load, vdd):
+    """B's slew as the engine predicts it, so that a step also follows an edge at B faster than the driver's ramp."""
+    slew = driver.predict(load, [], vdd).slew_b
+    return slew if math.isfinite(slew) and slew > 0 else math.inf
 
 
 def run_play(template, jobs, analysis, batch, root, workers=None, vectors=("v(b)", "v(f)")):
