@@ -4,6 +4,7 @@ import dataclasses
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 from wurc import accuracy, drivers, study
@@ -214,11 +215,13 @@ def bench_drivers():
     listed = {model: study.signed_off_arcs(cells, setting.corner.name, model) for model in drivers.NAMES}
     points, playbacks, rows = {}, {}, []
     for cell in cells:
+        start = time.monotonic()
         looked_up = drivers.holdout_lookups(models, cell, setting.corner, drivers.NAMES)
         points[cell] = drivers.holdout_errors(models, cell, setting.corner, setting.with_cells([cell]),
                                               drivers.NAMES, setting.root, drivers=looked_up)
         playbacks[cell] = drivers.playback_errors(models, cell, setting.corner, drivers.NAMES, setting.root,
                                                   drivers=looked_up)
+        print(f"wurc bench drivers: {cell}: {time.monotonic() - start:.0f} s", file=sys.stderr)
         for point in points[cell]:
             ceff = f"{point.ceff * 1e15:.3f}" if math.isfinite(point.ceff) else ""
             rows.append((point.where, point.model, point.pin, point.edge,

@@ -7,6 +7,7 @@ import io
 import os
 import shutil
 import sys
+import time
 from pathlib import Path
 
 from wurc import bench, drivers, extract, kit, liberty, report, spice, study, tree
@@ -141,7 +142,9 @@ def do_fit(args):
     cells = signed_off_cells()
     with spice.progress("fit", None):
         for cell in cells:
+            start = time.monotonic()
             drivers.fit(cell, setting.corner, [setting.includes[0], ROOT / "extracted" / f"{cell}.spice"], ROOT)
+            print(f"wurc fit: {cell}: {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
 def do_characterise(args):
