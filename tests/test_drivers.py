@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 import tomli_w
+from scipy.optimize import least_squares
 
 from wurc import drivers, kit, linear, response, spice
 from wurc.accuracy import AccuracyError
@@ -659,6 +660,28 @@ def test_thevenin_fit_of_an_edge_it_cannot_reach_fails_naming_the_run():
     heavy = drivers.common.lumped.LoadModel(1, 10e-3, 20e-15, 0.0, 0.0)
     with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
         thevenin.fit_edge(edge, heavy, True, VDD, "made-up run", model)
+
+
+def test_search_jacobian_is_that_of_least_squares_own_differences():
+    # the t0 column is read later on the walk of x itself, and a bound just over tr turns its step back
+    model = thevenin.TheveninModel(3e-15)
+    load = THEVENIN_LOADS[1]
+    known = model.driver(80e-12, 120e-12, 2500.0, True, VDD)
+    t = np.linspace(0.0, known.settle_time(load, [], VDD), 4001)
+    edge = ngspice_edge(t, known.at_b(load, t), True)
+
+    def make(x):
+        return model.driver(x[0] * common.PICO, x[1] * common.PICO, x[2] * thevenin.KILO, True, VDD)
+
+    x = np.array([70.0, 150.0, 2.0])
+    for bounds in (thevenin.BOUNDS, ([-1e4, 1e-1, 1e-3], [1e4, 150.001, 1e3])):
+        problem = common._Search(edge, load, VDD, "made-up run", make, bounds)
+
+        # one evaluation stops least_squares at x with its first Jacobian
+        found = least_squares(problem.residuals, x, diff_step=common.DIFF_STEP, bounds=bounds, max_nfev=1)
+        assert np.array_equal(found.x, x)
+        problem.residuals(x)
+        assert np.allclose(problem.jacobian(x), found.jac, rtol=1e-6, atol=1e-9 * np.max(np.abs(found.jac)))
 
 
 # grids

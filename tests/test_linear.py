@@ -218,6 +218,17 @@ def test_half_point_is_the_delay_and_the_far_node_then():
         assert driver.half_point(capacitor(50e-15), VDD)[1] == VDD / 2
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_one_wave_gives_the_figures_and_b_of_separate_calls(rising):
+    driver = RampDriver(40e-12, 70e-12, 1500.0, rising, VDD, 3e-15)
+    t = np.linspace(0.0, 1e-9, 101)
+    figures, v_b = driver.figures_at_b(PI, t, VDD)
+    own = driver.predict(PI, [], VDD)
+    assert (figures.t_ab, figures.slew_b) == (own.t_ab, own.slew_b)
+    assert np.array_equal(v_b, driver.at_b(PI, t))
+    assert np.array_equal(driver.trace(PI, VDD).at_b(np.stack([t, t + 1e-12])), [v_b, driver.at_b(PI, t + 1e-12)])
+
+
 def test_settle_time_is_past_every_crossing():
     driver = RampDriver(40e-12, 70e-12, 1500.0, True, VDD, 3e-15)
     pins = [(1.0, PI.r * PI.c_far), (1.02, 1e-9)]

@@ -502,6 +502,39 @@ def test_b_does_not_depend_on_how_far_the_walk_goes():
         assert np.array_equal(part[0], whole[0][:end]) and np.array_equal(part[1], whole[1][:end])
 
 
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("load", [capacitor(60e-15, 40e-6), LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)],
+                         ids=["capacitor", "pi"])
+def test_one_walk_gives_the_figures_and_b_of_separate_calls(rising, load):
+    # the last time is past the ramp, so at_b() cutting its walk there leaves every piece as the trace has it
+    driver = CurrentDriver(30e-12, 120e-12, rising, VDD, made_up_stage(), c_miller=2e-15)
+    t = np.linspace(0.0, 1.5e-9, 101)
+    figures, v_b = driver.figures_at_b(load, t, VDD)
+    own = driver.predict(load, [], VDD)
+    assert (figures.t_ab, figures.slew_b) == (own.t_ab, own.slew_b)
+    assert np.max(np.abs(v_b - driver.at_b(load, t))) <= WAVE_TOL * VDD
+
+
+def test_one_walk_misses_the_levels_that_predict_misses():
+    # a leak holding B at 75% of VDD leaves no 80% point, so the walk for the figures runs to predict()'s stop
+    driver = CurrentDriver(20e-12, 50e-12, True, VDD, bilinear_stage(1000.0))
+    load = capacitor(50e-15, 1 / 3000)
+    figures = driver.trace(load, VDD).figures
+    own = driver.predict(load, [], VDD)
+    assert math.isfinite(figures.t_ab) and math.isnan(figures.slew_b)
+    assert figures.t_ab == own.t_ab
+
+
+def test_b_read_later_is_b_of_a_later_start():
+    driver, later = (CurrentDriver(t0, 120e-12, False, VDD, made_up_stage(), c_miller=2e-15)
+                     for t0 in (30e-12, 37e-12))
+    load = LoadModel(3, 20e-6, 15e-15, 2500.0, 60e-15)
+    t = np.linspace(0.0, 1.5e-9, 101)
+    rows = driver.trace(load, VDD).at_b(np.stack([t, t - 7e-12]))
+    assert rows.shape == (2, t.size)
+    assert np.max(np.abs(rows[1] - later.at_b(load, t))) <= WAVE_TOL * VDD
+
+
 # predict
 
 def test_load_delay_matches_the_sampled_transfer():

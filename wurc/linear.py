@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wurc.response import THRESHOLDS, Figures
+from wurc.response import THRESHOLDS, Figures, rows_of_times
 
 # a load pole this close to a network pole (relative) is read as two loads, with the pole 2 CLASH either side
 CLASH = 1e-6
@@ -167,7 +167,7 @@ class _Wave:
     def unit(self, x):
         """u at the times x after the ramp's start, a numpy array."""
         tr = self.tr
-        during = np.clip(x, 0.0, tr)
+        during = np.minimum(np.maximum(x, 0.0), tr)
         after = np.maximum(x - tr, 0.0)
         late = x > tr
         u = np.where(late, self.dc, self.dc * during / tr)
@@ -347,9 +347,10 @@ class RampDriver:
         table = np.array((t_bc, t_ac, slews))
         return Figures(half, sign * (last - first), table[0], table[1], table[2])
 
-    def _levels_at(self, system, t):
+    def _levels_at(self, system, t, wave=None):
         v0, v1 = self.source_levels()
-        wave = _Wave(system, self.tr)
+        if wave is None:
+            wave = _Wave(system, self.tr)
         return v0 * wave.dc + (v1 - v0) * wave.unit(t - self.t0)
 
     def load_nodes(self, load, t):
@@ -362,6 +363,14 @@ class RampDriver:
     def at_b(self, load, t):
         t = _check_times(t)
         return self._levels_at(_network(self.rd, self.c_out, load)[0], t)
+
+    def trace(self, load, vdd):
+        return Trace(self, load, vdd)
+
+    def figures_at_b(self, load, t, vdd):
+        """predict() with no loads, and B at the times t, from one wave."""
+        trace = Trace(self, load, vdd)
+        return trace.figures, trace.at_b(t)
 
     def half_point(self, load, vdd):
         """When B crosses 0.5 vdd (nan if never), and the far node's voltage then."""
@@ -387,3 +396,21 @@ class RampDriver:
                     last = time
         slowest = max(-1.0 / wave.slowest for wave in waves)
         return last + max(SETTLE_EFOLDS * slowest, self.tr)
+
+
+class Trace:
+    """T_AB and the slew at B as predict() gives them with no loads, and B at any times, from one wave."""
+
+    def __init__(self, driver, load, vdd):
+        self.driver = driver
+        self.system, _ = _network(driver.rd, driver.c_out, load)
+        self.wave = wave = _Wave(self.system, driver.tr)
+        fractions = [share * vdd / driver.vdd for share in THRESHOLDS]
+        first, half, last = driver._times(wave, fractions)
+        empty = np.zeros(0)
+        self.figures = Figures(half, (1.0 if driver.rising else -1.0) * (last - first), empty, empty.copy(),
+                               empty.copy())
+
+    def at_b(self, t):
+        """B at the times t, one row of increasing times or several rows, in the shape of t."""
+        return self.driver._levels_at(self.system, rows_of_times(t), self.wave)

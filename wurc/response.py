@@ -190,6 +190,14 @@ class CurrentDriver:
     def settle_time(self, load, transfers, vdd):
         return settle_time(self, load, transfers, vdd)
 
+    def trace(self, load, vdd):
+        return Trace(self, load, vdd)
+
+    def figures_at_b(self, load, t, vdd):
+        """predict() with no loads, and B at the times t, from one walk."""
+        trace = Trace(self, load, vdd)
+        return trace.figures, trace.at_b(t)
+
     def half_point(self, load, vdd):
         """B's 50% crossing, nan if it never crosses, and the far node's voltage then.
 
@@ -418,8 +426,34 @@ def _at(piece, s):
     return _value(piece[B0], piece[FAR0], piece[4:], s)
 
 
-def _start(piece):
-    return piece[START]
+def _mode_steps(rate, d, kappa, rho, s):
+    """_mode()'s step over arrays, each entry as _mode() gives it."""
+    z = rate * s
+    series = (-SERIES < z) & (z < SERIES)
+    near = np.where(series, z, 0.0)
+    far = np.where(series, 1.0, z)
+    p3 = ((((((near / 3628800 + 1 / 362880) * near + 1 / 40320) * near + 1 / 5040) * near + 1 / 720) * near
+           + 1 / 120) * near + 1 / 24) * near + 1 / 6
+    p2 = 0.5 + near * p3
+    p1 = 1.0 + near * p2
+    grown = np.expm1(np.where(series, 0.0, z))
+    p1 = np.where(series, p1, grown / far)
+    p2 = np.where(series, p2, (p1 - 1.0) / far)
+    p3 = np.where(series, p3, (p2 - 0.5) / far)
+    bent = d * (s * p1) + s * s * (kappa * p2 + 2.0 * rho * s * p3)
+    plain = np.where(rate != 0, d * np.expm1(z) / np.where(rate != 0, rate, 1.0), d * s)
+    return np.where((kappa != 0) | (rho != 0), bent, plain)
+
+
+def _values(table, s):
+    """_value() of an array of pieces, one row each, at s into each."""
+    lead, lag = table[:, 4:9].T, table[:, 9:14].T
+    step = _mode_steps(lead[0], *lead[2:], s)
+    lag_step = _mode_steps(lag[0], *lag[2:], s)
+    apart = (lag[2] != 0) | (lag[3] != 0) | (lag[4] != 0)
+    v = table[:, B0] + np.where(apart, step + lag_step, step)
+    w = np.where(apart, table[:, FAR0] + lead[1] * step + lag[1] * lag_step, table[:, FAR0] + lead[1] * step)
+    return v, w
 
 
 def _exit(v, w, modes, lo, hi, rate, step, guess, longest, leave):
@@ -754,13 +788,15 @@ class _Path:
         self.t, self.v, self.w, self.k, self.leave = t, v, w, k, leave
 
     def at(self, times):
-        """B and the far node at the increasing times, which must lie before the walk's time."""
-        v_b, v_far = np.full(len(times), self.start), np.full(len(times), self.start)
-        for index, time in enumerate(times):
-            k = bisect.bisect_right(self.pieces, time, key=_start) - 1
-            if k >= 0:
-                piece = self.pieces[k]
-                v_b[index], v_far[index], _ = _at(piece, min(time - piece[START], piece[LENGTH]))
+        """B and the far node at the times, in their shape; every time must lie before the walk's time."""
+        times = np.asarray(times, dtype=float)
+        v_b, v_far = np.full(times.shape, self.start), np.full(times.shape, self.start)
+        found = np.searchsorted([piece[START] for piece in self.pieces], times, side="right") - 1
+        inside = found >= 0
+        if inside.any():
+            table = np.array([self.pieces[k] for k in found[inside].tolist()])
+            s = np.minimum(times[inside] - table[:, START], table[:, LENGTH])
+            v_b[inside], v_far[inside] = _values(table, s)
         return v_b, v_far
 
     def crossing(self, level):
@@ -1070,3 +1106,45 @@ def predict(driver, load, transfers, vdd) -> Figures:
     half = times[0, 1]
     slews = sign * (times[:, 2] - times[:, 0])
     return Figures(float(half), float(slews[0]), times[1:, 1] - half, times[1:, 1], slews[1:])
+
+
+def rows_of_times(t):
+    """The times as an array, checked to be one row or several rows of finite times that increase."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim not in (1, 2) or t.size == 0 or not (t[..., 1:] > t[..., :-1]).all() or not np.isfinite(t).all():
+        raise ValueError("times must be finite and increase")
+    return t
+
+
+class Trace:
+    """T_AB and the slew at B as predict() gives them with no loads, and B at any times, from one walk.
+
+    The walk for the figures stops once B has passed its last threshold, or where predict() would stop, so it
+    takes exactly predict()'s pieces up to there. at_b() walks on as far as its times need. B during the ramp can
+    differ from what at_b() gives by the engine's own error, because at_b() cuts its last piece at its last time.
+    """
+
+    def __init__(self, driver, load, vdd):
+        self.path = path = _Path(driver, load)
+        rising = driver.rising
+        levels = [share * vdd for share in THRESHOLDS]
+        owed = [_passes(path.final, level, rising) and not _passes(path.start, level, rising) for level in levels]
+        last = levels[-1] if rising else levels[0]
+        stop = settle_time(driver, load, [], vdd)
+        for _ in range(TRIES):
+            path.advance(stop, last)
+            times = [math.nan if found is None else found[0] for found in path.crossings(levels)]
+            if not any(owe and math.isnan(time) for owe, time in zip(owed, times)):
+                break
+            stop = driver.t0 + LONGER * (stop - driver.t0)
+        else:
+            raise ValueError(f"a waveform whose level passes a threshold had not passed it {stop:.4g} s on")
+        sign = 1.0 if rising else -1.0
+        empty = np.zeros(0)
+        self.figures = Figures(times[1], sign * (times[2] - times[0]), empty, empty.copy(), empty.copy())
+
+    def at_b(self, t):
+        """B at the times t, one row of increasing times or several rows, in the shape of t."""
+        t = rows_of_times(t)
+        self.path.advance(float(t.max()))
+        return self.path.at(t)[0]

@@ -266,6 +266,9 @@ def measure(data, point, rising, vdd, where) -> Edge:
 # relative step of the finite differences: far above the waveform engines' own error, about 1e-9 of a crossing
 DIFF_STEP = 1e-4
 
+# least_squares' own step where DIFF_STEP of x rounds to nothing
+ROUNDED_STEP = math.sqrt(np.finfo(float).eps)
+
 
 @dataclass
 class FitRun:
@@ -300,42 +303,117 @@ def figures(driver, load, vdd, where):
         raise DriverError(f"{where}: {error}") from None
 
 
+def trace(driver, load, vdd, where):
+    """The driver's figures and B at any times from one walk, as driver.trace() gives them."""
+    try:
+        return driver.trace(load, vdd)
+    except ValueError as error:
+        raise DriverError(f"{where}: {error}") from None
+
+
 def misfit(driver, edge: Edge, load, vdd, where):
     """The window's misfit in shares of vdd, then the T_AB and slew misses weighted by FIGURE_WEIGHT."""
-    own = figures(driver, load, vdd, where)
-    window = (driver.at_b(load, edge.times) - edge.values) / vdd
-    if math.isfinite(own.t_ab) and math.isfinite(own.slew_b):
-        misses = [error_pct(own.t_ab, edge.t_ab, where), error_pct(own.slew_b, edge.slew, where)]
-    else:
-        misses = [MISS_PCT, MISS_PCT]
-    return np.concatenate((window, FIGURE_WEIGHT / 100 * np.array(misses)))
+    return misfits(trace(driver, load, vdd, where), edge, vdd, where)[0]
+
+
+def misfits(walk, edge: Edge, vdd, where, shifts=(0.0,)):
+    """misfit() of a traced driver started later by each shift, all read from its one walk.
+
+    Before t0 every state sits at its DC level, so a later start moves B and T_AB by the shift and leaves the slew.
+    """
+    own = walk.figures
+    try:
+        samples = walk.at_b(edge.times - np.array(shifts)[:, None])
+    except ValueError as error:
+        raise DriverError(f"{where}: {error}") from None
+    found = []
+    for shift, row in zip(shifts, samples):
+        t_ab = own.t_ab + shift
+        residuals = np.empty(row.size + 2)
+        residuals[:-2] = (row - edge.values) / vdd
+        if math.isfinite(t_ab) and math.isfinite(own.slew_b):
+            residuals[-2:] = error_pct(t_ab, edge.t_ab, where), error_pct(own.slew_b, edge.slew, where)
+        else:
+            residuals[-2:] = MISS_PCT
+        residuals[-2:] *= FIGURE_WEIGHT / 100
+        found.append(residuals)
+    return found
 
 
 def placed_starts(edge: Edge, load, vdd, where, build, make, shapes, scales, count):
     """The count best of the given (tr, ...) shapes, each placed in time so that its T_AB is the run's.
 
-    Before t0 every state sits at its DC level, so t0 only moves the waveform in time. build(t0, *shape) gives
-    the driver in SI units, make(x) the driver of x = (t0, tr, ...) in the search's units, and scales the size of
-    each of those units (t0 is in ps).
+    Before t0 every state sits at its DC level, so t0 only moves the waveform in time, and the placed shape's
+    misfit is read from the walk that places it. build(t0, *shape) gives the driver in SI units, make(x) the
+    driver of x = (t0, tr, ...) in the search's units, and scales the size of each of those units (t0 is in ps).
     """
     tried = []
     for shape in shapes:
-        placed = figures(build(0.0, *shape), load, vdd, where).t_ab
+        walk = trace(build(0.0, *shape), load, vdd, where)
+        placed = walk.figures.t_ab
         if not math.isfinite(placed):
             continue
         x = np.array([(edge.t_ab - placed) / PICO, *(value / scale for value, scale in zip(shape, scales))])
-        tried.append((float(np.sum(np.square(misfit(make(x), edge, load, vdd, where)))), tuple(x)))
+        residuals = misfits(walk, edge, vdd, where, (make(x).t0,))[0]
+        tried.append((float(np.sum(np.square(residuals))), tuple(x)))
     if not tried:
         raise DriverError(f"{where}: no tried ramp time takes B past {0.5 * vdd:.4g} V")
     return [x for _, x in sorted(tried)[:count]]
+
+
+class _Search:
+    """The residuals of one search and their Jacobian by forward differences, for least_squares.
+
+    The steps are those of least_squares' own 2-point differences with diff_step DIFF_STEP. The t0 column is read
+    from the walk of x itself, started later by its step, which saves one walk of each Jacobian.
+    """
+
+    def __init__(self, edge, load, vdd, where, make, bounds):
+        self.edge, self.load, self.vdd, self.where, self.make = edge, load, vdd, where, make
+        self.lower, self.upper = (np.asarray(bound, dtype=float) for bound in bounds)
+        self.last = None
+
+    def walk(self, x):
+        walk = trace(self.make(x), self.load, self.vdd, self.where)
+        return walk, misfits(walk, self.edge, self.vdd, self.where)[0]
+
+    def residuals(self, x):
+        walk, found = self.walk(x)
+        self.last = (x.copy(), walk, found)
+        return found
+
+    def jacobian(self, x):
+        # least_squares asks for the Jacobian at the x it has just evaluated
+        if self.last is None or not np.array_equal(self.last[0], x):
+            self.residuals(x)
+        _, walk, found = self.last
+        sign = np.where(x >= 0, 1.0, -1.0)
+        steps = DIFF_STEP * sign * np.abs(x)
+        steps = np.where((x + steps) - x == 0, ROUNDED_STEP * sign * np.maximum(1.0, np.abs(x)), steps)
+
+        # a step out of the bounds goes the other way
+        moved = x + steps
+        steps[(moved < self.lower) | (moved > self.upper)] *= -1
+
+        columns = []
+        for index, step in enumerate(steps):
+            moved = x.copy()
+            moved[index] = x[index] + step
+            if index == 0:
+                shift = self.make(moved).t0 - self.make(x).t0
+                moved_found = misfits(walk, self.edge, self.vdd, self.where, (shift,))[0]
+            else:
+                moved_found = self.walk(moved)[1]
+            columns.append((moved_found - found) / (moved[index] - x[index]))
+        return np.column_stack(columns)
 
 
 def search(edge: Edge, load, vdd, where, make, starts, bounds):
     """The best least-squares fit from the starts: the driver, its window's rms misfit and the total cost."""
     best = None
     for x in starts:
-        found = least_squares(lambda x: misfit(make(x), edge, load, vdd, where), x, x_scale="jac",
-                              diff_step=DIFF_STEP, bounds=bounds)
+        problem = _Search(edge, load, vdd, where, make, bounds)
+        found = least_squares(problem.residuals, x, jac=problem.jacobian, x_scale="jac", bounds=bounds)
         if found.status <= 0:
             raise DriverError(f"{where}: least squares stopped: {found.message}")
         if best is None or found.cost < best.cost:

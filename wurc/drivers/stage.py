@@ -240,9 +240,10 @@ def gate_capacitance(rows, gates, where):
 
 # ---------------------------------------------------------------- the model
 
-# ramp times tried before the least-squares search, as shares of the fit window's span
+# ramp times tried before the least-squares search, as shares of the fit window's span. The search starts from the
+# best one alone: on dfxtp_2's fit grid a second start lowered no run's cost by more than 2e-5 of it.
 TR_SHARES = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2)
-STARTS = 2
+STARTS = 1
 BOUNDS = ([-1e4, 1e-1], [1e4, 2e4])
 
 
@@ -273,7 +274,7 @@ class StageModel:
 def fit_edge(edge: Edge, load, rising, vdd, where, model: StageModel):
     """t0 and tr of the driver that best match the measured window, T_AB and slew; with the rms misfit and cost.
 
-    Each tried ramp time is first placed so that its T_AB is the run's, and the best ones start the search.
+    Each tried ramp time is first placed so that its T_AB is the run's, and the best one starts the search.
     """
     def build(t0, tr):
         return model.driver(t0, tr, rising, vdd)

@@ -12,10 +12,11 @@ from wurc.drivers.common import DECKS, EDGES, PICO, Edge, placed_starts, search
 PLAY_DECK = DECKS / "driver_play_thevenin.sp"
 
 # ramp times (shares of the fit window's span) and resistances (shares of the one that puts the window's span at
-# 2.2 time constants of the whole load) tried before the least-squares search
+# 2.2 time constants of the whole load) tried before the least-squares search. Two starts are needed: one alone
+# missed the best fit by up to 17 times its cost on dfxtp_2's fit grid, while a third lowered none by 1e-6.
 TR_SHARES = (0.02, 0.1, 0.3, 0.8, 1.5)
 RD_SHARES = (0.25, 0.5, 1.0, 2.0)
-STARTS = 3
+STARTS = 2
 
 # t0 and tr in ps, rd in kOhm
 KILO = 1e3
