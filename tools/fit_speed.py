@@ -27,19 +27,22 @@ def main():
     cell = study.signed_off_cells()[0]
     spec = kit.corner(args.corner)
     includes = [root / "header" / f"{args.corner}.spice", root / "extracted" / f"{cell}.spice"]
-    points = common.fit_points(cell)[::args.every]
-    stage_models, c_out, _ = stage.measured(cell, args.corner, includes, root, workers=1)
-    batch = f"drivers_fit_{cell}_{spec.name}"
-    data = common.run_transistor(cell, points, includes, batch, root, workers=1)
+    wiring = common.describe(cell)
+    pin = wiring.outputs[0]
+    points = common.fit_points(cell, spec.name)[::args.every]
+    stage_models, c_out, _ = stage.measured(wiring, pin, args.corner, includes, root, workers=1)
+    timings = [common.run_timing(stage_models["rise"].stage, point, spec.vdd) for point in points]
+    batch = f"drivers_fit_{cell}_{pin}_{spec.name}"
+    data = common.run_transistor(wiring, pin, points, timings, includes, batch, root, workers=1)
 
     models = {"stage": (stage.fit_edge, stage_models),
               "thevenin": (thevenin.fit_edge, {name: thevenin.TheveninModel(c_out) for name, _ in common.EDGES})}
     for name, (fit_edge, edge_models) in models.items():
         times, costs = [], []
-        for point in points:
+        for point, timing in zip(points, timings):
             for edge_name, rising in common.EDGES:
-                where = f"{batch} job {point.name}, Q {edge_name}"
-                edge = common.measure(data[point.name], point, rising, spec.vdd, where)
+                where = f"{batch} job {point.name}, {pin} {edge_name}"
+                edge = common.measure(data[point.name], timing, rising, wiring.input_rises(rising), spec.vdd, where)
                 begin = time.process_time()
                 driver, rms, cost = fit_edge(edge, point.load(), rising, spec.vdd, where, edge_models[edge_name])
                 times.append(time.process_time() - begin)
