@@ -189,6 +189,16 @@ def test_two_workers_match_one(tmp_path):
         np.testing.assert_array_equal(one[job.name], two[job.name])
 
 
+def test_first_job_runs_on_the_decks_own_parameters():
+    jobs = [spice.Job(name, {"r": r, "c": 1e-12, "tr": 1e-9}) for name, r in (("first", 1e3), ("second", 2e3))]
+    lines = spice.worker_script(RC_RAMP, jobs, [], "tran 5p 4n", ["v(out)"]).splitlines()
+    assert ".param r=1000.0 c=1e-12 tr=1e-09" in lines
+    first = lines[lines.index("echo wurc-job-begin first"):lines.index("echo wurc-job-end first")]
+    second = lines[lines.index("echo wurc-job-begin second"):lines.index("echo wurc-job-end second")]
+    assert not any(line.startswith(("alterparam", "reset")) for line in first)
+    assert second[1:5] == ["alterparam r=2000.0", "alterparam c=1e-12", "alterparam tr=1e-09", "reset"]
+
+
 def test_job_deck_reruns_alone(tmp_path):
     params = {"r": 1e3, "c": 1e-12, "tr": 2e-9}
     result = spice.run(RC_RAMP, [spice.Job("alone", params)], includes=[], analysis="tran 5p 4n",

@@ -1,4 +1,5 @@
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -157,15 +158,24 @@ def test_operating_point_level_matches_the_settled_transient(typical):
     net = tree.read_net(SAMPLE / "wired_poly_l0.toml")
     level = study.dc_levels([net], typical)[net.name]["B"]
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 0.0}, {0: (0.0, 0.0)})
-    template, elements = study.transistor_template(net, built, 1)
-    period = study.FALLBACK_PERIOD
-    fall_edge = study.FIRST_EDGE + 2 * period
-    data = study.spice.run(template, [study.spice.Job("net", {"ramp": study.ramp_of(net), "period": period})],
-                           includes=typical.with_cells(["sky130_fd_sc_hd__dfxtp_1"]),
-                           analysis=study.TRAN.format(stop=f"{fall_edge:.6e}"), vectors=["v(b)"],
-                           batch="test_level_transient", root=typical.root, workers=1)["net"]
-    settled = study.settled(data[:, 0], data[:, 1], fall_edge, typical.corner.vdd, "test")
+    includes = typical.with_cells(study.driver_cells([net]))
+    run = study.placement(net, built, 1, [], None, 0)
+    data = study.run_joined((study.DECKS / "net_tran.sp").read_text(), [study.transistor_block(run, "n0_", includes)],
+                            includes=includes, analysis=study.deck_analysis([run]), batch="test_level_transient",
+                            root=typical.root)[0]
+    fall_edge = run.timing.second - run.timing.ramp / 2
+    settled = study.settled(data[:, 0], data[:, 2], fall_edge, typical.corner.vdd, "test", run.window)
     assert abs(settled - level) < 1e-3
+
+
+@pytest.mark.parametrize("name", ["dfrbp_1_wired_poly_l0", "dfrbp_1_qn_wired_poly_l600", "sdfxtp_4_wired_poly_l0",
+                                  "dlxtp_1_wired_poly_l0", "dlclkp_4_wired_poly_l0"])
+def test_every_driver_holds_its_net_high_for_the_levels(name):
+    # an operating point straight at the holding inputs left dfrbp_1 Q, sdfxtp_4 and dlclkp_4 low
+    net = tree.read_net(SAMPLE / f"{name}.toml")
+    setting = study.Setting.for_study("tt_025C_1v80", [net.driver_cell])
+    level = study.dc_levels([net], setting)[name]["B"]
+    assert 0.85 * setting.corner.vdd < level < setting.corner.vdd
 
 
 class OutsideGrid:
@@ -190,20 +200,35 @@ def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
 
 # reference timing
 
-class Slewed:
-    def __init__(self, slew_ps):
-        self.input_slew = slew_ps * 1e-12
+def timing_of(slew_ps, settle):
+    net = replace(tree.read_net(SAMPLE / "fanout2_d.toml"), input_slew=slew_ps * 1e-12)
+    return study.placement(net, None, 1, [], settle, 0)
 
 
-@pytest.mark.parametrize("settle, slew_ps, period_ns", [
-    (5e-9, 80, 13),                 # 2 x 5 ns + the 2 ns window + a 133 ps ramp, up to the next ns
-    (5.5e-9 - 0.134e-9 / 2, 80, 13),
-    (5.5e-9 - 0.132e-9 / 2, 80, 14),
-    (0.2e-9, 1500, 10),             # two 2.5 ns ramps in each clock phase
-    (None, 80, 20),                 # no prediction at all
+@pytest.mark.parametrize("settle, slew_ps, period_ns, window_ns", [
+    (5e-9, 80, 1.25 * 5 + 1.25 + 0.08 / 0.6, 1.25),   # the window a quarter of the settle time
+    (10e-9, 80, 1.25 * 10 + 2 + 0.08 / 0.6, 2),       # the window at most 2 ns
+    (0.2e-9, 80, 2, 0.1),                             # at least 2 ns from edge to edge
+    (0.2e-9, 1500, 10, 0.1),                          # two 2.5 ns ramps in each input phase
+    (None, 80, 20, 2),                                # no prediction at all
 ])
-def test_transistor_period_follows_the_predicted_settle_time(settle, slew_ps, period_ns):
-    assert study.transistor_period(Slewed(slew_ps), settle) == pytest.approx(period_ns * 1e-9, rel=1e-12, abs=0)
+def test_run_timing_follows_the_predicted_settle_time(settle, slew_ps, period_ns, window_ns):
+    run = timing_of(slew_ps, settle)
+    timing = run.timing
+    ramp = slew_ps * 1e-12 / 0.6
+    assert timing.first == pytest.approx(study.LEAD + ramp / 2, abs=1e-12)
+    assert timing.second - timing.first == pytest.approx(period_ns * 1e-9, abs=2e-12)
+    assert timing.back - timing.first == pytest.approx(period_ns * 1e-9 / 2, abs=2e-12)
+    assert timing.data_at - timing.back == pytest.approx(ramp / 2 + study.DATA_HOLD, abs=2e-12)
+    assert run.window == pytest.approx(window_ns * 1e-9)
+    assert timing.step == pytest.approx(max(study.MIN_STEP, study.STEP_SHARE * ramp))
+
+
+def test_maximum_step_follows_the_faster_of_the_input_ramp_and_the_output_swing():
+    assert study.max_step(2.5e-9, None) == pytest.approx(2.5e-9 / 80)
+    assert study.max_step(2.5e-9, 1.2e-9) == pytest.approx(2e-9 / 80)
+    assert study.max_step(2.5e-9, 0.1e-9) == study.MIN_STEP
+    assert study.max_step(0.1e-9, 1.2e-9) == study.MIN_STEP
 
 
 def test_a_slow_net_settles_and_runs_to_the_end(typical):
@@ -212,10 +237,150 @@ def test_a_slow_net_settles_and_runs_to_the_end(typical):
     models = study.drivers.read_models(typical.root / "drivers" / "tt_025C_1v80.toml")
     result = study.run_study(typical, models, [net])
     settle = max(study.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
-    assert study.transistor_period(net, settle) > 4 * study.FALLBACK_PERIOD
+    run = study.placement(net, result.trees[net.name], 1, result.predictions, settle, 0)
+    assert run.timing.second - run.timing.first > 4 * study.FALLBACK_PERIOD
     assert {(row.kind, row.model, row.edge) for row in result.transistor + result.rc_reference} == {
         (kind, model, edge) for kind, model in (("transistor", ""), ("rc_reference", "stage"),
                                                 ("rc_reference", "thevenin")) for edge in ("rise", "fall")}
     for row in result.transistor + result.rc_reference:
         assert all(np.isfinite([row.t_ab, row.slew_b, *row.t_ac, *row.slew_load])), (row.kind, row.model, row.edge)
         assert len(row.t_ac) == 4
+
+
+# the driver in the net decks
+
+DECK_CASES = CASES / "decks"
+STIMULUS_TAIL = "{n1_back - n1_ramp / 2} {vdd} {n1_back + n1_ramp / 2} 0"
+
+DRIVER_LINES = {
+    "flop": [
+        "vn1_in n1_in 0 pwl(0 0 {n1_first - n1_ramp / 2} 0 {n1_first + n1_ramp / 2} {vdd} " + STIMULUS_TAIL,
+        "+ {n1_second - n1_ramp / 2} 0 {n1_second + n1_ramp / 2} {vdd})",
+        "vn1_d n1_d 0 pwl(0 {vdd} {n1_data_at} {vdd} {n1_data_at + 5e-11} 0)",
+        "xn1_drv n1_in n1_d 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dfxtp_2",
+        ".nodeset v(n1_b)=0 v(xn1_drv.a_1059_315#)={vdd}",
+    ],
+    "latch": [
+        "vn1_in n1_in 0 pwl(0 0 {n1_first - n1_ramp / 2} 0 {n1_first + n1_ramp / 2} {vdd} " + STIMULUS_TAIL,
+        "+ {n1_second - n1_ramp / 2} 0 {n1_second + n1_ramp / 2} {vdd})",
+        "vn1_d n1_d 0 pwl(0 {vdd} {n1_data_at} {vdd} {n1_data_at + 5e-11} 0)",
+        "xn1_drv n1_d n1_in 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dlxtp_1",
+        ".nodeset v(n1_b)=0 v(xn1_drv.a_713_21#)={vdd}",
+    ],
+    "clock_gate": [
+        "vn1_in n1_in 0 pwl(0 0 {n1_first - n1_ramp / 2} 0 {n1_first + n1_ramp / 2} {vdd} "
+        "{n1_second - n1_ramp / 2} {vdd} {n1_second + n1_ramp / 2} 0)",
+        "xn1_drv n1_in vpwr 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dlclkp_4",
+        ".nodeset v(n1_b)=0 v(xn1_drv.a_953_297#)={vdd}",
+    ],
+    "inverted": [
+        "vn1_in n1_in 0 pwl(0 0 {n1_first - n1_ramp / 2} 0 {n1_first + n1_ramp / 2} {vdd} " + STIMULUS_TAIL,
+        "+ {n1_second - n1_ramp / 2} 0 {n1_second + n1_ramp / 2} {vdd})",
+        "vn1_d n1_d 0 pwl(0 0 {n1_data_at} 0 {n1_data_at + 5e-11} {vdd})",
+        "xn1_drv n1_in n1_d vpwr 0 0 vpwr vpwr n1_drv_q n1_b sky130_fd_sc_hd__dfrbp_1",
+        ".nodeset v(n1_b)=0 v(xn1_drv.a_1847_47#)={vdd}",
+    ],
+}
+
+LEVEL_LINES = {
+    "flop": [
+        "vn1_d n1_d 0 {vdd}",
+        "xn1_drv in n1_d 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dfxtp_2",
+        ".nodeset v(n1_b)={vdd} v(xn1_drv.a_1059_315#)=0",
+    ],
+    "latch": [
+        "vn1_d n1_d 0 {vdd}",
+        "xn1_drv n1_d in 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dlxtp_1",
+        ".nodeset v(n1_b)={vdd} v(xn1_drv.a_713_21#)=0",
+    ],
+    "clock_gate": [
+        "xn1_drv in vpwr 0 0 vpwr vpwr n1_b sky130_fd_sc_hd__dlclkp_4",
+        ".nodeset v(n1_b)={vdd} v(xn1_drv.a_953_297#)=0",
+    ],
+    "inverted": [
+        "vn1_d n1_d 0 0",
+        "xn1_drv in n1_d vpwr 0 0 vpwr vpwr n1_drv_q n1_b sky130_fd_sc_hd__dfrbp_1",
+        ".nodeset v(n1_b)={vdd} v(xn1_drv.a_1847_47#)=0",
+    ],
+}
+
+
+def deck_case(name):
+    net = tree.read_net(DECK_CASES / f"{name}.toml")
+    setting = study.Setting.for_study("tt_025C_1v80", [net.driver_cell])
+    return net, setting.with_cells(study.driver_cells([net]))
+
+
+@pytest.mark.parametrize("name", sorted(DRIVER_LINES))
+def test_transistor_deck_drives_the_net_as_the_driver_is_described(name):
+    net, includes = deck_case(name)
+    run = study.placement(net, tree.build_tree(net, study.pin_caps_zero(net), {}), 1, [], None, 0)
+    block = study.transistor_block(run, "n1_", includes)
+    assert block.lines[1:1 + len(DRIVER_LINES[name])] == DRIVER_LINES[name]
+    assert block.vectors[:2] == ["v(n1_in)", "v(n1_b)"]
+    assert set(block.params) == {"n1_first", "n1_back", "n1_data_at", "n1_second", "n1_ramp"}
+
+
+@pytest.mark.parametrize("name", sorted(LEVEL_LINES))
+def test_level_deck_holds_the_net_high_from_the_shared_input(name):
+    net, includes = deck_case(name)
+    block, labels = study.level_block(net, "n1_", includes)
+    assert block.lines[1:1 + len(LEVEL_LINES[name])] == LEVEL_LINES[name]
+    assert labels == ["B", "C"]
+    assert not any(line.startswith("xn1_load") for line in block.lines)
+
+
+def test_input_edge_of_each_output_edge():
+    # T_AB runs from the input's crossing in this direction: a clock gate's output falls with its input
+    net, _ = deck_case("clock_gate")
+    cell, _ = study.driver_of(net)
+    assert (cell.input_rises(True), cell.input_rises(False)) == (True, False)
+    net, _ = deck_case("latch")
+    cell, _ = study.driver_of(net)
+    assert (cell.input_rises(True), cell.input_rises(False)) == (True, True)
+
+
+def test_net_whose_driver_has_no_description_is_refused(typical):
+    net = tree.read_net(DECK_CASES / "undescribed_driver.toml")
+    reason = f"{net.path}: net.driver.cell: .*no \\[driver.sky130_fd_sc_hd__inv_2\\] table"
+    with pytest.raises(study.NetRefused, match=reason):
+        study.dc_levels([net], typical)
+    with pytest.raises(study.NetRefused, match=reason):
+        study.run_study(typical, None, [net])
+
+
+def test_driver_pin_without_a_model_is_refused():
+    net = replace(tree.read_net(DECK_CASES / "flop.toml"), driver_pin="Q_N")
+    with pytest.raises(study.NetRefused, match="flop.toml: net.driver.pin: Q_N is not a modelled output"):
+        study.driver_of(net)
+
+
+# joined decks
+
+RC_NET = [
+    "v{p}in {p}in 0 pwl(0 0 {{{p}at}} 0 {{{p}at + 100p}} 1)",
+    "r{p}1 {p}in {p}out {r}",
+    "c{p}1 {p}out 0 1p",
+]
+
+
+def rc_block(prefix, r, at):
+    return study.Block(prefix, [line.format(p=prefix, r=r) for line in RC_NET], [f"v({prefix}out)"],
+                       {f"{prefix}at": at})
+
+
+def test_joined_deck_returns_each_nets_own_waveform(tmp_path):
+    template = "* two rc nets\n@NETS@\n"
+    blocks = [rc_block("a_", 1e3, 0.2e-9), rc_block("b_", 4e3, 0.5e-9)]
+    options = {"includes": [], "analysis": "tran 5p 8n 0 5p", "root": tmp_path}
+    joined = study.run_joined(template, blocks, batch="joined", **options)
+    alone = [study.run_joined(template, [block], batch=f"alone_{block.name}", **options)[0] for block in blocks]
+    grid = np.linspace(0.0, 8e-9, 801)
+    for together, single in zip(joined, alone):
+        assert together.shape[1] == 2
+        expected = np.interp(grid, single[:, 0], single[:, 1])
+        assert np.max(np.abs(np.interp(grid, together[:, 0], together[:, 1]) - expected)) < 1e-4
+
+    # the two nets differ by far more than that, so a swap of their columns would fail
+    first, second = (np.interp(grid, data[:, 0], data[:, 1]) for data in joined)
+    assert np.max(np.abs(first - second)) > 0.1

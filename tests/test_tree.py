@@ -34,6 +34,7 @@ REFUSED = {
     "unknown_layer": ("segment[0].layer", "unknown layer met9"),
     "unknown_load_cell": ("load[0].cell", "unknown cell sky130_fd_sc_hd__nocell_1"),
     "unknown_driver_cell": ("net.driver.cell", "unknown cell sky130_fd_sc_hd__nocell_1"),
+    "driver_pin_not_output": ("net.driver.pin", "D is not an output of sky130_fd_sc_hd__dfxtp_2"),
     "unknown_pin": ("load[0].pin", f"unknown pin E of {FLOP}"),
     "supply_pin": ("load[0].pin", "VPWR is a supply port"),
     "output_pin": ("load[0].pin", "Q is an output"),

@@ -49,15 +49,16 @@ def main():
     rows = study.predict_tree(net, built, models, vdd)
     driver = next(row.driver for row in rows if row.model == "stage" and row.order == 3)
     sections = study.sections_for(built, driver, vdd)
-    template, elements = study.transistor_template(net, built, sections)
-    period = study.transistor_period(net, max(study.settle_times(built, rows, vdd).values()))
-    job = spice.Job("net", {"ramp": study.ramp_of(net), "period": period})
-    includes = [path.resolve() for path in setting.with_cells(load.cell for load in net.loads)]
+    includes = [path.resolve() for path in setting.with_cells(study.driver_cells([net]))]
+    settle = max(study.settle_times(built, rows, vdd).values())
+    run = study.placement(net, built, sections, rows, settle, study.device_count(study.driver_cells([net]), includes))
+    block = study.transistor_block(run, "", includes)
+    template = (study.DECKS / "net_tran.sp").read_text().replace("@NETS@", "\n".join(block.lines))
+    job = spice.Job("net", block.params)
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.sp"
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-        deck.write_text(spice.render(template, job, includes, study.TRAN.format(stop=f"{study.FIRST_EDGE + 3 * period:.6e}"),
-                                     study.watched(built, elements), "out.txt"))
+        deck.write_text(spice.render(template, job, includes, study.deck_analysis([run]), block.vectors, "out.txt"))
         spice_times = []
         for _ in range(SPICE_REPEATS):
             start = time.perf_counter()

@@ -152,7 +152,8 @@ def render(template, job, includes, analysis, vectors, out_file) -> str:
 
 
 def worker_script(template, jobs, includes, analysis, vectors) -> str:
-    """One worker's control script: the circuit loads once, then each job runs after alterparam and reset."""
+    """One worker's control script: the circuit loads once with the first job's parameters, then each later job
+    runs after alterparam and reset."""
     title, body = _check_template(template)
     lines = [title]
     lines += [f'.include "{Path(path)}"' for path in includes]
@@ -161,11 +162,15 @@ def worker_script(template, jobs, includes, analysis, vectors) -> str:
     if body:
         lines.append(body)
     lines += [".control", "set wr_vecnames", "set numdgt=15"]
-    for job in jobs:
+    for index, job in enumerate(jobs):
         lines.append(f"echo {MARK_BEGIN} {job.name}")
-        lines += [f"alterparam {name}={_value(value)}" for name, value in job.params.items()]
+
+        # reset parses the whole circuit again (about 0.3 s with the kit's models), and the first job's
+        # parameters are already those of the deck
+        if index:
+            lines += [f"alterparam {name}={_value(value)}" for name, value in job.params.items()]
+            lines.append("reset")
         lines += [
-            "reset",
             job.analysis_or(analysis),
             f"wrdata {job.name}/{OUT_NAME} {' '.join(vectors)}",
             "destroy all",

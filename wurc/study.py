@@ -1,8 +1,9 @@
 """Levels, references and predictions of the sample nets at one corner."""
 
 import csv
-import math
+import functools
 import os
+import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -12,6 +13,8 @@ import numpy as np
 
 from wurc import accuracy, admittance, characterise, drivers, elmore, kit, linear, lumped, response, spice, tree
 from wurc.accuracy import KNEE
+from wurc.drivers.cell import netlist_of, stage_devices
+from wurc.drivers.common import DATA_HOLD, MIN_STEP, STEP_SHARE
 
 SAMPLE = Path("tests/cases/nets")
 CONFIG = Path("signoff/wurc.toml")
@@ -24,18 +27,32 @@ LADDER_SHARE = 0.001
 ORDERS = (1, 2, 3)
 EDGES = (("rise", True), ("fall", False))
 
-# transistor deck timing, as in decks/net_tran.sp: clock edges start at FIRST_EDGE and one and two periods later.
-# The period is twice the net's own predicted settle time, with the flatness window and the clock ramp on top, so
-# each measured edge starts some eight time constants after the last one; a net with no prediction at all runs
-# FALLBACK_PERIOD, and every clock phase holds two ramps at least
-FIRST_EDGE = 1e-9
-SETTLE_SPAN = 2.0
-FALLBACK_PERIOD = 20e-9
-PHASE_RAMPS = 2
+# transistor deck timing, as in decks/net_tran.sp. A run starts from the operating point with B low, and the
+# input's edges are centred at first and second (see placement). The flatness window before the falling edge is
+# a WINDOW_SHARE of the predicted settle time, within MIN_WINDOW and SETTLE; a net with no prediction at all runs
+# FALLBACK_PERIOD
+LEAD = 0.2e-9
+SETTLE_SPAN = 1.25
+TAIL_SPAN = 1.5
+WINDOW_SHARE = 0.25
+MIN_WINDOW = 0.1e-9
 SETTLE = 2e-9
+FALLBACK_PERIOD = 20e-9
+MIN_PERIOD = 2e-9
+PHASE_RAMPS = 4
 FLAT_SHARE = 0.001
-TRAN = "tran 5p {stop} 0 5p"
 SLEW_SHARE = 0.6
+TIME_GRAIN = 1e-12
+
+# steps of the levels' input sweep
+LEVEL_STEPS = 36
+
+# cost of a deck on one core (tt, dfxtp_2 nets): loading the kit's model files, setting up each device's models
+# (which grows with the square of the devices in a deck), and each device at each time point of a 5 ps step
+DECK_SECONDS = 0.37
+DEVICE_SECONDS = 5e-3
+DEVICE_PAIR_SECONDS = 2.6e-5
+POINT_SECONDS = 12e-6
 
 # linear deck timing, as in decks/net_rc.sp and decks/net_rc_thevenin.sp
 RC_INPUT = 1e-9
@@ -123,9 +140,22 @@ def arc_edges(cell):
     return [f"{pin} {name}" for pin in drivers.describe(cell).outputs for name, _ in EDGES]
 
 
+def driver_of(net):
+    """A net's driver description and the output the net hangs on (its own pin, or the first modelled output).
+    A driver with no description, or a pin without a model, refuses the net."""
+    try:
+        cell = drivers.describe(net.driver_cell)
+    except drivers.CellError as error:
+        raise NetRefused(f"{net.path}: net.driver.cell: {error}") from None
+    pin = net.driver_pin or cell.outputs[0]
+    if pin not in cell.outputs:
+        raise NetRefused(f"{net.path}: net.driver.pin: {pin} is not a modelled output of {net.driver_cell}, "
+                         f"whose outputs are {', '.join(cell.outputs)}")
+    return cell, pin
+
+
 def driver_pin(net):
-    """The output a net hangs on: its own pin, or the driver's first modelled output."""
-    return net.driver_pin or drivers.describe(net.driver_cell).outputs[0]
+    return driver_of(net)[1]
 
 
 def sample_nets(cells, folder=SAMPLE):
@@ -172,12 +202,12 @@ def ladder(built, sections, prefix=""):
     return out
 
 
-def transistor_elements(net, built, sections, prefix=""):
+def transistor_elements(net, built, sections, prefix="", loads=True):
     """Ladder plus the net's own lumped capacitors, the extracted load cells and the kit leak devices."""
     out = ladder(built, sections, prefix)
     for k, cap in enumerate(net.capacitors):
         out.lines.append(f"c{prefix}x{k} {out.spice_node[node_index(built, cap.node)]} 0 {cap.c:.6e}")
-    for k, load in enumerate(net.loads):
+    for k, load in enumerate(net.loads if loads else ()):
         out.lines.append(load_instance(f"{prefix}load{k}", load, out.spice_node[node_index(built, load.node)]))
     for k, leak in enumerate(net.leaks):
         node = out.spice_node[node_index(built, leak.node)]
@@ -216,13 +246,6 @@ def linear_elements(built, sections):
     return out
 
 
-def transistor_template(net, built, sections):
-    text = (DECKS / "net_tran.sp").read_text()
-    elements = transistor_elements(net, built, sections)
-    text = text.replace("@DRIVER@", net.driver_cell).replace("@ELEMENTS@", "\n".join(elements.lines))
-    return text, elements
-
-
 def rc_template(built, sections, driver):
     """The rc_reference deck of a driver model into the net's ladder: the stage table as a B source, or the
     ramp behind rd."""
@@ -236,7 +259,72 @@ def rc_template(built, sections, driver):
 
 def watched(built, elements):
     """Vectors of a net run: B and every load node."""
-    return ["v(b)"] + [f"v({elements.spice_node[index]})" for _, index in built.loads]
+    return [f"v({elements.spice_node[0]})"] + [f"v({elements.spice_node[index]})" for _, index in built.loads]
+
+
+@dataclass
+class Block:
+    """One net's lines in a joined deck, with the vectors and parameters it adds; each of its nodes, elements and
+    parameters carries the net's own prefix."""
+    name: str
+    lines: list[str]
+    vectors: list[str]
+    params: dict = field(default_factory=dict)
+
+
+STIMULUS = ("first", "back", "data_at", "second", "ramp")
+SOURCE = re.compile(r"^v\S* (\S+) 0 ")
+BRACES = re.compile(r"\{[^}]*\}")
+STIMULUS_NAME = re.compile(rf"\b({'|'.join(STIMULUS)})\b")
+
+
+@functools.cache
+def output_gate(cell, pin, netlist):
+    """The node that drives the output stage of a driver pin, in the cell's extracted netlist."""
+    return stage_devices(netlist, cell, pin)[1]
+
+
+def driver_lines(net, prefix, includes, high, sources, shared_input=False):
+    """The net's driver cell with its pin on B, the given input and data sources, and a nodeset on B and on the
+    output stage's gate that picks B high or low at the operating point. With a shared input the cell's input
+    sits on the deck's own node in, and the net's input source is left out."""
+    cell, pin = driver_of(net)
+    nodes = {"in": "in" if shared_input else f"{prefix}in", "d": f"{prefix}d"}
+    lines = []
+    for line in sources:
+        found = SOURCE.match(line)
+        if found and found.group(1) == "in" and shared_input:
+            continue
+        if found:
+            line = f"v{prefix}{found.group(1)} {nodes[found.group(1)]} 0 " + line[found.end():]
+        lines.append(BRACES.sub(lambda text: STIMULUS_NAME.sub(lambda name: prefix + name.group(1), text.group(0)),
+                                line))
+    wiring = {pin: f"{prefix}b", cell.input: nodes["in"], **({cell.data: nodes["d"]} if cell.data else {})}
+    lines.append(cell.instance(f"{prefix}drv", wiring))
+    gate = output_gate(cell.cell, pin, netlist_of(cell.cell, includes))
+    b_level, gate_level = ("{vdd}", "0") if high else ("0", "{vdd}")
+    lines.append(f".nodeset v({prefix}b)={b_level} v(x{prefix}drv.{gate})={gate_level}")
+    return lines
+
+
+def run_joined(template, blocks, *, includes, analysis, batch, root):
+    """Several nets' blocks in one deck in place of @NETS@, so that the kit's models load once; each block gets
+    the scale column and its own vectors back."""
+    text = template.replace("@NETS@", "\n".join(line for block in blocks for line in block.lines))
+    params = {key: value for block in blocks for key, value in block.params.items()}
+    vectors = [vector for block in blocks for vector in block.vectors]
+    data = spice.run(text, [spice.Job("nets", params)], includes=includes, analysis=analysis, vectors=vectors,
+                     batch=batch, root=root, workers=1)["nets"]
+    found, column = [], 1
+    for block in blocks:
+        found.append(np.column_stack([data[:, 0], data[:, column:column + len(block.vectors)]]))
+        column += len(block.vectors)
+    return found
+
+
+def batch_name(kind, corner, labels):
+    """A joined deck's batch, named by its first net and its count."""
+    return f"{kind}_{corner}_{labels[0]}" + (f"_and_{len(labels) - 1}" if len(labels) > 1 else "")
 
 
 # ---------------------------------------------------------------- crossings
@@ -251,9 +339,9 @@ def crossing_after(t, v, level, rising, start, where):
     return found
 
 
-def settled(t, v, at, vdd, where):
-    """The waveform is flat over the SETTLE window before `at`."""
-    before = np.interp([at - SETTLE, at], t, v)
+def settled(t, v, at, vdd, where, window=SETTLE):
+    """The waveform is flat over the window before `at`."""
+    before = np.interp([at - window, at], t, v)
     if abs(before[1] - before[0]) > FLAT_SHARE * vdd:
         raise MeasureError(f"{where}: not settled before {at * 1e9:.3g} ns "
                            f"({before[0]:.4f} V to {before[1]:.4f} V)")
@@ -271,33 +359,65 @@ def accept(name, levels, vdd, share=ACCEPT_SHARE):
                          f"{100 * low[worst] / vdd:.2f}% of VDD, under {100 * share:.0f}%")
 
 
-def dc_levels(nets, setting):
-    """Transistor DC level at B, every load and every leak node, from an operating point of each net.
+def driver_cells(nets):
+    """Every cell a net's transistor run instantiates: its driver and its loads."""
+    return [net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads]
 
-    One net a deck, because an operating point of all nets in one deck took 50 times as long.
+
+def level_block(net, prefix, includes):
+    """A net's block in the operating point, with its driver holding B high, and the tree nodes it watches.
+
+    Levels do not depend on the leak's C or on the pin capacitances, and the load cells are left out: their
+    inputs draw no DC current (the sample's levels moved by under 1e-10 V without them), while each cell costs
+    more to set up in ngspice than the operating point itself.
     """
-    includes = setting.with_cells(load.cell for net in nets for load in net.loads)
+    cell, pin = driver_of(net)
+    built = tree.build_tree(net, pin_caps_zero(net), {k: (0.0, 0.0) for k in range(len(net.leaks))})
+    elements = transistor_elements(net, built, 1, prefix, loads=False)
+    nodes = {"B": elements.spice_node[0]}
+    for item in (*net.loads, *net.leaks):
+        nodes[item.node] = elements.spice_node[node_index(built, item.node)]
+    lines = [f"* {net.name}", *driver_lines(net, prefix, includes, True, cell.holding(pin, True), shared_input=True),
+             *elements.lines]
+    return Block(net.name, lines, [f"v({node})" for node in nodes.values()]), list(nodes)
 
-    def one(net):
-        # levels do not depend on the leak's C or on the pin capacitances
-        built = tree.build_tree(net, pin_caps_zero(net), {k: (0.0, 0.0) for k in range(len(net.leaks))})
-        elements = transistor_elements(net, built, 1)
-        block = [f"xdrv clk d vgnd vgnd vpwr vpwr b {net.driver_cell}", ".nodeset v(b)={vdd}", *elements.lines]
-        template = (DECKS / "net_op.sp").read_text().replace("@NETS@", "\n".join(block))
-        nodes = {"B": "b"}
-        for item in (*net.loads, *net.leaks):
-            nodes[item.node] = elements.spice_node[node_index(built, item.node)]
-        batch = f"levels_{setting.corner.name}_{net.name}"
-        data = spice.run(template, [spice.Job("op", {})], includes=includes, analysis="op",
-                         vectors=[f"v({node})" for node in nodes.values()], batch=batch, root=setting.root,
-                         workers=1)["op"]
-        levels = {label: float(data[0, column]) for column, label in enumerate(nodes, start=1)}
-        if levels["B"] < 0.5 * setting.corner.vdd:
-            folder = spice.runs_folder(setting.root) / batch
-            raise MeasureError(f"{folder}: the operating point holds B low ({levels['B']:.4f} V)")
-        return net.name, levels
 
-    return dict(parallel(one, nets))
+def level_decks(nets, includes):
+    """The nets joined into operating-point decks."""
+    return joined(list(nets), lambda group: deck_seconds(device_count([net.driver_cell for net in group], includes)))
+
+
+def dc_levels(nets, setting):
+    """Transistor DC level at B, every load and every leak node, from operating points of the nets joined a few
+    to a deck.
+
+    The drivers' inputs share one source, swept up from low in LEVEL_STEPS, and the levels are those at its
+    top. An operating point straight at the holding inputs left the output of dfrbp_1, sdfxtp_4 and dlclkp_4
+    low whatever the nodeset, because their storage node behind a closed latch is free to take either state.
+    Each step of the sweep starts from the one before, so the state stored while the input was low is carried
+    to the top as the cell itself would carry it.
+    """
+    for net in nets:
+        driver_of(net)
+    includes = setting.with_cells(driver_cells(nets))
+    template = (DECKS / "net_op.sp").read_text()
+    vdd = setting.corner.vdd
+
+    def one(group):
+        blocks, labels = zip(*(level_block(net, f"n{k}_", includes) for k, net in enumerate(group)))
+        batch = batch_name("levels", setting.corner.name, [net.name for net in group])
+        data = run_joined(template, blocks, includes=includes, analysis=f"dc vin 0 {vdd!r} {vdd / LEVEL_STEPS!r}",
+                          batch=batch, root=setting.root)
+        found = {}
+        for net, names, columns in zip(group, labels, data):
+            levels = {label: float(columns[-1, k]) for k, label in enumerate(names, start=1)}
+            if levels["B"] < 0.5 * vdd:
+                folder = spice.runs_folder(setting.root) / batch
+                raise MeasureError(f"{folder}: the operating point holds B of {net.name} low ({levels['B']:.4f} V)")
+            found[net.name] = levels
+        return found
+
+    return {name: levels for part in parallel(one, level_decks(nets, includes)) for name, levels in part.items()}
 
 
 def pin_caps_zero(net):
@@ -466,7 +586,7 @@ def edge_figures(t, columns, start, t_in, rising, vdd, where):
 
 
 def ramp_of(net):
-    """The clock ramp, 0% to 100%, of a net's 20%-80% input slew."""
+    """The input ramp, 0% to 100%, of a net's 20%-80% input slew."""
     return net.input_slew / SLEW_SHARE
 
 
@@ -483,65 +603,201 @@ def settle_times(built, predictions, vdd):
     return found
 
 
-def transistor_period(net, settle):
-    """The clock period of a net's transistor run, from its longest predicted settle time (None: no prediction)."""
-    ramp = ramp_of(net)
-    period = FALLBACK_PERIOD if settle is None else SETTLE_SPAN * settle + SETTLE + ramp
-
-    # whole nanoseconds, because ngspice's pulse source stopped with "timestep too small" at a clock edge of a
-    # 189.985 ns period; the rounding to 1 fs first keeps 13 ns from reading as 13.000000000000002
-    return math.ceil(round(max(period, 2 * PHASE_RAMPS * ramp) / 1e-9, 6)) * 1e-9
-
-
-def simulate_transistor(net, built, sections, setting, settle=None):
-    includes = setting.with_cells(load.cell for load in net.loads)
-    template, elements = transistor_template(net, built, sections)
-    batch = f"transistor_{setting.corner.name}_{net.name}"
-    period = transistor_period(net, settle)
-    rise_edge, fall_edge = FIRST_EDGE + period, FIRST_EDGE + 2 * period
-    data = spice.run(template, [spice.Job("net", {"ramp": ramp_of(net), "period": period})], includes=includes,
-                     analysis=TRAN.format(stop=f"{fall_edge + period:.6e}"),
-                     vectors=["v(clk)"] + watched(built, elements), batch=batch, root=setting.root, workers=1)["net"]
-    where = str(spice.runs_folder(setting.root) / batch)
-    t, clk, columns = data[:, 0], data[:, 1], [data[:, k] for k in range(2, data.shape[1])]
-    vdd = setting.corner.vdd
-    rows = []
-    for edge, rising, start in (("rise", True, rise_edge), ("fall", False, fall_edge)):
-        settled(t, columns[0], start, vdd, where)
-        t_in = crossing_after(t, clk, 0.5 * vdd, True, start, where)
-        rows.append(Reference(net.name, "transistor", edge, *edge_figures(t, columns, start, t_in, rising, vdd, where)))
-    return rows
-
-
-def simulate_rc(net, built, sections, predictions, setting, model, settle):
-    """A driver model of each edge, as the prediction looked it up, into the linear ladder, run for SETTLE_SPAN
-    times the model's own predicted settle time."""
-    vdd = setting.corner.vdd
-    jobs, found = [], []
-    for edge, _ in EDGES:
-        driver = next(row.driver for row in predictions if row.model == model and row.edge == edge and row.order == 3)
-        if driver is None:
+def last_crossing(rows):
+    """The latest 20% or 80% crossing at B or a load that the order-3 rows predict after the input's 50%
+    crossing (each figure's 50% point plus its whole slew), or None where a row has no figure to go by."""
+    found = []
+    for row in rows:
+        if row.order != 3:
             continue
-        jobs.append(spice.Job(edge, driver.spice_params()))
-        found.append(driver)
-    if not jobs:
-        return []
-    if model == "stage" and any(driver.stage is not found[0].stage for driver in found):
-        raise MeasureError(f"{net.name}: the two edges' driver models hold different output stages")
-    template, elements = rc_template(built, sections, found[0])
-    stop = RC_INPUT + SETTLE_SPAN * settle
-    batch = f"rc_reference_{setting.corner.name}_{model}_{net.name}"
-    data = spice.run(template, jobs, includes=[], analysis=TRAN.format(stop=f"{stop:.6e}"),
-                     vectors=watched(built, elements), batch=batch, root=setting.root, workers=1)
+        times = [row.t_ab + row.slew_b, *(t + slew for t, slew in zip(row.t_ac, row.slew_load))]
+        if row.driver is None or not np.all(np.isfinite(times)):
+            return None
+        found += times
+    return max(found, default=None)
+
+
+def fastest_slew(rows):
+    slews = [row.slew_b for row in rows if row.order == 3 and np.isfinite(row.slew_b)]
+    return min(slews, default=None)
+
+
+def max_step(ramp, slew):
+    """The maximum step: a STEP_SHARE of the faster of the input ramp and the output's swing (its 20%-80% slew
+    over 0.6), never under MIN_STEP."""
+    swing = ramp if slew is None else min(ramp, slew / SLEW_SHARE)
+    return max(MIN_STEP, STEP_SHARE * swing)
+
+
+def grain(value):
+    return round(value / TIME_GRAIN) * TIME_GRAIN
+
+
+@dataclass(frozen=True)
+class Timing:
+    """When a transistor run's input moves (as DriverCell.stimulus takes it), and the run's step and stop."""
+    ramp: float
+    first: float
+    back: float
+    data_at: float
+    second: float
+    stop: float
+    step: float
+
+    def params(self, prefix=""):
+        return {f"{prefix}{name}": getattr(self, name) for name in STIMULUS}
+
+
+@dataclass
+class Placement:
+    """A net's transistor run: B starts low, rises at the first input edge and falls at the second."""
+    net: tree.Net
+    built: tree.Tree
+    sections: int
+    timing: Timing
+    window: float
+    devices: int
+
+
+def placement(net, built, sections, predictions, settle, devices):
+    """The run of a net. The second input edge comes SETTLE_SPAN times the net's predicted settle time after the
+    first, with the flatness window and the ramp on top, and the run stops TAIL_SPAN times the latest predicted
+    crossing of the falling edge after it. The input falls back and the data moves halfway, as in the driver
+    fit."""
+    ramp = ramp_of(net)
+    if settle is None:
+        period, window = FALLBACK_PERIOD, SETTLE
+    else:
+        window = min(max(WINDOW_SHARE * settle, MIN_WINDOW), SETTLE)
+        period = SETTLE_SPAN * settle + window + ramp
+    period = max(period, PHASE_RAMPS * ramp, MIN_PERIOD)
+    last = last_crossing([row for row in predictions if row.edge == "fall"])
+    if last is not None:
+        tail = TAIL_SPAN * last
+    else:
+        tail = FALLBACK_PERIOD / 2 if settle is None else SETTLE_SPAN * settle
+    first = grain(LEAD + ramp / 2)
+    back = grain(first + period / 2)
+    second = grain(first + period)
+    timing = Timing(ramp, first, back, grain(back + ramp / 2 + DATA_HOLD), second, grain(second + max(tail, ramp)),
+                    max_step(ramp, fastest_slew(predictions)))
+    return Placement(net, built, sections, timing, window, devices)
+
+
+@functools.cache
+def _devices(cell, netlist):
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", Path(netlist).read_text(),
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return sum(1 for line in found.group(0).splitlines() if line[:1] in "xX")
+
+
+def device_count(cells, includes):
+    """Kit devices in the cells' extracted netlists. ngspice sets up each kit device's models apart, so a deck
+    takes about as long to load as the devices in it."""
+    return sum(_devices(cell, netlist_of(cell, includes)) for cell in cells)
+
+
+def deck_seconds(devices, points=0.0):
+    """The measured cost of a deck of this many devices run for this many time points."""
+    return (DECK_SECONDS + DEVICE_SECONDS * devices + DEVICE_PAIR_SECONDS * devices ** 2
+            + POINT_SECONDS * devices * points)
+
+
+def deck_analysis(deck):
+    """A joined deck runs to its longest net's stop at its finest step."""
+    stop = max(run.timing.stop for run in deck)
+    step = min(run.timing.step for run in deck)
+    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+def transistor_seconds(deck):
+    stop = max(run.timing.stop for run in deck)
+    step = min(run.timing.step for run in deck)
+    return deck_seconds(sum(run.devices for run in deck), stop / step)
+
+
+def joined(items, seconds):
+    """The items cut into runs of neighbours, one deck each, at the least total cost; costliest deck first."""
+    best, cut = [0.0], [0]
+    for end in range(1, len(items) + 1):
+        start = min(range(end), key=lambda start: best[start] + seconds(items[start:end]))
+        best.append(best[start] + seconds(items[start:end]))
+        cut.append(start)
+    decks, end = [], len(items)
+    while end:
+        decks.append(items[cut[end]:end])
+        end = cut[end]
+    return sorted(decks, key=seconds, reverse=True)
+
+
+def transistor_decks(runs):
+    """Transistor runs joined into decks of similar length."""
+    return joined(sorted(runs, key=lambda run: (run.timing.stop, run.net.name)), transistor_seconds)
+
+
+def transistor_block(run, prefix, includes):
+    net = run.net
+    cell, pin = driver_of(net)
+    elements = transistor_elements(net, run.built, run.sections, prefix)
+    lines = [f"* {net.name}", *driver_lines(net, prefix, includes, False, cell.stimulus(pin)), *elements.lines]
+    return Block(net.name, lines, [f"v({prefix}in)", *watched(run.built, elements)], run.timing.params(prefix))
+
+
+def transistor_rows(run, data, vdd, where):
+    """Both measured edges of one run. B must sit where the operating point put it before the rise, and be flat
+    over the run's window before the fall."""
+    timing = run.timing
+    cell, _ = driver_of(run.net)
+    t, source, columns = data[:, 0], data[:, 1], [data[:, k] for k in range(2, data.shape[1])]
     rows = []
-    for job in jobs:
-        result = data[job.name]
-        t, columns = result[:, 0], [result[:, k] for k in range(1, result.shape[1])]
-        rising = job.name == "rise"
-        where = str(spice.runs_folder(setting.root) / batch)
-        rows.append(Reference(net.name, "rc_reference", job.name,
-                              *edge_figures(t, columns, 0.0, RC_INPUT, rising, vdd, where), model=model))
+    for edge, rising in EDGES:
+        start = (timing.first if rising else timing.second) - timing.ramp / 2
+        settled(t, columns[0], start, vdd, where, start if rising else run.window)
+        t_in = crossing_after(t, source, 0.5 * vdd, cell.input_rises(rising), start, where)
+        rows.append(Reference(run.net.name, "transistor", edge, *edge_figures(t, columns, start, t_in, rising, vdd,
+                                                                              where)))
     return rows
+
+
+def simulate_transistors(decks, setting):
+    """Each joined deck's run, with the measured edges of every net in it."""
+    nets = [run.net for deck in decks for run in deck]
+    includes = setting.with_cells(driver_cells(nets))
+    template = (DECKS / "net_tran.sp").read_text()
+    vdd = setting.corner.vdd
+
+    def one(deck):
+        blocks = [transistor_block(run, f"n{k}_", includes) for k, run in enumerate(deck)]
+        batch = batch_name("transistor", setting.corner.name, [run.net.name for run in deck])
+        data = run_joined(template, blocks, includes=includes, analysis=deck_analysis(deck), batch=batch,
+                          root=setting.root)
+        folder = spice.runs_folder(setting.root) / batch
+        return [row for run, columns in zip(deck, data)
+                for row in transistor_rows(run, columns, vdd, f"{folder} {run.net.name}")]
+
+    return [row for part in parallel(one, decks) for row in part]
+
+
+def simulate_rc(net, built, sections, predictions, setting, model, edge):
+    """The driver model of one edge, as the prediction looked it up, into the linear ladder, run as far as the
+    model's latest predicted crossing and TAIL_SPAN on."""
+    vdd = setting.corner.vdd
+    rows = [row for row in predictions if row.model == model and row.edge == edge and row.order == 3]
+    driver = rows[0].driver if rows else None
+    if driver is None:
+        return []
+    last = last_crossing(rows)
+    tail = TAIL_SPAN * last if last is not None else SETTLE_SPAN * settle_times(built, rows, vdd)[model]
+    step = max_step(driver.tr, fastest_slew(rows))
+    template, elements = rc_template(built, sections, driver)
+    batch = f"rc_reference_{setting.corner.name}_{model}_{edge}_{net.name}"
+    data = spice.run(template, [spice.Job(edge, driver.spice_params())], includes=[],
+                     analysis=f"tran {step:.4e} {RC_INPUT + tail:.6e} 0 {step:.4e}", vectors=watched(built, elements),
+                     batch=batch, root=setting.root, workers=1)[edge]
+    t, columns = data[:, 0], [data[:, k] for k in range(1, data.shape[1])]
+    where = str(spice.runs_folder(setting.root) / batch)
+    return [Reference(net.name, "rc_reference", edge,
+                      *edge_figures(t, columns, 0.0, RC_INPUT, edge == "rise", vdd, where), model=model)]
 
 
 # ---------------------------------------------------------------- the whole study of one corner
@@ -558,17 +814,18 @@ class Study:
     rc_reference: list
 
 
-def expected_runs(nets, names, references):
-    """The ngspice runs of a study: levels, pin capacitances, leaks and, with references, the transistor run and
-    each model's rc_reference of both edges."""
+def expected_runs(nets, setting):
+    """The ngspice runs of a study before its references: the levels' decks, the pin capacitances and the leaks."""
     pins = {(load.cell, load.pin) for net in nets for load in net.loads}
-    count = len(nets) + len(pins) + sum(len(net.leaks) for net in nets)
-    return count + (len(nets) * (1 + len(EDGES) * len(names)) if references else 0)
+    decks = level_decks(nets, setting.with_cells(driver_cells(nets)))
+    return len(decks) + len(pins) + sum(len(net.leaks) for net in nets)
 
 
 def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     vdd = setting.corner.vdd
-    spice.expect(expected_runs(nets, names, references))
+    for net in nets:
+        driver_of(net)
+    spice.expect(expected_runs(nets, setting))
     levels = dc_levels(nets, setting)
     for net in nets:
         accept(net.name, {node: level for node, level in levels[net.name].items()
@@ -583,14 +840,22 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
         sections[net.name] = sections_for(trees[net.name], driver, vdd) if driver else MAX_SECTIONS
     transistor, rc = [], []
     if references:
-        settles = {net.name: settle_times(trees[net.name], predictions[net.name], vdd) for net in nets}
-        transistor = sum(parallel(lambda net: simulate_transistor(net, trees[net.name], sections[net.name], setting,
-                                                                  max(settles[net.name].values(), default=None)),
-                                  nets), [])
+        includes = setting.with_cells(driver_cells(nets))
+        runs = []
+        for net in nets:
+            settle = max(settle_times(trees[net.name], predictions[net.name], vdd).values(), default=None)
+            runs.append(placement(net, trees[net.name], sections[net.name], predictions[net.name], settle,
+                                  device_count(driver_cells([net]), includes)))
+        decks = transistor_decks(runs)
+        linear_runs = [(net, model, edge) for model in names for net in nets for edge, _ in EDGES
+                       if any(row.driver for row in predictions[net.name]
+                              if (row.model, row.edge, row.order) == (model, edge, 3))]
+        spice.expect(len(decks) + len(linear_runs))
+        order = {net.name: k for k, net in enumerate(nets)}
+        transistor = sorted(simulate_transistors(decks, setting), key=lambda row: (order[row.net], row.edge != "rise"))
         rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name], sections[job[0].name],
-                                                  predictions[job[0].name], setting, job[1],
-                                                  settles[job[0].name].get(job[1])),
-                          [(net, model) for model in names for net in nets]), [])
+                                                  predictions[job[0].name], setting, job[1], job[2]),
+                          linear_runs), [])
     flat = [row for net in nets for row in predictions[net.name]]
     return Study(nets, levels, trees, pin_caps, flat, sections, transistor, rc)
 

@@ -1,7 +1,7 @@
-* wurc net: operating point with the transistor driver holding B high
-* CLK and D sit at vdd, so the slave latch passes the stored one; the nodeset picks that state
+* wurc net: the transistor driver of each net holding B high, several nets a deck
+* the drivers' inputs share the source vin, which the analysis sweeps up from low; each net's data sits where
+* DriverCell.holding puts it, and the nodeset on B and on the output stage's gate picks B high at the start
 vpwr vpwr 0 {vdd}
 vgnd vgnd 0 0
-vd d 0 {vdd}
-vclk clk 0 {vdd}
+vin in 0 0
 @NETS@

@@ -100,34 +100,55 @@ The load cells are extracted like the drivers. Their pin capacitance is measured
 error in the load capacitance shows up as an error of the method. A poly leak is measured by an ngspice AC run of
 the kit device at the net's DC level, at 1 MHz, with 10 MHz as a check.
 
-The DC level of every net comes from an ngspice operating point of the extracted driver with CLK and D held high
-and a nodeset that picks the state with Q high (`wurc/study.py`). Each net has a deck of its own: one operating
-point of all 29 sample nets in one deck took about 50 times as long as the nets one by one. A net is accepted only
-when B and every load sit at 85% of VDD or more. The settled level of the transient reference agrees with the
-operating point to under 1 mV (`tests/test_study.py`).
+The DC level of every net comes from an ngspice operating point of the extracted driver, wired as
+`wurc/drivers.toml` describes it, with its data pin where `DriverCell.holding` puts it (`wurc/study.py`). The
+drivers' inputs share one source, which is swept up from low, so that each flop, latch and clock gate stores its
+level the way the cell itself would. An operating point taken straight at the holding inputs left dfrbp_1 Q,
+sdfxtp_4 and dlclkp_4 low whatever the nodeset, because the node behind their closed latch may take either
+state. A nodeset on B and on the output stage's gate picks B high at the start of the sweep. The load cells are
+left out of this deck, since their inputs draw no DC current (the sample's levels moved by under 1e-10 V without
+them). A net is accepted only when B and every load sit at 85% of VDD or more. The settled level of the transient
+reference agrees with the operating point to under 1 mV (`tests/test_study.py`).
+
+ngspice sets up the models of each kit device on its own, about 5 ms a device, and a deck of many devices takes
+longer than the same devices in several decks (8 copies of a three-cell net took 11.4 s to set up, against 0.6 s
+for one). Loading the kit's model files costs 0.37 s a deck. So nets are joined a few to a deck where the model
+load saved is worth more than the longer set-up, which the study works out from these measured costs.
 
 ## References
 
-Each net is run twice in ngspice. The transistor reference drives the ladder with the extracted driver cell,
-clocked so that Q rises at one clock edge and falls at the next (`wurc/decks/net_tran.sp`). The rc_reference drives
-the same ladder with each driver model as the prediction looked it up, with the leak and the loads as linear
-elements: the stage model as an ngspice B source that reads the same table (`wurc/decks/net_rc.sp`), and the thevenin
-model as a ramp source behind rd (`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment, with N
-the smallest number up to 64 whose engine delays lie within 0.1% of the distributed tree's (or of 40 ps where the
-delay is smaller). Elements of zero value are left out.
+Each net is run twice in ngspice. The transistor reference drives the ladder with the extracted driver cell, wired
+and driven as `wurc/drivers.toml` describes it (`wurc/decks/net_tran.sp`). The input's first edge makes B rise
+and its second makes B fall. Between them the input falls back and the data moves, as in the driver fit, and a
+clock gate's output falls at its input's falling edge. T_AB runs from the input's 50% crossing in the direction
+of the edge that moves the output. The run starts from the operating point with B low, picked by a nodeset on B
+and on the output stage's gate. The rc_reference drives the same ladder with each driver model as the prediction
+looked it up, with the leak and the loads as linear elements: the stage model as an ngspice B source that reads
+the same table (`wurc/decks/net_rc.sp`), and the thevenin model as a ramp source behind rd
+(`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment, with N the smallest number up to 64
+whose engine delays lie within 0.1% of the distributed tree's (or of 40 ps where the delay is smaller). Elements of
+zero value are left out.
 
-Both runs last as long as the net needs. The settle time that each model predicts for the net (its last threshold
-crossing at B or a pin, plus several of its slowest time constants) sets them:
+Both runs last as long as the net needs. The predictions set them, through each model's settle time for the net
+(its last threshold crossing at B or a pin, plus several of its slowest time constants) and its latest crossing of
+each edge (the 50% point of B or a pin plus its whole slew):
 
 | Run | Length |
 |---|---|
-| transistor | a clock period of twice the longest predicted settle time, plus the 2 ns flatness window and the clock ramp, rounded up to a whole ns and never under two ramps a clock phase; three periods in all |
-| rc_reference | twice that model's own predicted settle time after the input's 50% crossing |
+| transistor | the first input edge 0.2 ns after the start; the second 1.25 times the longest settle time later, plus a flatness window of a quarter of the settle time (0.1 ns to 2 ns) and the input ramp, and never under 2 ns or four ramps; the stop 1.5 times the latest crossing of the falling edge after that |
+| rc_reference | each edge on its own, its input crossing 1 ns after the start, and the stop 1.5 times that model's own latest crossing after it |
 
-So the sample's periods run from 4 ns to 26 ns, and the 7 mm net of `tests/cases/settle/` gets 190 ns where a fixed
-20 ns period had left it unsettled. A net with no prediction at all runs a 20 ns period. The periods are whole
-nanoseconds because ngspice's pulse source stopped with "timestep too small" at a clock edge of a 189.985 ns
-period, and D changes a quarter period after each clock edge, clear of the clock's own corners.
+B must sit where the operating point put it before the rise, and be flat to 0.1% of VDD over the window before
+the fall, or the run is an error that names its folder. The predicted settle time is generous: on the sample, B
+lies within 0.09 mV of its final level 1.25 settle times after the rise (0.24 mV on the shortest net). A net with
+no prediction at all runs a 20 ns period. The maximum step is 1/80 of the faster
+of the input ramp and B's predicted swing, never under 5 ps, as in the driver fit, so the sample's ramps of 83 ps
+to 200 ps keep it at 5 ps.
+
+Nets of similar length share a transistor deck where that is cheaper, since a deck runs to its longest net's stop
+at its finest step. The rise of a flop starts from the operating point, with its data settled since the start,
+as in the driver fit. A flop clocked once first, with D moved a quarter period before the measured edge, rose
+0.46 ps (0.1%) later on fanout3_li1, so the reference carries that much of the cell's own history.
 
 ## Liberty
 
@@ -169,9 +190,10 @@ capacitance as charge over swing (`wurc/characterise.py`), rise and fall apart.
 
 `wurc/spice.py` renders a standalone deck for every job into `build/runs/BATCH/wK/JOB/`, so any point can be rerun
 with `ngspice -b deck.sp`. Each worker keeps one single-threaded ngspice process and runs its jobs one after
-another with `alterparam` and `reset`. Results are cached in `build/cache/` under the hash of the deck with every
-included file expanded, so a planted fault that leaves the transistor decks alone reuses their runs, and a new
-extraction misses the cache. Inside signoff the run folders go under `$SIGNOFF_DIR`.
+another with `alterparam` and `reset`. The first job runs on the deck's own parameters without a reset, because a
+reset sets up every device's models again (0.26 s for a flop and its load). Results are cached in `build/cache/`
+under the hash of the deck with every included file expanded, so a planted fault that leaves the transistor decks
+alone reuses their runs, and a new extraction misses the cache. Inside signoff the run folders go under `$SIGNOFF_DIR`.
 
 ngspice starts two OpenMP threads for the device models unless `num_threads` is set before it reads the deck, and
 `OMP_NUM_THREADS` does not stop it. With two workers pinned to two cores, their spinning threads slowed a 2 s
