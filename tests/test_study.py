@@ -159,7 +159,7 @@ def test_operating_point_level_matches_the_settled_transient(typical):
     level = study.dc_levels([net], typical)[net.name]["B"]
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 0.0}, {0: (0.0, 0.0)})
     includes = typical.with_cells(study.driver_cells([net]))
-    run = study.placement(net, built, 1, [], None, 0)
+    run = study.placement(net, built, 1, None, 0)
     data = study.run_joined((study.DECKS / "net_tran.sp").read_text(), [study.transistor_block(run, "n0_", includes)],
                             includes=includes, analysis=study.deck_analysis([run]), batch="test_level_transient",
                             root=typical.root)[0]
@@ -202,17 +202,17 @@ def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
 
 def timing_of(slew_ps, settle):
     net = replace(tree.read_net(SAMPLE / "fanout2_d.toml"), input_slew=slew_ps * 1e-12)
-    return study.placement(net, None, 1, [], settle, 0)
+    return study.placement(net, None, 1, settle, 0)
 
 
 @pytest.mark.parametrize("settle, slew_ps, period_ns, window_ns", [
-    (5e-9, 80, 1.25 * 5 + 1.25 + 0.08 / 0.6, 1.25),   # the window a quarter of the settle time
-    (10e-9, 80, 1.25 * 10 + 2 + 0.08 / 0.6, 2),       # the window at most 2 ns
+    (5e-9, 80, 5 + 1.25 + 0.08 / 0.6, 1.25),          # the window a quarter of the settle time
+    (10e-9, 80, 10 + 2 + 0.08 / 0.6, 2),              # the window at most 2 ns
     (0.2e-9, 80, 2, 0.1),                             # at least 2 ns from edge to edge
     (0.2e-9, 1500, 10, 0.1),                          # two 2.5 ns ramps in each input phase
     (None, 80, 20, 2),                                # no prediction at all
 ])
-def test_run_timing_follows_the_predicted_settle_time(settle, slew_ps, period_ns, window_ns):
+def test_run_timing_follows_the_settle_time(settle, slew_ps, period_ns, window_ns):
     run = timing_of(slew_ps, settle)
     timing = run.timing
     ramp = slew_ps * 1e-12 / 0.6
@@ -236,8 +236,11 @@ def test_a_slow_net_settles_and_runs_to_the_end(typical):
     net = tree.read_net(CASES / "settle" / "fanout4_li1_start_7mm.toml")
     models = study.drivers.read_models(typical.root / "drivers" / "tt_025C_1v80.toml")
     result = study.run_study(typical, models, [net])
-    settle = max(study.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
-    run = study.placement(net, result.trees[net.name], 1, result.predictions, settle, 0)
+    stage = study.stage_of(models, net)
+    settle = study.tree_settle(result.trees[net.name], stage, study.ramp_of(net), typical.corner.vdd)
+    predicted = max(study.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
+    assert settle >= predicted
+    run = study.placement(net, result.trees[net.name], 1, settle, 0)
     assert run.timing.second - run.timing.first > 4 * study.FALLBACK_PERIOD
     assert {(row.kind, row.model, row.edge) for row in result.transistor + result.rc_reference} == {
         (kind, model, edge) for kind, model in (("transistor", ""), ("rc_reference", "stage"),
@@ -314,7 +317,7 @@ def deck_case(name):
 @pytest.mark.parametrize("name", sorted(DRIVER_LINES))
 def test_transistor_deck_drives_the_net_as_the_driver_is_described(name):
     net, includes = deck_case(name)
-    run = study.placement(net, tree.build_tree(net, study.pin_caps_zero(net), {}), 1, [], None, 0)
+    run = study.placement(net, tree.build_tree(net, study.pin_caps_zero(net), {}), 1, None, 0)
     block = study.transistor_block(run, "n1_", includes)
     assert block.lines[1:1 + len(DRIVER_LINES[name])] == DRIVER_LINES[name]
     assert block.vectors[:2] == ["v(n1_in)", "v(n1_b)"]
@@ -384,3 +387,21 @@ def test_joined_deck_returns_each_nets_own_waveform(tmp_path):
     # the two nets differ by far more than that, so a swap of their columns would fail
     first, second = (np.interp(grid, data[:, 0], data[:, 1]) for data in joined)
     assert np.max(np.abs(first - second)) > 0.1
+
+
+# the transistor run's settle time, from the tree's own R and C
+
+def test_elmore_bound_of_a_two_segment_chain_against_a_hand_calculation():
+    r1, c1, r2, c2, c_load, c_b = 1e3, 20e-15, 4e3, 10e-15, 5e-15, 3e-15
+    built = tree.tree_from_arrays(["B", "N1", "N2"], [-1, 0, 1], [0.0, r1, r2], [0.0, c1, c2], [0.0, 0.0, 1e-5],
+                                  [c_b, 0.0, c_load], [("N2", 2)])
+    wire, total = study.elmore_bound(built)
+    assert total == pytest.approx(c_b + c1 + c2 + c_load, rel=1e-12)
+    assert wire == pytest.approx(r1 * (c1 / 2 + c2 + c_load) + r2 * (c2 / 2 + c_load), rel=1e-12)
+
+    # the deeper branch of a fork sets the bound, in either order of the branches
+    for order in (1, -1):
+        branches = [(r1, c1), (r2, c2)][::order]
+        forked = tree.tree_from_arrays(["B", "X", "Y"], [-1, 0, 0], [0.0, *(r for r, _ in branches)],
+                                       [0.0, *(c for _, c in branches)], [0.0] * 3, [0.0] * 3, [("X", 1)])
+        assert study.elmore_bound(forked)[0] == pytest.approx(max(r1 * c1, r2 * c2) / 2, rel=1e-12)

@@ -50,8 +50,9 @@ def main():
     driver = next(row.driver for row in rows if row.model == "stage" and row.order == 3)
     sections = study.sections_for(built, driver, vdd)
     includes = [path.resolve() for path in setting.with_cells(study.driver_cells([net]))]
-    settle = max(study.settle_times(built, rows, vdd).values())
-    run = study.placement(net, built, sections, rows, settle, study.device_count(study.driver_cells([net]), includes))
+    stage = study.stage_of(models, net)
+    run = study.placement(net, built, sections, study.tree_settle(built, stage, study.ramp_of(net), vdd),
+                          study.device_count(study.driver_cells([net]), includes), study.b_slew(built, stage, vdd))
     block = study.transistor_block(run, "", includes)
     template = (study.DECKS / "net_tran.sp").read_text().replace("@NETS@", "\n".join(block.lines))
     job = spice.Job("net", block.params)

@@ -603,6 +603,46 @@ def settle_times(built, predictions, vdd):
     return found
 
 
+def elmore_bound(built):
+    """The largest Elmore time constant from B to any node, from the tree's own R and C with its leaks left out,
+    and the tree's whole capacitance."""
+    below = np.array(built.c_node, dtype=float)
+    for index in range(len(built.nodes) - 1, 0, -1):
+        below[int(built.parent[index])] += below[index] + float(built.c[index])
+    delay = np.zeros(len(built.nodes))
+    for index in range(1, len(built.nodes)):
+        delay[index] = delay[int(built.parent[index])] + float(built.r[index]) * (below[index] + 0.5 * built.c[index])
+    return float(np.max(delay)), float(below[0])
+
+
+def tree_settle(built, stage, ramp, vdd):
+    """A net's settle time from the input's 50% crossing, bounded from the driver's stage table and the tree's
+    own R and C as the driver fit's runs are timed. It reads none of the method's code, so that a planted fault
+    in the method leaves the transistor decks, and their cached runs, as they are."""
+    wire, c_total = elmore_bound(built)
+    c_total += stage.c_out
+    found = 0.0
+    for rising in (True, False):
+        drive, hold = drivers.common.stage_rates(stage, rising)
+        found = max(found, drivers.common.CELL_DELAY + ramp / 2 + c_total * vdd / drive
+                    + drivers.common.SETTLE_TAUS * (c_total / hold + wire))
+    return found
+
+
+def stage_of(models, net):
+    """The output stage of the net's driver, or None where the driver has no stage model."""
+    try:
+        return models.arc(net.driver_cell, True, "stage", net.driver_pin or None).model.stage
+    except (drivers.GridError, AttributeError):
+        return None
+
+
+def b_slew(built, stage, vdd):
+    """The fastest 20%-80% slew B could have: the stage's mid-swing drive into the capacitance lumped at B alone."""
+    c_b = stage.c_out + float(built.c_node[0])
+    return min(SLEW_SHARE * c_b * vdd / drivers.common.stage_rates(stage, rising)[0] for rising in (True, False))
+
+
 def last_crossing(rows):
     """The latest 20% or 80% crossing at B or a load that the order-3 rows predict after the input's 50%
     crossing (each figure's 50% point plus its whole slew), or None where a row has no figure to go by."""
@@ -659,28 +699,22 @@ class Placement:
     devices: int
 
 
-def placement(net, built, sections, predictions, settle, devices):
-    """The run of a net. The second input edge comes SETTLE_SPAN times the net's predicted settle time after the
-    first, with the flatness window and the ramp on top, and the run stops TAIL_SPAN times the latest predicted
-    crossing of the falling edge after it. The input falls back and the data moves halfway, as in the driver
-    fit."""
+def placement(net, built, sections, settle, devices, slew=None):
+    """The run of a net. The second input edge comes the net's settle time after the first, with the flatness window
+    and the ramp on top, and the run stops the settle time after it. The input falls back and the data moves
+    halfway, as in the driver fit. The step follows the faster of the input ramp and B's fastest slew."""
     ramp = ramp_of(net)
     if settle is None:
-        period, window = FALLBACK_PERIOD, SETTLE
+        period, window, tail = FALLBACK_PERIOD, SETTLE, FALLBACK_PERIOD / 2
     else:
         window = min(max(WINDOW_SHARE * settle, MIN_WINDOW), SETTLE)
-        period = SETTLE_SPAN * settle + window + ramp
+        period, tail = settle + window + ramp, settle
     period = max(period, PHASE_RAMPS * ramp, MIN_PERIOD)
-    last = last_crossing([row for row in predictions if row.edge == "fall"])
-    if last is not None:
-        tail = TAIL_SPAN * last
-    else:
-        tail = FALLBACK_PERIOD / 2 if settle is None else SETTLE_SPAN * settle
     first = grain(LEAD + ramp / 2)
     back = grain(first + period / 2)
     second = grain(first + period)
     timing = Timing(ramp, first, back, grain(back + ramp / 2 + DATA_HOLD), second, grain(second + max(tail, ramp)),
-                    max_step(ramp, fastest_slew(predictions)))
+                    max_step(ramp, slew))
     return Placement(net, built, sections, timing, window, devices)
 
 
@@ -843,9 +877,11 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
         includes = setting.with_cells(driver_cells(nets))
         runs = []
         for net in nets:
-            settle = max(settle_times(trees[net.name], predictions[net.name], vdd).values(), default=None)
-            runs.append(placement(net, trees[net.name], sections[net.name], predictions[net.name], settle,
-                                  device_count(driver_cells([net]), includes)))
+            stage = stage_of(models, net)
+            settle = None if stage is None else tree_settle(trees[net.name], stage, ramp_of(net), vdd)
+            slew = None if stage is None else b_slew(trees[net.name], stage, vdd)
+            runs.append(placement(net, trees[net.name], sections[net.name], settle,
+                                  device_count(driver_cells([net]), includes), slew))
         decks = transistor_decks(runs)
         linear_runs = [(net, model, edge) for model in names for net in nets for edge, _ in EDGES
                        if any(row.driver for row in predictions[net.name]

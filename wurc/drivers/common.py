@@ -270,17 +270,22 @@ class Timing:
         return f"tran {self.step:.4e} {self.stop:.6e} 0 {self.step:.4e}"
 
 
-def _rates(stage, rising, load):
-    """The output's drive at mid-swing and its slowest time constant at the final rail, read off the stage table.
-
-    The holding conductance is the rail row's slope at the rail; a pi load adds its far node's mode.
-    """
+def stage_rates(stage, rising):
+    """The output's drive at mid-swing and its holding conductance at the final rail (the rail row's slope there),
+    read off the stage table."""
     vdd = float(stage.gate[-1])
     row = stage.i[0] if rising else stage.i[-1]
     drive = abs(float(np.interp(0.5 * vdd, stage.v, row)))
     rail = vdd if rising else 0.0
     k = min(max(int(np.searchsorted(stage.v, rail)) - 1, 0), stage.v.size - 2)
-    hold = abs(float((row[k + 1] - row[k]) / (stage.v[k + 1] - stage.v[k]))) + load.g
+    return drive, abs(float((row[k + 1] - row[k]) / (stage.v[k + 1] - stage.v[k])))
+
+
+def _rates(stage, rising, load):
+    """The output's drive at mid-swing and its slowest time constant at the final rail; a pi load adds its far
+    node's mode."""
+    drive, hold = stage_rates(stage, rising)
+    hold += load.g
     c_b = stage.c_out + load.c_near
     if load.r > 0 and load.c_far > 0:
         link = 1.0 / load.r
