@@ -134,13 +134,29 @@ def test_every_stimulus_moves_its_inputs_in_order_before_the_end(cell):
     for arc in spec.arcs:
         for edge in arc.edges():
             for sides in liberty.side_states(arc, edge):
-                found = liberty.stimulus(arc, edge, inputs, sides, 1e-9, 2e-9)
+                found = liberty.stimulus(arc, edge, inputs, sides, 1e-9, 2e-9, 3e-9)
                 for changes in found.changes.values():
                     times = sorted(time for time, _, _ in changes)
                     assert all(later - earlier > 2 * liberty.SIDE_RAMP for earlier, later in zip(times, times[1:]))
                     assert times[-1] < found.stop
                 assert (found.t_edge, int(found.input_rising), 1e-9) in found.changes[arc.related]
-                assert found.stop - found.t_edge >= (1e-9 + 2e-9) * (1 - 1e-9)
+                assert found.stop - found.t_edge >= (1e-9 + 3e-9) * (1 - 1e-9)
+
+                # nothing else moves once the output must be flat
+                window = found.t_edge - liberty.FLAT_SPAN * found.settle
+                assert all(time + ramp <= window for changes in found.changes.values()
+                           for time, _, ramp in changes if time != found.t_edge)
+
+
+@pytest.mark.parametrize("edge, step", [(0.99 * 400e-12, 5e-12), (1.01 * 400e-12, 1.01 * 5e-12)])
+def test_the_step_is_an_eightieth_of_the_faster_edge_and_never_under_5_ps(edge, step):
+    assert liberty.max_step(edge, 10e-9) == pytest.approx(step, rel=1e-12)
+    assert liberty.max_step(10e-9, edge) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.parametrize("ramp, step", [(0.99 * 20e-12, 0.99 * 5e-12), (1.01 * 20e-12, 5e-12)])
+def test_a_ramp_under_20_ps_keeps_a_step_of_a_quarter_of_itself(ramp, step):
+    assert liberty.max_step(ramp, 10e-9) == pytest.approx(step, rel=1e-12)
 
 
 def test_a_clear_only_falls_and_a_preset_only_rises():

@@ -240,7 +240,8 @@ def charge_capacitance(time, current, voltage, t_fall: float, vdd: float, where:
     return rise / swing, fall / swing
 
 
-def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("build")) -> list[tuple[float, float]]:
+def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("build"),
+                     workers=None) -> list[tuple[float, float]]:
     """(c_rise, c_fall) of each (pin, states) request on one cell, all in one batch."""
     corner = kit.corner(corner)
     batch = f"pincap_{corner.name}_{pins.name}"
@@ -259,7 +260,7 @@ def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("buil
     t_end = RISE_START + 2 * WINDOW
     analysis = f"tran {_number(MAX_STEP / 2)} {_number(t_end)} 0 {_number(MAX_STEP)}"
     results = spice.run(pin_deck(pins), jobs, includes=includes, analysis=analysis, vectors=vectors,
-                        batch=batch, root=root)
+                        batch=batch, root=root, workers=workers)
 
     figures = []
     for (pin, _), job in zip(requests, jobs):

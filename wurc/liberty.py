@@ -9,6 +9,7 @@ import itertools
 import math
 import os
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -28,16 +29,17 @@ MIDPOINT_SHARE = 0.025
 MIDPOINT_FLOOR = 1e-12
 ROUNDS = 2
 
-# stimulus timing: each phase lasts a base time and SETTLE_TAUS time constants of the edge's own drive into the
-# load, which a probe at the largest load measures first; the output must be flat before its edge and near its rail
-# by the end
+# stimulus timing: the output settles for a base time and SETTLE_TAUS time constants of the drive that set it up
+# before the measured edge, and for the ramp, the base time and END_TAUS of its own drive after it; a probe at the
+# largest load measures each drive first. The output must be flat before its edge and near its rail by the end.
 START = 0.2e-9
 SETTLE_BASE = 0.6e-9
+SIDE_PHASE = 0.3e-9
 PROBE_PER_FARAD = 60e-9 / 1e-12
-SETTLE_TAUS = 5.0
+SETTLE_TAUS = 8.0
+END_TAUS = 4.0
 LN4 = math.log(4.0)
 SIDE_RAMP = 50e-12
-MAX_STEP = 5e-12
 FLAT_SHARE = 0.001
 RAIL_SHARE = 0.01
 FLAT_SPAN = 0.2
@@ -45,6 +47,12 @@ END_SHARE = 0.02
 SLEW_SHARE = 0.6
 CHANGES = 3
 STOP_GRID = 0.1e-9
+
+# the largest time step: a share of the faster of the input ramp and the output's expected swing, never under
+# STEP_FLOOR, where a 25 ps output edge reads true; a ramp under four floors keeps a quarter of itself, because a
+# 5 ps step on a 17 ps ramp moved transitions by 0.7%
+STEP_FLOOR = 5e-12
+STEP_SHARE = 1 / 80
 
 # the probe of side states runs at this point of the grid
 PROBE = (3, 3)
@@ -132,53 +140,57 @@ class Stimulus:
         self.changes.setdefault(pin, []).append((time, level, ramp))
 
 
-def stimulus(arc, edge, inputs, sides, ramp, settle):
+def stimulus(arc, edge, inputs, sides, ramp, before, after):
     """The inputs' waveforms that give the arc's output edge from the side state given (input -> level).
 
-    Every input but the measured edge moves on a SIDE_RAMP, so that the run is as long as the load needs and only
-    the measured edge carries the slow ramp.
+    The output is set to its starting rail first and has `before` to settle; the other inputs move in the first
+    SETTLE_BASE and SIDE_PHASE of that time, so only the output's own settling makes a run long. The run ends
+    `after` past the measured ramp. Every input but the measured edge moves on a SIDE_RAMP.
     """
     output_rises = edge == "rise"
     target = int(output_rises != arc.inverted)
     levels = {pin: 0 for pin in inputs}
     levels.update(dict(arc.hold))
-    found = Stimulus(levels, settle=settle)
+    found = Stimulus(levels, settle=before)
+    pulse_end = START + SETTLE_BASE
+    side_end = pulse_end + SIDE_PHASE
 
-    if arc.stimulus == "flop":
+    if arc.stimulus in ("flop", "latch_gate"):
         levels[arc.data] = 1 - target
         levels.update(sides)
         found.change(arc.related, START, 1)
-        found.change(arc.related, START + settle, 0)
-        found.change(arc.data, START + 1.5 * settle, target)
-        found.t_edge, found.input_rising = START + 2 * settle, True
+        found.change(arc.related, pulse_end, 0)
+        found.change(arc.data, side_end, target)
+        last, found.input_rising = side_end, True
     elif arc.stimulus == "reset":
         levels.update({arc.data: 1, "CLK": 0, arc.related: 1})
         found.change("CLK", START, 1)
         if sides.get("CLK", 1) == 0:
-            found.change("CLK", START + 0.5 * settle, 0)
+            found.change("CLK", pulse_end, 0)
         if sides.get(arc.data, 1) == 0:
-            found.change(arc.data, START + 1.25 * settle, 0)
-        found.t_edge, found.input_rising = START + 2 * settle, False
-    elif arc.stimulus == "latch_gate":
-        levels[arc.data] = 1 - target
-        found.change(arc.related, START, 1)
-        found.change(arc.related, START + settle, 0)
-        found.change(arc.data, START + 1.5 * settle, target)
-        found.t_edge, found.input_rising = START + 2 * settle, True
+            found.change(arc.data, side_end, 0)
+        last, found.input_rising = side_end, False
     else:
         found.input_rising = output_rises
         if output_rises:
-            found.t_edge = START + settle
+            last = None
         else:
             found.change(arc.related, START, 1)
             for pin, level in sides.items():
-                found.change(pin, START + 0.5 * settle, level)
-            found.t_edge = START + 2 * settle
+                found.change(pin, pulse_end, level)
+            last = pulse_end
+
+    # the window where the output must be flat opens a SIDE_PHASE after the last side change; an output that starts
+    # at its operating point has nothing to settle
+    if last is None:
+        found.t_edge = pulse_end
+    else:
+        found.t_edge = max(START + before, last + SIDE_PHASE + FLAT_SPAN * before)
     found.change(arc.related, found.t_edge, int(found.input_rising), ramp)
 
     # whole tenths of a nanosecond, because ngspice stopped with "timestep too small" at an end of 25.7375 ns
     found.related = arc.related
-    found.stop = math.ceil(round((found.t_edge + ramp + settle) / STOP_GRID, 6)) * STOP_GRID
+    found.stop = math.ceil(round((found.t_edge + ramp + after) / STOP_GRID, 6)) * STOP_GRID
     return found
 
 
@@ -306,12 +318,15 @@ class EdgeTables:
 
 @dataclass(frozen=True)
 class Request:
+    """One run: the arc edge, its side state and grid point, and the drive resistances of the edge and of the edge
+    before it, which set the run's length and step; zero is a drive not measured yet."""
     arc: ArcSpec
     edge: str
     sides: tuple
     slew: float
     load: float
     drive: float = 0.0
+    prior_drive: float = 0.0
 
     def label(self, cell):
         side = "".join(f"_{node(pin)}{level}" for pin, level in self.sides)
@@ -319,11 +334,30 @@ class Request:
         return (f"{self.arc.related}_{self.arc.output}_{self.edge}{side}_s{self.slew / 1e-12:.4g}"
                 f"_c{self.load / 1e-15:.4g}{drive}").replace(".", "p")
 
+    def ramp(self):
+        return self.slew / SLEW_SHARE
+
     def settle(self):
-        """The time the output needs to settle: the edge's measured drive, or the probe's rule before it is known."""
-        if self.drive:
-            return SETTLE_BASE + SETTLE_TAUS * self.drive * self.load
-        return SETTLE_BASE + PROBE_PER_FARAD * self.load
+        """The output's settling time before its edge and after the ramp."""
+        return (settle_time(self.prior_drive, self.load, SETTLE_TAUS),
+                settle_time(self.drive, self.load, END_TAUS))
+
+    def step(self):
+        """The run's largest time step; the expected swing is a ramp with the exponential edge's 20%-80% time."""
+        swing = LN4 * self.drive * self.load / SLEW_SHARE
+        return max_step(self.ramp(), swing)
+
+
+def settle_time(resistance, load, taus):
+    """A base time and some time constants of a measured drive, or the probe's rule before it is known."""
+    if resistance:
+        return SETTLE_BASE + taus * resistance * load
+    return SETTLE_BASE + PROBE_PER_FARAD * load
+
+
+def max_step(ramp, swing):
+    """The largest time step for an input ramp and an output swing, each from 0% to 100%."""
+    return max(min(STEP_FLOOR, ramp / 4), STEP_SHARE * min(ramp, swing))
 
 
 class Runner:
@@ -344,11 +378,11 @@ class Runner:
         batch = f"liberty_{self.corner.name}_{self.cell}_{self.batches}"
         jobs, made = [], {}
         for request in wanted:
-            ramp = request.slew / SLEW_SHARE
-            found = stimulus(request.arc, request.edge, self.inputs, dict(request.sides), ramp, request.settle())
+            found = stimulus(request.arc, request.edge, self.inputs, dict(request.sides), request.ramp(),
+                             *request.settle())
             name = request.label(self.cell)
             made[name] = (request, found)
-            step = min(MAX_STEP, ramp / 4)
+            step = request.step()
             jobs.append(spice.Job(name, job_params(found, self.inputs, self.outputs, request.arc.output,
                                                    request.load, self.corner.vdd),
                                   f"tran {step:.4e} {found.stop:.6e} 0 {step:.4e}"))
@@ -414,12 +448,13 @@ class EdgeState:
     loads: list
     sides: tuple = ()
     drive: float = 0.0
+    prior_drive: float = 0.0
     checked: set = field(default_factory=set)
     worst: tuple = (0.0, "", -1, -1)
     done: bool = False
 
     def request(self, slew, load):
-        return Request(self.arc, self.edge, self.sides, slew, load, self.drive)
+        return Request(self.arc, self.edge, self.sides, slew, load, self.drive, self.prior_drive)
 
     def grid(self):
         return [self.request(slew, load) for slew in self.slews for load in self.loads]
@@ -444,35 +479,31 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         for edge in arc.edges():
             states.append(EdgeState(arc, edge, list(slews), list(loads)))
 
-    # the slowest side state of each edge, from one probe point
-    probes = {}
+    # the slowest side state of each edge, from one probe point, and the drive of each output edge: the time
+    # constant of its transition into the largest load, over that load. The output's last stage drives every arc
+    # of an output alike, so one probe an output edge serves them all, at any side state.
+    probes, drive_probes = {}, {}
     for state in states:
         options = side_states(state.arc, state.edge)
         if len(options) > 1:
             i, j = PROBE
             probes[id(state)] = [Request(state.arc, state.edge, tuple(sorted(option.items())), state.slews[i],
                                          state.loads[j]) for option in options]
-    runner.run([request for requests in probes.values() for request in requests])
+        drive_probes.setdefault((state.arc.output, state.edge), Request(
+            state.arc, state.edge, tuple(sorted(options[0].items())), state.slews[0], state.loads[-1]))
+    runner.run([request for requests in probes.values() for request in requests] + list(drive_probes.values()))
+    drives = {key: drive_resistance(runner.found[request], request.load) for key, request in drive_probes.items()}
+
+    # the edge before the measured one drives the other way; an output measured in one direction only has the
+    # probe's rule before its edge
     for state in states:
         if id(state) in probes:
             state.sides = max(probes[id(state)], key=lambda request: runner.found[request].delay).sides
         else:
             state.sides = tuple(sorted(side_states(state.arc, state.edge)[0].items()))
-
-    # each edge's drive: the time constant of its transition into the largest load, over that load; an arc
-    # with one edge (a clear or a preset) was set up by an edge of the other direction, which the probe's rule
-    # covers
-    drives = {id(state): Request(state.arc, state.edge, state.sides, state.slews[0], state.loads[-1])
-              for state in states}
-    runner.run(list(drives.values()))
-
-    # the edge before the measured one drives the other way, so both edges of an arc take the weaker drive
-    weakest = {}
-    for state in states:
-        resistance = drive_resistance(runner.found[drives[id(state)]], state.loads[-1])
-        weakest[state.arc] = max(weakest.get(state.arc, 0.0), resistance)
-    for state in states:
-        state.drive = weakest[state.arc]
+        other = "fall" if state.edge == "rise" else "rise"
+        state.drive = drives[state.arc.output, state.edge]
+        state.prior_drive = drives.get((state.arc.output, other), 0.0)
 
     # grids and the centres of their cells, refined where a centre misses
     for round_ in range(ROUNDS + 1):
@@ -683,17 +714,33 @@ def cell_lines(result):
 # ---------------------------------------------------------------- a corner
 
 def expected_runs(cells, corner):
-    """The runs of a corner before any refinement: side probes, drive probes, grids, their centres and the pins."""
+    """The runs of a corner before any refinement: side probes, a drive probe an output edge, grids, their centres
+    and the pins."""
     count = 0
     for name, spec in cells.items():
         count += len(kit_pins(name).inputs)
+        count += len({(arc.output, edge) for arc in spec.arcs for edge in arc.edges()})
         for arc in spec.arcs:
             slews, loads = kit.liberty_index(name, arc.output, arc.related, corner)
             for edge in arc.edges():
                 sides = len(side_states(arc, edge))
-                count += (sides if sides > 1 else 0) + 1 + len(slews) * len(loads)
+                count += (sides if sides > 1 else 0) + len(slews) * len(loads)
                 count += (len(slews) - 1) * (len(loads) - 1)
     return count
+
+
+def cell_result(spec, corner, root, workers):
+    """One cell's tables and input pin capacitances, with the arcs that missed left out."""
+    includes = [root / "header" / f"{corner.name}.spice", root / "extracted" / f"{spec.name}.spice"]
+    tables = characterise_cell(spec, corner, includes, root, workers)
+    pins = kit_pins(spec.name)
+    inputs = list(pins.inputs)
+    figures = pin_capacitances(pins, [(pin, None) for pin in inputs], corner, includes, root, workers)
+    left_out = {}
+    for (arc, _), found in tables.items():
+        if not found.passed:
+            left_out[arc] = max(left_out.get(arc, 0.0), found.worst)
+    return CellResult(spec, kit.lef_area(spec.name), dict(zip(inputs, figures)), tables, left_out)
 
 
 def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
@@ -702,23 +749,25 @@ def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
     corner = kit.corner(corner)
     root = Path(root)
     cells = read_cells(cells_path)
-    spice.expect(expected_runs(cells, corner))
-    results, misses = [], []
-    for name, spec in cells.items():
-        includes = [root / "header" / f"{corner.name}.spice", root / "extracted" / f"{name}.spice"]
-        for path in includes:
+    for name in cells:
+        for path in (root / "header" / f"{corner.name}.spice", root / "extracted" / f"{name}.spice"):
             if not path.is_file():
                 raise LibertyError(f"{path}: missing; run wurc extract first")
-        tables = characterise_cell(spec, corner, includes, root, workers)
-        pins = kit_pins(name)
-        inputs = list(pins.inputs)
-        figures = pin_capacitances(pins, [(pin, None) for pin in inputs], corner, includes, root)
-        left_out = {}
-        for (arc, edge), found in tables.items():
-            if not found.passed:
-                left_out[arc] = max(left_out.get(arc, 0.0), found.worst)
-                misses.append((name, arc, edge, found))
-        results.append(CellResult(spec, kit.lef_area(name), dict(zip(inputs, figures)), tables, left_out))
+    spice.expect(expected_runs(cells, corner))
+
+    # the cells run side by side with one worker each, so that a batch loads the models once and no core waits for
+    # the last run of another cell's batch
+    with ThreadPoolExecutor(max_workers=spice._workers(workers)) as pool:
+        futures = {name: pool.submit(cell_result, spec, corner, root, 1) for name, spec in cells.items()}
+        for future in as_completed(futures.values()):
+            if future.exception() is not None:
+                for waiting in futures.values():
+                    waiting.cancel()
+                raise future.exception()
+    results = [futures[name].result() for name in cells]
+
+    misses = [(result.spec.name, arc, edge, found) for result in results
+              for (arc, edge), found in result.tables.items() if not found.passed]
     path = write_liberty(root / "liberty" / f"wurc_{corner.name}.lib", corner, results)
     return path, results, misses
 
