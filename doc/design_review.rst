@@ -186,8 +186,11 @@ four cases. The numbers follow the first review's.
        refused before any fit run, and ``signoff/arcs.toml`` lists arcs by corner, so a miss at one corner leaves
        that corner's list only.
      - ``tests/test_bench.py``: the arc list is read by cell, corner and model, and a list without the corner
-       fails. Not built yet: the grids per corner and the refusal of a grid point at 84.9% of VDD (step 4 of the
-       order of work), and the fit at each new corner (step 6).
+       fails. ``wurc/drivers.toml`` holds the fit and hold-out grids of each driver by corner, and
+       ``tests/test_driver_cells.py`` refuses a grid point held at 84.9% of VDD and takes one at 85.1%, and shows
+       that ``wurc fit`` refuses a low grid before any transient. The level of every leak of both grids is read
+       off a short run that stores the output high and settles, because an operating point alone left the latches
+       of dfrbp_1, sdfxtp_4 and dlclkp_4 free to settle low. Not built yet: the fit at each new corner (step 6).
    * - 12
      - A missed Liberty table took its whole cell out of the library. A miss of dfxtp_1's CLK to Q table at ss
        would leave every sample net with a black box, so every path row would fail for every driver.
@@ -203,14 +206,17 @@ four cases. The numbers follow the first review's.
        would take about 145 minutes before any Liberty run.
      - high
      - The budget is kept in core-minutes, with rows that scale by driver and corner, from measured seconds.
-     - ``.ci/run`` prints the seconds of each step. Not built yet: the budget table of ``doc/results.md`` per
-       driver and step, with the cheaper runs that it calls for (step 4).
+     - ``.ci/run`` prints the seconds of each step, ``wurc fit`` and the drivers bench print theirs per driver,
+       and ``doc/results.md`` keeps the budget table per driver and step from a clean-clone CI run. The runs got
+       cheaper by the levers the plan names: transistor runs as long as each load needs at a step tied to the edge,
+       per-job playback steps, fewer fit evaluations, and nets joined a few to a deck. Each step still over its
+       budget stands in ``signoff/pending`` as a ``miss:budget:`` row with its figure.
    * - 14
      - The thevenin model was checked at the hold-out points, but its rows were printed only, so its 11.6% slew
        miss at pi loads never failed CI, and an arc of it that passed was not protected against a later break.
      - high
      - The thevenin model has its own list of signed-off arcs in ``signoff/arcs.toml``. An arc that misses
-       stays off it and stands in ``signoff/pending`` as ``miss:thevenin:CELL/CORNER/EDGE`` with its worst
+       stays off it and stands in ``signoff/pending`` as ``miss:thevenin:CELL/CORNER/PIN/EDGE`` with its worst
        delay and slew errors. While none is signed off its rows are printed over every arc the benches run.
      - The drivers bench's thevenin figures and its per-arc lines in the bench log; ``tests/test_bench.py``: the
        thevenin figures are taken over every arc until one is signed off and over the signed-off arcs after, in
