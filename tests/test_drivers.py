@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -659,6 +660,33 @@ def test_thevenin_fit_of_an_edge_it_cannot_reach_fails_naming_the_run():
     heavy = drivers.common.lumped.LoadModel(1, 10e-3, 20e-15, 0.0, 0.0)
     with pytest.raises(DriverError, match="made-up run: no tried ramp time takes B past 0.9 V"):
         thevenin.fit_edge(edge, heavy, True, VDD, "made-up run", model)
+
+
+# level check
+
+DRIVERS = sorted(tomllib.loads(common.GRIDS.read_text())["driver"])
+
+
+def cell_includes(cell):
+    return [ROOT / "build" / "header" / f"{CORNER}.spice", ROOT / "build" / "extracted" / f"{cell}.spice"]
+
+
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_level_check_stores_each_output_high_before_reading_it(tmp_path, cell):
+    # an operating point alone left the master latch of dfrbp_1 and sdfxtp_4, and dlclkp_4's latch, holding the
+    # output at 0 V whatever the leak
+    grids = tmp_path / "drivers.toml"
+    grids.write_text(tomli_w.dumps({
+        "driver": tomllib.loads(common.GRIDS.read_text())["driver"],
+        "fit": {cell: {CORNER: {"slew_ps": [50], "c_ff": [10], "g_us": [0, 20]}}},
+        "holdout": {cell: {CORNER: {"points": [{"slew_ps": 50, "c_ff": 10, "g_us": 0}]}}}}))
+    wiring = drivers.describe(cell, grids)
+    levels = common.hold_levels(wiring, CORNER, cell_includes(cell), tmp_path, grids, workers=2)
+    none, leak = common.grid_leaks(cell, CORNER, grids)
+    assert set(levels) == {(pin, g) for pin in wiring.outputs for g in (none, leak)}
+    for pin in wiring.outputs:
+        assert levels[pin, none] == pytest.approx(VDD, rel=0, abs=1e-3)
+        assert 0.85 * VDD < levels[pin, leak] < VDD - 0.03
 
 
 # grids

@@ -93,16 +93,6 @@ class DriverCell:
             return {"in_level": vdd if high else 0.0}
         return {"d_level": vdd if self.data_high(pin, high) else 0.0} if self.data else {}
 
-    def holding(self, pin, high):
-        """DC sources that make the cell hold pin at a rail: the input high, and the data at the level that the
-        input has passed; a clock gate's input itself sets its output."""
-        if self.second == "fall":
-            return [f"vin in 0 {'{vdd}' if high else '0'}"]
-        lines = ["vin in 0 {vdd}"]
-        if self.data:
-            lines.append(f"vd d 0 {'{vdd}' if self.data_high(pin, high) else '0'}")
-        return lines
-
 
 def _strings(value):
     return isinstance(value, list) and all(isinstance(item, str) and item for item in value)

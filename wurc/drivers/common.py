@@ -41,8 +41,12 @@ MIN_STEP = 5e-12
 STEP_SHARE = 0.0125
 SLEW_SHARE = 0.6
 
-# the least level, as a share of vdd, that the cell may hold its output high at into any leak of the grids
+# the least level, as a share of vdd, that the cell may hold its output high at into any leak of the grids, and
+# the run that finds it: the level is stored at 1 ns and read at the end, flat over the last nanosecond
 LEVEL_SHARE = 0.85
+HOLD_STOP = 4e-9
+HOLD_WINDOW = 1e-9
+HOLD_TRAN = f"tran 10p {HOLD_STOP:.6e} 0 10p"
 
 # a missing leak or pi in the deck
 NO_LEAK = 1e12
@@ -212,7 +216,7 @@ def tran_template(driver: DriverCell, pin, includes):
 
 
 def hold_template(driver: DriverCell, pin, includes):
-    return _rendered(HOLD_DECK, driver, pin, driver.holding(pin, True), includes)
+    return _rendered(HOLD_DECK, driver, pin, driver.storing(), includes)
 
 
 def grid_leaks(cell, corner, grids=GRIDS):
@@ -223,21 +227,25 @@ def grid_leaks(cell, corner, grids=GRIDS):
 
 
 def hold_levels(driver: DriverCell, corner, includes, root=Path("build"), grids=GRIDS, workers=None):
-    """The output's DC level with the cell holding it high into each leak of both grids, by pin, from operating
-    points of the extracted cell."""
+    """The output's DC level with the cell holding it high into each leak of both grids, by pin, from short runs
+    of the extracted cell that store the level and let the output settle."""
     spec = kit.corner(corner)
     leaks = grid_leaks(driver.cell, spec.name, grids)
-    jobs = [spice.Job(f"g{index:02d}", {"r_leak": 1 / g if g > 0 else NO_LEAK}) for index, g in enumerate(leaks)]
     found = {}
     for pin in driver.outputs:
+        stored = driver.stored(pin, True, spec.vdd)
+        jobs = [spice.Job(f"g{index:02d}", {**stored, "r_leak": 1 / g if g > 0 else NO_LEAK})
+                for index, g in enumerate(leaks)]
         batch = f"drivers_levels_{driver.cell}_{pin}_{spec.name}"
         try:
-            data = spice.run(hold_template(driver, pin, includes), jobs, includes=includes, analysis="op", vectors=["v(q)"],
-                             batch=batch, root=root, workers=workers)
+            data = spice.run(hold_template(driver, pin, includes), jobs, includes=includes, analysis=HOLD_TRAN,
+                             vectors=["v(q)"], batch=batch, root=root, workers=workers)
         except spice.SpiceError as error:
             raise DriverError(str(error)) from error
         for job, g in zip(jobs, leaks):
-            found[pin, g] = float(data[job.name][0, 1])
+            t, q = data[job.name][:, 0], data[job.name][:, 1]
+            where = f"{spice.runs_folder(root) / batch} job {job.name}"
+            found[pin, g] = float(_flat(t, q, HOLD_STOP, HOLD_WINDOW, spec.vdd, where, "at the end of the run"))
     return found
 
 
