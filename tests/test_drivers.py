@@ -691,30 +691,51 @@ def test_level_check_stores_each_output_high_before_reading_it(tmp_path, cell):
 
 # grids
 
-def test_fit_code_never_reads_the_holdout_section(tmp_path):
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_fit_code_never_reads_the_holdout_section(tmp_path, cell):
     text = common.GRIDS.read_text()
+    header = f"[holdout.{cell}.{CORNER}]\n"
+    assert header in text
     garbled = tmp_path / "drivers.toml"
-    garbled.write_text(text[:text.index("[holdout.")] + "[holdout.sky130_fd_sc_hd__dfxtp_2]\npoints = [ {{ =\n")
-    assert common.fit_points(CELL, garbled) == common.fit_points(CELL)
+    garbled.write_text(text.replace(header, header + "points = [ {{ =\n"))
+    assert common.fit_points(cell, CORNER, garbled) == common.fit_points(cell, CORNER)
     with pytest.raises(DriverError, match="holdout"):
-        common.holdout_points(CELL, garbled)
+        common.holdout_points(cell, CORNER, garbled)
 
 
 def test_unknown_cell_in_the_grids_fails():
-    with pytest.raises(DriverError, match=r"no \[fit.nokit_cell\] table"):
-        common.fit_points("nokit_cell")
+    with pytest.raises(DriverError, match=rf"no \[fit.nokit_cell.{CORNER}\] table"):
+        common.fit_points("nokit_cell", CORNER)
 
 
-def test_fit_grid_reaches_past_the_loads_and_leaks_it_serves():
-    slews, loads, leaks, _ = common.fit_grid(CELL)
+# the largest effective capacitance that each driver's sample nets reach, and the largest leak where the sample
+# already holds nets of the driver
+SAMPLE_CEFF = {"sky130_fd_sc_hd__dfxtp_2": 400e-15, "sky130_fd_sc_hd__dfrbp_1": 150e-15,
+               "sky130_fd_sc_hd__dlxtp_1": 150e-15, "sky130_fd_sc_hd__sdfxtp_4": 350e-15,
+               "sky130_fd_sc_hd__dlclkp_4": 350e-15}
+SAMPLE_LEAK = {"sky130_fd_sc_hd__dfxtp_2": 1 / 18e3}
+
+
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_fit_grid_reaches_past_the_loads_and_leaks_it_serves(cell):
+    slews, loads, leaks, _ = common.fit_grid(cell, CORNER)
     assert slews[0] <= 10e-12 and slews[-1] >= 1.5e-9
-    assert loads[-1] >= max(400e-15, kit.liberty_max_capacitance(CELL, "Q", CORNER))
-    assert leaks[0] == 0 and leaks[-1] >= 1 / 18e3
+    largest = [kit.liberty_max_capacitance(cell, pin, CORNER) for pin in drivers.describe(cell).outputs]
+    assert loads[0] <= 1e-15 and loads[-1] >= max(SAMPLE_CEFF[cell], *largest)
+    assert leaks[0] == 0 and leaks[-1] >= SAMPLE_LEAK.get(cell, 0.0)
 
 
-def test_holdout_points_lie_between_fit_points_and_cover_every_interval():
-    slews, loads, leaks, pis = common.fit_grid(CELL)
-    points = common.holdout_points(CELL)
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_grids_keep_every_output_at_85_percent_against_every_leak(tmp_path, cell):
+    wiring = drivers.describe(cell)
+    levels = common.hold_levels(wiring, CORNER, cell_includes(cell), tmp_path, workers=2)
+    common.refuse_low(levels, VDD, f"{cell} at {CORNER}")
+
+
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_holdout_points_lie_between_fit_points_and_cover_every_interval(cell):
+    slews, loads, leaks, pis = common.fit_grid(cell, CORNER)
+    points = common.holdout_points(cell, CORNER)
     for axis, values in ((slews, [p.slew for p in points]), (loads, [p.c_near for p in points if p.kind == "c"])):
         assert not set(np.round(values, 20)) & set(np.round(axis, 20))
         assert set(np.searchsorted(axis, values)) == set(range(1, len(axis)))
