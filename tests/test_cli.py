@@ -58,8 +58,8 @@ def test_a_missing_net_file_is_refused(capsys, monkeypatch, tmp_path):
 def test_a_net_whose_driver_has_no_model_is_refused(capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     err = refused(["predict", CASES / "cli" / "unfitted_driver.toml"], capsys)
-    assert "unfitted_driver.toml: net.driver: no stage driver model of sky130_fd_sc_hd__dfrbp_1" in err
-    assert "the fitted drivers are sky130_fd_sc_hd__dfxtp_2" in err
+    assert "unfitted_driver.toml: net.driver: no stage driver model of sky130_fd_sc_hd__dfxtp_1" in err
+    assert "the fitted drivers are sky130_fd_sc_hd__dfrbp_1, sky130_fd_sc_hd__dfxtp_2" in err
 
 
 # no project, kit or tool

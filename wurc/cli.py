@@ -186,7 +186,7 @@ def study_of(args, references):
     check_drivers(nets, models, names)
     extract_missing([net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads],
                     args.corner)
-    setting = setting_for(args)
+    setting = study.Setting.for_study(args.corner, sorted({net.driver_cell for net in nets}), ROOT)
     with spice.progress("simulate" if references else "predict", None):
         return study.run_study(setting, models, nets, references=references, names=names)
 

@@ -1,8 +1,8 @@
-# A net whose driver has no fitted driver model: wired_poly_l0 driven by dfrbp_1.
+# A net whose driver has no fitted driver model: wired_poly_l0 driven by dfxtp_1.
 
 [net]
-name = "wired_poly_l0_dfrbp_1"
-driver = { cell = "sky130_fd_sc_hd__dfrbp_1", input_slew_ps = 50 }
+name = "wired_poly_l0_dfxtp_1"
+driver = { cell = "sky130_fd_sc_hd__dfxtp_1", input_slew_ps = 50 }
 
 [[segment]]
 from = "B"

@@ -95,8 +95,11 @@ stub_li1_met1_l2000_poly30k,thevenin,fall,3,,T_AB,507.456,497.584,508.206,1.984,
 stub_li1_met1_l2000_poly30k,thevenin,fall,3,C/sky130_fd_sc_hd__dfxtp_1/D,T_AC,665.907,667.126,669.515,-0.183,
 ```
 
-A net's driver must be one of the fitted drivers, and its load cells are extracted on first use. The references run
-for twice the net's own predicted settle time, so a long or slow net settles before each measured edge. A lookup
+A net's driver must be one of the fitted drivers (sky130_fd_sc_hd__dfxtp_2, dfrbp_1, sdfxtp_4, dlxtp_1 and
+dlclkp_4, as `wurc/drivers.toml` describes them), and its load cells are extracted on first use. A driver with more
+than one modelled output takes `pin` in its table (`driver = { cell = "sky130_fd_sc_hd__dfrbp_1", pin = "Q_N",
+input_slew_ps = 50 }`); without it the net hangs on the first one. The transistor reference runs as long as the
+driver's stage and the net's own R and C need to settle, so a long or slow net settles before each measured edge. A lookup
 outside the driver's fit grid is a row whose `miss` column gives the value and the grid's range. A bad net file,
 a net whose transistor level is under 85% of VDD, or a missing project, kit or tool stops the command with one line
 on standard error and status 2, and nothing is written. Progress goes to standard error, one line a batch of ngspice

@@ -48,6 +48,41 @@ its T_AB is the run's, and the best ones start a least-squares search. The stage
 starts from the best two. The thevenin model tries five ramp times against four resistances around the one that
 puts the window's span at 2.2 time constants of the whole load, and starts from the best three.
 
+### Driver cells and their runs
+
+Five driver cells are modelled, each described by a `[driver.CELL]` table of `wurc/drivers.toml` and read by
+`wurc.drivers.describe`. Each output listed there gets its own pair of models, keyed by cell and pin in the model
+file and by "PIN EDGE" in `signoff/arcs.toml`.
+
+| Cell | Input | Data | Held | Outputs | Output falls at |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_2 | CLK | D | | Q | CLK rising, D low |
+| sky130_fd_sc_hd__dfrbp_1 | CLK | D | RESET_B high | Q, Q_N (inverted) | CLK rising, D low (Q) or high (Q_N) |
+| sky130_fd_sc_hd__sdfxtp_4 | CLK | D | SCD and SCE low | Q | CLK rising, D low |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | D | | Q | GATE rising, D low |
+| sky130_fd_sc_hd__dlclkp_4 | CLK | | GATE high | GCLK | CLK falling |
+
+A transistor run of the fit or of the hold-out points (`wurc/decks/driver_tran.sp`) starts from the operating point
+with the output low, and its input's first edge makes the output rise and its second makes it fall. Between the
+two, a flop's or latch's input falls back halfway and its data moves 0.2 ns after that. The operating point of a
+flop may settle either way behind its closed latch, so a nodeset on the output and on its stage's gate node picks
+the low state. Each run is timed from the output stage measured before it (`common.run_timing`): an edge gets the
+input ramp, 0.5 ns of the cell's own delay, the swing of the load at the stage's mid-swing current and seven of
+its slowest time constants at the rail, and the output must be flat to 0.1% of VDD over three of those time
+constants (0.1 ns to 2 ns) before each edge. The maximum step is 1/80 of the faster of the input ramp and that
+swing, never under 5 ps. At 1/20, a 407 ps edge read 0.55% late, and with the data moved a quarter period before
+the second edge, a 1 fF falling edge read 0.5% early, which set both rules. Against the fixed 16 ns periods at a
+5 ps step that dfxtp_2's runs had before, the 165 fit runs took 3.6 times fewer core-seconds and their measured T_AB
+and slew moved by at most 0.17% and 0.38%. The rise from the operating point reads about 0.5 ps (0.16%) earlier
+than the rise after a clock cycle did, because the cell's internal nodes there come from the DC solution and not
+from a 16 ns history.
+
+Before any fit run, the level of each output held high against every leak of the fit and hold-out grids is read
+off a 4 ns run that stores the level with an input edge at 1 ns (`wurc/decks/driver_hold.sp`), and grids that leave
+it under 85% of VDD are refused with each low point and its level. An operating point alone left the latches of
+dfrbp_1, sdfxtp_4 and dlclkp_4 free to settle low, so it read 0 V. The check reads the hold-out points' leaks and
+nothing else of them; the fit reads only the `[fit]` tables.
+
 ### The thevenin model
 
 The paper drives the net with a ramp source behind a resistor and a capacitor at B (Section 4, Figure 4). We fit
@@ -129,21 +164,26 @@ the same table (`wurc/decks/net_rc.sp`), and the thevenin model as a ramp source
 whose engine delays lie within 0.1% of the distributed tree's (or of 40 ps where the delay is smaller). Elements of
 zero value are left out.
 
-Both runs last as long as the net needs. The predictions set them, through each model's settle time for the net
-(its last threshold crossing at B or a pin, plus several of its slowest time constants) and its latest crossing of
-each edge (the 50% point of B or a pin plus its whole slew):
+Both runs last as long as the net needs. The transistor run takes its length from the driver's stage table and the
+tree's own R and C, and none of the method's code, so that a planted fault in the method leaves its deck, and the
+cached run, as it is. The settle time is the cell's own delay (0.5 ns), half the input ramp, the swing of the whole
+capacitance at the stage's mid-swing current, and seven time constants, each the whole capacitance over the
+stage's holding conductance at the rail plus the largest Elmore time constant of the tree with its leaks left out
+(`study.tree_settle`). On the 35 nets of dfxtp_2 it came out 1.0 to 1.85 times the settle time that the order-3
+predictions give (1.15 to 1.2 on most), and 0.97 times on the 7 mm net of `tests/cases/settle/`, which still settles before each edge. The rc_reference runs the models as the prediction looked them up, so it
+takes its length from the prediction:
 
 | Run | Length |
 |---|---|
-| transistor | the first input edge 0.2 ns after the start; the second 1.25 times the longest settle time later, plus a flatness window of a quarter of the settle time (0.1 ns to 2 ns) and the input ramp, and never under 2 ns or four ramps; the stop 1.5 times the latest crossing of the falling edge after that |
-| rc_reference | each edge on its own, its input crossing 1 ns after the start, and the stop 1.5 times that model's own latest crossing after it |
+| transistor | the first input edge 0.2 ns after the start; the second one settle time later, plus a flatness window of a quarter of the settle time (0.1 ns to 2 ns) and the input ramp, and never under 2 ns or four ramps; the stop one settle time after that |
+| rc_reference | each edge on its own, its input crossing 1 ns after the start, and the stop 1.5 times that model's own latest crossing after it (the 50% point of B or a pin plus its whole slew) |
 
 B must sit where the operating point put it before the rise, and be flat to 0.1% of VDD over the window before
-the fall, or the run is an error that names its folder. The predicted settle time is generous: on the sample, B
-lies within 0.09 mV of its final level 1.25 settle times after the rise (0.24 mV on the shortest net). A net with
-no prediction at all runs a 20 ns period. The maximum step is 1/80 of the faster
-of the input ramp and B's predicted swing, never under 5 ps, as in the driver fit, so the sample's ramps of 83 ps
-to 200 ps keep it at 5 ps.
+the fall, or the run is an error that names its folder. A net whose driver has no stage model runs a 20 ns period.
+The maximum step is 1/80 of the faster of the input ramp and the swing of the capacitance lumped at B alone at the
+stage's mid-swing current, never under 5 ps, as in the driver fit, so the sample's transistor runs step at 5 ps.
+The ladder's N is still chosen on the engine, so a planted fault that moves the engine's delays changes N on some
+nets (11 of dfxtp_2's 35 under the dropped x of rule 2) and those decks run again.
 
 Nets of similar length share a transistor deck where that is cheaper, since a deck runs to its longest net's stop
 at its finest step. The rise of a flop starts from the operating point, with its data settled since the start,
