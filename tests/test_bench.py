@@ -321,3 +321,35 @@ def test_arc_summaries_name_each_arc_its_worst_figures_and_the_bound():
         f"thevenin arc {CELL}/{CORNER}/Q/rise: past 5%: delay 5.01% at {CELL} h00 rise; slew 11.60% at {CELL} h01 rise",
         f"thevenin arc {CELL}/{CORNER}/Q/fall: within 5%: delay 2.00% at {CELL} h00 fall; slew 3.00% at {CELL} h00 "
         "fall"]
+
+
+# the leaky rows of each driver's own nets
+
+class OwnDriverNet(Net):
+    def __init__(self, name, cell):
+        super().__init__(name, True)
+        self.driver_cell = cell
+        self.driver_pin = ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_driver_gets_the_worst_leaky_row_of_its_own_nets(order):
+    other = "sky130_fd_sc_hd__dlxtp_1"
+    nets = [OwnDriverNet("a1", CELL), OwnDriverNet("a2", CELL), OwnDriverNet("b1", other)][::order]
+    refs = [reference(net.name, "rise", 100e-12, 200e-12) for net in nets]
+    preds = [prediction("a1", "rise", 3, 106e-12, 203e-12), prediction("a2", "rise", 3, 102e-12, 205e-12),
+             prediction("b1", "rise", 3, 104e-12, 230e-12)][::order]
+    found = study.Study(nets, {}, {}, {}, preds, {}, refs, refs)
+    signed = {"stage": {CELL: ["Q rise"], other: ["Q rise"]}, "thevenin": {CELL: [], other: []}}
+    assert bench.driver_summaries(found, signed) == [
+        f"driver {CELL}: leaky_driver_delay_error_pct: 6.0000 at a1 rise",
+        f"driver {CELL}: leaky_path_error_pct: 2.5000 at a2 rise load 0",
+        f"driver {other}: leaky_driver_delay_error_pct: 4.0000 at b1 rise",
+        f"driver {other}: leaky_path_error_pct: 15.0000 at b1 rise load 0"]
+
+
+def test_a_driver_with_no_signed_off_edge_prints_no_leaky_row():
+    nets = [OwnDriverNet("a1", CELL)]
+    refs = [reference("a1", "rise", 100e-12, 200e-12)]
+    found = study.Study(nets, {}, {}, {}, [prediction("a1", "rise", 3, 106e-12, 200e-12)], {}, refs, refs)
+    assert bench.driver_summaries(found, {"stage": {CELL: []}, "thevenin": {CELL: []}}) == []

@@ -125,3 +125,15 @@ def test_the_fit_refuses_a_low_grid_before_any_transient(tmp_path, monkeypatch):
     with pytest.raises(drivers.GridError, match="84.90% of VDD"):
         drivers.fit("sky130_fd_sc_hd__dfxtp_2", CORNER, INCLUDES, tmp_path,
                     grids=ROOT / "tests" / "cases" / "drivers" / "two_runs.toml")
+
+
+# the netlist behind an include
+
+def test_the_netlist_is_found_behind_a_file_that_includes_it(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfxtp_2.spice"
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* The cells of bench drivers\n.include "{netlist}"')
+    found = drivers.cell.netlist_of("sky130_fd_sc_hd__dfxtp_2", [*INCLUDES, cells])
+    assert found == netlist.resolve()
+    with pytest.raises(CellError, match=r"no included netlist holds \.subckt sky130_fd_sc_hd__dlxtp_1"):
+        drivers.cell.netlist_of("sky130_fd_sc_hd__dlxtp_1", [*INCLUDES, cells])

@@ -194,8 +194,25 @@ def stage_devices(netlist, cell, port="Q"):
     return lines, gate
 
 
+NETLIST_INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
+
+
 def netlist_of(cell, includes):
-    for path in includes:
-        if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", Path(path).read_text(), re.MULTILINE | re.IGNORECASE):
-            return Path(path)
+    """The file that holds .subckt CELL: one of the includes, or a file that one of them includes, as signoff's
+    cells file does. The kit's own model files are not read."""
+    kit_root = kit.kit_root().resolve()
+    pending, seen = [Path(path) for path in includes], set()
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in seen or not path.is_file() or path.is_relative_to(kit_root):
+            continue
+        seen.add(path)
+        text = path.read_text(errors="replace")
+        if re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.MULTILINE | re.IGNORECASE):
+            return path
+        for line in text.splitlines():
+            found = NETLIST_INCLUDE.match(line)
+            if found:
+                target = Path(found.group(1))
+                pending.append(target if target.is_absolute() else path.parent / target)
     raise CellError(f"no included netlist holds .subckt {cell}")

@@ -1,9 +1,11 @@
 # Results
 
-Everything below is for sky130_fd_sc_hd__dfxtp_2, CLK rising to Q, both output edges, at tt_025C_1v80, the only
-driver and corner built so far, with both driver models: the stage model, which is signed off, and the paper's ramp
-behind a resistor (the thevenin model), which is reported beside it. Errors are predicted minus ngspice, as a share
-of the ngspice figure or of 40 ps where that is smaller.
+Five drivers are built at tt_025C_1v80, the only corner so far: sky130_fd_sc_hd__dfxtp_2, dfrbp_1 (Q and Q_N),
+sdfxtp_4, dlxtp_1 and dlclkp_4, each with both driver models: the stage model, which is signed off arc by arc, and
+the paper's ramp behind a resistor (the thevenin model), which is reported beside it. Errors are predicted minus
+ngspice, as a share of the ngspice figure or of 40 ps where that is smaller. The sections from "Sign-off" to
+"References and the new stage engine" describe dfxtp_2 alone, as they were written before the other drivers; "Five
+drivers" and "Cheaper runs" give what changed with them.
 
 ## Sign-off
 
@@ -164,6 +166,100 @@ playback row by 0.006 point (`signoff run` of this change on this machine, again
 Most of the nets' movement came with the new periods alone: a run of the benches with the new periods and the old
 engine gave 2.9611, 1.8487, 3.6878 and 3.5746 for the four nets rows.
 
+## Five drivers
+
+`wurc fit` and the drivers bench of commit 909ee0b on this machine (`wurc bench drivers` with the signoff
+variables set, two workers) gave these worst errors at the hold-out points, each over 30 to 48 points an arc. The
+grids and the points are in `wurc/drivers.toml`; each new driver's grid is smaller than dfxtp_2's (90 fit points a
+output for dfrbp_1, sdfxtp_4 and dlxtp_1, 184 for dlclkp_4, whose delay grows almost linearly with input slew).
+
+| Arc | Stage delay | Stage slew | Stage | Thevenin delay | Thevenin slew |
+|---|---|---|---|---|---|
+| dfxtp_2 Q rise | 1.61 | 2.21 | signed off | 4.26 | 17.69 |
+| dfxtp_2 Q fall | 1.71 | 4.80 | signed off | 5.80 | 12.71 |
+| dfrbp_1 Q rise | 1.55 | 3.12 | signed off | 3.69 | 5.89 |
+| dfrbp_1 Q fall | 1.21 | 7.60 | left out | 3.45 | 33.66 |
+| dfrbp_1 Q_N rise | 0.88 | 1.74 | signed off | 3.46 | 7.00 |
+| dfrbp_1 Q_N fall | 1.17 | 7.46 | left out | 3.11 | 26.65 |
+| sdfxtp_4 Q rise | 1.49 | 4.11 | signed off | 3.30 | 9.75 |
+| sdfxtp_4 Q fall | 1.59 | 11.27 | left out | 4.41 | 27.95 |
+| dlxtp_1 Q rise | 1.19 | 1.30 | signed off | 3.82 | 8.26 |
+| dlxtp_1 Q fall | 1.43 | 7.28 | left out | 4.14 | 10.42 |
+| dlclkp_4 GCLK rise | 2.70 | 9.54 | left out | 7.13 | 21.77 |
+| dlclkp_4 GCLK fall | 3.93 | 11.13 | left out | 5.16 | 100 (never reached) |
+
+Every stage arc meets the 5% bound on plain capacitor loads, leaky or not (worst slew 3.49%, worst delay 3.93%).
+Each one left out misses only in slew, and only on pi loads with a large resistor. The measured gate of the output
+stage creeps toward its rail over the last 50 ps, while the model's linear ramp reaches it about 45 ps sooner.
+Behind the resistor the far capacitor holds B near the 20% point just then, so the model pulls too hard there and
+predicts a slew that is too fast. These levers were tried on dlxtp_1, sdfxtp_4 and dlclkp_4 and none brought the
+slew within 5%: a denser grid (7 slews by 15 or 16 loads by 3 leaks made it worse, -8.05% and -12.15%), fit windows
+of 5% to 95% and 20% to 80% (the second made small plain loads miss instead), the Miller capacitance measured with
+the output at mid-swing or at the end rail (-7.71%, -7.48%), and a 1 ps maximum step in both the fit and the
+reference (the reference slew moved by 0.1 ps). Doubling the Miller capacitance took dlxtp_1 to -5.73% and
+sdfxtp_4 to -9.79%, but it is a fitted factor, not a measured rule, and was not kept. Every arc left out stands in
+`signoff/pending` as `miss:stage:CELL/CORNER/PIN/EDGE` with its errors, and every thevenin arc as
+`miss:thevenin:...`. The stage rise fits of dlxtp_1 at 10 fF and more, like those of dfxtp_2 at 28 fF and more,
+leave t0 and tr loosely tied, since the window starts after the gate's ramp has ended; the hold-out points between
+those loads still pass.
+
+The nets bench of the same commit ran all 83 sample nets (35 of dfxtp_2, 12 of dfrbp_1 of which 5 hang on Q_N, and
+12 each of the others) and took its gating rows over the signed-off arcs. The worst of each stays with dfxtp_2's
+nets (2.96% T_AB, 1.85% leaky T_AB, 3.68% and 3.58% T_AC); of the other drivers' signed-off edges the worst leaky
+T_AB is 1.63% (dlxtp_1_stub_li1_x10_l0 rise). Over all arcs, signed off or not, order 3 keeps T_AB within 3.15% and
+T_AC within 4.31%. The printed order-2 rows grew to 25.6% (dlxtp_1_stub_li1_x10_l0 rise), and the thevenin T_AB row
+to 7.53% (dlclkp_4_wired_poly_l3500 fall).
+
+Each planted fault pushed the leaky T_AB row past its 5% bound on the stub nets of three drivers or more, in runs
+of the nets bench on patched copies of the same commit (the bench's per-driver lines, over each driver's
+signed-off edges):
+
+| Driver | Leaky T_AB, clean | Dropped x of rule 2 | C1 and C2 swapped |
+|---|---|---|---|
+| dfxtp_2 | 1.85 | 12.26 (stub_li1_x10_l4000 rise) | 58.25 (wired_poly_l4000 fall) |
+| dfrbp_1 | 1.22 | 7.96 (dfrbp_1_stub_li1_x10_l600 rise) | 33.33 (same net) |
+| dlxtp_1 | 1.63 | 8.43 (dlxtp_1_stub_li1_x10_l600 rise) | 35.97 (same net) |
+| sdfxtp_4 | 0.95 | 3.96, not caught | 37.05 (sdfxtp_4_wired_poly_l3500 rise) |
+
+Dropping x is caught on dfxtp_2, dfrbp_1 and dlxtp_1 and not on sdfxtp_4 (3.96%, and 4.23% in T_AC): sdfxtp_4's
+stubs hang on a driver four times as strong, so the same x moves its T_AB less. dlclkp_4 has no signed-off arc, so
+its nets enter no gating row.
+
+## Cheaper runs
+
+The signed-off figures of dfxtp_2 before (the clean-clone CI run of commit dde8967) and after these changes (the
+benches of commit 909ee0b on this machine):
+
+| Row | dde8967 | 909ee0b | Why it moved |
+|---|---|---|---|
+| drivers_delay | 1.7124 | 1.7096 | the hold-out transistor runs start from the operating point and are timed from the stage table |
+| drivers_slew | 4.7795 | 4.7968 | the same |
+| drivers_playback | 0.0517 | 0.0617 (0.0487 on dfxtp_2 alone) | each playback job steps as its own case needs; the new worst is sdfxtp_4's |
+| nets_driver_delay | 2.9609 | 2.9566 | the transistor references start from the operating point and are timed from the stage table and the tree |
+| nets_leaky_driver_delay | 1.8493 | 1.8524 | the same |
+| nets_path | 3.6876 | 3.6837 | the same |
+| nets_leaky_path | 3.5745 | 3.5750 | the same |
+
+Every signed-off row moved by under 0.1 point. In the check table of `wurc simulate`, 13 of 2,532 figures of the
+dfxtp_2 nets moved by more than 0.1 point, the largest by 0.114 point (fanout3_li1 rise T_AB, 0.46 ps). All 13 are
+rising figures of fanout3_li1 and stub_li1_x10_l0, and the cause is the flop's history: the rise now starts from
+the operating point with its data steady, where the old deck clocked the flop once and moved D a quarter period
+before the edge. The old deck with D steady gave the same shift.
+
+What made the runs cheaper, each measured on two cores:
+
+| Step | Change | Before | After |
+|---|---|---|---|
+| driver fit, ngspice | each run as long as its load needs, at a step of 1/80 of its fastest edge (never under 5 ps), from the operating point | 470 core-s for dfxtp_2's 165 runs | 132 core-s |
+| driver fit, Python | one walk for the figures and the window, the t0 column of the Jacobian from that walk, fewer starts (`tools/fit_speed.py`) | 215 CPU s for 330 fits of each model | 62 to 65 CPU s |
+| drivers bench | per-job playback steps and lengths, where every job of a batch stepped at the finest | 282 core-s for dfxtp_2 | about 80 core-s |
+| nets bench | levels and references timed per net, a few nets to a deck, no reset before a worker's first job | 240 core-s for dfxtp_2's 35 nets | 100 core-s |
+| Liberty | a step tied to the edge, shorter settles, one drive probe per output edge, two cells at a time | 1,173 core-s (median of three) | 818 core-s |
+
+The Liberty changed by at most 0.49% in any entry (sdfxtp_4 CLK to Q cell_fall at 53 ps and 0.5 fF, 349.6 ps to
+351.3 ps), with a median change of 0.0006%; its data pins now move 0.42 ns before the clock where they moved 0.3 ns
+before it, and a flop's clock-to-output delay at small loads had not quite settled at 0.3 ns.
+
 ## Liberty
 
 `wurc characterise` on the code of commit a3d428d wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
@@ -224,9 +320,9 @@ within its own ngspice range.
 
 ## Not run
 
-The slow and fast corners, the other four drivers' models, the inactive-driver leak and its ebufn_2 cell, the
-Liberty's constraints, leakage and energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not
-built; each stands in `signoff/pending`.
+The slow and fast corners, the inactive-driver leak and its ebufn_2 cell, the Liberty's constraints, leakage and
+energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not built; each stands in
+`signoff/pending`.
 
 ## Budget
 
