@@ -326,10 +326,32 @@ energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not 
 
 ## Budget
 
-`.ci/run` on a fresh clone of commit dde8967 with an empty HOME and ../shared beside it, pinned to two cores with
-`taskset -c 6,7`, took 32 minutes 40 seconds and ended in SIGNOFF PASS with all eight checks judged (lock,
-rebuilt, liberty, reference, arcs, logic, spec and faults). The earlier runs of commits 404bfd6 and 1035ecd, before
-the Liberty, took 20 minutes 41 seconds and 22 minutes 31 seconds.
+The budget of one corner, five drivers and 83 nets, on two cores. The steps up to the tests come from the
+clean-clone `.ci/run` of commit 909ee0b with an empty HOME, pinned to two cores with `taskset -c 6,7`; its sign-off
+stopped at the benches because they could not find a driver's netlist behind signoff's cells file, which commit
+936f79a mends. The benches and faults come from runs of the same code on this machine, each pinned to two cores
+with two workers and a cache that held only the runs of earlier steps (`wurc bench drivers` and `wurc bench nets`
+with signoff's variables set, and the nets bench on copies patched with each fault). The closing note of this change
+gives the clean-clone run of the final commit.
+
+| Item | Scales with | Budget (core-minutes) | Measured (s on two cores) | Measured (core-minutes) |
+|---|---|---|---|---|
+| set-up, extraction and tests | once | 4 | 40 + 5 + 137 (845 tests) | 6.1 |
+| driver fit | driver and corner | 2 a driver | 381: dfxtp_2 76, dfrbp_1 116 (two outputs), sdfxtp_4 59, dlxtp_1 42, dlclkp_4 87 | 12.7, or 2.5 a driver |
+| drivers bench | driver and corner | 1 a driver | 212: dfxtp_2 32 (its hold-out runs cached), dfrbp_1 64, sdfxtp_4 44, dlxtp_1 29, dlclkp_4 43 | 7.1, or 1.4 a driver |
+| nets bench | driver and corner | 1.2 a driver | 249 for 83 nets (71 for dfxtp_2's 35 alone) | 8.3, or 1.7 a driver |
+| both planted faults | driver and corner | 0.4 a driver | 201 + 241 | 14.7, or 2.9 a driver |
+| Liberty of six cells | corner | 6 | 353 | 11.8 |
+| signoff's own Liberty runs | corner | 2 | 64 (logic 29, arcs 29, the rest 6) | 2.1 |
+
+A driver at the corner now costs 8.6 core-minutes (fit, benches and faults over five), where dfxtp_2 alone cost 18.6
+at commit de8448f and 34.0 at commit dde8967, against the 4.6 of the budget. The fit and the drivers bench are near
+their rows; the faults are furthest off. Under each fault the ladder's N, which is chosen on the engine, changes on
+the nets whose engine delays the fault moves (11 of dfxtp_2's 35 under the dropped x), and the faulted predictions
+change every rc_reference, so those runs are made again. Each row over its budget stands in `signoff/pending` as a
+`miss:budget:` row.
+
+The earlier record, for dfxtp_2 alone:
 
 | Step | 404bfd6 (s) | 1035ecd (s) | dde8967 (s) | dde8967 (core-minutes) | Budget (core-minutes) |
 |---|---|---|---|---|---|
@@ -338,12 +360,3 @@ the Liberty, took 20 minutes 41 seconds and 22 minutes 31 seconds.
 | Liberty of six cells (1,824 runs) | | | 577 | 19.2 | 6 |
 | both benches and signoff's own Liberty runs (`signoff run` before the faults) | 364 | 340 | 378 | 12.6 | 2.2 + 2 |
 | both planted faults | 186 | 209 | 215 | 7.2 | 0.4 |
-
-The tests grew by 200 s at 1035ecd: the 7 mm net of `tests/cases/settle/` runs its transistor reference over a
-190 ns period (about 130 s on two cores), and the installed command predicts a net from a fresh environment. The
-Liberty costs about 0.63 s of a core a run: most runs last a few nanoseconds at the 5 ps maximum step, and the
-centre of every grid cell is run besides the grid (36 of every 85 runs of an edge). signoff's own arcs and logic
-runs went beside the benches and added 38 s to that part of the run. The fit, the benches and the faults took 255 s,
-198 s and 105 s at commit de8448f, and the stage model's prediction benchmark ran two to three times slower in this
-session than at commit 4780984 on unchanged code, so much of the growth since then is the machine's. Every step is
-over its budget, and each stands in `signoff/pending` as a `miss:budget:` row.
