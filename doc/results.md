@@ -228,7 +228,7 @@ its nets enter no gating row.
 ## Cheaper runs
 
 The signed-off figures of dfxtp_2 before (the clean-clone CI run of commit dde8967) and after these changes (the
-benches of commit 909ee0b on this machine):
+benches of commit 909ee0b on this machine; the clean-clone CI run of commit 605282e printed the same figures):
 
 | Row | dde8967 | 909ee0b | Why it moved |
 |---|---|---|---|
@@ -326,30 +326,24 @@ energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not 
 
 ## Budget
 
-The budget of one corner, five drivers and 83 nets, on two cores. The steps up to the tests come from the
-clean-clone `.ci/run` of commit 909ee0b with an empty HOME, pinned to two cores with `taskset -c 6,7`; its sign-off
-stopped at the benches because they could not find a driver's netlist behind signoff's cells file, which commit
-936f79a mends. The benches and faults come from runs of the same code on this machine, each pinned to two cores
-with two workers and a cache that held only the runs of earlier steps (`wurc bench drivers` and `wurc bench nets`
-with signoff's variables set, and the nets bench on copies patched with each fault). The closing note of this change
-gives the clean-clone run of the final commit.
+The clean-clone `.ci/run` of commit 605282e with an empty HOME and ../shared beside it, pinned to two cores with
+`taskset -c 6,7`, took 37 minutes 34 seconds and ended in SIGNOFF PASS with all eight checks judged, for one corner,
+five drivers and 83 nets. The per-driver seconds come from the fit's and the drivers bench's own lines in that run.
 
 | Item | Scales with | Budget (core-minutes) | Measured (s on two cores) | Measured (core-minutes) |
 |---|---|---|---|---|
-| set-up, extraction and tests | once | 4 | 40 + 5 + 137 (845 tests) | 6.1 |
-| driver fit | driver and corner | 2 a driver | 381: dfxtp_2 76, dfrbp_1 116 (two outputs), sdfxtp_4 59, dlxtp_1 42, dlclkp_4 87 | 12.7, or 2.5 a driver |
-| drivers bench | driver and corner | 1 a driver | 212: dfxtp_2 32 (its hold-out runs cached), dfrbp_1 64, sdfxtp_4 44, dlxtp_1 29, dlclkp_4 43 | 7.1, or 1.4 a driver |
-| nets bench | driver and corner | 1.2 a driver | 249 for 83 nets (71 for dfxtp_2's 35 alone) | 8.3, or 1.7 a driver |
-| both planted faults | driver and corner | 0.4 a driver | 201 + 241 | 14.7, or 2.9 a driver |
-| Liberty of six cells | corner | 6 | 353 | 11.8 |
-| signoff's own Liberty runs | corner | 2 | 64 (logic 29, arcs 29, the rest 6) | 2.1 |
+| set-up, extraction and tests | once | 4 | 41 + 4 + 153 (849 tests) | 6.6 |
+| driver fit | driver and corner | 2 a driver | 464: dfxtp_2 76, dfrbp_1 112 (two outputs), sdfxtp_4 73, dlxtp_1 61, dlclkp_4 141 | 15.5, or 3.1 a driver |
+| both benches, with signoff's own arcs and logic runs (357 s) beside them on the same cores | driver and corner | 1 + 1.2 a driver, and 2 | 596, of which the drivers bench took 322: dfxtp_2 59, dfrbp_1 118, sdfxtp_4 58, dlxtp_1 40, dlclkp_4 47 | 19.9 |
+| both planted faults | driver and corner | 0.4 a driver | 644 | 21.5, or 4.3 a driver |
+| Liberty of six cells | corner | 6 | 350 | 11.7 |
 
-A driver at the corner now costs 8.6 core-minutes (fit, benches and faults over five), where dfxtp_2 alone cost 18.6
-at commit de8448f and 34.0 at commit dde8967, against the 4.6 of the budget. The fit and the drivers bench are near
-their rows; the faults are furthest off. Under each fault the ladder's N, which is chosen on the engine, changes on
-the nets whose engine delays the fault moves (11 of dfxtp_2's 35 under the dropped x), and the faulted predictions
-change every rc_reference, so those runs are made again. Each row over its budget stands in `signoff/pending` as a
-`miss:budget:` row.
+A driver at the corner now costs about 11 core-minutes (fit, benches and faults over five, with signoff's own
+Liberty runs inside the benches' time), where dfxtp_2 alone cost 18.6 at commit de8448f and 34.0 at commit dde8967,
+against the 4.6 of the budget. The faults are furthest off. Under each fault the ladder's N, which is chosen on the
+engine, changes on the nets whose engine delays the fault moves (11 of dfxtp_2's 35 under the dropped x), and the
+faulted predictions change every rc_reference, so those runs are made again. Each row over its budget stands in
+`signoff/pending` as a `miss:budget:` row.
 
 The earlier record, for dfxtp_2 alone:
 
