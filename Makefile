@@ -10,7 +10,7 @@ SOURCES := $(wildcard wurc/*.py wurc/*.toml wurc/decks/*.sp wurc/tcl/*.tcl)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup extract fit liberty accept predict simulate report study test signoff check clean
+.PHONY: all setup extract fit liberty accept predict simulate time report study test signoff check clean
 
 all: study
 
@@ -48,7 +48,10 @@ predict: $(MODELS)
 simulate: $(MODELS)
 	$(PYTHON) -m wurc simulate --corner $(CORNER) --driver-model both --out build/study/$(CORNER)/check.csv
 
-report: $(MODELS)
+time: $(MODELS) $(LIBERTY)
+	$(PYTHON) -m wurc time --corner $(CORNER)
+
+report: $(MODELS) $(LIBERTY)
 	$(PYTHON) -m wurc report --corner $(CORNER)
 
 study: accept report

@@ -221,3 +221,87 @@ four cases. The numbers follow the first review's.
      - The drivers bench's thevenin figures and its per-arc lines in the bench log; ``tests/test_bench.py``: the
        thevenin figures are taken over every arc until one is signed off and over the signed-off arcs after, in
        either order of unequal values and just past each bound.
+
+Review of the plan for OpenSTA, the inactive driver, faults and corners
+-----------------------------------------------------------------------
+
+Once five drivers were built at the typical corner, the plan gained the OpenSTA timing of every sample net, a
+measured gate waveform for the stage model, a ladder rule and an rc bench that keep planted faults away from
+ngspice, a locked limits file for each further corner, and a new budget table. That plan was read against the
+requirements with short OpenSTA runs on the kit's tt Liberty and a linear model of one net, and its budget was
+recomputed. Five cases held. Each was checked again before the plan was changed, and the calculator-switch case
+was repeated with the same result. The numbers follow the earlier reviews'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The plan's new ladder rule stopped once the DC gain and the Elmore delay settled. One pi section already
+       matches both at every load of a tree with no leak, so every plain net would get one section. On
+       wired_plain_l4000 a linear model gives the same 612.3 ps Elmore delay to C with one section as with 64, but
+       one section puts T_AB 17.1% high, the slew at B 11.0% low and T_BC 5.2% low. The transistor reference, the
+       rc_reference and the SPEF would all carry that error.
+     - high
+     - N is chosen on y2 and y3 at B and on the second moment of every load's transfer, each a plain nodal sum
+       over the ladder, which must change by less than 0.1% from N to 2N sections. A test will check that
+       wired_plain_l4000 gets more than one section, and the new N will be tabled against the old one on every
+       sample net.
+     - Not built yet. N is still chosen on the engine's delays (the References section of the method), so the
+       rule that stops at one section has never run. The new rule comes with the planted faults that re-run no
+       ngspice, which stand in ``signoff/pending`` as ``unbuilt:faults:no_rerun``.
+   * - 16
+     - The budget table did not add up. Its rows came to 125.5 core-minutes for five drivers at three corners,
+       where 118 was written and CI has 120, and its measured column summed to 42.4 core-minutes, not 32.5. With
+       the faults cut to 1 core-minute, the measured rows at three corners with the constraints and OpenSTA still
+       came to about 113, before the seventh cell and the new nets.
+     - high
+     - The rows are corrected and sum to 98 core-minutes, which keeps a fifth of CI spare. The Liberty (7.1
+       core-minutes against 6) and the benches (2.4 a driver against 2.2) must get cheaper, for example by running
+       each driver's capacitor-load transients once for both the fit and the Liberty. A measured slow-corner run
+       replaces the tt seconds before a corner is included.
+     - The budget table in the Budget section of the results, from a clean-clone CI run, and the ``miss:budget:``
+       rows of ``signoff/pending``. ``.ci/run`` prints the seconds of each step, and the ``time`` step is now one
+       of them.
+   * - 17
+     - OpenSTA 3.1.0 keeps state across ``set_delay_calculator``. Run after dmp_ceff_elmore in the same process,
+       dmp_ceff_two_pole reported a rising wire delay of 0 ps where a fresh process gave 10.2 ps. Under arnoldi,
+       ``report_dcalc`` printed the lumped table's delay while the timed path used another. With an ideal clock,
+       CLK to Q was looked up at zero input slew (287.5 ps, against 305.8 ps at 50 ps).
+     - medium
+     - Each corner, Liberty and calculator gets an OpenSTA process of its own, every figure is read from the
+       timed path, and the SDC propagates the clock with the net's input slew. The bench log says for each
+       Liberty whether prima reproduces dmp_ceff_elmore.
+     - Built. ``wurc/sta.py`` runs one process for each Liberty and calculator and reads every
+       figure from the timed path of ``report_checks -unconstrained``, and its SDC propagates each net's clock
+       with the net's input slew. ``tests/test_sta.py`` checks, for each calculator, that one net's figures from
+       the bench equal those of a fresh process timing that net alone.
+   * - 18
+     - A held-off ebufn_2 changes OpenSTA's timing by itself. With the instance on the net (TE_B tied high, the
+       kit's 2.75 fF Z pin), the default calculator gave a rising CLK to Q of 394.7 ps and a 530.7 ps slew at
+       the load. With the same 2.75 fF written as wire capacitance it gave 432.4 ps and 236.2 ps, and
+       ``report_dcalc`` printed 432.4 ps for both. The SPEF figures of such a net would measure how OpenSTA
+       treats a second driver rather than its delay calculation.
+     - medium
+     - An inactive-driver net is timed twice from SPEF, with the instance as a user's design has it and with the
+       instance replaced by its measured off-state capacitance, and both are printed under their own names. The
+       second run must equal a plain net of the same capacitance within 0.1%, which a test will check.
+     - Not built yet. The nets and their two timings come with the inactive-driver leak, which stands in
+       ``signoff/pending`` as ``unbuilt:leak:inactive_driver``.
+   * - 19
+     - Both further corners stood in one locked limits file, to be included once both passed. If ss passed and
+       ff's median against the kit's tables missed, the file could not be included, because signoff does not
+       let a missed median stand as pending. ss would then gate nothing, and a later break at ss would go
+       unseen, although a miss at one corner is meant to remove that corner only.
+     - medium
+     - Each further corner has a locked limits file of its own, included as soon as that corner is built and
+       passes. A corner that misses as a whole leaves alone and stands on the pending list with its error.
+     - The sign-off configuration. ``signoff/wurc.ss_n40C_1v60.limits.toml`` and
+       ``signoff/wurc.ff_n40C_1v95.limits.toml`` are copied into the project but not included by
+       ``signoff/wurc.toml``, and each corner stands in ``signoff/pending`` as ``unbuilt:corner:ss_n40C_1v60`` or
+       ``unbuilt:corner:ff_n40C_1v95`` until it is built and passes.

@@ -7,7 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from wurc import accuracy, drivers, study
+import numpy as np
+
+from wurc import accuracy, drivers, sta, study
 from wurc.accuracy import MISS_PCT, error_pct, worst
 
 
@@ -47,16 +49,19 @@ FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error
            "thevenin_driver_delay_error_pct", "thevenin_path_error_pct"]
 
 
-def net_classes(result, signed=None):
+def net_classes(result, signed=None, timing=None):
     """Every error of the nets bench, by figure name, on the arcs given (model -> cell -> edges; None: all).
 
     The stage model gives the gating rows at order 3 and the printed rows of orders 1 and 2; the thevenin model
-    gives its own order-3 rows.
+    gives its own order-3 rows. Where OpenSTA has timed the SDF of the stage model's order-3 predictions, that
+    path's T_AC enters the path rows beside the engine's.
     """
     leaky = {net.name for net in result.nets if net.leaks}
     cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
+    through_sdf = None if timing is None else {(row.net, row.edge): row for row in timing.of("wurc", sta.DEFAULT, "sdf")}
+    absent = set() if timing is None else set(timing.absent.get(sta.Run("wurc", sta.DEFAULT, "sdf").label, ()))
     classes = {name: [] for name in FIGURES}
     for row in result.predictions:
         if signed is not None and not _taken(signed, row.model, cells[row.net][0], f"{cells[row.net][1]} {row.edge}"):
@@ -73,6 +78,8 @@ def net_classes(result, signed=None):
                 classes["thevenin_driver_delay_error_pct"].append(delay)
                 classes["thevenin_path_error_pct"] += paths
         elif row.order == 3:
+            if through_sdf is not None and row.net not in absent:
+                paths += sdf_paths(through_sdf.get((row.net, row.edge)), ref, tag)
             classes["driver_delay_error_pct"].append(delay)
             classes["path_error_pct"] += paths
             classes["wire_delay_error_pct"] += wires
@@ -88,6 +95,34 @@ def net_classes(result, signed=None):
         else:
             classes[f"order{row.order}_driver_delay_error_pct"].append(delay)
             classes[f"order{row.order}_path_error_pct"] += paths
+    return classes
+
+
+def sdf_paths(timed, ref, tag):
+    """The errors of OpenSTA's path through the SDF to each load; a net the SDF run did not time misses whole."""
+    if timed is None:
+        return [(f"{tag} (no SDF path)", MISS_PCT)]
+    return [(f"{tag} load {k} SDF", error_pct(timed.t_ac[k], ref.t_ac[k])) for k in range(len(ref.t_ac))]
+
+
+PEERS = ("driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct")
+
+
+def peer_classes(result, timing, liberty, calculator):
+    """The T_AB and T_AC errors of one OpenSTA calculator on one Liberty, from the SPEF, over every net it timed,
+    plain and leaky apart. OpenSTA sees a leak's capacitance alone."""
+    leaky = {net.name for net in result.nets if net.leaks}
+    transistor = {(row.net, row.edge): row for row in result.transistor}
+    classes = {name: [] for name in PEERS}
+    for row in timing.of(liberty, calculator):
+        ref = transistor.get((row.net, row.edge))
+        if ref is None:
+            raise BenchError(f"{row.net} {row.edge}: no transistor reference")
+        tag = f"{row.net} {row.edge}"
+        kind = "leaky_" if row.net in leaky else ""
+        classes[f"{kind}driver_delay_error_pct"].append((tag, error_pct(row.t_ab, ref.t_ab)))
+        classes[f"{kind}path_error_pct"] += [(f"{tag} load {k}", error_pct(row.t_ac[k], ref.t_ac[k]))
+                                             for k in range(len(ref.t_ac))]
     return classes
 
 
@@ -127,12 +162,33 @@ def bench_nets():
     for row in result.predictions:
         if row.miss:
             print(f"miss: {row.net} {row.model} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
-    study.write_tables(result, Path(os.environ.get("SIGNOFF_DIR", setting.root / "bench")))
+    folder = Path(os.environ.get("SIGNOFF_DIR", setting.root / "bench"))
+    study.write_tables(result, folder)
+    timing = sta.time_study(result, setting.corner.name, folder / "sta", setting.root)
+    study.write_csv(folder / "opensta.csv", *sta.table(timing, result.nets))
     signed = gating_arcs(cells, setting.corner.name)
-    print_worst(net_classes(result, signed))
-    print_left_out(net_classes(result, left_out(signed)))
-    for line in driver_summaries(result, signed):
+    classes = net_classes(result, signed, timing)
+    classes.update({f"opensta_{name}": rows for name, rows in peer_classes(result, timing, "wurc", sta.DEFAULT).items()})
+    print_worst(classes)
+    print_left_out(net_classes(result, left_out(signed), timing))
+    for line in driver_summaries(result, signed, timing) + peer_summaries(result, timing) + sta.notes(timing):
         print(line, file=sys.stderr)
+
+
+def peer_summaries(result, timing):
+    """The worst and median T_AB and T_AC error of every OpenSTA calculator and Liberty, for the bench log."""
+    lines = []
+    for run in sta.runs():
+        if run.source != "spef" or run.label in timing.not_run:
+            continue
+        for name, rows in peer_classes(result, timing, run.liberty, run.calculator).items():
+            if rows:
+                found = worst(rows)
+                median = float(np.median([abs(value) for _, value in rows]))
+                seen = " (OpenSTA sees the leak's capacitance alone)" if name.startswith("leaky") else ""
+                lines.append(f"opensta {run.liberty} {run.calculator}: {name}: {found.value:.4f} at {found.where}, "
+                             f"median {median:.4f}{seen}")
+    return lines
 
 
 LEAKY = ("leaky_driver_delay_error_pct", "leaky_path_error_pct")
@@ -148,11 +204,11 @@ def of_driver(result, cell):
         rc_reference=[row for row in result.rc_reference if row.net in names])
 
 
-def driver_summaries(result, signed):
+def driver_summaries(result, signed, timing=None):
     """The leaky rows of each driver's own nets, so that a planted fault's catch can be read driver by driver."""
     lines = []
     for cell in sorted({net.driver_cell for net in result.nets}):
-        classes = net_classes(of_driver(result, cell), signed)
+        classes = net_classes(of_driver(result, cell), signed, timing)
         for name in LEAKY:
             if classes[name]:
                 found = worst(classes[name])

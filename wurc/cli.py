@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from wurc import bench, drivers, extract, kit, liberty, report, spice, study, tree
+from wurc import bench, drivers, extract, kit, liberty, report, spice, sta, study, tree
 
 ROOT = Path("build")
 REFUSED = 2
@@ -175,13 +175,13 @@ def do_accept(args):
                                 if node == "B" or node in loads}, setting.corner.vdd)
 
 
-def study_of(args, references):
+def study_of(args, references, names=None):
     """Levels, predictions and, when asked, the references of the nets named or of the sample."""
     need_kit()
     need_tools("ngspice")
     cells = signed_off_cells()
     nets = read_nets(args, cells)
-    names = chosen_models(args)
+    names = names or chosen_models(args)
     models = models_for(args.corner)
     check_drivers(nets, models, names)
     extract_missing([net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads],
@@ -201,21 +201,48 @@ def do_simulate(args):
     write_table(*study.check_table(result), args.out)
 
 
+def our_liberty(corner):
+    path = ROOT / "liberty" / f"wurc_{corner}.lib"
+    if not path.is_file():
+        raise Refusal(f"{path}: no Liberty at {corner}; run wurc characterise --corner {corner} first")
+    return path
+
+
+def timed(result, corner):
+    """OpenSTA's timing of a study's nets, with its notes on standard error."""
+    found = sta.time_study(result, corner, ROOT / "sta" / corner, ROOT)
+    for line in sta.notes(found):
+        print(f"wurc time: {line}", file=sys.stderr)
+    return found
+
+
+def do_time(args):
+    need_tools("sta")
+    our_liberty(args.corner)
+    result = study_of(args, references=False, names=("stage",))
+    found = timed(result, args.corner)
+    out = args.out if args.nets else (args.out or ROOT / "study" / args.corner / "opensta.csv")
+    write_table(*sta.table(found, result.nets), out)
+
+
 def do_report(args):
     need_kit()
-    need_tools("ngspice")
+    need_tools("ngspice", "sta")
+    our_liberty(args.corner)
     setting = setting_for(args)
     nets = study.sample_nets(signed_off_cells())
     models = models_for(args.corner)
     with spice.progress("report", None):
         result = study.run_study(setting, models, nets)
     study.write_tables(result, ROOT / "study" / args.corner)
+    found = timed(result, args.corner)
+    study.write_csv(ROOT / "study" / args.corner / "opensta.csv", *sta.table(found, result.nets))
     folder = ROOT / "report" / args.corner
-    path = report.write(result, folder, args.corner)
+    path = report.write(result, folder, args.corner, found)
     with open(folder / "worst.txt", "w") as out:
         signed = bench.gating_arcs(signed_off_cells(), args.corner)
-        bench.print_worst(bench.net_classes(result, signed), out=out, log=out)
-        bench.print_left_out(bench.net_classes(result, bench.left_out(signed)), log=out)
+        bench.print_worst(bench.net_classes(result, signed, found), out=out, log=out)
+        bench.print_left_out(bench.net_classes(result, bench.left_out(signed), found), log=out)
     print(path.read_text())
 
 
@@ -232,6 +259,7 @@ COMMANDS = {
     "accept": (do_accept, "check the sample nets' transistor levels"),
     "predict": (do_predict, "predict nets (the sample, or the files named) at every order"),
     "simulate": (do_simulate, "predict nets and check them against their ngspice references"),
+    "time": (do_time, "time nets (the sample, or the files named) in OpenSTA from the SPEF and SDF wurc writes"),
     "report": (do_report, "error tables and histograms of the sample"),
 }
 
@@ -243,11 +271,12 @@ def parser():
         sub = commands.add_parser(name, help=about, description=about)
         sub.add_argument("--corner", default="tt_025C_1v80", choices=list(kit.CORNERS))
         sub.add_argument("--project", help="the project folder (default: the nearest with signoff/wurc.toml)")
-        if name in ("predict", "simulate"):
+        if name in ("predict", "simulate", "time"):
             sub.add_argument("nets", nargs="*", type=Path, metavar="NET.toml",
                              help="net files (default: the committed sample)")
-            sub.add_argument("--driver-model", choices=["stage", "thevenin", "both"], default="stage")
             sub.add_argument("--out", type=Path, help="write the table here (default: standard output)")
+        if name in ("predict", "simulate"):
+            sub.add_argument("--driver-model", choices=["stage", "thevenin", "both"], default="stage")
     sub = commands.add_parser("bench", help="a bench that signoff runs")
     sub.add_argument("name", choices=["drivers", "nets"])
     sub.add_argument("--project", help="the project folder (default: the nearest with signoff/wurc.toml)")
@@ -269,7 +298,7 @@ def main(argv=None):
     except (Refusal, study.NetRefused) as error:
         print(f"wurc: {error}", file=sys.stderr)
         return REFUSED
-    except (spice.SpiceError, study.MeasureError, drivers.DriverError, extract.ExtractError) as error:
+    except (spice.SpiceError, study.MeasureError, drivers.DriverError, extract.ExtractError, sta.StaError) as error:
         print(f"wurc: {error}", file=sys.stderr)
         return FAILED
     except BrokenPipeError:

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from wurc import bench, drivers
+from wurc import bench, drivers, sta
 
 FIGURES = (("t_ab", "T_AB, driver delay"), ("t_bc", "T_BC, wire delay"), ("t_ac", "T_AC, path delay"),
            ("slew_b", "slew at B"))
@@ -100,15 +100,94 @@ def markdown(found, rc_found, corner, count):
     return "\n".join(lines)
 
 
-def plot(found, path, corner):
-    """One row of histograms for each driver model, one panel for each figure."""
+# ---------------------------------------------------------------- OpenSTA beside the method
+
+PEER_FIGURES = (("t_ab", "T_AB"), ("t_ac", "T_AC"))
+
+
+def peer_errors(result, timing):
+    """Signed errors of every OpenSTA run from the SPEF, keyed by (liberty, calculator), then by (figure, kind)
+    with kind plain or leaky."""
+    found = {}
+    for run in sta.runs():
+        if run.source != "spef" or run.label in timing.not_run:
+            continue
+        classes = bench.peer_classes(result, timing, run.liberty, run.calculator)
+        found[(run.liberty, run.calculator)] = {
+            ("t_ab", "plain"): classes["driver_delay_error_pct"],
+            ("t_ab", "leaky"): classes["leaky_driver_delay_error_pct"],
+            ("t_ac", "plain"): classes["path_error_pct"],
+            ("t_ac", "leaky"): classes["leaky_path_error_pct"]}
+    return found
+
+
+def own_errors(found, result):
+    """Our orders and driver models in the same classes, plain and leaky apart."""
+    leaky = {net.name for net in result.nets if net.leaks}
+    own = {}
+    for model, classes in found.items():
+        for order in (1, 2, 3):
+            entry = {}
+            for figure, _ in PEER_FIGURES:
+                pairs = classes[(figure, order)]
+                entry[(figure, "plain")] = [pair for pair in pairs if pair[0].split()[0] not in leaky]
+                entry[(figure, "leaky")] = [pair for pair in pairs if pair[0].split()[0] in leaky]
+            own[(model, order)] = entry
+    return own
+
+
+def signed_worst(pairs):
+    if not pairs:
+        return "", ""
+    value = max((value for _, value in pairs), key=abs)
+    return f"{value:+.2f}", f"{float(np.median([abs(value) for _, value in pairs])):.2f}"
+
+
+def peer_markdown(found, peers, result, timing):
+    own = own_errors(found, result)
+    lines = ["## OpenSTA beside the method", "",
+             "Each delay calculator of OpenSTA times the same nets from the SPEF that wurc writes (the ladder of the "
+             "transistor reference, each leak as its capacitance alone), once with our Liberty and once with the "
+             "kit's. Worst is the signed error of largest size, and median the median size. OpenSTA never sees a "
+             "leak's conductance, so its leaky columns measure what a tool without the paper's method reports.", "",
+             "| Model | Liberty | T_AB plain worst | median | T_AB leaky worst | median | T_AC plain worst | median | "
+             "T_AC leaky worst | median |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for (model, order), classes in own.items():
+        cells = [" | ".join(signed_worst(classes[(figure, kind)])) for figure, _ in PEER_FIGURES
+                 for kind in ("plain", "leaky")]
+        lines.append(f"| wurc {model}, order {order} | wurc | " + " | ".join(cells) + " |")
+    for (liberty, calculator), classes in peers.items():
+        cells = [" | ".join(signed_worst(classes[(figure, kind)])) for figure, _ in PEER_FIGURES
+                 for kind in ("plain", "leaky")]
+        lines.append(f"| OpenSTA {calculator} | {liberty} | " + " | ".join(cells) + " |")
+    lines += [""] + [f"- {line}" for line in sta.notes(timing)[:-1]] + [""]
+    for liberty in sta.LIBERTIES:
+        runs = [(name, classes) for (lib, name), classes in peers.items() if lib == liberty]
+        for figure, title in PEER_FIGURES:
+            lines += [f"### {title}, OpenSTA on the {liberty} Liberty, counts of errors in each bin", "",
+                      "| Bin | " + " | ".join(f"{name} plain | {name} leaky" for name, _ in runs) + " |",
+                      "|---|" + "---|---|" * len(runs)]
+            counts = [histogram([value for _, value in classes[(figure, kind)]]) for _, classes in runs
+                      for kind in ("plain", "leaky")]
+            for k, label in enumerate(bin_labels()):
+                lines.append(f"| {label} | " + " | ".join(str(column[k]) for column in counts) + " |")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def plot(found, path, corner, peers=None):
+    """One row of histograms for each driver model, one panel for each figure, and a row for OpenSTA on each
+    Liberty with its T_AB and T_AC."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     models = list(found)
-    figure, axes = pyplot.subplots(len(models), len(FIGURES), figsize=(14, 3.0 * len(models)), sharey="row",
-                                   squeeze=False)
+    peers = peers or {}
+    liberties = [liberty for liberty in sta.LIBERTIES if any(lib == liberty for lib, _ in peers)]
+    rows = len(models) + len(liberties)
+    figure, axes = pyplot.subplots(rows, len(FIGURES), figsize=(14, 3.0 * rows), sharey="row", squeeze=False)
     edges = np.arange(-20, 21, 2)
     for row, model in zip(axes, models):
         for axis, (name, title) in zip(row, FIGURES):
@@ -119,17 +198,36 @@ def plot(found, path, corner):
             axis.set_xlabel("error, % (clipped at 20)", fontsize=8)
         row[0].set_ylabel("count")
         row[0].legend(fontsize=7)
+    for row, liberty in zip(axes[len(models):], liberties):
+        for axis, (name, title) in zip(row, PEER_FIGURES):
+            for (lib, calculator), classes in peers.items():
+                if lib != liberty:
+                    continue
+                values = np.clip([value for kind in ("plain", "leaky") for _, value in classes[(name, kind)]],
+                                 -20, 20)
+                axis.hist(values, bins=edges, histtype="step", label=calculator)
+            axis.set_title(f"{title}, OpenSTA on the {liberty} Liberty", fontsize=9)
+            axis.set_xlabel("error, % (clipped at 20)", fontsize=8)
+        for axis in row[len(PEER_FIGURES):]:
+            axis.set_visible(False)
+        row[0].set_ylabel("count")
+        row[0].legend(fontsize=7)
     figure.suptitle(f"wurc prediction errors against the transistor reference, {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
 
 
-def write(result, folder, corner):
+def write(result, folder, corner, timing=None):
     folder.mkdir(parents=True, exist_ok=True)
     models = [model for model in drivers.NAMES if any(row.model == model for row in result.predictions)]
     found = {model: errors(result, "transistor", model) for model in models}
     rc_found = {model: errors(result, "rc_reference", model) for model in models}
-    (folder / "errors.md").write_text(markdown(found, rc_found, corner, len(result.nets)) + "\n")
-    plot(found, folder / "histograms.png", corner)
+    text = markdown(found, rc_found, corner, len(result.nets))
+    peers = None
+    if timing is not None:
+        peers = peer_errors(result, timing)
+        text += "\n" + peer_markdown(found, peers, result, timing)
+    (folder / "errors.md").write_text(text + "\n")
+    plot(found, folder / "histograms.png", corner, peers)
     return folder / "errors.md"

@@ -172,9 +172,20 @@ def node_index(built, name):
 
 @dataclass
 class Ladder:
-    """SPICE lines of one discretised tree, with the SPICE node of every tree node."""
+    """SPICE lines of one discretised tree, with the SPICE node of every tree node. The wire's own resistors
+    (name, node, node, ohms) and grounded capacitors (name, node, farads) are kept as values too, for the SPEF."""
     lines: list[str] = field(default_factory=list)
     spice_node: dict[int, str] = field(default_factory=dict)
+    resistors: list[tuple[str, str, str, float]] = field(default_factory=list)
+    capacitors: list[tuple[str, str, float]] = field(default_factory=list)
+
+    def resistor(self, name, start, end, value):
+        self.resistors.append((name, start, end, value))
+        self.lines.append(f"{name} {start} {end} {value:.6e}")
+
+    def capacitor(self, name, node, value):
+        self.capacitors.append((name, node, value))
+        self.lines.append(f"{name} {node} 0 {value:.6e}")
 
 
 def ladder(built, sections, prefix=""):
@@ -188,17 +199,17 @@ def ladder(built, sections, prefix=""):
             # no series resistance: the node is its parent's, and any C is lumped there
             out.spice_node[index] = parent
             if c > 0.0:
-                out.lines.append(f"c{prefix}n{index} {parent} 0 {c:.6e}")
+                out.capacitor(f"c{prefix}n{index}", parent, c)
             continue
         node = f"{prefix}n{index}"
         out.spice_node[index] = node
         count = sections if c > 0.0 else 1
         ends = [parent] + [f"{node}_{k}" for k in range(1, count)] + [node]
         for k in range(count):
-            out.lines.append(f"r{node}_{k} {ends[k]} {ends[k + 1]} {r / count:.6e}")
+            out.resistor(f"r{node}_{k}", ends[k], ends[k + 1], r / count)
             if c > 0.0:
-                out.lines.append(f"c{node}_{k}a {ends[k]} 0 {c / (2 * count):.6e}")
-                out.lines.append(f"c{node}_{k}b {ends[k + 1]} 0 {c / (2 * count):.6e}")
+                out.capacitor(f"c{node}_{k}a", ends[k], c / (2 * count))
+                out.capacitor(f"c{node}_{k}b", ends[k + 1], c / (2 * count))
     return out
 
 
@@ -433,7 +444,8 @@ def parallel(function, items):
 # ---------------------------------------------------------------- trees
 
 def measured_trees(nets, levels, setting):
-    """Numeric trees with our own pin capacitances and leak values at each net's DC level."""
+    """Numeric trees with our own pin capacitances and leak values at each net's DC level, the pin capacitances,
+    and each net's leak values (G, C) by leak."""
     includes = setting.with_cells(load.cell for net in nets for load in net.loads)
     loads = [load for net in nets for load in net.loads]
     pin_caps = characterise.load_capacitances(loads, setting.corner, includes, setting.root)
@@ -441,10 +453,11 @@ def measured_trees(nets, levels, setting):
     values = characterise.leak_gcs([(leak, levels[net.name][leak.node]) for net, _, leak in requests],
                                    setting.corner, setting.includes[:1], setting.root)
     leak_gc = {(net.name, k): value for (net, k, _), value in zip(requests, values)}
-    built = {}
+    built, leaks = {}, {}
     for net in nets:
-        built[net.name] = tree.build_tree(net, pin_caps, {k: leak_gc[(net.name, k)] for k in range(len(net.leaks))})
-    return built, pin_caps
+        leaks[net.name] = {k: leak_gc[(net.name, k)] for k in range(len(net.leaks))}
+        built[net.name] = tree.build_tree(net, pin_caps, leaks[net.name])
+    return built, pin_caps, leaks
 
 
 # ---------------------------------------------------------------- predictions
@@ -846,6 +859,7 @@ class Study:
     sections: dict
     transistor: list
     rc_reference: list
+    leak_gc: dict = field(default_factory=dict)
 
 
 def expected_runs(nets, setting):
@@ -864,7 +878,7 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     for net in nets:
         accept(net.name, {node: level for node, level in levels[net.name].items()
                           if node == "B" or node in {load.node for load in net.loads}}, vdd)
-    trees, pin_caps = measured_trees(nets, levels, setting)
+    trees, pin_caps, leak_gc = measured_trees(nets, levels, setting)
     predictions = {net.name: predict_tree(net, trees[net.name], models, vdd, names) for net in nets}
 
     # one ladder for every model, chosen on the first model's order-3 driver
@@ -893,7 +907,7 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
                                                   predictions[job[0].name], setting, job[1], job[2]),
                           linear_runs), [])
     flat = [row for net in nets for row in predictions[net.name]]
-    return Study(nets, levels, trees, pin_caps, flat, sections, transistor, rc)
+    return Study(nets, levels, trees, pin_caps, flat, sections, transistor, rc, leak_gc)
 
 
 # ---------------------------------------------------------------- tables

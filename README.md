@@ -16,11 +16,12 @@ in `signoff/arcs.toml`.
 |---|---|
 | `make study` | extracts the cells, fits the driver models, checks the net levels, and predicts and simulates the committed sample at the typical corner; results go to `build/study/` and `build/report/` |
 | `make liberty` | characterises the six cells of `wurc/cells.toml` at the typical corner and writes `build/liberty/wurc_tt_025C_1v80.lib` |
+| `make time` | writes the sample's Verilog, SDC, SPEF and SDF under `build/sta/tt_025C_1v80/` and times them in OpenSTA with each delay calculator, on our Liberty and on the kit's; the arrivals and slews go to `build/study/tt_025C_1v80/opensta.csv` |
 | `make check` | runs the tests and `signoff run signoff/wurc.toml` |
 
-`make study` leaves its tables in `build/study/tt_025C_1v80/` (levels, predictions of both driver models and the
-references) and the error tables and histograms per driver model and load-model order in
-`build/report/tt_025C_1v80/`. `tools/predict_speed.py` times the prediction of one net with each driver model against
+`make study` leaves its tables in `build/study/tt_025C_1v80/` (levels, predictions of both driver models, the
+references and OpenSTA's timing) and the error tables and histograms per driver model and load-model order, with
+OpenSTA's calculators beside them, in `build/report/tt_025C_1v80/`. `tools/predict_speed.py` times the prediction of one net with each driver model against
 its transistor run. `doc/method.md` explains how the method is carried out and
 `doc/results.md` gives the measured errors.
 
@@ -33,7 +34,8 @@ The tools below must be on PATH.
 | ngspice | every simulation |
 | magic | C-only extraction of the kit's cell layouts |
 | signoff | the project's sign-off |
-| sta, yosys | the Liberty and timing steps of the plan |
+| sta (OpenSTA) | timing the nets from the SPEF and SDF that wurc writes |
+| yosys | mapping a small register design onto the written Liberty |
 | patch | the planted faults that signoff applies |
 
 The kit is read from `$PDK_ROOT/sky130A`.
@@ -95,6 +97,13 @@ stub_li1_met1_l2000_poly30k,thevenin,fall,3,,T_AB,507.456,497.584,508.206,1.984,
 stub_li1_met1_l2000_poly30k,thevenin,fall,3,C/sky130_fd_sc_hd__dfxtp_1/D,T_AC,665.907,667.126,669.515,-0.183,
 ```
 
+`wurc time NET.toml ...` writes the nets' Verilog, SDC, SPEF (the same ladder as the transistor reference, each
+leak as its capacitance alone) and SDF (the stage model's order-3 T_AB and T_BC) under `build/sta/CORNER/`, has
+OpenSTA time them with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, `prima` and `lumped_cap` on our Liberty
+and on the kit's, with `ccs_ceff` once and once from the SDF, and prints a CSV table of each run's T_AB, T_AC and
+slews. Each run is its own OpenSTA process, and an OpenSTA warning or a report line it cannot read stops the
+command. Our Liberty must be written first (`make liberty`).
+
 A net's driver must be one of the fitted drivers (sky130_fd_sc_hd__dfxtp_2, dfrbp_1, sdfxtp_4, dlxtp_1 and
 dlclkp_4, as `wurc/drivers.toml` describes them), and its load cells are extracted on first use. A driver with more
 than one modelled output takes `pin` in its table (`driver = { cell = "sky130_fd_sc_hd__dfrbp_1", pin = "Q_N",
@@ -113,7 +122,9 @@ folder given `--project` with the path of a project whose drivers are fitted.
 
 `signoff` is a tool the project needs: `make check` runs `signoff run signoff/wurc.toml`, which runs our two
 benches at every signed-off corner, holds their figures to the locked bounds of `signoff/wurc.limits.toml`, and
-plants the faults of `tests/faults/` in a copy of the project. Only a last line of SIGNOFF PASS is signed off.
+plants the faults of `tests/faults/` in a copy of the project. The nets bench also has OpenSTA time the sample from
+our SPEF and SDF; the SDF path enters the gating path rows, and the calculators' figures are printed beside ours.
+Only a last line of SIGNOFF PASS is signed off.
 Every figure not yet met and every part of the plan not built yet stands in `signoff/pending`, which CI prints.
 
 ## Layout
@@ -122,7 +133,7 @@ Every figure not yet met and every part of the plan not built yet stands in `sig
 |---|---|
 | `wurc/` | the package |
 | `wurc/decks/` | ngspice deck templates, installed with the package |
-| `wurc/tcl/` | Magic scripts, installed with the package |
+| `wurc/tcl/` | Magic and OpenSTA scripts, installed with the package |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds the sample nets and other inputs we write |
 | `tools/` | the prediction benchmark |

@@ -190,6 +190,66 @@ at its finest step. The rise of a flop starts from the operating point, with its
 as in the driver fit. A flop clocked once first, with D moved a quarter period before the measured edge, rose
 0.46 ps (0.1%) later on fanout3_li1, so the reference carries that much of the cell's own history.
 
+## Timing in OpenSTA
+
+Every sample net is also timed by OpenSTA 3.1.0, the tool our users time their designs with. `wurc time --corner C`
+writes four files under `build/sta/C/` that hold all the nets at once (`wurc/sta.py`). The Verilog top has each net's
+driver with its held pins tied and its data pin low, and its loads with their other inputs low. The SDC puts a clock
+on each net's input port with the net's input slew and propagates it. The clock must be propagated because with an
+ideal clock OpenSTA looks CLK to Q up at zero input slew. The SPEF holds each net's ladder of pi sections, the same
+ladder and N as the transistor reference, with each leak as its capacitance alone. No pin capacitance is written,
+because OpenSTA adds each load pin's capacitance from the Liberty it reads. A SPEF node can carry only one pin, so
+where two loads sit on one tree node the second pin hangs on the first by a zero resistor. The SDF holds the stage
+model's order-3 predictions to 0.001 ps: each T_AB as the IOPATH of the driver arc and each T_BC as an INTERCONNECT,
+rise then fall. A net whose prediction lacks an edge is left out of the SDF, so that no Liberty delay stands in for
+ours.
+
+OpenSTA 3.1.0 carries state across `set_delay_calculator`, and a calculator set after another in one process gave
+different figures from a fresh process. Each run below is therefore an OpenSTA process of its own
+(`wurc/tcl/time_nets.tcl`), and no process switches calculators. Every run keeps its script and report in
+`build/sta/C/SOURCE_LIBERTY_CALCULATOR/`, where it can be repeated by hand.
+
+| Liberty | Calculator | Net read from |
+|---|---|---|
+| ours (`build/liberty/wurc_C.lib`) | dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima, lumped_cap | SPEF |
+| the kit's, same corner | dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi, prima, lumped_cap | SPEF |
+| ours | ccs_ceff | SPEF |
+| ours | dmp_ceff_elmore | SDF, read in place of the SPEF |
+
+Our Liberty comes from the same extracted netlists as the transistor reference, and on it OpenSTA's error is that of
+its delay calculation alone. The kit's Liberty is what a user times with today. ccs_ceff needs current-source tables,
+which our Liberty does not carry. If OpenSTA crashes on it, the run is kept as not run with the reason. Any other
+failure of any run stops `wurc time` and the bench. The bench log also says, for each Liberty, whether prima
+reproduces dmp_ceff_elmore to the last digit.
+
+Every figure is read from the timed path of `report_checks -unconstrained` to each load, for each edge. Paths are
+unconstrained because our Liberty has no setup arc yet, and a D pin is then no endpoint. `report_dcalc` is never
+read, because under arnoldi it printed the lumped table's delay while the path used another. T_AB runs from the
+path's start at the input port to the driver's output pin and T_AC to the load pin, and the slews at both are read
+with them. A warning, a report line the reader does not know, a missing path or a report cut short fails the run,
+naming the report file and the line. A driver arc that a Liberty lacks is named, and its net is not timed by that
+run. The figures go to `build/study/C/opensta.csv`, a row per net, run, edge and load.
+
+In the nets bench, dmp_ceff_elmore on our Liberty gives nets.opensta_driver_delay_error_pct,
+nets.opensta_leaky_driver_delay_error_pct, nets.opensta_path_error_pct and nets.opensta_leaky_path_error_pct over
+every sample net. These are the peer's figures and are printed only. The bench log adds the worst and median error of
+every SPEF run. `wurc report` shows the same figures in a table beside our orders and driver models, with histograms.
+The SDF path is ours, because OpenSTA only adds up our delays there. Its T_AC enters the gating nets.path_error_pct
+and nets.leaky_path_error_pct beside the engine's T_AC, and a net that the SDF run does not time counts as a 100%
+miss. The planted fault `tests/faults/swap_sdf_edges.patch` swaps each IOPATH's rise and fall, and must fail
+nets_path.
+
+OpenSTA does not see everything that the transistor reference sees. A grounded resistor cannot be written in SPEF,
+because OpenSTA drops a resistor to a node it does not know (with a warning). The poly leak's conductance is
+therefore not in the SPEF. OpenSTA's leaky figures are those of a tool without the paper's method, and the bench log
+and the report say so. The driver is OpenSTA's reading of the Liberty's tables, not our stage model, and the SPEF
+runs tell us nothing about our driver model.
+
+The inactive-driver nets (an ebufn_2 held off on the net) are not built yet. Once they are, each will be timed twice
+from SPEF: with the ebufn_2 instance on the net, as a user's design has it, and with the instance replaced by its
+measured off-state capacitance. A second driver on the net changes OpenSTA's delay by itself, so only the second run
+isolates the delay calculation. Both will be printed under their own names.
+
 ## Liberty
 
 `wurc characterise` writes `build/liberty/wurc_CORNER.lib` for the cells of `wurc/cells.toml`: the five drivers and
