@@ -234,6 +234,18 @@ def test_an_opensta_warning_fails_naming_its_report(tmp_path):
     assert "ghost_load0" in message
 
 
+def test_a_leak_written_as_a_grounded_resistor_makes_opensta_warn(tmp_path):
+    # this is why the SPEF carries a leak's capacitance alone: SPEF has no ground node, and OpenSTA drops a
+    # resistor to a node it cannot find
+    design = sta.write_design([timed(HAND)], tmp_path)
+    text = design.spef.read_text()
+    design.spef.write_text(text.replace("*RES\n", "*RES\n9 hand_leaky_b:2 VGND 20000.000000\n"))
+    with pytest.raises(sta.StaError) as caught:
+        sta.run_sta(design, OUR_LIBERTY, sta.Run("wurc", sta.DEFAULT), tmp_path / "run")
+    message = one_line(caught.value)
+    assert "OpenSTA warns" in message and "VGND" in message, message
+
+
 def test_a_missing_sta_fails_in_one_line(tmp_path, monkeypatch):
     design = sta.write_design([timed(HAND)], tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))

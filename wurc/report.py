@@ -127,6 +127,8 @@ def own_errors(found, result):
     own = {}
     for model, classes in found.items():
         for order in (1, 2, 3):
+            if any((figure, order) not in classes for figure, _ in PEER_FIGURES):
+                continue
             entry = {}
             for figure, _ in PEER_FIGURES:
                 pairs = classes[(figure, order)]
