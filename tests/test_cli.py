@@ -165,3 +165,28 @@ def test_a_net_under_the_level_bound_is_refused_after_its_operating_point(capsys
     assert status == cli.REFUSED and printed == "" and not out.exists()
     last = err.splitlines()[-1]
     assert last.startswith("wurc: wired_poly_just_under_85: ") and "under 85%" in last
+
+
+# OpenSTA
+
+def test_time_writes_each_run_of_the_nets_named_and_the_sdf_path_is_the_prediction(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    status, out, err = run(["time", "--project", ROOT, NET], capsys)
+    assert status == 0, err
+    rows = list(csv.DictReader(io.StringIO(out)))
+    runs = {(row["source"], row["liberty"], row["calculator"]) for row in rows}
+    assert runs == {("spef", liberty, calculator) for liberty in ("wurc", "kit")
+                    for calculator in ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "lumped_cap")} | {
+        ("spef", "wurc", "ccs_ceff"), ("sdf", "wurc", "dmp_ceff_elmore")}
+    assert all(row["net"] == "wired_poly_l0" for row in rows)
+    assert "OpenSTA: 12 runs in" in err.splitlines()[-1]
+
+    # OpenSTA's path through the SDF adds up the stage model's order-3 T_AB and T_BC, rounded to 0.001 ps
+    status, out, _ = run(["predict", "--project", ROOT, NET], capsys)
+    assert status == 0
+    predicted = {row["edge"]: row for row in csv.DictReader(io.StringIO(out)) if row["order"] == "3"}
+    through = {row["edge"]: row for row in rows if row["source"] == "sdf"}
+    assert set(through) == {"rise", "fall"}
+    for edge, row in through.items():
+        assert float(row["t_ac_ps"]) == pytest.approx(float(predicted[edge]["t_ac_ps"]), abs=0.003)
+        assert float(row["t_ab_ps"]) == pytest.approx(float(predicted[edge]["t_ab_ps"]), abs=0.002)

@@ -151,7 +151,8 @@ def peer_markdown(found, peers, result, timing):
              "Each delay calculator of OpenSTA times the same nets from the SPEF that wurc writes (the ladder of the "
              "transistor reference, each leak as its capacitance alone), once with our Liberty and once with the "
              "kit's. Worst is the signed error of largest size, and median the median size. OpenSTA never sees a "
-             "leak's conductance, so its leaky columns measure what a tool without the paper's method reports.", "",
+             "leak's conductance, so its leaky columns measure what a tool without the paper's method reports. Every row, "
+             "ours too, is taken over every net and both edges, whether its arc is signed off or not.", "",
              "| Model | Liberty | T_AB plain worst | median | T_AB leaky worst | median | T_AC plain worst | median | "
              "T_AC leaky worst | median |",
              "|---|---|---|---|---|---|---|---|---|---|"]

@@ -218,14 +218,16 @@ different figures from a fresh process. Each run below is therefore an OpenSTA p
 
 Our Liberty comes from the same extracted netlists as the transistor reference, and on it OpenSTA's error is that of
 its delay calculation alone. The kit's Liberty is what a user times with today. ccs_ceff needs current-source tables,
-which our Liberty does not carry. If OpenSTA crashes on it, the run is kept as not run with the reason. Any other
+which our Liberty does not carry. If OpenSTA crashes on it, the run is kept as not run with the reason. So far it
+has run, and given the same figures as dmp_ceff_elmore. Any other
 failure of any run stops `wurc time` and the bench. The bench log also says, for each Liberty, whether prima
-reproduces dmp_ceff_elmore to the last digit.
+and ccs_ceff reproduce dmp_ceff_elmore to the last digit.
 
 Every figure is read from the timed path of `report_checks -unconstrained` to each load, for each edge. Paths are
 unconstrained because our Liberty has no setup arc yet, and a D pin is then no endpoint. `report_dcalc` is never
 read, because under arnoldi it printed the lumped table's delay while the path used another. T_AB runs from the
-path's start at the input port to the driver's output pin and T_AC to the load pin, and the slews at both are read
+path's start (the input port, or the driver's input pin, which the port drives with no wire) to the driver's output
+pin and T_AC to the load pin, and the slews at both are read
 with them. A warning, a report line the reader does not know, a missing path or a report cut short fails the run,
 naming the report file and the line. A driver arc that a Liberty lacks is named, and its net is not timed by that
 run. The figures go to `build/study/C/opensta.csv`, a row per net, run, edge and load.

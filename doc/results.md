@@ -120,6 +120,57 @@ That load has no capacitor at B (c_near = 0) beyond the driver's own. The stage'
 voltage, so B moves quickly to where the current meets the far branch, while a resistor hides this inside the
 effective capacitance. We have not run a case that separates the two.
 
+## OpenSTA
+
+The nets bench of `signoff run` in `make check` at commit 10b051a on this machine had OpenSTA 3.1.0 time all 83
+sample nets from the SPEF and SDF that `wurc time` writes, and `wurc report` on the same code wrote the peer table
+below into `doc/errors_tt_025C_1v80.md`. Errors are against the transistor reference, signed, over every net and
+both edges whether the arc is signed off or not. OpenSTA reads a poly leak as its capacitance alone.
+
+| Model | Liberty | T_AB plain, worst | median | T_AB leaky, worst | median | T_AC plain, worst | median | T_AC leaky, worst | median |
+|---|---|---|---|---|---|---|---|---|---|
+| wurc stage, order 3 | wurc | +2.96 | 0.70 | +3.15 | 0.42 | +3.68 | 0.64 | -4.31 | 0.55 |
+| wurc thevenin, order 3 | wurc | +6.80 | 1.71 | +7.53 | 2.31 | +4.23 | 1.03 | +4.55 | 1.11 |
+| OpenSTA dmp_ceff_elmore | wurc | +4.12 | 0.32 | +24.47 | 5.34 | -4.79 | 0.63 | +17.77 | 5.30 |
+| OpenSTA dmp_ceff_two_pole | wurc | +4.12 | 0.32 | +24.47 | 5.34 | -7.07 | 0.56 | +18.14 | 4.85 |
+| OpenSTA arnoldi | wurc | +24.37 | 1.87 | +45.96 | 7.74 | +18.30 | 1.54 | +32.52 | 7.21 |
+| OpenSTA prima | wurc | +4.12 | 0.32 | +24.47 | 5.34 | -4.79 | 0.63 | +17.77 | 5.30 |
+| OpenSTA lumped_cap | wurc | +70.53 | 6.12 | +92.21 | 15.70 | -37.31 | 4.50 | +70.02 | 9.98 |
+| OpenSTA ccs_ceff | wurc | +4.12 | 0.32 | +24.47 | 5.34 | -4.79 | 0.63 | +17.77 | 5.30 |
+| OpenSTA dmp_ceff_elmore | kit | +16.39 | 4.25 | +21.56 | 8.66 | -12.78 | 3.40 | +18.89 | 6.71 |
+| OpenSTA dmp_ceff_two_pole | kit | +16.39 | 4.25 | +21.56 | 8.66 | -12.77 | 4.33 | +19.12 | 6.61 |
+| OpenSTA arnoldi | kit | +18.58 | 5.09 | +42.83 | 10.70 | +17.13 | 5.80 | +31.97 | 10.20 |
+| OpenSTA prima | kit | +16.39 | 4.25 | +21.56 | 8.66 | -12.78 | 3.40 | +18.89 | 6.71 |
+| OpenSTA lumped_cap | kit | +78.71 | 7.36 | +94.61 | 13.86 | -37.23 | 7.73 | +55.25 | 9.72 |
+
+On plain nets with our Liberty, OpenSTA's default calculator comes within 4.12% in T_AB and 4.79% in T_AC, beside
+2.96% and 3.68% for our order 3, and its median is lower than ours. On the leaky nets it misses T_AB by up to
+24.47% (wired_poly_l4000 fall) and T_AC by up to 17.77% (dlxtp_1_wired_poly_l1400 fall), where our order 3 stays
+within 3.15% and 4.31%, because a SPEF cannot carry the leak's conductance. That is the case the paper's method is
+for. With the kit's Liberty the plain nets miss by up to 16.39% (dlclkp_4_wired_plain_l3500 rise), which is the
+gap between the kit's tables and our extracted netlists rather than the delay calculation. arnoldi and lumped_cap
+are far off on both Liberties. prima reproduces dmp_ceff_elmore on every figure of both Liberties, and ccs_ceff,
+which needs current-source tables, ran on our table-only Liberty without a crash and also reproduced
+dmp_ceff_elmore on every figure. The crash that the plan records for ccs_ceff did not occur here.
+
+The case in which OpenSTA warns is the leak itself. A poly leak written into the SPEF as a resistor to the ground
+net makes OpenSTA 3.1.0 print `Warning 1656: ... pin VGND not found` and drop it (`tests/test_sta.py` writes that
+SPEF and checks that our reader fails on the warning), so the SPEF carries the leak's capacitance alone. The leaky
+OpenSTA figures above are therefore listed in `signoff/pending` as `miss:opensta:leak_conductance`. They are the
+peer's figures and print only.
+
+The SDF path is ours, since OpenSTA only adds up the written delays there. It enters the gating path rows, and at
+commit 10b051a it equals the engine's T_AC to the SDF's 0.001 ps: nets_path stays at 3.6837 (fanout3_li1 fall,
+now reported from the SDF path) and nets_leaky_path at 3.5750. The planted fault that swaps each IOPATH's rise and
+fall was caught in the same run at 90.48% on nets_path (fanout3_poly fall, whose rise is slow behind its poly
+leak). By driver, its leaky T_AC went to 90.48% (dfxtp_2), 45.98% (dfrbp_1), 54.99% (dlxtp_1) and 18.85%
+(sdfxtp_4). The other two faults were caught as before, at 12.26% and 35.14%.
+
+All twelve OpenSTA runs of the corner took 1.4 s on this machine's eight cores and 6.9 core-seconds, far under
+their budget of 1 core-minute. `.ci/run` prints the seconds of its `time` step, which also hold the levels and
+predictions that the files need, and `wurc time` ends with a line of the OpenSTA runs' own seconds and
+core-seconds.
+
 ## Speed
 
 `tools/predict_speed.py` on stub_li1_x10_l4000 times the prediction of one net at three orders and both edges
@@ -320,9 +371,9 @@ within its own ngspice range.
 
 ## Not run
 
-The slow and fast corners, the inactive-driver leak and its ebufn_2 cell, the Liberty's constraints, leakage and
-energy, OpenSTA on SPEF and SDF, and nets extracted from a routed block are not built; each stands in
-`signoff/pending`.
+The slow and fast corners, the inactive-driver leak and its ebufn_2 cell (so no net is yet timed with and without
+its second driver), the Liberty's constraints, leakage and energy, the rc bench, planted faults that run from the
+cache, and nets extracted from a routed block are not built; each stands in `signoff/pending`.
 
 ## Budget
 
