@@ -266,8 +266,8 @@ was repeated with the same result. The numbers follow the earlier reviews'.
        each driver's capacitor-load transients once for both the fit and the Liberty. A measured slow-corner run
        replaces the tt seconds before a corner is included.
      - The budget table in the Budget section of the results, from a clean-clone CI run, and the ``miss:budget:``
-       rows of ``signoff/pending``. ``.ci/run`` prints the seconds of each step, and the ``time`` step is now one
-       of them.
+       rows of ``signoff/pending``. ``.ci/run`` prints the seconds of each step and, after the sign-off,
+       the seconds of the nets bench's OpenSTA runs.
    * - 17
      - OpenSTA 3.1.0 keeps state across ``set_delay_calculator``. Run after dmp_ceff_elmore in the same process,
        dmp_ceff_two_pole reported a rising wire delay of 0 ps where a fresh process gave 10.2 ps. Under arnoldi,
@@ -291,8 +291,9 @@ was repeated with the same result. The numbers follow the earlier reviews'.
      - An inactive-driver net is timed twice from SPEF, with the instance as a user's design has it and with the
        instance replaced by its measured off-state capacitance, and both are printed under their own names. The
        second run must equal a plain net of the same capacitance within 0.1%, which a test will check.
-     - Not built yet. The nets and their two timings come with the inactive-driver leak, which stands in
-       ``signoff/pending`` as ``unbuilt:leak:inactive_driver``.
+     - Built with the inactive-driver nets. ``wurc/sta.py`` writes each such net twice, as ``instance`` and as
+       ``capacitance``, and the OpenSTA rows and the SDF run take the second. ``tests/test_inactive.py`` times
+       the second form beside a plain net with the same capacitor and finds them equal within 0.1%.
    * - 19
      - Both further corners stood in one locked limits file, to be included once both passed. If ss passed and
        ff's median against the kit's tables missed, the file could not be included, because signoff does not

@@ -94,12 +94,6 @@ def test_decade_check_refuses(rows):
         characterise.low_frequency_gc(rows, "case")
 
 
-def test_inactive_driver_leak_is_not_built():
-    leak = Leak(node="D", kind="inactive_driver", cell="sky130_fd_sc_hd__ebufn_2")
-    with pytest.raises(MeasureError, match="not built yet"):
-        characterise.leak_gc(leak, 1.5, CORNER, [], Path("unused"))
-
-
 def test_unknown_leak_device_is_refused():
     leak = Leak(node="D", kind="poly", device="nokit_res", w_um=0.35, l_um=32.0)
     with pytest.raises(kit.KitError, match="nokit_res"):

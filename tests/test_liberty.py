@@ -7,9 +7,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wurc import kit, liberty
+from wurc import characterise, kit, liberty, spice
+from wurc.extract import extract
 
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "liberty"
 CORNER = "tt_025C_1v80"
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
 VDD = 1.8
 SLEWS = [10e-12, 50e-12, 200e-12, 800e-12]
 LOADS = [0.5e-15, 3e-15, 20e-15, 150e-15]
@@ -127,7 +131,8 @@ def test_each_settling_limit_passes_just_inside_and_fails_just_past(keyword, ins
 
 # stimuli
 
-@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4"])
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_4",
+                                  EBUFN])
 def test_every_stimulus_moves_its_inputs_in_order_before_the_end(cell):
     spec = liberty.read_cells()[cell]
     _, inputs, _ = liberty.cell_template(cell)
@@ -188,16 +193,18 @@ def made_up_result(cell, seed, left_out=()):
                       for i, slew in enumerate(SLEWS) for j, load in enumerate(LOADS)}
             tables[arc, edge] = liberty.EdgeTables(list(SLEWS), list(LOADS), points, {})
     pins = [pin for pin, way in kit.cell_directions(cell).items() if way == "input"]
+    pins += list(spec.table.get("three_state", {}))
     capacitances = {pin: (1.5e-15 + 0.1e-15 * n, 1.6e-15 + 0.1e-15 * n) for n, pin in enumerate(pins)}
     chosen = {arc: 7.5 for arc in spec.arcs if (arc.related, arc.output) in left_out}
     return liberty.CellResult(spec, kit.lef_area(cell), capacitances, tables, chosen)
 
 
-def read_tables(text, cell, output, related, name):
+def read_tables(text, cell, output, related, name, timing_type=r"\w+"):
     """The index and values of one table of a written Liberty, read back with nothing but regular expressions."""
     body = text[text.index(f'cell ("{cell}")'):]
     body = body[body.index(f'pin ("{output}")'):]
-    timing = re.search(rf'related_pin : "{related}";(.*?)\n            }}', body, re.S).group(1)
+    timing = re.search(rf'related_pin : "{related}";\s*timing_type : "{timing_type}";(.*?)\n            }}', body,
+                       re.S).group(1)
     table = re.search(rf'{name} \("\w+"\) \{{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
                       timing, re.S)
     values = [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]+)"', table.group(3))]
@@ -258,3 +265,65 @@ def test_a_corner_expects_its_probes_grids_centres_and_pins():
     assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (1 + 7 * 7 + 6 * 6) + 2
     cells = {name: spec for name, spec in liberty.read_cells().items() if name == "sky130_fd_sc_hd__sdfxtp_4"}
     assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (2 + 1 + 7 * 7 + 6 * 6) + 4
+    cells = {name: spec for name, spec in liberty.read_cells().items() if name == EBUFN}
+    assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * 1 + 3 * 2 * (7 * 7 + 6 * 6) + 2 + 2
+
+
+# the three-state buffer
+
+@pytest.fixture(scope="module")
+def ebufn(tmp_path_factory):
+    """A build folder of the module's own with the header and the extracted ebufn_2, and those two files."""
+    root = tmp_path_factory.mktemp("build")
+    header = root / "header" / f"{CORNER}.spice"
+    header.parent.mkdir()
+    header.write_text(kit.header_text(CORNER))
+    return root, [header, extract([EBUFN], out_dir=root / "extracted")[EBUFN]]
+
+
+def test_the_three_state_pin_group_reads_as_written(tmp_path):
+    path = liberty.write_liberty(tmp_path / "out.lib", CORNER, [made_up_result(EBUFN, 40)])
+    text = path.read_text()
+    group = text[text.index('        pin ("Z") {'):]
+    group = group[:group.index("\n        }\n") + len("\n        }\n")]
+    skeleton = "".join(line for line in group.splitlines(keepends=True)
+                       if not re.match(r'\s*(index_[12] |values |")', line))
+    assert skeleton == (CASES / "ebufn_2_pin_z.lib").read_text()
+
+
+def test_a_three_state_output_is_measured_with_its_driver_off(ebufn):
+    root, includes = ebufn
+    spec = liberty.read_cells()[EBUFN]
+    rise, fall = liberty.three_state_capacitance(spec, "Z", kit.corner(CORNER), includes, root, None)
+    assert 3e-15 < fall < rise < 7e-15
+
+    # with TE_B low the driver fights the source, and the charge of the edge comes out negative
+    with pytest.raises(characterise.MeasureError, match=r"rise charge -[0-9.]+e-14 C is not positive"):
+        characterise.output_capacitance(characterise.kit_pins(EBUFN), "Z", {"TE_B": 0, "A": 1},
+                                        {"TE_B": 0, "A": 0}, CORNER, includes, root)
+
+
+def test_a_disable_entry_of_the_committed_library_matches_a_second_simulation(ebufn):
+    root, includes = ebufn
+    text = (ROOT / "lib" / f"wurc_{CORNER}.lib").read_text()
+    slews, loads, rises = read_tables(text, EBUFN, "Z", "TE_B", "cell_rise", "three_state_disable")
+    *_, falls = read_tables(text, EBUFN, "Z", "TE_B", "cell_fall", "three_state_disable")
+
+    # at the slowest ramp Z leaves VDD long before it leaves 0, so swapped edges miss by far more than the bound
+    i, j = len(slews) - 1, 0
+    stated, bound = rises[i][j] * 1e-9, 2e-12
+    assert abs(falls[i][j] - rises[i][j]) * 1e-9 > 20 * bound
+
+    job = spice.Job("entry", {"slew": slews[i] * 1e-9, "load": loads[j] * 1e-12})
+    data = spice.run((CASES / "ebufn_disable.sp").read_text(), [job], includes=includes,
+                     analysis="tran 1e-12 4e-9 0 2e-12", vectors=["v(te_b)", "v(z)"], batch="disable_entry",
+                     root=root)["entry"]
+    t, te_b, z = data.T
+    driven = np.interp(0.5e-9, t, z)
+    assert first_rise(t, z, driven + 0.18) - first_rise(t, te_b, 0.9) == pytest.approx(stated, abs=bound)
+
+
+def first_rise(t, v, level):
+    """Where v first rises through level after the ramp starts at 0.5 ns, between the samples either side."""
+    k = np.flatnonzero((t > 0.5e-9) & (v >= level))[0]
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])

@@ -60,7 +60,9 @@ def net_classes(result, signed=None, timing=None):
     cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
-    through_sdf = None if timing is None else {(row.net, row.edge): row for row in timing.of("wurc", sta.DEFAULT, "sdf")}
+    through_sdf = None
+    if timing is not None:
+        through_sdf = {(row.net, row.edge): row for row in timing.of("wurc", sta.DEFAULT, "sdf")}
     absent = set() if timing is None else set(timing.absent.get(sta.Run("wurc", sta.DEFAULT, "sdf").label, ()))
     classes = {name: [] for name in FIGURES}
     for row in result.predictions:
@@ -108,13 +110,14 @@ def sdf_paths(timed, ref, tag):
 PEERS = ("driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct")
 
 
-def peer_classes(result, timing, liberty, calculator):
+def peer_classes(result, timing, liberty, calculator, instance=False):
     """The T_AB and T_AC errors of one OpenSTA calculator on one Liberty, from the SPEF, over every net it timed,
-    plain and leaky apart. OpenSTA sees a leak's capacitance alone."""
+    plain and leaky apart. OpenSTA sees a leak's capacitance alone: an inactive driver as its measured off-state
+    capacitance, or, with instance, as the three-state cell itself on the net."""
     leaky = {net.name for net in result.nets if net.leaks}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     classes = {name: [] for name in PEERS}
-    for row in timing.of(liberty, calculator):
+    for row in timing.of(liberty, calculator, instance=instance):
         ref = transistor.get((row.net, row.edge))
         if ref is None:
             raise BenchError(f"{row.net} {row.edge}: no transistor reference")
@@ -168,7 +171,8 @@ def bench_nets():
     study.write_csv(folder / "opensta.csv", *sta.table(timing, result.nets))
     signed = gating_arcs(cells, setting.corner.name)
     classes = net_classes(result, signed, timing)
-    classes.update({f"opensta_{name}": rows for name, rows in peer_classes(result, timing, "wurc", sta.DEFAULT).items()})
+    peers = peer_classes(result, timing, "wurc", sta.DEFAULT)
+    classes.update({f"opensta_{name}": rows for name, rows in peers.items()})
     print_worst(classes)
     print_left_out(net_classes(result, left_out(signed), timing))
     for line in driver_summaries(result, signed, timing) + peer_summaries(result, timing) + sta.notes(timing):
@@ -181,13 +185,16 @@ def peer_summaries(result, timing):
     for run in sta.runs():
         if run.source != "spef" or run.label in timing.not_run:
             continue
-        for name, rows in peer_classes(result, timing, run.liberty, run.calculator).items():
-            if rows:
-                found = worst(rows)
-                median = float(np.median([abs(value) for _, value in rows]))
-                seen = " (OpenSTA sees the leak's capacitance alone)" if name.startswith("leaky") else ""
-                lines.append(f"opensta {run.liberty} {run.calculator}: {name}: {found.value:.4f} at {found.where}, "
-                             f"median {median:.4f}{seen}")
+        for instance in (False, True):
+            form = ", inactive drivers as instances" if instance else ""
+            for name, rows in peer_classes(result, timing, run.liberty, run.calculator, instance).items():
+                if rows:
+                    found = worst(rows)
+                    median = float(np.median([abs(value) for _, value in rows]))
+                    leaky = name.startswith("leaky") and not instance
+                    seen = " (OpenSTA sees the leak's capacitance alone)" if leaky else ""
+                    lines.append(f"opensta {run.liberty} {run.calculator}{form}: {name}: {found.value:.4f} at "
+                                 f"{found.where}, median {median:.4f}{seen}")
     return lines
 
 

@@ -21,6 +21,10 @@ DECKS = Path(__file__).resolve().parent / "decks"
 LEAK_FREQUENCY = 1e6
 DECADE_TOLERANCE = 0.01
 
+# A held-off three-state output leaks through a node that floats between two off transistors, whose pole lies
+# near 1 kHz for ebufn_2, so 1 MHz reads neither its G nor its C. At 1 Hz and 10 Hz both are flat to 1e-5.
+DRIVER_LEAK_FREQUENCY = 1.0
+
 # pin ramp of 100 ps from 20% to 80%
 EDGE = 100e-12 / 0.6
 RISE_START = 0.1e-9
@@ -62,17 +66,35 @@ def _device_ports(device: str) -> tuple[str, ...]:
     return tuple(word for word in match.group(1).split() if "=" not in word)
 
 
+def driver_leak_deck(leak) -> str:
+    """The AC template for an inactive driver: its output on the biased node, each input on the rail it is tied
+    to."""
+    wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", leak.output: "n",
+              **{pin: "vpwr" if high else "0" for pin, high in leak.ties}}
+    ports = [wiring.get(port, f"open_{port.lower()}") for port in kit.cell_ports(leak.cell)]
+    return (DECKS / "leak_driver_ac.sp").read_text().replace("@INSTANCE@", f"xleak {' '.join(ports)} {leak.cell}")
+
+
 def leak_params(leak, level: float) -> dict[str, float]:
     if leak.kind == "inactive_driver":
-        raise MeasureError(f"inactive-driver leak ({leak.cell}): not built yet, only poly leaks are measured")
+        return {"level": float(level)}
     if leak.kind != "poly":
         raise MeasureError(f"leak kind {leak.kind!r}: unknown")
     return {"level": float(level), "leak_w": float(leak.w_um), "leak_l": float(leak.l_um)}
 
 
-def admittance(template: str, jobs, *, includes, root=Path("build"), batch: str) -> dict[str, np.ndarray]:
-    """Y seen by the source vbias at LEAK_FREQUENCY and ten times it, as rows (frequency, G, C) a job."""
-    analysis = f"ac dec 1 {_number(LEAK_FREQUENCY)} {_number(10 * LEAK_FREQUENCY)}"
+def leak_kind(leak):
+    """The deck a leak is measured in: one for each poly device, one for each inactive driver and its ties."""
+    if leak.kind == "inactive_driver":
+        ties = "".join(f"_{pin}{int(high)}" for pin, high in leak.ties)
+        return f"{leak.cell}{ties}"
+    return leak.device
+
+
+def admittance(template: str, jobs, *, includes, root=Path("build"), batch: str,
+               frequency=LEAK_FREQUENCY) -> dict[str, np.ndarray]:
+    """Y seen by the source vbias at the frequency given and ten times it, as rows (frequency, G, C) a job."""
+    analysis = f"ac dec 1 {_number(frequency)} {_number(10 * frequency)}"
     results = spice.run(template, jobs, includes=includes, analysis=analysis, vectors=["i(vbias)"],
                         batch=batch, root=root)
 
@@ -102,36 +124,49 @@ def low_frequency_gc(rows: np.ndarray, where: str) -> tuple[float, float]:
 
 def _leak_job(leak, level) -> spice.Job:
     params = leak_params(leak, level)
+    if leak.kind == "inactive_driver":
+        return spice.Job(f"v{_number(params['level'])}", params)
     name = f"w{_number(params['leak_w'])}_l{_number(params['leak_l'])}_v{_number(params['level'])}"
     return spice.Job(name, params)
 
 
-def leak_admittance(requests, corner, includes, root=Path("build")) -> list[tuple[np.ndarray, str]]:
-    """Admittance rows of each (leak, level) request and the run folder they came from, one batch a device."""
+def leak_admittance(requests, corner, includes, root=Path("build"), netlists=None) -> list[tuple[np.ndarray, str]]:
+    """Admittance rows of each (leak, level) request and the run folder they came from, one batch a poly device
+    or inactive driver. An inactive driver's deck also includes its cell's netlist, from netlists (cell: path)."""
     name = kit.corner(corner).name
     jobs = [_leak_job(leak, level) for leak, level in requests]
-    by_device: dict[str, dict[str, spice.Job]] = {}
+    by_kind: dict[str, dict[str, spice.Job]] = {}
+    leaks = {}
     for (leak, _), job in zip(requests, jobs):
-        by_device.setdefault(leak.device, {})[job.name] = job
+        by_kind.setdefault(leak_kind(leak), {})[job.name] = job
+        leaks[leak_kind(leak)] = leak
 
     tables = {}
-    for device, device_jobs in by_device.items():
-        batch = f"leak_{name}_{device}"
-        found = admittance(leak_deck(device), list(device_jobs.values()), includes=includes, root=root,
-                           batch=batch)
+    for kind, kind_jobs in by_kind.items():
+        leak = leaks[kind]
+        batch = f"leak_{name}_{kind}"
+        if leak.kind == "inactive_driver":
+            if netlists is None or leak.cell not in netlists:
+                raise MeasureError(f"{batch}: no netlist of the inactive driver {leak.cell}")
+            template, paths, frequency = driver_leak_deck(leak), [*includes, netlists[leak.cell]], DRIVER_LEAK_FREQUENCY
+        else:
+            template, paths, frequency = leak_deck(leak.device), includes, LEAK_FREQUENCY
+        found = admittance(template, list(kind_jobs.values()), includes=paths, root=root, batch=batch,
+                           frequency=frequency)
         for job_name, rows in found.items():
-            tables[device, job_name] = (rows, _folder(root, batch, job_name))
-    return [tables[leak.device, job.name] for (leak, _), job in zip(requests, jobs)]
+            tables[kind, job_name] = (rows, _folder(root, batch, job_name))
+    return [tables[leak_kind(leak), job.name] for (leak, _), job in zip(requests, jobs)]
 
 
-def leak_gcs(requests, corner, includes, root=Path("build")) -> list[tuple[float, float]]:
+def leak_gcs(requests, corner, includes, root=Path("build"), netlists=None) -> list[tuple[float, float]]:
     """(G, C) of each (leak, level) request, in request order."""
-    return [low_frequency_gc(rows, where) for rows, where in leak_admittance(requests, corner, includes, root)]
+    return [low_frequency_gc(rows, where)
+            for rows, where in leak_admittance(requests, corner, includes, root, netlists)]
 
 
-def leak_gc(leak, level, corner, includes, root=Path("build")) -> tuple[float, float]:
+def leak_gc(leak, level, corner, includes, root=Path("build"), netlists=None) -> tuple[float, float]:
     """The leak as the method sees it: conductance and capacitance at its node at the DC level."""
-    return leak_gcs([(leak, level)], corner, includes, root)[0]
+    return leak_gcs([(leak, level)], corner, includes, root, netlists)[0]
 
 
 # pin capacitance
@@ -203,8 +238,10 @@ def pin_params(pins: CellPins, pin: str, states=None) -> dict[str, float]:
     return params
 
 
-def charge_capacitance(time, current, voltage, t_fall: float, vdd: float, where: str) -> tuple[float, float]:
-    """Charge drawn over the rising edge and returned over the falling one, each over the swing."""
+def charge_capacitance(time, current, voltage, t_fall: float, vdd: float, where: str,
+                       edges=("rise", "fall")) -> tuple[float, float]:
+    """Charge drawn over the rising edge and returned over the falling one, each over the swing; an edge left out
+    of edges is neither checked nor given (nan)."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
@@ -232,19 +269,18 @@ def charge_capacitance(time, current, voltage, t_fall: float, vdd: float, where:
     fall = at(t_fall) - at(t_end)
     for label, total, late in (("rise", rise, at(t_fall) - at(t_fall - window / 4)),
                                ("fall", fall, at(t_end - window / 4) - at(t_end))):
+        if label not in edges:
+            continue
         if total <= 0:
             raise MeasureError(f"{where}: {label} charge {total:.6g} C is not positive")
         if abs(late) > SETTLE_TOLERANCE * total:
             raise MeasureError(f"{where}: {label} charge still moves by {late / total:.3%} in the last quarter "
                                f"of its window")
-    return rise / swing, fall / swing
+    return (rise / swing if "rise" in edges else np.nan), (fall / swing if "fall" in edges else np.nan)
 
 
-def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("build"),
-                     workers=None) -> list[tuple[float, float]]:
-    """(c_rise, c_fall) of each (pin, states) request on one cell, all in one batch."""
-    corner = kit.corner(corner)
-    batch = f"pincap_{corner.name}_{pins.name}"
+def _charge_runs(pins: CellPins, requests, corner, includes, root, workers, batch):
+    """Time, current, voltage, falling edge and run folder of each (pin, states) request, all in one batch."""
     jobs = []
     for pin, states in requests:
         params = pin_params(pins, pin, states)
@@ -262,16 +298,47 @@ def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("buil
     results = spice.run(pin_deck(pins), jobs, includes=includes, analysis=analysis, vectors=vectors,
                         batch=batch, root=root, workers=workers)
 
-    figures = []
+    runs = []
     for (pin, _), job in zip(requests, jobs):
         data = np.asarray(results[job.name], dtype=float)
         where = _folder(root, batch, job.name)
         if data.ndim != 2 or data.shape[1] != 1 + len(vectors):
             raise MeasureError(f"{where}: expected {1 + len(vectors)} columns, got shape {data.shape}")
         column = 1 + 2 * pins.inputs.index(pin)
-        figures.append(charge_capacitance(data[:, 0], data[:, column], data[:, column + 1],
-                                          job.params["t_fall"], corner.vdd, where))
-    return figures
+        runs.append((data[:, 0], data[:, column], data[:, column + 1], job.params["t_fall"], where))
+    return runs
+
+
+def pin_capacitances(pins: CellPins, requests, corner, includes, root=Path("build"),
+                     workers=None) -> list[tuple[float, float]]:
+    """(c_rise, c_fall) of each (pin, states) request on one cell, all in one batch."""
+    corner = kit.corner(corner)
+    runs = _charge_runs(pins, requests, corner, includes, root, workers, f"pincap_{corner.name}_{pins.name}")
+    return [charge_capacitance(time, current, voltage, t_fall, corner.vdd, where)
+            for time, current, voltage, t_fall, where in runs]
+
+
+def output_capacitance(pins: CellPins, output, rise_states, fall_states, corner, includes, root=Path("build"),
+                       workers=None) -> tuple[float, float]:
+    """(c_rise, c_fall) of an output driven from a source of its own, each edge taken from a run with the inputs
+    at its own states.
+
+    The states must turn the cell's driver off, as a three-state output's enable does: a driver left on fights
+    the source, so that its charge comes out negative or never settles, and the run is refused.
+    """
+    if output in pins.inputs or output not in pins.ports or output in pins.power + pins.ground:
+        raise MeasureError(f"{pins.name}: {output!r} is not an output pin")
+    corner = kit.corner(corner)
+    driven = CellPins(pins.name, pins.ports, pins.inputs + (output,), pins.power, pins.ground)
+    held = {edge: tuple(sorted(states.items())) for edge, states in (("rise", rise_states), ("fall", fall_states))}
+    chosen = list(dict.fromkeys(held.values()))
+    runs = dict(zip(chosen, _charge_runs(driven, [(output, dict(states)) for states in chosen], corner, includes,
+                                         root, workers, f"pincap_{corner.name}_{pins.name}_{output}")))
+    figures = []
+    for k, (edge, states) in enumerate(held.items()):
+        time, current, voltage, t_fall, where = runs[states]
+        figures.append(charge_capacitance(time, current, voltage, t_fall, corner.vdd, where, (edge,))[k])
+    return figures[0], figures[1]
 
 
 def pin_capacitance(cell, pin, corner, includes, root=Path("build"), states=None) -> tuple[float, float]:

@@ -58,7 +58,9 @@ def signed_off_cells():
 
 
 def load_cells(cells):
-    return sorted({load.cell for net in study.sample_nets(cells) for load in net.loads})
+    """The load cells and inactive drivers of the sample nets of the cells given."""
+    nets = study.sample_nets(cells)
+    return sorted(set(study.driver_cells(nets)) - {net.driver_cell for net in nets})
 
 
 def setting_for(args):
@@ -169,10 +171,7 @@ def do_accept(args):
     levels = study.dc_levels(nets, setting)
     study.write_csv(ROOT / "study" / args.corner / "levels.csv", ["net", "node", "level_v"],
                     [(name, node, f"{level:.5f}") for name, nodes in levels.items() for node, level in nodes.items()])
-    for net in nets:
-        loads = {load.node for load in net.loads}
-        study.accept(net.name, {node: level for node, level in levels[net.name].items()
-                                if node == "B" or node in loads}, setting.corner.vdd)
+    study.accept_levels(nets, levels, setting.corner.vdd)
 
 
 def study_of(args, references, names=None):
@@ -184,8 +183,7 @@ def study_of(args, references, names=None):
     names = names or chosen_models(args)
     models = models_for(args.corner)
     check_drivers(nets, models, names)
-    extract_missing([net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads],
-                    args.corner)
+    extract_missing(study.driver_cells(nets), args.corner)
     setting = study.Setting.for_study(args.corner, sorted({net.driver_cell for net in nets}), ROOT)
     with spice.progress("simulate" if references else "predict", None):
         return study.run_study(setting, models, nets, references=references, names=names)

@@ -284,6 +284,28 @@ def liberty_pin_capacitance(cell, pin, corner) -> float:
     return float(found.group(1)) * _liberty_load_unit(path, text)
 
 
+THREE_STATE_CORNER = "tt_025C_1v80"
+
+
+@functools.cache
+def three_state(cell) -> tuple[str, str, bool] | None:
+    """A three-state cell's output, the pin of its enable and the level of that pin that turns the output off,
+    from the three_state attribute of the kit's Liberty (the same at every corner); None for any other cell.
+    Only an enable of one pin, or of one pin inverted (!TE or TE'), is read."""
+    path = library_file("lib", f"{LIBRARY}__{THREE_STATE_CORNER}.lib")
+    cell_body = _group_body(_liberty_text(path), "cell", cell, path)
+    for pin in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', cell_body):
+        body = _group_body(cell_body[pin.start():], "pin", pin.group(1), path)
+        found = re.search(r'\bthree_state\s*:\s*"([^"]*)"\s*;', body)
+        if found is None:
+            continue
+        enable = re.fullmatch(r"\(?\s*(!?)\s*(\w+)\s*(')?\s*\)?", found.group(1).strip())
+        if enable is None:
+            raise KitError(f"{path}: {cell}/{pin.group(1)}: three_state {found.group(1)!r} is not one pin")
+        return pin.group(1), enable.group(2), not (enable.group(1) or enable.group(3))
+    return None
+
+
 def lef_area(cell) -> float:
     """A cell's area in square micrometres, from the SIZE of its macro in the kit's LEF."""
     path = library_file("lef", f"{LIBRARY}.lef")

@@ -17,7 +17,7 @@ import numpy as np
 
 import wurc
 from wurc import kit, response, spice
-from wurc.characterise import kit_pins, pin_capacitances
+from wurc.characterise import kit_pins, output_capacitance, pin_capacitances
 
 CELLS = Path(__file__).with_name("cells.toml")
 DECK = Path(__file__).resolve().parent / "decks" / "cell_arc.sp"
@@ -57,6 +57,16 @@ STEP_SHARE = 1 / 80
 # the probe of side states runs at this point of the grid
 PROBE = (3, 3)
 
+# three-state outputs: an enable run holds the output at the other rail through a conductance of PULL_ON until its
+# ramp starts, as signoff starts it, and a disable run ties it to the other rail through PULL_RESISTANCE. A disable
+# delay ends where the output has moved RELEASE_SHARE of VDD from the level it was driven to, which the pull takes
+# about a tenth of its time constant with the load to do; the run goes on for RELEASE_TAUS of that time constant
+# past the ramp.
+PULL_ON = 1e-3
+PULL_RESISTANCE = 100e3
+RELEASE_SHARE = 0.1
+RELEASE_TAUS = 0.25
+
 POWER = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
@@ -80,11 +90,20 @@ class ArcSpec:
     inverted: bool = False
 
     def edges(self):
-        """The output edges of the arc: a clear only falls and a preset only rises."""
+        """The output edges of the arc: a clear only falls and a preset only rises. A three-state arc's edge is
+        that of its output's rail, the one it goes to when enabled and the one it leaves when disabled."""
         return {"clear": ("fall",), "preset": ("rise",)}.get(self.timing_type, EDGES)
 
+    def kind(self):
+        """What tells apart the enable and disable arcs of one pin pair in names and labels."""
+        return f"_{self.stimulus}" if self.stimulus in THREE_STATE_STIMULI else ""
+
+    def figures(self):
+        """A disabled output makes no edge of its own, so only the delay of a disable arc is measured."""
+        return ("delay",) if self.stimulus == "disable" else FIGURES
+
     def name(self, edge):
-        return f"{self.related}-{self.output}/{edge}"
+        return f"{self.related}-{self.output}{self.kind()}/{edge}"
 
 
 @dataclass(frozen=True)
@@ -96,7 +115,9 @@ class CellSpec:
 
 ARC_KEYS = {"related", "output", "timing_type", "timing_sense", "stimulus", "data", "hold", "sides", "fall_sides",
             "inverted"}
-STIMULI = ("flop", "reset", "latch_gate", "follow")
+THREE_STATE_STIMULI = ("enable", "disable")
+OPERATING_POINT_STIMULI = ("combinational",) + THREE_STATE_STIMULI
+STIMULI = ("flop", "reset", "latch_gate", "follow") + OPERATING_POINT_STIMULI
 
 
 def read_cells(path=CELLS):
@@ -119,6 +140,10 @@ def read_cells(path=CELLS):
                                    "fall_sides": tuple(entry.get("fall_sides", ()))}))
         if not arcs:
             raise LibertyError(f"{path}: [{name}] has no arcs")
+        for arc in arcs:
+            if arc.stimulus in THREE_STATE_STIMULI and arc.output not in table.get("three_state", {}):
+                raise LibertyError(f"{path}: [{name}] has an {arc.stimulus} arc to {arc.output}, which has no "
+                                   "three_state entry")
         cells[name] = CellSpec(name, table, tuple(arcs))
     return cells
 
@@ -127,9 +152,11 @@ def read_cells(path=CELLS):
 
 @dataclass
 class Stimulus:
-    """Each input's initial level and changes (time, level, ramp), and the measured edge."""
+    """Each input's initial level and changes (time, level, ramp), the pull on each three-state output
+    (conductance, the time it lets go or inf, the rail it pulls to) and the measured edge."""
     initial: dict
     changes: dict = field(default_factory=dict)
+    pulls: dict = field(default_factory=dict)
     related: str = ""
     input_rising: bool = True
     t_edge: float = 0.0
@@ -144,8 +171,9 @@ def stimulus(arc, edge, inputs, sides, ramp, before, after):
     """The inputs' waveforms that give the arc's output edge from the side state given (input -> level).
 
     The output is set to its starting rail first and has `before` to settle; the other inputs move in the first
-    SETTLE_BASE and SIDE_PHASE of that time, so only the output's own settling makes a run long. The run ends
-    `after` past the measured ramp. Every input but the measured edge moves on a SIDE_RAMP.
+    SETTLE_BASE and SIDE_PHASE of that time, so only the output's own settling makes a run long. A cell without
+    storage starts from the operating point of its inputs' first levels instead. The run ends `after` past the
+    measured ramp. Every input but the measured edge moves on a SIDE_RAMP.
     """
     output_rises = edge == "rise"
     target = int(output_rises != arc.inverted)
@@ -155,7 +183,15 @@ def stimulus(arc, edge, inputs, sides, ramp, before, after):
     pulse_end = START + SETTLE_BASE
     side_end = pulse_end + SIDE_PHASE
 
-    if arc.stimulus in ("flop", "latch_gate"):
+    if arc.stimulus == "combinational":
+        levels[arc.related] = 1 - target
+        last, found.input_rising = None, bool(target)
+    elif arc.stimulus in THREE_STATE_STIMULI:
+        enabling = arc.stimulus == "enable"
+        levels[arc.data] = target if enabling else 1 - target
+        levels[arc.related] = int(enabling)
+        last, found.input_rising = None, not enabling
+    elif arc.stimulus in ("flop", "latch_gate"):
         levels[arc.data] = 1 - target
         levels.update(sides)
         found.change(arc.related, START, 1)
@@ -181,12 +217,21 @@ def stimulus(arc, edge, inputs, sides, ramp, before, after):
             last = pulse_end
 
     # the window where the output must be flat opens a SIDE_PHASE after the last side change; an output that starts
-    # at its operating point has nothing to settle
-    if last is None:
+    # at its operating point has nothing to settle, and where no input moves before the edge it comes at START
+    if arc.stimulus in OPERATING_POINT_STIMULI:
+        found.t_edge = START
+    elif last is None:
         found.t_edge = pulse_end
     else:
         found.t_edge = max(START + before, last + SIDE_PHASE + FLAT_SPAN * before)
     found.change(arc.related, found.t_edge, int(found.input_rising), ramp)
+
+    # an enabled output starts at the other rail and floats from the start of the ramp; a disabled one is driven
+    # to its rail against the pull that moves it once let go
+    if arc.stimulus == "enable":
+        found.pulls[arc.output] = (PULL_ON, found.t_edge, 1 - target)
+    elif arc.stimulus == "disable":
+        found.pulls[arc.output] = (1 / PULL_RESISTANCE, math.inf, target)
 
     # whole tenths of a nanosecond, because ngspice stopped with "timestep too small" at an end of 25.7375 ns
     found.related = arc.related
@@ -206,8 +251,9 @@ def node(pin):
     return pin.lower()
 
 
-def cell_template(cell):
-    """The arc deck of a cell: every input a pwl of CHANGES changes with its own parameters, every output loaded."""
+def cell_template(cell, pulled=()):
+    """The arc deck of a cell: every input a pwl of CHANGES changes with its own parameters, every output loaded,
+    and each pulled output drawn to a rail by a conductance that a pwl of its own sets."""
     directions = kit.cell_directions(cell)
     ports = kit.cell_ports(cell)
     inputs = [port for port in ports if directions.get(port) == "input"]
@@ -221,6 +267,10 @@ def cell_template(cell):
             points.append(f"{{{name}_t{k} + {name}_r{k}}} {{{name}_v{k} * vdd}}")
         sources.append(f"v{name} {name} 0 pwl({' '.join(points)})")
     loads = [f"cload_{node(pin)} {node(pin)} 0 {{load_{node(pin)}}}" for pin in outputs]
+    for pin in pulled:
+        name = f"pull_{node(pin)}"
+        loads.append(f"v{name} {name} 0 pwl(0 {{{name}_g}} {{{name}_t - {name}_r}} {{{name}_g}} {{{name}_t}} 0)")
+        loads.append(f"b{name} {node(pin)} 0 i=v({name})*(v({node(pin)})-{{{name}_level * vdd}})")
     text = DECK.read_text().replace("@SOURCES@", "\n".join(sources))
     text = text.replace("@PORTS@", " ".join(POWER.get(port, node(port)) for port in ports))
     text = text.replace("@CELL@", cell)
@@ -228,8 +278,9 @@ def cell_template(cell):
     return head + "\n".join(loads) + tail, inputs, outputs
 
 
-def job_params(stimulus_, inputs, outputs, output, load, vdd):
-    """Deck parameters of one run; unused changes sit past the end at the level before them."""
+def job_params(stimulus_, inputs, outputs, output, load, vdd, pulled=()):
+    """Deck parameters of one run; unused changes sit past the end at the level before them, and so does the
+    release of a pull that holds on, while an output with no pull in this run has a conductance of zero."""
     params = {"vdd": vdd, "t_edge": stimulus_.t_edge}
     for pin in inputs:
         name = node(pin)
@@ -246,6 +297,11 @@ def job_params(stimulus_, inputs, outputs, output, load, vdd):
             params[f"{name}_t{k}"], params[f"{name}_r{k}"], params[f"{name}_v{k}"] = time, ramp, float(level)
     for pin in outputs:
         params[f"load_{node(pin)}"] = load if pin == output else 1e-18
+    for pin in pulled:
+        conductance, until, level = stimulus_.pulls.get(pin, (0.0, math.inf, 0))
+        name = f"pull_{node(pin)}"
+        params[f"{name}_g"], params[f"{name}_r"], params[f"{name}_level"] = conductance, SIDE_RAMP, float(level)
+        params[f"{name}_t"] = until if math.isfinite(until) else stimulus_.stop + 1e-9
     return params
 
 
@@ -279,6 +335,30 @@ def measure(data, stimulus_, output_rising, vdd, where):
     if not all(math.isfinite(value) for value in (t_in, low, half, high)):
         raise LibertyError(f"{where}: a threshold is never crossed after the edge")
     return Point(half - t_in, abs(high - low))
+
+
+def measure_release(data, stimulus_, output_rising, vdd, where):
+    """A disable edge: the delay from the input's 50% crossing until the output, let go, has moved RELEASE_SHARE
+    of VDD from the level it was driven to against the pull."""
+    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 2:
+        raise LibertyError(f"{where}: expected time, the input and the output, got an array of shape {data.shape}")
+    t, v_in, v_out = data.T
+    before = v_out[(t >= stimulus_.t_edge - FLAT_SPAN * stimulus_.settle) & (t <= stimulus_.t_edge)]
+    if before.size < 2:
+        raise LibertyError(f"{where}: the run holds no samples before the edge")
+    driven = float(before[-1])
+    rail = 0.0 if output_rising else vdd
+    if abs(driven - rail) > RELEASE_SHARE * vdd or np.ptp(before) > FLAT_SHARE * vdd:
+        raise LibertyError(f"{where}: the output is not held near {'0' if output_rising else 'vdd'} before its edge "
+                           f"({before.min():.4f} V to {before.max():.4f} V)")
+    after = t >= stimulus_.t_edge
+    t, v_in, v_out = t[after], v_in[after], v_out[after]
+    t_in = response.crossing(t, v_in, 0.5 * vdd, stimulus_.input_rising)
+    t_out = response.crossing(t, v_out, driven + (RELEASE_SHARE if output_rising else -RELEASE_SHARE) * vdd,
+                              output_rising)
+    if not (math.isfinite(t_in) and math.isfinite(t_out)):
+        raise LibertyError(f"{where}: the output never moves {RELEASE_SHARE:.0%} of vdd from {driven:.4f} V")
+    return Point(t_out - t_in, math.nan)
 
 
 # ---------------------------------------------------------------- tables
@@ -331,16 +411,19 @@ class Request:
     def label(self, cell):
         side = "".join(f"_{node(pin)}{level}" for pin, level in self.sides)
         drive = f"_r{self.drive:.4g}" if self.drive else ""
-        return (f"{self.arc.related}_{self.arc.output}_{self.edge}{side}_s{self.slew / 1e-12:.4g}"
-                f"_c{self.load / 1e-15:.4g}{drive}").replace(".", "p")
+        return (f"{self.arc.related}_{self.arc.output}{self.arc.kind()}_{self.edge}{side}_s{self.slew / 1e-12:.4g}"
+                f"_c{self.load / 1e-15:.4g}{drive}").replace(".", "p").replace("+", "")
 
     def ramp(self):
         return self.slew / SLEW_SHARE
 
     def settle(self):
-        """The output's settling time before its edge and after the ramp."""
-        return (settle_time(self.prior_drive, self.load, SETTLE_TAUS),
-                settle_time(self.drive, self.load, END_TAUS))
+        """The output's settling time before its edge and after the ramp; a disabled output only has to pass its
+        threshold, which the pull takes it to in a fraction of its own time constant."""
+        before = settle_time(self.prior_drive, self.load, SETTLE_TAUS)
+        if self.arc.stimulus == "disable":
+            return before, SETTLE_BASE + RELEASE_TAUS * PULL_RESISTANCE * self.load
+        return before, settle_time(self.drive, self.load, END_TAUS)
 
     def step(self):
         """The run's largest time step; the expected swing is a ramp with the exponential edge's 20%-80% time."""
@@ -363,9 +446,10 @@ def max_step(ramp, swing):
 class Runner:
     """Runs the requests of one cell in batches and keeps every measured point."""
 
-    def __init__(self, cell, corner, includes, root, workers):
+    def __init__(self, cell, corner, includes, root, workers, pulled=()):
         self.cell, self.corner, self.includes, self.root, self.workers = cell, corner, includes, root, workers
-        self.template, self.inputs, self.outputs = cell_template(cell)
+        self.pulled = tuple(pulled)
+        self.template, self.inputs, self.outputs = cell_template(cell, self.pulled)
         self.found = {}
         self.batches = 0
 
@@ -384,7 +468,7 @@ class Runner:
             made[name] = (request, found)
             step = request.step()
             jobs.append(spice.Job(name, job_params(found, self.inputs, self.outputs, request.arc.output,
-                                                   request.load, self.corner.vdd),
+                                                   request.load, self.corner.vdd, self.pulled),
                                   f"tran {step:.4e} {found.stop:.6e} 0 {step:.4e}"))
         pins = self.inputs + self.outputs
         try:
@@ -398,7 +482,8 @@ class Runner:
             where = f"{spice.runs_folder(self.root) / batch} job {job.name}"
             rows = data[job.name]
             columns = [0, 1 + pins.index(request.arc.related), 1 + pins.index(request.arc.output)]
-            self.found[request] = measure(rows[:, columns], found, request.edge == "rise", self.corner.vdd, where)
+            measured = measure_release if request.arc.stimulus == "disable" else measure
+            self.found[request] = measured(rows[:, columns], found, request.edge == "rise", self.corner.vdd, where)
 
 
 # ---------------------------------------------------------------- index refinement
@@ -472,7 +557,7 @@ class EdgeState:
 def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=None):
     """Every arc edge of a cell, with its index refined; returns the EdgeTables of each (arc, edge)."""
     corner = kit.corner(corner)
-    runner = Runner(cell_spec.name, corner, includes, Path(root), workers)
+    runner = Runner(cell_spec.name, corner, includes, Path(root), workers, cell_spec.table.get("three_state", {}))
     states = []
     for arc in cell_spec.arcs:
         slews, loads = kit.liberty_index(cell_spec.name, arc.output, arc.related, corner)
@@ -481,7 +566,8 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
 
     # the slowest side state of each edge, from one probe point, and the drive of each output edge: the time
     # constant of its transition into the largest load, over that load. The output's last stage drives every arc
-    # of an output alike, so one probe an output edge serves them all, at any side state.
+    # of an output alike, so one probe an output edge serves them all, at any side state; a disabled output is
+    # moved by the pull alone and is no probe.
     probes, drive_probes = {}, {}
     for state in states:
         options = side_states(state.arc, state.edge)
@@ -489,8 +575,9 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
             i, j = PROBE
             probes[id(state)] = [Request(state.arc, state.edge, tuple(sorted(option.items())), state.slews[i],
                                          state.loads[j]) for option in options]
-        drive_probes.setdefault((state.arc.output, state.edge), Request(
-            state.arc, state.edge, tuple(sorted(options[0].items())), state.slews[0], state.loads[-1]))
+        if state.arc.stimulus != "disable":
+            drive_probes.setdefault((state.arc.output, state.edge), Request(
+                state.arc, state.edge, tuple(sorted(options[0].items())), state.slews[0], state.loads[-1]))
     runner.run([request for requests in probes.values() for request in requests] + list(drive_probes.values()))
     drives = {key: drive_resistance(runner.found[request], request.load) for key, request in drive_probes.items()}
 
@@ -502,7 +589,7 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         else:
             state.sides = tuple(sorted(side_states(state.arc, state.edge)[0].items()))
         other = "fall" if state.edge == "rise" else "rise"
-        state.drive = drives[state.arc.output, state.edge]
+        state.drive = PULL_RESISTANCE if state.arc.stimulus == "disable" else drives[state.arc.output, state.edge]
         state.prior_drive = drives.get((state.arc.output, other), 0.0)
 
     # grids and the centres of their cells, refined where a centre misses
@@ -513,9 +600,10 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         centres = {id(state): state.centres() for state in active}
         runner.run([request for state in active for request in state.grid() + list(centres[id(state)].values())])
         for state in active:
+            figures = state.arc.figures()
             tables = {key: [[getattr(runner.found[state.request(slew, load)], key) for load in state.loads]
-                            for slew in state.slews] for key in FIGURES}
-            measured = {cell: {key: getattr(runner.found[request], key) for key in FIGURES}
+                            for slew in state.slews] for key in figures}
+            measured = {cell: {key: getattr(runner.found[request], key) for key in figures}
                         for cell, request in centres[id(state)].items()}
             slew_splits, load_splits, worst = splits(state.slews, state.loads, tables, measured)
             for (i, j) in measured:
@@ -673,11 +761,12 @@ def cell_lines(result):
         lines.append(f'            direction : "{directions[pin]}";')
         lines.append('            related_power_pin : "VPWR";')
         lines.append('            related_ground_pin : "VGND";')
-        if directions[pin] == "input":
+        if pin in result.capacitances:
             rise, fall = result.capacitances[pin]
             lines.append(f"            capacitance : {0.5 * (rise + fall) / PF:.6g};")
             lines.append(f"            rise_capacitance : {rise / PF:.6g};")
             lines.append(f"            fall_capacitance : {fall / PF:.6g};")
+        if directions[pin] == "input":
             if pin in clocks:
                 lines.append('            clock : "true";')
             if gate.get("clock") == pin:
@@ -690,6 +779,8 @@ def cell_lines(result):
                 lines.append(f'            state_function : "{gate["clock"]}&M0";')
             else:
                 lines.append(f'            function : "{table["functions"][pin]}";')
+            if pin in table.get("three_state", {}):
+                lines.append(f'            three_state : "{table["three_state"][pin]}";')
             arcs = [(arc, edge) for (arc, edge) in result.tables if arc.output == pin]
             loads = [tables.loads[-1] for (arc, _), tables in result.tables.items() if arc.output == pin]
             if loads:
@@ -703,8 +794,13 @@ def cell_lines(result):
                 lines.append(f'                timing_sense : "{arc.timing_sense}";')
                 for edge in arc.edges():
                     tables = result.tables[arc, edge]
-                    for figure in FIGURES:
+                    for figure in arc.figures():
                         _table_lines(lines, 4, TABLE_NAMES[figure, edge], template_name(tables), tables)
+
+                    # OpenSTA warns of a delay without its transition, and a let-go output has none of its own
+                    if arc.stimulus == "disable":
+                        name = TABLE_NAMES["transition", edge]
+                        lines.append(f'                {name} ("scalar") {{ values ("0"); }}')
                 lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -718,7 +814,7 @@ def expected_runs(cells, corner):
     and the pins."""
     count = 0
     for name, spec in cells.items():
-        count += len(kit_pins(name).inputs)
+        count += len(kit_pins(name).inputs) + 2 * len(spec.table.get("three_state", {}))
         count += len({(arc.output, edge) for arc in spec.arcs for edge in arc.edges()})
         for arc in spec.arcs:
             slews, loads = kit.liberty_index(name, arc.output, arc.related, corner)
@@ -729,18 +825,41 @@ def expected_runs(cells, corner):
     return count
 
 
+def off_states(spec, output):
+    """The inputs of a three-state output's capacitance runs, for its rising and its falling edge: the enable at
+    its off level and the data at the level that the edge goes to. Held the other way, the data leaves a node
+    of the output stack on the output through a transistor that turns off part way, and the charge of that edge
+    creeps on for microseconds."""
+    enable = spec.table["three_state"][output]
+    data = spec.table["functions"][output]
+    if data not in kit.cell_inputs(spec.name):
+        raise LibertyError(f"{spec.name}: the three-state output {output} has the function {data!r}; only a plain "
+                           "input is read")
+    off = {enable.lstrip("!"): int(not enable.startswith("!"))}
+    return {**off, data: 1}, {**off, data: 0}
+
+
+def three_state_capacitance(spec, output, corner, includes, root, workers):
+    """(c_rise, c_fall) of a three-state output with its driver off, as charge over swing."""
+    return output_capacitance(kit_pins(spec.name), output, *off_states(spec, output), corner, includes, root,
+                              workers)
+
+
 def cell_result(spec, corner, root, workers):
-    """One cell's tables and input pin capacitances, with the arcs that missed left out."""
+    """One cell's tables and pin capacitances, with the arcs that missed left out."""
     includes = [root / "header" / f"{corner.name}.spice", root / "extracted" / f"{spec.name}.spice"]
     tables = characterise_cell(spec, corner, includes, root, workers)
     pins = kit_pins(spec.name)
     inputs = list(pins.inputs)
     figures = pin_capacitances(pins, [(pin, None) for pin in inputs], corner, includes, root, workers)
+    capacitances = dict(zip(inputs, figures))
+    for output in spec.table.get("three_state", {}):
+        capacitances[output] = three_state_capacitance(spec, output, corner, includes, root, workers)
     left_out = {}
     for (arc, _), found in tables.items():
         if not found.passed:
             left_out[arc] = max(left_out.get(arc, 0.0), found.worst)
-    return CellResult(spec, kit.lef_area(spec.name), dict(zip(inputs, figures)), tables, left_out)
+    return CellResult(spec, kit.lef_area(spec.name), capacitances, tables, left_out)
 
 
 def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
@@ -785,8 +904,9 @@ def summary(results, corner):
             lines.append(f"| {result.spec.name} | {arc.related} to {arc.output} ({arc.timing_type}) | {edge} | "
                          f"{len(found.slews)} x {len(found.loads)} | {side} | {found.worst:.2f} | {found.worst_at} | "
                          f"{'no' if arc in result.left_out else 'yes'} |")
-    lines += ["", "## Input pin capacitance", "",
-              "Ours is charge over swing of the extracted cell; the kit's is its Liberty's `capacitance`.", "",
+    lines += ["", "## Pin capacitance", "",
+              "Ours is charge over swing of the extracted cell, at a three-state output with its driver off; the "
+              "kit's is its Liberty's `capacitance`.", "",
               "| Cell | Pin | Rise (fF) | Fall (fF) | Ours (fF) | Kit (fF) | Ours against the kit (%) |",
               "|---|---|---|---|---|---|---|"]
     for result in results:

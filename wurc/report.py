@@ -112,12 +112,16 @@ def peer_errors(result, timing):
     for run in sta.runs():
         if run.source != "spef" or run.label in timing.not_run:
             continue
-        classes = bench.peer_classes(result, timing, run.liberty, run.calculator)
-        found[(run.liberty, run.calculator)] = {
-            ("t_ab", "plain"): classes["driver_delay_error_pct"],
-            ("t_ab", "leaky"): classes["leaky_driver_delay_error_pct"],
-            ("t_ac", "plain"): classes["path_error_pct"],
-            ("t_ac", "leaky"): classes["leaky_path_error_pct"]}
+        for instance in (False, True):
+            classes = bench.peer_classes(result, timing, run.liberty, run.calculator, instance)
+            if instance and not any(classes.values()):
+                continue
+            name = f"{run.calculator}, inactive drivers as instances" if instance else run.calculator
+            found[(run.liberty, name)] = {
+                ("t_ab", "plain"): classes["driver_delay_error_pct"],
+                ("t_ab", "leaky"): classes["leaky_driver_delay_error_pct"],
+                ("t_ac", "plain"): classes["path_error_pct"],
+                ("t_ac", "leaky"): classes["leaky_path_error_pct"]}
     return found
 
 
@@ -151,7 +155,9 @@ def peer_markdown(found, peers, result, timing):
              "Each delay calculator of OpenSTA times the same nets from the SPEF that wurc writes (the ladder of the "
              "transistor reference, each leak as its capacitance alone), once with our Liberty and once with the "
              "kit's. Worst is the signed error of largest size, and median the median size. OpenSTA never sees a "
-             "leak's conductance, so its leaky columns measure what a tool without the paper's method reports. Every row, "
+             "leak's conductance, so its leaky columns measure what a tool without the paper's method reports. An "
+             "inactive driver is written as its measured off-state capacitance, and the rows marked as instances "
+             "time the same nets with the held-off cell itself on the net, as a user's design has it. Every row, "
              "ours too, is taken over every net and both edges, whether its arc is signed off or not.", "",
              "| Model | Liberty | T_AB plain worst | median | T_AB leaky worst | median | T_AC plain worst | median | "
              "T_AC leaky worst | median |",

@@ -58,12 +58,17 @@ class Names:
 class TimedNet:
     """One net as it is written for OpenSTA: the tree with the net's own lumped capacitance and each leak's
     capacitance but no pin capacitance, the ladder's sections, and the stage model's order-3 delays by edge
-    (T_AB and each load's T_BC), where the prediction has them."""
+    (T_AB and each load's T_BC), where the prediction has them.
+
+    A net with an inactive driver is written twice: as INSTANCE, with the three-state cell on the net as a user's
+    design has it and its capacitance left to the Liberty, and as CAPACITANCE, with the cell replaced by its
+    measured off-state capacitance in the SPEF."""
     net: tree.Net
     wire: tree.Tree
     sections: int
     delays: dict = field(default_factory=dict)
     driver: tuple = None
+    form: str = ""
 
     def __post_init__(self):
         # the description is read once a net: each reading parses wurc/drivers.toml
@@ -76,11 +81,14 @@ def identifier(text):
     return found if re.match(r"[A-Za-z_]", found) else f"n_{found}"
 
 
+INSTANCE, CAPACITANCE = "instance", "capacitance"
+
+
 def names_of(nets):
     """Each net's Verilog names, from its own name made a plain identifier, unique within the design."""
     found, used = [], set()
     for k, item in enumerate(nets):
-        base = identifier(item.net.name)
+        base = identifier(item.net.name) + ("_cap" if item.form == CAPACITANCE else "")
         if base in used:
             base = f"{base}_{k}"
         used.add(base)
@@ -94,16 +102,24 @@ def timed_nets(result, model="stage"):
     found = []
     for net in result.nets:
         zeros = {(load.cell, load.pin): 0.0 for load in net.loads}
-        leaks = {k: (0.0, c) for k, (_, c) in result.leak_gc.get(net.name, {}).items()}
-        wire = tree.build_tree(net, zeros, leaks)
+        measured = result.leak_gc.get(net.name, {})
         delays = {}
         for row in result.predictions:
             if (row.net, row.model, row.order) != (net.name, model, 3):
                 continue
             if all(np.isfinite([row.t_ab, *row.t_bc])):
                 delays[row.edge] = (row.t_ab, list(row.t_bc))
-        found.append(TimedNet(net, wire, result.sections[net.name], delays))
+        forms = [INSTANCE, CAPACITANCE] if inactive_leaks(net) else [""]
+        for form in forms:
+            leaks = {k: (0.0, 0.0 if form == INSTANCE and net.leaks[k].kind == "inactive_driver" else c)
+                     for k, (_, c) in measured.items()}
+            found.append(TimedNet(net, tree.build_tree(net, zeros, leaks), result.sections[net.name], delays,
+                                  form=form))
     return found
+
+
+def inactive_leaks(net):
+    return [(k, leak) for k, leak in enumerate(net.leaks) if leak.kind == "inactive_driver"]
 
 
 # ---------------------------------------------------------------- writers
@@ -126,13 +142,17 @@ def write_verilog(nets, names):
         cell, pin = item.driver
         wiring = {cell.input: name.port, pin: name.wire, **({cell.data: "1'b0"} if cell.data else {}),
                   **{tie: "1'b1" if high else "1'b0" for tie, high in cell.ties}}
-        lines.append(f"  // {item.net.name}")
+        lines.append(f"  // {item.net.name}" + (f", its inactive driver as {item.form}" if item.form else ""))
         lines.append(instance_line(item.net.driver_cell, name.driver, wiring))
         for load, instance in zip(item.net.loads, name.loads):
             inputs = kit.cell_inputs(load.cell) - kit.SUPPLY_PORTS
             wiring = {port: "1'b0" for port in sorted(inputs)}
             wiring[load.pin] = name.wire
             lines.append(instance_line(load.cell, instance, wiring))
+        if item.form == INSTANCE:
+            for k, leak in inactive_leaks(item.net):
+                wiring = {leak.output: name.wire, **{pin: "1'b1" if high else "1'b0" for pin, high in leak.ties}}
+                lines.append(instance_line(leak.cell, f"{name.base}_leak{k}", wiring))
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -159,9 +179,13 @@ def spef_net(item, name, pin):
     elements = study.ladder(item.wire, item.sections)
     driver_pin = f"{name.driver}:{pin}"
     node_name = {elements.spice_node[0]: driver_pin}
+    pins = [(elements.spice_node[index], f"{instance}:{load.pin}", "I")
+            for load, instance, (_, index) in zip(item.net.loads, name.loads, item.wire.loads)]
+    if item.form == INSTANCE:
+        pins += [(elements.spice_node[item.wire.nodes.index(leak.node)], f"{name.base}_leak{k}:{leak.output}", "B")
+                 for k, leak in inactive_leaks(item.net)]
     links = []
-    for load, instance, (_, index) in zip(item.net.loads, name.loads, item.wire.loads):
-        spice_node, pin_node = elements.spice_node[index], f"{instance}:{load.pin}"
+    for spice_node, pin_node, _ in pins:
         if spice_node in node_name:
             links.append((node_name[spice_node], pin_node))
         else:
@@ -188,7 +212,7 @@ def spef_net(item, name, pin):
 
     total = sum(capacitance.values())
     lines = [f"*D_NET {name.wire} {total * 1e15:.6f}", "*CONN", f"*I {driver_pin} O"]
-    lines += [f"*I {instance}:{load.pin} I" for load, instance in zip(item.net.loads, name.loads)]
+    lines += [f"*I {pin_node} {direction}" for _, pin_node, direction in pins]
     lines.append("*CAP")
     lines += [f"{k} {node} {value * 1e15:.6f}" for k, (node, value) in enumerate(capacitance.items(), start=1)]
     lines.append("*RES")
@@ -214,14 +238,15 @@ def sdf_edge(values):
 
 def write_sdf(nets, names):
     """The predicted delays: T_AB as the driver arc's IOPATH and each T_BC as an INTERCONNECT, rise then fall. A
-    net with an edge the prediction lacks is left out, so that no Liberty delay stands in for ours."""
+    net with an edge the prediction lacks is left out, so that no Liberty delay stands in for ours, and so is the
+    instance form of a net with an inactive driver."""
     lines = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{TOP}")', '  (VENDOR "wurc")',
              '  (PROGRAM "wurc time")', f'  (VERSION "{wurc.__version__}")', "  (DIVIDER /)", "  (TIMESCALE 1ps)"]
     written = []
     for item, name in zip(nets, names):
-        if set(item.delays) != {"rise", "fall"}:
+        if item.form == INSTANCE or set(item.delays) != {"rise", "fall"}:
             continue
-        written.append(item.net.name)
+        written.append(name.base)
         cell, pin = item.driver
         source = f"(posedge {cell.input})" if cell.second == "rise" else cell.input
         rise, fall = item.delays["rise"], item.delays["fall"]
@@ -289,7 +314,7 @@ def prelude(design, liberty_path, run):
     """The variables that the Tcl script reads; the script itself is wurc/tcl/time_nets.tcl."""
     rows = []
     for item, name in zip(design.nets, design.names):
-        if run.source == "sdf" and item.net.name not in design.in_sdf:
+        if run.source == "sdf" and name.base not in design.in_sdf:
             continue
         cell, pin = item.driver
         loads = [f"{instance}/{load.pin}" for load, instance in zip(item.net.loads, name.loads)]
@@ -440,6 +465,7 @@ class Timing:
     slew_b: float
     t_ac: list
     slew_load: list
+    form: str = ""
 
     @property
     def t_bc(self):
@@ -452,7 +478,7 @@ def figures(report, design, run):
     by_net = {(path.net, path.load, path.edge): path for path in report.paths}
     found = []
     for item, name in zip(design.nets, design.names):
-        if name.base in report.absent or (run.source == "sdf" and item.net.name not in design.in_sdf):
+        if name.base in report.absent or (run.source == "sdf" and name.base not in design.in_sdf):
             continue
         cell, output = item.driver
         pin, starts = f"{name.driver}/{output}", (name.port, f"{name.driver}/{cell.input}")
@@ -476,7 +502,7 @@ def figures(report, design, run):
                 t_ac.append(last.time - start)
                 slews.append(last.slew)
             found.append(Timing(item.net.name, run.source, run.liberty, run.calculator, edge, t_ab, slew_b, t_ac,
-                                slews))
+                                slews, item.form))
     return found
 
 
@@ -491,9 +517,11 @@ class Result:
     seconds: float
     core_seconds: float
 
-    def of(self, liberty, calculator, source="spef"):
+    def of(self, liberty, calculator, source="spef", instance=False):
+        """The timings of one run, with each inactive driver as its capacitance, or as its instance."""
         return [row for row in self.timings
-                if (row.liberty, row.calculator, row.source) == (liberty, calculator, source)]
+                if (row.liberty, row.calculator, row.source) == (liberty, calculator, source)
+                and (row.form == INSTANCE) == instance]
 
 
 def liberty_files(corner, root=Path("build")):
@@ -524,7 +552,7 @@ def time_design(design, liberties, folder, chosen=None):
             not_run[run.label] = reason
             continue
         if report.absent:
-            absent[run.label] = [net_of[base] for base in report.absent]
+            absent[run.label] = sorted({net_of[base] for base in report.absent})
         timings += figures(report, design, run)
     return Result(timings, not_run, absent, len(chosen), time.monotonic() - start, child_seconds() - used)
 
@@ -558,11 +586,11 @@ def table(result, nets):
     rows = []
     for row in result.timings:
         for k, label in enumerate(labels[row.net]):
-            rows.append((row.net, row.source, row.liberty, row.calculator, row.edge, label, study.ps(row.t_ab),
-                         study.ps(row.slew_b), study.ps(row.t_bc[k]), study.ps(row.t_ac[k]),
+            rows.append((row.net, row.form, row.source, row.liberty, row.calculator, row.edge, label,
+                         study.ps(row.t_ab), study.ps(row.slew_b), study.ps(row.t_bc[k]), study.ps(row.t_ac[k]),
                          study.ps(row.slew_load[k])))
-    return (["net", "source", "liberty", "calculator", "edge", "load", "t_ab_ps", "slew_b_ps", "t_bc_ps",
-             "t_ac_ps", "slew_load_ps"], rows)
+    return (["net", "inactive_driver", "source", "liberty", "calculator", "edge", "load", "t_ab_ps", "slew_b_ps",
+             "t_bc_ps", "t_ac_ps", "slew_load_ps"], rows)
 
 
 def notes(result):

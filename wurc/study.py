@@ -1,6 +1,7 @@
 """Levels, references and predictions of the sample nets at one corner."""
 
 import csv
+import dataclasses
 import functools
 import os
 import re
@@ -222,10 +223,19 @@ def transistor_elements(net, built, sections, prefix="", loads=True):
         out.lines.append(load_instance(f"{prefix}load{k}", load, out.spice_node[node_index(built, load.node)]))
     for k, leak in enumerate(net.leaks):
         node = out.spice_node[node_index(built, leak.node)]
-        if leak.kind != "poly":
-            raise NotImplementedError(f"{net.path}: leak[{k}]: the {leak.kind} leak is not built yet")
-        out.lines.append(f"x{prefix}leak{k} {node} 0 0 {leak.device} w={leak.w_um} l={leak.l_um}")
+        if leak.kind == "inactive_driver":
+            out.lines.append(inactive_instance(f"{prefix}leak{k}", leak, node))
+        else:
+            out.lines.append(f"x{prefix}leak{k} {node} 0 0 {leak.device} w={leak.w_um} l={leak.l_um}")
     return out
+
+
+def inactive_instance(name, leak, node):
+    """An inactive driver with its output on the net and each input on the rail it is tied to."""
+    wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", leak.output: node,
+              **{pin: "vpwr" if high else "vgnd" for pin, high in leak.ties}}
+    ports = [wiring.get(port, f"{name}_{port.lower()}") for port in kit.cell_ports(leak.cell)]
+    return f"x{name} {' '.join(ports)} {leak.cell}"
 
 
 def load_instance(name, load, node):
@@ -335,7 +345,8 @@ def run_joined(template, blocks, *, includes, analysis, batch, root):
 
 def batch_name(kind, corner, labels):
     """A joined deck's batch, named by its first net and its count."""
-    return f"{kind}_{corner}_{labels[0]}" + (f"_and_{len(labels) - 1}" if len(labels) > 1 else "")
+    first = re.sub(r"[^A-Za-z0-9_.-]+", "_", labels[0]).strip("_")
+    return f"{kind}_{corner}_{first}" + (f"_and_{len(labels) - 1}" if len(labels) > 1 else "")
 
 
 # ---------------------------------------------------------------- crossings
@@ -371,8 +382,31 @@ def accept(name, levels, vdd, share=ACCEPT_SHARE):
 
 
 def driver_cells(nets):
-    """Every cell a net's transistor run instantiates: its driver and its loads."""
-    return [net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads]
+    """Every cell a net's transistor run instantiates: its driver, its loads and its inactive drivers."""
+    return ([net.driver_cell for net in nets] + [load.cell for net in nets for load in net.loads]
+            + [leak.cell for net in nets for leak in net.leaks if leak.kind == "inactive_driver"])
+
+
+def level_variants(net):
+    """The net as it is and, where it has an inactive driver, the same net with that driver's other inputs at the
+    other rail, since a held-off output leaks differently with its input low and high."""
+    flipped = [dataclasses.replace(leak, ties=tuple((pin, high if pin == kit.three_state(leak.cell)[1] else not high)
+                                                    for pin, high in leak.ties))
+               if leak.kind == "inactive_driver" else leak for leak in net.leaks]
+    if flipped == list(net.leaks):
+        return [net]
+    inputs = ", ".join(f"{pin} {'high' if high else 'low'}" for leak in flipped if leak.kind == "inactive_driver"
+                       for pin, high in leak.ties if pin != kit.three_state(leak.cell)[1])
+    return [net, dataclasses.replace(net, name=f"{net.name} ({inputs})", leaks=tuple(flipped))]
+
+
+def accept_levels(nets, levels, vdd):
+    """Refuse the first net whose B or a load, in any of its level variants, sits under the acceptance level."""
+    for net in nets:
+        loads = {load.node for load in net.loads}
+        for variant in level_variants(net):
+            accept(variant.name, {node: level for node, level in levels[variant.name].items()
+                                  if node == "B" or node in loads}, vdd)
 
 
 def level_block(net, prefix, includes):
@@ -413,6 +447,7 @@ def dc_levels(nets, setting):
     includes = setting.with_cells(driver_cells(nets))
     template = (DECKS / "net_op.sp").read_text()
     vdd = setting.corner.vdd
+    nets = [variant for net in nets for variant in level_variants(net)]
 
     def one(group):
         blocks, labels = zip(*(level_block(net, f"n{k}_", includes) for k, net in enumerate(group)))
@@ -450,8 +485,10 @@ def measured_trees(nets, levels, setting):
     loads = [load for net in nets for load in net.loads]
     pin_caps = characterise.load_capacitances(loads, setting.corner, includes, setting.root)
     requests = [(net, k, leak) for net in nets for k, leak in enumerate(net.leaks)]
+    inactive = {leak.cell for _, _, leak in requests if leak.kind == "inactive_driver"}
+    netlists = {cell: netlist_of(cell, setting.with_cells([cell])) for cell in inactive}
     values = characterise.leak_gcs([(leak, levels[net.name][leak.node]) for net, _, leak in requests],
-                                   setting.corner, setting.includes[:1], setting.root)
+                                   setting.corner, setting.includes[:1], setting.root, netlists)
     leak_gc = {(net.name, k): value for (net, k, _), value in zip(requests, values)}
     built, leaks = {}, {}
     for net in nets:
@@ -741,7 +778,13 @@ def _devices(cell, netlist):
 def device_count(cells, includes):
     """Kit devices in the cells' extracted netlists. ngspice sets up each kit device's models apart, so a deck
     takes about as long to load as the devices in it."""
-    return sum(_devices(cell, netlist_of(cell, includes)) for cell in cells)
+    return sum(_cell_devices(cell, tuple(includes)) for cell in cells)
+
+
+@functools.cache
+def _cell_devices(cell, includes):
+    # the deck joiner asks this of every run of neighbours, so the netlist is looked up once a cell
+    return _devices(cell, netlist_of(cell, list(includes)))
 
 
 def deck_seconds(devices, points=0.0):
@@ -865,7 +908,8 @@ class Study:
 def expected_runs(nets, setting):
     """The ngspice runs of a study before its references: the levels' decks, the pin capacitances and the leaks."""
     pins = {(load.cell, load.pin) for net in nets for load in net.loads}
-    decks = level_decks(nets, setting.with_cells(driver_cells(nets)))
+    decks = level_decks([variant for net in nets for variant in level_variants(net)],
+                        setting.with_cells(driver_cells(nets)))
     return len(decks) + len(pins) + sum(len(net.leaks) for net in nets)
 
 
@@ -875,9 +919,7 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
         driver_of(net)
     spice.expect(expected_runs(nets, setting))
     levels = dc_levels(nets, setting)
-    for net in nets:
-        accept(net.name, {node: level for node, level in levels[net.name].items()
-                          if node == "B" or node in {load.node for load in net.loads}}, vdd)
+    accept_levels(nets, levels, vdd)
     trees, pin_caps, leak_gc = measured_trees(nets, levels, setting)
     predictions = {net.name: predict_tree(net, trees[net.name], models, vdd, names) for net in nets}
 
@@ -971,10 +1013,32 @@ def check_table(study):
              "rc_reference_ps", "error_pct", "miss"], rows)
 
 
+def largest_x(built):
+    """The largest x = R * y0 of rule 2 over the tree's segments, y0 being the conductance below each one."""
+    below = np.array(built.g_node, dtype=float)
+    for index in range(len(built.nodes) - 1, 0, -1):
+        below[int(built.parent[index])] += below[index]
+    return max((float(built.r[index]) * below[index] for index in range(1, len(built.nodes))), default=0.0)
+
+
+def leak_table(study):
+    """Each leak's measured G and C at its node's DC level, and the largest x they give on the net."""
+    rows = []
+    for net in study.nets:
+        for k, leak in enumerate(net.leaks):
+            g, c = study.leak_gc[net.name][k]
+            rows.append((net.name, k, leak.kind, leak.cell or leak.device, leak.node,
+                         f"{study.levels[net.name][leak.node]:.5f}", f"{g:.6e}", f"{c * 1e15:.5f}",
+                         f"{largest_x(study.trees[net.name]):.4e}"))
+    return ["net", "leak", "kind", "device", "node", "level_v", "g_s", "c_ff", "largest_x"], rows
+
+
 def write_tables(study, folder):
     write_csv(folder / "levels.csv", ["net", "node", "level_v"],
               [(name, node, f"{level:.5f}") for name, nodes in study.levels.items()
                for node, level in nodes.items()])
+    if study.leak_gc:
+        write_csv(folder / "leaks.csv", *leak_table(study))
     write_csv(folder / "predictions.csv", *prediction_table(study))
     for name, references in (("transistor", study.transistor), ("rc_reference", study.rc_reference)):
         rows = []

@@ -51,12 +51,19 @@ class Load:
 
 @dataclass(frozen=True)
 class Leak:
+    """A poly resistor of the kit to ground, or an inactive driver: a three-state kit cell with its output on the
+    node and every input tied (pin, high), its enable holding the output off."""
     node: str
     kind: str
     device: str | None = None
     w_um: float | None = None
     l_um: float | None = None
     cell: str | None = None
+    ties: tuple = ()
+
+    @property
+    def output(self):
+        return kit.three_state(self.cell)[0] if self.kind == "inactive_driver" else None
 
 
 @dataclass(frozen=True)
@@ -229,8 +236,9 @@ def _pin_problem(cell, pin) -> str | None:
 
 LEAK_KEYS = {
     "poly": {"node", "kind", "device", "w_um", "l_um"},
-    "inactive_driver": {"node", "kind", "cell"},
+    "inactive_driver": {"node", "kind", "cell", "ties"},
 }
+LEVELS = {"high": True, "low": False}
 
 
 def _leak(path, key, entry) -> Leak:
@@ -240,12 +248,35 @@ def _leak(path, key, entry) -> Leak:
         table.fail(table.child("kind"), f"unknown leak kind {kind}, use poly or inactive_driver")
     _Table(path, key, entry, LEAK_KEYS[kind])
     if kind == "inactive_driver":
-        return Leak(table.text("node"), kind, cell=_kit_cell(table, "cell"))
+        cell = _kit_cell(table, "cell")
+        return Leak(table.text("node"), kind, cell=cell, ties=_ties(table, cell))
     device = table.text("device")
     if device not in kit.device_names():
         table.fail(table.child("device"), f"unknown device {device}")
     return Leak(table.text("node"), kind, device=device, w_um=table.number("w_um", positive=True),
                 l_um=table.number("l_um", positive=True))
+
+
+def _ties(table, cell):
+    """Every input of a three-state cell tied high or low, its enable at the level that turns the output off."""
+    found = kit.three_state(cell)
+    if found is None:
+        table.fail(table.child("cell"), f"{cell} is not a three-state cell, so it cannot be an inactive driver")
+    _, enable, off_high = found
+    ties = table.table_of("ties", kit.cell_inputs(cell))
+    levels = {}
+    for pin, level in ties.table.items():
+        if level not in LEVELS:
+            ties.fail(ties.child(pin), 'must be "high" or "low"')
+        levels[pin] = LEVELS[level]
+    if enable not in levels:
+        ties.fail(ties.key, f"no tie for {enable}, the enable of {cell}")
+    if levels[enable] != off_high:
+        ties.fail(ties.child(enable), f"{'low' if off_high else 'high'} turns {cell} on; an inactive driver holds "
+                                      f"{enable} {'high' if off_high else 'low'}")
+    for pin in sorted(kit.cell_inputs(cell) - set(levels)):
+        ties.fail(ties.key, f"no tie for {pin}, an input of {cell}")
+    return tuple(sorted(levels.items()))
 
 
 # duplicates and graph

@@ -20,6 +20,9 @@ POLY_WIDTH_UM = 0.35
 WIRED_LEAK_L_UM = 23.0
 STUB_LEAK_L_UM = 19.0
 
+# the inactive driver: a held-off three-state buffer, its enable high and its input low
+INACTIVE = {"cell": KIT + "ebufn_2", "ties": '{ TE_B = "high", A = "low" }'}
+
 # li1 stub lengths giving x = R_stub * G_leak of about 0.2, 0.5 and 1 against the 20 kOhm leak
 STUB_LI1_UM = {"x02": 53, "x05": 133, "x10": 266}
 STUB_LENGTHS_UM = [0, 1000, 2000, 3000, 4000]
@@ -97,12 +100,16 @@ def driver_line(cell, slew_ps, pin=None):
 
 
 def net_text(name, slew_ps, segments, leak=None, driver=DRIVER, pin=None, load_pin=LOAD["pin"]):
+    """A net with its load at C and, at D, a poly leak of the length given or the inactive driver for INACTIVE."""
     lines = [HEADER, "[net]", f'name = "{name}"', driver_line(driver, slew_ps, pin), ""]
     for upper, lower, layer, length in segments:
         lines += ["[[segment]]", f'from = "{upper}"', f'to = "{lower}"',
                   f'layer = "{layer}"', f"length_um = {length}", ""]
     lines += ["[[load]]", 'node = "C"', f'cell = "{LOAD["cell"]}"', f'pin = "{load_pin}"', ""]
-    if leak is not None:
+    if leak is INACTIVE:
+        lines += ["[[leak]]", 'node = "D"', 'kind = "inactive_driver"', f'cell = "{INACTIVE["cell"]}"',
+                  f'ties = {INACTIVE["ties"]}', ""]
+    elif leak is not None:
         lines += ["[[leak]]", 'node = "D"', 'kind = "poly"', 'device = "sky130_fd_pr__res_high_po"',
                   f"w_um = {POLY_WIDTH_UM}", f"l_um = {leak}", ""]
     return "\n".join(lines)
@@ -128,12 +135,13 @@ def fanout_text(name, trunk, branches, slew_ps=80, driver=DRIVER, pin=None, leak
 def dfxtp_2_sample():
     nets = {}
 
-    # wired family, with and without the poly leak
+    # wired family: no leak, the poly leak, and the inactive driver
     for length in WIRED_LENGTHS_UM:
         segments = [("B", "E", "met1", WIRED_TRUNK_UM), ("E", "D", "met1", WIRED_STUB_UM),
                     ("E", "C", "met1", length)]
         nets[f"wired_plain_l{length}"] = net_text(f"wired_plain_l{length}", 50, segments)
         nets[f"wired_poly_l{length}"] = net_text(f"wired_poly_l{length}", 50, segments, WIRED_LEAK_L_UM)
+        nets[f"wired_ebufn_l{length}"] = net_text(f"wired_ebufn_l{length}", 50, segments, INACTIVE)
 
     # stub family: the leak behind a resistive li1 branch
     for tag, stub in STUB_LI1_UM.items():
@@ -155,7 +163,7 @@ def driver_sample(sample):
     for length in sample.wired_um:
         segments = [("B", "E", "met1", WIRED_TRUNK_UM), ("E", "D", "met1", WIRED_STUB_UM),
                     ("E", "C", "met1", length)]
-        for kind, leak in (("plain", None), ("poly", sample.leak_l_um)):
+        for kind, leak in (("plain", None), ("poly", sample.leak_l_um), ("ebufn", INACTIVE)):
             name = f"{sample.short}_wired_{kind}_l{length}"
             nets[name] = net_text(name, 50, segments, leak, sample.cell, sample.pin, sample.load_pin)
     stubs = WEAK_STUB_LI1_UM if sample.leak_l_um == WEAK_LEAK_L_UM else STRONG_STUB_LI1_UM

@@ -64,3 +64,4 @@ l_um = 16.0
 node = "L2"
 kind = "inactive_driver"
 cell = "sky130_fd_sc_hd__ebufn_2"
+ties = { TE_B = "high", A = "low" }

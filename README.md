@@ -15,7 +15,7 @@ in `signoff/arcs.toml`.
 | Command | What it does |
 |---|---|
 | `make study` | extracts the cells, fits the driver models, checks the net levels, and predicts and simulates the committed sample at the typical corner; results go to `build/study/` and `build/report/` |
-| `make liberty` | characterises the six cells of `wurc/cells.toml` at the typical corner and writes `build/liberty/wurc_tt_025C_1v80.lib` |
+| `make liberty` | characterises the seven cells of `wurc/cells.toml` at the typical corner and writes `build/liberty/wurc_tt_025C_1v80.lib` |
 | `make time` | writes the sample's Verilog, SDC, SPEF and SDF under `build/sta/tt_025C_1v80/` and times them in OpenSTA with each delay calculator, on our Liberty and on the kit's; the arrivals and slews go to `build/study/tt_025C_1v80/opensta.csv` |
 | `make check` | runs the tests and `signoff run signoff/wurc.toml` |
 
@@ -82,6 +82,18 @@ w_um = 0.35
 l_um = 32.0
 ```
 
+A leak is a grounded poly resistor of the kit, as above, or an inactive driver: a kit three-state cell held off on
+the node, with every input tied and its enable holding the output off. The net-file check refuses any other cell
+and any enable left untied or tied on.
+
+```toml
+[[leak]]
+node = "D"
+kind = "inactive_driver"
+cell = "sky130_fd_sc_hd__ebufn_2"
+ties = { TE_B = "high", A = "low" }
+```
+
 `wurc predict NET.toml ...` prints a CSV table of T_AB, the slew at B, and T_BC, T_AC and the slew of every load,
 at each load-model order and edge, in ps. `--driver-model thevenin` or `both` adds the paper's driver beside the
 signed-off stage model, and `--out FILE` writes the table to a file. `wurc simulate NET.toml ...` also runs the
@@ -102,7 +114,8 @@ leak as its capacitance alone) and SDF (the stage model's order-3 T_AB and T_BC)
 OpenSTA time them with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, `prima` and `lumped_cap` on our Liberty
 and on the kit's, with `ccs_ceff` once and once from the SDF, and prints a CSV table of each run's T_AB, T_AC and
 slews. Each run is its own OpenSTA process, and an OpenSTA warning or a report line it cannot read stops the
-command. Our Liberty must be written first (`make liberty`).
+command. A net with an inactive driver is timed twice, with the held-off cell on the net and with its measured
+off-state capacitance in its place, and the column `inactive_driver` says which. Our Liberty must be written first (`make liberty`).
 
 A net's driver must be one of the fitted drivers (sky130_fd_sc_hd__dfxtp_2, dfrbp_1, sdfxtp_4, dlxtp_1 and
 dlclkp_4, as `wurc/drivers.toml` describes them), and its load cells are extracted on first use. A driver with more

@@ -135,6 +135,16 @@ The load cells are extracted like the drivers. Their pin capacitance is measured
 error in the load capacitance shows up as an error of the method. A poly leak is measured by an ngspice AC run of
 the kit device at the net's DC level, at 1 MHz, with 10 MHz as a check.
 
+The other leak is an inactive driver, a kit three-state cell held off on the net (sky130_fd_sc_hd__ebufn_2 with
+TE_B tied high and A tied low in the sample). The net file names the cell and ties every input, and a cell that is
+not three-state, or whose enable is missing from the ties or tied on, is refused. The cell's output pin, its enable
+and the enable's off level are read from the `three_state` attribute of the kit's Liberty. The method sees it, like
+the poly leak, as the G and C of an AC run of the extracted cell at the net's DC level (`wurc/decks/leak_driver_ac.sp`).
+That run is made at 1 Hz, with 10 Hz as the check, because the held-off ebufn_2 has an internal node that floats
+between two off transistors, with a pole near 1 kHz. In an AC sweep of the extracted cell at 1.75 V its G read
+1.1e-11 S at 1 MHz and 2.4e-11 S at 10 MHz, and settled at 4.34e-12 S below 10 Hz. The transistor reference
+instantiates the extracted cell itself, held off as the net file ties it.
+
 The DC level of every net comes from an ngspice operating point of the extracted driver, wired as
 `wurc/drivers.toml` describes it, with its data pin where `DriverCell.holding` puts it (`wurc/study.py`). The
 drivers' inputs share one source, which is swept up from low, so that each flop, latch and clock gate stores its
@@ -142,7 +152,9 @@ level the way the cell itself would. An operating point taken straight at the ho
 sdfxtp_4 and dlclkp_4 low whatever the nodeset, because the node behind their closed latch may take either
 state. A nodeset on B and on the output stage's gate picks B high at the start of the sweep. The load cells are
 left out of this deck, since their inputs draw no DC current (the sample's levels moved by under 1e-10 V without
-them). A net is accepted only when B and every load sit at 85% of VDD or more. The settled level of the transient
+them). A net is accepted only when B and every load sit at 85% of VDD or more. A net with an inactive driver is
+also taken with that driver's other inputs at the other rail (A high for ebufn_2), because a held-off output leaks
+differently with its input low and high, and it must pass both ways. The settled level of the transient
 reference agrees with the operating point to under 1 mV (`tests/test_study.py`).
 
 ngspice sets up the models of each kit device on its own, about 5 ms a device, and a deck of many devices takes
@@ -247,17 +259,20 @@ therefore not in the SPEF. OpenSTA's leaky figures are those of a tool without t
 and the report say so. The driver is OpenSTA's reading of the Liberty's tables, not our stage model, and the SPEF
 runs tell us nothing about our driver model.
 
-The inactive-driver nets (an ebufn_2 held off on the net) are not built yet. Once they are, each will be timed twice
-from SPEF: with the ebufn_2 instance on the net, as a user's design has it, and with the instance replaced by its
-measured off-state capacitance. A second driver on the net changes OpenSTA's delay by itself, so only the second run
-isolates the delay calculation. Both will be printed under their own names.
+A net with an inactive driver is timed twice from SPEF, under its own name and with the column `inactive_driver`
+of `opensta.csv` saying how. As `instance` the held-off ebufn_2 sits on the net with TE_B tied high and A low, as a
+user's design has it, and its Z capacitance comes from the Liberty. As `capacitance` the instance is left out and
+its measured off-state capacitance is written into the SPEF at its node, which times the same as a plain net with
+that capacitor (`tests/test_inactive.py`). A second driver on the net changes OpenSTA's delay by itself, so only the
+second isolates the delay calculation, and it is the one the OpenSTA rows and the SDF run take. The bench log and
+the report print the first beside it.
 
 ## Liberty
 
-`wurc characterise` writes `build/liberty/wurc_CORNER.lib` for the cells of `wurc/cells.toml`: the five drivers and
-the sample's load cell dfxtp_1. Their storage groups and output functions are those of each cell's module in the
-kit's Verilog, and their areas come from the kit's LEF. Every arc is run on the Magic-extracted netlist with the
-kit's device models, the same netlist that `signoff run` simulates.
+`wurc characterise` writes `build/liberty/wurc_CORNER.lib` for the cells of `wurc/cells.toml`: the five drivers, the
+sample's load cell dfxtp_1 and the three-state buffer ebufn_2. Their storage groups and output functions are those
+of each cell's module in the kit's Verilog, and their areas come from the kit's LEF. Every arc is run on the
+Magic-extracted netlist with the kit's device models, the same netlist that `signoff run` simulates.
 
 | Cell | Arcs |
 |---|---|
@@ -266,6 +281,7 @@ kit's device models, the same netlist that `signoff run` simulates.
 | sdfxtp_4 | CLK rising to Q |
 | dlxtp_1 | GATE rising to Q, D to Q while GATE is high |
 | dlclkp_4 | CLK to GCLK while GATE is high |
+| ebufn_2 | A to Z while TE_B is low, TE_B falling to Z (enable) and rising to Z (disable) |
 
 Each run measures one output edge (`wurc/decks/cell_arc.sp`). The other inputs first set the cell's state with
 50 ps edges (a clock edge that stores the opposite value, then the data for the measured edge), and the related
@@ -274,6 +290,20 @@ alone. Delays run from the input's 50% crossing to the output's, and transitions
 the kit's Liberty. Where an input beside the related one may take either level (SCD of sdfxtp_4, CLK and D of
 dfrbp_1 before a reset, GATE of dlclkp_4 while CLK is high), every combination is run at one point of the grid and
 the slowest is kept, since `signoff run` holds a table to the slowest side state its `when` allows.
+
+ebufn_2 has no storage, so its runs start from the operating point of the inputs' first levels and the related
+input moves at 0.2 ns. An enable run starts with Z held at the other rail through 1 kOhm, which lets go as TE_B's
+ramp starts, because `signoff run` starts an enabled output there too. A disable table holds the delay from TE_B's
+50% crossing until Z, loaded by the table's capacitance and tied to the other rail through 100 kOhm, has moved 10%
+of VDD from the level it was driven to. Its cell_rise is Z leaving 0 (A low, the resistor to VPWR) and its cell_fall
+Z leaving VDD (A high, the resistor to VGND), as OpenSTA reads them: 0 to Z and 1 to Z. The resistor is weak enough
+that the driver holds Z near its rail (1.4% of VDD off it low and 4.3% high at tt), so beyond the smallest loads the
+delay is mostly the tenth of a time constant that the resistor needs to move Z and its load. A let-go output makes
+no edge of its own, so the disable arc's transitions are a scalar zero, which OpenSTA wants beside each delay.
+`signoff run` does not simulate disable arcs; `tests/test_liberty.py` runs one entry of the committed file again in
+a deck of its own with a plain resistor. The kit's loads for ebufn_2 start at 3.25 fF, which is 0.5 fF plus its
+stated capacitance of Z. We put each load on Z as it stands, as `signoff run` does, so our delays at the smallest
+loads lie above the kit's.
 
 Each phase of a run lasts 0.6 ns plus five time constants of the arc's own drive into the load. A first run at the
 largest load gives that drive, as the output's 20%-80% time over ln 4 and over the load, and both edges of an arc
@@ -287,6 +317,13 @@ value, or by 1 ps where the value is under 40 ps, adds the midpoint of its slew 
 The new points and the centres of the new cells are run in turn, for up to two rounds. An arc whose centres still
 miss is left out of the file alone, and stands on the pending list by name with its miss. Input pins carry their
 capacitance as charge over swing (`wurc/characterise.py`), rise and fall apart.
+
+A three-state output carries the capacitance it puts on a shared net while off. Z of ebufn_2 is driven from a
+source of its own with TE_B high, its rising edge with A high and its falling edge with A low. With A the other
+way, the transistor of the output stack that A turns on joins an inner node to Z and turns off part way through
+the edge, and that edge's charge creeps on for microseconds: it still moved by 0.3% (rising) and 0.55% (falling) in
+the last quarter of the 2 ns window, where we allow 0.1%. With TE_B low the driver fights the source, and the
+charge of either edge comes out negative.
 
 ## Runs
 

@@ -123,8 +123,9 @@ effective capacitance. We have not run a case that separates the two.
 ## OpenSTA
 
 The nets bench of `signoff run` in `make check` at commit 10b051a on this machine had OpenSTA 3.1.0 time all 83
-sample nets from the SPEF and SDF that `wurc time` writes, and `wurc report` on the same code wrote the peer table
-below into `doc/errors_tt_025C_1v80.md`. Errors are against the transistor reference, signed, over every net and
+sample nets from the SPEF and SDF that `wurc time` writes, and `wurc report` on the same code gave the peer table
+below. `doc/errors_tt_025C_1v80.md` has since been written again with the 19 inactive-driver nets, whose own
+figures are in the next section. Errors are against the transistor reference, signed, over every net and
 both edges whether the arc is signed off or not. OpenSTA reads a poly leak as its capacitance alone.
 
 | Model | Liberty | T_AB plain, worst | median | T_AB leaky, worst | median | T_AC plain, worst | median | T_AC leaky, worst | median |
@@ -167,9 +168,51 @@ leak). By driver, its leaky T_AC went to 90.48% (dfxtp_2), 45.98% (dfrbp_1), 54.
 (sdfxtp_4). The other two faults were caught as before, at 12.26% and 35.14%.
 
 All twelve OpenSTA runs of the corner took 1.4 s on this machine's eight cores and 6.9 core-seconds, far under
-their budget of 1 core-minute. `.ci/run` prints the seconds of its `time` step, which also hold the levels and
-predictions that the files need, and `wurc time` ends with a line of the OpenSTA runs' own seconds and
-core-seconds.
+their budget of 1 core-minute. The nets bench and `wurc time` end their log with a line of these seconds and
+core-seconds, and `.ci/run` prints the bench's line after the sign-off.
+
+## The inactive driver
+
+The wired family of every driver now has a net with a held-off sky130_fd_sc_hd__ebufn_2 at D (TE_B tied high, A
+tied low) at each length of its poly-leak members, 19 nets in all, so the sample holds 102. The figures below come
+from `wurc report` on this machine with the code of this change (the study's `leaks.csv` holds them per net).
+
+| Corner | Level at D | G | C | Largest x on the net |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1.8000 V on every net, with A low and with A high | 4.36e-12 S | 2.357 fF | 2.80e-10 |
+
+A held-off CMOS output hardly leaks. Every ebufn_2 net sits at VDD to five digits whichever level A takes, and the
+largest x that its conductance gives (the 72 um met1 trunk or stub times G) is 2.8e-10, where the wired poly nets
+reach 1.4e-3 and the stub nets 0.2 to 1. To the method it is a capacitor. Its capacitance moves with the level,
+though: with A low the AC run gives 6.4 fF at 0 V, 5.3 fF at 0.9 V and 2.3 fF from 1.5 V up, and with A high 2.1 fF
+at 0 V and 8.0 fF at VDD. The method takes it at the net's DC level, 2.36 fF, while over a whole edge the cell holds
+about twice that (4.70 fF averaged over the swing with A low). That is the largest error the new nets bring: order
+3 misses T_AB by -4.42% on dlxtp_1_wired_ebufn_l0 rising, the shortest net of the weakest driver, where the cell's
+capacitance weighs most. It is now the worst nets_driver_delay figure of the sample and stays inside the 5% bound.
+Over all 19 nets the stage model's order 3 stays within 4.42% in T_AB and 4.45% in T_AC, and the thevenin model
+within 6.86% and 3.33%.
+
+OpenSTA times each ebufn_2 net twice. With the instance replaced by its measured off-state capacitance,
+dmp_ceff_elmore on our Liberty stays within -4.48% in T_AB and -5.38% in T_AC on these nets. With the held-off
+instance on the net, as a user's design has it, the same calculator is 36.97% fast in T_AB (dlxtp_1_wired_ebufn_l1400
+rising) and 40.14% with the kit's Liberty, because a second driver on the net changes how OpenSTA times it. Both
+forms are in the report's peer table.
+
+ebufn_2 is in the written Liberty with its function, `three_state : "TE_B"`, the arc A to Z and the enable and
+disable arcs from TE_B. `signoff run` judged every ebufn_2 item within its bounds in a run of the liberty, logic,
+arcs and reference checks: A to Z within 1.62% at and between grid points, the enable arc within 3.25% (4.8 ps),
+and the median against the kit's tables of all seven cells at 5.29% (ebufn_2 alone at 11%, because the kit's
+loads start at 0.5 fF plus its own stated Z capacitance). It does not simulate the disable arc, whose definition
+is in the method, and `tests/test_liberty.py` holds one entry of it (244.67 ps) against a deck of its own (244.65
+ps). Z carries 4.81 fF with the driver off (5.25 fF rising, 4.37 fF falling), against 2.754 fF in the kit's
+Liberty. As a second measurement of that figure, the AC capacitance of the extracted cell averaged over the swing
+gives 5.23 fF rising and 4.70 fF falling, within 0.3% and 7.4% (`tests/test_inactive.py`).
+
+The cell's Liberty runs took 127.6 core-seconds at tt from an empty cache (744 runs, 107.6 s of ngspice and 20.0 s
+of Python), and a `wurc simulate` of the 19 nets with both driver models took 113 core-seconds on this machine
+(their levels, leaks, transistor runs, rc_references and predictions). Together, about 4 core-minutes, they exceed
+the 2 core-minutes a corner that this step may add, and stand in `signoff/pending` as
+`miss:budget:inactive_driver`.
 
 ## Speed
 
@@ -371,9 +414,8 @@ within its own ngspice range.
 
 ## Not run
 
-The slow and fast corners, the inactive-driver leak and its ebufn_2 cell (so no net is yet timed with and without
-its second driver), the Liberty's constraints, leakage and energy, the rc bench, planted faults that run from the
-cache, and nets extracted from a routed block are not built; each stands in `signoff/pending`.
+The slow and fast corners, the Liberty's constraints, leakage and energy, the rc bench, planted faults that run
+from the cache, and nets extracted from a routed block are not built; each stands in `signoff/pending`.
 
 ## Budget
 
