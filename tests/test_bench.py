@@ -353,3 +353,42 @@ def test_a_driver_with_no_signed_off_edge_prints_no_leaky_row():
     refs = [reference("a1", "rise", 100e-12, 200e-12)]
     found = study.Study(nets, {}, {}, {}, [prediction("a1", "rise", 3, 106e-12, 200e-12)], {}, refs, refs)
     assert bench.driver_summaries(found, {"stage": {CELL: []}, "thevenin": {CELL: []}}) == []
+
+
+# the rc bench
+
+def rc_reference(net, edge, t_ab, t_ac, model="stage"):
+    return study.Reference(net, "rc_reference", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12], model=model)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_rc_path_row_is_the_worst_stage_order_3_t_ac_in_either_order(order):
+    # the plain net is 3% off its rc_reference, the leaky one -7%; orders 1 and 2 and the thevenin model stay out
+    rcs = [rc_reference("plain", "rise", 100e-12, 200e-12), rc_reference("leaky", "rise", 100e-12, 200e-12),
+           rc_reference("plain", "rise", 100e-12, 200e-12, "thevenin")]
+    preds = [prediction("plain", "rise", 3, 100e-12, 206e-12), prediction("leaky", "rise", 3, 100e-12, 186e-12),
+             prediction("plain", "rise", 1, 100e-12, 300e-12),
+             prediction("plain", "rise", 3, 100e-12, 300e-12, model="thevenin")]
+    found = worst(bench.rc_classes(result(preds[::order], [], rcs[::order]))["path_error_pct"])
+    assert (found.value, found.where) == (pytest.approx(7.0), "leaky rise load 0")
+
+
+def test_the_rc_path_row_just_past_its_bound_and_with_no_rc_reference():
+    rcs = [rc_reference("plain", "rise", 100e-12, 200e-12)]
+    found = bench.rc_classes(result([prediction("plain", "rise", 3, 100e-12, 220.02e-12)], [], rcs))
+    assert worst(found["path_error_pct"]).value == pytest.approx(10.01)
+    found = bench.rc_classes(result([prediction("leaky", "rise", 3, 100e-12, 200e-12)], [], rcs))
+    assert found["path_error_pct"] == [("leaky rise (no rc_reference)", bench.MISS_PCT)]
+
+
+def test_the_rc_lines_give_each_model_and_order_its_worst():
+    rcs = [rc_reference("plain", "rise", 100e-12, 200e-12), rc_reference("plain", "rise", 100e-12, 200e-12, "thevenin")]
+    preds = [prediction("plain", "rise", 1, 150e-12, 250e-12), prediction("plain", "rise", 3, 101e-12, 204e-12),
+             prediction("plain", "rise", 3, 96e-12, 200e-12, model="thevenin")]
+    assert bench.rc_summaries(result(preds, [], rcs)) == [
+        "rc stage order 1: driver_delay_error_pct: 50.0000 at plain rise",
+        "rc stage order 1: path_error_pct: 25.0000 at plain rise load 0",
+        "rc stage order 3: driver_delay_error_pct: 1.0000 at plain rise",
+        "rc stage order 3: path_error_pct: 2.0000 at plain rise load 0",
+        "rc thevenin order 3: driver_delay_error_pct: 4.0000 at plain rise",
+        "rc thevenin order 3: path_error_pct: 0.0000 at plain rise load 0"]

@@ -113,6 +113,16 @@ def test_changed_netlist_misses_cache(tmp_path):
     assert changed[-1, 1] < first[-1, 1] - 0.1
 
 
+def test_the_tally_counts_runs_made_and_taken_from_the_cache(tmp_path):
+    netlist = tmp_path / "rc_cell.spice"
+    netlist.write_text(RC_CELL.replace("{value}", "1k"))
+    cached, made = spice.tally()
+    run_rc_cell(netlist, tmp_path)
+    assert spice.tally() == (cached, made + 1)
+    run_rc_cell(netlist, tmp_path)
+    assert spice.tally() == (cached + 1, made + 1)
+
+
 def test_moved_netlist_hits_cache(tmp_path):
     netlist = tmp_path / "first" / "rc_cell.spice"
     netlist.parent.mkdir()

@@ -46,9 +46,7 @@ def main():
         predict_s[model] = statistics.median(times)
 
     # one uncached transistor run of the same net, as the study writes it
-    rows = study.predict_tree(net, built, models, vdd)
-    driver = next(row.driver for row in rows if row.model == "stage" and row.order == 3)
-    sections = study.sections_for(built, driver, vdd)
+    sections = study.sections_of(built)
     includes = [path.resolve() for path in setting.with_cells(study.driver_cells([net]))]
     stage = study.stage_of(models, net)
     run = study.placement(net, built, sections, study.tree_settle(built, stage, study.ramp_of(net), vdd),

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wurc import accuracy, drivers, sta, study
+from wurc import accuracy, drivers, spice, sta, study
 from wurc.accuracy import MISS_PCT, error_pct, worst
 
 
@@ -45,8 +45,8 @@ def _taken(signed, model, cell, edge):
 
 FIGURES = ["driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_pct", "leaky_path_error_pct",
            "order1_driver_delay_error_pct", "order2_driver_delay_error_pct", "order1_path_error_pct",
-           "order2_path_error_pct", "wire_delay_error_pct", "rc_reference_path_error_pct",
-           "thevenin_driver_delay_error_pct", "thevenin_path_error_pct"]
+           "order2_path_error_pct", "wire_delay_error_pct", "thevenin_driver_delay_error_pct",
+           "thevenin_path_error_pct"]
 
 
 def net_classes(result, signed=None, timing=None):
@@ -59,7 +59,6 @@ def net_classes(result, signed=None, timing=None):
     leaky = {net.name for net in result.nets if net.leaks}
     cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
     transistor = {(row.net, row.edge): row for row in result.transistor}
-    linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
     through_sdf = None
     if timing is not None:
         through_sdf = {(row.net, row.edge): row for row in timing.of("wurc", sta.DEFAULT, "sdf")}
@@ -88,12 +87,6 @@ def net_classes(result, signed=None, timing=None):
             if row.net in leaky:
                 classes["leaky_driver_delay_error_pct"].append(delay)
                 classes["leaky_path_error_pct"] += paths
-            rc = linear.get((row.net, row.edge))
-            if rc is None:
-                classes["rc_reference_path_error_pct"].append((f"{tag} (no rc_reference)", MISS_PCT))
-            else:
-                classes["rc_reference_path_error_pct"] += [
-                    (f"{tag} load {k}", error_pct(row.t_ac[k], rc.t_ac[k])) for k in range(len(rc.t_ac))]
         else:
             classes[f"order{row.order}_driver_delay_error_pct"].append(delay)
             classes[f"order{row.order}_path_error_pct"] += paths
@@ -161,7 +154,7 @@ def bench_nets():
     cells = study.signed_off_cells()
     nets = study.sample_nets(cells)
     models = drivers.read_models(models_path(setting))
-    result = study.run_study(setting, models, nets)
+    result = study.run_study(setting, models, nets, references=("transistor",))
     for row in result.predictions:
         if row.miss:
             print(f"miss: {row.net} {row.model} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
@@ -177,6 +170,12 @@ def bench_nets():
     print_left_out(net_classes(result, left_out(signed), timing))
     for line in driver_summaries(result, signed, timing) + peer_summaries(result, timing) + sta.notes(timing):
         print(line, file=sys.stderr)
+    print(runs_line(), file=sys.stderr)
+
+
+def runs_line():
+    cached, made = spice.tally()
+    return f"ngspice: {cached} runs from the cache, {made} made"
 
 
 def peer_summaries(result, timing):
@@ -221,6 +220,64 @@ def driver_summaries(result, signed, timing=None):
                 found = worst(classes[name])
                 lines.append(f"driver {cell}: {name}: {found.value:.4f} at {found.where}")
     return lines
+
+
+# ---------------------------------------------------------------- rc
+
+def rc_classes(result, signed=None):
+    """The stage model's order-3 T_AC against its own rc_reference, the driver as the prediction looked it up into
+    the same ladder, on the arcs given: the error of the load models and the Elmore step alone."""
+    cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
+    linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
+    classes = {"path_error_pct": []}
+    for row in result.predictions:
+        if (row.model, row.order) != ("stage", 3):
+            continue
+        if signed is not None and not _taken(signed, row.model, cells[row.net][0], f"{cells[row.net][1]} {row.edge}"):
+            continue
+        tag = f"{row.net} {row.edge}"
+        rc = linear.get((row.net, row.edge))
+        if rc is None:
+            classes["path_error_pct"].append((f"{tag} (no rc_reference)", MISS_PCT))
+        else:
+            classes["path_error_pct"] += [(f"{tag} load {k}", error_pct(row.t_ac[k], rc.t_ac[k]))
+                                          for k in range(len(rc.t_ac))]
+    return classes
+
+
+def rc_summaries(result):
+    """The worst T_AB and T_AC of each driver model and order against that model's rc_reference, over every arc."""
+    linear = {(row.net, row.model, row.edge): row for row in result.rc_reference}
+    found = {}
+    for row in result.predictions:
+        rc = linear.get((row.net, row.model, row.edge))
+        if rc is None:
+            continue
+        tag = f"{row.net} {row.edge}"
+        entry = found.setdefault((row.model, row.order), {"driver_delay_error_pct": [], "path_error_pct": []})
+        entry["driver_delay_error_pct"].append((tag, error_pct(row.t_ab, rc.t_ab)))
+        entry["path_error_pct"] += [(f"{tag} load {k}", error_pct(row.t_ac[k], rc.t_ac[k]))
+                                    for k in range(len(rc.t_ac))]
+    lines = []
+    for (model, order), classes in sorted(found.items()):
+        for name, rows in classes.items():
+            found_worst = worst(rows)
+            lines.append(f"rc {model} order {order}: {name}: {found_worst.value:.4f} at {found_worst.where}")
+    return lines
+
+
+def bench_rc():
+    setting = signoff_setting()
+    cells = study.signed_off_cells()
+    nets = study.sample_nets(cells)
+    models = drivers.read_models(models_path(setting))
+    result = study.run_study(setting, models, nets, references=("rc",))
+    signed = gating_arcs(cells, setting.corner.name)
+    print_worst(rc_classes(result, signed))
+    print_left_out(rc_classes(result, left_out(signed)))
+    for line in rc_summaries(result):
+        print(line, file=sys.stderr)
+    print(runs_line(), file=sys.stderr)
 
 
 # ---------------------------------------------------------------- drivers

@@ -241,11 +241,13 @@ def do_report(args):
         signed = bench.gating_arcs(signed_off_cells(), args.corner)
         bench.print_worst(bench.net_classes(result, signed, found), out=out, log=out)
         bench.print_left_out(bench.net_classes(result, bench.left_out(signed), found), log=out)
+        print("# against the rc_reference, as the rc bench takes it", file=out)
+        bench.print_worst(bench.rc_classes(result, signed), out=out, log=out)
     print(path.read_text())
 
 
 def do_bench(args):
-    {"drivers": bench.bench_drivers, "nets": bench.bench_nets}[args.name]()
+    {"drivers": bench.bench_drivers, "nets": bench.bench_nets, "rc": bench.bench_rc}[args.name]()
 
 
 # ---------------------------------------------------------------- main
@@ -276,7 +278,7 @@ def parser():
         if name in ("predict", "simulate"):
             sub.add_argument("--driver-model", choices=["stage", "thevenin", "both"], default="stage")
     sub = commands.add_parser("bench", help="a bench that signoff runs")
-    sub.add_argument("name", choices=["drivers", "nets"])
+    sub.add_argument("name", choices=["drivers", "nets", "rc"])
     sub.add_argument("--project", help="the project folder (default: the nearest with signoff/wurc.toml)")
     return top
 

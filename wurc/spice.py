@@ -407,8 +407,20 @@ def expect(more: int):
             step.total = (step.done if step.total is None else step.total) + int(more)
 
 
+# every run of this process, from the cache and made, whatever step it ran in
+_TALLY = {"cached": 0, "made": 0}
+
+
+def tally() -> tuple[int, int]:
+    """Runs of this process so far: taken from the cache, and made by ngspice (failed ones too)."""
+    with _STEPS_LOCK:
+        return _TALLY["cached"], _TALLY["made"]
+
+
 def _count(batch: str, done: int, cached: int, failed: int):
     with _STEPS_LOCK:
+        _TALLY["cached"] += cached
+        _TALLY["made"] += done - cached + failed
         if not _STEPS:
             return
         step = _STEPS[-1]

@@ -603,6 +603,120 @@ def sections_for(built, driver, vdd):
     return MAX_SECTIONS
 
 
+# ---------------------------------------------------------------- the ladder's sections from the tree alone
+
+# series in s are kept to s^3, as coefficient rows on the last axis
+TERMS = 4
+
+
+def series_product(first, second):
+    return np.stack([sum(first[..., k] * second[..., power - k] for k in range(power + 1))
+                     for power in range(TERMS)], axis=-1)
+
+
+def series_quotient(top, bottom):
+    found = []
+    for power in range(TERMS):
+        rest = top[..., power] - sum(found[k] * bottom[..., power - k] for k in range(power))
+        found.append(rest / bottom[..., 0])
+    return np.stack(found, axis=-1)
+
+
+def cascade(upper, lower):
+    """The two-port (A, B, C, D) of two two-ports in a row, upper nearer B."""
+    a1, b1, c1, d1 = upper
+    a2, b2, c2, d2 = lower
+    return (series_product(a1, a2) + series_product(b1, c2), series_product(a1, b2) + series_product(b1, d2),
+            series_product(c1, a2) + series_product(d1, c2), series_product(c1, b2) + series_product(d1, d2))
+
+
+@functools.cache
+def unit_sections(most):
+    """Two-ports of 1 to `most` equal pi sections in a row, the row together 1 ohm and 1 F, as an array
+    (A, B, C, D) x count x series; count n sits at n - 1.
+
+    A segment of R and C in n sections has A and D of the same series in s R C, B that times R and C that
+    times s C, so these rows serve every segment.
+    """
+    counts = np.arange(1, most + 1)
+    share = 1.0 / counts
+    zero, one = np.zeros_like(share), np.ones_like(share)
+    end = np.column_stack([one, share * share / 2, zero, zero])
+    section = (end, np.column_stack([share, zero, zero, zero]),
+               np.column_stack([zero, share, share ** 3 / 4, zero]), end)
+    unity = np.column_stack([one, zero, zero, zero])
+    row = (unity, np.zeros_like(unity), np.zeros_like(unity), unity)
+
+    # n equal sections by binary powers of one section
+    for bit in range(most.bit_length()):
+        taken = ((counts >> bit) & 1).astype(bool)[:, None]
+        row = tuple(np.where(taken, new, old) for new, old in zip(cascade(row, section), row))
+        section = cascade(section, section)
+    return np.stack(row)
+
+
+def segment_two_ports(built, counts, table):
+    """Each segment's two-port (A, B, C, D), each node x count x series, with the segment as counts[k] pi sections,
+    or as one where its R or C is zero, as discretise has it."""
+    r, c = np.asarray(built.r, dtype=float), np.asarray(built.c, dtype=float)
+    split = ((r > 0.0) & (c > 0.0))[:, None]
+    rows = table[:, np.where(split, counts - 1, 0)]
+    grow = (r * c)[:, None] ** np.arange(TERMS)
+    lagged = np.column_stack([np.zeros_like(r), grow[:, :-1]])
+    grow, lagged, r, c = grow[:, None], lagged[:, None], r[:, None, None], c[:, None, None]
+    return rows[0] * grow, r * rows[1] * grow, c * rows[2] * lagged, rows[3] * grow
+
+
+def ladder_moments(built, counts):
+    """Admittance series y0..y3 looking into the tree from B, and the transfer series h0..h3 from B to every node,
+    of the ladder with counts[k] pi sections a distributed segment, for each k, as `discretise` builds it. Returns
+    y as count x series and h as count x node x series.
+
+    Each segment's row of sections is folded into its two-port. Then a lumped R is simply A = D = 1, B = R,
+    C = 0, and the sweeps are the plain nodal ones: Y above a segment is (C + D Y) / (A + B Y), which for a
+    lumped R is Y / (1 + R Y), and the node's own G + s C is added, and the transfer divides down the tree as
+    h = h_parent / (A + B Y), leaks included.
+    """
+    counts = np.atleast_1d(np.asarray(counts, dtype=int))
+    a, b, c, d = segment_two_ports(built, counts, unit_sections(int(counts.max())))
+    size = len(built.nodes)
+    y = np.zeros((size, len(counts), TERMS))
+    y[:, :, 0] = np.asarray(built.g_node)[:, None]
+    y[:, :, 1] = np.asarray(built.c_node)[:, None]
+    across = np.ones_like(y)
+
+    # admittance, leaves first
+    for index in range(size - 1, 0, -1):
+        across[index] = a[index] + series_product(b[index], y[index])
+        y[int(built.parent[index])] += series_quotient(c[index] + series_product(d[index], y[index]), across[index])
+
+    # transfer from B, parents first
+    h = np.zeros_like(y)
+    h[0, :, 0] = 1.0
+    for index in range(1, size):
+        h[index] = series_quotient(h[int(built.parent[index])], across[index])
+    return y[0], h.transpose(1, 0, 2)
+
+
+def sections_of(built):
+    """The smallest N up to MAX_SECTIONS at which y2 and y3 at B and h2 at every load move by less than 0.1% from
+    N to 2N sections a segment.
+
+    It reads the tree's own R, C and G and none of the method's code, so that a planted fault in the method
+    leaves the ladders, and the cached runs, as they are. The DC gain and the Elmore delay cannot choose N: one pi
+    section already gets both right at every load of a tree with no leak.
+    """
+    y, h = ladder_moments(built, np.arange(1, 2 * MAX_SECTIONS + 1))
+    loads = [index for _, index in built.loads]
+    figures = np.column_stack([y[:, 2], y[:, 3], h[:, loads, 2]])
+    coarse, fine = figures[:MAX_SECTIONS], figures[1::2]
+
+    # a figure that is zero at both counts has not moved
+    still = (np.abs(fine - coarse) < LADDER_SHARE * np.abs(coarse)) | ((coarse == 0.0) & (fine == 0.0))
+    found = np.flatnonzero(still.all(axis=1))
+    return int(found[0]) + 1 if found.size else MAX_SECTIONS
+
+
 # ---------------------------------------------------------------- references
 
 @dataclass
@@ -913,7 +1027,15 @@ def expected_runs(nets, setting):
     return len(decks) + len(pins) + sum(len(net.leaks) for net in nets)
 
 
+REFERENCES = ("transistor", "rc")
+
+
 def run_study(setting, models, nets, references=True, names=drivers.NAMES):
+    """Levels, trees and predictions of the nets, and the references asked for: True for both, False for none,
+    or some of REFERENCES. The nets bench takes the transistor runs alone and the rc bench the rc_reference runs."""
+    references = set(REFERENCES if references is True else references or ())
+    if not references <= set(REFERENCES):
+        raise ValueError(f"references {sorted(references)}: choose from {', '.join(REFERENCES)}")
     vdd = setting.corner.vdd
     for net in nets:
         driver_of(net)
@@ -923,13 +1045,9 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     trees, pin_caps, leak_gc = measured_trees(nets, levels, setting)
     predictions = {net.name: predict_tree(net, trees[net.name], models, vdd, names) for net in nets}
 
-    # one ladder for every model, chosen on the first model's order-3 driver
-    sections = {}
-    for net in nets:
-        driver = next((row.driver for row in predictions[net.name] if row.order == 3 and row.driver), None)
-        sections[net.name] = sections_for(trees[net.name], driver, vdd) if driver else MAX_SECTIONS
+    sections = {net.name: sections_of(trees[net.name]) for net in nets}
     transistor, rc = [], []
-    if references:
+    if "transistor" in references:
         includes = setting.with_cells(driver_cells(nets))
         runs = []
         for net in nets:
@@ -939,12 +1057,14 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
             runs.append(placement(net, trees[net.name], sections[net.name], settle,
                                   device_count(driver_cells([net]), includes), slew))
         decks = transistor_decks(runs)
+        spice.expect(len(decks))
+        order = {net.name: k for k, net in enumerate(nets)}
+        transistor = sorted(simulate_transistors(decks, setting), key=lambda row: (order[row.net], row.edge != "rise"))
+    if "rc" in references:
         linear_runs = [(net, model, edge) for model in names for net in nets for edge, _ in EDGES
                        if any(row.driver for row in predictions[net.name]
                               if (row.model, row.edge, row.order) == (model, edge, 3))]
-        spice.expect(len(decks) + len(linear_runs))
-        order = {net.name: k for k, net in enumerate(nets)}
-        transistor = sorted(simulate_transistors(decks, setting), key=lambda row: (order[row.net], row.edge != "rise"))
+        spice.expect(len(linear_runs))
         rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name], sections[job[0].name],
                                                   predictions[job[0].name], setting, job[1], job[2]),
                           linear_runs), [])

@@ -172,9 +172,13 @@ of the edge that moves the output. The run starts from the operating point with 
 and on the output stage's gate. The rc_reference drives the same ladder with each driver model as the prediction
 looked it up, with the leak and the loads as linear elements: the stage model as an ngspice B source that reads
 the same table (`wurc/decks/net_rc.sp`), and the thevenin model as a ramp source behind rd
-(`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment, with N the smallest number up to 64
-whose engine delays lie within 0.1% of the distributed tree's (or of 40 ps where the delay is smaller). Elements of
-zero value are left out.
+(`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment (one where the segment has no R or no
+C), with N the smallest number up to 64 at which the ladder's y2 and y3 at B and the s^2 term of every load's
+transfer from B move by less than 0.1% from N to 2N sections (`study.sections_of`). We work them out from the
+tree's own R, C and G, leaks included, with each segment's row of sections folded into one two-port and the tree
+swept node by node, and call none of the method's code, so that a planted fault in the method leaves the ladders,
+and with them the decks and their cached runs, as they are. The DC gain and the Elmore delay cannot choose N: one
+pi section already gets both right at every load of a tree with no leak. Elements of zero value are left out.
 
 Both runs last as long as the net needs. The transistor run takes its length from the driver's stage table and the
 tree's own R and C, and none of the method's code, so that a planted fault in the method leaves its deck, and the
