@@ -65,9 +65,11 @@ First review
        settles on a segment of a few femtofarads.
      - medium
      - Zero R, C and length are accepted and left out of the ladder; the number of sections is chosen on the
-       engine, with the 40 ps floor and a cap of 64.
-     - The sample's L = 0 nets; ``tests/test_study.py``: one section on a 1 um segment, and zero elements left
-       out of the ladder.
+       engine, with the 40 ps floor and a cap of 64. Finding 15 later moved the choice onto the tree's own
+       moments, with the same cap.
+     - The sample's L = 0 nets; ``tests/test_study.py``: zero elements left out of the ladder;
+       ``tests/test_ladder.py``: a zero-length segment is its parent node, a segment without C or a tree without
+       R takes one section, and the former engine rule settles at once on a 1 um segment.
    * - 8
      - The cache keyed by deck text with include paths misses in every fault copy and hits after a new
        extraction.
@@ -252,9 +254,11 @@ was repeated with the same result. The numbers follow the earlier reviews'.
        over the ladder, which must change by less than 0.1% from N to 2N sections. A test will check that
        wired_plain_l4000 gets more than one section, and the new N will be tabled against the old one on every
        sample net.
-     - Not built yet. N is still chosen on the engine's delays (the References section of the method), so the
-       rule that stops at one section has never run. The new rule comes with the planted faults that re-run no
-       ngspice, which stand in ``signoff/pending`` as ``unbuilt:faults:no_rerun``.
+     - Built. ``references.sections_of`` chooses N on y2 and y3 at B and the s^2 term of every load's transfer, from
+       the tree's own R, C and G. ``tests/test_ladder.py`` checks that wired_plain_l4000 gets more than one
+       section (one section matches 64 in DC gain and Elmore delay to C but not in the s^2 term), that none of
+       the method's code is called on the way, and prints the new N beside the former engine rule on every
+       sample net with the delay difference the two ladders make.
    * - 16
      - The budget table did not add up. Its rows came to 125.5 core-minutes for five drivers at three corners,
        where 118 was written and CI has 120, and its measured column summed to 42.4 core-minutes, not 32.5. With

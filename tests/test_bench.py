@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from wurc import accuracy, bench, drivers, study
+from wurc import accuracy, bench, drivers, references, study
 from wurc.accuracy import AccuracyError
 from wurc.bench import BenchError, error_pct, worst
 
@@ -59,7 +59,7 @@ def test_value_just_past_bound_is_printed_past_it(capsys):
 
 
 def reference(net, edge, t_ab, t_ac):
-    return study.Reference(net, "transistor", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12])
+    return references.Reference(net, "transistor", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12])
 
 
 def prediction(net, edge, order, t_ab, t_ac, model="stage"):
@@ -358,7 +358,7 @@ def test_a_driver_with_no_signed_off_edge_prints_no_leaky_row():
 # the rc bench
 
 def rc_reference(net, edge, t_ab, t_ac, model="stage"):
-    return study.Reference(net, "rc_reference", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12], model=model)
+    return references.Reference(net, "rc_reference", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12], model=model)
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -136,7 +136,8 @@ def test_the_installed_command_predicts_a_net_from_another_folder(tmp_path):
     assert finished.returncode == 0, finished.stderr
     rows = list(csv.DictReader(io.StringIO(finished.stdout)))
     assert len(rows) == 6 and {row["driver_model"] for row in rows} == {"stage"}
-    located = subprocess.run([environment / "bin" / "python", "-c", "import wurc.study; print(wurc.study.DECKS)"],
+    located = subprocess.run([environment / "bin" / "python", "-c",
+                              "import wurc.references; print(wurc.references.DECKS)"],
                              cwd=work, capture_output=True, text=True, check=True, env={**os.environ, "PYTHONPATH": ""})
     assert located.stdout.strip().startswith(str(site))
 

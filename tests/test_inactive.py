@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wurc import characterise, kit, sta, study, tree
+from wurc import characterise, kit, references, sta, study, tree
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -63,7 +63,7 @@ def test_a_net_is_refused_when_either_input_level_drops_it_under_85_percent(low_
     names = [variant.name for variant in study.level_variants(net)]
     levels = {name: {"B": 0.95 * VDD, "C": 0.95 * VDD, "D": 0.95 * VDD} for name in names}
     levels[names[low_variant]]["C"] = 0.849 * VDD
-    with pytest.raises(study.NetRefused, match=rf"^{re.escape(names[low_variant])}: C settles at"):
+    with pytest.raises(references.NetRefused, match=rf"^{re.escape(names[low_variant])}: C settles at"):
         study.accept_levels([net], levels, VDD)
     levels[names[low_variant]]["C"] = 0.851 * VDD
     study.accept_levels([net], levels, VDD)
@@ -74,10 +74,10 @@ def test_a_net_is_refused_when_either_input_level_drops_it_under_85_percent(low_
 def test_the_transistor_run_holds_the_inactive_driver_off_on_its_node():
     net = tree.read_net(NET)
     built = tree.build_tree(net, study.pin_caps_zero(net), {0: (0.0, 0.0)})
-    lines = study.transistor_elements(net, built, 2, "n0_").lines
+    lines = references.transistor_elements(net, built, 2, "n0_").lines
     instance = [line for line in lines if line.endswith(EBUFN)]
     wiring = dict(zip(kit.cell_ports(EBUFN), instance[0].split()[1:-1]))
-    node = study.ladder(built, 2).spice_node[built.nodes.index("D")].replace("n", "n0_n", 1)
+    node = references.ladder(built, 2).spice_node[built.nodes.index("D")].replace("n", "n0_n", 1)
     assert wiring == {"A": "vgnd", "TE_B": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr",
                       "Z": node}
 

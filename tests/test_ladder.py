@@ -8,7 +8,8 @@ import pytest
 import sympy as sp
 from test_admittance import random_leaky_tree
 
-from wurc import admittance, elmore, linear, lumped, response, study, tree
+from wurc import admittance, elmore, linear, lumped, references, response, tree
+from wurc.accuracy import KNEE
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "nets"
@@ -31,7 +32,7 @@ def sample_trees():
 
 
 def one_count(built):
-    y, h = study.ladder_moments(built, [1])
+    y, h = references.ladder_moments(built, [1])
     return y[0], h[0]
 
 
@@ -171,9 +172,9 @@ def nodal_moments(built):
 def test_ladder_sums_match_a_nodal_recursion_on_the_discretised_tree(seed):
     built = random_leaky_tree(seed)
     counts = [1, 2, 5, 64]
-    y, h = study.ladder_moments(built, counts)
+    y, h = references.ladder_moments(built, counts)
     for k, count in enumerate(counts):
-        ladder = study.discretise(built, count)
+        ladder = references.discretise(built, count)
         expected_y, expected_h = nodal_moments(ladder)
         close(y[k], expected_y, 1e-9)
         at = [ladder.nodes.index(name) for name in built.nodes]
@@ -195,10 +196,10 @@ def test_the_nodal_recursion_matches_sympy(branch_series):
 def test_a_long_wire_takes_more_than_one_section():
     net = tree.read_net(SAMPLE / "wired_plain_l4000.toml")
     built = tree.build_tree(net, {(load.cell, load.pin): PIN_C for load in net.loads}, {})
-    assert 1 < study.sections_of(built) <= study.MAX_SECTIONS
+    assert 1 < references.sections_of(built) <= references.MAX_SECTIONS
 
     # one section already has the DC gain and the Elmore delay, so only the higher moments tell them apart
-    _, h = study.ladder_moments(built, [1, study.MAX_SECTIONS])
+    _, h = references.ladder_moments(built, [1, references.MAX_SECTIONS])
     far = built.nodes.index("C")
     assert h[0, far, 0] == h[1, far, 0] == 1.0
     assert h[0, far, 1] == pytest.approx(h[1, far, 1], rel=1e-12)
@@ -206,7 +207,7 @@ def test_a_long_wire_takes_more_than_one_section():
 
 
 def figures_on(built, count):
-    ladder = study.discretise(built, count)
+    ladder = references.discretise(built, count)
     y, h = nodal_moments(ladder)
     return np.array([y[2], y[3], *(h[index, 2] for _, index in ladder.loads)])
 
@@ -221,7 +222,7 @@ def settled(built, count):
                                   "fanout3_poly", "dlxtp_1_fanout2_poly", "stub_li1_x10_l0"])
 def test_the_count_is_the_first_that_settles_on_the_discretised_tree(name):
     built = sample_tree(tree.read_net(SAMPLE / f"{name}.toml"))
-    count = study.sections_of(built)
+    count = references.sections_of(built)
     assert settled(built, count)
     assert not any(settled(built, fewer) for fewer in range(1, count))
 
@@ -231,36 +232,36 @@ def test_a_zero_length_segment_is_its_parent_node():
     built = sample_tree(net)
     end, stub = built.nodes.index("E"), built.nodes.index("C")
     assert built.r[stub] == built.c[stub] == 0.0
-    _, h = study.ladder_moments(built, np.arange(1, 9))
+    _, h = references.ladder_moments(built, np.arange(1, 9))
     assert np.array_equal(h[:, stub], h[:, end])
 
     # the same tree with the load on E itself
     folded = tree.tree_from_arrays(["B", "E", "D"], [-1, 0, 1], [0.0, built.r[end], built.r[built.nodes.index("D")]],
                                    [0.0, built.c[end], built.c[built.nodes.index("D")]], [0.0] * 3,
                                    [0.0, PIN_C, 0.0], [("E", 1)])
-    assert study.sections_of(built) == study.sections_of(folded) > 1
+    assert references.sections_of(built) == references.sections_of(folded) > 1
 
 
 def test_segments_without_c_are_one_section():
     built = tree.tree_from_arrays(["B", "E", "C"], [-1, 0, 1], [0.0, 300.0, 1e3], [0.0, 0.0, 0.0],
                                   [0.0, 0.0, 1e-5], [0.0, 5e-15, 2e-15], [("C", 2)])
     # 107 sections of 1/107 add up to just under 1 in floating point, so a split segment would show here
-    y, h = study.ladder_moments(built, [1, 107])
+    y, h = references.ladder_moments(built, [1, 107])
     assert np.array_equal(y[0], y[1])
     assert np.array_equal(h[0], h[1])
-    assert study.sections_of(built) == 1
+    assert references.sections_of(built) == 1
 
 
 def test_a_tree_without_resistance_is_one_section():
     g, c_wire, c_node = 2e-5, [0.0, 4e-15, 9e-15], [1e-15, 2e-15, 3e-15]
     built = tree.tree_from_arrays(["B", "E", "C"], [-1, 0, 1], [0.0, 0.0, 0.0], c_wire, [0.0, g, 0.0], c_node,
                                   [("C", 2)])
-    y, h = study.ladder_moments(built, [1, 107])
+    y, h = references.ladder_moments(built, [1, 107])
     assert np.all(y[:, 0] == g)
     assert y[0, 1] == y[1, 1] == pytest.approx(sum(c_wire) + sum(c_node), rel=1e-14)
     assert np.all(y[:, 2:] == 0.0)
     assert np.array_equal(h[:, 2], [[1.0, 0.0, 0.0, 0.0]] * 2)
-    assert study.sections_of(built) == 1
+    assert references.sections_of(built) == 1
 
 
 def test_no_code_of_the_method_is_called(monkeypatch):
@@ -275,11 +276,53 @@ def test_no_code_of_the_method_is_called(monkeypatch):
                 for method, member in list(vars(value).items()):
                     if inspect.isfunction(member) and not method.startswith("__"):
                         monkeypatch.setattr(value, method, refuse)
-    monkeypatch.setattr(study, "engine_delays", refuse)
-    monkeypatch.setattr(study, "sections_for", refuse)
-    study.unit_sections.cache_clear()
+    references.unit_sections.cache_clear()
     for _, built in sample_trees():
-        assert 1 <= study.sections_of(built) <= study.MAX_SECTIONS
+        assert 1 <= references.sections_of(built) <= references.MAX_SECTIONS
+
+
+# the former count, chosen on the engine's order-3 delays
+
+def engine_delays(built, driver, vdd):
+    """Order-3 T_AB and every T_BC of one tree."""
+    moments = admittance.upstream(built)
+    transfers = elmore.downstream(built, moments)
+    pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
+    figures = driver.predict(lumped.load_model(moments.y_node[0], 3), pairs, vdd)
+    return np.array([figures.t_ab, *figures.t_bc])
+
+
+def sections_for(built, driver, vdd):
+    """Smallest N up to MAX_SECTIONS whose ladder delays lie within 0.1% (or of 40 ps) of the distributed tree's."""
+    exact = engine_delays(built, driver, vdd)
+    scale = np.maximum(np.abs(exact), KNEE)
+    for count in range(1, references.MAX_SECTIONS + 1):
+        delays = engine_delays(references.discretise(built, count), driver, vdd)
+        if np.all(np.abs(delays - exact) <= references.LADDER_SHARE * scale):
+            return count
+    return references.MAX_SECTIONS
+
+
+def made_up_driver():
+    """A rising current-source driver on a made-up inverting output pair that saturates near 1 mA on either rail."""
+    gate, v = np.meshgrid(np.linspace(0.0, 1.8, 37), np.round(np.arange(-0.2, 2.0 + 0.005, 0.01), 9), indexing="ij")
+    up = 0.62e-3 * (0.05 * np.logaddexp(0.0, (1.8 - gate - 0.4) / 0.05)) ** 2 * np.tanh((1.8 - v) / 0.5)
+    down = 0.5e-3 * (0.05 * np.logaddexp(0.0, (gate - 0.45) / 0.05)) ** 2 * np.tanh(v / 0.4)
+    stage = response.OutputStage(v[0], gate[:, 0], up - down, 3e-15)
+    return response.CurrentDriver(100e-12, 80e-12, True, 1.8, stage, c_miller=2e-15)
+
+
+def test_sections_on_a_tiny_segment_settle_at_once():
+    net = tree.read_net(CASES / "ladder" / "tiny_segment.toml")
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
+    assert sections_for(built, made_up_driver(), VDD) == 1
+
+
+def test_sections_grow_on_a_long_resistive_segment():
+    net = tree.read_net(SAMPLE / "stub_li1_x10_l4000.toml")
+    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {0: (1 / 20e3, 0.5e-15)})
+    count = sections_for(built, made_up_driver(), VDD)
+    assert 1 < count <= references.MAX_SECTIONS
 
 
 def test_new_count_against_the_driver_count_on_the_sample():
@@ -287,11 +330,11 @@ def test_new_count_against_the_driver_count_on_the_sample():
     driver = linear.RampDriver(100e-12, 80e-12, 2000.0, True, VDD, 3e-15)
     rows = []
     for name, built in sample_trees():
-        new, old = study.sections_of(built), study.sections_for(built, driver, VDD)
-        assert 1 <= new <= study.MAX_SECTIONS
+        new, old = references.sections_of(built), sections_for(built, driver, VDD)
+        assert 1 <= new <= references.MAX_SECTIONS
         if new == old:
             continue
-        on_new, on_old = (study.engine_delays(study.discretise(built, count), driver, VDD) for count in (new, old))
+        on_new, on_old = (engine_delays(references.discretise(built, count), driver, VDD) for count in (new, old))
         moved = 100.0 * (on_new - on_old) / on_old
         rows.append((name, new, old, moved[0], moved[1:][np.argmax(np.abs(moved[1:]))]))
 

@@ -1,6 +1,6 @@
 import pytest
 
-from wurc import bench, report, study
+from wurc import bench, references, report, study
 
 
 def test_histogram_bins_split_at_their_edges():
@@ -24,7 +24,7 @@ class Net:
 def result(transistor):
     prediction = study.Prediction("n", "stage", "rise", 3, None, 110e-12, 50e-12, [20e-12], [130e-12], [60e-12], 1e-15,
                                   None)
-    reference = study.Reference("n", "transistor", "rise", 100e-12, 50e-12, [20e-12], [120e-12], [60e-12])
+    reference = references.Reference("n", "transistor", "rise", 100e-12, 50e-12, [20e-12], [120e-12], [60e-12])
     return study.Study([Net()], {}, {}, {}, [prediction], {}, [reference] if transistor else [], [])
 
 

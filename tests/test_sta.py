@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wurc import accuracy, admittance, bench, cli, elmore, kit, linear, lumped, sta, study, tree
+from wurc import accuracy, admittance, bench, cli, elmore, kit, linear, lumped, references, sta, study, tree
 from wurc.accuracy import MISS_PCT, worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,7 +131,7 @@ def test_a_net_times_the_same_among_others_as_alone(tmp_path, liberty):
     jobs = [(nets, tmp_path / "among"), ([item for item in nets if item.net.name == ALONE], tmp_path / "alone")]
 
     # both designs at once: each run spends most of its second reading the kit's Liberty
-    among, alone = study.parallel(
+    among, alone = references.parallel(
         lambda job: sta.time_design(sta.write_design(*job), liberties(), job[1], chosen), jobs)
     assert set(among.not_run) <= {sta.Run("wurc", sta.CURRENT_SOURCE).label}
 
@@ -321,7 +321,7 @@ class Net:
 
 
 def reference(net, edge, t_ab=100e-12, t_ac=200e-12):
-    return study.Reference(net, "transistor", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12])
+    return references.Reference(net, "transistor", edge, t_ab, 10e-12, [t_ac - t_ab], [t_ac], [10e-12])
 
 
 def prediction(net, edge, t_ab=100e-12, t_ac=200e-12):

@@ -5,14 +5,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wurc import admittance, bench, response, study, tree
+from wurc import admittance, bench, references, study, tree
+from wurc.drivers.common import DATA_HOLD, MIN_STEP, STEP_SHARE
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = CASES / "nets"
 
 
 def test_accept_refuses_just_under_85_percent():
-    with pytest.raises(study.NetRefused, match="C settles"):
+    with pytest.raises(references.NetRefused, match="C settles"):
         study.accept("net", {"B": 1.7, "C": 0.849 * 1.8}, 1.8)
 
 
@@ -21,9 +22,9 @@ def test_accept_takes_just_over_85_percent():
 
 
 def test_accept_names_the_lowest_node_in_either_order():
-    with pytest.raises(study.NetRefused, match="B settles"):
+    with pytest.raises(references.NetRefused, match="B settles"):
         study.accept("net", {"B": 1.0, "C": 1.2}, 1.8)
-    with pytest.raises(study.NetRefused, match="C settles"):
+    with pytest.raises(references.NetRefused, match="C settles"):
         study.accept("net", {"B": 1.2, "C": 1.0}, 1.8)
 
 
@@ -44,7 +45,7 @@ def element_total(lines, prefix):
 
 def test_ladder_keeps_total_r_and_c():
     _, built = example()
-    out = study.ladder(built, 7)
+    out = references.ladder(built, 7)
     assert element_total(out.lines, "r") == pytest.approx(built.r.sum(), rel=1e-6, abs=0)
     assert element_total(out.lines, "c") == pytest.approx(built.c.sum(), rel=1e-6, abs=0)
     assert sum(line.startswith("r") for line in out.lines) == 7 * 3
@@ -53,7 +54,7 @@ def test_ladder_keeps_total_r_and_c():
 def test_ladder_leaves_out_zero_elements():
     net = tree.read_net(SAMPLE / "wired_plain_l0.toml")
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
-    out = study.ladder(built, 4)
+    out = references.ladder(built, 4)
     node_c = out.spice_node[built.nodes.index("C")]
     node_e = out.spice_node[built.nodes.index("E")]
     assert node_c == node_e
@@ -64,32 +65,10 @@ def test_discretised_tree_keeps_y0_and_y1():
     _, built = example()
     exact = admittance.upstream(built).y_node[0]
     for count in (1, 5):
-        lumped = admittance.upstream(study.discretise(built, count)).y_node[0]
+        lumped = admittance.upstream(references.discretise(built, count)).y_node[0]
         assert lumped[0] == pytest.approx(exact[0], rel=1e-12, abs=0)
         # a pi section carries the distributed y1 only to order x, so compare loosely
         assert lumped[1] == pytest.approx(exact[1], rel=0.02, abs=0)
-
-
-def made_up_driver():
-    """A rising current-source driver on a made-up inverting output pair that saturates near 1 mA on either rail."""
-    gate, v = np.meshgrid(np.linspace(0.0, 1.8, 37), np.round(np.arange(-0.2, 2.0 + 0.005, 0.01), 9), indexing="ij")
-    up = 0.62e-3 * (0.05 * np.logaddexp(0.0, (1.8 - gate - 0.4) / 0.05)) ** 2 * np.tanh((1.8 - v) / 0.5)
-    down = 0.5e-3 * (0.05 * np.logaddexp(0.0, (gate - 0.45) / 0.05)) ** 2 * np.tanh(v / 0.4)
-    stage = response.OutputStage(v[0], gate[:, 0], up - down, 3e-15)
-    return response.CurrentDriver(100e-12, 80e-12, True, 1.8, stage, c_miller=2e-15)
-
-
-def test_sections_on_a_tiny_segment_settle_at_once():
-    net = tree.read_net(CASES / "ladder" / "tiny_segment.toml")
-    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {})
-    assert study.sections_for(built, made_up_driver(), 1.8) == 1
-
-
-def test_sections_grow_on_a_long_resistive_segment():
-    net = tree.read_net(SAMPLE / "stub_li1_x10_l4000.toml")
-    built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 2e-15}, {0: (1 / 20e3, 0.5e-15)})
-    count = study.sections_for(built, made_up_driver(), 1.8)
-    assert 1 < count <= study.MAX_SECTIONS
 
 
 def test_driver_off_the_list_is_not_read(tmp_path):
@@ -120,22 +99,22 @@ def test_a_missing_or_garbled_arc_list_of_drivers_fails(tmp_path, text):
 
 def test_crossing_missing_fails():
     t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(study.MeasureError):
-        study.crossing_after(t, np.zeros_like(t), 0.9, True, 0.0, "run")
+    with pytest.raises(references.MeasureError):
+        references.crossing_after(t, np.zeros_like(t), 0.9, True, 0.0, "run")
 
 
 def test_crossing_before_start_is_not_taken():
     t = np.linspace(0, 1e-9, 11)
     v = np.where(t < 0.5e-9, 1.8, 0.0)
-    with pytest.raises(study.MeasureError):
-        study.crossing_after(t, v, 0.9, True, 0.6e-9, "run")
+    with pytest.raises(references.MeasureError):
+        references.crossing_after(t, v, 0.9, True, 0.6e-9, "run")
 
 
 def test_unsettled_level_fails():
     t = np.linspace(0, 10e-9, 101)
-    with pytest.raises(study.MeasureError, match="not settled"):
-        study.settled(t, 1.8 * t / 10e-9, 10e-9, 1.8, "run")
-    assert study.settled(t, np.full_like(t, 1.7), 10e-9, 1.8, "run") == pytest.approx(1.7)
+    with pytest.raises(references.MeasureError, match="not settled"):
+        references.settled(t, 1.8 * t / 10e-9, 10e-9, 1.8, "run")
+    assert references.settled(t, np.full_like(t, 1.7), 10e-9, 1.8, "run") == pytest.approx(1.7)
 
 
 @pytest.fixture(scope="module")
@@ -150,7 +129,7 @@ def test_net_just_under_85_percent_is_refused_and_one_just_over_taken(typical):
     vdd = typical.corner.vdd
     assert 0.845 * vdd < levels[under.name]["C"] < 0.85 * vdd
     assert 0.85 * vdd < levels[over.name]["C"] < 0.855 * vdd
-    with pytest.raises(study.NetRefused, match="wired_poly_just_under_85: C settles"):
+    with pytest.raises(references.NetRefused, match="wired_poly_just_under_85: C settles"):
         study.accept(under.name, {"B": levels[under.name]["B"], "C": levels[under.name]["C"]}, vdd)
     study.accept(over.name, {"B": levels[over.name]["B"], "C": levels[over.name]["C"]}, vdd)
 
@@ -160,13 +139,14 @@ def test_operating_point_level_matches_the_settled_transient(typical):
     net = tree.read_net(SAMPLE / "wired_poly_l0.toml")
     level = study.dc_levels([net], typical)[net.name]["B"]
     built = tree.build_tree(net, {("sky130_fd_sc_hd__dfxtp_1", "D"): 0.0}, {0: (0.0, 0.0)})
-    includes = typical.with_cells(study.driver_cells([net]))
-    run = study.placement(net, built, 1, None, 0)
-    data = study.run_joined((study.DECKS / "net_tran.sp").read_text(), [study.transistor_block(run, "n0_", includes)],
-                            includes=includes, analysis=study.deck_analysis([run]), batch="test_level_transient",
-                            root=typical.root)[0]
+    includes = typical.with_cells(references.driver_cells([net]))
+    run = references.placement(net, built, 1, None, 0)
+    block = references.transistor_block(run, "n0_", includes)
+    data = references.run_joined((references.DECKS / "net_tran.sp").read_text(), [block], includes=includes,
+                                 analysis=references.deck_analysis([run]), batch="test_level_transient",
+                                 root=typical.root)[0]
     fall_edge = run.timing.second - run.timing.ramp / 2
-    settled = study.settled(data[:, 0], data[:, 2], fall_edge, typical.corner.vdd, "test", run.window)
+    settled = references.settled(data[:, 0], data[:, 2], fall_edge, typical.corner.vdd, "test", run.window)
     assert abs(settled - level) < 1e-3
 
 
@@ -204,7 +184,7 @@ def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
 
 def timing_of(slew_ps, settle):
     net = replace(tree.read_net(SAMPLE / "fanout2_d.toml"), input_slew=slew_ps * 1e-12)
-    return study.placement(net, None, 1, settle, 0)
+    return references.placement(net, None, 1, settle, 0)
 
 
 @pytest.mark.parametrize("settle, slew_ps, period_ns, window_ns", [
@@ -218,19 +198,19 @@ def test_run_timing_follows_the_settle_time(settle, slew_ps, period_ns, window_n
     run = timing_of(slew_ps, settle)
     timing = run.timing
     ramp = slew_ps * 1e-12 / 0.6
-    assert timing.first == pytest.approx(study.LEAD + ramp / 2, abs=1e-12)
+    assert timing.first == pytest.approx(references.LEAD + ramp / 2, abs=1e-12)
     assert timing.second - timing.first == pytest.approx(period_ns * 1e-9, abs=2e-12)
     assert timing.back - timing.first == pytest.approx(period_ns * 1e-9 / 2, abs=2e-12)
-    assert timing.data_at - timing.back == pytest.approx(ramp / 2 + study.DATA_HOLD, abs=2e-12)
+    assert timing.data_at - timing.back == pytest.approx(ramp / 2 + DATA_HOLD, abs=2e-12)
     assert run.window == pytest.approx(window_ns * 1e-9)
-    assert timing.step == pytest.approx(max(study.MIN_STEP, study.STEP_SHARE * ramp))
+    assert timing.step == pytest.approx(max(MIN_STEP, STEP_SHARE * ramp))
 
 
 def test_maximum_step_follows_the_faster_of_the_input_ramp_and_the_output_swing():
-    assert study.max_step(2.5e-9, None) == pytest.approx(2.5e-9 / 80)
-    assert study.max_step(2.5e-9, 1.2e-9) == pytest.approx(2e-9 / 80)
-    assert study.max_step(2.5e-9, 0.1e-9) == study.MIN_STEP
-    assert study.max_step(0.1e-9, 1.2e-9) == study.MIN_STEP
+    assert references.max_step(2.5e-9, None) == pytest.approx(2.5e-9 / 80)
+    assert references.max_step(2.5e-9, 1.2e-9) == pytest.approx(2e-9 / 80)
+    assert references.max_step(2.5e-9, 0.1e-9) == MIN_STEP
+    assert references.max_step(0.1e-9, 1.2e-9) == MIN_STEP
 
 
 def test_a_slow_net_settles_and_runs_to_the_end(typical):
@@ -238,12 +218,12 @@ def test_a_slow_net_settles_and_runs_to_the_end(typical):
     net = tree.read_net(CASES / "settle" / "fanout4_li1_start_7mm.toml")
     models = study.drivers.read_models(typical.root / "drivers" / "tt_025C_1v80.toml")
     result = study.run_study(typical, models, [net])
-    stage = study.stage_of(models, net)
-    settle = study.tree_settle(result.trees[net.name], stage, study.ramp_of(net), typical.corner.vdd)
-    predicted = max(study.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
+    stage = references.stage_of(models, net)
+    settle = references.tree_settle(result.trees[net.name], stage, references.ramp_of(net), typical.corner.vdd)
+    predicted = max(references.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
     assert settle >= 0.9 * predicted
-    run = study.placement(net, result.trees[net.name], 1, settle, 0)
-    assert run.timing.second - run.timing.first > 4 * study.FALLBACK_PERIOD
+    run = references.placement(net, result.trees[net.name], 1, settle, 0)
+    assert run.timing.second - run.timing.first > 4 * references.FALLBACK_PERIOD
     assert {(row.kind, row.model, row.edge) for row in result.transistor + result.rc_reference} == {
         (kind, model, edge) for kind, model in (("transistor", ""), ("rc_reference", "stage"),
                                                 ("rc_reference", "thevenin")) for edge in ("rise", "fall")}
@@ -313,14 +293,14 @@ LEVEL_LINES = {
 def deck_case(name):
     net = tree.read_net(DECK_CASES / f"{name}.toml")
     setting = study.Setting.for_study("tt_025C_1v80", [net.driver_cell])
-    return net, setting.with_cells(study.driver_cells([net]))
+    return net, setting.with_cells(references.driver_cells([net]))
 
 
 @pytest.mark.parametrize("name", sorted(DRIVER_LINES))
 def test_transistor_deck_drives_the_net_as_the_driver_is_described(name):
     net, includes = deck_case(name)
-    run = study.placement(net, tree.build_tree(net, study.pin_caps_zero(net), {}), 1, None, 0)
-    block = study.transistor_block(run, "n1_", includes)
+    run = references.placement(net, tree.build_tree(net, study.pin_caps_zero(net), {}), 1, None, 0)
+    block = references.transistor_block(run, "n1_", includes)
     assert block.lines[1:1 + len(DRIVER_LINES[name])] == DRIVER_LINES[name]
     assert block.vectors[:2] == ["v(n1_in)", "v(n1_b)"]
     assert set(block.params) == {"n1_first", "n1_back", "n1_data_at", "n1_second", "n1_ramp"}
@@ -338,26 +318,26 @@ def test_level_deck_holds_the_net_high_from_the_shared_input(name):
 def test_input_edge_of_each_output_edge():
     # T_AB runs from the input's crossing in this direction: a clock gate's output falls with its input
     net, _ = deck_case("clock_gate")
-    cell, _ = study.driver_of(net)
+    cell, _ = references.driver_of(net)
     assert (cell.input_rises(True), cell.input_rises(False)) == (True, False)
     net, _ = deck_case("latch")
-    cell, _ = study.driver_of(net)
+    cell, _ = references.driver_of(net)
     assert (cell.input_rises(True), cell.input_rises(False)) == (True, True)
 
 
 def test_net_whose_driver_has_no_description_is_refused(typical):
     net = tree.read_net(DECK_CASES / "undescribed_driver.toml")
     reason = f"{net.path}: net.driver.cell: .*no \\[driver.sky130_fd_sc_hd__inv_2\\] table"
-    with pytest.raises(study.NetRefused, match=reason):
+    with pytest.raises(references.NetRefused, match=reason):
         study.dc_levels([net], typical)
-    with pytest.raises(study.NetRefused, match=reason):
+    with pytest.raises(references.NetRefused, match=reason):
         study.run_study(typical, None, [net])
 
 
 def test_driver_pin_without_a_model_is_refused():
     net = replace(tree.read_net(DECK_CASES / "flop.toml"), driver_pin="Q_N")
-    with pytest.raises(study.NetRefused, match="flop.toml: net.driver.pin: Q_N is not a modelled output"):
-        study.driver_of(net)
+    with pytest.raises(references.NetRefused, match="flop.toml: net.driver.pin: Q_N is not a modelled output"):
+        references.driver_of(net)
 
 
 # joined decks
@@ -370,7 +350,7 @@ RC_NET = [
 
 
 def rc_block(prefix, r, at):
-    return study.Block(prefix, [line.format(p=prefix, r=r) for line in RC_NET], [f"v({prefix}out)"],
+    return references.Block(prefix, [line.format(p=prefix, r=r) for line in RC_NET], [f"v({prefix}out)"],
                        {f"{prefix}at": at})
 
 
@@ -378,8 +358,8 @@ def test_joined_deck_returns_each_nets_own_waveform(tmp_path):
     template = "* two rc nets\n@NETS@\n"
     blocks = [rc_block("a_", 1e3, 0.2e-9), rc_block("b_", 4e3, 0.5e-9)]
     options = {"includes": [], "analysis": "tran 5p 8n 0 5p", "root": tmp_path}
-    joined = study.run_joined(template, blocks, batch="joined", **options)
-    alone = [study.run_joined(template, [block], batch=f"alone_{block.name}", **options)[0] for block in blocks]
+    joined = references.run_joined(template, blocks, batch="joined", **options)
+    alone = [references.run_joined(template, [block], batch=f"alone_{block.name}", **options)[0] for block in blocks]
     grid = np.linspace(0.0, 8e-9, 801)
     for together, single in zip(joined, alone):
         assert together.shape[1] == 2
@@ -397,7 +377,7 @@ def test_elmore_bound_of_a_two_segment_chain_against_a_hand_calculation():
     r1, c1, r2, c2, c_load, c_b = 1e3, 20e-15, 4e3, 10e-15, 5e-15, 3e-15
     built = tree.tree_from_arrays(["B", "N1", "N2"], [-1, 0, 1], [0.0, r1, r2], [0.0, c1, c2], [0.0, 0.0, 1e-5],
                                   [c_b, 0.0, c_load], [("N2", 2)])
-    wire, total = study.elmore_bound(built)
+    wire, total = references.elmore_bound(built)
     assert total == pytest.approx(c_b + c1 + c2 + c_load, rel=1e-12)
     assert wire == pytest.approx(r1 * (c1 / 2 + c2 + c_load) + r2 * (c2 / 2 + c_load), rel=1e-12)
 
@@ -406,4 +386,4 @@ def test_elmore_bound_of_a_two_segment_chain_against_a_hand_calculation():
         branches = [(r1, c1), (r2, c2)][::order]
         forked = tree.tree_from_arrays(["B", "X", "Y"], [-1, 0, 0], [0.0, *(r for r, _ in branches)],
                                        [0.0, *(c for _, c in branches)], [0.0] * 3, [0.0] * 3, [("X", 1)])
-        assert study.elmore_bound(forked)[0] == pytest.approx(max(r1 * c1, r2 * c2) / 2, rel=1e-12)
+        assert references.elmore_bound(forked)[0] == pytest.approx(max(r1 * c1, r2 * c2) / 2, rel=1e-12)

@@ -13,7 +13,7 @@ from pathlib import Path
 # the package of this checkout, not a copy installed in the environment
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wurc import drivers, spice, study, tree  # noqa: E402
+from wurc import drivers, references, spice, study, tree  # noqa: E402
 
 REPEATS = 200
 SPICE_REPEATS = 3
@@ -46,18 +46,20 @@ def main():
         predict_s[model] = statistics.median(times)
 
     # one uncached transistor run of the same net, as the study writes it
-    sections = study.sections_of(built)
-    includes = [path.resolve() for path in setting.with_cells(study.driver_cells([net]))]
-    stage = study.stage_of(models, net)
-    run = study.placement(net, built, sections, study.tree_settle(built, stage, study.ramp_of(net), vdd),
-                          study.device_count(study.driver_cells([net]), includes), study.b_slew(built, stage, vdd))
-    block = study.transistor_block(run, "", includes)
-    template = (study.DECKS / "net_tran.sp").read_text().replace("@NETS@", "\n".join(block.lines))
+    sections = references.sections_of(built)
+    includes = [path.resolve() for path in setting.with_cells(references.driver_cells([net]))]
+    stage = references.stage_of(models, net)
+    settle = references.tree_settle(built, stage, references.ramp_of(net), vdd)
+    devices = references.device_count(references.driver_cells([net]), includes)
+    run = references.placement(net, built, sections, settle, devices, references.b_slew(built, stage, vdd))
+    block = references.transistor_block(run, "", includes)
+    template = (references.DECKS / "net_tran.sp").read_text().replace("@NETS@", "\n".join(block.lines))
     job = spice.Job("net", block.params)
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "deck.sp"
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
-        deck.write_text(spice.render(template, job, includes, study.deck_analysis([run]), block.vectors, "out.txt"))
+        analysis = references.deck_analysis([run])
+        deck.write_text(spice.render(template, job, includes, analysis, block.vectors, "out.txt"))
         spice_times = []
         for _ in range(SPICE_REPEATS):
             start = time.perf_counter()

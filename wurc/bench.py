@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wurc import accuracy, drivers, spice, sta, study
+from wurc import accuracy, drivers, references, spice, sta, study
 from wurc.accuracy import MISS_PCT, error_pct, worst
 
 
@@ -57,7 +57,8 @@ def net_classes(result, signed=None, timing=None):
     path's T_AC enters the path rows beside the engine's.
     """
     leaky = {net.name for net in result.nets if net.leaks}
-    cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
+    cells = ({net.name: (net.driver_cell, references.driver_pin(net)) for net in result.nets}
+             if signed is not None else {})
     transistor = {(row.net, row.edge): row for row in result.transistor}
     through_sdf = None
     if timing is not None:
@@ -227,7 +228,8 @@ def driver_summaries(result, signed, timing=None):
 def rc_classes(result, signed=None):
     """The stage model's order-3 T_AC against its own rc_reference, the driver as the prediction looked it up into
     the same ladder, on the arcs given: the error of the load models and the Elmore step alone."""
-    cells = {net.name: (net.driver_cell, study.driver_pin(net)) for net in result.nets} if signed is not None else {}
+    cells = ({net.name: (net.driver_cell, references.driver_pin(net)) for net in result.nets}
+             if signed is not None else {})
     linear = {(row.net, row.edge): row for row in result.rc_reference if row.model == "stage"}
     classes = {"path_error_pct": []}
     for row in result.predictions:

@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from wurc import bench, drivers, extract, kit, liberty, report, spice, sta, study, tree
+from wurc.references import MeasureError, NetRefused, driver_cells
 
 ROOT = Path("build")
 REFUSED = 2
@@ -60,7 +61,7 @@ def signed_off_cells():
 def load_cells(cells):
     """The load cells and inactive drivers of the sample nets of the cells given."""
     nets = study.sample_nets(cells)
-    return sorted(set(study.driver_cells(nets)) - {net.driver_cell for net in nets})
+    return sorted(set(driver_cells(nets)) - {net.driver_cell for net in nets})
 
 
 def setting_for(args):
@@ -183,7 +184,7 @@ def study_of(args, references, names=None):
     names = names or chosen_models(args)
     models = models_for(args.corner)
     check_drivers(nets, models, names)
-    extract_missing(study.driver_cells(nets), args.corner)
+    extract_missing(driver_cells(nets), args.corner)
     setting = study.Setting.for_study(args.corner, sorted({net.driver_cell for net in nets}), ROOT)
     with spice.progress("simulate" if references else "predict", None):
         return study.run_study(setting, models, nets, references=references, names=names)
@@ -295,10 +296,10 @@ def main(argv=None):
     try:
         os.chdir(find_project(args.project, start))
         action(args)
-    except (Refusal, study.NetRefused) as error:
+    except (Refusal, NetRefused) as error:
         print(f"wurc: {error}", file=sys.stderr)
         return REFUSED
-    except (spice.SpiceError, study.MeasureError, drivers.DriverError, extract.ExtractError, sta.StaError) as error:
+    except (spice.SpiceError, MeasureError, drivers.DriverError, extract.ExtractError, sta.StaError) as error:
         print(f"wurc: {error}", file=sys.stderr)
         return FAILED
     except BrokenPipeError:

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import wurc
-from wurc import drivers, kit, study, tree
+from wurc import kit, references, study, tree
 
 TCL = Path(__file__).resolve().parent / "tcl" / "time_nets.tcl"
 TOP = "wurc_nets"
@@ -73,7 +73,7 @@ class TimedNet:
     def __post_init__(self):
         # the description is read once a net: each reading parses wurc/drivers.toml
         if self.driver is None:
-            self.driver = study.driver_of(self.net)
+            self.driver = references.driver_of(self.net)
 
 
 def identifier(text):
@@ -176,7 +176,7 @@ def write_sdc(nets, names):
 def spef_net(item, name, pin):
     """One *D_NET: the ladder of the transistor reference, with each load's pin on its tree node. A second pin
     on a node already named for a pin hangs on it by a zero resistor."""
-    elements = study.ladder(item.wire, item.sections)
+    elements = references.ladder(item.wire, item.sections)
     driver_pin = f"{name.driver}:{pin}"
     node_name = {elements.spice_node[0]: driver_pin}
     pins = [(elements.spice_node[index], f"{instance}:{load.pin}", "I")
@@ -544,7 +544,7 @@ def time_design(design, liberties, folder, chosen=None):
             return run, None, str(error)
         return run, report, None
 
-    done = study.parallel(one, chosen)
+    done = references.parallel(one, chosen)
     net_of = {name.base: item.net.name for item, name in zip(design.nets, design.names)}
     timings, not_run, absent = [], {}, {}
     for run, report, reason in done:

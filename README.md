@@ -133,8 +133,8 @@ folder given `--project` with the path of a project whose drivers are fitted.
 
 ## Sign-off
 
-`signoff` is a tool the project needs: `make check` runs `signoff run signoff/wurc.toml`, which runs our two
-benches at every signed-off corner, holds their figures to the locked bounds of `signoff/wurc.limits.toml`, and
+`signoff` is a tool the project needs: `make check` runs `signoff run signoff/wurc.toml`, which runs our three
+benches (drivers, nets and rc) at every signed-off corner, holds their figures to the locked bounds of `signoff/wurc.limits.toml`, and
 plants the faults of `tests/faults/` in a copy of the project. The nets bench also has OpenSTA time the sample from
 our SPEF and SDF; the SDF path enters the gating path rows, and the calculators' figures are printed beside ours.
 Only a last line of SIGNOFF PASS is signed off.

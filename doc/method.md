@@ -174,7 +174,7 @@ looked it up, with the leak and the loads as linear elements: the stage model as
 the same table (`wurc/decks/net_rc.sp`), and the thevenin model as a ramp source behind rd
 (`wurc/decks/net_rc_thevenin.sp`). The ladder has N pi sections a segment (one where the segment has no R or no
 C), with N the smallest number up to 64 at which the ladder's y2 and y3 at B and the s^2 term of every load's
-transfer from B move by less than 0.1% from N to 2N sections (`study.sections_of`). We work them out from the
+transfer from B move by less than 0.1% from N to 2N sections (`references.sections_of`). We work them out from the
 tree's own R, C and G, leaks included, with each segment's row of sections folded into one two-port and the tree
 swept node by node, and call none of the method's code, so that a planted fault in the method leaves the ladders,
 and with them the decks and their cached runs, as they are. The DC gain and the Elmore delay cannot choose N: one
@@ -185,7 +185,7 @@ tree's own R and C, and none of the method's code, so that a planted fault in th
 cached run, as it is. The settle time is the cell's own delay (0.5 ns), half the input ramp, the swing of the whole
 capacitance at the stage's mid-swing current, and seven time constants, each the whole capacitance over the
 stage's holding conductance at the rail plus the largest Elmore time constant of the tree with its leaks left out
-(`study.tree_settle`). On the 35 nets of dfxtp_2 it came out 1.0 to 1.85 times the settle time that the order-3
+(`references.tree_settle`). On the 35 nets of dfxtp_2 it came out 1.0 to 1.85 times the settle time that the order-3
 predictions give (1.15 to 1.2 on most), and 0.97 times on the 7 mm net of `tests/cases/settle/`, which still settles before each edge. The rc_reference runs the models as the prediction looked them up, so it
 takes its length from the prediction:
 
@@ -198,8 +198,15 @@ B must sit where the operating point put it before the rise, and be flat to 0.1%
 the fall, or the run is an error that names its folder. A net whose driver has no stage model runs a 20 ns period.
 The maximum step is 1/80 of the faster of the input ramp and the swing of the capacitance lumped at B alone at the
 stage's mid-swing current, never under 5 ps, as in the driver fit, so the sample's transistor runs step at 5 ps.
-The ladder's N is still chosen on the engine, so a planted fault that moves the engine's delays changes N on some
-nets (11 of dfxtp_2's 35 under the dropped x of rule 2) and those decks run again.
+The two references run in different benches. The nets bench runs the transistor references and holds the
+predictions, the SDF path and OpenSTA's calculators against them. The rc bench runs each driver model's
+rc_reference and prints the order-3 T_AC of the stage model against it (`rc.path_error_pct`), with the worst T_AB
+and T_AC of every model and order in its log. The rc_reference takes the driver as the prediction looked it up, so
+it follows the code under test. No planted fault names a row of the rc bench, so signoff never runs it on a
+faulted copy. Under a fault the nets bench then finds every deck it needs (levels, pin capacitances, leaks and
+transistor runs) in the cache and repeats only the predictions and the OpenSTA runs. Each bench ends its log with
+the ngspice runs it took from the cache and the ones it made, and `tests/test_faults.py` applies each planted
+fault to a copy of the project and checks that the nets study of four nets makes no run.
 
 Nets of similar length share a transistor deck where that is cheaper, since a deck runs to its longest net's stop
 at its finest step. The rise of a flop starts from the operating point, with its data settled since the start,
