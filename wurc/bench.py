@@ -150,12 +150,16 @@ def signoff_setting():
     return study.Setting.from_signoff()
 
 
-def bench_nets():
+def sample_study(references):
+    """The signoff corner, the signed-off cells, and the study of their sample nets with the references given."""
     setting = signoff_setting()
     cells = study.signed_off_cells()
-    nets = study.sample_nets(cells)
     models = drivers.read_models(models_path(setting))
-    result = study.run_study(setting, models, nets, references=("transistor",))
+    return setting, cells, study.run_study(setting, models, study.sample_nets(cells), references=references)
+
+
+def bench_nets():
+    setting, cells, result = sample_study(("transistor",))
     for row in result.predictions:
         if row.miss:
             print(f"miss: {row.net} {row.model} {row.edge} order {row.order}: {row.miss}", file=sys.stderr)
@@ -269,11 +273,7 @@ def rc_summaries(result):
 
 
 def bench_rc():
-    setting = signoff_setting()
-    cells = study.signed_off_cells()
-    nets = study.sample_nets(cells)
-    models = drivers.read_models(models_path(setting))
-    result = study.run_study(setting, models, nets, references=("rc",))
+    setting, cells, result = sample_study(("rc",))
     signed = gating_arcs(cells, setting.corner.name)
     print_worst(rc_classes(result, signed))
     print_left_out(rc_classes(result, left_out(signed)))

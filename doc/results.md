@@ -214,6 +214,28 @@ of Python), and a `wurc simulate` of the 19 nets with both driver models took 11
 the 2 core-minutes a corner that this step may add, and stand in `signoff/pending` as
 `miss:budget:inactive_driver`.
 
+## Ladders, the rc bench and faults that run from the cache
+
+The ladder's N is now chosen on the tree's own moments (y2 and y3 at B and the s^2 term of every load's transfer,
+each within 0.1% from N to 2N sections), not on the engine's delays. On all 102 sample nets the new N differs from
+the former engine rule: it is 5 to 24 where the former rule gave 1 to 15, and on wired_plain_l4000 14 where one
+section had already matched the Elmore delay. The two ladders differ by at most 0.11% in order-3 T_AB and T_BC
+(`tests/test_ladder.py`, with a fixed ramp-and-resistor driver). Every transistor deck changed with it, so the first
+study after this change ran its references again. The signed-off figures moved by under 0.01 point: in `make check`
+on this machine the nets rows read 4.4172, 4.4172, 4.4489 and 4.4489 (4.4206, 4.4206, 4.4523 and 4.4523 before),
+all at dlxtp_1_wired_ebufn_l0 rising.
+
+The rc_reference runs are in a bench of their own, `rc`, which no planted fault names. In the same run it printed
+rc.path_error_pct = 3.33 (wired_poly_l4000 falling), the stage model's order-3 T_AC against its own rc_reference.
+Its log gives every model and order the same way: order 3 is within 2.36% (stage) and 0.87% (thevenin) in T_AB of
+its own rc_reference, and orders 1 and 2 miss by up to 67.8% and 25.8% (stage) or 31.5% and 6.4% (thevenin).
+
+Under each planted fault the nets bench took all 122 of its ngspice runs from the cache and made none, as its log
+line `ngspice: 122 runs from the cache, 0 made` shows for all three faults, and `tests/test_faults.py` checks the
+same on four nets of a patched copy. The faults were caught at 12.41% (dropped x), 35.14% (C1 and C2 swapped) and
+90.60% (SDF edges swapped). The rc bench's 476 runs (levels, pins, leaks and rc_references) are made in the
+clean run only.
+
 ## Speed
 
 `tools/predict_speed.py` on stub_li1_x10_l4000 times the prediction of one net at three orders and both edges
@@ -419,24 +441,29 @@ from the cache, and nets extracted from a routed block are not built; each stand
 
 ## Budget
 
-The clean-clone `.ci/run` of commit 605282e with an empty HOME and ../shared beside it, pinned to two cores with
-`taskset -c 6,7`, took 37 minutes 34 seconds and ended in SIGNOFF PASS with all eight checks judged, for one corner,
-five drivers and 83 nets. The per-driver seconds come from the fit's and the drivers bench's own lines in that run.
+The clean-clone `.ci/run` of commit ecadb26 with an empty HOME and ../shared beside it, pinned to two cores with
+`taskset -c 6,7`, took 33 minutes and ended in SIGNOFF PASS with all eight checks judged, for one corner, five
+drivers, seven Liberty cells and 102 nets. The machine ran other work on its other cores at the same time. Core
+figures are the seconds on two cores, doubled. The per-driver seconds come from the fit's and the drivers bench's
+own lines, and the benches' seconds from their logs' times, since signoff runs them side by side with its own
+logic and arcs runs.
 
-| Item | Scales with | Budget (core-minutes) | Measured (s on two cores) | Measured (core-minutes) |
-|---|---|---|---|---|
-| set-up, extraction and tests | once | 4 | 41 + 4 + 153 (849 tests) | 6.6 |
-| driver fit | driver and corner | 2 a driver | 464: dfxtp_2 76, dfrbp_1 112 (two outputs), sdfxtp_4 73, dlxtp_1 61, dlclkp_4 141 | 15.5, or 3.1 a driver |
-| both benches, with signoff's own arcs and logic runs (357 s) beside them on the same cores | driver and corner | 1 + 1.2 a driver, and 2 | 596, of which the drivers bench took 322: dfxtp_2 59, dfrbp_1 118, sdfxtp_4 58, dlxtp_1 40, dlclkp_4 47 | 19.9 |
-| both planted faults | driver and corner | 0.4 a driver | 644 | 21.5, or 4.3 a driver |
-| Liberty of six cells | corner | 6 | 350 | 11.7 |
+| Item | Scales with | Budget (core-minutes) | Measured at ecadb26 (s on two cores) | Core-minutes | 9895c8c (s) |
+|---|---|---|---|---|---|
+| set-up, extraction and tests | once | 4 | 57 + 8 + 269 (958 tests) | 11.1 | 55 + 7 + 206 |
+| driver fit | driver and corner | 1.5 a driver | 516: dfxtp_2 106, dfrbp_1 143 (two outputs), sdfxtp_4 88, dlxtp_1 55, dlclkp_4 124 | 17.2, or 3.4 a driver | 524 |
+| Liberty of seven cells | corner | 6 | 552 | 18.4 | 554 |
+| signoff's own logic and arcs runs beside the drivers and nets benches | driver and corner | 2.2 a driver | 474 for `spec` as a whole; the nets bench ended after 338 and the drivers bench after 387 (dfxtp_2 94, dfrbp_1 114, sdfxtp_4 82, dlxtp_1 46, dlclkp_4 44) | 15.8, or 3.2 a driver | 446 |
+| rc bench and OpenSTA runs | corner | 1.5 | rc bench 136 after the nets bench; OpenSTA 9.9 core-seconds inside the nets bench | 4.5 | inside the nets bench |
+| all planted faults (three, from the cache) | once | 1 | 101 | 3.4 | 295 |
+| total | | 98 at five drivers and three corners | 1,979 | 66 at one corner | 2,108 |
 
-A driver at the corner now costs about 11 core-minutes (fit, benches and faults over five, with signoff's own
-Liberty runs inside the benches' time), where dfxtp_2 alone cost 18.6 at commit de8448f and 34.0 at commit dde8967,
-against the 4.6 of the budget. The faults are furthest off. Under each fault the ladder's N, which is chosen on the
-engine, changes on the nets whose engine delays the fault moves (11 of dfxtp_2's 35 under the dropped x), and the
-faulted predictions change every rc_reference, so those runs are made again. Each row over its budget stands in
-`signoff/pending` as a `miss:budget:` row.
+The faults no longer run ngspice: each fault's nets bench took its 122 runs from the cache and made none, and the
+three took 101 s where two took 644 s at commit 605282e. What is left is Python, the predictions of 102 nets with
+both driver models at three orders, about a core-minute a fault. The deck joiner had looked every cell's netlist up
+again for each run of neighbours it weighed, which took minutes of Python in every study; it now looks each up
+once, and the nets bench and each fault dropped by that much. Every row over its budget stands in `signoff/pending`
+as a `miss:budget:` row with these figures.
 
 The earlier record, for dfxtp_2 alone:
 
