@@ -175,7 +175,8 @@ core-seconds, and `.ci/run` prints the bench's line after the sign-off.
 
 The wired family of every driver now has a net with a held-off sky130_fd_sc_hd__ebufn_2 at D (TE_B tied high, A
 tied low) at each length of its poly-leak members, 19 nets in all, so the sample holds 102. The figures below come
-from `wurc report` on this machine with the code of this change (the study's `leaks.csv` holds them per net).
+from `wurc report` and `wurc simulate` on this machine with the code of commit 9895c8c, before the ladder rule
+changed (the study's `leaks.csv` holds G, C and x per net).
 
 | Corner | Level at D | G | C | Largest x on the net |
 |---|---|---|---|---|
