@@ -69,10 +69,7 @@ def _device_ports(device: str) -> tuple[str, ...]:
 def driver_leak_deck(leak) -> str:
     """The AC template for an inactive driver: its output on the biased node, each input on the rail it is tied
     to."""
-    wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", leak.output: "n",
-              **{pin: "vpwr" if high else "0" for pin, high in leak.ties}}
-    ports = [wiring.get(port, f"open_{port.lower()}") for port in kit.cell_ports(leak.cell)]
-    return (DECKS / "leak_driver_ac.sp").read_text().replace("@INSTANCE@", f"xleak {' '.join(ports)} {leak.cell}")
+    return (DECKS / "leak_driver_ac.sp").read_text().replace("@INSTANCE@", leak.instance("leak", "n", "vpwr", "0"))
 
 
 def leak_params(leak, level: float) -> dict[str, float]:

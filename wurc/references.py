@@ -146,18 +146,10 @@ def transistor_elements(net, built, sections, prefix="", loads=True):
     for k, leak in enumerate(net.leaks):
         node = out.spice_node[node_index(built, leak.node)]
         if leak.kind == "inactive_driver":
-            out.lines.append(inactive_instance(f"{prefix}leak{k}", leak, node))
+            out.lines.append(leak.instance(f"{prefix}leak{k}", node, "vpwr", "vgnd"))
         else:
             out.lines.append(f"x{prefix}leak{k} {node} 0 0 {leak.device} w={leak.w_um} l={leak.l_um}")
     return out
-
-
-def inactive_instance(name, leak, node):
-    """An inactive driver with its output on the net and each input on the rail it is tied to."""
-    wiring = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", leak.output: node,
-              **{pin: "vpwr" if high else "vgnd" for pin, high in leak.ties}}
-    ports = [wiring.get(port, f"{name}_{port.lower()}") for port in kit.cell_ports(leak.cell)]
-    return f"x{name} {' '.join(ports)} {leak.cell}"
 
 
 def load_instance(name, load, node):

@@ -65,6 +65,14 @@ class Leak:
     def output(self):
         return kit.three_state(self.cell)[0] if self.kind == "inactive_driver" else None
 
+    def instance(self, name, node, high, low):
+        """An inactive driver's SPICE instance: its output on node, each input and supply on the rail it is tied
+        to, and any other port left open."""
+        wiring = {"VPWR": high, "VPB": high, "VGND": low, "VNB": low, self.output: node,
+                  **{pin: high if up else low for pin, up in self.ties}}
+        ports = [wiring.get(port, f"{name}_{port.lower()}") for port in kit.cell_ports(self.cell)]
+        return f"x{name} {' '.join(ports)} {self.cell}"
+
 
 @dataclass(frozen=True)
 class Net:
