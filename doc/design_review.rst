@@ -310,3 +310,9 @@ was repeated with the same result. The numbers follow the earlier reviews'.
        ``signoff/wurc.ff_n40C_1v95.limits.toml`` are copied into the project but not included by
        ``signoff/wurc.toml``, and each corner stands in ``signoff/pending`` as ``unbuilt:corner:ss_n40C_1v60`` or
        ``unbuilt:corner:ff_n40C_1v95`` until it is built and passes.
+   * - 20
+     - A held-off ebufn_2 tied A high made order-3 T_AB up to 11.4% long: its AC capacitance at VDD served both
+       edges.
+     - high
+     - Each edge takes the charge to 50% of VDD.
+     - ``tests/test_inactive.py``; A-high nets in the sample.

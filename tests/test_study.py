@@ -172,7 +172,7 @@ class OutsideGrid:
 
 def test_lookup_outside_the_grid_is_a_full_miss_not_a_stop():
     net, built = example()
-    rows = study.predict_tree(net, built, OutsideGrid(), 1.8)
+    rows = study.predict_tree(net, {"rise": built, "fall": built}, OutsideGrid(), 1.8)
     assert len(rows) == 12
     assert {(row.model, row.edge, row.order) for row in rows} == {
         (model, edge, order) for model in ("stage", "thevenin") for edge in ("rise", "fall") for order in (1, 2, 3)}
@@ -219,10 +219,12 @@ def test_a_slow_net_settles_and_runs_to_the_end(typical):
     models = study.drivers.read_models(typical.root / "drivers" / "tt_025C_1v80.toml")
     result = study.run_study(typical, models, [net])
     stage = references.stage_of(models, net)
-    settle = references.tree_settle(result.trees[net.name], stage, references.ramp_of(net), typical.corner.vdd)
-    predicted = max(references.settle_times(result.trees[net.name], result.predictions, typical.corner.vdd).values())
+    built = result.trees[net.name]["rise"]
+    assert result.trees[net.name]["fall"] is built
+    settle = references.tree_settle(built, stage, references.ramp_of(net), typical.corner.vdd)
+    predicted = max(references.settle_times(built, result.predictions, typical.corner.vdd).values())
     assert settle >= 0.9 * predicted
-    run = references.placement(net, result.trees[net.name], 1, settle, 0)
+    run = references.placement(net, built, 1, settle, 0)
     assert run.timing.second - run.timing.first > 4 * references.FALLBACK_PERIOD
     assert {(row.kind, row.model, row.edge) for row in result.transistor + result.rc_reference} == {
         (kind, model, edge) for kind, model in (("transistor", ""), ("rc_reference", "stage"),

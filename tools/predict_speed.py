@@ -30,7 +30,8 @@ def main():
     net = tree.read_net(args.net)
     models = drivers.read_models(setting.root / "drivers" / f"{args.corner}.toml")
     levels = study.dc_levels([net], setting)
-    built = study.measured_trees([net], levels, setting)[0][net.name]
+    trees = study.measured_trees([net], levels, setting)[0][net.name]
+    built = trees["rise"]
     vdd = setting.corner.vdd
 
     predict_s = {}
@@ -38,7 +39,7 @@ def main():
         times = []
         for _ in range(REPEATS):
             start = time.perf_counter()
-            rows = study.predict_tree(net, built, models, vdd, names=(model,))
+            rows = study.predict_tree(net, trees, models, vdd, names=(model,))
             times.append(time.perf_counter() - start)
         misses = [row.miss for row in rows if row.miss]
         if misses:
@@ -46,7 +47,7 @@ def main():
         predict_s[model] = statistics.median(times)
 
     # one uncached transistor run of the same net, as the study writes it
-    sections = references.sections_of(built)
+    sections = study.net_sections(trees)
     includes = [path.resolve() for path in setting.with_cells(references.driver_cells([net]))]
     stage = references.stage_of(models, net)
     settle = references.tree_settle(built, stage, references.ramp_of(net), vdd)

@@ -25,7 +25,8 @@ def main():
     net = tree.read_net(args.net)
     models = drivers.read_models(setting.root / "drivers" / f"{args.corner}.toml")
     levels = study.dc_levels([net], setting)
-    built = study.measured_trees([net], levels, setting)[0][net.name]
+    trees = study.measured_trees([net], levels, setting)[0][net.name]
+    built = trees["rise"]
     vdd = setting.corner.vdd
 
     # walks and pieces of one prediction
@@ -38,7 +39,7 @@ def main():
 
     response._Path.__init__ = counted
     try:
-        rows = study.predict_tree(net, built, models, vdd, names=("stage",))
+        rows = study.predict_tree(net, trees, models, vdd, names=("stage",))
     finally:
         response._Path.__init__ = start
     misses = [row.miss for row in rows if row.miss]
@@ -50,7 +51,7 @@ def main():
     times = []
     for _ in range(args.repeats):
         begin = time.perf_counter()
-        study.predict_tree(net, built, models, vdd, names=("stage",))
+        study.predict_tree(net, trees, models, vdd, names=("stage",))
         times.append(time.perf_counter() - begin)
     print(f"net {net.name}: {len(walks)} walks, {pieces} pieces of which {ramp} during the ramp")
     print(f"stage prediction, 3 orders x 2 edges: median {statistics.median(times) * 1e3:.3f} ms, "

@@ -106,8 +106,8 @@ PEERS = ("driver_delay_error_pct", "leaky_driver_delay_error_pct", "path_error_p
 
 def peer_classes(result, timing, liberty, calculator, instance=False):
     """The T_AB and T_AC errors of one OpenSTA calculator on one Liberty, from the SPEF, over every net it timed,
-    plain and leaky apart. OpenSTA sees a leak's capacitance alone: an inactive driver as its measured off-state
-    capacitance, or, with instance, as the three-state cell itself on the net."""
+    plain and leaky apart. OpenSTA sees a leak's capacitance alone: an inactive driver as the capacitance the
+    method takes for each edge, or, with instance, as the three-state cell itself on the net."""
     leaky = {net.name for net in result.nets if net.leaks}
     transistor = {(row.net, row.edge): row for row in result.transistor}
     classes = {name: [] for name in PEERS}

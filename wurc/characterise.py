@@ -33,6 +33,11 @@ MAX_STEP = 2e-12
 SETTLE_TOLERANCE = 1e-3
 SWING_TOLERANCE = 1e-3
 
+# An inactive driver's edge runs take the same pin ramp, at a finer step, up to the delay threshold that the
+# references measure at: the charge that the cell holds by then is what slows an edge's 50% crossing.
+EDGE_STEP = 0.5e-12
+DELAY_SHARE = 0.5
+
 
 class MeasureError(RuntimeError):
     """A run that finished but gave no usable figure; the message names its folder."""
@@ -162,8 +167,92 @@ def leak_gcs(requests, corner, includes, root=Path("build"), netlists=None) -> l
 
 
 def leak_gc(leak, level, corner, includes, root=Path("build"), netlists=None) -> tuple[float, float]:
-    """The leak as the method sees it: conductance and capacitance at its node at the DC level."""
+    """The leak as an AC run sees it: conductance and capacitance at its node at the DC level."""
     return leak_gcs([(leak, level)], corner, includes, root, netlists)[0]
+
+
+# an inactive driver's capacitance as an edge sees it
+
+def driver_edge_deck(leak) -> str:
+    """The transient template for an inactive driver: its output ramped by the source vbias, each input on the
+    rail it is tied to."""
+    return (DECKS / "leak_driver_edge.sp").read_text().replace("@INSTANCE@", leak.instance("leak", "n", "vpwr", "0"))
+
+
+def edge_params(level: float, rising: bool) -> dict[str, float]:
+    """A rising edge starts from 0 V and a falling one from the net's DC level, each resting there before it."""
+    start, end = (0.0, float(level)) if rising else (float(level), 0.0)
+    return {"v_start": start, "v_end": end, "t_start": RISE_START, "t_edge": EDGE}
+
+
+def threshold_capacitance(time, current, voltage, threshold: float, where: str, start: float = 0.0) -> float:
+    """The charge drawn from the time start until the node first crosses threshold, over the voltage it moved by
+    then. The charge holds what the cell's conductance draws too, which for a held-off output (4e-12 S) is under
+    1e-6 of it."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 4 or not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
+        raise MeasureError(f"{where}: no usable waveform")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"{where}: run from {time[0]:.4g} s to {time[-1]:.4g} s misses the edge at {start:.4g} s")
+    v_start = float(np.interp(start, time, voltage))
+    moved = threshold - v_start
+    if moved == 0.0:
+        raise MeasureError(f"{where}: the node starts on the threshold {threshold:.6g} V")
+    past = np.flatnonzero(((voltage - threshold) * np.sign(moved) >= 0.0) & (time > start))
+    if past.size == 0:
+        raise MeasureError(f"{where}: the node never crosses {threshold:.6g} V")
+    k = int(past[0])
+    share = (threshold - voltage[k - 1]) / (voltage[k] - voltage[k - 1])
+    t_cross = time[k - 1] + share * (time[k] - time[k - 1])
+
+    # source current flows into its + terminal, so the charge into the node is its negative integral
+    charge = -cumulative_trapezoid(current, time, initial=0.0)
+    drawn = float(np.interp(t_cross, time, charge) - np.interp(start, time, charge))
+    if not drawn / moved > 0.0:
+        raise MeasureError(f"{where}: charge {drawn:.6g} C against a move of {moved:.6g} V, so no positive "
+                           f"capacitance")
+    return drawn / moved
+
+
+def edge_capacitances(requests, corner, includes, root=Path("build"), netlists=None) -> list[tuple[float, float]]:
+    """(c_rise, c_fall) of each (inactive driver, level) request: the capacitance each edge sees up to the delay
+    threshold, 50% of VDD, one batch a cell and its ties. The deck includes the cell's netlist, from netlists
+    (cell: path)."""
+    corner = kit.corner(corner)
+    threshold = DELAY_SHARE * corner.vdd
+    by_kind: dict[str, dict[str, spice.Job]] = {}
+    leaks, names = {}, []
+    for leak, level in requests:
+        if leak.kind != "inactive_driver":
+            raise MeasureError(f"leak kind {leak.kind!r}: only an inactive driver has an edge capacitance")
+        kind = leak_kind(leak)
+        leaks[kind] = leak
+        pair = []
+        for edge, rising in (("rise", True), ("fall", False)):
+            job = spice.Job(f"{edge}_v{_number(level)}", edge_params(level, rising))
+            by_kind.setdefault(kind, {})[job.name] = job
+            pair.append(job.name)
+        names.append((kind, pair))
+
+    analysis = f"tran {_number(EDGE_STEP)} {_number(RISE_START + EDGE)} 0 {_number(EDGE_STEP)}"
+    found = {}
+    for kind, jobs in by_kind.items():
+        leak = leaks[kind]
+        batch = f"leakedge_{corner.name}_{kind}"
+        if netlists is None or leak.cell not in netlists:
+            raise MeasureError(f"{batch}: no netlist of the inactive driver {leak.cell}")
+        results = spice.run(driver_edge_deck(leak), list(jobs.values()), includes=[*includes, netlists[leak.cell]],
+                            analysis=analysis, vectors=["v(n)", "i(vbias)"], batch=batch, root=root)
+        for name in jobs:
+            data = np.asarray(results[name], dtype=float)
+            where = _folder(root, batch, name)
+            if data.ndim != 2 or data.shape[1] != 3:
+                raise MeasureError(f"{where}: expected 3 columns, got shape {data.shape}")
+            found[kind, name] = threshold_capacitance(data[:, 0], data[:, 2], data[:, 1], threshold, where,
+                                                      RISE_START)
+    return [(found[kind, rise], found[kind, fall]) for kind, (rise, fall) in names]
 
 
 # pin capacitance

@@ -156,9 +156,10 @@ def peer_markdown(found, peers, result, timing):
              "transistor reference, each leak as its capacitance alone), once with our Liberty and once with the "
              "kit's. Worst is the signed error of largest size, and median the median size. OpenSTA never sees a "
              "leak's conductance, so its leaky columns measure what a tool without the paper's method reports. An "
-             "inactive driver is written as its measured off-state capacitance, and the rows marked as instances "
-             "time the same nets with the held-off cell itself on the net, as a user's design has it. Every row, "
-             "ours too, is taken over every net and both edges, whether its arc is signed off or not.", "",
+             "inactive driver is written as the capacitance the method takes for each edge, and the rows marked as "
+             "instances time the same nets with the held-off cell itself on the net, as a user's design has it. "
+             "Every row, ours too, is taken over every net and both edges, whether its arc is signed off or not.",
+             "",
              "| Model | Liberty | T_AB plain worst | median | T_AB leaky worst | median | T_AC plain worst | median | "
              "T_AC leaky worst | median |",
              "|---|---|---|---|---|---|---|---|---|---|"]

@@ -60,15 +60,17 @@ class TimedNet:
     capacitance but no pin capacitance, the ladder's sections, and the stage model's order-3 delays by edge
     (T_AB and each load's T_BC), where the prediction has them.
 
-    A net with an inactive driver is written twice: as INSTANCE, with the three-state cell on the net as a user's
-    design has it and its capacitance left to the Liberty, and as CAPACITANCE, with the cell replaced by its
-    measured off-state capacitance in the SPEF."""
+    A net with an inactive driver is written three times: as INSTANCE, with the three-state cell on the net as a
+    user's design has it and its capacitance left to the Liberty, and as CAPACITANCE for each edge, with the cell
+    replaced in the SPEF by the capacitance that the method takes for that edge. edges are the edges whose
+    timing is read off this copy."""
     net: tree.Net
     wire: tree.Tree
     sections: int
     delays: dict = field(default_factory=dict)
     driver: tuple = None
     form: str = ""
+    edges: tuple = ("rise", "fall")
 
     def __post_init__(self):
         # the description is read once a net: each reading parses wurc/drivers.toml
@@ -88,7 +90,9 @@ def names_of(nets):
     """Each net's Verilog names, from its own name made a plain identifier, unique within the design."""
     found, used = [], set()
     for k, item in enumerate(nets):
-        base = identifier(item.net.name) + ("_cap" if item.form == CAPACITANCE else "")
+        base = identifier(item.net.name)
+        if item.form == CAPACITANCE:
+            base += "_cap" + ("" if len(item.edges) == 2 else f"_{item.edges[0]}")
         if base in used:
             base = f"{base}_{k}"
         used.add(base)
@@ -98,7 +102,8 @@ def names_of(nets):
 
 
 def timed_nets(result, model="stage"):
-    """The nets of a study with the given driver model's order-3 delays."""
+    """The nets of a study with the given driver model's order-3 delays. A net with an inactive driver is written
+    in its CAPACITANCE form once for each edge, with the capacitance that the method takes for that edge."""
     found = []
     for net in result.nets:
         zeros = {(load.cell, load.pin): 0.0 for load in net.loads}
@@ -109,12 +114,15 @@ def timed_nets(result, model="stage"):
                 continue
             if all(np.isfinite([row.t_ab, *row.t_bc])):
                 delays[row.edge] = (row.t_ab, list(row.t_bc))
-        forms = [INSTANCE, CAPACITANCE] if inactive_leaks(net) else [""]
-        for form in forms:
-            leaks = {k: (0.0, 0.0 if form == INSTANCE and net.leaks[k].kind == "inactive_driver" else c)
-                     for k, (_, c) in measured.items()}
+        forms = ([(INSTANCE, ("rise", "fall")), (CAPACITANCE, ("rise",)), (CAPACITANCE, ("fall",))]
+                 if inactive_leaks(net) else [("", ("rise", "fall"))])
+        for form, edges in forms:
+            rising = edges == ("rise",)
+            leaks = {k: (0.0, 0.0 if form == INSTANCE and net.leaks[k].kind == "inactive_driver"
+                         else c_rise if rising else c_fall)
+                     for k, (_, c_rise, c_fall) in measured.items()}
             found.append(TimedNet(net, tree.build_tree(net, zeros, leaks), result.sections[net.name], delays,
-                                  form=form))
+                                  form=form, edges=edges))
     return found
 
 
@@ -142,7 +150,8 @@ def write_verilog(nets, names):
         cell, pin = item.driver
         wiring = {cell.input: name.port, pin: name.wire, **({cell.data: "1'b0"} if cell.data else {}),
                   **{tie: "1'b1" if high else "1'b0" for tie, high in cell.ties}}
-        lines.append(f"  // {item.net.name}" + (f", its inactive driver as {item.form}" if item.form else ""))
+        form = f"{item.form} of the {' and '.join(item.edges)}" if item.form == CAPACITANCE else item.form
+        lines.append(f"  // {item.net.name}" + (f", its inactive driver as {form}" if item.form else ""))
         lines.append(instance_line(item.net.driver_cell, name.driver, wiring))
         for load, instance in zip(item.net.loads, name.loads):
             inputs = kit.cell_inputs(load.cell) - kit.SUPPLY_PORTS
@@ -482,7 +491,7 @@ def figures(report, design, run):
             continue
         cell, output = item.driver
         pin, starts = f"{name.driver}/{output}", (name.port, f"{name.driver}/{cell.input}")
-        for edge in ("rise", "fall"):
+        for edge in item.edges:
             rising = edge == "rise"
             t_ab, slew_b, t_ac, slews = math.nan, math.nan, [], []
             for load, instance in zip(item.net.loads, name.loads):

@@ -204,22 +204,50 @@ def pin_caps_zero(net):
 # ---------------------------------------------------------------- trees
 
 def measured_trees(nets, levels, setting):
-    """Numeric trees with our own pin capacitances and leak values at each net's DC level, the pin capacitances,
-    and each net's leak values (G, C) by leak."""
+    """Each net's numeric trees by edge, with our own pin capacitances and leak values, the pin capacitances, and
+    each net's leak values (G, C rising, C falling) by leak.
+
+    G comes from the AC run at the leak node's DC level. A poly leak's C is that run's too, the same for both
+    edges. An inactive driver's C is the one each edge sees, from an edge run of the cell as the net file ties it
+    (characterise.edge_capacitances), since its off-state capacitance moves with the level it passes."""
     includes = setting.with_cells(load.cell for net in nets for load in net.loads)
     loads = [load for net in nets for load in net.loads]
     pin_caps = characterise.load_capacitances(loads, setting.corner, includes, setting.root)
     requests = [(net, k, leak) for net in nets for k, leak in enumerate(net.leaks)]
     inactive = {leak.cell for _, _, leak in requests if leak.kind == "inactive_driver"}
     netlists = {cell: netlist_of(cell, setting.with_cells([cell])) for cell in inactive}
-    values = characterise.leak_gcs([(leak, levels[net.name][leak.node]) for net, _, leak in requests],
-                                   setting.corner, setting.includes[:1], setting.root, netlists)
-    leak_gc = {(net.name, k): value for (net, k, _), value in zip(requests, values)}
+    asked = [(leak, levels[net.name][leak.node]) for net, _, leak in requests]
+    values = characterise.leak_gcs(asked, setting.corner, setting.includes[:1], setting.root, netlists)
+    driven = [(leak, level) for leak, level in asked if leak.kind == "inactive_driver"]
+    edges = iter(characterise.edge_capacitances(driven, setting.corner, setting.includes[:1], setting.root, netlists)
+                 if driven else [])
+    leak_gc = {}
+    for (net, k, leak), (g, c) in zip(requests, values):
+        leak_gc[(net.name, k)] = (g, *next(edges)) if leak.kind == "inactive_driver" else (g, c, c)
     built, leaks = {}, {}
     for net in nets:
         leaks[net.name] = {k: leak_gc[(net.name, k)] for k in range(len(net.leaks))}
-        built[net.name] = tree.build_tree(net, pin_caps, leaks[net.name])
+        built[net.name] = edge_trees(net, pin_caps, leaks[net.name])
     return built, pin_caps, leaks
+
+
+def edge_trees(net, pin_caps, leak_values):
+    """The net's tree for each edge, from leak values (G, C rising, C falling) by leak; where every leak's two C
+    agree, both edges share one tree."""
+    chosen = {edge: {k: (g, c_rise if rising else c_fall) for k, (g, c_rise, c_fall) in leak_values.items()}
+              for edge, rising in EDGES}
+    rise = tree.build_tree(net, pin_caps, chosen["rise"])
+    return {"rise": rise, "fall": rise if chosen["fall"] == chosen["rise"] else
+            tree.build_tree(net, pin_caps, chosen["fall"])}
+
+
+def net_sections(trees):
+    """The ladder's sections of a net: the larger N of its edges' trees."""
+    return max(sections_of(built) for built in unique_trees(trees))
+
+
+def unique_trees(trees):
+    return list({id(built): built for built in trees.values()}.values())
 
 
 # ---------------------------------------------------------------- predictions
@@ -241,22 +269,27 @@ class Prediction:
     miss: str | None = None
 
 
-def predict_tree(net, built, models, vdd, names=drivers.NAMES):
-    """Orders 1 to 3, both edges and each driver model; a failed lookup or load model is a 100% miss of that row,
-    never a stop."""
-    moments = admittance.upstream(built)
-    transfers = elmore.downstream(built, moments)
-    y = moments.y_node[0]
-    pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
-    loads = {}
-    for order in ORDERS:
-        try:
-            loads[order] = lumped.load_model(y, order)
-        except lumped.LoadModelError as error:
-            loads[order] = error
+def predict_tree(net, trees, models, vdd, names=drivers.NAMES):
+    """Orders 1 to 3, both edges and each driver model, each edge on its own tree; a failed lookup or load model
+    is a 100% miss of that row, never a stop."""
+    moments = {}
+    for built in unique_trees(trees):
+        sweep = admittance.upstream(built)
+        transfers = elmore.downstream(built, sweep)
+        y = sweep.y_node[0]
+        pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
+        loads = {}
+        for order in ORDERS:
+            try:
+                loads[order] = lumped.load_model(y, order)
+            except lumped.LoadModelError as error:
+                loads[order] = error
+        moments[id(built)] = (y, pairs, loads)
     rows = []
     for model in names:
         for edge, rising in EDGES:
+            built = trees[edge]
+            y, pairs, loads = moments[id(built)]
             try:
                 driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd, model,
                                                        net.driver_pin or None)
@@ -299,11 +332,13 @@ class Study:
 
 
 def expected_runs(nets, setting):
-    """The ngspice runs of a study before its references: the levels' decks, the pin capacitances and the leaks."""
+    """The ngspice runs of a study before its references: the levels' decks, the pin capacitances, the leaks and
+    each inactive driver's two edges."""
     pins = {(load.cell, load.pin) for net in nets for load in net.loads}
     decks = level_decks([variant for net in nets for variant in level_variants(net)],
                         setting.with_cells(driver_cells(nets)))
-    return len(decks) + len(pins) + sum(len(net.leaks) for net in nets)
+    edges = sum(2 for net in nets for leak in net.leaks if leak.kind == "inactive_driver")
+    return len(decks) + len(pins) + sum(len(net.leaks) for net in nets) + edges
 
 
 REFERENCES = ("transistor", "rc")
@@ -324,16 +359,20 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
     trees, pin_caps, leak_gc = measured_trees(nets, levels, setting)
     predictions = {net.name: predict_tree(net, trees[net.name], models, vdd, names) for net in nets}
 
-    sections = {net.name: sections_of(trees[net.name]) for net in nets}
+    sections = {net.name: net_sections(trees[net.name]) for net in nets}
     transistor, rc = [], []
     if "transistor" in references:
         includes = setting.with_cells(driver_cells(nets))
         runs = []
         for net in nets:
+            # the transistor deck holds the cells themselves, so its ladder is the same on either edge's tree,
+            # while its timing takes the slower edge's settling and the faster edge's slew
             stage = stage_of(models, net)
-            settle = None if stage is None else tree_settle(trees[net.name], stage, ramp_of(net), vdd)
-            slew = None if stage is None else b_slew(trees[net.name], stage, vdd)
-            runs.append(placement(net, trees[net.name], sections[net.name], settle,
+            edge_trees_of = unique_trees(trees[net.name])
+            settle = None if stage is None else max(tree_settle(built, stage, ramp_of(net), vdd)
+                                                     for built in edge_trees_of)
+            slew = None if stage is None else min(b_slew(built, stage, vdd) for built in edge_trees_of)
+            runs.append(placement(net, trees[net.name]["rise"], sections[net.name], settle,
                                   device_count(driver_cells([net]), includes), slew))
         decks = transistor_decks(runs)
         spice.expect(len(decks))
@@ -344,7 +383,7 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
                        if any(row.driver for row in predictions[net.name]
                               if (row.model, row.edge, row.order) == (model, edge, 3))]
         spice.expect(len(linear_runs))
-        rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name], sections[job[0].name],
+        rc = sum(parallel(lambda job: simulate_rc(job[0], trees[job[0].name][job[2]], sections[job[0].name],
                                                   predictions[job[0].name], setting, job[1], job[2]),
                           linear_runs), [])
     flat = [row for net in nets for row in predictions[net.name]]
@@ -371,7 +410,7 @@ def prediction_table(study):
     """Header and rows of the predictions, a row for each net, driver model, edge, order and load."""
     rows = []
     for row in study.predictions:
-        for k, label in enumerate(label for label, _ in study.trees[row.net].loads):
+        for k, label in enumerate(label for label, _ in study.trees[row.net][row.edge].loads):
             rows.append((row.net, row.model, row.edge, row.order, row.fallback or "", label, ps(row.t_ab),
                          ps(row.slew_b), ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k]),
                          "" if not np.isfinite(row.ceff) else f"{row.ceff * 1e15:.3f}",
@@ -399,7 +438,7 @@ def check_table(study):
     rows = []
     for row in study.predictions:
         reference, own = transistor.get((row.net, row.edge)), linear.get((row.net, row.model, row.edge))
-        labels = [label for label, _ in study.trees[row.net].loads]
+        labels = [label for label, _ in study.trees[row.net][row.edge].loads]
         for key, name in CHECKED:
             per_load = isinstance(getattr(row, key), list)
             for k, label in enumerate(labels if per_load else [""]):
@@ -421,15 +460,16 @@ def largest_x(built):
 
 
 def leak_table(study):
-    """Each leak's measured G and C at its node's DC level, and the largest x they give on the net."""
+    """Each leak's measured G at its node's DC level, the C that each edge takes, and the largest x they give on
+    the net."""
     rows = []
     for net in study.nets:
         for k, leak in enumerate(net.leaks):
-            g, c = study.leak_gc[net.name][k]
+            g, c_rise, c_fall = study.leak_gc[net.name][k]
             rows.append((net.name, k, leak.kind, leak.cell or leak.device, leak.node,
-                         f"{study.levels[net.name][leak.node]:.5f}", f"{g:.6e}", f"{c * 1e15:.5f}",
-                         f"{largest_x(study.trees[net.name]):.4e}"))
-    return ["net", "leak", "kind", "device", "node", "level_v", "g_s", "c_ff", "largest_x"], rows
+                         f"{study.levels[net.name][leak.node]:.5f}", f"{g:.6e}", f"{c_rise * 1e15:.5f}",
+                         f"{c_fall * 1e15:.5f}", f"{largest_x(study.trees[net.name]['rise']):.4e}"))
+    return ["net", "leak", "kind", "device", "node", "level_v", "g_s", "c_rise_ff", "c_fall_ff", "largest_x"], rows
 
 
 def write_tables(study, folder):
@@ -442,7 +482,7 @@ def write_tables(study, folder):
     for name, references in (("transistor", study.transistor), ("rc_reference", study.rc_reference)):
         rows = []
         for row in references:
-            for k, label in enumerate(label for label, _ in study.trees[row.net].loads):
+            for k, label in enumerate(label for label, _ in study.trees[row.net][row.edge].loads):
                 rows.append((row.net, *((row.model,) if name == "rc_reference" else ()), row.edge, label, ps(row.t_ab),
                              ps(row.slew_b), ps(row.t_bc[k]), ps(row.t_ac[k]), ps(row.slew_load[k])))
         write_csv(folder / f"{name}.csv",

@@ -20,8 +20,10 @@ POLY_WIDTH_UM = 0.35
 WIRED_LEAK_L_UM = 23.0
 STUB_LEAK_L_UM = 19.0
 
-# the inactive driver: a held-off three-state buffer, its enable high and its input low
+# the inactive driver: a held-off three-state buffer, its enable high and its input low, and the same with its
+# input high, which the shortest wired net of each driver also carries
 INACTIVE = {"cell": KIT + "ebufn_2", "ties": '{ TE_B = "high", A = "low" }'}
+INACTIVE_HIGH = {"cell": KIT + "ebufn_2", "ties": '{ TE_B = "high", A = "high" }'}
 
 # li1 stub lengths giving x = R_stub * G_leak of about 0.2, 0.5 and 1 against the 20 kOhm leak
 STUB_LI1_UM = {"x02": 53, "x05": 133, "x10": 266}
@@ -100,15 +102,16 @@ def driver_line(cell, slew_ps, pin=None):
 
 
 def net_text(name, slew_ps, segments, leak=None, driver=DRIVER, pin=None, load_pin=LOAD["pin"]):
-    """A net with its load at C and, at D, a poly leak of the length given or the inactive driver for INACTIVE."""
+    """A net with its load at C and, at D, a poly leak of the length given or the inactive driver for INACTIVE or
+    INACTIVE_HIGH."""
     lines = [HEADER, "[net]", f'name = "{name}"', driver_line(driver, slew_ps, pin), ""]
     for upper, lower, layer, length in segments:
         lines += ["[[segment]]", f'from = "{upper}"', f'to = "{lower}"',
                   f'layer = "{layer}"', f"length_um = {length}", ""]
     lines += ["[[load]]", 'node = "C"', f'cell = "{LOAD["cell"]}"', f'pin = "{load_pin}"', ""]
-    if leak is INACTIVE:
-        lines += ["[[leak]]", 'node = "D"', 'kind = "inactive_driver"', f'cell = "{INACTIVE["cell"]}"',
-                  f'ties = {INACTIVE["ties"]}', ""]
+    if leak in (INACTIVE, INACTIVE_HIGH):
+        lines += ["[[leak]]", 'node = "D"', 'kind = "inactive_driver"', f'cell = "{leak["cell"]}"',
+                  f'ties = {leak["ties"]}', ""]
     elif leak is not None:
         lines += ["[[leak]]", 'node = "D"', 'kind = "poly"', 'device = "sky130_fd_pr__res_high_po"',
                   f"w_um = {POLY_WIDTH_UM}", f"l_um = {leak}", ""]
@@ -142,6 +145,9 @@ def dfxtp_2_sample():
         nets[f"wired_plain_l{length}"] = net_text(f"wired_plain_l{length}", 50, segments)
         nets[f"wired_poly_l{length}"] = net_text(f"wired_poly_l{length}", 50, segments, WIRED_LEAK_L_UM)
         nets[f"wired_ebufn_l{length}"] = net_text(f"wired_ebufn_l{length}", 50, segments, INACTIVE)
+        if length == min(WIRED_LENGTHS_UM):
+            nets[f"wired_ebufn_ahigh_l{length}"] = net_text(f"wired_ebufn_ahigh_l{length}", 50, segments,
+                                                            INACTIVE_HIGH)
 
     # stub family: the leak behind a resistive li1 branch
     for tag, stub in STUB_LI1_UM.items():
@@ -163,7 +169,10 @@ def driver_sample(sample):
     for length in sample.wired_um:
         segments = [("B", "E", "met1", WIRED_TRUNK_UM), ("E", "D", "met1", WIRED_STUB_UM),
                     ("E", "C", "met1", length)]
-        for kind, leak in (("plain", None), ("poly", sample.leak_l_um), ("ebufn", INACTIVE)):
+        kinds = [("plain", None), ("poly", sample.leak_l_um), ("ebufn", INACTIVE)]
+        if length == min(sample.wired_um):
+            kinds.append(("ebufn_ahigh", INACTIVE_HIGH))
+        for kind, leak in kinds:
             name = f"{sample.short}_wired_{kind}_l{length}"
             nets[name] = net_text(name, 50, segments, leak, sample.cell, sample.pin, sample.load_pin)
     stubs = WEAK_STUB_LI1_UM if sample.leak_l_um == WEAK_LEAK_L_UM else STRONG_STUB_LI1_UM

@@ -114,8 +114,8 @@ leak as its capacitance alone) and SDF (the stage model's order-3 T_AB and T_BC)
 OpenSTA time them with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, `prima` and `lumped_cap` on our Liberty
 and on the kit's, with `ccs_ceff` once and once from the SDF, and prints a CSV table of each run's T_AB, T_AC and
 slews. Each run is its own OpenSTA process, and an OpenSTA warning or a report line it cannot read stops the
-command. A net with an inactive driver is timed twice, with the held-off cell on the net and with its measured
-off-state capacitance in its place, and the column `inactive_driver` says which. Our Liberty must be written first (`make liberty`).
+command. A net with an inactive driver is timed with the held-off cell on the net and, for each edge, with the
+capacitance the method takes for that edge in its place, and the column `inactive_driver` says which. Our Liberty must be written first (`make liberty`).
 
 A net's driver must be one of the fitted drivers (sky130_fd_sc_hd__dfxtp_2, dfrbp_1, sdfxtp_4, dlxtp_1 and
 dlclkp_4, as `wurc/drivers.toml` describes them), and its load cells are extracted on first use. A driver with more

@@ -136,14 +136,28 @@ error in the load capacitance shows up as an error of the method. A poly leak is
 the kit device at the net's DC level, at 1 MHz, with 10 MHz as a check.
 
 The other leak is an inactive driver, a kit three-state cell held off on the net (sky130_fd_sc_hd__ebufn_2 with
-TE_B tied high and A tied low in the sample). The net file names the cell and ties every input, and a cell that is
-not three-state, or whose enable is missing from the ties or tied on, is refused. The cell's output pin, its enable
-and the enable's off level are read from the `three_state` attribute of the kit's Liberty. The method sees it, like
-the poly leak, as the G and C of an AC run of the extracted cell at the net's DC level (`wurc/decks/leak_driver_ac.sp`).
-That run is made at 1 Hz, with 10 Hz as the check, because the held-off ebufn_2 has an internal node that floats
-between two off transistors, with a pole near 1 kHz. In an AC sweep of the extracted cell at 1.75 V its G read
-1.1e-11 S at 1 MHz and 2.4e-11 S at 10 MHz, and settled at 4.34e-12 S below 10 Hz. The transistor reference
-instantiates the extracted cell itself, held off as the net file ties it.
+TE_B tied high in the sample, and A tied low or high). The net file names the cell and ties every input, and a cell
+that is not three-state, or whose enable is missing from the ties or tied on, is refused. The cell's output pin,
+its enable and the enable's off level are read from the `three_state` attribute of the kit's Liberty.
+
+The method sees it as a conductance and a capacitance for each edge. G comes from an AC run of the extracted cell
+at the net's DC level (`wurc/decks/leak_driver_ac.sp`). That run is made at 1 Hz, with 10 Hz as the check, because
+the held-off ebufn_2 has an internal node that floats between two off transistors, with a pole near 1 kHz. In an AC
+sweep of the extracted cell at 1.75 V its G read 1.1e-11 S at 1 MHz and 2.4e-11 S at 10 MHz, and settled at
+4.34e-12 S below 10 Hz.
+
+The capacitance is not taken from that run, because the cell's off-state capacitance moves with the level it
+passes: with A low it is largest near 0 V, with A high near VDD. It comes from an edge run of the extracted cell,
+tied as the net file ties it (`wurc/decks/leak_driver_edge.sp`, `characterise.edge_capacitances`). Its output
+rests at the level it holds before the edge, 0 V before a rise and the net's DC level before a fall, and is then
+ramped to the other level by the pin ramp (100 ps from 20% to 80%). The capacitance of each edge is the charge the
+cell draws from the start of the ramp until its output crosses 50% of VDD, the threshold the delays are measured
+at, over the voltage moved by then. Nothing in it is fitted. A linear capacitor gives the same figure for any
+ramp, and a step through 20 kOhm into the cell reaches 50% when a capacitor of that figure would, within 2%
+(`tests/test_inactive.py`). The slews of the method still see a single capacitance on each edge, while the cell's
+capacitance changes within the edge, so the slew at B can be off where the inactive driver weighs most (Results,
+The inactive driver). The transistor reference instantiates the extracted cell itself, held off
+as the net file ties it.
 
 The DC level of every net comes from an ngspice operating point of the extracted driver, wired as
 `wurc/drivers.toml` describes it, with its data pin where `DriverCell.holding` puts it (`wurc/study.py`). The
@@ -270,13 +284,14 @@ therefore not in the SPEF. OpenSTA's leaky figures are those of a tool without t
 and the report say so. The driver is OpenSTA's reading of the Liberty's tables, not our stage model, and the SPEF
 runs tell us nothing about our driver model.
 
-A net with an inactive driver is timed twice from SPEF, under its own name and with the column `inactive_driver`
-of `opensta.csv` saying how. As `instance` the held-off ebufn_2 sits on the net with TE_B tied high and A low, as a
-user's design has it, and its Z capacitance comes from the Liberty. As `capacitance` the instance is left out and
-its measured off-state capacitance is written into the SPEF at its node, which times the same as a plain net with
-that capacitor (`tests/test_inactive.py`). A second driver on the net changes OpenSTA's delay by itself, so only the
-second isolates the delay calculation, and it is the one the OpenSTA rows and the SDF run take. The bench log and
-the report print the first beside it.
+A net with an inactive driver is timed from SPEF three times, under its own name and with the column
+`inactive_driver` of `opensta.csv` saying how. As `instance` the held-off ebufn_2 sits on the net, tied as the net
+file ties it, as a user's design has it, and its Z capacitance comes from the Liberty. As `capacitance` the
+instance is left out and the capacitance that the method takes is written into the SPEF at its node, once with the
+rising edge's capacitance, read for the rise, and once with the falling edge's, read for the fall. That form times
+the same as a plain net with that capacitor (`tests/test_inactive.py`). A second driver on the net changes
+OpenSTA's delay by itself, so only the second form isolates the delay calculation, and it is the one the OpenSTA
+rows and the SDF run take. The bench log and the report print the first beside it.
 
 ## Liberty
 
