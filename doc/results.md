@@ -124,7 +124,7 @@ effective capacitance. We have not run a case that separates the two.
 
 The nets bench of `signoff run` in `make check` at commit 10b051a on this machine had OpenSTA 3.1.0 time all 83
 sample nets from the SPEF and SDF that `wurc time` writes, and `wurc report` on the same code gave the peer table
-below. `doc/errors_tt_025C_1v80.md` has since been written again with the 19 inactive-driver nets, whose own
+below. `doc/errors_tt_025C_1v80.md` has since been written again with the 25 inactive-driver nets, whose own
 figures are in the next section. Errors are against the transistor reference, signed, over every net and
 both edges whether the arc is signed off or not. OpenSTA reads a poly leak as its capacitance alone.
 
@@ -173,31 +173,45 @@ core-seconds, and `.ci/run` prints the bench's line after the sign-off.
 
 ## The inactive driver
 
-The wired family of every driver now has a net with a held-off sky130_fd_sc_hd__ebufn_2 at D (TE_B tied high, A
-tied low) at each length of its poly-leak members, 19 nets in all, so the sample holds 102. The figures below come
-from `wurc report` and `wurc simulate` on this machine with the code of commit 9895c8c, before the ladder rule
-changed (the study's `leaks.csv` holds G, C and x per net).
+The wired family of every driver has a net with a held-off sky130_fd_sc_hd__ebufn_2 at D (TE_B tied high, A tied
+low) at each length of its poly-leak members, 19 nets, and each driver's shortest wired net has it a second time
+with A tied high, 6 nets more (dfxtp_2, dfrbp_1 Q and dlxtp_1, dlclkp_4 and sdfxtp_4 at 0 um, dfrbp_1 Q_N at
+600 um), so the sample holds 108. The figures below come from `make report` (`wurc report`) on this machine with
+the code of commit a2e9f2e; the study's `leaks.csv` holds G, each edge's C and x per net.
 
-| Corner | Level at D | G | C | Largest x on the net |
-|---|---|---|---|---|
-| tt_025C_1v80 | 1.8000 V on every net, with A low and with A high | 4.36e-12 S | 2.357 fF | 2.80e-10 |
+| Corner | A | Level at D | G | C rising | C falling | Largest x on the net |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | low | 1.8000 V | 4.36e-12 S | 5.359 fF | 2.214 fF | 2.80e-10 |
+| tt_025C_1v80 | high | 1.8000 V | 8.16e-12 S | 2.219 fF | 6.076 fF | 5.25e-10 |
 
 A held-off CMOS output hardly leaks. Every ebufn_2 net sits at VDD to five digits whichever level A takes, and the
-largest x that its conductance gives (the 72 um met1 trunk or stub times G) is 2.8e-10, where the wired poly nets
-reach 1.4e-3 and the stub nets 0.2 to 1. To the method it is a capacitor. Its capacitance moves with the level,
-though: with A low the AC run gives 6.4 fF at 0 V, 5.3 fF at 0.9 V and 2.3 fF from 1.5 V up, and with A high 2.1 fF
-at 0 V and 8.0 fF at VDD. The method takes it at the net's DC level, 2.36 fF, while over a whole edge the cell holds
-about twice that (4.70 fF averaged over the swing with A low). That is the largest error the new nets bring: order
-3 misses T_AB by -4.42% on dlxtp_1_wired_ebufn_l0 rising, the shortest net of the weakest driver, where the cell's
-capacitance weighs most. It is now the worst nets_driver_delay figure of the sample and stays inside the 5% bound.
-Over all 19 nets the stage model's order 3 stays within 4.42% in T_AB and 4.45% in T_AC, and the thevenin model
-within 6.86% and 3.33%.
+largest x that its conductance gives (the 72 um met1 trunk or stub times G) is under 1e-9, where the wired poly
+nets reach 1.4e-3 and the stub nets 0.2 to 1. To the method it is a capacitor, but not a linear one. With A low the
+AC run gives 6.4 fF at 0 V, 5.3 fF at 0.9 V and 2.3 fF from 1.5 V up, and with A high 2.1 fF at 0 V and 8.0 fF at
+VDD. So each edge takes the charge the cell draws up to 50% of VDD, and the two ties give nearly mirrored figures.
+A 1 ps step through 20 kOhm into the cell reaches 50% when a capacitor of these figures would, within 1.7% with A
+low and 0.4% with A high (`tests/test_inactive.py`).
 
-OpenSTA times each ebufn_2 net twice. With the instance replaced by its measured off-state capacitance,
-dmp_ceff_elmore on our Liberty stays within -4.48% in T_AB and -5.38% in T_AC on these nets. With the held-off
-instance on the net, as a user's design has it, the same calculator is 36.97% fast in T_AB (dlxtp_1_wired_ebufn_l1400
-rising) and 40.14% with the kit's Liberty, because a second driver on the net changes how OpenSTA times it. Both
-forms are in the report's peer table.
+| Order 3 over the ebufn_2 nets | A low, 19 nets | A high, 6 nets |
+|---|---|---|
+| stage T_AB | +2.72% (dlclkp_4_wired_ebufn_l3500 fall) | +2.46% (dlclkp_4_wired_ebufn_ahigh_l0 fall) |
+| stage T_AC | -3.52% (dlclkp_4_wired_ebufn_l3500 fall) | +2.51% (the same) |
+| thevenin T_AB | +6.83% (dlclkp_4_wired_ebufn_l3500 fall) | +2.44% (dlclkp_4_wired_ebufn_ahigh_l0 fall) |
+| thevenin T_AC | +2.98% (dlclkp_4_wired_ebufn_l1500 rise) | +2.49% (the same as T_AB) |
+
+Every delay of both ties is inside the 5% bound with the stage model. The slews are not. One capacitance an
+edge cannot follow a cell whose capacitance changes within the edge: on the shortest nets, where the cell weighs
+most, the stage model's slew at B is off by -16.8% (dfrbp_1_wired_ebufn_ahigh_l0 rising), -16.7% (dlxtp_1) and
+-10.8% (dfxtp_2) with A high, and by up to -8.3% falling and +6.9% rising with A low, where the plain and poly twins
+of the same nets stay within 2.4%. The nets bench gates T_AB and T_AC alone, and this miss stands in
+`signoff/pending` as `miss:nets:inactive_driver_slew`.
+
+OpenSTA times each ebufn_2 net three times. With the instance replaced by the capacitance that the method takes
+for each edge, dmp_ceff_elmore on our Liberty stays within +4.07% in T_AB and -4.62% in T_AC with A low
+(dlclkp_4_wired_ebufn_l3500 rising) and within +1.60% and +1.59% with A high. With the held-off instance on the
+net, as a user's design has it, the same calculator is 36.97% fast in T_AB with A low (dlxtp_1_wired_ebufn_l1400
+rising) and 23.32% with A high (dfrbp_1_qn_wired_ebufn_ahigh_l600 rising), and 40.14% with the kit's Liberty,
+because a second driver on the net changes how OpenSTA times it. Both forms are in the report's peer table.
 
 ebufn_2 is in the written Liberty with its function, `three_state : "TE_B"`, the arc A to Z and the enable and
 disable arcs from TE_B. `signoff run` judged every ebufn_2 item within its bounds in a run of the liberty, logic,
