@@ -224,10 +224,11 @@ Liberty. As a second measurement of that figure, the AC capacitance of the extra
 gives 5.23 fF rising and 4.70 fF falling, within 0.3% and 7.4% (`tests/test_inactive.py`).
 
 The cell's Liberty runs took 127.6 core-seconds at tt from an empty cache (744 runs, 107.6 s of ngspice and 20.0 s
-of Python), and a `wurc simulate` of the 19 nets with both driver models took 113 core-seconds on this machine
-(their levels, leaks, transistor runs, rc_references and predictions). Together, about 4 core-minutes, they exceed
-the 2 core-minutes a corner that this step may add, and stand in `signoff/pending` as
-`miss:budget:inactive_driver`.
+of Python). A `wurc simulate` of the 25 nets with both driver models, pinned to two cores with nothing in its cache
+but the header, the extracted cells and the driver models, took 84.4 core-seconds (45.5 s) on this machine with
+the code of commit 46bcb14 (their levels, leaks and edge runs, transistor runs, rc_references and predictions).
+Together, about 3.5 core-minutes, they exceed the 2 core-minutes a corner that this step may add, and stand in
+`signoff/pending` as `miss:budget:inactive_driver`.
 
 ## Ladders, the rc bench and faults that run from the cache
 
