@@ -260,11 +260,56 @@ def test_a_library_with_one_arc_left_out_times_a_sample_net_with_no_warning(tmp_
     assert arrival and float(arrival.group(1)) > 0, output
 
 
+# side states
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_figure_takes_its_own_slowest_side_state_in_either_order(order):
+    # the larger delay and the larger transition come from different states
+    points = [liberty.Point(400e-12, 205e-12), liberty.Point(402e-12, 219e-12), liberty.Point(398e-12, 221e-12)]
+    assert liberty.slowest(points[::order]) == liberty.Point(402e-12, 221e-12)
+
+
+def test_a_released_output_keeps_no_transition_and_one_measured_at_some_states_only_fails():
+    assert math.isnan(liberty.slowest([liberty.Point(3e-10, math.nan), liberty.Point(4e-10, math.nan)]).transition)
+    with pytest.raises(liberty.LibertyError, match="transition: measured at some side states and not at others"):
+        liberty.slowest([liberty.Point(3e-10, math.nan), liberty.Point(4e-10, 1e-10)])
+
+
+def clear_state():
+    spec = liberty.read_cells()["sky130_fd_sc_hd__dfrbp_1"]
+    arc = next(arc for arc in spec.arcs if (arc.related, arc.output) == ("RESET_B", "Q"))
+    state = liberty.EdgeState(arc, "fall", [10e-12, 50e-12], [9e-15, 43e-15])
+    state.sides = [tuple(sorted(option.items())) for option in liberty.side_states(arc, "fall")]
+    return state
+
+
+def test_every_side_state_runs_at_every_point_and_each_entry_is_the_slowest_there():
+    state = clear_state()
+    assert [dict(sides) for sides in state.sides] == [{"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0},
+                                                      {"CLK": 1, "D": 1}]
+    assert len(state.grid()) == 4 * 2 * 2
+
+    # CLK low is slowest in transition at the small load and CLK high at the large one, as on dfrbp_1's clear arc
+    found = {}
+    for request in state.grid():
+        clk = dict(request.sides)["CLK"]
+        large = request.load > 20e-15
+        found[request] = liberty.Point(398e-12 + 4e-12 * clk, (205e-12 + 14e-12 * clk) if large
+                                       else (60e-12 - 2e-12 * clk))
+    assert state.point(found, 10e-12, 43e-15) == liberty.Point(402e-12, 219e-12)
+    assert state.point(found, 10e-12, 9e-15) == liberty.Point(402e-12, 60e-12)
+    counts = state.slowest_states(found)
+    assert counts["delay"] == {(("CLK", 1), ("D", 0)): 4}
+    assert counts["transition"] == {(("CLK", 0), ("D", 0)): 2, (("CLK", 1), ("D", 0)): 2}
+    assert liberty.slowest_text(counts) == "delay: CLK=1 D=0 at 4; transition: CLK=0 D=0 at 2, CLK=1 D=0 at 2"
+
+
 def test_a_corner_expects_its_probes_grids_centres_and_pins():
     cells = {name: spec for name, spec in liberty.read_cells().items() if name == "sky130_fd_sc_hd__dfxtp_1"}
     assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (1 + 7 * 7 + 6 * 6) + 2
+    # SCD of sdfxtp_4 takes either level, so each point runs twice
     cells = {name: spec for name, spec in liberty.read_cells().items() if name == "sky130_fd_sc_hd__sdfxtp_4"}
-    assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (2 + 1 + 7 * 7 + 6 * 6) + 4
+    assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * (1 + 2 * (7 * 7 + 6 * 6)) + 4
     cells = {name: spec for name, spec in liberty.read_cells().items() if name == EBUFN}
     assert liberty.expected_runs(cells, kit.corner(CORNER)) == 2 * 1 + 3 * 2 * (7 * 7 + 6 * 6) + 2 + 2
 
@@ -327,3 +372,42 @@ def first_rise(t, v, level):
     """Where v first rises through level after the ramp starts at 0.5 ns, between the samples either side."""
     k = np.flatnonzero((t > 0.5e-9) & (v >= level))[0]
     return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+# the clear arc of dfrbp_1 with CLK held high
+
+@pytest.fixture(scope="module")
+def cleared_with_clk_high(tmp_path_factory):
+    """RESET_B falling at 10 ps (20% to 80%) into 43.471 fF on Q, a grid point of the clear table, from Q = 1 with
+    CLK held high after the edge that stored it and D at either level; Q's fall delay and transition by D."""
+    root = tmp_path_factory.mktemp("clear")
+    includes = [ROOT / "build" / "header" / f"{CORNER}.spice",
+                ROOT / "build" / "extracted" / "sky130_fd_sc_hd__dfrbp_1.spice"]
+    jobs = [spice.Job(f"d{d}", {"clk_after": 1, "d_after": d, "slew": 10e-12, "load": 43.47085e-15}) for d in (0, 1)]
+    runs = spice.run((CASES / "dfrbp_clear.sp").read_text(), jobs, includes=includes,
+                     analysis="tran 1e-12 5e-9 0 1e-12", vectors=["v(reset_b)", "v(q)"], batch="clear", root=root)
+    found = {}
+    for name, data in runs.items():
+        t, reset_b, q = data.T
+        assert np.interp(2.9e-9, t, q) > 0.99 * VDD, f"{name}: Q does not hold 1 before the reset"
+        found[name] = (first_fall(t, q, 0.5 * VDD) - first_fall(t, reset_b, 0.5 * VDD),
+                       first_fall(t, q, 0.2 * VDD) - first_fall(t, q, 0.8 * VDD))
+    return found
+
+
+def first_fall(t, v, level):
+    """Where v first falls through level after the reset's ramp starts at 3 ns, between the samples either side."""
+    k = np.flatnonzero((t > 3e-9) & (v <= level))[0]
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+@pytest.mark.parametrize("figure, name", [(0, "cell_fall"), (1, "fall_transition")])
+def test_the_clear_table_holds_to_the_reset_with_clk_high(cleared_with_clk_high, figure, name):
+    slews, loads, values = read_tables((ROOT / "lib" / f"wurc_{CORNER}.lib").read_text(), "sky130_fd_sc_hd__dfrbp_1",
+                                       "Q", "RESET_B", name, "clear")
+    # read as OpenSTA reads it, between grid points where the index has none at 43.471 fF
+    stated = liberty.interpolate(slews, loads, values, 0.01, 0.04347085) * 1e-9
+    for d, found in cleared_with_clk_high.items():
+        bound = max(0.05 * found[figure], 2e-12)
+        assert abs(stated - found[figure]) <= bound, (f"{name} with CLK high, {d}: the table gives "
+                                                      f"{stated * 1e12:.1f} ps, the run {found[figure] * 1e12:.1f} ps")

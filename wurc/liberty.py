@@ -54,9 +54,6 @@ STOP_GRID = 0.1e-9
 STEP_FLOOR = 5e-12
 STEP_SHARE = 1 / 80
 
-# the probe of side states runs at this point of the grid
-PROBE = (3, 3)
-
 # three-state outputs: an enable run holds the output at the other rail through a conductance of PULL_ON until its
 # ramp starts, as signoff starts it, and a disable run ties it to the other rail through PULL_RESISTANCE. A disable
 # delay ends where the output has moved RELEASE_SHARE of VDD from the level it was driven to, which the pull takes
@@ -380,8 +377,10 @@ def midpoint_error(predicted, measured):
 
 @dataclass
 class EdgeTables:
-    """The delay and transition tables of one arc edge over its index, its worst midpoint miss (percent of the
-    value, or of 40 ps where that is smaller) and whether every midpoint met the half bound."""
+    """The delay and transition tables of one arc edge over its index, each entry the slowest of its side states,
+    how many grid points each side state is the slowest at (figure -> {state: count}, empty without side inputs),
+    its worst midpoint miss (percent of the value, or of 40 ps where that is smaller) and whether every midpoint
+    met the half bound."""
     slews: list
     loads: list
     points: dict
@@ -527,31 +526,68 @@ FIGURES = ("delay", "transition")
 
 @dataclass
 class EdgeState:
+    """One arc edge while it is characterised: its index, every side state it allows (each a sorted tuple of
+    (input, level)), and the drives that time its runs."""
     arc: ArcSpec
     edge: str
     slews: list
     loads: list
-    sides: tuple = ()
+    sides: list = field(default_factory=list)
     drive: float = 0.0
     prior_drive: float = 0.0
     checked: set = field(default_factory=set)
     worst: tuple = (0.0, "", -1, -1)
     done: bool = False
 
-    def request(self, slew, load):
-        return Request(self.arc, self.edge, self.sides, slew, load, self.drive, self.prior_drive)
+    def requests(self, slew, load):
+        """The runs of one point, a side state each."""
+        return [Request(self.arc, self.edge, sides, slew, load, self.drive, self.prior_drive) for sides in self.sides]
 
     def grid(self):
-        return [self.request(slew, load) for slew in self.slews for load in self.loads]
+        return [request for slew in self.slews for load in self.loads for request in self.requests(slew, load)]
 
     def centres(self):
-        """The centres of the cells not checked yet, by (i, j)."""
+        """The centres of the cells not checked yet, by (i, j), as (slew, load)."""
         found = {}
         for i, j in itertools.product(range(len(self.slews) - 1), range(len(self.loads) - 1)):
             cell = (self.slews[i], self.slews[i + 1], self.loads[j], self.loads[j + 1])
             if cell not in self.checked:
-                found[i, j] = self.request(0.5 * (cell[0] + cell[1]), 0.5 * (cell[2] + cell[3]))
+                found[i, j] = (0.5 * (cell[0] + cell[1]), 0.5 * (cell[2] + cell[3]))
         return found
+
+    def point(self, found, slew, load):
+        """The slowest of the side states at one point, each figure on its own: the largest delay and the largest
+        transition, which may come from different states."""
+        return slowest([found[request] for request in self.requests(slew, load)])
+
+    def slowest_states(self, found):
+        """For each figure, how many grid points each side state is the slowest at, as figure -> {state: count};
+        the first state in order wins a tie."""
+        counts = {}
+        for key in self.arc.figures():
+            for slew in self.slews:
+                for load in self.loads:
+                    requests = self.requests(slew, load)
+                    values = [getattr(found[request], key) for request in requests]
+                    if all(math.isnan(value) for value in values):
+                        continue
+                    chosen = requests[int(np.nanargmax(values))].sides
+                    counts.setdefault(key, {}).setdefault(chosen, 0)
+                    counts[key][chosen] += 1
+        return counts
+
+
+def slowest(points):
+    """A Point of the largest delay and the largest transition among points; a figure that every point lacks (a
+    released output's transition) stays nan, and one that some lack fails."""
+    figures = []
+    for key in ("delay", "transition"):
+        values = [getattr(point, key) for point in points]
+        missing = [math.isnan(value) for value in values]
+        if any(missing) and not all(missing):
+            raise LibertyError(f"{key}: measured at some side states and not at others")
+        figures.append(math.nan if all(missing) else max(values))
+    return Point(*figures)
 
 
 def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=None):
@@ -564,30 +600,25 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         for edge in arc.edges():
             states.append(EdgeState(arc, edge, list(slews), list(loads)))
 
-    # the slowest side state of each edge, from one probe point, and the drive of each output edge: the time
-    # constant of its transition into the largest load, over that load. The output's last stage drives every arc
-    # of an output alike, so one probe an output edge serves them all, at any side state; a disabled output is
-    # moved by the pull alone and is no probe.
-    probes, drive_probes = {}, {}
+    # every side state of an edge runs at every point, and each table takes the slowest of them point by point,
+    # since a side state that is slowest at one point need not be at another (dfrbp_1's clear transition is
+    # slowest with CLK low at small loads and with CLK high at large ones).
+    # The drive of each output edge is the time constant of its transition into the largest load, over that load.
+    # The output's last stage drives every arc of an output alike, so one probe an output edge serves them all, at
+    # any side state; a disabled output is moved by the pull alone and is no probe.
+    drive_probes = {}
     for state in states:
         options = side_states(state.arc, state.edge)
-        if len(options) > 1:
-            i, j = PROBE
-            probes[id(state)] = [Request(state.arc, state.edge, tuple(sorted(option.items())), state.slews[i],
-                                         state.loads[j]) for option in options]
+        state.sides = [tuple(sorted(option.items())) for option in options]
         if state.arc.stimulus != "disable":
             drive_probes.setdefault((state.arc.output, state.edge), Request(
-                state.arc, state.edge, tuple(sorted(options[0].items())), state.slews[0], state.loads[-1]))
-    runner.run([request for requests in probes.values() for request in requests] + list(drive_probes.values()))
+                state.arc, state.edge, state.sides[0], state.slews[0], state.loads[-1]))
+    runner.run(list(drive_probes.values()))
     drives = {key: drive_resistance(runner.found[request], request.load) for key, request in drive_probes.items()}
 
     # the edge before the measured one drives the other way; an output measured in one direction only has the
     # probe's rule before its edge
     for state in states:
-        if id(state) in probes:
-            state.sides = max(probes[id(state)], key=lambda request: runner.found[request].delay).sides
-        else:
-            state.sides = tuple(sorted(side_states(state.arc, state.edge)[0].items()))
         other = "fall" if state.edge == "rise" else "rise"
         state.drive = PULL_RESISTANCE if state.arc.stimulus == "disable" else drives[state.arc.output, state.edge]
         state.prior_drive = drives.get((state.arc.output, other), 0.0)
@@ -598,13 +629,17 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         if not active:
             break
         centres = {id(state): state.centres() for state in active}
-        runner.run([request for state in active for request in state.grid() + list(centres[id(state)].values())])
+        runner.run([request for state in active
+                    for request in state.grid() + [request for slew, load in centres[id(state)].values()
+                                                   for request in state.requests(slew, load)]])
         for state in active:
             figures = state.arc.figures()
-            tables = {key: [[getattr(runner.found[state.request(slew, load)], key) for load in state.loads]
-                            for slew in state.slews] for key in figures}
-            measured = {cell: {key: getattr(runner.found[request], key) for key in figures}
-                        for cell, request in centres[id(state)].items()}
+            points = {(slew, load): state.point(runner.found, slew, load) for slew in state.slews
+                      for load in state.loads}
+            tables = {key: [[getattr(points[slew, load], key) for load in state.loads] for slew in state.slews]
+                      for key in figures}
+            measured = {cell: {key: getattr(state.point(runner.found, slew, load), key) for key in figures}
+                        for cell, (slew, load) in centres[id(state)].items()}
             slew_splits, load_splits, worst = splits(state.slews, state.loads, tables, measured)
             for (i, j) in measured:
                 state.checked.add((state.slews[i], state.slews[i + 1], state.loads[j], state.loads[j + 1]))
@@ -620,9 +655,9 @@ def characterise_cell(cell_spec, corner, includes, root=Path("build"), workers=N
         where = (f"{figure} at slew {midpoints(state.slews[i:i + 2])[0] / 1e-12:.4g} ps, load "
                  f"{midpoints(state.loads[j:j + 2])[0] / 1e-15:.4g} fF" if figure else "")
         found[state.arc, state.edge] = EdgeTables(
-            state.slews, state.loads, {(slew, load): runner.found[state.request(slew, load)]
+            state.slews, state.loads, {(slew, load): state.point(runner.found, slew, load)
                                        for slew in state.slews for load in state.loads},
-            dict(state.sides), error * MIDPOINT_SHARE * 100, where, state.done)
+            state.slowest_states(runner.found), error * MIDPOINT_SHARE * 100, where, state.done)
     return found
 
 
@@ -810,8 +845,8 @@ def cell_lines(result):
 # ---------------------------------------------------------------- a corner
 
 def expected_runs(cells, corner):
-    """The runs of a corner before any refinement: side probes, a drive probe an output edge, grids, their centres
-    and the pins."""
+    """The runs of a corner before any refinement: a drive probe an output edge, the grids and their centres at
+    every side state, and the pins."""
     count = 0
     for name, spec in cells.items():
         count += len(kit_pins(name).inputs) + 2 * len(spec.table.get("three_state", {}))
@@ -820,8 +855,7 @@ def expected_runs(cells, corner):
             slews, loads = kit.liberty_index(name, arc.output, arc.related, corner)
             for edge in arc.edges():
                 sides = len(side_states(arc, edge))
-                count += (sides if sides > 1 else 0) + len(slews) * len(loads)
-                count += (len(slews) - 1) * (len(loads) - 1)
+                count += sides * (len(slews) * len(loads) + (len(slews) - 1) * (len(loads) - 1))
     return count
 
 
@@ -875,9 +909,11 @@ def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
     spice.expect(expected_runs(cells, corner))
 
     # the cells run side by side with one worker each, so that a batch loads the models once and no core waits for
-    # the last run of another cell's batch
+    # the last run of another cell's batch; the cells with the most runs start first, so that the last to end is
+    # a short one
+    order = sorted(cells, key=lambda name: expected_runs({name: cells[name]}, corner), reverse=True)
     with ThreadPoolExecutor(max_workers=spice._workers(workers)) as pool:
-        futures = {name: pool.submit(cell_result, spec, corner, root, 1) for name, spec in cells.items()}
+        futures = {name: pool.submit(cell_result, cells[name], corner, root, 1) for name in order}
         for future in as_completed(futures.values()):
             if future.exception() is not None:
                 for waiting in futures.values():
@@ -891,16 +927,30 @@ def characterise(corner, root=Path("build"), workers=None, cells_path=CELLS):
     return path, results, misses
 
 
+def slowest_text(counts):
+    """How many grid points each side state is the slowest at, figure by figure, or - for an arc without side
+    inputs."""
+    parts = []
+    for key, by_state in counts.items():
+        if any(by_state):
+            states = ", ".join(f"{' '.join(f'{pin}={level}' for pin, level in state)} at {count}"
+                               for state, count in sorted(by_state.items()))
+            parts.append(f"{key}: {states}")
+    return "; ".join(parts) or "-"
+
+
 def summary(results, corner):
-    """A short report of each arc edge (its index, the side state it was run at and its worst midpoint) and of
-    each input pin's capacitance beside the kit's, which is printed here and used nowhere."""
+    """A short report of each arc edge (its index, how many grid points each side state is the slowest at, and its
+    worst midpoint) and of each input pin's capacitance beside the kit's, which is printed here and used
+    nowhere."""
     corner = kit.corner(corner)
     lines = [f"# Liberty arcs at {corner.name}", "",
-             "| Cell | Arc | Edge | Slews x loads | Side state | Worst midpoint miss (%) | Where | Written |",
+             "| Cell | Arc | Edge | Slews x loads | Slowest side state: grid points | Worst midpoint miss (%) | "
+             "Where | Written |",
              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         for (arc, edge), found in result.tables.items():
-            side = " ".join(f"{pin}={level}" for pin, level in found.sides.items()) or "-"
+            side = slowest_text(found.sides)
             lines.append(f"| {result.spec.name} | {arc.related} to {arc.output} ({arc.timing_type}) | {edge} | "
                          f"{len(found.slews)} x {len(found.loads)} | {side} | {found.worst:.2f} | {found.worst_at} | "
                          f"{'no' if arc in result.left_out else 'yes'} |")
