@@ -316,3 +316,9 @@ was repeated with the same result. The numbers follow the earlier reviews'.
      - high
      - Each edge takes the charge to 50% of VDD.
      - ``tests/test_inactive.py``; A-high nets in the sample.
+   * - 21
+     - One probe point chose each arc's side state, so dfrbp_1's clear fall_transition ran 6.6% short with CLK
+       high.
+     - high
+     - Every side state runs at every point; each entry takes the slowest.
+     - ``tests/test_liberty.py``, a deck of its own.

@@ -314,8 +314,13 @@ Each run measures one output edge (`wurc/decks/cell_arc.sp`). The other inputs f
 input then moves on a straight ramp whose 20%-80% time is the table's slew, with the load on the measured output
 alone. Delays run from the input's 50% crossing to the output's, and transitions from 20% to 80%, the thresholds of
 the kit's Liberty. Where an input beside the related one may take either level (SCD of sdfxtp_4, CLK and D of
-dfrbp_1 before a reset, GATE of dlclkp_4 while CLK is high), every combination is run at one point of the grid and
-the slowest is kept, since `signoff run` holds a table to the slowest side state its `when` allows.
+dfrbp_1 before a reset, GATE of dlclkp_4 while CLK is high), every combination is run at every grid point and cell
+centre, and each entry of the delay table and of the transition table is the slowest of them at that point, each
+figure on its own, since `signoff run` holds a table to the slowest side state its `when` allows. One state is not
+slowest everywhere: dfrbp_1's clear transition is slowest with CLK low at small loads and with CLK high at large
+ones, where a reset with CLK high is 6.6% slower in transition at 10 ps and 43.471 fF (219.0 ps against 204.6 ps),
+so a state chosen at one point left the table short there. The midpoint rule judges each table against the slowest
+state at each centre.
 
 ebufn_2 has no storage, so its runs start from the operating point of the inputs' first levels and the related
 input moves at 0.2 ns. An enable run starts with Z held at the other rail through 1 kOhm, which lets go as TE_B's

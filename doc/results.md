@@ -394,32 +394,54 @@ before it, and a flop's clock-to-output delay at small loads had not quite settl
 
 ## Liberty
 
-`wurc characterise` on the code of commit a3d428d wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
-`lib/wurc_tt_025C_1v80.lib`) from 1,824 ngspice runs of the six cells. Every arc of the table in `doc/method.md`
-met the 2.5% midpoint rule, so none is left out. Three tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 11
-loads) and both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling). The probes of the side inputs chose
-SCD = 1 for sdfxtp_4's rising Q and SCD = 0 for its falling Q, CLK = 0 and D = 1 before dfrbp_1's reset, and
-GATE = 1 while dlclkp_4's CLK falls.
+`wurc characterise` on the code of commit 99766d8 wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
+`lib/wurc_tt_025C_1v80.lib`) from 3,619 ngspice runs of the seven cells. Every arc of the table in `doc/method.md`
+met the 2.5% midpoint rule, so none is left out. Some tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 10
+loads), both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling) and three of ebufn_2. From an empty
+cache, pinned to two cores of this machine (`taskset -c 4,5`) beside other work, that `wurc characterise` took 516 s,
+or 1,008 core-seconds (16.8 core-minutes), against the 6 core-minutes a corner of the budget, and it stands in
+`signoff/pending` as `miss:budget:liberty`. The cells with the most runs start first, so that dfrbp_1, with a third
+of the runs, does not end alone on one core.
 
-`signoff run signoff/wurc.toml` on the same build, on this machine, ended in SIGNOFF PASS with the benches and
-faults as well, and passed the liberty (22 items), logic (7),
-arcs (87) and reference checks, with the rebuilt Liberty equal to the committed one. The arcs check compares each
-table at one grid point and one point between, and its worst gap per cell, against the nearest end of ngspice's
-range of side states, was:
+Every side state runs at every point, and the slowest state changes across a table. The counts below are the grid
+points at which each state is the slowest, from that run's summary:
+
+| Arc | Edge | Side states | Slowest delay at | Slowest transition at |
+|---|---|---|---|---|
+| dfrbp_1 RESET_B to Q (clear) | fall | CLK, D | CLK=0 D=0 7, CLK=0 D=1 31, CLK=1 D=0 30, CLK=1 D=1 22 | CLK=0 D=0 12, CLK=0 D=1 46, CLK=1 D=0 20, CLK=1 D=1 12 |
+| dfrbp_1 RESET_B to Q_N (preset) | rise | CLK, D | CLK=0 D=0 2, CLK=0 D=1 40, CLK=1 D=1 7 | CLK=0 D=0 15, CLK=0 D=1 15, CLK=1 D=0 11, CLK=1 D=1 8 |
+| sdfxtp_4 CLK to Q | rise | SCD | SCD=1 49 | SCD=0 14, SCD=1 35 |
+| sdfxtp_4 CLK to Q | fall | SCD | SCD=0 48, SCD=1 1 | SCD=0 25, SCD=1 24 |
+| dlclkp_4 CLK to GCLK | fall | GATE | GATE=0 24, GATE=1 40 | GATE=0 15, GATE=1 49 |
+
+D hardly moves a reset, so its two levels split the points of each CLK level by differences of under 0.03%. CLK
+does not: dfrbp_1's clear transition is slowest with CLK low up to 9.1 fF, by up to 6.1%, and with CLK high from
+23.95 fF, by up to 5.6%. At 10 ps and 43.471 fF, where a reset with CLK high gives a transition of 219.0 ps and
+one with CLK low 204.6 ps, the table reads 218.65 ps, and its cell_fall 400.18 ps against 401.8 ps with CLK high
+(`tests/test_liberty.py`, with a deck of its own).
+
+`signoff run signoff/wurc.toml` (`make signoff`) on the same build, on this machine, ended in SIGNOFF PASS with the
+benches and faults as well, and passed the liberty (25 items), logic (8), arcs (105) and reference checks, with the
+rebuilt Liberty equal to the committed one. The arcs check compares each table at one grid point and one point
+between, and its worst gap per cell, against the nearest end of ngspice's range of side states, was:
 
 | Cell | Worst arc error (%) | Table and point | Median against the kit's tables (%) |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1 | -1.08 | CLK to Q fall delay, 466.5 ps, 2.37 fF (between points) | 5.56 |
-| sky130_fd_sc_hd__dfxtp_2 | +0.88 | CLK to Q rise slew, 53.1 ps, 1.46 fF | 4.60 |
-| sky130_fd_sc_hd__dfrbp_1 | +1.52 | CLK to Q_N fall slew, 202.4 ps, 2.41 fF (between points) | 5.23 |
-| sky130_fd_sc_hd__sdfxtp_4 | -0.85 | CLK to Q fall slew, 87.8 ps, 34.5 fF (between points) | 3.98 |
-| sky130_fd_sc_hd__dlxtp_1 | -0.56 | D to Q fall delay, 87.8 ps, 0.90 fF (between points) | 6.40 |
-| sky130_fd_sc_hd__dlclkp_4 | -1.39 | CLK to GCLK rise delay, 466.5 ps, 41.9 fF (between points) | 3.70 |
+| sky130_fd_sc_hd__dfxtp_1 | -1.10 | CLK to Q fall delay, 466.5 ps, 2.37 fF (between points) | 5.56 |
+| sky130_fd_sc_hd__dfxtp_2 | +1.38 | CLK to Q rise slew, 53.1 ps, 1.46 fF | 4.59 |
+| sky130_fd_sc_hd__dfrbp_1 | +2.21 | CLK to Q_N fall slew, 202.4 ps, 2.41 fF (between points) | 4.96 |
+| sky130_fd_sc_hd__sdfxtp_4 | -0.84 | CLK to Q fall slew, 87.8 ps, 34.5 fF (between points) | 3.94 |
+| sky130_fd_sc_hd__dlxtp_1 | +0.97 | D to Q fall slew, 87.8 ps, 0.90 fF (between points) | 6.40 |
+| sky130_fd_sc_hd__dlclkp_4 | -1.39 | CLK to GCLK rise delay, 466.5 ps, 41.9 fF (between points) | 3.66 |
+| sky130_fd_sc_hd__ebufn_2 | +1.62 | A to Z fall slew, 202.4 ps, 3.63 fF (between points) | 11.04 |
 
-The median over all 1,972 entries against the kit's own tables is 4.75% (at most 10%, as the reference check
-requires of extracted netlists), from `models/reference.tt_025C_1v80.csv` of that run. Our delays run longer than
-the kit's, which fits the extracted netlists: the kit's tables held against the same netlists missed the arcs check
-by up to 17.6% in a scratch run (not kept) made before this Liberty was written.
+dfrbp_1's clear arc is within 0.65% at both of signoff's points (506.9 ps against 506.7 ps and 471.4 ps against
+472.5 to 472.7 ps in delay, 60.59 ps against 59.09 to 60.59 ps and 58.36 to 60.2 ps in slew), and its preset arc
+within 1.38%. Each entry of both is the slowest side state at its grid point, and each cell centre of both is
+within 2.38% of the slowest state there (the midpoint rule). The median over all 2,422 entries against the kit's own tables is 5.22% (at most 10%, as the reference
+check requires of extracted netlists), from `models/reference.tt_025C_1v80.csv` of that run. Our delays run longer
+than the kit's, which fits the extracted netlists: the kit's tables held against the same netlists missed the arcs
+check by up to 17.6% in a scratch run (not kept) made before the first Liberty was written.
 
 Yosys maps `tests/cases/yosys/registers.v` onto the written file with `dfflibmap` and no warning: the shift register
 with reset to three dfrbp_1, its plain stage to dfxtp_1 (the smaller of the two dfxtp cells), the latch to dlxtp_1,
