@@ -400,7 +400,7 @@ met the 2.5% midpoint rule, so none is left out. Some tables gained midpoints: d
 loads), both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling) and three of ebufn_2. From an empty
 cache, pinned to two cores of this machine (`taskset -c 4,5`) beside other work, that `wurc characterise` took 516 s,
 or 1,008 core-seconds (16.8 core-minutes), against the 6 core-minutes a corner of the budget, and it stands in
-`signoff/pending` as `miss:budget:liberty`. The cells with the most runs start first, so that dfrbp_1, with a third
+`signoff/pending` as `miss:budget:liberty`. The cells with the most runs start first, so that dfrbp_1, with over a third
 of the runs, does not end alone on one core.
 
 Every side state runs at every point, and the slowest state changes across a table. The counts below are the grid
