@@ -219,8 +219,7 @@ def measured_trees(nets, levels, setting):
     asked = [(leak, levels[net.name][leak.node]) for net, _, leak in requests]
     values = characterise.leak_gcs(asked, setting.corner, setting.includes[:1], setting.root, netlists)
     driven = [(leak, level) for leak, level in asked if leak.kind == "inactive_driver"]
-    edges = iter(characterise.edge_capacitances(driven, setting.corner, setting.includes[:1], setting.root, netlists)
-                 if driven else [])
+    edges = iter(characterise.edge_capacitances(driven, setting.corner, setting.includes[:1], setting.root, netlists))
     leak_gc = {}
     for (net, k, leak), (g, c) in zip(requests, values):
         leak_gc[(net.name, k)] = (g, *next(edges)) if leak.kind == "inactive_driver" else (g, c, c)
@@ -247,6 +246,7 @@ def net_sections(trees):
 
 
 def unique_trees(trees):
+    """The distinct trees of a net's edges, each once."""
     return list({id(built): built for built in trees.values()}.values())
 
 
@@ -272,11 +272,11 @@ class Prediction:
 def predict_tree(net, trees, models, vdd, names=drivers.NAMES):
     """Orders 1 to 3, both edges and each driver model, each edge on its own tree; a failed lookup or load model
     is a 100% miss of that row, never a stop."""
-    moments = {}
+    swept = {}
     for built in unique_trees(trees):
-        sweep = admittance.upstream(built)
-        transfers = elmore.downstream(built, sweep)
-        y = sweep.y_node[0]
+        moments = admittance.upstream(built)
+        transfers = elmore.downstream(built, moments)
+        y = moments.y_node[0]
         pairs = [(float(transfers[index, 0]), float(transfers[index, 1])) for _, index in built.loads]
         loads = {}
         for order in ORDERS:
@@ -284,12 +284,12 @@ def predict_tree(net, trees, models, vdd, names=drivers.NAMES):
                 loads[order] = lumped.load_model(y, order)
             except lumped.LoadModelError as error:
                 loads[order] = error
-        moments[id(built)] = (y, pairs, loads)
+        swept[id(built)] = (y, pairs, loads)
     rows = []
     for model in names:
         for edge, rising in EDGES:
             built = trees[edge]
-            y, pairs, loads = moments[id(built)]
+            y, pairs, loads = swept[id(built)]
             try:
                 driver, ceff = drivers.lookup_for_tree(models, net.driver_cell, rising, net.input_slew, y, vdd, model,
                                                        net.driver_pin or None)
@@ -368,10 +368,9 @@ def run_study(setting, models, nets, references=True, names=drivers.NAMES):
             # the transistor deck holds the cells themselves, so its ladder is the same on either edge's tree,
             # while its timing takes the slower edge's settling and the faster edge's slew
             stage = stage_of(models, net)
-            edge_trees_of = unique_trees(trees[net.name])
-            settle = None if stage is None else max(tree_settle(built, stage, ramp_of(net), vdd)
-                                                     for built in edge_trees_of)
-            slew = None if stage is None else min(b_slew(built, stage, vdd) for built in edge_trees_of)
+            distinct = unique_trees(trees[net.name])
+            settle = None if stage is None else max(tree_settle(built, stage, ramp_of(net), vdd) for built in distinct)
+            slew = None if stage is None else min(b_slew(built, stage, vdd) for built in distinct)
             runs.append(placement(net, trees[net.name]["rise"], sections[net.name], settle,
                                   device_count(driver_cells([net]), includes), slew))
         decks = transistor_decks(runs)

@@ -397,11 +397,13 @@ before it, and a flop's clock-to-output delay at small loads had not quite settl
 `wurc characterise` on the code of commit 99766d8 wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
 `lib/wurc_tt_025C_1v80.lib`) from 3,619 ngspice runs of the seven cells. Every arc of the table in `doc/method.md`
 met the 2.5% midpoint rule, so none is left out. Some tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 10
-loads), both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling) and three of ebufn_2. From an empty
-cache, pinned to two cores of this machine (`taskset -c 4,5`) beside other work, that `wurc characterise` took 516 s,
-or 1,008 core-seconds (16.8 core-minutes), against the 6 core-minutes a corner of the budget, and it stands in
-`signoff/pending` as `miss:budget:liberty`. The cells with the most runs start first, so that dfrbp_1, with over a third
-of the runs, does not end alone on one core.
+loads), both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling) and three of ebufn_2.
+
+From an empty cache, pinned to two cores of this machine (`taskset -c 4,5`) beside other work, that `wurc
+characterise` took 516 s, or 1,008 core-seconds (16.8 core-minutes) of user and system time, against the 6
+core-minutes a corner of the budget, and it stands in `signoff/pending` as `miss:budget:liberty`. The cells with
+the most runs start first, dfrbp_1 with over a third of them, and the two cores were busy for 1,008 of the 1,032
+core-seconds that the run lasted.
 
 Every side state runs at every point, and the slowest state changes across a table. The counts below are the grid
 points at which each state is the slowest, from that run's summary:
