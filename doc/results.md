@@ -481,29 +481,27 @@ from the cache, and nets extracted from a routed block are not built; each stand
 
 ## Budget
 
-The clean-clone `.ci/run` of commit ecadb26 with an empty HOME and ../shared beside it, pinned to two cores with
-`taskset -c 6,7`, took 33 minutes and ended in SIGNOFF PASS with all eight checks judged, for one corner, five
-drivers, seven Liberty cells and 102 nets. The machine ran other work on its other cores at the same time. Core
-figures are the seconds on two cores, doubled. The per-driver seconds come from the fit's and the drivers bench's
-own lines, and the benches' seconds from their logs' times, since signoff runs them side by side with its own
-logic and arcs runs.
+The clean-clone `.ci/run` of commit 2c1b306 with an empty HOME and ../shared beside it, pinned to two cores with
+`taskset -c 4,5`, took 24 minutes 31 seconds and ended in SIGNOFF PASS with all eight checks judged, for one
+corner, five drivers, seven Liberty cells (3,619 runs) and 108 nets. The machine ran a second clean-clone run on two
+other cores and other work at the same time. Core figures are the seconds on two cores, doubled. The per-driver
+seconds come from the fit's own lines, and the benches' seconds from their logs' times, since signoff runs them
+side by side with its own logic and arcs runs. The last column is the run of commit ecadb26, with 2,564 Liberty
+runs and 102 nets.
 
-| Item | Scales with | Budget (core-minutes) | Measured at ecadb26 (s on two cores) | Core-minutes | 9895c8c (s) |
+| Item | Scales with | Budget (core-minutes) | Measured at 2c1b306 (s on two cores) | Core-minutes | ecadb26 (s) |
 |---|---|---|---|---|---|
-| set-up, extraction and tests | once | 4 | 57 + 8 + 269 (958 tests) | 11.1 | 55 + 7 + 206 |
-| driver fit | driver and corner | 1.5 a driver | 516: dfxtp_2 106, dfrbp_1 143 (two outputs), sdfxtp_4 88, dlxtp_1 55, dlclkp_4 124 | 17.2, or 3.4 a driver | 524 |
-| Liberty of seven cells | corner | 6 | 552 | 18.4 | 554 |
-| signoff's own logic and arcs runs beside the drivers and nets benches | driver and corner | 2.2 a driver | 474 for `spec` as a whole; the nets bench ended after 338 and the drivers bench after 387 (dfxtp_2 94, dfrbp_1 114, sdfxtp_4 82, dlxtp_1 46, dlclkp_4 44) | 15.8, or 3.2 a driver | 446 |
-| rc bench and OpenSTA runs | corner | 1.5 | rc bench 136 after the nets bench; OpenSTA 9.9 core-seconds inside the nets bench | 4.5 | inside the nets bench |
-| all planted faults (three, from the cache) | once | 1 | 101 | 3.4 | 295 |
-| total | | 98 at five drivers and three corners | 1,979 | 66 at one corner | 2,108 |
+| set-up, extraction and tests | once | 4 | 38 + 6 + 170 (983 tests) | 7.1 | 57 + 8 + 269 |
+| driver fit | driver and corner | 1.5 a driver | 326: dfxtp_2 74, dfrbp_1 92 (two outputs), sdfxtp_4 48, dlxtp_1 35, dlclkp_4 76 | 10.9, or 2.2 a driver | 516 |
+| Liberty of seven cells | corner | 6 | 493 | 16.4 | 552 |
+| signoff's own logic and arcs runs beside the drivers and nets benches | driver and corner | 2.2 a driver | 355 for `spec` as a whole; the nets bench ended after 274 and the drivers bench after 288 | 11.8, or 2.4 a driver | 474 |
+| rc bench and OpenSTA runs | corner | 1.5 | rc bench 81 after the nets bench; OpenSTA 7.7 core-seconds inside the nets bench | 2.7 | 136 |
+| all planted faults (three, from the cache) | once | 1 | 82 | 2.7 | 101 |
+| total | | 98 at five drivers and three corners | 1,471 | 49 at one corner | 1,979 |
 
-The faults no longer run ngspice: each fault's nets bench took its 122 runs from the cache and made none, and the
-three took 101 s where two took 644 s at commit 605282e. What is left is Python, the predictions of 102 nets with
-both driver models at three orders, about a core-minute a fault. The deck joiner had looked every cell's netlist up
-again for each run of neighbours it weighed, which took minutes of Python in every study; it now looks each up
-once, and the nets bench and each fault dropped by that much. Every row over its budget stands in `signoff/pending`
-as a `miss:budget:` row with these figures.
+Each fault's nets bench takes its runs from the cache and makes none; what is left is Python, the predictions of
+108 nets with both driver models at three orders. Every row over its budget stands in `signoff/pending` as a
+`miss:budget:` row with these figures.
 
 The earlier record, for dfxtp_2 alone:
 
