@@ -394,7 +394,7 @@ before it, and a flop's clock-to-output delay at small loads had not quite settl
 
 ## Liberty
 
-`wurc characterise` on the code of commit 99766d8 wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
+`wurc characterise` on the code of commit 91e11f4 wrote `build/liberty/wurc_tt_025C_1v80.lib` (committed as
 `lib/wurc_tt_025C_1v80.lib`) from 3,619 ngspice runs of the seven cells. Every arc of the table in `doc/method.md`
 met the 2.5% midpoint rule, so none is left out. Some tables gained midpoints: dfrbp_1 RESET_B to Q (9 slews by 10
 loads), both edges of dlclkp_4 CLK to GCLK (8 by 11 rising, 8 by 8 falling) and three of ebufn_2.
