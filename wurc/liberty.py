@@ -378,9 +378,9 @@ def midpoint_error(predicted, measured):
 @dataclass
 class EdgeTables:
     """The delay and transition tables of one arc edge over its index, each entry the slowest of its side states,
-    how many grid points each side state is the slowest at (figure -> {state: count}, empty without side inputs),
-    its worst midpoint miss (percent of the value, or of 40 ps where that is smaller) and whether every midpoint
-    met the half bound."""
+    how many grid points each side state is the slowest at (figure -> {state: count}, where an arc without side
+    inputs has the one empty state), its worst midpoint miss (percent of the value, or of 40 ps where that is
+    smaller) and whether every midpoint met the half bound."""
     slews: list
     loads: list
     points: dict
