@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import cumulative_trapezoid
 
-from wurc import kit, spice
+from wurc import kit, response, spice
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -200,12 +201,10 @@ def threshold_capacitance(time, current, voltage, threshold: float, where: str, 
     moved = threshold - v_start
     if moved == 0.0:
         raise MeasureError(f"{where}: the node starts on the threshold {threshold:.6g} V")
-    past = np.flatnonzero(((voltage - threshold) * np.sign(moved) >= 0.0) & (time > start))
-    if past.size == 0:
+    after = time >= start
+    t_cross = response.crossing(time[after], voltage[after], threshold, moved > 0.0)
+    if not math.isfinite(t_cross):
         raise MeasureError(f"{where}: the node never crosses {threshold:.6g} V")
-    k = int(past[0])
-    share = (threshold - voltage[k - 1]) / (voltage[k] - voltage[k - 1])
-    t_cross = time[k - 1] + share * (time[k] - time[k - 1])
 
     # source current flows into its + terminal, so the charge into the node is its negative integral
     charge = -cumulative_trapezoid(current, time, initial=0.0)
